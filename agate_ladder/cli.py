@@ -1,0 +1,101 @@
+"""The agate-ladder command line."""
+
+import argparse
+import os
+import shlex
+import sys
+from pathlib import Path
+
+from . import flow, pending
+from .extract.lumped import ExtractionError
+from .kit import KitError, format_lef_differences, read_kit
+from .report import histograms, results
+from .spice import SpiceError
+
+
+def _run(arguments):
+    lines = flow.read_sample(arguments.sample)
+    corners = flow.read_corners()
+    if arguments.corners:
+        wanted = arguments.corners.split(",")
+        unknown = [name for name in wanted if name not in corners]
+        if unknown:
+            raise flow.FlowError(f"unknown corners {', '.join(unknown)}; signoff/lines.toml has {', '.join(corners)}")
+        corners = {name: corners[name] for name in wanted}
+    out = Path(arguments.out)
+    studies, differences = flow.run(lines, corners, out / "runs", arguments.jobs)
+    for study in studies:
+        histograms.plot_recovery(study, out / "plots")
+        print(f"{study.label}: " + ", ".join(f"{name} {value:.4g}" for name, value in study.figures.items()))
+    command = "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    report = results.write(studies, differences, command, flow.ROOT)
+    for path in [out / "results.md", *([Path(arguments.report)] if arguments.report else [])]:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(report)
+        print(f"wrote {path}")
+    return 0
+
+
+def _bench(arguments):
+    """Prints 'name = value' figures for signoff, one set for each line of the sample."""
+    variant = flow.bench_variant()
+    corner = os.environ.get("SIGNOFF_CORNER", variant)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "lines"
+    lines = flow.read_sample(arguments.sample)
+    studies, differences = flow.run(lines, {corner: variant}, folder, arguments.jobs)
+    print(format_lef_differences(differences[corner]))
+    for study in studies:
+        print(f"* {study.section.name} at {corner}, RC {variant}")
+        for note in study.notes:
+            print(f"* note: {note}")
+        for name, value in study.figures.items():
+            print(f"{name} = {value:.12g}")
+    return 0
+
+
+def _kit(arguments):
+    records, differences = read_kit(arguments.variant)
+    for record in records.values():
+        print(record)
+    print(format_lef_differences(differences))
+    return 0
+
+
+def _pending(arguments):
+    rows = pending.check(arguments.path)
+    print(f"{arguments.path}: {len(rows)} open rows, {sum(key.startswith(pending.OWN_PREFIX) for key in rows)} of them unbuilt parts; "
+          "no accuracy gate among them")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="agate-ladder")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("run", help="build, extract and report a sample of lines at every corner")
+    run.add_argument("--sample", default="default", help="a sample of signoff/sample.toml")
+    run.add_argument("--corners", help="corners of signoff/lines.toml, with commas between them")
+    run.add_argument("--out", default="build/lines")
+    run.add_argument("--report", help="also write the report here, e.g. doc/results.md")
+    run.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one for each core)")
+    run.set_defaults(handler=_run)
+
+    bench = commands.add_parser("bench", help="the line bench that signoff runs at one corner")
+    bench.add_argument("--sample", default="ci")
+    bench.add_argument("--jobs", type=int)
+    bench.set_defaults(handler=_bench)
+
+    kit = commands.add_parser("kit", help="print the layer records and the LEF differences")
+    kit.add_argument("--variant", default="nominal")
+    kit.set_defaults(handler=_kit)
+
+    listed = commands.add_parser("pending", help="fail when an accuracy gate stands on the pending list")
+    listed.add_argument("path", nargs="?", default="signoff/pending")
+    listed.set_defaults(handler=_pending)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError) as error:
+        print(f"agate-ladder: error: {error}", file=sys.stderr)
+        return 1

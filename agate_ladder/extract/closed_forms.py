@@ -1,0 +1,82 @@
+"""Hand calculations that hold each kind of line figure to an independent number."""
+
+import numpy as np
+from scipy.special import ellipk
+
+from ..line.crosssection import (EPS0, SILICON_DEPTH_UM, SILICON_PERMITTIVITY,
+                                 SILICON_RESISTIVITY_OHM_M, SILICON_WIDTH_UM)
+
+MU0 = 4e-7 * np.pi
+
+
+def _modulus_ratio(k):
+    """K(k) / K(k') for a modulus k."""
+    return ellipk(k * k) / ellipk(1 - k * k)
+
+
+def dc_resistance(section):
+    """Signal in series with both returns and the silicon slab in parallel, ohm/m."""
+    sheet = section.record.sheet_ohm
+    signal = sheet / (section.width_um * 1e-6)
+    returns = signal / 2
+    silicon = SILICON_RESISTIVITY_OHM_M / (SILICON_WIDTH_UM * SILICON_DEPTH_UM * 1e-12)
+    return signal + 1 / (1 / returns + 1 / silicon)
+
+
+def low_capacitance(section):
+    """Oxide capacitance to substrate plus the two sidewalls, F/m."""
+    return section.oxide_f_per_m + section.sidewall_f_per_m
+
+
+def external_inductance(section):
+    """Loop inductance of the shielded line with perfect conductors, H/m.
+
+    Coplanar lines with finite grounds by conformal mapping, plus the parallel-plate
+    capacitance of the two gaps for the conductor thickness, through L = mu0 eps0 / C_air.
+    """
+    a = section.width_um / 2
+    b = a + section.spacing_um
+    c = b + section.width_um
+    k = (a / b) * np.sqrt((1 - (b / c) ** 2) / (1 - (a / c) ** 2))
+    air = 4 * _modulus_ratio(k) + 2 * section.record.thickness_um / section.spacing_um
+    return MU0 / air
+
+
+def internal_inductance(section, frequency):
+    """Surface inductance of signal and the two returns, with the current spread evenly over
+    each perimeter; good where the conductor is thicker than about two skin depths."""
+    omega = 2 * np.pi * frequency
+    surface = np.sqrt(omega * MU0 * section.record.resistivity_ohm_m / 2)
+    perimeter = 2 * (section.width_um + section.record.thickness_um) * 1e-6
+    return surface / omega * (1 / perimeter + 1 / (2 * perimeter))
+
+
+def loop_inductance(section, frequency):
+    return external_inductance(section) + internal_inductance(section, frequency)
+
+
+def strip_shape(width_um, depth_um):
+    """Conductance per unit sigma of a strip on top of a slab grounded below, 2 K(k)/K(k')."""
+    return 2 * _modulus_ratio(np.tanh(np.pi * width_um / (4 * depth_um)))
+
+
+def silicon_shape(section):
+    """The strip is the signal plus one layer height each side, over which the perimeter
+    capacitance spreads. The slab's grounded sides are left out, which lowers the shape by
+    a few percent."""
+    return strip_shape(section.width_um + 2 * section.bottom_um, SILICON_DEPTH_UM)
+
+
+def silicon_conductance(section, frequency):
+    """G of the oxide capacitance in series with the silicon under it, S/m."""
+    omega = 2 * np.pi * frequency
+    shape = silicon_shape(section)
+    silicon = shape * (1 / SILICON_RESISTIVITY_OHM_M + 1j * omega * EPS0 * SILICON_PERMITTIVITY)
+    oxide = 1j * omega * section.oxide_f_per_m
+    return float(np.real(oxide * silicon / (oxide + silicon)))
+
+
+def percent_error(value, reference):
+    """Magnitude in percent; a zero reference gives inf, which the flow refuses."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return float(np.abs(np.float64(value) - reference) / np.abs(np.float64(reference)) * 100)

@@ -1,0 +1,149 @@
+"""Chains the line stages over a sample of lines and RC corners."""
+
+import os
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .extract import closed_forms, lumped, parameters, recovery
+from .kit import VARIANTS, KitError, read_kit
+from .line.crosssection import CrossSection, skin_depth_um
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLE_FILE = ROOT / "signoff" / "sample.toml"
+CORNER_FILE = ROOT / "signoff" / "lines.toml"
+
+TOPOLOGIES = ("I", "II")
+SHORT_NAMES = {"resistance": "r", "inductance": "l", "conductance": "g", "capacitance": "c"}
+
+
+class FlowError(Exception):
+    """A sample, corner or figure that the flow cannot use."""
+
+
+@dataclass(frozen=True)
+class LineSpec:
+    layer: str
+    width: object
+
+    def section(self, records):
+        if self.layer not in records:
+            raise FlowError(f"layer {self.layer} is not in the kit records")
+        record = records[self.layer]
+        if self.width == "min":
+            return CrossSection(record, record.min_width_um)
+        if not isinstance(self.width, (int, float)) or self.width < record.min_width_um:
+            raise FlowError(f"{self.layer}: width {self.width!r} is neither 'min' nor a number of at least {record.min_width_um} um")
+        return CrossSection(record, float(self.width))
+
+
+def read_sample(name, path=SAMPLE_FILE):
+    try:
+        entries = tomllib.loads(Path(path).read_text())[name]
+        return [LineSpec(entry["layer"], entry["width"]) for entry in entries]
+    except FileNotFoundError:
+        raise FlowError(f"{path}: sample file not found") from None
+    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise FlowError(f"{path}: sample {name!r} is missing or malformed ({error})") from None
+
+
+def read_corners(path=CORNER_FILE):
+    """Corner name to RC variant, from the signoff configuration."""
+    try:
+        corners = tomllib.loads(Path(path).read_text())["corner"]
+        found = {corner["name"]: corner["params"]["rc"] for corner in corners}
+    except FileNotFoundError:
+        raise FlowError(f"{path}: corner file not found") from None
+    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise FlowError(f"{path}: every [[corner]] needs a name and params.rc ({error})") from None
+    for name, variant in found.items():
+        if variant not in VARIANTS:
+            raise FlowError(f"{path}: corner {name} names RC variant {variant!r}, not one of {', '.join(VARIANTS)}")
+    return found
+
+
+@dataclass
+class LineStudy:
+    section: CrossSection
+    corner: str
+    variant: str
+    data: parameters.LineParameters
+    cells: dict = field(default_factory=dict)
+    errors: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+
+    @property
+    def label(self):
+        return f"{self.section.name} {self.corner}"
+
+
+def inductance_applies(section):
+    """The surface-inductance closed form needs conductors thicker than two skin depths."""
+    return section.record.thickness_um >= 2 * skin_depth_um(section.record.resistivity_ohm_m)
+
+
+def study(section, corner, variant, folder):
+    where = f"{section.name} at {corner} ({variant})"
+    data = parameters.measure(section, folder, where)
+    result = LineStudy(section, corner, variant, data)
+
+    for topology in TOPOLOGIES:
+        cell = lumped.extract_cell(data, topology, where)
+        result.cells[topology] = cell
+        result.errors[topology] = recovery.errors(cell, data)
+    if result.cells["I"].flat:
+        result.notes.append("series branch frequency-flat: R1 = R_l and L1 = L_h only")
+
+    top = data.frequency[-1]
+    figures = result.figures
+    figures["dc_resistance_error_pct"] = closed_forms.percent_error(data.resistance[0], closed_forms.dc_resistance(section))
+    figures["low_capacitance_error_pct"] = closed_forms.percent_error(data.capacitance[0], closed_forms.low_capacitance(section))
+    figures["silicon_conductance_error_pct"] = closed_forms.percent_error(data.conductance[-1], closed_forms.silicon_conductance(section, top))
+    if inductance_applies(section):
+        figures["loop_inductance_error_pct"] = closed_forms.percent_error(data.inductance[-1], closed_forms.loop_inductance(section, top))
+    else:
+        result.notes.append("loop inductance not held to the closed form: conductor thinner than two skin depths at 40 GHz")
+    for topology, label in zip(TOPOLOGIES, ("type1", "type2")):
+        for quantity, worst in recovery.worst_percent(result.errors[topology]).items():
+            figures[f"recovery_{SHORT_NAMES[quantity]}_{label}_pct"] = worst
+    figures["effective_oxide_height_um"] = section.effective_oxide_height_um
+    figures["area_oxide_height_um"] = section.area_oxide_height_um
+    figures["magic_height_um"] = section.record.height_um
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise FlowError(f"{where}: figure {name} is {value}")
+    return result
+
+
+def run(lines, corners, folder, workers=None):
+    """Every line at every corner, one ngspice run folder for each; corners maps name to RC variant."""
+    folder = Path(folder)
+    jobs = []
+    differences = {}
+    for corner, variant in corners.items():
+        records, differences[corner] = read_kit(variant)
+        for line in lines:
+            section = line.section(records)
+            jobs.append((section, corner, variant, folder / corner / section.name))
+
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        studies = list(pool.map(lambda job: study(*job), jobs))
+    return studies, differences
+
+
+def bench_variant(environment=os.environ):
+    variant = environment.get("SIGNOFF_RC")
+    if not variant:
+        raise FlowError("SIGNOFF_RC is not set: every [[corner]] must give params = {rc = \"...\"}")
+    if variant not in VARIANTS:
+        raise FlowError(f"SIGNOFF_RC is {variant!r}, not one of {', '.join(VARIANTS)}")
+    return variant
+
+
+__all__ = ["FlowError", "KitError", "LineSpec", "LineStudy", "read_sample", "read_corners", "study", "run", "bench_variant"]

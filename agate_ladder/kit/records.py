@@ -1,0 +1,32 @@
+from dataclasses import dataclass
+
+VARIANTS = ("nominal", "hrhc", "lrlc")
+LAYERS = ("met1", "met2", "met3", "met4", "met5")
+
+
+class KitError(Exception):
+    """A kit file that is missing, incomplete or does not parse."""
+
+
+@dataclass(frozen=True)
+class LayerRecord:
+    layer: str
+    variant: str
+    height_um: float
+    thickness_um: float
+    sheet_ohm: float
+    area_cap_af_per_um2: float
+    perimeter_cap_af_per_um: float
+    sidewall_af: float
+    sidewall_offset_um: float
+    min_width_um: float
+    min_spacing_um: float
+    tech_file: str = ""
+
+    @property
+    def resistivity_ohm_m(self):
+        return self.sheet_ohm * self.thickness_um * 1e-6
+
+    def sidewall_af_per_um(self, separation_um):
+        """Coupling to a parallel wire on the same layer, per µm of run, as Magic computes it."""
+        return self.sidewall_af / (separation_um + self.sidewall_offset_um)

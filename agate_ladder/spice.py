@@ -1,0 +1,88 @@
+"""Running ngspice on one deck in its own folder, and reading its binary raw file."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+# ngspice prints these for a deck it could not run as written
+_ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                     r"no such vector|Unable to open|Warning: singular matrix|singular matrix", re.M)
+
+
+class SpiceError(Exception):
+    """An ngspice run that failed, printed an error, or wrote no usable result."""
+
+
+def render(template_name, **values):
+    text = (DECKS / template_name).read_text()
+    try:
+        return Template(text).substitute(values)
+    except KeyError as missing:
+        raise SpiceError(f"deck template {template_name} needs the value {missing}") from None
+
+
+def number(value):
+    """A value for a deck, with every digit that a double holds."""
+    return repr(float(value))
+
+
+def run(deck, folder, name="deck", points=None):
+    """Run one deck in batch mode and return its raw vectors by lower-case name."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    raw_path = folder / f"{name}.raw"
+    log_path = folder / f"{name}.log"
+    raw_path.unlink(missing_ok=True)
+    deck_path.write_text(deck.replace("$RAW", raw_path.name))
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    log_path.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode} on {deck_path}; see {log_path}")
+    if found := _ERRORS.search(done.stdout + done.stderr):
+        raise SpiceError(f"ngspice printed '{found.group(0).strip()}' on {deck_path}; see {log_path}")
+    if not raw_path.exists():
+        raise SpiceError(f"ngspice wrote no {raw_path.name} for {deck_path}; see {log_path}")
+    vectors = read_raw(raw_path)
+    if points is not None and any(len(vector) != points for vector in vectors.values()):
+        raise SpiceError(f"{raw_path} holds {len(next(iter(vectors.values())))} points, not {points}")
+    return vectors
+
+
+def read_raw(path):
+    """The vectors of a binary raw file with one plot."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    try:
+        count = int(re.search(r"No\. Variables:\s*(\d+)", header).group(1))
+        points = int(re.search(r"No\. Points:\s*(\d+)", header).group(1))
+        flags = re.search(r"Flags:\s*(.*)", header).group(1)
+        block = header.split("Variables:", 2)[2]
+    except (AttributeError, IndexError):
+        raise SpiceError(f"{path} has a header that does not parse") from None
+    names = [line.split()[1].lower() for line in block.strip().splitlines()[:count]]
+    if len(names) != count:
+        raise SpiceError(f"{path} lists {len(names)} of its {count} variables")
+
+    kind = np.dtype(np.complex128 if "complex" in flags else np.float64)
+    payload = data[marker + 8:]
+    if len(payload) != count * points * kind.itemsize:
+        raise SpiceError(f"{path} holds {len(payload)} bytes of values, not {count} x {points} of {kind.itemsize}")
+    body = np.frombuffer(payload, dtype=kind)
+    table = body.reshape(points, count)
+    return {name: table[:, k].copy() for k, name in enumerate(names)}

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone. The table below keeps the result of both. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit's own files disagree. Magic and the LEF differ by 1.75 % on met5 sheet resistance (29 against 28.5 mΩ) and by 3.3 % on met2 area capacitance (17.5 against 16.94 aF/µm²), so a 1 % consistency limit stops the reader on the kit as shipped.
+     - serious
+     - The Magic tech file is the source. The LEF difference is printed for each layer and quantity, and only a difference above 10 % is an error, which still catches a unit or factor slip. A corner variant must lie within a factor of 2 of nominal.
+     - tests/test_kit.py, in test_nominal_values (the kit's real met2 and met5 values), test_resist_slip_against_lef (a 10x slip in a copied tech file) and test_lef_limit (just past 10 % in both signs). The garbled field, the missing layer and the made-up kit nokit have their own tests in the same file.
+   * - 2
+     - Cells of a series branch followed by a shunt converge only to first order. At 8000 µm no N up to 128 meets the S11 limit, so N_t ends at 128, the rule writes 256 cells and the fine line needs M = 2048. On met1 at 8000 µm behind 460 Ω the delay error is 10.6 % at 8 such cells and still 0.67 % at 128, against 0.016 % at 8 symmetric cells.
+     - serious
+     - Written ladders and fine-line segments use the symmetric π cell (half shunt, series, half shunt). N is chosen by comparing N with 2N cells of the same kind, and the paper's form is reported beside it. A length that needs more than 128 cells is listed.
+     - Not built yet: cascade study, listed in signoff/pending. The plan names a study run from 500 to 8000 µm on met1 and met5 and a test that π cells converge as 1/N² on an RC line.
+   * - 3
+     - The open and short check of the fine line cannot reach 0.5 %. The image impedance of an unsymmetric cell is off by γd/2, atanh wraps every π (βℓ is 15.7 rad at 8000 µm and 40 GHz), and at αℓ = 35 the ratio Zsc/Zoc rounds to 1.
+     - serious
+     - The ngspice two-port of the fine line is compared to 1e-6 with the same cascade computed in NumPy. The open and short check runs only at 500 µm, where βℓ stays below π/2, and judges complex Z and Y.
+     - Not built yet: fine line, listed in signoff/pending. The plan names the fine_line_twoport row (0.5 %) and a test of the netlist against the NumPy cascade.
+   * - 4
+     - The too-few-cells fault escapes. Halving N moves the worst S21 difference only from 0.238 to 0.245, and a 5 % slew row still passes with N = 4 and with N = 2.
+     - serious
+     - The planted fault divides N by 4. A row holds the written ladder within 1 % of a 128-cell ladder in far-end delay and slew at 8000 µm.
+     - Not built yet: cascade study and ladder writer, listed in signoff/pending. The plan names a [[fault]] entry for too few cascade cells, caught by the cascade_converged row.
+   * - 5
+     - A capacitance off by 1000 is caught in only one reading of four. A slip in C2 moves the far-end delay by 0.15 % because G2 shorts C2 (C2/G2 is about 13 ps on met5). With C1 1000 times too large the far end never crosses 50 %, and signoff does not count a void run as a catch.
+     - moderate
+     - The patch writes C1 1000 times too small. C2 is held by an AC playback row on S21 above 10 GHz against the fine line.
+     - Not built yet: ladder writer and driven lines, listed in signoff/pending. The plan names a [[fault]] entry on the far-end delay row and the ladder_playback row.
+   * - 6
+     - The receiver's input transition axis ends at 1.5 ns, while met1 at 0.14 µm and 8000 µm has a far-end slew of 9.3 to 22 ns, so every such lookup is extrapolated.
+     - moderate
+     - The transition axis of every receiver and spine macro reaches the largest far-end slew of the sample at any corner. A line whose slew passes the end of the axis is left out of the views and listed with its slew.
+     - Not built yet: characterisation and timed paths, listed in signoff/pending. The plan names a test that every table lookup made in timing spine_top lies inside the axes.
+   * - 7
+     - A full silicon mesh in every fine-line segment costs 19 s at 32 segments and 69 s at 64, and the cost grows faster than M.
+     - serious
+     - Every deck with more than one segment uses exact Foster reductions of the series filaments and of the shunt mesh. Each form must match its full network in ngspice AC to 1e-6, and the truncation error over the band must stay below 1e-4.
+     - The one-segment decks carry R, L and K for the series branch and the full shunt mesh. Not built yet: Foster forms, listed in signoff/pending. The plan names AC equality tests of each Foster form against its full network.
+   * - 8
+     - Whole-line AC with R, L and K elements does not finish. Four segments of 150 filaments took 184 s, and eight segments did not finish in 14 minutes.
+     - serious
+     - R, L and K elements appear only in one-segment decks. Every multi-segment deck uses the Foster forms.
+     - The one-segment decks (series_segment.sp with R, L and K, shunt_segment.sp with the mesh) are the only decks so far. Not built yet: Foster forms and fine line, listed in signoff/pending. The plan names a cost table measured on the real decks.
+   * - 9
+     - CI cannot fit in 120 core-minutes on two cores. One sampled 8000 µm spine alone needs at least 21 fine-line transients (three corners, nine fault re-runs, six or more signoff arc runs, a timed path and a convergence pair), about 58 core-minutes at M = 128, and characterisation adds about 18.
+     - serious
+     - Symmetric segments bring M to about 64. Fine-line results are cached under the hash of their deck, so a fault that does not touch the line reuses them. The CI sample is a fixed list with a cost table held under 90 core-minutes, and signoff judges two spine macros only.
+     - The CI sample is fixed in signoff/sample.toml and holds lines only. The README's cost table lists each CI stage with its runs and measured cost, and the time of .ci/run on two cores. Not built yet: fine line, its cache, driven lines and spine macros, listed in signoff/pending.
+   * - 10
+     - The RC corner was to reach the benches through SIGNOFF_RES and SIGNOFF_CAP, which signoff's help does not document. Without them ss and ff would run at nominal RC and nothing would fail.
+     - moderate
+     - Every corner gives its Magic variant in ``params = {rc = "..."}`` (tt nominal, ss hrhc, ff lrlc), and the bench stops with an error when SIGNOFF_RC is missing.
+     - tests/test_flow.py, in the test of a bench run without SIGNOFF_RC, which must fail.
+   * - 11
+     - The corner names do not rank the lines. On the met5 spine, hrhc gives 170 aF/µm against 187 aF/µm at nominal because its sidewall offset is larger.
+     - moderate
+     - Worst cases and table ends are found at every corner and are not taken from the corner's name.
+     - The per-corner figures of every sampled line in doc/results.md. The spine part is not built yet: characterisation and driven lines, listed in signoff/pending.
+   * - 12
+     - Narrow lines hardly move across the band (met1 at 0.14 µm changes by about 1e-4 in R and 2e-5 in L). The extracted R2/R1 (1.2e4) and L2/L1 (6.5e4) then follow the fifth digit, and rounding can flip a sign.
+     - moderate
+     - AC results are read from binary raw files at full double precision, which is more than the 12 digits asked for. When both R and L move by less than 1e-3 across the band, the series branch is frequency-flat and only R1 = R_l and L1 = L_h are kept, and the report says so.
+     - tests/test_lumped.py, with a flat line and with a line just past 1e-3.
+   * - Obs.
+     - On a simplified filament model of met5 at 4 µm the extracted cell recovers R only to 14 %, against the paper's 2.9 %.
+     - none
+     - No change. The recovery error is a figure for comparison with the paper and not a bound, so it is reported as it is.
+     - The stretch rows recovery_r_type1 and recovery_r_type2, which print without gating, and the recovery histograms in doc/results.md.
+   * - R2-1
+     - No independent check held L or G, so a factor of 2 in either passed every row. Examples are μ0/4π used where μ0/2π belongs, or twice the silicon conductivity.
+     - serious
+     - Two binding rows at 40 GHz, each within 20 %, so a factor of 2 fails. L is compared with a coplanar closed form with surface inductance on met5 lines, where the metal is thicker than two skin depths. G is compared with the oxide in series with a strip on a grounded slab.
+     - Signoff rows loop_inductance and silicon_conductance.
+   * - R2-2
+     - The series branch carries the loop current through the signal and both returns, so its low-frequency R is about 1.5 times sheet resistance / w (met5 at 4 µm and 8000 µm gives about 87 Ω against 58 Ω). A dc_resistance row against sheet resistance / w alone fails on every line. An SPEF and Elmore tree built from R(ω_l) would also hide the departure that a user's own SPEF (signal resistance only) shows.
+     - serious
+     - dc_resistance compares R at 50 MHz with the signal in series with both returns and the silicon slab in parallel. The SPEF and the Elmore tree must take the kit's signal resistance (sheet resistance / w).
+     - Signoff row dc_resistance. The signal-resistance rule is not built yet: SPEF view and departure report, listed in signoff/pending.
+   * - R2-3
+     - A fixed 60 ns window starts the second edge before slow lines settle. met1 at 8000 µm with a 22 ns slew reaches about 81 % of VDD at 30 ns, and its second 50 % crossing comes 17 % early. Both compared runs share the error, so far_end_error_pct_of_bound still passes.
+     - serious
+     - The window is sized for each line and corner. The bench fails unless the far end is within 0.1 % of the rail before the second edge and at the end of the run.
+     - Not built yet: driven lines, listed in signoff/pending with this rule.
+   * - R2-4
+     - Elmore and the lumped delay start at different points. The far-end delay includes the buffer's own delay, while Elmore holds only the RC tree and the driver resistance, so the reported departure can change sign (Elmore 40 ps against 128 ps is printed as −69 %).
+     - serious
+     - All three delays use one start point. For example, the driver's zero-load Liberty delay at the same input slew is added to Elmore, or it is subtracted from the RC-only and lumped delays.
+     - Not built yet: departure report, listed in signoff/pending with this rule.

@@ -1,0 +1,75 @@
+# agate-ladder
+
+agate-ladder models the long wires of a sky130 design (clock, reset and bus spines of 500 to 8000 µm) so that their inductance, the skin-effect change of R and L, and the loss in the silicon under the oxide are kept. RC-only SPEF drops all three, and Elmore delay is then optimistic or pessimistic depending on the driver.
+
+We describe each metal layer as a shielded spine: the signal runs between two VSS returns on the same layer, over the oxide and a lossy silicon slab (εr 11.9, 10 Ω·cm). The layer data are the kit's own, read at run time from the Magic tech file under `$PDK_ROOT`, with the technology LEF printed beside them. The series branch is a filament model of signal, returns and silicon with its partial inductances, and the shunt branch is the kit's oxide and sidewall capacitance over a finite-difference mesh of the silicon. ngspice AC runs of one segment give R, L, G and C per unit length from 50 MHz to 40 GHz.
+
+From those we take the lumped cells of "Wideband Lumped Element Model for On-Chip Interconnects on Lossy Silicon Substrate" (Sun et al.), section II, in both the Type-I and Type-II forms, with no optimisation. The limits of eq. 1 and 3 are taken at the band edges. The merged forms of eq. 2 and 4 give the recovery error over the band, which we report next to the paper's figures. Each kind of figure is also held to a hand calculation: R at 50 MHz, C at 50 MHz, L at 40 GHz and G at 40 GHz.
+
+The fine line, the cascaded ladders, our own driver cells and their Liberty, the SPEF view and the departure report come next. What is not built yet stands in `signoff/pending`.
+
+## Set-up
+
+On a fresh machine with ngspice, `signoff` and the sky130A kit under `$PDK_ROOT`, from the repository's root:
+
+```sh
+python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && build/venv/bin/python -m agate_ladder run
+build/venv/bin/python -m pytest
+```
+
+The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`. It writes run folders, histograms and `results.md` under `build/lines/`. `--report doc/results.md` renews the committed report. The second command runs the tests.
+
+## Sign-off
+
+The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) at the corners tt, ss and ff and judges its figures by the rows of that file. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests, builds the CI sample afresh, runs that sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list.
+
+| Corner | Process | VDD | Temperature | RC variant of the Magic tech file |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 °C | nominal |
+| ss | ss | 1.60 V | 100 °C | hrhc |
+| ff | ff | 1.95 V | −40 °C | lrlc |
+
+| Row | Figure | Bound |
+|---|---|---|
+| dc_resistance | R at 50 MHz against signal plus both returns and the silicon in parallel | 1 % |
+| low_capacitance | C at 50 MHz against the oxide and sidewall capacitance | 1 % |
+| loop_inductance | L at 40 GHz against the coplanar loop inductance with surface inductance, where the metal is thicker than two skin depths | 20 % |
+| silicon_conductance | G at 40 GHz against the oxide in series with a strip on a grounded silicon slab | 20 % |
+| recovery_{r,l,g,c}_type{1,2} | worst recovery error over the band | the paper's 2.9, 1.2, 4.7 and 2.0 %, stretch rows for comparison only |
+
+The planted fault `tests/faults/swap_r1_r2.patch` swaps R1 and R2 in the extraction, and `tests/test_extraction.py` catches it on Type-I and Type-II networks of known elements simulated in ngspice.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `agate_ladder/kit/` | Magic tech file and LEF reader |
+| `agate_ladder/line/` | cross-section, filaments, silicon mesh, partial inductance, one-segment decks |
+| `agate_ladder/extract/` | line parameters, lumped cells, recovery, closed forms |
+| `agate_ladder/report/` | histograms and the results report |
+| `decks/` | SPICE deck templates |
+| `signoff/` | sign-off configuration, CI sample and the pending list |
+| `tests/` | tests, with inputs we wrote in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | results and the design review table |
+
+## Costs
+
+Each deck was timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The CI sample holds three lines, and each is run at three corners twice, once by the main job and once by signoff's bench.
+
+| Run | Size | Cost |
+|---|---|---|
+| Series deck, met1 at 0.14 µm | 98 filaments, 4,753 K | 0.4 s |
+| Series deck, met5 at 1.6 µm | 140 filaments, 9,730 K | 1.3 s |
+| Series deck, met5 at 4 µm | 212 filaments, 22,366 K | 7.1 s |
+| Shunt deck, met1 at 0.14 µm | 2,409 mesh nodes | 1.7 s |
+| Shunt deck, met5 at 1.6 µm | 1,122 mesh nodes | 0.3 s |
+| Shunt deck, met5 at 4 µm | 774 mesh nodes | 0.2 s |
+
+| CI stage | Runs | Cost |
+|---|---|---|
+| Tests | 106 tests, 13 ngspice runs | 0.3 core-minutes |
+| Main job on the CI sample | 3 lines × 3 corners × 2 decks | 3 × 11 s = 0.55 core-minutes |
+| signoff run signoff/lines.toml | the same 18 decks, and one fault | 0.6 core-minutes |
+| Total | | about 1.5 core-minutes against a budget of 90 |
+
+The whole of `.ci/run` on a clean clone, limited to two cores with `taskset -c 0,1` and including the Python set-up, took CI_SECONDS s.
