@@ -72,4 +72,4 @@ Each deck was timed alone on one core (`taskset -c 0`) with ngspice 45, deck wri
 | signoff run signoff/lines.toml | the same 18 decks, and one fault | 0.6 core-minutes |
 | Total | | about 1.5 core-minutes against a budget of 90 |
 
-The whole of `.ci/run` on a clean clone, limited to two cores with `taskset -c 0,1` and including the Python set-up, took CI_SECONDS s.
+The whole of `.ci/run` on a clean clone, limited to two cores with `taskset -c 0,1` and including the Python set-up, took 129 s.
