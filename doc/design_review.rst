@@ -80,8 +80,8 @@ The plan of the line models (agate-ladder architecture) was put through a design
    * - R2-1
      - No independent check held L or G, so a factor of 2 in either passed every row. Examples are μ0/4π used where μ0/2π belongs, or twice the silicon conductivity.
      - serious
-     - Two binding rows at 40 GHz, each within 20 %, so a factor of 2 fails. L is compared with a coplanar closed form with surface inductance on met5 lines, where the metal is thicker than two skin depths. G is compared with the oxide in series with a strip on a grounded slab.
-     - Signoff rows loop_inductance and silicon_conductance.
+     - Two binding rows at 40 GHz, each within 20 %, so a factor of 2 fails. L is compared with a coplanar closed form with surface inductance on met5 lines, where the metal is thicker than two skin depths. G is compared with the oxide in series with a strip on a grounded slab. The closed forms keep their own copies of μ0, ε0 and the paper's silicon, so a slip in the model's constants does not move them.
+     - Signoff rows loop_inductance and silicon_conductance, and the [[fault]] entries half_partial_inductance (μ0/4π, caught at 48 to 52 %) and double_silicon_conductivity (caught at 67 to 89 %) that plant both cases.
    * - R2-2
      - The series branch carries the loop current through the signal and both returns, so its low-frequency R is about 1.5 times sheet resistance / w (met5 at 4 µm and 8000 µm gives about 87 Ω against 58 Ω). A dc_resistance row against sheet resistance / w alone fails on every line. An SPEF and Elmore tree built from R(ω_l) would also hide the departure that a user's own SPEF (signal resistance only) shows.
      - serious

@@ -3,10 +3,14 @@
 import numpy as np
 from scipy.special import ellipk
 
-from ..line.crosssection import (EPS0, SILICON_DEPTH_UM, SILICON_PERMITTIVITY,
-                                 SILICON_RESISTIVITY_OHM_M, SILICON_WIDTH_UM)
+from ..line.crosssection import SILICON_DEPTH_UM, SILICON_WIDTH_UM
 
+# The physical constants and the paper's silicon are typed here again, so that a slip in
+# the model's own copies moves the model and not its hand check.
 MU0 = 4e-7 * np.pi
+EPS0 = 8.8541878128e-12
+SILICON_RESISTIVITY_OHM_M = 10 * 1e-2
+SILICON_PERMITTIVITY = 11.9
 
 
 def _modulus_ratio(k):

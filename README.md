@@ -37,7 +37,13 @@ The project needs the `signoff` command that is installed on the machine. `signo
 | silicon_conductance | G at 40 GHz against the oxide in series with a strip on a grounded silicon slab | 20 % |
 | recovery_{r,l,g,c}_type{1,2} | worst recovery error over the band | the paper's 2.9, 1.2, 4.7 and 2.0 %, stretch rows for comparison only |
 
-The planted fault `tests/faults/swap_r1_r2.patch` swaps R1 and R2 in the extraction, and `tests/test_extraction.py` catches it on Type-I and Type-II networks of known elements simulated in ngspice.
+Three planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
+
+| Fault | Patched part | Caught by |
+|---|---|---|
+| swap_r1_r2 | R1 and R2 swapped in the extraction | `tests/test_extraction.py`, on Type-I and Type-II networks of known elements in ngspice |
+| half_partial_inductance | μ0/4π in place of μ0/2π in the partial inductance | row loop_inductance |
+| double_silicon_conductivity | silicon at 5 Ω·cm in place of 10 | row silicon_conductance |
 
 ## Layout
 
@@ -69,7 +75,7 @@ Each deck was timed alone on one core (`taskset -c 0`) with ngspice 45, deck wri
 |---|---|---|
 | Tests | 106 tests, 13 ngspice runs | 0.3 core-minutes |
 | Main job on the CI sample | 3 lines × 3 corners × 2 decks | 3 × 11 s = 0.55 core-minutes |
-| signoff run signoff/lines.toml | the same 18 decks, and one fault | 0.6 core-minutes |
-| Total | | about 1.5 core-minutes against a budget of 90 |
+| signoff run signoff/lines.toml | the same 18 decks, and three faults (two of them rerun one row's 18 decks) | 2.3 core-minutes |
+| Total | | about 3.2 core-minutes against a budget of 90 |
 
 The whole of `.ci/run` on a clean clone, limited to two cores with `taskset -c 0,1` and including the Python set-up, took 129 s.
