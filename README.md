@@ -71,11 +71,12 @@ Each deck was timed alone on one core (`taskset -c 0`) with ngspice 45, deck wri
 | Shunt deck, met5 at 1.6 µm | 1,122 mesh nodes | 0.3 s |
 | Shunt deck, met5 at 4 µm | 774 mesh nodes | 0.2 s |
 
-| CI stage | Runs | Cost |
-|---|---|---|
-| Tests | 106 tests, 13 ngspice runs | 0.3 core-minutes |
-| Main job on the CI sample | 3 lines × 3 corners × 2 decks | 3 × 11 s = 0.55 core-minutes |
-| signoff run signoff/lines.toml | the same 18 decks, and three faults (two of them rerun one row's 18 decks) | 2.3 core-minutes |
-| Total | | about 3.2 core-minutes against a budget of 90 |
+The stage times below are wall times of one `.ci/run` on a clean clone, limited to two cores with `taskset -c 0,1`, as the script prints them. Two cores give at most twice that in core-minutes.
 
-The whole of `.ci/run` on a clean clone, limited to two cores with `taskset -c 0,1` and including the Python set-up, took 129 s.
+| CI stage | Runs | Wall time on two cores |
+|---|---|---|
+| Python set-up | venv and pip | 56 s |
+| Tests | 106 tests, 19 ngspice runs | 12 s |
+| Main job on the CI sample | 3 lines × 3 corners × 2 decks | 39 s |
+| signoff run signoff/lines.toml | the same 18 decks, and three faults (two of them rerun one row's 18 decks) | 70 s |
+| Whole `.ci/run` | | 177 s, at most 6 core-minutes against a budget of 90 |
