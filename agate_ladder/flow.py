@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .extract import closed_forms, lumped, parameters, recovery
-from .kit import VARIANTS, KitError, read_kit
+from .kit import VARIANTS, read_kit
 from .line.crosssection import CrossSection, skin_depth_um
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,5 +145,3 @@ def bench_variant(environment=os.environ):
         raise FlowError(f"SIGNOFF_RC is {variant!r}, not one of {', '.join(VARIANTS)}")
     return variant
 
-
-__all__ = ["FlowError", "KitError", "LineSpec", "LineStudy", "read_sample", "read_corners", "study", "run", "bench_variant"]
