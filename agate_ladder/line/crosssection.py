@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..kit import LayerRecord
-from .inductance import MU0
+from .inductance import MU0, partial_inductance
 
 EPS0 = 8.8541878128e-12
 
@@ -171,6 +171,11 @@ class CrossSection:
     def reference_length_um(self):
         """Larger than the whole cross-section, so the partial inductance matrix is positive definite."""
         return 10 * np.hypot(SILICON_WIDTH_UM, SILICON_DEPTH_UM + self.top_um)
+
+    def series_network(self):
+        """The filaments and their partial inductance matrix in H/m."""
+        filaments = self.filaments()
+        return filaments, partial_inductance([filament.box for filament in filaments], self.reference_length_um())
 
     # shunt branch
     def shunt_mesh(self, ratio=MESH_RATIO):

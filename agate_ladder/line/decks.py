@@ -3,15 +3,13 @@
 import numpy as np
 
 from .. import spice
-from .inductance import partial_inductance
 
 SEGMENT_UM = 1.0
 
 
 def series_deck(section, length_um=SEGMENT_UM):
-    filaments = section.filaments()
-    boxes = [filament.box for filament in filaments]
-    inductance = partial_inductance(boxes, section.reference_length_um()) * length_um * 1e-6
+    filaments, per_metre = section.series_network()
+    inductance = per_metre * length_um * 1e-6
     self_terms = np.diag(inductance)
     coupling = inductance / np.sqrt(np.outer(self_terms, self_terms))
 

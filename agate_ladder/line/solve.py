@@ -4,13 +4,11 @@ import numpy as np
 import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
-from .inductance import partial_inductance
 
 
 def loop_impedance(section, frequencies):
     """R + jwL per metre of the filament network, signal against all returns."""
-    filaments = section.filaments()
-    inductance = partial_inductance([filament.box for filament in filaments], section.reference_length_um())
+    filaments, inductance = section.series_network()
     resistance = np.diag([filament.resistance_per_m for filament in filaments])
     signal = np.array([filament.group == "signal" for filament in filaments], dtype=float)
     groups = np.column_stack([signal, 1 - signal])
