@@ -38,14 +38,16 @@ def _run(arguments):
 
 def _bench(arguments):
     """Prints 'name = value' figures for signoff, one set for each line of the sample."""
-    variant = flow.bench_variant()
-    corner = os.environ.get("SIGNOFF_CORNER", variant)
+    setting = flow.bench_corner()
+    corner = os.environ.get("SIGNOFF_CORNER", setting.variant)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "lines"
     lines = flow.read_sample(arguments.sample)
-    studies, differences = flow.run(lines, {corner: variant}, folder, arguments.jobs)
+    studies, differences = flow.run(lines, {corner: setting}, folder, arguments.jobs)
     print(format_lef_differences(differences[corner]))
     for study in studies:
-        print(f"* {study.section.name} at {corner}, RC {variant}")
+        record = study.section.record
+        print(f"* {study.section.name} at {corner}, RC {setting.variant}, {setting.temperature_c:g} C, "
+              f"wire resistance x {record.temperature_factor:.6g}")
         for note in study.notes:
             print(f"* note: {note}")
         for name, value in study.figures.items():
@@ -54,7 +56,7 @@ def _bench(arguments):
 
 
 def _kit(arguments):
-    records, differences = read_kit(arguments.variant)
+    records, differences = read_kit(arguments.variant, arguments.temperature)
     for record in records.values():
         print(record)
     print(format_lef_differences(differences))
@@ -87,6 +89,7 @@ def main(argv=None):
 
     kit = commands.add_parser("kit", help="print the layer records and the LEF differences")
     kit.add_argument("--variant", default="nominal")
+    kit.add_argument("--temperature", type=float, required=True, help="corner temperature in degrees Celsius")
     kit.set_defaults(handler=_kit)
 
     listed = commands.add_parser("pending", help="fail when an accuracy gate stands on the pending list")

@@ -50,18 +50,46 @@ def read_sample(name, path=SAMPLE_FILE):
         raise FlowError(f"{path}: sample {name!r} is missing or malformed ({error})") from None
 
 
-def read_corners(path=CORNER_FILE):
-    """Corner name to RC variant, from the signoff configuration."""
+@dataclass(frozen=True)
+class Corner:
+    variant: str
+    temperature_c: float
+
+
+def configuration_tables(path, root=ROOT, seen=()):
+    """A signoff configuration and every file it includes, in order."""
+    path = Path(path)
+    if path in seen:
+        raise FlowError(f"{path}: included twice")
     try:
-        corners = tomllib.loads(Path(path).read_text())["corner"]
-        found = {corner["name"]: corner["params"]["rc"] for corner in corners}
+        table = tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise FlowError(f"{path}: corner file not found") from None
-    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise FlowError(f"{path}: every [[corner]] needs a name and params.rc ({error})") from None
-    for name, variant in found.items():
+        raise FlowError(f"{path}: configuration file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{path}: does not parse ({error})") from None
+    included = table.get("include", [])
+    tables = []
+    for name in [included] if isinstance(included, str) else included:
+        tables += configuration_tables(Path(root) / name, root, (*seen, path))
+    return tables + [table]
+
+
+def read_corners(path=CORNER_FILE, root=ROOT):
+    """Corner name to RC variant and temperature, from the signoff configuration and its includes."""
+    corners = [corner for table in configuration_tables(path, root) for corner in table.get("corner", [])]
+    if not corners:
+        raise FlowError(f"{path}: no [[corner]] in the configuration or the files it includes")
+    found = {}
+    for corner in corners:
+        try:
+            name, variant, temperature = corner["name"], corner["params"]["rc"], corner["temp"]
+        except (KeyError, TypeError) as error:
+            raise FlowError(f"{path}: every [[corner]] needs a name, temp and params.rc ({error})") from None
         if variant not in VARIANTS:
             raise FlowError(f"{path}: corner {name} names RC variant {variant!r}, not one of {', '.join(VARIANTS)}")
+        if isinstance(temperature, bool) or not isinstance(temperature, (int, float)):
+            raise FlowError(f"{path}: corner {name} has temp {temperature!r}, not a number")
+        found[name] = Corner(variant, float(temperature))
     return found
 
 
@@ -121,15 +149,15 @@ def study(section, corner, variant, folder):
 
 
 def run(lines, corners, folder, workers=None):
-    """Every line at every corner, one ngspice run folder for each; corners maps name to RC variant."""
+    """Every line at every corner, one ngspice run folder for each; corners maps name to Corner."""
     folder = Path(folder)
     jobs = []
     differences = {}
-    for corner, variant in corners.items():
-        records, differences[corner] = read_kit(variant)
+    for name, corner in corners.items():
+        records, differences[name] = read_kit(corner.variant, corner.temperature_c)
         for line in lines:
             section = line.section(records)
-            jobs.append((section, corner, variant, folder / corner / section.name))
+            jobs.append((section, name, corner.variant, folder / name / section.name))
 
     workers = workers or os.cpu_count() or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -137,11 +165,21 @@ def run(lines, corners, folder, workers=None):
     return studies, differences
 
 
-def bench_variant(environment=os.environ):
+def bench_corner(environment=os.environ):
+    """The corner that signoff hands to a bench, from SIGNOFF_RC and SIGNOFF_TEMP."""
     variant = environment.get("SIGNOFF_RC")
     if not variant:
         raise FlowError("SIGNOFF_RC is not set: every [[corner]] must give params = {rc = \"...\"}")
     if variant not in VARIANTS:
         raise FlowError(f"SIGNOFF_RC is {variant!r}, not one of {', '.join(VARIANTS)}")
-    return variant
+    text = environment.get("SIGNOFF_TEMP")
+    if not text:
+        raise FlowError("SIGNOFF_TEMP is not set: the wire resistance needs the corner's temperature")
+    try:
+        temperature = float(text)
+    except ValueError:
+        raise FlowError(f"SIGNOFF_TEMP is {text!r}, not a temperature in degrees Celsius") from None
+    if not np.isfinite(temperature):
+        raise FlowError(f"SIGNOFF_TEMP is {text!r}, not a temperature in degrees Celsius")
+    return Corner(variant, temperature)
 

@@ -6,7 +6,7 @@ from agate_ladder.line.crosssection import CrossSection
 
 @pytest.fixture(scope="session")
 def nominal():
-    return read_layers("nominal")
+    return read_layers("nominal", 25.0)
 
 
 @pytest.fixture(scope="session")

@@ -13,8 +13,23 @@ def test_modulus_ratio_at_the_symmetric_modulus():
 
 
 def test_dc_resistance_of_met5_spine_by_hand(met5_wide):
-    # 0.029 / 4 um = 7250 ohm/m, returns 3625, silicon 0.1 / (200 um x 100 um) = 5e6
-    assert closed_forms.dc_resistance(met5_wide) == pytest.approx(7250 + 1 / (1 / 3625 + 1 / 5e6), rel=1e-12)
+    # at 25 C the wire factor is 1 - 3.5e-3 x 5 - 7.5e-7 x 25 = 0.98248125, so the signal is
+    # 0.029 x 0.98248125 / 4 um = 7122.99 ohm/m, returns 3561.49, silicon 0.1 / (200 um x 100 um) = 5e6
+    signal = 0.029 * 0.98248125 / 4e-6
+    assert closed_forms.dc_resistance(met5_wide) == pytest.approx(signal + 1 / (2 / signal + 1 / 5e6), rel=1e-12)
+
+
+def test_low_capacitance_of_met5_spine_by_hand(met5_wide):
+    # 6.32 x 4 + 2 x 38.85 + 2 x 155 / (3.2 + 0.5) = 186.86 aF/um
+    assert closed_forms.low_capacitance(met5_wide) == pytest.approx(186.86e-12, rel=1e-4)
+
+
+def test_low_capacitance_does_not_read_the_cross_section(met5_wide, monkeypatch):
+    # the row must hold even when the cross-section's own oxide sum is wrong
+    from agate_ladder.line import crosssection
+    monkeypatch.setattr(crosssection.CrossSection, "oxide_f_per_m", property(lambda self: 0.0))
+    monkeypatch.setattr(crosssection.CrossSection, "sidewall_f_per_m", property(lambda self: 0.0))
+    assert closed_forms.low_capacitance(met5_wide) == pytest.approx(186.86e-12, rel=1e-4)
 
 
 def test_external_inductance_of_met5_spine_by_hand(met5_wide):
@@ -24,9 +39,10 @@ def test_external_inductance_of_met5_spine_by_hand(met5_wide):
 
 
 def test_internal_inductance_by_hand(met5_wide):
-    # R_s = sqrt(w mu0 rho / 2) over w, for a perimeter of 2 x (4 + 1.26) um, returns in parallel
+    # R_s = sqrt(w mu0 rho / 2) over w, for a perimeter of 2 x (4 + 1.26) um, returns in parallel,
+    # with rho at 25 C
     omega = 2 * np.pi * 40e9
-    rho = 0.029 * 1.26e-6
+    rho = 0.029 * 0.98248125 * 1.26e-6
     surface = np.sqrt(omega * 4e-7 * np.pi * rho / 2)
     expected = surface / omega * 1.5 / 10.52e-6
     assert closed_forms.internal_inductance(met5_wide, 40e9) == pytest.approx(expected, rel=1e-9)
@@ -57,7 +73,8 @@ def test_inductance_form_applies_from_two_skin_depths(nominal):
 
     def section(thickness):
         # keep the resistivity while changing the thickness, so the skin depth stays put
-        changed = dataclasses.replace(record, thickness_um=thickness, sheet_ohm=record.resistivity_ohm_m / (thickness * 1e-6))
+        sheet = record.resistivity_ohm_m / (thickness * 1e-6) / record.temperature_factor
+        changed = dataclasses.replace(record, thickness_um=thickness, sheet_ohm=sheet)
         return CrossSection(changed, 4.0)
 
     assert inductance_applies(section(2 * depth * 1.0001))

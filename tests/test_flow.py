@@ -13,33 +13,67 @@ from agate_ladder.flow import FlowError, LineSpec
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_bench_stops_without_signoff_rc():
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_RC"}
+@pytest.mark.parametrize("missing, message", [("SIGNOFF_RC", "SIGNOFF_RC is not set"), ("SIGNOFF_TEMP", "SIGNOFF_TEMP is not set")])
+def test_bench_stops_without_its_corner(missing, message):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment |= {"SIGNOFF_RC": "hrhc", "SIGNOFF_TEMP": "100"}
+    del environment[missing]
     done = subprocess.run([sys.executable, "-m", "agate_ladder", "bench"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0
-    assert "SIGNOFF_RC is not set" in done.stderr
+    assert message in done.stderr
     assert " = " not in done.stdout
 
 
 @pytest.mark.parametrize("value", ["", "typical", "nokit"])
 def test_bench_refuses_other_rc_values(value):
     with pytest.raises(FlowError, match="SIGNOFF_RC"):
-        flow.bench_variant({"SIGNOFF_RC": value})
+        flow.bench_corner({"SIGNOFF_RC": value, "SIGNOFF_TEMP": "25"})
+
+
+@pytest.mark.parametrize("value", ["", "hot", "nan", "25C"])
+def test_bench_refuses_a_garbled_temperature(value):
+    with pytest.raises(FlowError, match="SIGNOFF_TEMP"):
+        flow.bench_corner({"SIGNOFF_RC": "nominal", "SIGNOFF_TEMP": value})
+
+
+def test_bench_corner_reads_both():
+    assert flow.bench_corner({"SIGNOFF_RC": "lrlc", "SIGNOFF_TEMP": "-40"}) == flow.Corner("lrlc", -40.0)
 
 
 def test_corners_follow_the_kit_extraction():
-    assert flow.read_corners() == {"tt": "nominal", "ss": "hrhc", "ff": "lrlc"}
+    # the corners stand in the locked limits that signoff/lines.toml includes
+    assert flow.read_corners() == {"tt": flow.Corner("nominal", 25.0), "ss": flow.Corner("hrhc", 100.0),
+                                   "ff": flow.Corner("lrlc", -40.0)}
 
 
-def test_corner_without_rc_fails(tmp_path):
+def test_corner_without_rc_or_temperature_fails(tmp_path):
     path = tmp_path / "lines.toml"
-    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
     with pytest.raises(FlowError, match="params.rc"):
         flow.read_corners(path)
-    path.write_text('[[corner]]\nname = "tt"\nparams = {rc = "typical"}\n')
+    path.write_text('[[corner]]\nname = "tt"\nparams = {rc = "nominal"}\n')
+    with pytest.raises(FlowError, match="temp"):
+        flow.read_corners(path)
+    path.write_text('[[corner]]\nname = "tt"\ntemp = "warm"\nparams = {rc = "nominal"}\n')
+    with pytest.raises(FlowError, match="warm"):
+        flow.read_corners(path)
+    path.write_text('[[corner]]\nname = "tt"\ntemp = 25\nparams = {rc = "typical"}\n')
     with pytest.raises(FlowError, match="typical"):
         flow.read_corners(path)
+
+
+def test_corners_through_an_include(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "ss"\ntemp = 100\nparams = {rc = "hrhc"}\n')
+    path = tmp_path / "lines.toml"
+    path.write_text('include = "limits.toml"\n')
+    assert flow.read_corners(path, root=tmp_path) == {"ss": flow.Corner("hrhc", 100.0)}
+    path.write_text('include = "nosuch.toml"\n')
+    with pytest.raises(FlowError, match="nosuch.toml"):
+        flow.read_corners(path, root=tmp_path)
+    path.write_text('name = "lines"\n')
+    with pytest.raises(FlowError, match="no \\[\\[corner\\]\\]"):
+        flow.read_corners(path, root=tmp_path)
 
 
 def test_sample_files(tmp_path, nominal):

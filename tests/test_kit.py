@@ -20,22 +20,22 @@ from agate_ladder.kit import (
 
 @pytest.fixture(scope="module")
 def nominal():
-    return read_kit("nominal")
+    return read_kit("nominal", 25.0)
 
 
 @pytest.fixture(scope="module")
 def hrhc():
-    return read_kit("hrhc")[0]
+    return read_kit("hrhc", 100.0)[0]
 
 
 @pytest.fixture(scope="module")
 def lrlc():
-    return read_kit("lrlc")[0]
+    return read_kit("lrlc", -40.0)[0]
 
 
 @pytest.fixture
 def copies(tmp_path):
-    tech, lef = kit_files()
+    tech, lef, _ = kit_files()
     return shutil.copy(tech, tmp_path / tech.name), shutil.copy(lef, tmp_path / lef.name)
 
 
@@ -92,7 +92,7 @@ def test_resist_slip_against_lef(copies):
     tech, lef = copies
     edit(tech, r"^(\s*resist\s+\(allm5\)/metal5\s+)29\b", r"\g<1>290")
     with pytest.raises(KitError, match=r"met5 sheet_ohm"):
-        read_kit("nominal", tech_file=tech, lef_file=lef)
+        read_kit("nominal", 25.0, tech_file=tech, lef_file=lef)
 
 
 @pytest.mark.parametrize("percent, fails", [(10.01, True), (-10.01, True), (9.99, False), (-9.99, False)])
@@ -111,6 +111,7 @@ def flat_records(variant, **values):
     fields = dict(
         height_um=1.0, thickness_um=1.0, sheet_ohm=1.0, area_cap_af_per_um2=1.0, perimeter_cap_af_per_um=1.0,
         sidewall_af=1.0, sidewall_offset_um=0.0, min_width_um=1.0, min_spacing_um=1.0,
+        temperature_c=25.0, tc1=0.0, tc2=0.0, tnom_c=30.0,
     )
     return {layer: LayerRecord(layer=layer, variant=variant, **(fields | values)) for layer in LAYERS}
 
@@ -135,7 +136,7 @@ def test_garbled_field(copies):
     edit(tech, r"^(\s*defaultareacap\s+allm1\s+metal1\s+)25\.78\b", r"\g<1>25.7x8")
     number = line_of(tech, r"25\.7x8")
     with pytest.raises(KitError) as error:
-        read_layers(tech_file=tech, lef_file=lef)
+        read_layers("nominal", 25.0, tech_file=tech, lef_file=lef)
     assert f"{tech}:{number}:" in str(error.value)
     assert "met1" in str(error.value)
 
@@ -144,21 +145,21 @@ def test_missing_perimeter(copies):
     tech, lef = copies
     edit(tech, r"^\s*defaultperimeter\s+allm4\s+metal4\s+36\.68\s*\n", "")
     with pytest.raises(KitError, match=r"met4.*defaultperimeter"):
-        read_layers(tech_file=tech, lef_file=lef)
+        read_layers("nominal", 25.0, tech_file=tech, lef_file=lef)
 
 
 def test_missing_lef_layer(copies):
     tech, lef = copies
     edit(lef, r"^LAYER met3\n(.*\n)*?END met3\n", "")
     with pytest.raises(KitError, match=r"met3"):
-        read_layers(tech_file=tech, lef_file=lef)
+        read_layers("nominal", 25.0, tech_file=tech, lef_file=lef)
 
 
 def test_missing_kit(monkeypatch):
     with pytest.raises(KitError, match=r"nokit"):
         kit_files(pdk="nokit")
     with pytest.raises(KitError, match=r"nokit"):
-        read_layers(pdk="nokit")
+        read_layers("nominal", 25.0, pdk="nokit")
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match=r"PDK_ROOT"):
         kit_files()
@@ -166,6 +167,6 @@ def test_missing_kit(monkeypatch):
 
 def test_unknown_variant():
     with pytest.raises(KitError, match=r"typical"):
-        read_kit("typical")
+        read_kit("typical", 25.0)
     with pytest.raises(KitError, match=r"typical"):
-        read_layers("typical")
+        read_layers("typical", 25.0)

@@ -12,24 +12,44 @@ EPS0 = 8.8541878128e-12
 SILICON_RESISTIVITY_OHM_M = 10 * 1e-2
 SILICON_PERMITTIVITY = 11.9
 
+# unit factors and the spacing rule of the shielded spine, typed again for the same reason
+ATTOFARAD = 1e-18
+MICRON = 1e-6
+RETURN_SPACING_OVER_MINIMUM = 2
+
 
 def _modulus_ratio(k):
     """K(k) / K(k') for a modulus k."""
     return ellipk(k * k) / ellipk(1 - k * k)
 
 
+def wire_temperature_factor(record):
+    """1 + tc1 dT + tc2 dT^2 of the kit's metal resistor model, dT from its tnom."""
+    rise = record.temperature_c - record.tnom_c
+    return 1 + rise * (record.tc1 + rise * record.tc2)
+
+
 def dc_resistance(section):
-    """Signal in series with both returns and the silicon slab in parallel, ohm/m."""
-    sheet = section.record.sheet_ohm
-    signal = sheet / (section.width_um * 1e-6)
+    """Signal in series with both returns and the silicon slab in parallel, ohm/m, with the
+    variant's sheet resistance taken to the corner's temperature."""
+    record = section.record
+    sheet = record.sheet_ohm * wire_temperature_factor(record)
+    signal = sheet / (section.width_um * MICRON)
     returns = signal / 2
-    silicon = SILICON_RESISTIVITY_OHM_M / (SILICON_WIDTH_UM * SILICON_DEPTH_UM * 1e-12)
+    silicon = SILICON_RESISTIVITY_OHM_M / (SILICON_WIDTH_UM * SILICON_DEPTH_UM * MICRON**2)
     return signal + 1 / (1 / returns + 1 / silicon)
 
 
 def low_capacitance(section):
-    """Oxide capacitance to substrate plus the two sidewalls, F/m."""
-    return section.oxide_f_per_m + section.sidewall_f_per_m
+    """Area and two perimeter capacitances to substrate plus two sidewalls to the returns, F/m,
+    from the layer record's own fields as Magic gives them."""
+    record = section.record
+    width = section.width_um
+    gap = RETURN_SPACING_OVER_MINIMUM * record.min_spacing_um
+    area = record.area_cap_af_per_um2 * width
+    perimeter = 2 * record.perimeter_cap_af_per_um
+    sidewall = 2 * record.sidewall_af / (gap + record.sidewall_offset_um)
+    return (area + perimeter + sidewall) * ATTOFARAD / MICRON
 
 
 def external_inductance(section):

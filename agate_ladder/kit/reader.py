@@ -1,10 +1,12 @@
 """Metal layer records of a sky130 kit, checked against the LEF and across corners."""
 
+import math
 import os
 from pathlib import Path
 
 from .lef import check_lef, lef_differences, lef_layer, read_lef
 from .magic import magic_layer, read_extract_style
+from .resistors import read_coefficients
 from .records import LAYERS, VARIANTS, KitError, LayerRecord
 
 CELL_LIBRARY = "sky130_fd_sc_hd"
@@ -33,8 +35,15 @@ def lef_path(pdk, pdk_root):
     return path
 
 
+def resistor_model_path(pdk, pdk_root):
+    path = kit_root(pdk, pdk_root) / "libs.tech" / "combined" / "continuous" / "models_resistors.spice"
+    if not path.is_file():
+        raise KitError(f"{path}: SPICE models of the metal resistors not found")
+    return path
+
+
 def kit_files(pdk="sky130A", pdk_root=None):
-    return tech_path(pdk, pdk_root), lef_path(pdk, pdk_root)
+    return tech_path(pdk, pdk_root), lef_path(pdk, pdk_root), resistor_model_path(pdk, pdk_root)
 
 
 def check_variant(variant):
@@ -42,31 +51,45 @@ def check_variant(variant):
         raise KitError(f"unknown variant '{variant}', expected one of {', '.join(VARIANTS)}")
 
 
-def build_records(style, lef_layers, lef_file, variant):
+def check_temperature(temperature_c):
+    if isinstance(temperature_c, bool) or not isinstance(temperature_c, (int, float)) or not math.isfinite(temperature_c):
+        raise KitError(f"corner temperature {temperature_c!r} is not a number of degrees Celsius")
+    return float(temperature_c)
+
+
+def build_records(style, lef_layers, lef_file, coefficients, variant, temperature_c):
     records = {}
     for layer in LAYERS:
         block = lef_layer(lef_layers, layer, lef_file)
+        wire = coefficients[layer]
         records[layer] = LayerRecord(
             layer=layer,
             variant=variant,
             **magic_layer(style, layer, variant),
             min_width_um=block.min_width(),
             min_spacing_um=block.min_spacing(),
+            temperature_c=temperature_c,
+            tc1=wire.tc1,
+            tc2=wire.tc2,
+            tnom_c=wire.tnom_c,
             tech_file=style.path,
         )
     return records
 
 
-def resolve(pdk, pdk_root, tech_file, lef_file):
+def resolve(pdk, pdk_root, tech_file, lef_file, model_file):
     tech = Path(tech_file) if tech_file is not None else tech_path(pdk, pdk_root)
     lef = Path(lef_file) if lef_file is not None else lef_path(pdk, pdk_root)
-    return tech, lef
+    models = Path(model_file) if model_file is not None else resistor_model_path(pdk, pdk_root)
+    return tech, lef, models
 
 
-def read_layers(variant="nominal", pdk="sky130A", pdk_root=None, tech_file=None, lef_file=None):
+def read_layers(variant, temperature_c, pdk="sky130A", pdk_root=None, tech_file=None, lef_file=None, model_file=None):
+    """Layer records of one RC variant, with the wire resistance at the corner's temperature."""
     check_variant(variant)
-    tech, lef = resolve(pdk, pdk_root, tech_file, lef_file)
-    return build_records(read_extract_style(tech), read_lef(lef), lef, variant)
+    temperature_c = check_temperature(temperature_c)
+    tech, lef, models = resolve(pdk, pdk_root, tech_file, lef_file, model_file)
+    return build_records(read_extract_style(tech), read_lef(lef), lef, read_coefficients(models), variant, temperature_c)
 
 
 def check_corner(records_variant, records_nominal):
@@ -87,14 +110,16 @@ def check_corner(records_variant, records_nominal):
                 )
 
 
-def read_kit(variant, pdk="sky130A", pdk_root=None, tech_file=None, lef_file=None):
+def read_kit(variant, temperature_c, pdk="sky130A", pdk_root=None, tech_file=None, lef_file=None, model_file=None):
     check_variant(variant)
-    tech, lef = resolve(pdk, pdk_root, tech_file, lef_file)
+    temperature_c = check_temperature(temperature_c)
+    tech, lef, models = resolve(pdk, pdk_root, tech_file, lef_file, model_file)
     style = read_extract_style(tech)
     lef_layers = read_lef(lef)
+    coefficients = read_coefficients(models)
 
-    records = build_records(style, lef_layers, lef, variant)
-    nominal = records if variant == "nominal" else build_records(style, lef_layers, lef, "nominal")
+    records = build_records(style, lef_layers, lef, coefficients, variant, temperature_c)
+    nominal = records if variant == "nominal" else build_records(style, lef_layers, lef, coefficients, "nominal", temperature_c)
 
     differences = lef_differences(nominal, lef)
     check_lef(differences)

@@ -11,7 +11,7 @@ class KitError(Exception):
 @dataclass(frozen=True)
 class LayerRecord:
     layer: str
-    variant: str
+    variant: str   # sheet_ohm and the capacitances are the variant's, at room temperature
     height_um: float
     thickness_um: float
     sheet_ohm: float
@@ -21,11 +21,25 @@ class LayerRecord:
     sidewall_offset_um: float
     min_width_um: float
     min_spacing_um: float
+    temperature_c: float
+    tc1: float
+    tc2: float
+    tnom_c: float
     tech_file: str = ""
 
     @property
+    def temperature_factor(self):
+        delta = self.temperature_c - self.tnom_c
+        return 1 + self.tc1 * delta + self.tc2 * delta * delta
+
+    @property
+    def wire_sheet_ohm(self):
+        """The variant's sheet resistance taken to the corner's temperature."""
+        return self.sheet_ohm * self.temperature_factor
+
+    @property
     def resistivity_ohm_m(self):
-        return self.sheet_ohm * self.thickness_um * 1e-6
+        return self.wire_sheet_ohm * self.thickness_um * 1e-6
 
     def sidewall_af_per_um(self, separation_um):
         """Coupling to a parallel wire on the same layer, per µm of run, as Magic computes it."""
