@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone. The table below keeps the result of both. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). The table below keeps the result of all three. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,28 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - serious
      - All three delays use one start point. For example, the driver's zero-load Liberty delay at the same input slew is added to Elmore, or it is subtracted from the RC-only and lumped delays.
      - Not built yet: departure report, listed in signoff/pending with this rule.
+   * - 13
+     - The corner's temperature never reached the wires. The kit's metal resistor models give tc1 = 3.5e-3 and tc2 = −7.5e-7 for met5 at tnom 30 °C, so met5 R at ss (100 °C) should be 1.241 times the variant's value and at ff (−40 °C) 0.751 times. Every ss and ff R, R1 and R2 was at room temperature, and dc_resistance read the same record, so nothing failed.
+     - serious
+     - The kit reader takes tc1, tc2 and tnom of sky130_fd_pr__res_generic_m1 to _m5 (and the parameters they name) from the kit's SPICE models, and the series branch uses the variant's sheet resistance times 1 + tc1 ΔT + tc2 ΔT². The bench stops when SIGNOFF_TEMP is missing, as it does without SIGNOFF_RC. The dc_resistance closed form applies the coefficients with its own code.
+     - tests/test_temperature.py (factor 1.2413 at 100 °C and 0.7513 at −40 °C for met5, the hand check at 100 °C, a garbled and a missing coefficient naming file and line), tests/test_flow.py (a bench without SIGNOFF_TEMP fails), and the signoff row dc_resistance at ss and ff.
+   * - 14
+     - low_capacitance was not independent. Its closed form returned the cross-section's own oxide and sidewall sums, from which the mesh is built, so counting the perimeter once and halving the sidewall moved C at 50 MHz on met5 at 4 µm from 187 to 106 aF/µm while the row still read 0.0006 %.
+     - serious
+     - The row computes C from the layer record's fields (area and perimeter capacitance, sidewall value and offset, width and twice the minimum spacing) with its own unit factors.
+     - The [[fault]] entry single_perimeter (the perimeter counted once in the cross-section), caught by spec:low_capacitance. tests/test_closed_forms.py holds the row to 186.86 aF/µm on met5 at 4 µm with the cross-section's sums set to zero.
+   * - 15
+     - The pending checker let accuracy gates through. A key such as drivers:arcs:agate_inv_1/tt was not matched, and any key under unbuilt: was exempt even after its part was built.
+     - serious
+     - arcs and reference rows are accuracy checks under any configuration name, as are far-end and timed-path rows. An unbuilt: row is refused once the configuration (unbuilt:config:NAME or unbuilt:NAME), [[spec]] row (unbuilt:row:NAME), [[fault]] (unbuilt:fault:NAME) or cell (unbuilt:cell:NAME) that it names stands in signoff/.
+     - tests/test_pending.py, in test_accuracy_gate_fails (drivers:arcs:agate_inv_1/tt, drivers:reference and others), test_other_signoff_rows_pass (a liberty present row), test_built_part_fails and test_part_not_built_passes.
+   * - 16
+     - Three mutations of the silicon mesh survived every check: the left edge's fringe share measured from the wrong edge, the cell width behind each vertical branch shifted by one column, and the grounded branches of the slab's left side dropped. silicon_conductance moved by less than 1.5 points, well inside 20 %.
+     - moderate
+     - The mesh of a symmetric cross-section must be mirror-symmetric in its x grid, its oxide weights and its nodal conductance and capacitance matrices, to 1e-9 of the largest entry.
+     - tests/test_mesh_symmetry.py on met1 and met5, and the [[fault]] entries mesh_left_fringe_misplaced, mesh_dual_width_shifted and mesh_left_ground_dropped, each of which must make that test fail.
+   * - 17
+     - Limit tests were missing. The frequency-flat rule had no case with L just past 1e-3 while R is flat, so dropping the L condition passed every test. The LEF 10 % rule was tested only on ready-made percentages, and the G hand check had no worked number.
+     - moderate
+     - Tests at each limit through the reader and the rule themselves. The LEF reader now also fails on a file without END LIBRARY, a statement without its closing semicolon before END and a byte that is not UTF-8, each naming file and line.
+     - tests/test_lumped.py (test_flat_needs_both_r_and_l and test_inductance_just_inside_the_flat_limit, Type-I and Type-II), tests/test_kit.py (test_met3_thickness_against_lef at +10.6 % and +9.4 %, test_garbled_lef_number, test_missing_edge_capacitance, test_truncated_lef) and tests/test_closed_forms.py (test_silicon_conductance_of_met5_spine_by_hand, 2.3614 S/m).

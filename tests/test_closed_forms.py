@@ -80,3 +80,21 @@ def test_inductance_form_applies_from_two_skin_depths(nominal):
     assert inductance_applies(section(2 * depth * 1.0001))
     assert not inductance_applies(section(2 * depth * 0.9999))
     assert not inductance_applies(CrossSection(nominal["met1"], 0.14))
+
+
+def test_silicon_conductance_of_met5_spine_by_hand(met5_wide):
+    # strip 4 + 2 x 5.3711 = 14.7422 um on 100 um of silicon, k = tanh(pi x 14.7422 / 400) = 0.11527,
+    # K(k) = 1.57605 and K(k') = 3.55529, so the shape is 2 x 1.57605 / 3.55529 = 0.88660.
+    # C_ox = 6.32 x 4 + 2 x 38.85 = 102.98 aF/um. At 40 GHz the silicon is 0.8866 x (10 + j 26.48)
+    # = 8.866 + j 23.478 S/m and the oxide j 25.882 S/m, and their series combination gives G = 2.3614 S/m
+    from scipy.special import ellipk
+
+    # ellipk takes m = k^2
+    omega = 2 * np.pi * 40e9
+    k = np.tanh(np.pi * (4 + 2 * 5.3711) / (4 * 100))
+    shape = 2 * ellipk(k**2) / ellipk(1 - k**2)
+    silicon = shape * (1 / 0.1 + 1j * omega * 8.8541878128e-12 * 11.9)
+    oxide = 1j * omega * (6.32 * 4 + 2 * 38.85) * 1e-12
+    expected = (oxide * silicon / (oxide + silicon)).real
+    assert expected == pytest.approx(2.3614, rel=1e-4)
+    assert closed_forms.silicon_conductance(met5_wide, 40e9) == pytest.approx(expected, rel=1e-3)

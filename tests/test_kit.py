@@ -57,6 +57,11 @@ def difference(differences, layer, quantity):
     return next(row for row in differences if row.layer == layer and row.quantity == quantity)
 
 
+def lef_value(path, layer, keyword):
+    block = re.search(rf"^LAYER {layer}\n(.*?)^END {layer}$", open(path).read(), re.MULTILINE | re.DOTALL)
+    return float(re.search(rf"^\s*{keyword}\s+(\S+)\s*;", block.group(1), re.MULTILINE).group(1))
+
+
 # Real kit values
 
 def test_nominal_values(nominal):
@@ -103,6 +108,22 @@ def test_lef_limit(percent, fails):
             check_lef(rows)
     else:
         assert check_lef(rows) is None
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.106, True), (1.094, False), (0.894, True), (0.906, False)])
+def test_met3_thickness_against_lef(copies, ratio, fails):
+    # the real kit already differs by 5.6 % here, Magic 0.845 against LEF 0.8
+    tech, lef = copies
+    thickness = lef_value(lef, "met3", "THICKNESS") * ratio
+    edit(tech, r"^(\s*height\s+allm3\s+2\.7861\s+)0\.845\b", rf"\g<1>{thickness:.6f}")
+    if fails:
+        with pytest.raises(KitError, match=r"met3 thickness_um"):
+            read_kit("nominal", 25.0, tech_file=tech, lef_file=lef)
+    else:
+        _, differences = read_kit("nominal", 25.0, tech_file=tech, lef_file=lef)
+        row = difference(differences, "met3", "thickness_um")
+        assert row.magic == pytest.approx(thickness)
+        assert row.percent == pytest.approx(100 * (ratio - 1), abs=0.01)
 
 
 # Corner limits
@@ -170,3 +191,78 @@ def test_unknown_variant():
         read_kit("typical", 25.0)
     with pytest.raises(KitError, match=r"typical"):
         read_layers("typical", 25.0)
+
+
+# Broken LEF
+
+def test_garbled_lef_number(copies):
+    tech, lef = copies
+    edit(lef, r"^(LAYER met1\n(?:.*\n)*?\s*RESISTANCE RPERSQ )0\.125\b", r"\g<1>0.1x25")
+    number = line_of(lef, r"RPERSQ 0\.1x25 ;")
+    with pytest.raises(KitError) as error:
+        read_kit("nominal", 25.0, tech_file=tech, lef_file=lef)
+    assert f"{lef}:{number}:" in str(error.value)
+    assert "met1" in str(error.value)
+
+
+def test_missing_edge_capacitance(copies):
+    tech, lef = copies
+    edit(lef, r"^\s*EDGECAPACITANCE 37\.759E-6 ;\n", "")
+    with pytest.raises(KitError, match=r"met2: LAYER block has no EDGECAPACITANCE"):
+        read_kit("nominal", 25.0, tech_file=tech, lef_file=lef)
+
+
+def before_end_library(text, addition=""):
+    return text[: text.rindex("END LIBRARY")] + addition
+
+
+TRUNCATED = {
+    "no END met3": (lambda text: text.replace("END met3\n", "", 1), "block met3 has no END met3"),
+    "no END LIBRARY": (before_end_library, "ends without END LIBRARY"),
+    "open statement at the end": (
+        lambda text: before_end_library(text, "USEMINSPACING OBS OFF\n"), "'USEMINSPACING' has no closing ';'"),
+    "open statement before END LIBRARY": (
+        lambda text: before_end_library(text, "USEMINSPACING OBS OFF\nEND LIBRARY\n"),
+        "'USEMINSPACING' has no closing ';'"),
+    "open statement before END met3": (
+        lambda text: text.replace("DENSITYCHECKSTEP 70 ;\nEND met3", "DENSITYCHECKSTEP 70\nEND met3", 1),
+        "'DENSITYCHECKSTEP' has no closing ';'"),
+    "cut inside met3": (lambda text: text[: text.index("  THICKNESS 0.8 ;")], "block met3 has no END met3"),
+    "cut inside END met5": (lambda text: text[: text.index("END met5") + len("END me")], "block met5 has no END met5"),
+    "cut after met5": (lambda text: text[: text.index("END met5\n") + len("END met5\n")], "ends without END LIBRARY"),
+    "LAYER at the end": (lambda text: before_end_library(text, "LAYER met6\n"), "block met6 has no END met6"),
+    "empty": (lambda text: "", "ends without END LIBRARY"),
+}
+
+
+@pytest.mark.parametrize("case", TRUNCATED)
+def test_truncated_lef(copies, case):
+    tech, lef = copies
+    cut, message = TRUNCATED[case]
+    text = open(lef).read()
+    open(lef, "w").write(cut(text))
+    assert open(lef).read() != text
+    with pytest.raises(KitError) as error:
+        read_kit("nominal", 25.0, tech_file=tech, lef_file=lef)
+    assert re.match(rf"{re.escape(str(lef))}:\d+: ", str(error.value))
+    assert message in str(error.value)
+
+
+def test_lef_that_is_not_text(copies):
+    tech, lef = copies
+    number = line_of(lef, r"^\s*THICKNESS 0\.8 ;")
+    lines = open(lef, "rb").read().split(b"\n")
+    lines[number - 1] = lines[number - 1].replace(b"0.8", b"0\xe9.8")
+    open(lef, "wb").write(b"\n".join(lines))
+    with pytest.raises(KitError, match=rf"{re.escape(str(lef))}:{number}: byte 0xe9 is not UTF-8 text"):
+        read_kit("nominal", 25.0, tech_file=tech, lef_file=lef)
+
+
+def test_tech_file_that_is_not_text(copies):
+    tech, lef = copies
+    number = line_of(tech, r"^\s*defaultareacap\s+allm1\s+metal1\s+25\.78\b")
+    lines = open(tech, "rb").read().split(b"\n")
+    lines[number - 1] = lines[number - 1].replace(b"25.78", b"25\xe9.78")
+    open(tech, "wb").write(b"\n".join(lines))
+    with pytest.raises(KitError, match=rf"{re.escape(str(tech))}:{number}: byte 0xe9 is not UTF-8 text"):
+        read_layers("nominal", 25.0, tech_file=tech, lef_file=lef)

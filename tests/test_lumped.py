@@ -42,6 +42,22 @@ def test_just_past_the_flat_limit(topology):
 
 
 @pytest.mark.parametrize("topology", ["I", "II"])
+@pytest.mark.parametrize("r_change, l_change", [(1e-5, -1.001e-3), (1.001e-3, -1e-5)])
+def test_flat_needs_both_r_and_l(topology, r_change, l_change):
+    # the flat one still moves a little the right way, so R2 and L2 stay finite
+    cell = extract_cell(line(ramp(1.3e6, r_change), ramp(3.4e-7, l_change)), topology, "met1 tt")
+    assert not cell.flat
+    assert cell.r2 is not None and cell.l2 is not None
+    assert all(0 < value < np.inf for value in cell.elements().values())
+
+
+def test_inductance_just_inside_the_flat_limit():
+    cell = extract_cell(line(ramp(1.3e6, 1e-5), ramp(3.4e-7, -0.999e-3)), "I", "met1 tt")
+    assert cell.flat and cell.r2 is None and cell.l2 is None
+    assert cell.r1 == pytest.approx(1.3e6)
+
+
+@pytest.mark.parametrize("topology", ["I", "II"])
 def test_cell_limits_are_the_band_edges(topology):
     # eq. 1 and 3 put the cell's low and high limits at the band-edge values
     data = line(ramp(1e4, 0.7), ramp(4.6e-7, -0.09))

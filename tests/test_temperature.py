@@ -105,3 +105,10 @@ def test_missing_model_file_fails(tmp_path):
 def test_corner_temperature_must_be_a_number(temperature):
     with pytest.raises(KitError, match="temperature"):
         read_kit("nominal", temperature)
+
+
+def test_model_file_that_is_not_text_fails(model_copy):
+    data = open(model_copy, "rb").read()
+    open(model_copy, "wb").write(data.replace(b"tc1sky130_fd_pr__res_generic_m5", b"tc1\xffsky130_fd_pr__res_generic_m5", 1))
+    with pytest.raises(KitError, match=rf"{re.escape(str(model_copy))}:\d+: byte 0xff is not UTF-8"):
+        read_coefficients(model_copy)

@@ -2,10 +2,9 @@
 
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from .magic import parse_number
-from .records import LAYERS, KitError
+from .records import LAYERS, KitError, read_text
 
 TOKEN = re.compile(r'"[^"]*"|#[^\n]*|;|[^\s;"#]+')
 NAMED_BLOCKS = ("VIA", "VIARULE", "SITE", "MACRO", "NONDEFAULTRULE", "ARRAY")
@@ -79,10 +78,7 @@ class LefLayer:
 
 
 def tokens(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise KitError(f"{path}: cannot read LEF file ({error.strerror})") from None
+    text = read_text(path, "LEF file")
 
     line, position = 1, 0
     for match in TOKEN.finditer(text):
@@ -120,7 +116,7 @@ def read_lef(path):
             end = end_of(i + 2, following)
             if following in layers:
                 raise KitError(f"{path}:{line}: LAYER {following} defined twice")
-            layers[following] = LefLayer(path, following, line, split_statements(words[i + 2 : end]))
+            layers[following] = LefLayer(path, following, line, split_statements(words[i + 2 : end], path))
             i = end + 2
         elif word in NAMED_BLOCKS and following is not None:
             i = end_of(i + 2, following) + 2
@@ -128,10 +124,12 @@ def read_lef(path):
             i = end_of(i + 1, word) + 2
         else:
             i = statement_end(i) + 1
+    else:
+        raise KitError(f"{path}:{words[-1][0] if words else 1}: file ends without END LIBRARY")
     return layers
 
 
-def split_statements(words):
+def split_statements(words, path):
     statements, current = [], []
     for line, word in words:
         if word == ";":
@@ -141,7 +139,7 @@ def split_statements(words):
         else:
             current.append((line, word))
     if current:
-        statements.append((current[0][0], [text for _, text in current]))
+        raise KitError(f"{path}:{current[0][0]}: statement '{current[0][1]}' has no closing ';' before END")
     return tuple(statements)
 
 

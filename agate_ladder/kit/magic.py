@@ -3,9 +3,8 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
-from .records import LAYERS, VARIANTS, KitError
+from .records import LAYERS, VARIANTS, KitError, read_text
 
 STYLE = "ngspice"
 MAGIC_VARIANTS = {"nominal": "()", "hrhc": "(hrhc)", "lrlc": "(lrlc)"}
@@ -47,10 +46,7 @@ def parse_number(text, where, layer, quantity):
 
 
 def logical_lines(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise KitError(f"{path}: cannot read Magic tech file ({error.strerror})") from None
+    text = read_text(path, "Magic tech file")
 
     # Join continuations
     pending, start = "", 0

@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 VARIANTS = ("nominal", "hrhc", "lrlc")
 LAYERS = ("met1", "met2", "met3", "met4", "met5")
@@ -6,6 +7,19 @@ LAYERS = ("met1", "met2", "met3", "met4", "met5")
 
 class KitError(Exception):
     """A kit file that is missing, incomplete or does not parse."""
+
+
+def read_text(path, kind):
+    """A kit file as UTF-8 text; a bad byte is an error at its line."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise KitError(f"{path}: cannot read {kind} ({error.strerror})") from None
+    try:
+        return data.decode()
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise KitError(f"{path}:{line}: byte {data[error.start]:#04x} is not UTF-8 text") from None
 
 
 @dataclass(frozen=True)

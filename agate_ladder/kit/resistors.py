@@ -3,10 +3,9 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from .magic import parse_number
-from .records import LAYERS, KitError
+from .records import LAYERS, KitError, read_text
 
 MODEL_PREFIX = "sky130_fd_pr__res_generic_m"
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}=]+)")
@@ -37,10 +36,7 @@ def model_name(layer):
 
 def statements(path):
     """Logical lines of a SPICE file with '+' continuations joined, each with its first line number."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise KitError(f"{path}: cannot read SPICE model file ({error.strerror})") from None
+    text = read_text(path, "SPICE model file")
 
     found = []
     for number, raw in enumerate(text.splitlines(), start=1):

@@ -2,9 +2,9 @@
 
 agate-ladder models the long wires of a sky130 design (clock, reset and bus spines of 500 to 8000 µm) so that their inductance, the skin-effect change of R and L, and the loss in the silicon under the oxide are kept. RC-only SPEF drops all three, and Elmore delay is then optimistic or pessimistic depending on the driver.
 
-We describe each metal layer as a shielded spine: the signal runs between two VSS returns on the same layer, over the oxide and a lossy silicon slab (εr 11.9, 10 Ω·cm). The layer data are the kit's own, read at run time from the Magic tech file under `$PDK_ROOT`, with the technology LEF printed beside them. The series branch is a filament model of signal, returns and silicon with its partial inductances, and the shunt branch is the kit's oxide and sidewall capacitance over a finite-difference mesh of the silicon. ngspice AC runs of one segment give R, L, G and C per unit length from 50 MHz to 40 GHz.
+We describe each metal layer as a shielded spine: the signal runs between two VSS returns on the same layer, over the oxide and a lossy silicon slab (εr 11.9, 10 Ω·cm). The layer data are the kit's own, read at run time from the Magic tech file under `$PDK_ROOT`, with the technology LEF printed beside them. The Magic variants hold the spread of R and C at room temperature, so at each corner the wire sheet resistance is multiplied by 1 + tc1 ΔT + tc2 ΔT², with tc1, tc2 and tnom read from the kit's SPICE models of the metal resistors (sky130_fd_pr__res_generic_m1 to _m5) and ΔT the corner's temperature less tnom. For met5 that is 1.2413 at 100 °C and 0.7513 at −40 °C. The silicon keeps the paper's 10 Ω·cm and the oxide its εr of 4.1 at every corner. The series branch is a filament model of signal, returns and silicon with its partial inductances, and the shunt branch is the kit's oxide and sidewall capacitance over a finite-difference mesh of the silicon. ngspice AC runs of one segment give R, L, G and C per unit length from 50 MHz to 40 GHz.
 
-From those we take the lumped cells of "Wideband Lumped Element Model for On-Chip Interconnects on Lossy Silicon Substrate" (Sun et al.), section II, in both the Type-I and Type-II forms, with no optimisation. The limits of eq. 1 and 3 are taken at the band edges. The merged forms of eq. 2 and 4 give the recovery error over the band, which we report next to the paper's figures. Each kind of figure is also held to a hand calculation: R at 50 MHz, C at 50 MHz, L at 40 GHz and G at 40 GHz.
+From those we take the lumped cells of "Wideband Lumped Element Model for On-Chip Interconnects on Lossy Silicon Substrate" (Sun et al.), section II, in both the Type-I and Type-II forms, with no optimisation. The limits of eq. 1 and 3 are taken at the band edges. The merged forms of eq. 2 and 4 give the recovery error over the band, which we report next to the paper's figures. Each kind of figure is also held to a hand calculation: R at 50 MHz (with the temperature factor applied by the hand check's own code), C at 50 MHz (from the layer record's own fields), L at 40 GHz and G at 40 GHz.
 
 The fine line, the cascaded ladders, our own driver cells and their Liberty, the SPEF view and the departure report come next. What is not built yet stands in `signoff/pending`.
 
@@ -21,7 +21,9 @@ The first command runs the main job on the default sample of `signoff/sample.tom
 
 ## Sign-off
 
-The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) at the corners tt, ss and ff and judges its figures by the rows of that file. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests, builds the CI sample afresh, runs that sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list.
+The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) at the corners tt, ss and ff and judges its figures by the rows of that file. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. The bench takes its corner from SIGNOFF_RC (the Magic variant) and SIGNOFF_TEMP, and stops with an error when either is missing.
+
+The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests, builds the CI sample afresh, runs that sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row.
 
 | Corner | Process | VDD | Temperature | RC variant of the Magic tech file |
 |---|---|---|---|---|
@@ -29,21 +31,27 @@ The project needs the `signoff` command that is installed on the machine. `signo
 | ss | ss | 1.60 V | 100 °C | hrhc |
 | ff | ff | 1.95 V | −40 °C | lrlc |
 
+Each corner's temperature sets the wire resistance as above. The silicon and oxide are the same at every corner.
+
 | Row | Figure | Bound |
 |---|---|---|
-| dc_resistance | R at 50 MHz against signal plus both returns and the silicon in parallel | 1 % |
-| low_capacitance | C at 50 MHz against the oxide and sidewall capacitance | 1 % |
+| dc_resistance | R at 50 MHz against signal plus both returns and the silicon in parallel, at the corner's temperature | 1 % |
+| low_capacitance | C at 50 MHz against the area, perimeter and sidewall capacitance of the layer record | 1 % |
 | loop_inductance | L at 40 GHz against the coplanar loop inductance with surface inductance, where the metal is thicker than two skin depths | 20 % |
 | silicon_conductance | G at 40 GHz against the oxide in series with a strip on a grounded silicon slab | 20 % |
 | recovery_{r,l,g,c}_type{1,2} | worst recovery error over the band | the paper's 2.9, 1.2, 4.7 and 2.0 %, stretch rows for comparison only |
 
-Three planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
+The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
 
 | Fault | Patched part | Caught by |
 |---|---|---|
 | swap_r1_r2 | R1 and R2 swapped in the extraction | `tests/test_extraction.py`, on Type-I and Type-II networks of known elements in ngspice |
 | half_partial_inductance | μ0/4π in place of μ0/2π in the partial inductance | row loop_inductance |
 | double_silicon_conductivity | silicon at 5 Ω·cm in place of 10 | row silicon_conductance |
+| single_perimeter | the cross-section's oxide capacitance counts one perimeter in place of two | row low_capacitance |
+| mesh_left_fringe_misplaced | the left edge's fringe share measured from the wrong edge | `tests/test_mesh_symmetry.py` |
+| mesh_dual_width_shifted | the cell width behind each vertical silicon branch taken one column to the left | `tests/test_mesh_symmetry.py` |
+| mesh_left_ground_dropped | the grounded branches of the slab's left side left out | `tests/test_mesh_symmetry.py` |
 
 ## Layout
 
