@@ -1,0 +1,18 @@
+# Specification table of the line models
+
+The rows below are the figures that `signoff run signoff/lines.toml` judges at tt, ss and ff. The binding rows of the line bench are locked in `signoff/lines.limits.toml`, and the rows of the ladder bench stand in `signoff/lines.toml`. Each bound is the specification's or the architecture's, except ladder_playback, whose bound is ours and is fixed here with its reason.
+
+| Row | Figure | Bound | Binding | Bench |
+|---|---|---|---|---|
+| dc_resistance | R at 50 MHz against signal plus both returns and the silicon in parallel, at the corner's temperature | 1 % | yes | line |
+| low_capacitance | C at 50 MHz against the area, perimeter and sidewall capacitance of the layer record | 1 % | yes | line |
+| loop_inductance | L at 40 GHz against the coplanar loop inductance with surface inductance, met5 | 20 % | yes | line |
+| silicon_conductance | G at 40 GHz against the oxide in series with a strip on the grounded slab | 20 % | yes | line |
+| recovery_{r,l,g,c}_type{1,2} | worst recovery error of eq. 2 and 4 over the band | 2.9, 1.2, 4.7, 2.0 % (the paper's) | no | line |
+| fine_line_twoport | R, L, G and C of the fine line at 500 µm from its open and shorted input impedances against the one-segment values, complex, worst over the band | 0.5 % | yes | ladder |
+| cascade_converged | written ladder against a 128-cell ladder of the same cell at 8000 µm, far-end delay and slew, agate_buf_8 driving and agate_inv_4 loading | 1 % | yes | ladder |
+| ladder_playback | written ladder against the fine line, largest complex difference of S21 (50 Ω ports) at the band points from 10 GHz to 40 GHz, at 500 and 8000 µm | 0.3 | yes | ladder |
+
+## The bound of ladder_playback
+
+The written ladder is the paper's lumped cell, extracted with no optimisation from the band edges, so its S21 differs from the fine line by the cell's own recovery error and never by less. That floor is not removed by more cells: in the design review of the plan, the worst S21 difference of the lumped model against the fine line was 0.238 and moved only to 0.245 when N was halved (finding 4). The bound is set at 0.3, which is that floor with a quarter of headroom. It is there to catch a shunt that is wrong at high frequency, such as a slip in C2, which hardly moves a nanosecond edge because G2 shorts C2 (finding 5). The bound was written here before the row's first run and is not changed afterwards.
