@@ -6,8 +6,14 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import flow, pending
+from . import flow, ladder_bench, pending
+from . import study as study_module
+from .extract.cascade import CascadeError
 from .extract.lumped import ExtractionError
+from .line.fineline import FineLineError
+from .line.foster import FosterError
+from .timing.waveform import WaveformError
+from .views.ladder import LadderError
 from .kit import KitError, format_lef_differences, read_kit
 from .report import histograms, results
 from .spice import SpiceError
@@ -22,16 +28,31 @@ def _run(arguments):
         if unknown:
             raise flow.FlowError(f"unknown corners {', '.join(unknown)}; signoff/lines.toml has {', '.join(corners)}")
         corners = {name: corners[name] for name in wanted}
+    if flow.STUDY_CORNER not in corners:
+        raise flow.FlowError(f"the cascade study runs at {flow.STUDY_CORNER}, so --corners must hold it")
     out = Path(arguments.out)
     studies, differences = flow.run(lines, corners, out / "runs", arguments.jobs)
     for study in studies:
         histograms.plot_recovery(study, out / "plots")
         print(f"{study.label}: " + ", ".join(f"{name} {value:.4g}" for name, value in study.figures.items()))
+
+    lengths = flow.read_lengths(arguments.sample)
+    cascades = flow.cascade_study(studies, flow.STUDY_CORNER, corners[flow.STUDY_CORNER], lengths, out / "study", arguments.jobs)
+    for line in cascades:
+        histograms.plot_cascade(line, out / "plots")
+        print(f"{line.name}: cell length {line.cell_length_um:g} um")
+
     command = "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    report = results.write(studies, differences, command, flow.ROOT)
-    for path in [out / "results.md", *([Path(arguments.report)] if arguments.report else [])]:
+    commit = results.source_commit(flow.ROOT)
+    outputs = [(out / "results.md", results.write(studies, differences, command, flow.ROOT, cascades)),
+               (out / "cascade_rule.toml", study_module.rule_text(cascades, command, commit))]
+    if arguments.report:
+        outputs.append((Path(arguments.report), outputs[0][1]))
+    if arguments.rule:
+        outputs.append((Path(arguments.rule), outputs[1][1]))
+    for path, text in outputs:
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(report)
+        path.write_text(text)
         print(f"wrote {path}")
     return 0
 
@@ -52,6 +73,22 @@ def _bench(arguments):
             print(f"* note: {note}")
         for name, value in study.figures.items():
             print(f"{name} = {value:.12g}")
+    return 0
+
+
+def _bench_ladder(arguments):
+    """Prints the ladder rows for signoff, one set for each line of the sample."""
+    corner = flow.bench_corner()
+    name = os.environ.get("SIGNOFF_CORNER", corner.variant)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "ladders"
+    records, _ = read_kit(corner.variant, corner.temperature_c)
+    sections = [line.section(records) for line in flow.read_sample(arguments.sample)]
+    for section, figures, notes in ladder_bench.run(sections, name, corner, folder, arguments.rule, arguments.jobs):
+        print(f"* {section.name} at {name}, RC {corner.variant}, {corner.temperature_c:g} C, {corner.process} {corner.vdd:g} V")
+        for note in notes:
+            print(f"* note: {note}")
+        for figure, value in figures.items():
+            print(f"{figure} = {value:.12g}")
     return 0
 
 
@@ -79,6 +116,7 @@ def main(argv=None):
     run.add_argument("--corners", help="corners of signoff/lines.toml, with commas between them")
     run.add_argument("--out", default="build/lines")
     run.add_argument("--report", help="also write the report here, e.g. doc/results.md")
+    run.add_argument("--rule", help="also write the cascade rule here, e.g. agate_ladder/data/cascade_rule.toml")
     run.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one for each core)")
     run.set_defaults(handler=_run)
 
@@ -86,6 +124,12 @@ def main(argv=None):
     bench.add_argument("--sample", default="ci")
     bench.add_argument("--jobs", type=int)
     bench.set_defaults(handler=_bench)
+
+    ladders = commands.add_parser("bench-ladder", help="the ladder bench that signoff runs at one corner")
+    ladders.add_argument("--sample", default="ci")
+    ladders.add_argument("--rule", default=str(ladder_bench.RULE_FILE), help="the committed cascade rule")
+    ladders.add_argument("--jobs", type=int)
+    ladders.set_defaults(handler=_bench_ladder)
 
     kit = commands.add_parser("kit", help="print the layer records and the LEF differences")
     kit.add_argument("--variant", default="nominal")
@@ -99,6 +143,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError) as error:
+    except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
+            FineLineError, LadderError, WaveformError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1

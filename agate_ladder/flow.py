@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import study as study_module
 from .extract import closed_forms, lumped, parameters, recovery
 from .kit import VARIANTS, read_kit
 from .line.crosssection import CrossSection, skin_depth_um
@@ -17,6 +18,7 @@ SAMPLE_FILE = ROOT / "signoff" / "sample.toml"
 CORNER_FILE = ROOT / "signoff" / "lines.toml"
 
 TOPOLOGIES = ("I", "II")
+STUDY_CORNER = "tt"
 SHORT_NAMES = {"resistance": "r", "inductance": "l", "conductance": "g", "capacitance": "c"}
 
 
@@ -50,10 +52,26 @@ def read_sample(name, path=SAMPLE_FILE):
         raise FlowError(f"{path}: sample {name!r} is missing or malformed ({error})") from None
 
 
+def read_lengths(name, path=SAMPLE_FILE):
+    """The studied lengths of a sample, in um."""
+    try:
+        lengths = tomllib.loads(Path(path).read_text())["lengths"][name]
+    except FileNotFoundError:
+        raise FlowError(f"{path}: sample file not found") from None
+    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise FlowError(f"{path}: lengths of sample {name!r} are missing or malformed ({error})") from None
+    if not isinstance(lengths, list) or not lengths or not all(
+            isinstance(length, (int, float)) and not isinstance(length, bool) and length > 0 for length in lengths):
+        raise FlowError(f"{path}: lengths of sample {name!r} must be a list of positive numbers")
+    return sorted(float(length) for length in lengths)
+
+
 @dataclass(frozen=True)
 class Corner:
     variant: str
     temperature_c: float
+    process: str
+    vdd: float
 
 
 def configuration_tables(path, root=ROOT, seen=()):
@@ -83,13 +101,15 @@ def read_corners(path=CORNER_FILE, root=ROOT):
     for corner in corners:
         try:
             name, variant, temperature = corner["name"], corner["params"]["rc"], corner["temp"]
+            process, vdd = corner["process"], corner["vdd"]
         except (KeyError, TypeError) as error:
-            raise FlowError(f"{path}: every [[corner]] needs a name, temp and params.rc ({error})") from None
+            raise FlowError(f"{path}: every [[corner]] needs a name, process, vdd, temp and params.rc ({error})") from None
         if variant not in VARIANTS:
             raise FlowError(f"{path}: corner {name} names RC variant {variant!r}, not one of {', '.join(VARIANTS)}")
-        if isinstance(temperature, bool) or not isinstance(temperature, (int, float)):
-            raise FlowError(f"{path}: corner {name} has temp {temperature!r}, not a number")
-        found[name] = Corner(variant, float(temperature))
+        for label, value in (("temp", temperature), ("vdd", vdd)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise FlowError(f"{path}: corner {name} has {label} {value!r}, not a number")
+        found[name] = Corner(variant, float(temperature), process, float(vdd))
     return found
 
 
@@ -148,6 +168,15 @@ def study(section, corner, variant, folder):
     return result
 
 
+def cascade_study(studies, corner_name, corner, lengths, folder, workers=None):
+    """The cascade study of every line at one corner, from that corner's line studies."""
+    lines = [study_module.prepare(found.section, corner_name, found.data, found.cells)
+             for found in studies if found.corner == corner_name]
+    if not lines:
+        raise FlowError(f"the cascade study runs at {corner_name}, and no line was studied there")
+    return study_module.run(lines, lengths, corner, folder, workers or os.cpu_count() or 1)
+
+
 def run(lines, corners, folder, workers=None):
     """Every line at every corner, one ngspice run folder for each; corners maps name to Corner."""
     folder = Path(folder)
@@ -172,14 +201,23 @@ def bench_corner(environment=os.environ):
         raise FlowError("SIGNOFF_RC is not set: every [[corner]] must give params = {rc = \"...\"}")
     if variant not in VARIANTS:
         raise FlowError(f"SIGNOFF_RC is {variant!r}, not one of {', '.join(VARIANTS)}")
-    text = environment.get("SIGNOFF_TEMP")
+    temperature = _number(environment, "SIGNOFF_TEMP", "the wire resistance needs the corner's temperature")
+    vdd = _number(environment, "SIGNOFF_VDD", "the driven benches need the corner's supply")
+    process = environment.get("SIGNOFF_PROCESS")
+    if not process:
+        raise FlowError("SIGNOFF_PROCESS is not set: the driven benches need the corner's device models")
+    return Corner(variant, temperature, process, vdd)
+
+
+def _number(environment, name, why):
+    text = environment.get(name)
     if not text:
-        raise FlowError("SIGNOFF_TEMP is not set: the wire resistance needs the corner's temperature")
+        raise FlowError(f"{name} is not set: {why}")
     try:
-        temperature = float(text)
+        value = float(text)
     except ValueError:
-        raise FlowError(f"SIGNOFF_TEMP is {text!r}, not a temperature in degrees Celsius") from None
-    if not np.isfinite(temperature):
-        raise FlowError(f"SIGNOFF_TEMP is {text!r}, not a temperature in degrees Celsius")
-    return Corner(variant, temperature)
+        raise FlowError(f"{name} is {text!r}, not a number") from None
+    if not np.isfinite(value):
+        raise FlowError(f"{name} is {text!r}, not a number")
+    return value
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). The table below keeps the result of all three. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). Rows B-1 to B-3 were found by the runs of the fine line and cascade study while they were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,18 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - Tests at each limit through the reader and the rule themselves. The LEF reader now also fails on a file without END LIBRARY, a statement without its closing semicolon before END and a byte that is not UTF-8, each naming file and line.
      - tests/test_lumped.py (test_flat_needs_both_r_and_l and test_inductance_just_inside_the_flat_limit, Type-I and Type-II), tests/test_kit.py (test_met3_thickness_against_lef at +10.6 % and +9.4 %, test_garbled_lef_number, test_missing_edge_capacitance, test_truncated_lef) and tests/test_closed_forms.py (test_silicon_conductance_of_met5_spine_by_hand, 2.3614 S/m).
+   * - B-1
+     - The open and short check of the fine line assumed βℓ below π/2 at 500 µm. That holds on met5, but met1 at 0.14 µm is an RC line whose β equals α, and γℓ reaches about 3.2 (1 + j) at 40 GHz, so the principal atanh returns the wrong branch and the check read 134 %.
+     - serious
+     - Z_c is taken with a positive real part, tanh γℓ as Z_sc / Z_c, and the branch of atanh is carried up from 50 MHz, where it is the principal one. Found by the build's own runs, not by a review.
+     - tests/test_fineline.py, test_line_parameters_past_a_quarter_wave (an exact RC line with βℓ past π) and test_open_and_short_check_at_500_um; the signoff row fine_line_twoport.
+   * - B-2
+     - M chosen by the time domain alone is too coarse for the line's AC use. On met1 at 500 µm M = 16 meets 0.1 % in delay and slew, while fine_line_twoport reads 1.09 % there, and the fine line is also the reference of ladder_playback up to 40 GHz.
+     - moderate
+     - M also has to meet 1e-3 in S11 and S21 between M and 2M at every band point, ten times tighter than N_f's 0.01 as 0.1 % is ten times tighter than N_t's 1 %. It gives M = 32 for met1 at 500 µm (0.27 %) and M = 512 at 8000 µm. Found by the build's own runs, not by a review.
+     - tests/test_cascade.py, test_fine_frequency_segments_doubles_until_the_limit; the M column of the cascade study in doc/results.md.
+   * - B-3
+     - The too-few-cells fault (N divided by 4) is not caught. The cell length comes from the shortest studied length (two cells of 250 µm on met1 at 500 µm), so the ladders written at 8000 µm hold four times the cells that their own N_t needs, and with a quarter of them cascade_converged reads at most 0.34 % and ladder_playback at most 0.22 at tt.
+     - moderate
+     - None yet. The rule and the rows are as the plan gives them, and no gate is tightened for the fault's sake. The [[fault]] entry stays, and its miss stands in signoff/pending with these figures.
+     - The [[fault]] entry too_few_cascade_cells, run on every signoff run.

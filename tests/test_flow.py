@@ -13,10 +13,14 @@ from agate_ladder.flow import FlowError, LineSpec
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("missing, message", [("SIGNOFF_RC", "SIGNOFF_RC is not set"), ("SIGNOFF_TEMP", "SIGNOFF_TEMP is not set")])
-def test_bench_stops_without_its_corner(missing, message):
+BENCH_CORNER = {"SIGNOFF_RC": "hrhc", "SIGNOFF_TEMP": "100", "SIGNOFF_VDD": "1.6", "SIGNOFF_PROCESS": "ss"}
+
+
+@pytest.mark.parametrize("missing", list(BENCH_CORNER))
+def test_bench_stops_without_its_corner(missing):
+    message = f"{missing} is not set"
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    environment |= {"SIGNOFF_RC": "hrhc", "SIGNOFF_TEMP": "100"}
+    environment |= BENCH_CORNER
     del environment[missing]
     done = subprocess.run([sys.executable, "-m", "agate_ladder", "bench"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
@@ -28,46 +32,51 @@ def test_bench_stops_without_its_corner(missing, message):
 @pytest.mark.parametrize("value", ["", "typical", "nokit"])
 def test_bench_refuses_other_rc_values(value):
     with pytest.raises(FlowError, match="SIGNOFF_RC"):
-        flow.bench_corner({"SIGNOFF_RC": value, "SIGNOFF_TEMP": "25"})
+        flow.bench_corner(BENCH_CORNER | {"SIGNOFF_RC": value})
 
 
+@pytest.mark.parametrize("name", ["SIGNOFF_TEMP", "SIGNOFF_VDD"])
 @pytest.mark.parametrize("value", ["", "hot", "nan", "25C"])
-def test_bench_refuses_a_garbled_temperature(value):
-    with pytest.raises(FlowError, match="SIGNOFF_TEMP"):
-        flow.bench_corner({"SIGNOFF_RC": "nominal", "SIGNOFF_TEMP": value})
+def test_bench_refuses_a_garbled_number(name, value):
+    with pytest.raises(FlowError, match=name):
+        flow.bench_corner(BENCH_CORNER | {name: value})
 
 
-def test_bench_corner_reads_both():
-    assert flow.bench_corner({"SIGNOFF_RC": "lrlc", "SIGNOFF_TEMP": "-40"}) == flow.Corner("lrlc", -40.0)
+def test_bench_corner_reads_all():
+    assert flow.bench_corner(BENCH_CORNER) == flow.Corner("hrhc", 100.0, "ss", 1.6)
 
 
 def test_corners_follow_the_kit_extraction():
     # the corners stand in the locked limits that signoff/lines.toml includes
-    assert flow.read_corners() == {"tt": flow.Corner("nominal", 25.0), "ss": flow.Corner("hrhc", 100.0),
-                                   "ff": flow.Corner("lrlc", -40.0)}
+    assert flow.read_corners() == {"tt": flow.Corner("nominal", 25.0, "tt", 1.8), "ss": flow.Corner("hrhc", 100.0, "ss", 1.6),
+                                   "ff": flow.Corner("lrlc", -40.0, "ff", 1.95)}
 
 
 def test_corner_without_rc_or_temperature_fails(tmp_path):
     path = tmp_path / "lines.toml"
-    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    head = '[[corner]]\nname = "tt"\nprocess = "tt"\n'
+    path.write_text(head + 'vdd = 1.8\ntemp = 25\n')
     with pytest.raises(FlowError, match="params.rc"):
         flow.read_corners(path)
-    path.write_text('[[corner]]\nname = "tt"\nparams = {rc = "nominal"}\n')
+    path.write_text(head + 'vdd = 1.8\nparams = {rc = "nominal"}\n')
     with pytest.raises(FlowError, match="temp"):
         flow.read_corners(path)
-    path.write_text('[[corner]]\nname = "tt"\ntemp = "warm"\nparams = {rc = "nominal"}\n')
+    path.write_text(head + 'temp = 25\nparams = {rc = "nominal"}\n')
+    with pytest.raises(FlowError, match="vdd"):
+        flow.read_corners(path)
+    path.write_text(head + 'vdd = 1.8\ntemp = "warm"\nparams = {rc = "nominal"}\n')
     with pytest.raises(FlowError, match="warm"):
         flow.read_corners(path)
-    path.write_text('[[corner]]\nname = "tt"\ntemp = 25\nparams = {rc = "typical"}\n')
+    path.write_text(head + 'vdd = 1.8\ntemp = 25\nparams = {rc = "typical"}\n')
     with pytest.raises(FlowError, match="typical"):
         flow.read_corners(path)
 
 
 def test_corners_through_an_include(tmp_path):
-    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "ss"\ntemp = 100\nparams = {rc = "hrhc"}\n')
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\nparams = {rc = "hrhc"}\n')
     path = tmp_path / "lines.toml"
     path.write_text('include = "limits.toml"\n')
-    assert flow.read_corners(path, root=tmp_path) == {"ss": flow.Corner("hrhc", 100.0)}
+    assert flow.read_corners(path, root=tmp_path) == {"ss": flow.Corner("hrhc", 100.0, "ss", 1.6)}
     path.write_text('include = "nosuch.toml"\n')
     with pytest.raises(FlowError, match="nosuch.toml"):
         flow.read_corners(path, root=tmp_path)

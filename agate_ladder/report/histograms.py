@@ -1,13 +1,18 @@
-"""Histograms of the recovery error over the band."""
+"""Histograms of the recovery error over the band, and plots of the cascade study."""
 
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from ..extract import cascade  # noqa: E402
 from ..extract.recovery import PAPER_WORST_PCT, QUANTITIES  # noqa: E402
+from ..line import fineline  # noqa: E402
+from ..timing.waveform import worst  # noqa: E402
+from ..views import ladder  # noqa: E402
 
 
 def plot_recovery(study, folder):
@@ -32,3 +37,38 @@ def plot_recovery(study, folder):
         plt.close(figure)
         written.append(path)
     return written
+
+
+def plot_cascade(line, folder):
+    """S21 of the written ladders against the fine line, and the change from N to 2N, for each length."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = line.data.frequency
+    lengths = sorted({length for length, _ in line.lengths})
+    figure, axes = plt.subplots(1, 2, figsize=(12, 4))
+    for length in lengths:
+        first = line.lengths[(length, "I")]
+        fine = fineline.build(line.section, length, 2 * first.segments, line.forms)
+        reference = ladder.abcd_to_s(fine.abcd(frequency))[:, 1, 0]
+        axes[0].semilogx(frequency, 20 * np.log10(np.abs(reference)), color="black", linewidth=0.8)
+        for topology, style in (("I", "-"), ("II", ":")):
+            found = line.lengths[(length, topology)]
+            model = cascade.s_parameters(line.cells[topology], length, found.written, frequency)[:, 1, 0]
+            axes[0].semilogx(frequency, 20 * np.log10(np.abs(model)), style, label=f"{length:g} µm, Type-{topology}, N = {found.written}")
+            for form, edges, marker in (("π", found.edges, "o"), ("paper", found.paper_edges, "x")):
+                counts = [n for n in cascade.COUNTS if n in edges and 2 * n in edges]
+                changes = [100 * max(worst(edges[n], edges[2 * n])) for n in counts]
+                axes[1].loglog(counts, changes, marker=marker, linestyle=style, label=f"{length:g} µm, Type-{topology}, {form}")
+    axes[0].set_xlabel("frequency (Hz)")
+    axes[0].set_ylabel("|S21| (dB), 50 Ω ports; black: fine line")
+    axes[0].legend(fontsize="x-small")
+    axes[1].axhline(100 * cascade.TIME_LIMIT, color="tab:red", linestyle="--")
+    axes[1].set_xlabel("cells N")
+    axes[1].set_ylabel("far-end delay or slew, N against 2N (%)")
+    axes[1].legend(fontsize="x-small")
+    figure.suptitle(f"{line.name}, cascade study at {line.corner}")
+    figure.tight_layout()
+    path = folder / f"cascade_{line.name}_{line.corner}.png"
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return path

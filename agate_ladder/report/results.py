@@ -2,10 +2,12 @@
 
 import subprocess
 
+from ..extract.cascade import LARGEST_COUNT, rule
 from ..extract.recovery import PAPER_WORST_PCT, QUANTITIES
 from ..kit import format_lef_differences
 
 TOPOLOGY_LABELS = {"I": "type1", "II": "type2"}
+UNSEEN_LENGTHS_UM = (700.0, 1500.0, 3000.0, 6000.0)
 
 
 def source_commit(root):
@@ -33,7 +35,60 @@ def _corner(study):
     return f"{study.corner} ({study.variant}, {study.section.record.temperature_c:g} °C)"
 
 
-def write(studies, differences, command, root):
+def _count(value):
+    return f"> {LARGEST_COUNT}" if value is None else str(value)
+
+
+def _cascade_section(cascades):
+    corner = cascades[0].corner
+    lines = [
+        "",
+        "## Cascade study",
+        "",
+        f"At {corner}, from the same run, with agate_buf_8 driving behind agate_buf_2 and agate_inv_4 loading, at",
+        "transistor level. N_f is the smallest N whose S11 and S21 (50 Ω ports) lie within 0.01 of 2N's at every",
+        "band point, and N_t the smallest N whose far-end delay and slew lie within 1 % of 2N's, both for the",
+        "symmetric π cell that the written ladders use and for the paper's series-then-shunt cell (section III",
+        "gives 4 cells at 500 µm and 32 at 8000 µm). N is the written ladder's count by the cascade rule, and M",
+        "the fine line's, the smallest from 8 N up whose S11 and S21 lie within 1e-3 and whose delay and slew",
+        "lie within 0.1 % of 2M's. The last four columns are the lumped model's own error against the fine line",
+        "of 2M segments: the largest complex S11 or S21 difference on the band, the largest S21 difference from",
+        "10 GHz, and the far-end delay and slew in percent. Type-I and Type-II have the same merged impedance, so",
+        "their rows agree. Where a line passes almost nothing at the top of the band, S21 hardly moves with N and",
+        "a cell that starts with its series branch keeps S11 near 1, so a small N_f of the paper's cell there says",
+        "little.",
+        "",
+        "| Line | Length (µm) | Type | N_f π | N_f paper | N_t π | N_t paper | N | M | M to 2M (%) | S on the band | S21 from 10 GHz | Delay (%) | Slew (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for line in cascades:
+        for (length, topology), found in sorted(line.lengths.items()):
+            lines.append(
+                f"| {line.name} | {length:g} | {topology} | {_count(found.frequency_count)} | {_count(found.paper_frequency_count)} | "
+                f"{_count(found.time_count)} | {_count(found.paper_time_count)} | {found.written} | {found.segments} | "
+                f"{100 * found.fine_change:.2g} | {found.s_error:.3g} | {found.playback_error:.3g} | "
+                f"{100 * found.delay_error:.3g} | {100 * found.slew_error:.3g} |")
+    lines += [
+        "",
+        "The cascade rule is N = max(2, ⌈ℓ / ℓ_cell⌉), where ℓ_cell is the longest cell that met the time-domain",
+        "criterion at every studied length of the line, over both types.",
+        "",
+        "| Line | ℓ_cell (µm) | N at 700 µm | N at 1500 µm | N at 3000 µm | N at 6000 µm |",
+        "|---|---|---|---|---|---|",
+    ]
+    for line in cascades:
+        counts = " | ".join(str(rule(length, line.cell_length_um)) for length in UNSEEN_LENGTHS_UM)
+        lines.append(f"| {line.name} | {line.cell_length_um:g} | {counts} |")
+    beyond = [f"- {line.name} at {length:g} µm, Type-{topology}: N_t needs more than {LARGEST_COUNT} cells"
+              for line in cascades for length, topology in line.beyond]
+    beyond += [f"- {line.name} at {length:g} µm, Type-{topology}: N_f needs more than {LARGEST_COUNT} cells"
+               for line in cascades for (length, topology), found in sorted(line.lengths.items()) if found.frequency_count is None]
+    if beyond:
+        lines += ["", "Lengths that need more than 128 cells, listed in signoff/pending:", "", *beyond]
+    return lines
+
+
+def write(studies, differences, command, root, cascades=()):
     lines = [
         "# Line results",
         "",
@@ -115,6 +170,9 @@ def write(studies, differences, command, root):
     for study in studies:
         for topology, cell in study.cells.items():
             lines.append(f"| {study.section.name} | {_corner(study)} | {topology} | {_elements(cell)} |")
+
+    if cascades:
+        lines += _cascade_section(cascades)
 
     notes = [f"- {study.label}: {note}" for study in studies for note in study.notes]
     if notes:

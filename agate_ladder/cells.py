@@ -1,0 +1,167 @@
+"""Our driver cells: their netlists in cells/ and the kit's device models they are simulated with."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import KitError
+from .kit.reader import kit_root
+from .spice import SpiceError
+
+CELL_FOLDER = Path(__file__).resolve().parent.parent / "cells"
+DRIVES = (1, 2, 4, 8)
+INVERTERS = tuple(f"agate_inv_{drive}" for drive in DRIVES)
+BUFFERS = tuple(f"agate_buf_{drive}" for drive in DRIVES)
+CELLS = INVERTERS + BUFFERS
+
+# port order of the kit's hd cells
+INVERTER_PINS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+BUFFER_PINS = ("A", "VGND", "VNB", "VPB", "VPWR", "X")
+
+DEVICE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+LENGTH_UM = 0.15
+
+MODEL_LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+MODEL_SECTIONS = ("tt", "ss", "ff")
+
+_NUMBER = r"[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?"
+_DEVICE = re.compile(rf"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=({_NUMBER})\s+l=({_NUMBER})$", re.I)
+
+
+class CellError(SpiceError):
+    """A cell netlist that is missing, or that does not read as one subcircuit of ours."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    width_um: float
+    length_um: float
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    pins: tuple
+    devices: tuple
+    text: str
+
+
+def pins(name):
+    check_name(name)
+    return INVERTER_PINS if name in INVERTERS else BUFFER_PINS
+
+
+def output_pin(name):
+    return pins(name)[-1]
+
+
+def is_inverting(name):
+    check_name(name)
+    return name in INVERTERS
+
+
+def include_lines(names):
+    """Deck lines that read the netlists of the named cells, each checked first."""
+    for name in names:
+        read_cell(name)
+    return [f".include {netlist_path(name)}" for name in names]
+
+
+def check_name(name):
+    if name not in CELLS:
+        raise CellError(f"unknown cell '{name}', expected one of {', '.join(CELLS)}")
+
+
+def netlist_path(name):
+    check_name(name)
+    return CELL_FOLDER / f"{name}.spice"
+
+
+def read_cell(name, path=None):
+    """The netlist of one cell, checked line by line against the form of cells/*.spice."""
+    expected = pins(name)
+    path = Path(path) if path is not None else netlist_path(name)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CellError(f"{path}: cannot read the netlist of {name} ({error})") from None
+
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise CellError(f"{path}:1: the netlist does not start with a title comment")
+
+    found_pins = None
+    ended = False
+    devices = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{number}"
+        keyword = words[0].lower()
+
+        if ended:
+            raise CellError(f"{where}: '{line.strip()}' after .ends")
+        if keyword == ".subckt":
+            if found_pins is not None:
+                raise CellError(f"{where}: a second .subckt; a cell file holds one")
+            if len(words) < 2 or words[1] != name:
+                raise CellError(f"{where}: .subckt {' '.join(words[1:2])} in the file of {name}")
+            found_pins = tuple(words[2:])
+            if found_pins != expected:
+                raise CellError(f"{where}: {name} has pins {' '.join(found_pins)}, expected {' '.join(expected)}")
+        elif keyword == ".ends":
+            if found_pins is None:
+                raise CellError(f"{where}: .ends before .subckt")
+            if len(words) > 2 or (len(words) == 2 and words[1] != name):
+                raise CellError(f"{where}: '{line.strip()}' does not close {name}")
+            ended = True
+        elif found_pins is None:
+            raise CellError(f"{where}: '{line.strip()}' before .subckt {name}")
+        else:
+            devices.append(read_device(line, where))
+
+    if found_pins is None:
+        raise CellError(f"{path}: no .subckt {name}")
+    if not ended:
+        raise CellError(f"{path}: no .ends after .subckt {name}")
+    if not devices:
+        raise CellError(f"{path}: {name} holds no devices")
+    return Cell(name, found_pins, tuple(devices), text)
+
+
+def read_device(line, where):
+    match = _DEVICE.match(line.strip())
+    if not match:
+        raise CellError(f"{where}: '{line.strip()}' is not a device line 'Xname d g s b model w=um l=um'")
+    name, drain, gate, source, body, model, width, length = match.groups()
+    if model not in DEVICE_MODELS:
+        raise CellError(f"{where}: device {name} is a {model}, expected one of {', '.join(DEVICE_MODELS)}")
+    if float(length) != LENGTH_UM:
+        raise CellError(f"{where}: device {name} has l={length}, expected {LENGTH_UM} um")
+    return Device(name, drain, gate, source, body, model, float(width), float(length))
+
+
+def model_library(pdk="sky130A", pdk_root=None):
+    path = kit_root(pdk, pdk_root) / MODEL_LIBRARY
+    if not path.is_file():
+        raise KitError(f"{path}: the kit's combined SPICE model library not found")
+    return path
+
+
+def model_lines(section, pdk="sky130A", pdk_root=None):
+    """Deck lines that load the kit's device models of one process corner."""
+    if section not in MODEL_SECTIONS:
+        raise KitError(f"unknown model corner '{section}', expected one of {', '.join(MODEL_SECTIONS)}")
+    path = model_library(pdk, pdk_root)
+    if not re.search(rf"^\.lib\s+{section}\s*$", path.read_text(errors="replace"), re.M | re.I):
+        raise KitError(f"{path}: no .lib {section} section")
+
+    # The library sets scale=1.0u itself, so w and l in the cell netlists are in um.
+    return [f".lib {path} {section}"]

@@ -1,0 +1,109 @@
+"""Transistor-level runs of lines behind our driver cells, one rising and one falling edge each."""
+
+from dataclasses import dataclass
+
+from .. import cells, spice
+from .waveform import WaveformError, measure_edge, settled
+
+PRE_DRIVER = "agate_buf_2"
+LOAD = "agate_inv_4"
+RAMP_S = 50e-12
+FIRST_EDGE_S = 0.2e-9
+
+# Window sizing. The estimate is an Elmore time constant with a driver resistance that errs
+# high, and each half-window holds this many of them, so that the far end settles to 0.1 %
+# of the rail before the next edge; the bench checks that it did.
+DRIVE_ONE_RESISTANCE_OHM = 10e3
+LOAD_CAPACITANCE_F = 10e-15
+TIME_CONSTANTS = 12
+SHORTEST_HALF_S = 1e-9
+POINTS_PER_HALF = 1000
+RELTOL = 1e-5
+
+
+@dataclass(frozen=True)
+class DrivenLine:
+    """A line subcircuit with pins (near far gnd), its driver, and its total R and C for the window."""
+
+    label: str
+    subckt: str
+    name: str
+    driver: str
+    resistance_ohm: float
+    capacitance_f: float
+
+
+def drive_strength(driver):
+    return int(driver.rsplit("_", 1)[1])
+
+
+def time_constant(line):
+    driver = DRIVE_ONE_RESISTANCE_OHM / drive_strength(line.driver)
+    total = line.capacitance_f + LOAD_CAPACITANCE_F
+    return driver * total + line.resistance_ohm * (line.capacitance_f / 2 + LOAD_CAPACITANCE_F)
+
+
+def half_window(lines):
+    return max(SHORTEST_HALF_S, TIME_CONSTANTS * max(time_constant(line) for line in lines))
+
+
+def deck(lines, corner, title):
+    """One deck with every line behind its own pre-driver and driver, all fed by one ramp."""
+    if not lines:
+        raise ValueError("no line to drive")
+    names = [line.name for line in lines]
+    if len(set(names)) != len(names):
+        raise ValueError(f"subcircuit names repeat: {', '.join(names)}")
+    half = half_window(lines)
+    rise, fall = FIRST_EDGE_S, FIRST_EDGE_S + half
+    stop = FIRST_EDGE_S + 2 * half
+    number = spice.number
+    ramp = " ".join(number(value) for value in (0, 0, rise, 0, rise + RAMP_S, corner.vdd, fall, corner.vdd, fall + RAMP_S, 0))
+
+    used = sorted({PRE_DRIVER, LOAD, *(line.driver for line in lines)})
+    instances, vectors = [], ["v(in)"]
+    for k, line in enumerate(lines):
+        instances += [
+            f"Xpre{k} in 0 0 vpwr vpwr drive{k} {PRE_DRIVER}",
+            f"Xdrv{k} drive{k} 0 0 vpwr vpwr near{k} {line.driver}",
+            f"Xline{k} near{k} far{k} 0 {line.name}",
+            f"Xload{k} far{k} 0 0 vpwr vpwr load{k} {LOAD}",
+        ]
+        vectors += [f"v(drive{k})", f"v(far{k})"]
+    text = spice.render(
+        "driven_lines.sp", title=title, models="\n".join(cells.model_lines(corner.process)),
+        cells="\n".join(cells.include_lines(used)), lines="\n".join(line.subckt for line in lines),
+        temperature=f"{corner.temperature_c:g}", reltol=f"{RELTOL:g}", vdd=number(corner.vdd), ramp=ramp,
+        instances="\n".join(instances), step=number(half / POINTS_PER_HALF), stop=number(stop),
+        maxstep=number(half / POINTS_PER_HALF), vectors=" ".join(vectors))
+    return text, (rise, fall, stop)
+
+
+def edges(vectors, lines, corner, times):
+    """Rising and falling far-end edges of each line, after checking that each half settled."""
+    rise, fall, stop = times
+    time = vectors["time"].real
+    if not abs(time[-1] - stop) <= 1e-9 * stop:
+        raise WaveformError(f"the run ends at {time[-1]:.6g} s, not at {stop:.6g} s")
+    stop = time[-1]
+    found = []
+    for k, line in enumerate(lines):
+        source, target = vectors[f"v(drive{k})"].real, vectors[f"v(far{k})"].real
+        inverting = cells.is_inverting(line.driver)
+        first, second = ("fall", "rise") if inverting else ("rise", "fall")
+        high, low = corner.vdd, 0.0
+        first_rail, second_rail = (low, high) if inverting else (high, low)
+        settled(time, target, corner.vdd, rise, second_rail, f"{line.label} before the first edge")
+        settled(time, target, corner.vdd, fall, first_rail, f"{line.label} before the second edge")
+        settled(time, target, corner.vdd, stop, second_rail, f"{line.label} at the end")
+        found.append([
+            measure_edge(time, source, target, corner.vdd, rise, fall, first, f"{line.label} first edge"),
+            measure_edge(time, source, target, corner.vdd, fall, stop, second, f"{line.label} second edge"),
+        ])
+    return found
+
+
+def run(lines, corner, folder, title="driven lines"):
+    text, times = deck(lines, corner, title)
+    vectors = spice.run(text, folder, "driven")
+    return edges(vectors, lines, corner, times)

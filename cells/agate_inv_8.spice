@@ -1,0 +1,20 @@
+* agate_inv_8: Y = !A, eight fingers of the hd inv_1 devices
+* w and l in um, under the scale=1.0u that the kit's model library sets
+.subckt agate_inv_8 A VGND VNB VPB VPWR Y
+Xout_n1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xout_p1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+Xout_n2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xout_p2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+Xout_n3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xout_p3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+Xout_n4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xout_p4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+Xout_n5 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xout_p5 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+Xout_n6 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xout_p6 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+Xout_n7 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xout_p7 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+Xout_n8 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xout_p8 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends agate_inv_8

@@ -6,7 +6,11 @@ We describe each metal layer as a shielded spine: the signal runs between two VS
 
 From those we take the lumped cells of "Wideband Lumped Element Model for On-Chip Interconnects on Lossy Silicon Substrate" (Sun et al.), section II, in both the Type-I and Type-II forms, with no optimisation. The limits of eq. 1 and 3 are taken at the band edges. The merged forms of eq. 2 and 4 give the recovery error over the band, which we report next to the paper's figures. Each kind of figure is also held to a hand calculation: R at 50 MHz (with the temperature factor applied by the hand check's own code), C at 50 MHz (from the layer record's own fields), L at 40 GHz and G at 40 GHz.
 
-The fine line, the cascaded ladders, our own driver cells and their Liberty, the SPEF view and the departure report come next. What is not built yet stands in `signoff/pending`.
+For whole lines, both branches of a segment are reduced exactly to Foster forms from the eigenvalues of the filament matrices and of the silicon mesh (series R0 and L∞ with parallel R-L sections, and C∞ with series R-C branches). Branches whose poles lie above 100 times the top of the band are folded into R0, L∞ or C∞, and branches whose largest effect over the band is small are dropped, folded or merged, cheapest first, while their summed effect stays within 1e-5. The truncated forms stay within 1e-4 of the full networks over the band (met5 at 4 µm keeps 15 of 104 series sections and 2 of 22 shunt branches). The fine line is M symmetric segments of these forms (half a shunt, the series branch, half a shunt).
+
+The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N is chosen by the cascade rule N = max(2, ⌈ℓ / ℓ_cell⌉), where ℓ_cell is the longest cell whose far-end delay and slew lie within 1 % of twice as many cells at every studied length, at tt, with our agate_buf_8 driving and agate_inv_4 loading at transistor level. The fine line's M starts at 8 N and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
+
+The drivers' Liberty, the SPEF view and the departure report come next. What is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -17,11 +21,11 @@ python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && build/v
 build/venv/bin/python -m pytest
 ```
 
-The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`. It writes run folders, histograms and `results.md` under `build/lines/`. `--report doc/results.md` renews the committed report. The second command runs the tests.
+The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`, and the cascade study at tt on the sample's lengths. It writes run folders, plots, `results.md` and `cascade_rule.toml` under `build/lines/`. `--report doc/results.md` renews the committed report, and `--rule agate_ladder/data/cascade_rule.toml` renews the committed cascade rule that the ladder bench reads. The second command runs the tests.
 
 ## Sign-off
 
-The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) at the corners tt, ss and ff and judges its figures by the rows of that file. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. The bench takes its corner from SIGNOFF_RC (the Magic variant) and SIGNOFF_TEMP, and stops with an error when either is missing.
+The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) and the ladder bench (`python -m agate_ladder bench-ladder`) at the corners tt, ss and ff and judges their figures by the rows of that file. The ladder bench takes N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. The bench takes its corner from SIGNOFF_RC (the Magic variant) and SIGNOFF_TEMP, and stops with an error when either is missing.
 
 The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests, builds the CI sample afresh, runs that sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row.
 
@@ -40,6 +44,11 @@ Each corner's temperature sets the wire resistance as above. The silicon and oxi
 | loop_inductance | L at 40 GHz against the coplanar loop inductance with surface inductance, where the metal is thicker than two skin depths | 20 % |
 | silicon_conductance | G at 40 GHz against the oxide in series with a strip on a grounded silicon slab | 20 % |
 | recovery_{r,l,g,c}_type{1,2} | worst recovery error over the band | the paper's 2.9, 1.2, 4.7 and 2.0 %, stretch rows for comparison only |
+| fine_line_twoport | R, L, G and C of the fine line at 500 µm from its open and shorted input impedances against the one-segment values, complex | 0.5 % |
+| cascade_converged | written ladder against 128 cells at 8000 µm, far-end delay and slew behind agate_buf_8 | 1 % |
+| ladder_playback | written ladder against the fine line in ngspice, complex S21 difference from 10 GHz, 50 Ω ports, at 500 and 8000 µm | 0.3 |
+
+The bound of ladder_playback is ours, and `doc/specification.md` gives its reason.
 
 The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
 
@@ -52,19 +61,27 @@ The planted faults are patches under `tests/faults/` that signoff applies to a c
 | mesh_left_fringe_misplaced | the left edge's fringe share measured from the wrong edge | `tests/test_mesh_symmetry.py` |
 | mesh_dual_width_shifted | the cell width behind each vertical silicon branch taken one column to the left | `tests/test_mesh_symmetry.py` |
 | mesh_left_ground_dropped | the grounded branches of the slab's left side left out | `tests/test_mesh_symmetry.py` |
+| too_few_cascade_cells | the cascade rule's N divided by 4 | row cascade_converged, not caught and listed in `signoff/pending` with its figures |
+
+The fourth row is a known miss. The cell length comes from the 500 µm lines, which need two cells of 250 µm on met1, so the written ladders at 8000 µm hold four times the cells that their own convergence needs, and a quarter of them still meets every row.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `agate_ladder/kit/` | Magic tech file and LEF reader |
-| `agate_ladder/line/` | cross-section, filaments, silicon mesh, partial inductance, one-segment decks |
-| `agate_ladder/extract/` | line parameters, lumped cells, recovery, closed forms |
-| `agate_ladder/report/` | histograms and the results report |
+| `agate_ladder/kit/` | Magic tech file, LEF and metal resistor model readers |
+| `agate_ladder/line/` | cross-section, filaments, silicon mesh, partial inductance, one-segment decks, Foster forms, fine line |
+| `agate_ladder/extract/` | line parameters, lumped cells, recovery, closed forms, cascade counts and rule |
+| `agate_ladder/views/` | ladder subcircuits and their two-ports |
+| `agate_ladder/timing/` | driven-line runs and edge measurements |
+| `agate_ladder/study.py`, `agate_ladder/ladder_bench.py` | the cascade study and the ladder bench |
+| `agate_ladder/data/` | the committed cascade rule, generated by the main job |
+| `agate_ladder/report/` | histograms, cascade plots and the results report |
+| `cells/` | our driver cells |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, CI sample and the pending list |
 | `tests/` | tests, with inputs we wrote in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | results and the design review table |
+| `doc/` | results, the specification table and the design review table |
 
 ## Costs
 
