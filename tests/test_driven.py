@@ -1,0 +1,73 @@
+import pytest
+
+from agate_ladder import flow
+from agate_ladder.timing import driven
+from agate_ladder.timing.waveform import WaveformError
+
+# a 2 mm RC line in 8 pi sections: 1 kohm and 400 fF in all
+RC_LINE = """.subckt rc_line near far ref
+R1 near n1 125
+R2 n1 n2 125
+R3 n2 n3 125
+R4 n3 n4 125
+R5 n4 n5 125
+R6 n5 n6 125
+R7 n6 n7 125
+R8 n7 far 125
+C0 near ref 25f
+C1 n1 ref 50f
+C2 n2 ref 50f
+C3 n3 ref 50f
+C4 n4 ref 50f
+C5 n5 ref 50f
+C6 n6 ref 50f
+C7 n7 ref 50f
+C8 far ref 25f
+.ends rc_line
+"""
+
+
+def line(driver, name="rc_line", text=RC_LINE):
+    return driven.DrivenLine(f"{name} behind {driver}", text.replace("rc_line", name), name, driver, 1000.0, 400e-15)
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return flow.read_corners()["tt"]
+
+
+def test_window_holds_twelve_time_constants():
+    # 10 kohm / 8 x (400 + 10) fF + 1 kohm x (200 + 10) fF = 722.5 ps, twelve of them
+    found = line("agate_buf_8")
+    assert driven.time_constant(found) == pytest.approx(722.5e-12)
+    assert driven.half_window([found]) == pytest.approx(12 * 722.5e-12)
+    short = driven.DrivenLine("short", RC_LINE, "rc_line", "agate_buf_8", 1.0, 1e-15)
+    assert driven.half_window([short]) == driven.SHORTEST_HALF_S
+
+
+def test_deck_refuses_repeated_names_and_no_lines(tt):
+    with pytest.raises(ValueError, match="repeat"):
+        driven.deck([line("agate_buf_8"), line("agate_inv_4")], tt, "twice")
+    with pytest.raises(ValueError, match="no line"):
+        driven.deck([], tt, "none")
+
+
+def test_edges_follow_the_driver_function(tt, tmp_path):
+    # a buffer's far end rises on the first edge, an inverter's falls
+    found = driven.run([line("agate_buf_8", "rc_buf"), line("agate_inv_4", "rc_inv")], tt, tmp_path)
+    (buffer_rise, buffer_fall), (inverter_fall, inverter_rise) = found
+    assert (buffer_rise.sense, buffer_fall.sense) == ("rise", "fall")
+    assert (inverter_fall.sense, inverter_rise.sense) == ("fall", "rise")
+    for edge in (buffer_rise, buffer_fall, inverter_fall, inverter_rise):
+        # the line alone gives 0.377 R C = 151 ps and its slew about 0.9 R C = 360 ps
+        assert 100e-12 < edge.delay_s < 2e-9
+        assert 200e-12 < edge.slew_s < 3e-9
+    # the inverter of drive 4 is weaker than the buffer of drive 8
+    assert inverter_fall.delay_s > buffer_fall.delay_s - 100e-12
+
+
+def test_too_short_a_window_fails(tt, tmp_path, monkeypatch):
+    monkeypatch.setattr(driven, "TIME_CONSTANTS", 1)
+    monkeypatch.setattr(driven, "SHORTEST_HALF_S", 0.2e-9)
+    with pytest.raises(WaveformError):
+        driven.run([line("agate_buf_8")], tt, tmp_path)

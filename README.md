@@ -85,7 +85,7 @@ The fourth row is a known miss. The cell length comes from the 500 µm lines, wh
 
 ## Costs
 
-Each deck was timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The CI sample holds three lines, and each is run at three corners twice, once by the main job and once by signoff's bench.
+The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The others were timed inside the runs of the cascade study and its tests, with other jobs on the machine. The CI sample holds three lines, and each is run at three corners twice, once by the main job and once by signoff's bench.
 
 | Run | Size | Cost |
 |---|---|---|
@@ -95,13 +95,17 @@ Each deck was timed alone on one core (`taskset -c 0`) with ngspice 45, deck wri
 | Shunt deck, met1 at 0.14 µm | 2,409 mesh nodes | 1.7 s |
 | Shunt deck, met5 at 1.6 µm | 1,122 mesh nodes | 0.3 s |
 | Shunt deck, met5 at 4 µm | 774 mesh nodes | 0.2 s |
+| Foster decks of one segment, truncated | 1 to 15 series sections, 2 shunt branches | 0.01 to 0.03 s |
+| Loading the sky130 device models | one ngspice process | about 10 s |
+| Cascade counts, one stage at one length | 4 sets of ladders of 1 to 16 cells behind their drivers | 15 to 20 s, mostly the model load |
+| Fine line against 2M, met5 at 4 µm, 8000 µm | 256 and 512 segments and two written ladders | 173 s, with other runs on the machine |
 
-The stage times below are wall times of one `.ci/run` on a clean clone, limited to two cores with `taskset -c 0,1`, as the script prints them. Two cores give at most twice that in core-minutes.
+The stage times below are wall times of one `.ci/run` on a clean clone at commit a986ced, limited to two cores with `taskset -c 0,1` while other jobs shared the machine, as the script prints them. Two cores give at most twice that in core-minutes.
 
 | CI stage | Runs | Wall time on two cores |
 |---|---|---|
-| Python set-up | venv and pip | 56 s |
-| Tests | 106 tests, 19 ngspice runs | 12 s |
-| Main job on the CI sample | 3 lines × 3 corners × 2 decks | 39 s |
-| signoff run signoff/lines.toml | the same 18 decks, and three faults (two of them rerun one row's 18 decks) | 70 s |
-| Whole `.ci/run` | | 177 s, at most 6 core-minutes against a budget of 90 |
+| Python set-up | venv and pip | about 50 s |
+| Tests | 466 tests, about 150 ngspice runs | 46 s |
+| Main job on the CI sample | 3 lines × 3 corners × 2 AC decks, and the cascade study at tt on 500 and 8000 µm (ladders of 1 to 256 cells and fine lines of up to 1,024 segments behind agate_buf_8) | 538 s |
+| signoff run signoff/lines.toml | the line bench and the ladder bench at three corners, and eight faults (four rerun one row's bench at three corners) | 293 s |
+| Whole `.ci/run` | | 928 s, at most 31 core-minutes against a budget of 90 |
