@@ -1,4 +1,4 @@
-"""Our driver cells: their netlists in cells/ and the kit's device models they are simulated with."""
+"""Our cells: their netlists in cells/, their logic, and the kit's device models they are simulated with."""
 
 import re
 from dataclasses import dataclass
@@ -12,11 +12,18 @@ CELL_FOLDER = Path(__file__).resolve().parent.parent / "cells"
 DRIVES = (1, 2, 4, 8)
 INVERTERS = tuple(f"agate_inv_{drive}" for drive in DRIVES)
 BUFFERS = tuple(f"agate_buf_{drive}" for drive in DRIVES)
-CELLS = INVERTERS + BUFFERS
+DRIVERS = INVERTERS + BUFFERS
+GATES = ("agate_nand2_1", "agate_nor2_1")
+CELLS = DRIVERS + GATES
 
 # port order of the kit's hd cells
 INVERTER_PINS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 BUFFER_PINS = ("A", "VGND", "VNB", "VPB", "VPWR", "X")
+GATE_PINS = ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y")
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+
+# Liberty function of each gate
+GATE_FUNCTIONS = {"agate_nand2_1": "!(A&B)", "agate_nor2_1": "!(A|B)"}
 
 DEVICE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 LENGTH_UM = 0.15
@@ -52,17 +59,47 @@ class Cell:
     text: str
 
 
+@dataclass(frozen=True)
+class Logic:
+    inputs: tuple
+    output: str
+    function: str
+
+
 def pins(name):
     check_name(name)
-    return INVERTER_PINS if name in INVERTERS else BUFFER_PINS
+    if name in INVERTERS:
+        return INVERTER_PINS
+    if name in BUFFERS:
+        return BUFFER_PINS
+    return GATE_PINS
 
 
 def output_pin(name):
     return pins(name)[-1]
 
 
+def input_pins(name):
+    return tuple(pin for pin in pins(name)[:-1] if pin not in SUPPLY_PINS)
+
+
+def logic(name):
+    """Inputs, output and the Liberty function of one cell."""
+    if name in INVERTERS:
+        function = "!A"
+    elif name in BUFFERS:
+        function = "A"
+    else:
+        check_name(name)
+        function = GATE_FUNCTIONS[name]
+    return Logic(input_pins(name), output_pin(name), function)
+
+
 def is_inverting(name):
+    """Whether a one-input cell inverts. A gate of two inputs is refused, since that depends on the other input."""
     check_name(name)
+    if name in GATES:
+        raise CellError(f"{name} has two inputs, so it is neither an inverter nor a buffer")
     return name in INVERTERS
 
 

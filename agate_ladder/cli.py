@@ -1,6 +1,8 @@
 """The agate-ladder command line."""
 
 import argparse
+import json
+from concurrent.futures import ThreadPoolExecutor
 import os
 import shlex
 import sys
@@ -8,6 +10,11 @@ from pathlib import Path
 
 from . import flow, ladder_bench, pending
 from . import study as study_module
+from . import library
+from .charact import kitcells
+from .charact.logic import CharacterisationError
+from .timing import axes
+from .views import verilog
 from .extract.cascade import CascadeError
 from .extract.lumped import ExtractionError
 from .line.fineline import FineLineError
@@ -44,7 +51,28 @@ def _run(arguments):
 
     command = "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     commit = results.source_commit(flow.ROOT)
-    outputs = [(out / "results.md", results.write(studies, differences, command, flow.ROOT, cascades)),
+
+    # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
+    cell_lengths = {line.name: line.cell_length_um for line in cascades}
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        ends = list(pool.map(lambda item: axes.axis_ends(studies, item[0], item[1], cell_lengths, out / "axes"),
+                             corners.items()))
+    for end in ends:
+        print(f"axis ends at {end.corner}: load {end.load_pf:g} pF, slew {end.slew_ns:g} ns ({end.slowest})")
+    axes_by_role = library.role_axes(max(end.load_pf for end in ends), max(end.slew_ns for end in ends))
+    roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
+    found = library.characterise_roles(roles, corners, axes_by_role, out / "charact", arguments.jobs)
+    for cell_results in found.values():
+        for result in cell_results:
+            print(result.summary())
+    for path in library.write_libraries(found, corners, commit.replace(" with uncommitted changes", "+changes"),
+                                        Path(arguments.lib)):
+        print(f"wrote {path}")
+    ours = [result for result in found[flow.STUDY_CORNER] if not kitcells.is_kit_cell(result.cell)]
+    for path in verilog.write_models(ours, Path(arguments.lib) / "verilog"):
+        print(f"wrote {path}")
+
+    outputs = [(out / "results.md", results.write(studies, differences, command, flow.ROOT, cascades, ends, found)),
                (out / "cascade_rule.toml", study_module.rule_text(cascades, command, commit))]
     if arguments.report:
         outputs.append((Path(arguments.report), outputs[0][1]))
@@ -92,6 +120,20 @@ def _bench_ladder(arguments):
     return 0
 
 
+def _kit_check(arguments):
+    """Writes the kit check's medians from signoff's report.json into the results document."""
+    path = Path(arguments.report)
+    try:
+        report = json.loads(path.read_text())
+        section = results.kit_check_section(report, arguments.report, results.source_commit(flow.ROOT))
+    except (OSError, json.JSONDecodeError, ValueError) as error:
+        raise flow.FlowError(f"{path}: cannot read the kit check ({error})") from None
+    document = Path(arguments.into)
+    document.write_text(results.replace_section(document.read_text(), section))
+    print(section)
+    return 0
+
+
 def _kit(arguments):
     records, differences = read_kit(arguments.variant, arguments.temperature)
     for record in records.values():
@@ -117,6 +159,7 @@ def main(argv=None):
     run.add_argument("--out", default="build/lines")
     run.add_argument("--report", help="also write the report here, e.g. doc/results.md")
     run.add_argument("--rule", help="also write the cascade rule here, e.g. agate_ladder/data/cascade_rule.toml")
+    run.add_argument("--lib", default="build/lib", help="folder for the drivers' Liberty files")
     run.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one for each core)")
     run.set_defaults(handler=_run)
 
@@ -136,6 +179,11 @@ def main(argv=None):
     kit.add_argument("--temperature", type=float, required=True, help="corner temperature in degrees Celsius")
     kit.set_defaults(handler=_kit)
 
+    check = commands.add_parser("kit-check", help="write the kit check's medians into the results document")
+    check.add_argument("report", nargs="?", default="build/signoff/kitcheck/report.json")
+    check.add_argument("--into", default="doc/results.md")
+    check.set_defaults(handler=_kit_check)
+
     listed = commands.add_parser("pending", help="fail when an accuracy gate stands on the pending list")
     listed.add_argument("path", nargs="?", default="signoff/pending")
     listed.set_defaults(handler=_pending)
@@ -144,6 +192,6 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
-            FineLineError, LadderError, WaveformError) as error:
+            FineLineError, LadderError, WaveformError, CharacterisationError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1

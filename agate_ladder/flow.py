@@ -66,6 +66,23 @@ def read_lengths(name, path=SAMPLE_FILE):
     return sorted(float(length) for length in lengths)
 
 
+def read_cells(name, path=SAMPLE_FILE):
+    """The cells of a sample by role: drivers, receivers and logic."""
+    try:
+        found = tomllib.loads(Path(path).read_text())["cells"][name]
+    except FileNotFoundError:
+        raise FlowError(f"{path}: sample file not found") from None
+    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise FlowError(f"{path}: cells of sample {name!r} are missing or malformed ({error})") from None
+    roles = ("drivers", "receivers", "logic")
+    if not isinstance(found, dict) or set(found) - set(roles) or not found:
+        raise FlowError(f"{path}: cells of sample {name!r} must be lists under {', '.join(roles)}")
+    names = [cell for role in roles for cell in found.get(role, [])]
+    if not all(isinstance(cell, str) for cell in names) or len(set(names)) != len(names):
+        raise FlowError(f"{path}: cells of sample {name!r} must be names, each in one role")
+    return {role: list(found.get(role, [])) for role in roles}
+
+
 @dataclass(frozen=True)
 class Corner:
     variant: str

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). Rows B-1 to B-3 were found by the runs of the fine line and cascade study while they were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). Rows B-1 to B-4 were found by the runs of the fine line and cascade study while they were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - The receiver's input transition axis ends at 1.5 ns, while met1 at 0.14 µm and 8000 µm has a far-end slew of 9.3 to 22 ns, so every such lookup is extrapolated.
      - moderate
      - The transition axis of every receiver and spine macro reaches the largest far-end slew of the sample at any corner. A line whose slew passes the end of the axis is left out of the views and listed with its slew.
-     - Not built yet: characterisation and timed paths, listed in signoff/pending. The plan names a test that every table lookup made in timing spine_top lies inside the axes.
+     - The axis ends of each corner in doc/results.md, from the far-end slews of the written ladders at 8000 and 6000 µm. The timed paths are not built yet and are listed in signoff/pending; the plan names a test that every table lookup made in timing spine_top lies inside the axes.
    * - 7
      - A full silicon mesh in every fine-line segment costs 19 s at 32 segments and 69 s at 64, and the cost grows faster than M.
      - serious
@@ -137,3 +137,8 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - None yet. The rule and the rows are as the plan gives them, and no gate is tightened for the fault's sake. The [[fault]] entry stays, and its miss stands in signoff/pending with these figures.
      - The [[fault]] entry too_few_cascade_cells, run on every signoff run.
+   * - B-4
+     - Tables whose slew axis reaches the far-end slews (23 ns at ss) cannot meet 5 % or 2 ps between grid points where the delay crosses zero. With every cell on both long axes, agate_inv_4, agate_buf_8, agate_nand2_1 and agate_nor2_1 left 11 to 56 midpoints each past the bound after two rounds (up to 25 ps at 8 to 23 ns of input slew), and a job took 170 to 430 s against the plan's 20 s.
+     - moderate
+     - Each cell is characterised on the axes of its role. A driver's load axis reaches the spine and its slew axis ends at 1.5 ns, a receiver's slew axis reaches the far-end slew and its load axis ends at 0.5 pF, and logic keeps 1.5 ns and 0.5 pF. The refinement bound is signoff's own 5 % or 2 ps, for two rounds. The receiver still leaves about 20 midpoints past the bound at input slews of 2 to 23 ns, which doc/results.md reports. Found by the build's own runs, not by a review.
+     - The grid table of doc/results.md, and signoff run signoff/drivers.toml (arcs on and between grid points at tt, ss and ff).

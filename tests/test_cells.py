@@ -1,4 +1,6 @@
+import itertools
 import re
+import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -15,17 +17,30 @@ CORNER_CONDITIONS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0), "ff": (1.95, -40.0
 # slow ramps for the logic check, sharp ones for the delays
 RISE_NS, FALL_NS, STOP_NS = 1.0, 6.0, 11.0
 SLOW_RAMP_NS, SHARP_RAMP_NS = 1.0, 0.1
-SETTLED_NS = ((RISE_NS - 0.1, False), (FALL_NS - 0.1, True), (STOP_NS, False))
-WINDOWS_NS = ((0.0, FALL_NS, "rise"), (FALL_NS, STOP_NS, "fall"))
-OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+# B is high while A falls, so the gates pass through 00, 10, 11, 01 and back to 00
+B_RISE_NS, B_FALL_NS = 3.5, 8.5
+INPUT_EDGES_NS = {"A": ((RISE_NS, "rise"), (FALL_NS, "fall")), "B": ((B_RISE_NS, "rise"), (B_FALL_NS, "fall"))}
+SINGLE_EDGES = ((RISE_NS, "the input rise"), (FALL_NS, "the input fall"))
+INPUT_NODES = {"A": "slow", "B": "slow_b", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+
+# output level for each input state, in the order of the cell's inputs
+TRUTH = {
+    **{name: {(0,): 1, (1,): 0} for name in cells.INVERTERS},
+    **{name: {(0,): 0, (1,): 1} for name in cells.BUFFERS},
+    "agate_nand2_1": {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0},
+    "agate_nor2_1": {(0, 0): 1, (0, 1): 0, (1, 0): 0, (1, 1): 0},
+}
+
+VERILOG_FOLDER = cells.CELL_FOLDER.parent / "verilog"
 
 LOGIC_LOAD_F = 10e-15
 DELAY_LOADS = (("agate_inv_1", 10e-15), ("agate_inv_1", 100e-15), ("agate_inv_8", 100e-15))
 DELAY_RANGE_S = (5e-12, 500e-12)
 
 
-def ramp(vdd, ramp_ns):
-    points = [(0, 0), (RISE_NS, 0), (RISE_NS + ramp_ns, vdd), (FALL_NS, vdd), (FALL_NS + ramp_ns, 0)]
+def ramp(vdd, ramp_ns, rise_ns=RISE_NS, fall_ns=FALL_NS):
+    points = [(0, 0), (rise_ns, 0), (rise_ns + ramp_ns, vdd), (fall_ns, vdd), (fall_ns + ramp_ns, 0)]
     return "pwl(" + " ".join(f"{t}n {spice.number(v)}" for t, v in points) + ")"
 
 
@@ -42,11 +57,13 @@ def cell_deck(corner, netlists=None):
              *netlists,
              f"Vdd vpwr 0 {spice.number(corner.vdd)}",
              f"Vslow slow 0 {ramp(corner.vdd, SLOW_RAMP_NS)}",
+             f"Vslow_b slow_b 0 {ramp(corner.vdd, SLOW_RAMP_NS, B_RISE_NS, B_FALL_NS)}",
              f"Vsharp sharp 0 {ramp(corner.vdd, SHARP_RAMP_NS)}"]
 
-    # pins A VGND VNB VPB VPWR and the output
+    # the netlist's pin order
     for name in cells.CELLS:
-        lines += [f"X{name} slow 0 0 vpwr vpwr out_{name} {name}",
+        nodes = {**INPUT_NODES, cells.output_pin(name): f"out_{name}"}
+        lines += [f"X{name} {' '.join(nodes[pin] for pin in cells.pins(name))} {name}",
                   f"Cout_{name} out_{name} 0 {LOGIC_LOAD_F}"]
     for name, load in DELAY_LOADS:
         node = delay_node(name, load)
@@ -69,25 +86,50 @@ def crossings(time_s, values, level):
     return found
 
 
-def logic_problems(time_s, output, vdd, inverting):
+def schedule(inputs):
+    """Input edges in time order, and the input states before, between and after them."""
+    edges = sorted((at, pin, edge) for pin in inputs for at, edge in INPUT_EDGES_NS[pin])
+    state = dict.fromkeys(inputs, 0)
+    states = [tuple(state.values())]
+    for _, pin, edge in edges:
+        state[pin] = int(edge == "rise")
+        states.append(tuple(state.values()))
+    labels = [(at, f"the input {edge}" if len(inputs) == 1 else f"{pin} {edge}") for at, pin, edge in edges]
+    return labels, states
+
+
+def level_problems(time_s, output, vdd, edges, levels):
+    """Settled levels before each input edge and at the end, and the 50 % crossings between edges."""
     problems = []
 
     # settled levels
-    for at_ns, input_high in SETTLED_NS:
+    checks_ns = [at - 0.1 for at, _ in edges] + [STOP_NS]
+    for at_ns, high in zip(checks_ns, levels):
         value = float(np.interp(at_ns * 1e-9, time_s, output))
-        high = input_high != inverting
         if (high and value < 0.9 * vdd) or (not high and value > 0.1 * vdd):
             rail = "VDD" if high else "ground"
-            problems.append(f"{value:.3f} V at {at_ns} ns, not within 10 % of {rail}")
+            problems.append(f"{value:.3f} V at {at_ns:g} ns, not within 10 % of {rail}")
 
-    # one 50 % crossing per input edge
+    # one crossing where the level changes, none elsewhere
     found = crossings(time_s, output, vdd / 2)
-    for start_ns, stop_ns, input_edge in WINDOWS_NS:
-        inside = [edge for at, edge in found if start_ns * 1e-9 <= at < stop_ns * 1e-9]
-        expected = OPPOSITE[input_edge] if inverting else input_edge
-        if inside != [expected]:
-            problems.append(f"50 % crossings {inside} after the input {input_edge}, expected one {expected}")
+    bounds_ns = [0.0, *(at for at, _ in edges[1:]), STOP_NS]
+    for k, (_, label) in enumerate(edges):
+        inside = [edge for at, edge in found if bounds_ns[k] * 1e-9 <= at < bounds_ns[k + 1] * 1e-9]
+        expected = [] if levels[k + 1] == levels[k] else ["rise" if levels[k + 1] else "fall"]
+        if inside != expected:
+            wanted = f"one {expected[0]}" if expected else "none"
+            problems.append(f"50 % crossings {inside} after {label}, expected {wanted}")
     return problems
+
+
+def logic_problems(time_s, output, vdd, inverting):
+    levels = [inverting, not inverting, inverting]
+    return level_problems(time_s, output, vdd, SINGLE_EDGES, levels)
+
+
+def cell_problems(name, time_s, output, vdd):
+    edges, states = schedule(cells.logic(name).inputs)
+    return level_problems(time_s, output, vdd, edges, [TRUTH[name][state] for state in states])
 
 
 def delays(time_s, driven, output, vdd):
@@ -123,7 +165,7 @@ def corner_waves(runs, corner_name):
 
 # netlists
 
-@pytest.mark.parametrize("name", cells.CELLS)
+@pytest.mark.parametrize("name", cells.DRIVERS)
 def test_netlist_holds_kit_widths(name):
     cell = cells.read_cell(name)
     drive = int(name.rsplit("_", 1)[1])
@@ -143,6 +185,82 @@ def test_netlist_holds_kit_widths(name):
     assert stage == expected
     assert len(cell.devices) == count
     assert sum(device.drain == output for device in cell.devices) == 2 * drive
+
+
+# sky130_fd_sc_hd.spice: nand2_1 pfets w=1e+06u and a B-then-A nfet stack w=650000u from VGND,
+# nor2_1 nfets w=650000u and an A-then-B pfet stack w=1e+06u from VPWR, all l=150000u
+GATE_DEVICES = {
+    "agate_nand2_1": {("pfet", 1.0, "Y", "A", "VPWR", "VPB"), ("pfet", 1.0, "Y", "B", "VPWR", "VPB"),
+                      ("nfet", 0.65, "Y", "A", "stack", "VNB"), ("nfet", 0.65, "stack", "B", "VGND", "VNB")},
+    "agate_nor2_1": {("nfet", 0.65, "Y", "A", "VGND", "VNB"), ("nfet", 0.65, "Y", "B", "VGND", "VNB"),
+                     ("pfet", 1.0, "Y", "B", "stack", "VPB"), ("pfet", 1.0, "stack", "A", "VPWR", "VPB")},
+}
+
+
+@pytest.mark.parametrize("name", cells.GATES)
+def test_gate_netlist_holds_kit_widths(name):
+    cell = cells.read_cell(name)
+    assert cell.pins == ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y")
+
+    nfet, pfet = cells.DEVICE_MODELS
+    kinds = {nfet: "nfet", pfet: "pfet"}
+    found = [(kinds[device.model], device.width_um, device.drain, device.gate, device.source, device.body)
+             for device in cell.devices]
+    assert len(found) == 4
+    assert set(found) == GATE_DEVICES[name]
+    assert {device.length_um for device in cell.devices} == {cells.LENGTH_UM}
+
+
+def test_gate_netlist_with_a_missing_input_fails(tmp_path):
+    path = tmp_path / "agate_nand2_1.spice"
+    path.write_text(cells.netlist_path("agate_nand2_1").read_text().replace(" A B VGND", " A VGND", 1))
+    with pytest.raises(CellError, match=re.escape("has pins A VGND VNB VPB VPWR Y, expected A B VGND VNB VPB VPWR Y")):
+        cells.read_cell("agate_nand2_1", path)
+
+
+# logic of each cell
+
+def _evaluate(function, inputs, state):
+    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(eval(expression, {}, dict(zip(inputs, map(bool, state)))))
+
+
+def test_every_cell_has_a_truth_table():
+    assert set(TRUTH) == set(cells.CELLS)
+    for name in cells.CELLS:
+        inputs = cells.logic(name).inputs
+        assert set(TRUTH[name]) == set(itertools.product((0, 1), repeat=len(inputs)))
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_logic_function_matches_truth_table(name):
+    logic = cells.logic(name)
+    assert (logic.inputs, logic.output) == (cells.input_pins(name), cells.output_pin(name))
+    assert logic.inputs + cells.SUPPLY_PINS + (logic.output,) == cells.pins(name)
+    assert {state: _evaluate(logic.function, logic.inputs, state) for state in TRUTH[name]} == TRUTH[name]
+
+
+def test_logic_of_each_kind():
+    assert cells.logic("agate_inv_4") == cells.Logic(("A",), "Y", "!A")
+    assert cells.logic("agate_buf_8") == cells.Logic(("A",), "X", "A")
+    assert cells.logic("agate_nand2_1") == cells.Logic(("A", "B"), "Y", "!(A&B)")
+    assert cells.logic("agate_nor2_1") == cells.Logic(("A", "B"), "Y", "!(A|B)")
+    with pytest.raises(CellError, match="unknown cell 'agate_nand3_1'"):
+        cells.logic("agate_nand3_1")
+
+
+def test_inverting_is_refused_for_gates():
+    assert cells.is_inverting("agate_inv_2") and not cells.is_inverting("agate_buf_2")
+    for name in cells.GATES:
+        with pytest.raises(CellError, match="has two inputs"):
+            cells.is_inverting(name)
+
+
+@pytest.mark.parametrize("name", cells.GATES)
+def test_gate_schedule_visits_every_input_state(name):
+    edges, states = schedule(cells.logic(name).inputs)
+    assert [label for _, label in edges] == ["A rise", "B rise", "A fall", "B fall"]
+    assert states == [(0, 0), (1, 0), (1, 1), (0, 1), (0, 0)]
 
 
 def _without_ends(text):
@@ -232,6 +350,50 @@ def test_logic_check_fails_dead_output():
         assert sum("crossings []" in problem for problem in problems) == 2
 
 
+def _ideal_levels(edges, levels, vdd=1.8):
+    time_s = np.linspace(0, STOP_NS * 1e-9, 2201)
+    output = np.full_like(time_s, levels[0] * vdd)
+    for (at_ns, _), level in zip(edges, levels[1:]):
+        output[time_s >= at_ns * 1e-9 + 0.05e-9] = level * vdd
+    return time_s, output
+
+
+def _gate_levels(name, follows=None):
+    edges, states = schedule(("A", "B"))
+    return edges, [TRUTH[follows or name][state] for state in states]
+
+
+@pytest.mark.parametrize("name", cells.GATES)
+def test_gate_check_passes_ideal_gates(name):
+    assert cell_problems(name, *_ideal_levels(*_gate_levels(name)), 1.8) == []
+
+
+@pytest.mark.parametrize("name, other", [("agate_nand2_1", "agate_nor2_1"), ("agate_nor2_1", "agate_nand2_1")])
+def test_gate_check_fails_the_other_gate(name, other):
+    problems = cell_problems(name, *_ideal_levels(*_gate_levels(name, other)), 1.8)
+    assert sum("not within 10 %" in problem for problem in problems) == 2
+    assert sum("50 % crossings" in problem for problem in problems) == 4
+
+
+# the output follows the live input alone
+@pytest.mark.parametrize("name, levels, settled", [
+    ("agate_nand2_1", [1, 0, 0, 1, 1], "0.000 V at 3.4 ns, not within 10 % of VDD"),
+    ("agate_nor2_1", [1, 1, 0, 0, 1], "1.800 V at 3.4 ns, not within 10 % of ground"),
+])
+def test_gate_check_fails_a_dead_input(name, levels, settled):
+    edges, _ = _gate_levels(name)
+    problems = cell_problems(name, *_ideal_levels(edges, levels), 1.8)
+    assert len(problems) == 3
+    assert problems[0] == settled
+
+
+def test_gate_check_fails_glitch():
+    time_s, output = _ideal_levels(*_gate_levels("agate_nand2_1"))
+    output[(time_s > 7e-9) & (time_s < 7.2e-9)] = 0.0
+    problems = cell_problems("agate_nand2_1", time_s, output, 1.8)
+    assert problems == ["50 % crossings ['rise', 'fall', 'rise'] after A fall, expected one rise"]
+
+
 def test_logic_check_limits_at_ten_percent():
     assert logic_problems(*_ideal(True, high=0.901, low=0.099), 1.8, True) == []
     assert len(logic_problems(*_ideal(True, high=0.899), 1.8, True)) == 2
@@ -263,11 +425,11 @@ def test_corner_conditions(corner_name):
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)
-def test_cells_invert_or_buffer(runs, corner_name):
+def test_cells_follow_their_truth_tables(runs, corner_name):
     corner, vectors = corner_waves(runs, corner_name)
     problems = {}
     for name in cells.CELLS:
-        found = logic_problems(vectors["time"], vectors[f"v(out_{name})"], corner.vdd, name in cells.INVERTERS)
+        found = cell_problems(name, vectors["time"], vectors[f"v(out_{name})"], corner.vdd)
         if found:
             problems[name] = found
     assert problems == {}
@@ -286,3 +448,74 @@ def test_inverter_delays(runs, corner_name):
     assert all(low < value < high for value in light)
     for inv_8, inv_1 in zip(measured["agate_inv_8", 100e-15], measured["agate_inv_1", 100e-15]):
         assert inv_8 < inv_1
+
+
+# Verilog models, compiled as signoff compiles them (iverilog -g2012) and with USE_POWER_PINS
+
+def compile_model(path, name, folder, power, bench=None):
+    output = folder / f"{name}_{'power' if power else 'plain'}.vvp"
+    words = ["iverilog", "-g2012", *(["-DUSE_POWER_PINS"] if power else []), "-s", "bench" if bench else name,
+             "-o", str(output), str(path), *([str(bench)] if bench else [])]
+    finished = subprocess.run(words, capture_output=True, text=True, check=False)
+    assert finished.returncode == 0 and not finished.stdout.strip() and not finished.stderr.strip(), finished.stderr
+    return output
+
+
+def model_ports(path, name, folder, power):
+    text = compile_model(path, name, folder, power).read_text()
+    scope = re.search(rf'\.scope module, "{name}" "{name}".*?(?=\.scope|\Z)', text, re.S)
+    found = re.findall(r'\.port_info (\d+) /(\w+) (\d+) "(.*)"', scope[0])
+    return [(port, direction.lower(), int(width)) for _, direction, width, port in sorted(found, key=lambda row: int(row[0]))]
+
+
+def model_levels(path, name, folder, power):
+    """{input state: output level} of the model, through every input state."""
+    logic = cells.logic(name)
+    count = len(logic.inputs)
+    links = [f".{pin}(state[{count - 1 - k}])" for k, pin in enumerate(logic.inputs)]
+    if power:
+        links += [".VGND(1'b0)", ".VNB(1'b0)", ".VPB(1'b1)", ".VPWR(1'b1)"]
+    states = list(itertools.product((0, 1), repeat=count))
+    steps = [f"state = {count}'b{''.join(map(str, state))}; #1 $display(\"LEVEL %b %b\", state, out);" for state in states]
+    bench = folder / f"bench_{name}.v"
+    bench.write_text("\n".join([
+        "`timescale 1ns/1ps", "module bench;", f"reg [{count - 1}:0] state;", "wire out;",
+        f"{name} dut({', '.join(links)}, .{logic.output}(out));", "initial begin", *steps, "$finish;", "end", "endmodule", ""]))
+    program = compile_model(path, name, folder, power, bench)
+    finished = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True)
+    rows = re.findall(r"^LEVEL ([01xz]+) ([01xz])$", finished.stdout, re.M)
+    assert len(rows) == len(states), finished.stdout
+    return {tuple(int(bit) for bit in state): int(level) if level in "01" else level for state, level in rows}
+
+
+def test_verilog_folder_holds_one_model_per_cell():
+    assert sorted(path.stem for path in VERILOG_FOLDER.glob("*.v")) == sorted(cells.CELLS)
+    for name in cells.CELLS:
+        text = (VERILOG_FOLDER / f"{name}.v").read_text()
+        assert "`timescale 1ns/1ps" in text
+        assert re.findall(r"^module (\w+)", text, re.M) == [name]
+
+
+@pytest.mark.parametrize("power", [False, True])
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_verilog_ports_in_netlist_order(tmp_path, name, power):
+    logic = cells.logic(name)
+    netlist_pins = cells.read_cell(name).pins
+    expected = [pin for pin in netlist_pins if power or pin not in cells.SUPPLY_PINS]
+    directions = {pin: "output" if pin == logic.output else "input" for pin in netlist_pins}
+    assert model_ports(VERILOG_FOLDER / f"{name}.v", name, tmp_path, power) == [(pin, directions[pin], 1) for pin in expected]
+
+
+@pytest.mark.parametrize("power", [False, True])
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_verilog_model_follows_truth_table(tmp_path, name, power):
+    assert model_levels(VERILOG_FOLDER / f"{name}.v", name, tmp_path, power) == TRUTH[name]
+
+
+def test_verilog_check_fails_wrong_and_missing_models(tmp_path):
+    wrong = tmp_path / "agate_nand2_1.v"
+    wrong.write_text((VERILOG_FOLDER / "agate_nand2_1.v").read_text().replace("~(A & B)", "~(A | B)"))
+    assert model_levels(wrong, "agate_nand2_1", tmp_path, False) == TRUTH["agate_nor2_1"] != TRUTH["agate_nand2_1"]
+
+    with pytest.raises(AssertionError, match="agate_nor2_1.v"):
+        compile_model(tmp_path / "agate_nor2_1.v", "agate_nor2_1", tmp_path, False)

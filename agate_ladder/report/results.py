@@ -88,7 +88,40 @@ def _cascade_section(cascades):
     return lines
 
 
-def write(studies, differences, command, root, cascades=()):
+def _characterisation_section(ends, characterised):
+    lines = [
+        "",
+        "## Drivers' Liberty",
+        "",
+        "Each cell is characterised on the axes of its role in signoff/sample.toml. A driver's load axis reaches the",
+        "largest spine load of the sampled lines at any corner, the longest line's capacitance at 50 MHz plus 10 fF",
+        "for the receiver, and its slew axis ends at 1.5 ns. A receiver's slew axis reaches the largest far-end",
+        "slew, that of the written ladders at 8000 µm behind agate_buf_8 and at 6000 µm behind agate_inv_2 and",
+        "agate_buf_4, and its load axis ends at 0.5 pF. Logic cells and the kit's cells of the kit check end at",
+        "1.5 ns and 0.5 pF. Each spine end has 5 % added and is rounded up to two digits.",
+        "",
+        "| Corner | Load end (pF) | Slew end (ns) | Slowest far end |",
+        "|---|---|---|---|",
+    ]
+    for end in ends:
+        lines.append(f"| {end.corner} | {end.load_pf:g} | {end.slew_ns:g} | {end.slowest} |")
+    lines += [
+        "",
+        "Each (cell, corner) starts from a 7 × 7 geometric grid. The midpoints between grid points are simulated and",
+        "compared with bilinear interpolation, and a midpoint past 5 % and 2 ps is added to its axis, for at most",
+        "two rounds. The last column gives the worst midpoint left and the number of midpoints still past the bound.",
+        "",
+        "| Corner | Cell | Grid | Worst midpoint | Past the bound |",
+        "|---|---|---|---|---|",
+    ]
+    for corner, results in characterised.items():
+        for result in results:
+            lines.append(f"| {corner} | {result.cell} | {len(result.slews)} × {len(result.loads)} | "
+                         f"{result.worst.describe()} | {len(result.past)} |")
+    return lines
+
+
+def write(studies, differences, command, root, cascades=(), ends=(), characterised=None):
     lines = [
         "# Line results",
         "",
@@ -173,6 +206,8 @@ def write(studies, differences, command, root, cascades=()):
 
     if cascades:
         lines += _cascade_section(cascades)
+    if characterised:
+        lines += _characterisation_section(ends, characterised)
 
     notes = [f"- {study.label}: {note}" for study in studies for note in study.notes]
     if notes:
@@ -184,3 +219,46 @@ def write(studies, differences, command, root, cascades=()):
                   "in percent of the LEF value.", "", "```",
                   format_lef_differences(nominal).rstrip(), "```"]
     return "\n".join(lines) + "\n"
+
+
+KIT_CHECK_HEADING = "## Kit check"
+
+
+def kit_check_section(report, report_path, commit):
+    """The reference medians of signoff's kit check at each corner, from its report.json."""
+    try:
+        items = report["checks"]["reference"]["items"]
+        figures = report["checks"]["reference"]["figures"]
+        verdict = report["verdict"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{report_path}: no reference check in the report ({error})") from None
+    if not items:
+        raise ValueError(f"{report_path}: the reference check has no items")
+    lines = [
+        KIT_CHECK_HEADING,
+        "",
+        f"From `signoff run signoff/kitcheck.toml`, read from {report_path} at commit {commit} by",
+        "`python -m agate_ladder kit-check`. Our characteriser ran on the kit's own hd inverters and buffers from",
+        "the kit's plain SPICE, and signoff compared the tables with the kit's at each corner. The bound on the",
+        f"median is the specification's 25 % for plain netlists. The run's verdict: {verdict}.",
+        "",
+        "| Corner | Median error (%) | Check | Signoff's words |",
+        "|---|---|---|---|",
+    ]
+    for item in items:
+        corner, _, kind = item["name"].partition("/")
+        figure = figures.get(f"kit_median_error_{corner}_{kind}_pct", {}).get("value")
+        if figure is None:
+            raise ValueError(f"{report_path}: no median figure for {item['name']}")
+        lines.append(f"| {corner} | {figure:.3g} | {item['status']} | {item['text']} |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_section(text, section):
+    """The document with its kit check section replaced, or added at the end."""
+    start = text.find(KIT_CHECK_HEADING)
+    if start < 0:
+        return text.rstrip("\n") + "\n\n" + section
+    following = text.find("\n## ", start + len(KIT_CHECK_HEADING))
+    rest = text[following + 1:] if following >= 0 else ""
+    return text[:start] + section + ("\n" + rest if rest else "")

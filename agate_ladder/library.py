@@ -1,0 +1,51 @@
+"""The drivers' Liberty of the main job: each cell characterised on the axes of its role."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .charact import kitcells
+from .charact.liberty import write_liberty
+from .charact.tables import characterise
+
+ROLES = ("drivers", "receivers", "logic", "kit")
+
+# Ordinary logic ends: ours, for cells that drive and are driven by gates, not spines.
+LOGIC_SLEW_NS = 1.5
+LOGIC_LOAD_PF = 0.5
+
+
+@dataclass(frozen=True)
+class Axes:
+    load_pf: float
+    slew_ns: float
+
+
+def role_axes(spine_load_pf, far_end_slew_ns):
+    """A driver's load axis reaches the spine, and a receiver's slew axis the spine's far-end slew."""
+    return {"drivers": Axes(spine_load_pf, LOGIC_SLEW_NS),
+            "receivers": Axes(LOGIC_LOAD_PF, far_end_slew_ns),
+            "logic": Axes(LOGIC_LOAD_PF, LOGIC_SLEW_NS),
+            "kit": Axes(kitcells.MAX_LOAD_PF, kitcells.MAX_SLEW_NS)}
+
+
+def characterise_roles(roles, corners, axes, folder, workers=None):
+    """Every (cell, corner) as one job in one pool; results by corner, cells in role order."""
+    cells = [(cell, role) for role in ROLES for cell in roles.get(role, [])]
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        jobs = {(cell, name): pool.submit(characterise, cell, name, corner, axes[role].load_pf, axes[role].slew_ns,
+                                          Path(folder) / cell / name)
+                for name, corner in corners.items() for cell, role in cells}
+        found = {key: job.result() for key, job in jobs.items()}
+    return {name: [found[(cell, name)] for cell, _ in cells] for name in corners}
+
+
+def write_libraries(found, corners, commit, folder):
+    """The drivers' library and the kit check's library of each corner."""
+    written = []
+    for name, results in found.items():
+        ours = [result for result in results if not kitcells.is_kit_cell(result.cell)]
+        kit = [result for result in results if kitcells.is_kit_cell(result.cell)]
+        written += [write_liberty(part, name, corners[name], commit, folder) for part in (ours, kit) if part]
+    return written

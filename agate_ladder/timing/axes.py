@@ -1,0 +1,66 @@
+"""Ends of the characterisation axes: the largest spine load and the largest far-end slew."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..extract import cascade
+from ..views import ladder
+from . import driven
+
+LONGEST_UM = 8000.0
+LONGEST_UNSEEN_UM = 6000.0
+STUDY_DRIVERS = ("agate_buf_8",)
+UNSEEN_DRIVERS = ("agate_inv_2", "agate_buf_4")
+
+# the receiver's input capacitance is not known before characterisation; a drive-4 inverter's
+# gate is below 10 fF at every corner, so this much is added to the line
+RECEIVER_ALLOWANCE_F = 10e-15
+MARGIN = 1.05
+
+
+@dataclass(frozen=True)
+class AxisEnds:
+    corner: str
+    load_pf: float
+    slew_ns: float
+    slowest: str
+
+
+def round_up(value, digits=2):
+    """Up to the given significant digits, so an axis end reads plainly and still reaches the value."""
+    if not (value > 0 and math.isfinite(value)):
+        raise ValueError(f"axis end {value!r} is not positive and finite")
+    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    return math.ceil(value / scale - 1e-9) * scale
+
+
+def spine_runs(studies, cell_lengths):
+    """The written Type-I ladders of each line at 8000 um behind agate_buf_8 and at 6000 um
+    behind agate_inv_2 and agate_buf_4, the extremes of the sampled lines."""
+    runs = []
+    for study in studies:
+        section, cell = study.section, study.cells["I"]
+        for length, drivers in ((LONGEST_UM, STUDY_DRIVERS), (LONGEST_UNSEEN_UM, UNSEEN_DRIVERS)):
+            count = cascade.rule(length, cell_lengths[section.name])
+            text = ladder.ladder_subcircuit(cell, length, count, section.layer, section.width_um)
+            name = ladder.subcircuit_name(section.layer, section.width_um, length, "I", count)
+            resistance = study.data.resistance[0] * length * 1e-6
+            capacitance = study.data.capacitance[0] * length * 1e-6
+            for driver in drivers:
+                runs.append(driven.DrivenLine(f"{name} behind {driver}", text.replace(name, f"{name}_{driver}"),
+                                              f"{name}_{driver}", driver, resistance, capacitance))
+    return runs
+
+
+def axis_ends(studies, corner_name, corner, cell_lengths, folder):
+    """Load and slew ends at one corner, from that corner's line studies."""
+    studies = [study for study in studies if study.corner == corner_name]
+    if not studies:
+        raise ValueError(f"no line was studied at {corner_name}")
+    load = max(study.data.capacitance[0] * LONGEST_UM * 1e-6 for study in studies) + RECEIVER_ALLOWANCE_F
+    runs = spine_runs(studies, cell_lengths)
+    edges = driven.run(runs, corner, Path(folder) / corner_name, f"far-end slews at {corner_name}")
+    slowest, slew = max(((run.label, max(edge.slew_s for edge in found)) for run, found in zip(runs, edges)),
+                        key=lambda item: item[1])
+    return AxisEnds(corner_name, round_up(MARGIN * load * 1e12), round_up(MARGIN * slew * 1e9), slowest)
