@@ -30,6 +30,7 @@ class FlowError(Exception):
 class LineSpec:
     layer: str
     width: object
+    study: bool = True      # whether the cascade study takes the line too
 
     def section(self, records):
         if self.layer not in records:
@@ -42,24 +43,33 @@ class LineSpec:
         return CrossSection(record, float(self.width))
 
 
-def read_sample(name, path=SAMPLE_FILE):
+def sample_entry(path, keys, what):
+    """One entry of the sample file, by its keys."""
     try:
-        entries = tomllib.loads(Path(path).read_text())[name]
-        return [LineSpec(entry["layer"], entry["width"]) for entry in entries]
+        found = tomllib.loads(Path(path).read_text())
+        for key in keys:
+            found = found[key]
     except FileNotFoundError:
         raise FlowError(f"{path}: sample file not found") from None
     except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise FlowError(f"{path}: {what} is missing or malformed ({error})") from None
+    return found
+
+
+def read_sample(name, path=SAMPLE_FILE):
+    entries = sample_entry(path, [name], f"sample {name!r}")
+    try:
+        found = [LineSpec(entry["layer"], entry["width"], entry.get("study", True)) for entry in entries]
+    except (KeyError, TypeError, AttributeError) as error:
         raise FlowError(f"{path}: sample {name!r} is missing or malformed ({error})") from None
+    if not all(isinstance(line.study, bool) for line in found):
+        raise FlowError(f"{path}: sample {name!r} has a study key that is not true or false")
+    return found
 
 
 def read_lengths(name, path=SAMPLE_FILE):
     """The studied lengths of a sample, in um."""
-    try:
-        lengths = tomllib.loads(Path(path).read_text())["lengths"][name]
-    except FileNotFoundError:
-        raise FlowError(f"{path}: sample file not found") from None
-    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise FlowError(f"{path}: lengths of sample {name!r} are missing or malformed ({error})") from None
+    lengths = sample_entry(path, ["lengths", name], f"lengths of sample {name!r}")
     if not isinstance(lengths, list) or not lengths or not all(
             isinstance(length, (int, float)) and not isinstance(length, bool) and length > 0 for length in lengths):
         raise FlowError(f"{path}: lengths of sample {name!r} must be a list of positive numbers")
@@ -68,12 +78,7 @@ def read_lengths(name, path=SAMPLE_FILE):
 
 def read_cells(name, path=SAMPLE_FILE):
     """The cells of a sample by role: drivers, receivers and logic."""
-    try:
-        found = tomllib.loads(Path(path).read_text())["cells"][name]
-    except FileNotFoundError:
-        raise FlowError(f"{path}: sample file not found") from None
-    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise FlowError(f"{path}: cells of sample {name!r} are missing or malformed ({error})") from None
+    found = sample_entry(path, ["cells", name], f"cells of sample {name!r}")
     roles = ("drivers", "receivers", "logic")
     if not isinstance(found, dict) or set(found) - set(roles) or not found:
         raise FlowError(f"{path}: cells of sample {name!r} must be lists under {', '.join(roles)}")
@@ -140,6 +145,7 @@ class LineStudy:
     errors: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
+    studied: bool = True
 
     @property
     def label(self):
@@ -188,7 +194,7 @@ def study(section, corner, variant, folder):
 def cascade_study(studies, corner_name, corner, lengths, folder, workers=None):
     """The cascade study of every line at one corner, from that corner's line studies."""
     lines = [study_module.prepare(found.section, corner_name, found.data, found.cells)
-             for found in studies if found.corner == corner_name]
+             for found in studies if found.corner == corner_name and found.studied]
     if not lines:
         raise FlowError(f"the cascade study runs at {corner_name}, and no line was studied there")
     return study_module.run(lines, lengths, corner, folder, workers or os.cpu_count() or 1)
@@ -203,11 +209,13 @@ def run(lines, corners, folder, workers=None):
         records, differences[name] = read_kit(corner.variant, corner.temperature_c)
         for line in lines:
             section = line.section(records)
-            jobs.append((section, name, corner.variant, folder / name / section.name))
+            jobs.append((line.study, (section, name, corner.variant, folder / name / section.name)))
 
     workers = workers or os.cpu_count() or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        studies = list(pool.map(lambda job: study(*job), jobs))
+        studies = list(pool.map(lambda job: study(*job[1]), jobs))
+    for (studied, _), found in zip(jobs, studies):
+        found.studied = studied
     return studies, differences
 
 

@@ -111,3 +111,27 @@ def test_study_of_met1(met1, tmp_path):
     assert any("thinner than two skin depths" in note for note in result.notes)
     assert result.figures["dc_resistance_error_pct"] < 1
     assert all(np.isfinite(value) for value in result.figures.values())
+
+
+def test_lengths_and_cells_of_a_sample(tmp_path):
+    assert flow.read_lengths("ci") == [500.0, 8000.0]
+    assert flow.read_cells("ci")["receivers"] == ["agate_inv_4"]
+    path = tmp_path / "sample.toml"
+    path.write_text('[lengths]\nci = [500.0, -1.0]\n[cells.ci]\ndrivers = ["agate_buf_8"]\nlogic = ["agate_buf_8"]\n')
+    with pytest.raises(FlowError, match="positive numbers"):
+        flow.read_lengths("ci", path)
+    with pytest.raises(FlowError, match="each in one role"):
+        flow.read_cells("ci", path)
+    with pytest.raises(FlowError, match="missing or malformed"):
+        flow.read_lengths("default", path)
+    path.write_text('[cells.ci]\nspares = ["agate_buf_8"]\n')
+    with pytest.raises(FlowError, match="lists under"):
+        flow.read_cells("ci", path)
+
+
+def test_study_flag_of_a_sample(tmp_path):
+    assert [line.study for line in flow.read_sample("ci")] == [True, False, True]
+    path = tmp_path / "sample.toml"
+    path.write_text('[[ci]]\nlayer = "met1"\nwidth = "min"\nstudy = "no"\n')
+    with pytest.raises(FlowError, match="true or false"):
+        flow.read_sample("ci", path)

@@ -36,10 +36,12 @@ def round_up(value, digits=2):
 
 
 def spine_runs(studies, cell_lengths):
-    """The written Type-I ladders of each line at 8000 um behind agate_buf_8 and at 6000 um
-    behind agate_inv_2 and agate_buf_4, the extremes of the sampled lines."""
+    """The written Type-I ladders of each studied line at 8000 um behind agate_buf_8 and at
+    6000 um behind agate_inv_2 and agate_buf_4, the extremes of the sampled lines."""
     runs = []
     for study in studies:
+        if study.section.name not in cell_lengths:
+            continue
         section, cell = study.section, study.cells["I"]
         for length, drivers in ((LONGEST_UM, STUDY_DRIVERS), (LONGEST_UNSEEN_UM, UNSEEN_DRIVERS)):
             count = cascade.rule(length, cell_lengths[section.name])

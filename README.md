@@ -94,7 +94,7 @@ The fourth row is a known miss. The cell length comes from the 500 µm lines, wh
 
 ## Costs
 
-The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The others were timed inside the runs of the cascade study and its tests, with other jobs on the machine. The CI sample holds three lines, and each is run at three corners twice, once by the main job and once by signoff's bench.
+The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The others were timed inside the runs of the cascade study, the characterisation and the tests, with other jobs on the machine. The CI sample holds three lines, and each is run at three corners twice, once by the main job and once by signoff's bench.
 
 | Run | Size | Cost |
 |---|---|---|
@@ -108,13 +108,18 @@ The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 4
 | Loading the sky130 device models | one ngspice process | about 10 s |
 | Cascade counts, one stage at one length | 4 sets of ladders of 1 to 16 cells behind their drivers | 15 to 20 s, mostly the model load |
 | Fine line against 2M, met5 at 4 µm, 8000 µm | 256 and 512 segments and two written ladders | 173 s, with other runs on the machine |
+| Characterisation of one (cell, corner), driver or kit cell | 7 × 7 grid, its midpoints and up to two rounds, 2 to 5 processes | 60 to 130 s |
+| Characterisation of agate_inv_4 as the receiver | 16 to 19 points on each axis after two rounds, 4 processes | 245 to 270 s |
 
-The stage times below are wall times of one `.ci/run` on a clean clone at commit a986ced, limited to two cores with `taskset -c 0,1` while other jobs shared the machine, as the script prints them. Two cores give at most twice that in core-minutes.
+The stage times below are wall times of one `.ci/run` on a clean clone at commit 05f1236, limited to two cores with `taskset -c 0,1` while the main job on the default sample ran on the other six cores, as the script prints them. Two cores give at most twice that in core-minutes. After that run the CI sample's cascade study left out met5 at minimum width, which shortens the main job.
 
 | CI stage | Runs | Wall time on two cores |
 |---|---|---|
-| Python set-up | venv and pip | about 50 s |
-| Tests | 466 tests, about 150 ngspice runs | 46 s |
-| Main job on the CI sample | 3 lines × 3 corners × 2 AC decks, and the cascade study at tt on 500 and 8000 µm (ladders of 1 to 256 cells and fine lines of up to 1,024 segments behind agate_buf_8) | 538 s |
-| signoff run signoff/lines.toml | the line bench and the ladder bench at three corners, and eight faults (four rerun one row's bench at three corners) | 293 s |
-| Whole `.ci/run` | | 928 s, at most 31 core-minutes against a budget of 90 |
+| Python set-up | venv and pip | 58 s |
+| Tests | 688 tests, about 200 ngspice runs | 141 s |
+| Main job on the CI sample | 3 lines × 3 corners × 2 AC decks; the cascade study at tt on 500 and 8000 µm; the axis ends at three corners; agate_buf_8, agate_inv_4, agate_nand2_1 and four kit cells characterised at three corners | 1797 s |
+| OpenSTA and Yosys | six Liberty files read, three mapped | 1 s |
+| signoff run signoff/lines.toml | the line bench and the ladder bench at three corners, and eight faults (four rerun one row's bench at three corners) | 335 s |
+| signoff run signoff/drivers.toml | logic, Liberty, arcs and the committed tt sample | 13 s |
+| signoff run signoff/kitcheck.toml | logic, Liberty, arcs and the reference medians | 17 s |
+| Whole `.ci/run` | | 2362 s, at most 79 core-minutes against a budget of 90 |
