@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from . import study as study_module
 from .extract import closed_forms, lumped, parameters, recovery
 from .kit import VARIANTS, read_kit
@@ -197,7 +198,7 @@ def cascade_study(studies, corner_name, corner, lengths, folder, workers=None):
              for found in studies if found.corner == corner_name and found.studied]
     if not lines:
         raise FlowError(f"the cascade study runs at {corner_name}, and no line was studied there")
-    return study_module.run(lines, lengths, corner, folder, workers or os.cpu_count() or 1)
+    return study_module.run(lines, lengths, corner, folder, workers or spice.default_workers())
 
 
 def run(lines, corners, folder, workers=None):
@@ -211,7 +212,7 @@ def run(lines, corners, folder, workers=None):
             section = line.section(records)
             jobs.append((line.study, (section, name, corner.variant, folder / name / section.name)))
 
-    workers = workers or os.cpu_count() or 1
+    workers = workers or spice.default_workers()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         studies = list(pool.map(lambda job: study(*job[1]), jobs))
     for (studied, _), found in zip(jobs, studies):

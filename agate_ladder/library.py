@@ -1,10 +1,10 @@
 """The drivers' Liberty of the main job: each cell characterised on the axes of its role."""
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
 from .charact import kitcells
 from .charact.liberty import write_liberty
 from .charact.tables import characterise
@@ -33,7 +33,7 @@ def role_axes(spine_load_pf, far_end_slew_ns):
 def characterise_roles(roles, corners, axes, folder, workers=None):
     """Every (cell, corner) as one job in one pool; results by corner, cells in role order."""
     cells = [(cell, role) for role in ROLES for cell in roles.get(role, [])]
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers or spice.default_workers()) as pool:
         jobs = {(cell, name): pool.submit(characterise, cell, name, corner, axes[role].load_pf, axes[role].slew_ns,
                                           Path(folder) / cell / name)
                 for name, corner in corners.items() for cell, role in cells}

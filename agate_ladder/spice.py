@@ -20,6 +20,11 @@ class SpiceError(Exception):
     """An ngspice run that failed, printed an error, or wrote no usable result."""
 
 
+def default_workers():
+    """One ngspice process a core that this process may run on, which taskset can narrow."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def render(template_name, **values):
     text = (DECKS / template_name).read_text()
     try:

@@ -395,7 +395,7 @@ def test_bad_rounds_and_workers_are_refused(tmp_path):
             characterise_all(["agate_inv_1"], {"tt": STAND_IN_CORNER}, 0.1, 1.0, tmp_path, workers=workers)
 
 
-def test_workers_default_to_one_a_core(tmp_path, monkeypatch):
+def test_workers_default_to_one_a_core_the_process_may_use(tmp_path, monkeypatch):
     sizes = []
 
     class Pool:
@@ -403,7 +403,7 @@ def test_workers_default_to_one_a_core(tmp_path, monkeypatch):
             sizes.append(max_workers)
             raise RuntimeError("pool size taken")
 
-    monkeypatch.setattr(tables.os, "cpu_count", lambda: 11)
+    monkeypatch.setattr(tables.spice.os, "sched_getaffinity", lambda pid: set(range(11)))
     monkeypatch.setattr(tables, "ThreadPoolExecutor", Pool)
     with pytest.raises(RuntimeError, match="pool size taken"):
         characterise_all(["agate_inv_1"], {"tt": STAND_IN_CORNER}, 0.1, 1.0, tmp_path)

@@ -54,3 +54,9 @@ def test_garbled_raw_fails(tmp_path):
 def test_template_needs_every_value():
     with pytest.raises(SpiceError, match="needs the value"):
         spice.render("shunt_segment.sp", length_um="1", line="x")
+
+
+def test_default_workers_follow_the_affinity(monkeypatch):
+    # taskset -c 0,1 on an eight-core machine leaves two cores, and two workers
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spice.default_workers() == 2

@@ -1,12 +1,11 @@
 """NLDM tables of one cell at one corner: a geometric grid, then midpoint rounds that add points where needed."""
 
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells
+from .. import cells, spice
 from . import grid
 from .bench import Job, Point, simulate
 from .logic import CharacterisationError, arcs, function, leakage_states, output_pin
@@ -140,7 +139,7 @@ def characterise_all(cell_names, corners, max_load_pf, max_slew_ns, folder, work
 
     Results come by corner name, with the cells in the given order.
     """
-    workers = workers if workers is not None else os.cpu_count() or 1
+    workers = workers if workers is not None else spice.default_workers()
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise CharacterisationError(f"{workers!r} workers, expected a whole number of at least 1")
     jobs = [(cell, name) for name in corners for cell in cell_names]
