@@ -8,17 +8,18 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import flow, ladder_bench, pending
+from . import driven_bench, flow, ladder_bench, pending, spice
 from . import study as study_module
 from . import library
 from .charact import kitcells
 from .charact.logic import CharacterisationError
-from .timing import axes
+from .timing import axes, farend
 from .views import verilog
 from .extract.cascade import CascadeError
 from .extract.lumped import ExtractionError
 from .line.fineline import FineLineError
 from .line.foster import FosterError
+from .timing.farend import FarEndError
 from .timing.waveform import WaveformError
 from .views.ladder import LadderError
 from .kit import KitError, format_lef_differences, read_kit
@@ -38,12 +39,14 @@ def _run(arguments):
     if flow.STUDY_CORNER not in corners:
         raise flow.FlowError(f"the cascade study runs at {flow.STUDY_CORNER}, so --corners must hold it")
     out = Path(arguments.out)
+    lengths = flow.read_lengths(arguments.sample)
+    driven_lengths = flow.read_driven(arguments.sample)
+    roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
     studies, differences = flow.run(lines, corners, out / "runs", arguments.jobs)
     for study in studies:
         histograms.plot_recovery(study, out / "plots")
         print(f"{study.label}: " + ", ".join(f"{name} {value:.4g}" for name, value in study.figures.items()))
 
-    lengths = flow.read_lengths(arguments.sample)
     cascades = flow.cascade_study(studies, flow.STUDY_CORNER, corners[flow.STUDY_CORNER], lengths, out / "study", arguments.jobs)
     for line in cascades:
         histograms.plot_cascade(line, out / "plots")
@@ -51,6 +54,18 @@ def _run(arguments):
 
     command = "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     commit = results.source_commit(flow.ROOT)
+
+    # driven lines: the written ladders against the fine line behind our drivers, at every corner
+    setups = driven_bench.main_job_setups(studies, cascades, corners)
+    plans = farend.plans(studied_lengths=driven_lengths)
+    comparisons, cached = farend.run(setups, plans, out / "driven", driven_bench.CACHE,
+                                     arguments.jobs or spice.default_workers())
+    unseen = farend.worst(found for found in comparisons if found.unseen)
+    print(f"driven lines: {len(comparisons)} comparisons, {cached} decks from the cache; worst unseen point "
+          f"{unseen.worst_pct:.3g} % of the bound ({unseen.line} {unseen.length_um:g} um behind {unseen.driver} at {unseen.corner})")
+    hand = driven_bench.hand_point(setups, comparisons)
+    checks = driven_bench.hand_checks(*hand, study_module.STUDY_DRIVER, out / "driven" / "hand") if hand else []
+    driven = results.Driven(comparisons, checks, command, commit)
 
     # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
     cell_lengths = {line.name: line.cell_length_um for line in cascades}
@@ -60,7 +75,6 @@ def _run(arguments):
     for end in ends:
         print(f"axis ends at {end.corner}: load {end.load_pf:g} pF, slew {end.slew_ns:g} ns ({end.slowest})")
     axes_by_role = library.role_axes(max(end.load_pf for end in ends), max(end.slew_ns for end in ends))
-    roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
     found = library.characterise_roles(roles, corners, axes_by_role, out / "charact", arguments.jobs)
     for cell_results in found.values():
         for result in cell_results:
@@ -72,7 +86,7 @@ def _run(arguments):
     for path in verilog.write_models(ours, Path(arguments.lib) / "verilog"):
         print(f"wrote {path}")
 
-    outputs = [(out / "results.md", results.write(studies, differences, command, flow.ROOT, cascades, ends, found)),
+    outputs = [(out / "results.md", results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven)),
                (out / "cascade_rule.toml", study_module.rule_text(cascades, command, commit))]
     if arguments.report:
         outputs.append((Path(arguments.report), outputs[0][1]))
@@ -117,6 +131,22 @@ def _bench_ladder(arguments):
             print(f"* note: {note}")
         for figure, value in figures.items():
             print(f"{figure} = {value:.12g}")
+    return 0
+
+
+def _bench_driven(arguments):
+    """Prints the far-end row for signoff: the worst unseen point at the bench's corner."""
+    corner = flow.bench_corner()
+    name = os.environ.get("SIGNOFF_CORNER", corner.variant)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "driven"
+    workers = arguments.jobs or spice.default_workers()
+    setups = driven_bench.bench_setups(arguments.sample, name, corner, arguments.rule, folder, workers)
+    comparisons, cached = farend.run({name: setups}, farend.plans(), folder, driven_bench.CACHE, workers)
+    print(f"* driven lines at {name}, RC {corner.variant}, {corner.temperature_c:g} C, {corner.process} {corner.vdd:g} V")
+    print(f"* note: {cached} of {2 * len(farend.UNSEEN_LENGTHS_UM)} decks came from the cache of driven runs")
+    for note in driven_bench.point_notes(comparisons):
+        print(f"* note: {note}")
+    print(f"far_end_error_pct_of_bound = {farend.worst(comparisons).worst_pct:.12g}")
     return 0
 
 
@@ -174,6 +204,12 @@ def main(argv=None):
     ladders.add_argument("--jobs", type=int)
     ladders.set_defaults(handler=_bench_ladder)
 
+    driven = commands.add_parser("bench-driven", help="the driven-line bench that signoff runs at one corner")
+    driven.add_argument("--sample", default="ci")
+    driven.add_argument("--rule", default=str(driven_bench.RULE_FILE), help="the committed cascade rule")
+    driven.add_argument("--jobs", type=int)
+    driven.set_defaults(handler=_bench_driven)
+
     kit = commands.add_parser("kit", help="print the layer records and the LEF differences")
     kit.add_argument("--variant", default="nominal")
     kit.add_argument("--temperature", type=float, required=True, help="corner temperature in degrees Celsius")
@@ -192,6 +228,6 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
-            FineLineError, LadderError, WaveformError, CharacterisationError) as error:
+            FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1

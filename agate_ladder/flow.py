@@ -68,13 +68,25 @@ def read_sample(name, path=SAMPLE_FILE):
     return found
 
 
+def _lengths(path, keys, what, empty=False):
+    lengths = sample_entry(path, keys, what)
+    if not isinstance(lengths, list) or not (lengths or empty) or not all(
+            isinstance(length, (int, float)) and not isinstance(length, bool) and 0 < length < float("inf")
+            for length in lengths):
+        raise FlowError(f"{path}: {what} must be a list of finite positive numbers")
+    if len(set(lengths)) != len(lengths):
+        raise FlowError(f"{path}: {what} repeat")
+    return sorted(float(length) for length in lengths)
+
+
 def read_lengths(name, path=SAMPLE_FILE):
     """The studied lengths of a sample, in um."""
-    lengths = sample_entry(path, ["lengths", name], f"lengths of sample {name!r}")
-    if not isinstance(lengths, list) or not lengths or not all(
-            isinstance(length, (int, float)) and not isinstance(length, bool) and length > 0 for length in lengths):
-        raise FlowError(f"{path}: lengths of sample {name!r} must be a list of positive numbers")
-    return sorted(float(length) for length in lengths)
+    return _lengths(path, ["lengths", name], f"lengths of sample {name!r}")
+
+
+def read_driven(name, path=SAMPLE_FILE):
+    """The studied lengths that the main job drives beside the unseen ones, in um; may be none."""
+    return _lengths(path, ["driven", name], f"driven studied lengths of sample {name!r}", empty=True)
 
 
 def read_cells(name, path=SAMPLE_FILE):

@@ -1,9 +1,12 @@
 """Running ngspice on one deck in its own folder, and reading its binary raw file."""
 
+import functools
+import hashlib
 import os
 import re
 import shutil
 import subprocess
+import zipfile
 from pathlib import Path
 from string import Template
 
@@ -64,6 +67,83 @@ def run(deck, folder, name="deck", points=None):
     if points is not None and any(len(vector) != points for vector in vectors.values()):
         raise SpiceError(f"{raw_path} holds {len(next(iter(vectors.values())))} points, not {points}")
     return vectors
+
+
+_INCLUDES = re.compile(rb"^[ \t]*\.(inc|include|lib)[ \t]+(\S+)(?:[ \t]+(\S+))?[ \t]*\r?$", re.M | re.I)
+
+
+def deck_key(deck):
+    """A hash of the deck as ngspice would run it, wherever the project lies: each included
+    file enters by its content (and that of the files it includes), not by its path, and the
+    ngspice version is part of it too."""
+    return _digest(deck.encode(), Path.cwd(), (), {}, version())
+
+
+def _digest(content, folder, seen, known, head=""):
+    """sha256 of the text with each include replaced by the digest of the file it names."""
+    digest = hashlib.sha256(head.encode())
+    last = 0
+    for found in _INCLUDES.finditer(content):
+        kind, name, section = found.groups()
+        if kind.lower() == b"lib" and section is None:
+            continue            # a section header such as .lib tt, not an include
+        digest.update(content[last:found.start(2)])
+        digest.update(_file_digest(_resolve(name.decode(errors="replace"), folder), seen, known).encode())
+        last = found.end(2)
+    digest.update(content[last:])
+    return digest.hexdigest()
+
+
+def _resolve(name, folder):
+    path = Path(name.strip("\"'"))
+    return path if path.is_absolute() else Path(folder) / path
+
+
+def _file_digest(path, seen, known):
+    """Each file is read once a key and never remembered across keys, because a file rewritten
+    within the clock's granularity keeps its time stamp."""
+    path = path.resolve()
+    if path in seen:
+        raise SpiceError(f"{path} includes itself")
+    if path not in known:
+        if not path.is_file():
+            raise SpiceError(f"the deck includes {path}, which is not a file")
+        known[path] = _digest(path.read_bytes(), path.parent, (*seen, path), known)
+    return known[path]
+
+
+@functools.cache
+def version():
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+    found = re.search(r"ngspice-\S+", done.stdout)
+    if done.returncode != 0 or not found:
+        raise SpiceError(f"ngspice --version printed no version: {done.stdout.strip()[:200]!r}")
+    return found.group(0)
+
+
+def cached_run(deck, folder, name, cache):
+    """run(), with the vectors kept under the deck's hash in the cache folder and read from there
+    when the same deck comes again. Returns the vectors and whether they came from the cache."""
+    cache = Path(cache)
+    path = cache / f"{deck_key(deck)}.npz"
+    if path.is_file():
+        try:
+            with np.load(path, allow_pickle=False) as stored:
+                vectors = {key: stored[key] for key in stored.files}
+        except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
+            raise SpiceError(f"{path}: cached result does not read ({error}); delete it to rerun the deck") from None
+        if not vectors or len({len(vector) for vector in vectors.values()}) != 1:
+            raise SpiceError(f"{path}: cached result holds no vectors of one length; delete it to rerun the deck")
+        return vectors, True
+    vectors = run(deck, folder, name)
+    cache.mkdir(parents=True, exist_ok=True)
+    # written under a temporary name first, so that a reader never meets half a file
+    partial = cache / f"{path.stem}.{os.getpid()}.{id(vectors)}.partial.npz"
+    np.savez(partial, **vectors)
+    partial.replace(path)
+    return vectors, False
 
 
 def read_raw(path):

@@ -21,22 +21,22 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - Cells of a series branch followed by a shunt converge only to first order. At 8000 µm no N up to 128 meets the S11 limit, so N_t ends at 128, the rule writes 256 cells and the fine line needs M = 2048. On met1 at 8000 µm behind 460 Ω the delay error is 10.6 % at 8 such cells and still 0.67 % at 128, against 0.016 % at 8 symmetric cells.
      - serious
      - Written ladders and fine-line segments use the symmetric π cell (half shunt, series, half shunt). N is chosen by comparing N with 2N cells of the same kind, and the paper's form is reported beside it. A length that needs more than 128 cells is listed.
-     - Not built yet: cascade study, listed in signoff/pending. The plan names a study run from 500 to 8000 µm on met1 and met5 and a test that π cells converge as 1/N² on an RC line.
+     - The cascade study in doc/results.md (500 to 8000 µm on met1 and met5, both cell forms) and tests/test_ladder.py, test_rc_line_convergence_order (π cells converge as 1/N², the paper's cells as 1/N). N_f of met1 at 0.14 µm and 8000 µm needs more than 128 cells and is listed in signoff/pending.
    * - 3
      - The open and short check of the fine line cannot reach 0.5 %. The image impedance of an unsymmetric cell is off by γd/2, atanh wraps every π (βℓ is 15.7 rad at 8000 µm and 40 GHz), and at αℓ = 35 the ratio Zsc/Zoc rounds to 1.
      - serious
      - The ngspice two-port of the fine line is compared to 1e-6 with the same cascade computed in NumPy. The open and short check runs only at 500 µm, where βℓ stays below π/2, and judges complex Z and Y.
-     - Not built yet: fine line, listed in signoff/pending. The plan names the fine_line_twoport row (0.5 %) and a test of the netlist against the NumPy cascade.
+     - Signoff row fine_line_twoport (0.5 %) and tests/test_fineline.py, test_ngspice_fine_line_meets_numpy_cascade and test_open_and_short_check_at_500_um.
    * - 4
      - The too-few-cells fault escapes. Halving N moves the worst S21 difference only from 0.238 to 0.245, and a 5 % slew row still passes with N = 4 and with N = 2.
      - serious
      - The planted fault divides N by 4. A row holds the written ladder within 1 % of a 128-cell ladder in far-end delay and slew at 8000 µm.
-     - Not built yet: cascade study and ladder writer, listed in signoff/pending. The plan names a [[fault]] entry for too few cascade cells, caught by the cascade_converged row.
+     - The [[fault]] entry too_few_cascade_cells on the cascade_converged row. It is not caught (B-3), and its miss stands in signoff/pending.
    * - 5
      - A capacitance off by 1000 is caught in only one reading of four. A slip in C2 moves the far-end delay by 0.15 % because G2 shorts C2 (C2/G2 is about 13 ps on met5). With C1 1000 times too large the far end never crosses 50 %, and signoff does not count a void run as a catch.
      - moderate
      - The patch writes C1 1000 times too small. C2 is held by an AC playback row on S21 above 10 GHz against the fine line.
-     - Not built yet: ladder writer and driven lines, listed in signoff/pending. The plan names a [[fault]] entry on the far-end delay row and the ladder_playback row.
+     - The [[fault]] entry capacitance_off_by_1000 on the accuracy gate far_end_error_pct_of_bound, which it moved from 7.3 to 1979 % of the bound at tt in a run of the driven-line bench on a patched copy, and the ladder_playback row for C2.
    * - 6
      - The receiver's input transition axis ends at 1.5 ns, while met1 at 0.14 µm and 8000 µm has a far-end slew of 9.3 to 22 ns, so every such lookup is extrapolated.
      - moderate
@@ -46,17 +46,17 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - A full silicon mesh in every fine-line segment costs 19 s at 32 segments and 69 s at 64, and the cost grows faster than M.
      - serious
      - Every deck with more than one segment uses exact Foster reductions of the series filaments and of the shunt mesh. Each form must match its full network in ngspice AC to 1e-6, and the truncation error over the band must stay below 1e-4.
-     - The one-segment decks carry R, L and K for the series branch and the full shunt mesh. Not built yet: Foster forms, listed in signoff/pending. The plan names AC equality tests of each Foster form against its full network.
+     - tests/test_foster.py, test_untruncated_series_deck_matches_full_network, test_untruncated_shunt_deck_matches_full_mesh and test_truncated_deck_within_limit_and_error_figure.
    * - 8
      - Whole-line AC with R, L and K elements does not finish. Four segments of 150 filaments took 184 s, and eight segments did not finish in 14 minutes.
      - serious
      - R, L and K elements appear only in one-segment decks. Every multi-segment deck uses the Foster forms.
-     - The one-segment decks (series_segment.sp with R, L and K, shunt_segment.sp with the mesh) are the only decks so far. Not built yet: Foster forms and fine line, listed in signoff/pending. The plan names a cost table measured on the real decks.
+     - Only the one-segment decks (series_segment.sp and shunt_segment.sp) hold R, L and K or the mesh, and the fine line is written from the Foster forms (decks/fine_line.sp). The README's cost table gives the measured cost of each deck.
    * - 9
      - CI cannot fit in 120 core-minutes on two cores. One sampled 8000 µm spine alone needs at least 21 fine-line transients (three corners, nine fault re-runs, six or more signoff arc runs, a timed path and a convergence pair), about 58 core-minutes at M = 128, and characterisation adds about 18.
      - serious
      - Symmetric segments bring M to about 64. Fine-line results are cached under the hash of their deck, so a fault that does not touch the line reuses them. The CI sample is a fixed list with a cost table held under 90 core-minutes, and signoff judges two spine macros only.
-     - The CI sample is fixed in signoff/sample.toml and holds lines only. The README's cost table lists each CI stage with its runs and measured cost, and the time of .ci/run on two cores. Not built yet: fine line, its cache, driven lines and spine macros, listed in signoff/pending.
+     - The CI sample is fixed in signoff/sample.toml. Driven-line results are cached under the hash of their deck in build/cache/driven, so the signoff bench reuses the main job's runs and the capacitance fault reruns only its ladders (tests/test_spice_cache.py). The README's cost table lists each CI stage with its runs and measured cost, and the time of .ci/run on two cores. Not built yet: spine macros, listed in signoff/pending.
    * - 10
      - The RC corner was to reach the benches through SIGNOFF_RES and SIGNOFF_CAP, which signoff's help does not document. Without them ss and ff would run at nominal RC and nothing would fail.
      - moderate
@@ -66,7 +66,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - The corner names do not rank the lines. On the met5 spine, hrhc gives 170 aF/µm against 187 aF/µm at nominal because its sidewall offset is larger.
      - moderate
      - Worst cases and table ends are found at every corner and are not taken from the corner's name.
-     - The per-corner figures of every sampled line in doc/results.md. The spine part is not built yet: characterisation and driven lines, listed in signoff/pending.
+     - The per-corner figures of every sampled line in doc/results.md, the axis ends found at each corner, and the driven-line gate, whose worst point is taken over the three corners. The spine macros are not built yet and are listed in signoff/pending.
    * - 12
      - Narrow lines hardly move across the band (met1 at 0.14 µm changes by about 1e-4 in R and 2e-5 in L). The extracted R2/R1 (1.2e4) and L2/L1 (6.5e4) then follow the fifth digit, and rounding can flip a sign.
      - moderate
@@ -91,7 +91,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - A fixed 60 ns window starts the second edge before slow lines settle. met1 at 8000 µm with a 22 ns slew reaches about 81 % of VDD at 30 ns, and its second 50 % crossing comes 17 % early. Both compared runs share the error, so far_end_error_pct_of_bound still passes.
      - serious
      - The window is sized for each line and corner. The bench fails unless the far end is within 0.1 % of the rail before the second edge and at the end of the run.
-     - Not built yet: driven lines, listed in signoff/pending with this rule.
+     - agate_ladder/timing/driven.py sizes each deck's half window as twelve Elmore time constants with a driver resistance that errs high and checks the far end at the first edge, before the second and at the end. tests/test_waveform.py, test_settled_limit (just inside and just past 0.1 %), and tests/test_driven.py, test_too_short_a_window_fails.
    * - R2-4
      - Elmore and the lumped delay start at different points. The far-end delay includes the buffer's own delay, while Elmore holds only the RC tree and the driver resistance, so the reported departure can change sign (Elmore 40 ps against 128 ps is printed as −69 %).
      - serious

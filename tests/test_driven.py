@@ -46,8 +46,9 @@ def test_window_holds_twelve_time_constants():
 
 
 def test_deck_refuses_repeated_names_and_no_lines(tt):
+    other = line("agate_inv_4", text=RC_LINE.replace("125", "126"))
     with pytest.raises(ValueError, match="repeat"):
-        driven.deck([line("agate_buf_8"), line("agate_inv_4")], tt, "twice")
+        driven.deck([line("agate_buf_8"), other], tt, "twice")
     with pytest.raises(ValueError, match="no line"):
         driven.deck([], tt, "none")
 
@@ -71,3 +72,10 @@ def test_too_short_a_window_fails(tt, tmp_path, monkeypatch):
     monkeypatch.setattr(driven, "SHORTEST_HALF_S", 0.2e-9)
     with pytest.raises(WaveformError):
         driven.run([line("agate_buf_8")], tt, tmp_path)
+
+
+def test_one_subcircuit_behind_two_drivers_is_written_once(tt):
+    text, _ = driven.deck([line("agate_buf_8"), line("agate_inv_4")], tt, "twice")
+    assert text.count(".subckt rc_line ") == 1
+    instances = [row for row in text.splitlines() if row.startswith("Xline")]
+    assert len(instances) == 2 and all(row.endswith(" rc_line") for row in instances)

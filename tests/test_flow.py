@@ -135,3 +135,41 @@ def test_study_flag_of_a_sample(tmp_path):
     path.write_text('[[ci]]\nlayer = "met1"\nwidth = "min"\nstudy = "no"\n')
     with pytest.raises(FlowError, match="true or false"):
         flow.read_sample("ci", path)
+
+
+def test_driven_lengths_of_a_sample(tmp_path):
+    assert flow.read_driven("ci") == []
+    assert flow.read_driven("default") == [500.0, 8000.0]
+    path = tmp_path / "sample.toml"
+    path.write_text("[driven]\nci = []\ndefault = [8000, 500.0]\n")
+    assert flow.read_driven("ci", path) == []
+    assert flow.read_driven("default", path) == [500.0, 8000.0]
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("", "missing or malformed"),
+    ("[driven]\nother = [500.0]\n", "missing or malformed"),
+    ("[driven]\nci = 500.0\n", "positive numbers"),
+    ('[driven]\nci = ["500"]\n', "positive numbers"),
+    ("[driven]\nci = [500.0, -8000.0]\n", "positive numbers"),
+    ("[driven]\nci = [0.0]\n", "positive numbers"),
+    ("[driven]\nci = [500.0, true]\n", "positive numbers"),
+    ("[driven]\nci = [500.0, 8000.0, 500]\n", "repeat"),
+])
+def test_garbled_driven_lengths_fail(tmp_path, entry, message):
+    path = tmp_path / "sample.toml"
+    path.write_text(entry)
+    with pytest.raises(FlowError, match=message):
+        flow.read_driven("ci", path)
+
+
+def test_infinite_driven_length_fails(tmp_path):
+    path = tmp_path / "sample.toml"
+    path.write_text("[driven]\nci = [500.0, inf]\n")
+    with pytest.raises(FlowError):
+        flow.read_driven("ci", path)
+
+
+def test_missing_sample_file_fails_for_driven_lengths(tmp_path):
+    with pytest.raises(FlowError, match="not found"):
+        flow.read_driven("ci", tmp_path / "absent.toml")

@@ -142,6 +142,16 @@ class LineRule:
             raise CascadeError(f"{self.layer} at {self.width_um:g} um: the study gives no M at {length_um:g} um")
         return self.segments[length_um]
 
+    def segments_at(self, length_um):
+        """M at any length: the studied M where there is one, and elsewhere segments no longer than
+        the shortest that converged at a studied length."""
+        if length_um in self.segments:
+            return self.segments[length_um]
+        if not (length_um > 0 and math.isfinite(length_um)) or not self.segments:
+            raise CascadeError(f"{self.layer} at {self.width_um:g} um: no M for a length of {length_um!r} um")
+        density = max(count / length for length, count in self.segments.items())
+        return math.ceil(length_um * density - 1e-9)
+
 
 def read_rules(path):
     """The committed cascade rule of each studied line, by (layer, width)."""
@@ -151,8 +161,10 @@ def read_rules(path):
         for entry in entries:
             segments = {float(length): int(count) for length, count in zip(entry["lengths_um"], entry["segments"], strict=True)}
             line = LineRule(entry["layer"], float(entry["width_um"]), float(entry["cell_length_um"]), segments)
-            if not line.cell_length_um > 0 or any(count < 1 for count in segments.values()):
+            if not (line.cell_length_um > 0 and math.isfinite(line.cell_length_um)) or any(count < 1 for count in segments.values()):
                 raise ValueError(f"{line.layer} holds a cell length or M that is not positive")
+            if not all(length > 0 and math.isfinite(length) for length in segments):
+                raise ValueError(f"{line.layer} holds a studied length that is not positive and finite")
             found[(line.layer, line.width_um)] = line
     except FileNotFoundError:
         raise CascadeError(f"{path}: no cascade rule file") from None

@@ -1,13 +1,15 @@
 """The short results report of the line stages."""
 
 import subprocess
+from dataclasses import dataclass, field
 
 from ..extract.cascade import LARGEST_COUNT, rule
 from ..extract.recovery import PAPER_WORST_PCT, QUANTITIES
 from ..kit import format_lef_differences
+from ..timing import farend
+from ..timing.farend import UNSEEN_LENGTHS_UM
 
 TOPOLOGY_LABELS = {"I": "type1", "II": "type2"}
-UNSEEN_LENGTHS_UM = (700.0, 1500.0, 3000.0, 6000.0)
 
 
 def source_commit(root):
@@ -121,7 +123,83 @@ def _characterisation_section(ends, characterised):
     return lines
 
 
-def write(studies, differences, command, root, cascades=(), ends=(), characterised=None):
+@dataclass
+class Driven:
+    """The driven points of the main job, the hand checks at one of them, and what made them."""
+
+    comparisons: list
+    hand_checks: list = field(default_factory=list)
+    command: str = ""
+    commit: str = ""
+
+
+def _ps(value_s):
+    return f"{value_s * 1e12:.1f}"
+
+
+def _driven_section(driven):
+    unseen = [found for found in driven.comparisons if found.unseen]
+    lines = [
+        "",
+        "## Driven lines",
+        "",
+        f"From `{driven.command}` at commit {driven.commit}, by agate_ladder/timing/farend.py. Each point is two",
+        "transistor-level ngspice runs with one rising and one falling input edge: the fine line and the written",
+        "ladder behind the same driver, fed by agate_buf_2 from an ideal ramp, with agate_inv_4's input at the far",
+        "end, at the corner's process, supply, temperature and RC variant. Delay runs from 50 % at the driver's",
+        "input to 50 % at the far end, and slew from 20 % to 80 % at the far end. The edge is the far end's, so",
+        "an inverter's first edge falls. The ladders use the cascade rule of this run, and the fine line's M is",
+        "the studied one at a studied length and elsewhere the count whose segments are no longer than the",
+        "shortest that converged at a studied length. The error is the larger of the delay's and the slew's",
+        "|ladder − fine line| over the bound, the larger of 5 % of the fine line's value and 2 ps, in percent, for",
+        "the worse of the Type-I and Type-II ladders. Unseen points are those of the accuracy gate (700, 1500, 3000",
+        "and 6000 µm, agate_inv_2 and agate_buf_4), which the cascade rule never saw.",
+        "",
+    ]
+    if unseen:
+        worst = farend.worst(unseen)
+        lines += [f"Worst unseen point: {worst.worst_pct:.3g} % of the bound ({worst.line}, {worst.length_um:g} µm, "
+                  f"{worst.driver}, {worst.corner}, type {worst.topology}), against a limit of 100.", ""]
+    lines += ["| Line | Length (µm) | Driver | Corner | Edge | Unseen | N | M | Fine delay (ps) | Type-I delay | "
+              "Type-II delay | Fine slew (ps) | Type-I slew | Type-II slew | Bound (ps) | Error (% of bound) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    groups = {}
+    for found in driven.comparisons:
+        groups.setdefault((found.line, found.length_um, found.driver, found.corner, found.edge), {})[found.topology] = found
+    for (line, length, driver, corner, _), by_type in groups.items():
+        first = next(iter(by_type.values()))
+        fine = first.fine
+        bound = min(farend.bound_s(fine.delay_s), farend.bound_s(fine.slew_s))
+        delays = " | ".join(_ps(by_type[t].model.delay_s) if t in by_type else "" for t in ("I", "II"))
+        slews = " | ".join(_ps(by_type[t].model.slew_s) if t in by_type else "" for t in ("I", "II"))
+        worst = max(found.worst_pct for found in by_type.values())
+        lines.append(f"| {line} | {length:g} | {driver} | {corner} | {fine.sense} | {'yes' if first.unseen else 'no'} | "
+                     f"{first.cells} | {first.segments} | {_ps(fine.delay_s)} | {delays} | {_ps(fine.slew_s)} | {slews} | "
+                     f"{_ps(bound)} | {worst:.3g} |")
+    lines.append("")
+    lines.append("The bound column gives the smaller of the delay's and the slew's bound.")
+    if driven.hand_checks:
+        lines += [
+            "",
+            "### Hand check of the far-end delay",
+            "",
+            "At one RC-dominated point the fine line's far-end delay is set beside the closed form for a driven",
+            "distributed RC line, t = t0 + 0.377 R C + 0.693 (R_d (C + C_L) + R C_L). R and C are the line's at",
+            "50 MHz, C_L is agate_inv_4's pin capacitance from lib/agate_drivers__tt_025C_1v80.lib, and R_d and t0",
+            "are the driver's own, fitted on each edge from its delay into 0.2 pF and 2 pF in the same ngspice set-up.",
+            "The form sums its terms and so reads high where R_d and R are of one order.",
+            "",
+            "| Line | Edge | R (Ω) | C (pF) | R_d (Ω) | t0 (ps) | Closed form (ps) | Bench (ps) | Bench / form |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for check in driven.hand_checks:
+            lines.append(f"| {check.line} 8000 µm, agate_buf_8, tt | {check.sense} | {check.resistance_ohm:.0f} | "
+                         f"{check.capacitance_f * 1e12:.3f} | {check.driver_ohm:.0f} | {_ps(check.intrinsic_s)} | "
+                         f"{_ps(check.closed_form_s)} | {_ps(check.bench_s)} | {check.ratio:.3f} |")
+    return lines
+
+
+def write(studies, differences, command, root, cascades=(), ends=(), characterised=None, driven=None):
     lines = [
         "# Line results",
         "",
@@ -206,6 +284,8 @@ def write(studies, differences, command, root, cascades=(), ends=(), characteris
 
     if cascades:
         lines += _cascade_section(cascades)
+    if driven is not None and driven.comparisons:
+        lines += _driven_section(driven)
     if characterised:
         lines += _characterisation_section(ends, characterised)
 

@@ -6,12 +6,12 @@ from pathlib import Path
 
 from ..extract import cascade
 from ..views import ladder
-from . import driven
+from . import driven, farend
 
 LONGEST_UM = 8000.0
-LONGEST_UNSEEN_UM = 6000.0
-STUDY_DRIVERS = ("agate_buf_8",)
-UNSEEN_DRIVERS = ("agate_inv_2", "agate_buf_4")
+LONGEST_UNSEEN_UM = max(farend.UNSEEN_LENGTHS_UM)
+STUDY_DRIVERS = farend.STUDIED_DRIVERS
+UNSEEN_DRIVERS = farend.UNSEEN_DRIVERS
 
 # the receiver's input capacitance is not known before characterisation; a drive-4 inverter's
 # gate is below 10 fF at every corner, so this much is added to the line

@@ -51,9 +51,11 @@ def deck(lines, corner, title):
     """One deck with every line behind its own pre-driver and driver, all fed by one ramp."""
     if not lines:
         raise ValueError("no line to drive")
-    names = [line.name for line in lines]
-    if len(set(names)) != len(names):
-        raise ValueError(f"subcircuit names repeat: {', '.join(names)}")
+    # one subcircuit may stand behind several drivers, but one name must not hold two texts
+    subcircuits = {}
+    for line in lines:
+        if subcircuits.setdefault(line.name, line.subckt) != line.subckt:
+            raise ValueError(f"subcircuit name {line.name} repeats with another text")
     half = half_window(lines)
     rise, fall = FIRST_EDGE_S, FIRST_EDGE_S + half
     stop = FIRST_EDGE_S + 2 * half
@@ -72,7 +74,7 @@ def deck(lines, corner, title):
         vectors += [f"v(drive{k})", f"v(far{k})"]
     text = spice.render(
         "driven_lines.sp", title=title, models="\n".join(cells.model_lines(corner.process)),
-        cells="\n".join(cells.include_lines(used)), lines="\n".join(line.subckt for line in lines),
+        cells="\n".join(cells.include_lines(used)), lines="\n".join(subcircuits.values()),
         temperature=f"{corner.temperature_c:g}", reltol=f"{RELTOL:g}", vdd=number(corner.vdd), ramp=ramp,
         instances="\n".join(instances), step=number(half / POINTS_PER_HALF), stop=number(stop),
         maxstep=number(half / POINTS_PER_HALF), vectors=" ".join(vectors))
@@ -103,7 +105,16 @@ def edges(vectors, lines, corner, times):
     return found
 
 
-def run(lines, corner, folder, title="driven lines"):
+def run(lines, corner, folder, title="driven lines", cache=None):
+    """Far-end edges of each line; with a cache folder, a deck that was run before is not run again."""
+    return run_counted(lines, corner, folder, title, cache)[0]
+
+
+def run_counted(lines, corner, folder, title="driven lines", cache=None):
+    """As run(), and also whether the waveforms came from the cache."""
     text, times = deck(lines, corner, title)
-    vectors = spice.run(text, folder, "driven")
-    return edges(vectors, lines, corner, times)
+    if cache is None:
+        vectors, cached = spice.run(text, folder, "driven"), False
+    else:
+        vectors, cached = spice.cached_run(text, folder, "driven", cache)
+    return edges(vectors, lines, corner, times), cached

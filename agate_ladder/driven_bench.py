@@ -1,0 +1,115 @@
+"""The driven-line bench that signoff runs at each corner, and the driven points of the main job:
+the written ladders against the fine line behind our drivers, loaded by agate_inv_4."""
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import flow, study
+from .extract import cascade, lumped, parameters
+from .kit import read_kit
+from .timing import farend, handcheck
+
+ROOT = Path(__file__).resolve().parent.parent
+CACHE = ROOT / "build" / "cache" / "driven"
+RULE_FILE = ROOT / "agate_ladder" / "data" / "cascade_rule.toml"
+
+# the hand check's point: RC-dominated, so the closed form for a distributed RC line applies
+HAND_LINE = ("met1", "min")
+HAND_LENGTH_UM = 8000.0
+HAND_CORNER = "tt"
+RECEIVER = "agate_inv_4"
+
+
+def prepare(section, corner_name, folder):
+    where = f"{section.name} at {corner_name}"
+    data = parameters.measure(section, Path(folder) / section.name / "segment", where)
+    cells = {topology: lumped.extract_cell(data, topology, where) for topology in flow.TOPOLOGIES}
+    return study.prepare(section, corner_name, data, cells)
+
+
+def bench_setups(sample, corner_name, corner, rule_file, folder, workers=None):
+    """Each studied line of the sample at the bench's corner, with the committed cascade rule."""
+    records, _ = read_kit(corner.variant, corner.temperature_c)
+    sections = [line.section(records) for line in flow.read_sample(sample) if line.study]
+    rules = cascade.read_rules(rule_file)
+    missing = [section.name for section in sections if (section.layer, section.width_um) not in rules]
+    if missing:
+        raise cascade.CascadeError(f"{rule_file}: no cascade rule for {', '.join(missing)}")
+    with ThreadPoolExecutor(max_workers=workers or len(sections)) as pool:
+        lines = list(pool.map(lambda section: prepare(section, corner_name, folder), sections))
+    return [farend.Setup(line, rules[(line.section.layer, line.section.width_um)], corner) for line in lines]
+
+
+def main_job_setups(studies, cascades, corners):
+    """Every studied line at every corner, from the main job's line studies and its own cascade rule."""
+    rules = {line.name: study.line_rule(line) for line in cascades}
+    found = {}
+    for found_study in studies:
+        if not found_study.studied or found_study.corner not in corners:
+            continue
+        name = found_study.section.name
+        if name not in rules:
+            raise flow.FlowError(f"{name} was studied at {found_study.corner} but has no cascade rule")
+        line = study.prepare(found_study.section, found_study.corner, found_study.data, found_study.cells)
+        found.setdefault(found_study.corner, []).append(farend.Setup(line, rules[name], corners[found_study.corner]))
+    return found
+
+
+@dataclass(frozen=True)
+class HandCheck:
+    line: str
+    sense: str
+    driver_ohm: float
+    intrinsic_s: float
+    resistance_ohm: float
+    capacitance_f: float
+    receiver_f: float
+    closed_form_s: float
+    bench_s: float
+
+    @property
+    def ratio(self):
+        return self.bench_s / self.closed_form_s
+
+
+def hand_checks(setup, edges, driver, folder):
+    """The closed form of a driven distributed RC line against the bench's far-end delays at one point,
+    with the driver's resistance fitted on each edge from its own delay into two lumped loads."""
+    receiver = handcheck.pin_capacitance_f(RECEIVER)
+    fits = handcheck.fit_driver(driver, setup.corner, Path(folder) / "driver_fit", receiver)
+    resistance, capacitance = study.totals(setup.line.data, HAND_LENGTH_UM)
+    found = []
+    for fit, edge in zip(fits, edges, strict=True):
+        if fit.sense != edge.sense:
+            raise farend.FarEndError(f"the driver's {fit.sense} fit is paired with a {edge.sense} far-end edge")
+        closed = handcheck.distributed_delay(resistance, capacitance, fit.resistance_ohm, receiver, fit.intrinsic_s)
+        found.append(HandCheck(setup.name, edge.sense, fit.resistance_ohm, fit.intrinsic_s, resistance, capacitance,
+                               receiver, closed, edge.delay_s))
+    return found
+
+
+def hand_point(setups_by_corner, comparisons):
+    """The setup and the fine line's far-end edges at the hand check's point, or None when the
+    main job did not drive it."""
+    layer, _ = HAND_LINE
+    setups = [setup for setup in setups_by_corner.get(HAND_CORNER, [])
+              if setup.line.section.layer == layer and setup.line.section.width_um == setup.line.section.record.min_width_um]
+    for setup in setups:
+        edges = sorted((found.edge, found.fine) for found in comparisons
+                       if found.line == setup.name and found.corner == HAND_CORNER and found.length_um == HAND_LENGTH_UM
+                       and found.driver == study.STUDY_DRIVER and found.topology == "I")
+        if edges:
+            return setup, [edge for _, edge in edges]
+    return None
+
+
+def point_notes(comparisons):
+    notes = []
+    for found in comparisons:
+        edge = "first" if found.edge == 0 else "second"
+        notes.append(f"{found.line} {found.length_um:g} um behind {found.driver}, type {found.topology}, N = {found.cells}, "
+                     f"M = {found.segments}, {edge} edge ({found.fine.sense}): delay {found.fine.delay_s * 1e12:.2f} ps "
+                     f"fine, {found.model.delay_s * 1e12:.2f} ps ladder; slew {found.fine.slew_s * 1e12:.2f} ps fine, "
+                     f"{found.model.slew_s * 1e12:.2f} ps ladder; {found.worst_pct:.3g} % of the bound")
+    return notes

@@ -1,0 +1,165 @@
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from agate_ladder import driven_bench, flow
+from agate_ladder.extract import cascade
+from agate_ladder.extract.cascade import CascadeError, LineRule
+from agate_ladder.kit import read_kit
+from agate_ladder.timing import farend
+from agate_ladder.timing.farend import Comparison, FarEndError, Plan, Setup
+from agate_ladder.timing.waveform import Edge
+
+PS = 1e-12
+
+
+# fine-line M away from the studied lengths
+
+@pytest.mark.parametrize("segments", [{500.0: 16, 1000.0: 64}, {1000.0: 64, 500.0: 16}])
+def test_segments_at_takes_the_densest_studied_length_in_either_order(segments):
+    rule = LineRule("met1", 0.14, 250.0, segments)
+    # the studied M stands even where the denser length would give more
+    assert rule.segments_at(500.0) == 16
+    assert rule.segments_at(1000.0) == 64
+    # 64 segments a mm: 700 um gives 44.8, so 45, and 1500 um exactly 96
+    assert rule.segments_at(700.0) == 45
+    assert rule.segments_at(1500.0) == 96
+    assert rule.segments_at(1500.1) == 97
+
+
+@pytest.mark.parametrize("length", [0.0, -700.0, math.nan, math.inf])
+def test_segments_at_refuses_a_length_that_is_not_positive_and_finite(length):
+    with pytest.raises(CascadeError):
+        LineRule("met1", 0.14, 250.0, {500.0: 16}).segments_at(length)
+
+
+def test_segments_at_without_a_studied_length_fails():
+    with pytest.raises(CascadeError):
+        LineRule("met1", 0.14, 250.0, {}).segments_at(700.0)
+
+
+def test_rule_file_with_a_zero_length_fails(tmp_path):
+    path = tmp_path / "cascade_rule.toml"
+    path.write_text('[[line]]\nlayer = "met1"\nwidth_um = 0.14\ncell_length_um = 250.0\n'
+                    'lengths_um = [0.0, 1000.0]\nsegments = [16, 64]\n')
+    with pytest.raises(CascadeError):
+        cascade.read_rules(path)[("met1", 0.14)].segments_at(700.0)
+
+
+# bound and error
+
+@pytest.mark.parametrize("fine, bound", [(39 * PS, 2 * PS), (40 * PS, 2 * PS), (41 * PS, 2.05 * PS), (100 * PS, 5 * PS)])
+def test_bound_is_the_larger_of_five_percent_and_two_ps(fine, bound):
+    assert farend.bound_s(fine) == pytest.approx(bound, rel=1e-12)
+
+
+@pytest.mark.parametrize("fine", [100 * PS, 10 * PS])
+def test_error_just_past_and_just_inside_the_bound(fine):
+    bound = farend.bound_s(fine)
+    for sign in (1, -1):
+        assert farend.pct_of_bound(fine + sign * 1.001 * bound, fine) > 100
+        assert farend.pct_of_bound(fine + sign * 0.999 * bound, fine) < 100
+    assert farend.pct_of_bound(fine + 0.5 * bound, fine) == pytest.approx(50)
+    assert farend.pct_of_bound(fine - 0.5 * bound, fine) == pytest.approx(50)
+
+
+@pytest.mark.parametrize("fine", [0.0, -100 * PS, math.nan, math.inf])
+def test_error_against_a_fine_value_that_is_not_positive_fails(fine):
+    with pytest.raises(FarEndError):
+        farend.pct_of_bound(100 * PS, fine)
+
+
+def test_error_of_a_model_value_that_is_not_finite_fails():
+    with pytest.raises(FarEndError):
+        farend.pct_of_bound(math.nan, 100 * PS)
+
+
+def comparison(delay_s, slew_s, line="met1_min", unseen=True):
+    fine = Edge("rise", 100 * PS, 100 * PS)
+    return Comparison(line, "met1", 0.14, 700.0, "agate_inv_2", "tt", "I", 0, unseen, 3, 45, fine,
+                      Edge("rise", delay_s, slew_s))
+
+
+@pytest.mark.parametrize("delay, slew, pct", [(102, 104, 80), (104, 102, 80), (97, 101, 60)])
+def test_worst_pct_is_the_larger_of_delay_and_slew(delay, slew, pct):
+    assert comparison(delay * PS, slew * PS).worst_pct == pytest.approx(pct)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_picks_the_largest_error_in_either_order(reverse):
+    found = [comparison(101 * PS, 100 * PS, "a"), comparison(100 * PS, 96 * PS, "b"), comparison(103 * PS, 100 * PS, "c")]
+    if reverse:
+        found.reverse()
+    assert farend.worst(found).line == "b"
+    assert farend.worst(iter(found)).line == "b"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(FarEndError):
+        farend.worst([])
+    with pytest.raises(FarEndError):
+        farend.worst(found for found in [comparison(101 * PS, 100 * PS)] if not found.unseen)
+
+
+# plans and set-ups
+
+def test_plans_mark_unseen_and_studied_lengths():
+    found = farend.plans(studied_lengths=[500.0, 8000.0])
+    assert [plan.length_um for plan in found] == [*farend.UNSEEN_LENGTHS_UM, 500.0, 8000.0]
+    for plan in found:
+        assert plan.unseen == (plan.length_um in farend.UNSEEN_LENGTHS_UM)
+        assert plan.drivers == (farend.UNSEEN_DRIVERS if plan.unseen else farend.STUDIED_DRIVERS)
+    assert farend.STUDIED_DRIVERS == ("agate_buf_8",)
+    assert farend.plans() == [Plan(length, farend.UNSEEN_DRIVERS, True) for length in farend.UNSEEN_LENGTHS_UM]
+
+
+@pytest.mark.parametrize("unseen, studied", [((700.0, 700.0), ()), ((700.0,), (700.0,)), ((700.0,), (500.0, 500)),
+                                             ((), ())])
+def test_plans_refuse_repeated_lengths_and_no_length(unseen, studied):
+    with pytest.raises(FarEndError):
+        farend.plans(unseen, studied)
+
+
+def stand_in(name, corner_name, corner):
+    return Setup(SimpleNamespace(name=name, corner=corner_name), None, corner)
+
+
+def test_check_setups_refuses_two_corners_and_a_repeated_line():
+    corners = flow.read_corners()
+    tt, ss = corners["tt"], corners["ss"]
+    assert len(farend.check_setups([stand_in("met1_min", "tt", tt), stand_in("met5_min", "tt", tt)])) == 2
+    with pytest.raises(FarEndError, match="one corner"):
+        farend.check_setups([stand_in("met1_min", "tt", tt), stand_in("met5_min", "ss", ss)])
+    with pytest.raises(FarEndError, match="one corner"):
+        farend.check_setups([stand_in("met1_min", "tt", tt), stand_in("met5_min", "tt", ss)])
+    with pytest.raises(FarEndError, match="repeat"):
+        farend.check_setups([stand_in("met1_min", "tt", tt), stand_in("met1_min", "tt", tt)])
+    with pytest.raises(FarEndError, match="no line"):
+        farend.check_setups([])
+
+
+# ngspice runs of one unseen point
+
+def test_ngspice_unseen_point_of_met1_behind_an_inverter(tmp_path):
+    records, _ = read_kit("nominal", 25.0)
+    section = flow.LineSpec("met1", "min").section(records)
+    line = driven_bench.prepare(section, "tt", tmp_path)
+    rule = cascade.read_rules(driven_bench.RULE_FILE)[(section.layer, section.width_um)]
+    setup = Setup(line, rule, flow.read_corners()["tt"])
+    plan = Plan(700.0, ("agate_inv_2",), True)
+
+    found, cached = farend.run({"tt": [setup]}, [plan], tmp_path / "first", cache=tmp_path / "cache", workers=2)
+    assert cached == 0
+    assert len(found) == 4
+    assert sorted((comparison.topology, comparison.edge) for comparison in found) == [("I", 0), ("I", 1), ("II", 0),
+                                                                                       ("II", 1)]
+    for comparison in found:
+        assert (comparison.fine.sense, comparison.model.sense) == (("fall",) * 2 if comparison.edge == 0 else ("rise",) * 2)
+        assert comparison.unseen and comparison.driver == "agate_inv_2"
+        assert comparison.cells == rule.cells(700.0) and comparison.segments == rule.segments_at(700.0)
+        assert comparison.worst_pct < 100
+
+    again, cached = farend.run({"tt": [setup]}, [plan], tmp_path / "second", cache=tmp_path / "cache", workers=2)
+    assert cached == 2
+    assert again == found
