@@ -6,9 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 import os
 import shlex
 import sys
+import time
 from pathlib import Path
 
-from . import driven_bench, flow, ladder_bench, pending, spice
+from . import driven_bench, flow, ladder_bench, pending, solver_bench, spice
 from . import study as study_module
 from . import library
 from .charact import kitcells
@@ -20,11 +21,26 @@ from .extract.lumped import ExtractionError
 from .line.fineline import FineLineError
 from .line.foster import FosterError
 from .timing.farend import FarEndError
+from .timing.solver import SolverError
+from .report.departure import DepartureError
+from .views.spef import SpefError
 from .timing.waveform import WaveformError
 from .views.ladder import LadderError
 from .kit import KitError, format_lef_differences, read_kit
-from .report import histograms, results
+from .report import departure, histograms, results
 from .spice import SpiceError
+
+
+class _StageClock:
+    """Prints each stage's wall time, for the cost table."""
+
+    def __init__(self):
+        self.mark = time.perf_counter()
+
+    def done(self, stage):
+        now = time.perf_counter()
+        print(f"stage: {stage} took {now - self.mark:.0f} s")
+        self.mark = now
 
 
 def _run(arguments):
@@ -42,7 +58,9 @@ def _run(arguments):
     lengths = flow.read_lengths(arguments.sample)
     driven_lengths = flow.read_driven(arguments.sample)
     roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
+    clock = _StageClock()
     studies, differences = flow.run(lines, corners, out / "runs", arguments.jobs)
+    clock.done("line parameters")
     for study in studies:
         histograms.plot_recovery(study, out / "plots")
         print(f"{study.label}: " + ", ".join(f"{name} {value:.4g}" for name, value in study.figures.items()))
@@ -51,6 +69,7 @@ def _run(arguments):
     for line in cascades:
         histograms.plot_cascade(line, out / "plots")
         print(f"{line.name}: cell length {line.cell_length_um:g} um")
+    clock.done("cascade study")
 
     command = "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     commit = results.source_commit(flow.ROOT)
@@ -66,16 +85,20 @@ def _run(arguments):
     hand = driven_bench.hand_point(setups, comparisons)
     checks = driven_bench.hand_checks(*hand, study_module.STUDY_DRIVER, out / "driven" / "hand") if hand else []
     driven = results.Driven(comparisons, checks, command, commit)
+    clock.done("driven lines")
 
     # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
     cell_lengths = {line.name: line.cell_length_um for line in cascades}
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        ends = list(pool.map(lambda item: axes.axis_ends(studies, item[0], item[1], cell_lengths, out / "axes"),
+        ends = list(pool.map(lambda item: axes.axis_ends(studies, item[0], item[1], cell_lengths, out / "axes",
+                                                         driven_bench.CACHE),
                              corners.items()))
     for end in ends:
         print(f"axis ends at {end.corner}: load {end.load_pf:g} pF, slew {end.slew_ns:g} ns ({end.slowest})")
+    clock.done("axis ends")
     axes_by_role = library.role_axes(max(end.load_pf for end in ends), max(end.slew_ns for end in ends))
     found = library.characterise_roles(roles, corners, axes_by_role, out / "charact", arguments.jobs)
+    clock.done("characterisation")
     for cell_results in found.values():
         for result in cell_results:
             print(result.summary())
@@ -85,6 +108,14 @@ def _run(arguments):
     ours = [result for result in found[flow.STUDY_CORNER] if not kitcells.is_kit_cell(result.cell)]
     for path in verilog.write_models(ours, Path(arguments.lib) / "verilog"):
         print(f"wrote {path}")
+
+    # where Elmore and the RC-only result depart from the lumped model
+    departed, left_out = departure.run(studies, comparisons, found, corners, Path(arguments.lib), out / "departure",
+                                       driven_bench.CACHE, arguments.jobs or spice.default_workers())
+    for path in departure.heat_maps(departed, out / "plots"):
+        print(f"wrote {path}")
+    driven.departure = departure.section(departed, left_out, command, commit)
+    clock.done("departure")
 
     outputs = [(out / "results.md", results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven)),
                (out / "cascade_rule.toml", study_module.rule_text(cascades, command, commit))]
@@ -134,12 +165,17 @@ def _bench_ladder(arguments):
     return 0
 
 
-def _bench_driven(arguments):
-    """Prints the far-end row for signoff: the worst unseen point at the bench's corner."""
+def _bench_setting(arguments, kind):
+    """The corner that signoff hands to a bench, its name, the run folder and the worker count."""
     corner = flow.bench_corner()
     name = os.environ.get("SIGNOFF_CORNER", corner.variant)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "driven"
-    workers = arguments.jobs or spice.default_workers()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / kind
+    return corner, name, folder, arguments.jobs or spice.default_workers()
+
+
+def _bench_driven(arguments):
+    """Prints the far-end row for signoff: the worst unseen point at the bench's corner."""
+    corner, name, folder, workers = _bench_setting(arguments, "driven")
     setups = driven_bench.bench_setups(arguments.sample, name, corner, arguments.rule, folder, workers)
     comparisons, cached = farend.run({name: setups}, farend.plans(), folder, driven_bench.CACHE, workers)
     print(f"* driven lines at {name}, RC {corner.variant}, {corner.temperature_c:g} C, {corner.process} {corner.vdd:g} V")
@@ -147,6 +183,19 @@ def _bench_driven(arguments):
     for note in driven_bench.point_notes(comparisons):
         print(f"* note: {note}")
     print(f"far_end_error_pct_of_bound = {farend.worst(comparisons).worst_pct:.12g}")
+    return 0
+
+
+def _bench_solver(arguments):
+    """Prints the solver rows for signoff: our solver against ngspice on the written ladders."""
+    corner, name, folder, workers = _bench_setting(arguments, "solver")
+    found = solver_bench.compare(solver_bench.ladders(arguments.sample, name, corner, arguments.rule, folder, workers),
+                                 folder, workers)
+    print(f"* solver against ngspice at {name}, RC {corner.variant}, {corner.temperature_c:g} C")
+    for note in solver_bench.notes(found):
+        print(f"* note: {note}")
+    print(f"solver_waveform_error_pct = {max(item.waveform_error_pct for item in found):.12g}")
+    print(f"solver_edge_error_pct_of_bound = {max(edge.worst_pct_of_bound for item in found for edge in item.edges):.12g}")
     return 0
 
 
@@ -210,6 +259,12 @@ def main(argv=None):
     driven.add_argument("--jobs", type=int)
     driven.set_defaults(handler=_bench_driven)
 
+    own = commands.add_parser("bench-solver", help="our transient solver against ngspice on the written ladders")
+    own.add_argument("--sample", default="ci")
+    own.add_argument("--rule", default=str(driven_bench.RULE_FILE), help="the committed cascade rule")
+    own.add_argument("--jobs", type=int)
+    own.set_defaults(handler=_bench_solver)
+
     kit = commands.add_parser("kit", help="print the layer records and the LEF differences")
     kit.add_argument("--variant", default="nominal")
     kit.add_argument("--temperature", type=float, required=True, help="corner temperature in degrees Celsius")
@@ -228,6 +283,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
-            FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError) as error:
+            FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError,
+            SolverError, DepartureError, SpefError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1

@@ -5,13 +5,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import flow, study
+from . import flow, spice, study
 from .extract import cascade, lumped, parameters
 from .kit import read_kit
 from .timing import farend, handcheck
 
 ROOT = Path(__file__).resolve().parent.parent
-CACHE = ROOT / "build" / "cache" / "driven"
+CACHE = flow.DRIVEN_CACHE
+AC_CACHE = spice.CACHE / "ac"
 RULE_FILE = ROOT / "agate_ladder" / "data" / "cascade_rule.toml"
 
 # the hand check's point: RC-dominated, so the closed form for a distributed RC line applies
@@ -23,7 +24,7 @@ RECEIVER = "agate_inv_4"
 
 def prepare(section, corner_name, folder):
     where = f"{section.name} at {corner_name}"
-    data = parameters.measure(section, Path(folder) / section.name / "segment", where)
+    data = parameters.measure(section, Path(folder) / section.name / "segment", where, AC_CACHE)
     cells = {topology: lumped.extract_cell(data, topology, where) for topology in flow.TOPOLOGIES}
     return study.prepare(section, corner_name, data, cells)
 

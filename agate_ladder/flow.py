@@ -170,9 +170,9 @@ def inductance_applies(section):
     return section.record.thickness_um >= 2 * skin_depth_um(section.record.resistivity_ohm_m)
 
 
-def study(section, corner, variant, folder):
+def study(section, corner, variant, folder, cache=None):
     where = f"{section.name} at {corner} ({variant})"
-    data = parameters.measure(section, folder, where)
+    data = parameters.measure(section, folder, where, cache)
     result = LineStudy(section, corner, variant, data)
 
     for topology in TOPOLOGIES:
@@ -210,11 +210,16 @@ def cascade_study(studies, corner_name, corner, lengths, folder, workers=None):
              for found in studies if found.corner == corner_name and found.studied]
     if not lines:
         raise FlowError(f"the cascade study runs at {corner_name}, and no line was studied there")
-    return study_module.run(lines, lengths, corner, folder, workers or spice.default_workers())
+    return study_module.run(lines, lengths, corner, folder, workers or spice.default_workers(), DRIVEN_CACHE)
 
 
-def run(lines, corners, folder, workers=None):
-    """Every line at every corner, one ngspice run folder for each; corners maps name to Corner."""
+AC_CACHE = spice.CACHE / "ac"
+DRIVEN_CACHE = spice.CACHE / "driven"
+
+
+def run(lines, corners, folder, workers=None, cache=AC_CACHE):
+    """Every line at every corner, one ngspice run folder for each; corners maps name to Corner.
+    The segment decks are kept in the cache, so that signoff's benches read the main job's runs back."""
     folder = Path(folder)
     jobs = []
     differences = {}
@@ -222,7 +227,7 @@ def run(lines, corners, folder, workers=None):
         records, differences[name] = read_kit(corner.variant, corner.temperature_c)
         for line in lines:
             section = line.section(records)
-            jobs.append((line.study, (section, name, corner.variant, folder / name / section.name)))
+            jobs.append((line.study, (section, name, corner.variant, folder / name / section.name, cache)))
 
     workers = workers or spice.default_workers()
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import study
+from . import spice, study
 from .flow import TOPOLOGIES
 from .extract import cascade, lumped, parameters
 from .line import fineline
@@ -19,13 +19,14 @@ RULE_FILE = ROOT / "agate_ladder" / "data" / "cascade_rule.toml"
 CONVERGED_LENGTH_UM = 8000.0
 REFERENCE_CELLS = 128
 PLAYBACK_LENGTHS_UM = (fineline.TWOPORT_CHECK_UM, CONVERGED_LENGTH_UM)
+AC_CACHE = spice.CACHE / "ac"
 
 
 def line_figures(section, corner_name, corner, rule, folder):
     """Figures of one line at one corner, with notes on the counts used."""
     folder = Path(folder)
     where = f"{section.name} at {corner_name}"
-    data = parameters.measure(section, folder / "segment", where)
+    data = parameters.measure(section, folder / "segment", where, AC_CACHE)
     cells = {topology: lumped.extract_cell(data, topology, where) for topology in TOPOLOGIES}
     line = study.prepare(section, corner_name, data, cells)
     notes = [f"{form.summary()}" for form in line.forms]
@@ -34,7 +35,7 @@ def line_figures(section, corner_name, corner, rule, folder):
     references = {}
     for length in PLAYBACK_LENGTHS_UM:
         fine = fineline.build(section, length, rule.fine_segments(length), line.forms)
-        _, abcd = ladder.two_port(fine.subcircuit(), folder / f"fine_l{length:g}")
+        _, abcd = ladder.two_port(fine.subcircuit(), folder / f"fine_l{length:g}", cache=AC_CACHE)
         references[length] = abcd
         notes.append(f"fine line at {length:g} um: M = {fine.segments}")
     twoport = fineline.twoport_error_percent(references[fineline.TWOPORT_CHECK_UM], fineline.TWOPORT_CHECK_UM, data)
@@ -46,7 +47,7 @@ def line_figures(section, corner_name, corner, rule, folder):
         for topology, cell in cells.items():
             count = rule.cells(length)
             text = ladder.ladder_subcircuit(cell, length, count, section.layer, section.width_um)
-            frequencies, abcd = ladder.two_port(text, folder / f"ladder_l{length:g}_{topology}")
+            frequencies, abcd = ladder.two_port(text, folder / f"ladder_l{length:g}_{topology}", cache=AC_CACHE)
             high = frequencies >= study.PLAYBACK_FROM_HZ
             difference = np.abs(ladder.abcd_to_s(abcd)[high, 1, 0] - reference[high, 1, 0]).max()
             playback = max(playback, float(difference))

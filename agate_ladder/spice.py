@@ -13,6 +13,7 @@ from string import Template
 import numpy as np
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
+CACHE = Path(__file__).resolve().parent.parent / "build" / "cache"
 
 # ngspice prints these for a deck it could not run as written
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation\(s\) aborted|Timestep too small|"
@@ -123,7 +124,7 @@ def version():
     return found.group(0)
 
 
-def cached_run(deck, folder, name, cache):
+def cached_run(deck, folder, name, cache, points=None):
     """run(), with the vectors kept under the deck's hash in the cache folder and read from there
     when the same deck comes again. Returns the vectors and whether they came from the cache."""
     cache = Path(cache)
@@ -134,10 +135,12 @@ def cached_run(deck, folder, name, cache):
                 vectors = {key: stored[key] for key in stored.files}
         except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
             raise SpiceError(f"{path}: cached result does not read ({error}); delete it to rerun the deck") from None
-        if not vectors or len({len(vector) for vector in vectors.values()}) != 1:
-            raise SpiceError(f"{path}: cached result holds no vectors of one length; delete it to rerun the deck")
+        lengths = {len(vector) for vector in vectors.values()}
+        if not vectors or len(lengths) != 1 or (points is not None and lengths != {points}):
+            raise SpiceError(f"{path}: cached result holds no vectors of one length"
+                             f"{'' if points is None else f' of {points} points'}; delete it to rerun the deck")
         return vectors, True
-    vectors = run(deck, folder, name)
+    vectors = run(deck, folder, name, points)
     cache.mkdir(parents=True, exist_ok=True)
     # written under a temporary name first, so that a reader never meets half a file
     partial = cache / f"{path.stem}.{os.getpid()}.{id(vectors)}.partial.npz"

@@ -63,7 +63,7 @@ def frequency_counts(line, lengths):
             study.paper_frequency_count = cascade.frequency_count(cell, length, line.data.frequency, "paper")
 
 
-def counts_in_stages(line, length, corner, folder):
+def counts_in_stages(line, length, corner, folder, cache=None):
     """Far-end edges of 1, 2, 4, ... cells of each type and form at one length, run in stages so
     that the large ladders run only for those whose small ones have not converged. Each stage is
     one deck, because loading the device models costs about 10 s a process. Returns, for each
@@ -75,7 +75,7 @@ def counts_in_stages(line, length, corner, folder):
         runs = [ladder_line(line, topology, length, cells, form) for topology, form in open_keys for cells in stage]
         title = f"cascade counts of {line.name} at {length:g} um, cells {stage[0]} to {stage[-1]}"
         where = Path(folder) / line.corner / line.name / f"counts_l{length:g}_n{stage[0]}"
-        results = iter(driven.run(runs, corner, where, title))
+        results = iter(driven.run(runs, corner, where, title, cache))
         for key in open_keys:
             edges[key].update((cells, next(results)) for cells in stage)
             count = cascade.converged_count(edges[key])
@@ -86,8 +86,8 @@ def counts_in_stages(line, length, corner, folder):
     return {key: (runs, found[key] if key in found else cascade.time_count(runs)) for key, runs in edges.items()}
 
 
-def time_count_jobs(line, lengths, corner, folder, pool):
-    return {length: pool.submit(counts_in_stages, line, length, corner, folder) for length in lengths}
+def time_count_jobs(line, lengths, corner, folder, pool, cache=None):
+    return {length: pool.submit(counts_in_stages, line, length, corner, folder, cache) for length in lengths}
 
 
 def time_counts(line, jobs):
@@ -110,7 +110,7 @@ def written_counts(line, lengths):
             line.lengths[(length, topology)].written = cascade.rule(length, line.cell_length_um)
 
 
-def fine_segments(line, length, corner, folder):
+def fine_segments(line, length, corner, folder, cache=None):
     """M from max(8 N, 8), doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in
     far-end delay and slew; then the written ladders against 2M."""
     written = max(line.lengths[(length, topology)].written for topology in line.cells)
@@ -126,7 +126,7 @@ def fine_segments(line, length, corner, folder):
         runs = [fine_line(line, length, segments), fine_line(line, length, 2 * segments)]
         runs += [ladder_line(line, topology, length, line.lengths[(length, topology)].written) for topology in line.cells]
         where = Path(folder) / line.corner / line.name / f"fine_l{length:g}_m{segments}"
-        edges = driven.run(runs, corner, where, f"fine line of {line.name} at {length:g} um, M = {segments}")
+        edges = driven.run(runs, corner, where, f"fine line of {line.name} at {length:g} um, M = {segments}", cache)
         converged, change = cascade.fine_converged(edges[0], edges[1])
         if converged:
             break
@@ -144,16 +144,17 @@ def fine_segments(line, length, corner, folder):
         study.playback_error = float(np.abs(model[high, 1, 0] - reference[high, 1, 0]).max())
 
 
-def run(lines, lengths, corner, folder, workers):
-    """The whole study of each line at one corner; every ngspice deck runs in one pool of workers."""
+def run(lines, lengths, corner, folder, workers, cache=None):
+    """The whole study of each line at one corner; every ngspice deck runs in one pool of workers,
+    and with a cache folder a deck that was run before is read back."""
     for line in lines:
         frequency_counts(line, lengths)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        counts = [(line, time_count_jobs(line, lengths, corner, folder, pool)) for line in lines]
+        counts = [(line, time_count_jobs(line, lengths, corner, folder, pool, cache)) for line in lines]
         for line, jobs in counts:
             time_counts(line, jobs)
             written_counts(line, lengths)
-        fine = [pool.submit(fine_segments, line, length, corner, folder) for line in lines for length in lengths]
+        fine = [pool.submit(fine_segments, line, length, corner, folder, cache) for line in lines for length in lengths]
         for job in fine:
             job.result()
     return lines

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). Rows B-1 to B-4 were found by the runs of the fine line and cascade study while they were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). Rows B-1 to B-5 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - The series branch carries the loop current through the signal and both returns, so its low-frequency R is about 1.5 times sheet resistance / w (met5 at 4 µm and 8000 µm gives about 87 Ω against 58 Ω). A dc_resistance row against sheet resistance / w alone fails on every line. An SPEF and Elmore tree built from R(ω_l) would also hide the departure that a user's own SPEF (signal resistance only) shows.
      - serious
      - dc_resistance compares R at 50 MHz with the signal in series with both returns and the silicon slab in parallel. The SPEF and the Elmore tree must take the kit's signal resistance (sheet resistance / w).
-     - Signoff row dc_resistance. The signal-resistance rule is not built yet: SPEF view and departure report, listed in signoff/pending.
+     - Signoff row dc_resistance. tests/test_rc.py holds the RC part of the SPEF, Elmore and RC-only runs to sheet resistance over w (0.87867 Ω/µm on met1 at 0.14 µm at 25 °C), not to the loop R, and tests/test_spef.py checks one net's total R and C against a hand calculation.
    * - R2-3
      - A fixed 60 ns window starts the second edge before slow lines settle. met1 at 8000 µm with a 22 ns slew reaches about 81 % of VDD at 30 ns, and its second 50 % crossing comes 17 % early. Both compared runs share the error, so far_end_error_pct_of_bound still passes.
      - serious
@@ -96,7 +96,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - Elmore and the lumped delay start at different points. The far-end delay includes the buffer's own delay, while Elmore holds only the RC tree and the driver resistance, so the reported departure can change sign (Elmore 40 ps against 128 ps is printed as −69 %).
      - serious
      - All three delays use one start point. For example, the driver's zero-load Liberty delay at the same input slew is added to Elmore, or it is subtracted from the RC-only and lumped delays.
-     - Not built yet: departure report, listed in signoff/pending with this rule.
+     - agate_ladder/report/departure.py measures every delay from 50 % at the driver's input. Elmore adds the driver's Liberty delay at zero load at the input slew of the transistor run, and OpenSTA's delay is taken from the arrival at the driver's input pin. tests/test_departure.py works the Elmore figure of one point by hand.
    * - 13
      - The corner's temperature never reached the wires. The kit's metal resistor models give tc1 = 3.5e-3 and tc2 = −7.5e-7 for met5 at tnom 30 °C, so met5 R at ss (100 °C) should be 1.241 times the variant's value and at ff (−40 °C) 0.751 times. Every ss and ff R, R1 and R2 was at room temperature, and dc_resistance read the same record, so nothing failed.
      - serious
@@ -142,3 +142,8 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - Each cell is characterised on the axes of its role. A driver's load axis reaches the spine and its slew axis ends at 1.5 ns, a receiver's slew axis reaches the far-end slew and its load axis ends at 0.5 pF, and logic keeps 1.5 ns and 0.5 pF. The refinement bound is signoff's own 5 % or 2 ps, for two rounds. The receiver still leaves about 20 midpoints past the bound at input slews of 2 to 23 ns, which doc/results.md reports. Found by the build's own runs, not by a review.
      - The grid table of doc/results.md, and signoff run signoff/drivers.toml (arcs on and between grid points at tt, ss and ff).
+   * - B-5
+     - The solver's step is refused below one fastest time constant of the circuit. On met1 that is L1/R1 of one cell (0.27 ps), a mode the far end never sees, so met1 at 8000 µm takes 1.1 million steps and 28 to 31 s in the solver against 0.3 to 0.4 s in ngspice on an unloaded machine. The plan's use of the solver, many linear runs where an ngspice process would pay its start-up, does not hold on met1.
+     - moderate
+     - None yet. The step rule stays as the plan gives it. At 0.1 steps per fastest time constant every check ladder still met both bounds (worst waveform 0.39 % of the swing and worst edge 52 % of its bound on met5 at 500 µm), so a rule on the modes that the far end sees could be ten times faster. The departure report runs its RC-only ladders in ngspice. Found by the build's own runs, not by a review.
+     - The solver rows solver_waveform and solver_edges at tt, and the times of both in the solver bench's notes and the README's cost table.

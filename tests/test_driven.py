@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from agate_ladder import flow
@@ -79,3 +80,82 @@ def test_one_subcircuit_behind_two_drivers_is_written_once(tt):
     assert text.count(".subckt rc_line ") == 1
     instances = [row for row in text.splitlines() if row.startswith("Xline")]
     assert len(instances) == 2 and all(row.endswith(" rc_line") for row in instances)
+
+
+# slews at the drivers' inputs
+
+def ramps(edges, stop=8e-9, points=8001):
+    """v(drive0), v(drive1), ... as straight ramps through (start, duration, low, high) pairs of each line."""
+    time = np.linspace(0.0, stop, points)
+    vectors = {"time": time.astype(complex)}
+    for k, pieces in enumerate(edges):
+        times, volts = [0.0], [pieces[0][2]]
+        for start, duration, low, high in pieces:
+            times += [start, start + duration]
+            volts += [low, high]
+        vectors[f"v(drive{k})"] = np.interp(time, times + [stop], volts + [volts[-1]]).astype(complex)
+    return vectors
+
+
+# rising edge in (0.5, 4) ns, falling in (4, 8) ns
+TIMES = (0.5e-9, 4e-9, 8e-9)
+
+
+def test_input_slews_of_known_ramps(tt):
+    # 20 % to 80 % of a straight ramp is 0.6 of its duration: 100 ps gives 60 ps, 200 ps 120 ps
+    vectors = ramps([[(1e-9, 100e-12, 0.0, 1.8), (5e-9, 200e-12, 1.8, 0.0)],
+                     [(1e-9, 250e-12, 0.0, 1.8), (5e-9, 50e-12, 1.8, 0.0)]])
+    found = driven.input_slews(vectors, [line("agate_buf_8"), line("agate_inv_4")], tt, TIMES)
+    assert found[0] == pytest.approx((60e-12, 120e-12), rel=1e-6)
+    assert found[1] == pytest.approx((150e-12, 30e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("edges", [
+    # never falls
+    [(1e-9, 100e-12, 0.0, 1.8)],
+    # falls short of 20 %
+    [(1e-9, 100e-12, 0.0, 1.8), (5e-9, 100e-12, 1.8, 0.5)],
+    # rises only after the falling edge's window opens
+    [(4.5e-9, 100e-12, 0.0, 1.8), (6e-9, 100e-12, 1.8, 0.0)],
+])
+def test_input_slews_without_a_crossing_fail(tt, edges):
+    with pytest.raises(WaveformError):
+        driven.input_slews(ramps([edges]), [line("agate_buf_8")], tt, TIMES)
+
+
+@pytest.mark.parametrize("edges", [
+    # a rising edge that dips back below 20 % before it reaches the rail
+    [(1e-9, 50e-12, 0.0, 0.5), (1.1e-9, 20e-12, 0.5, 0.2), (1.2e-9, 100e-12, 0.2, 1.8), (5e-9, 100e-12, 1.8, 0.0)],
+    # a falling edge that bounces back over 80 %
+    [(1e-9, 100e-12, 0.0, 1.8), (5e-9, 50e-12, 1.8, 1.2), (5.1e-9, 20e-12, 1.2, 1.6), (5.2e-9, 100e-12, 1.6, 0.0)],
+])
+def test_input_slews_of_a_non_monotonic_input_fail(tt, edges):
+    with pytest.raises(WaveformError, match="not monotonic"):
+        driven.input_slews(ramps([edges]), [line("agate_buf_8")], tt, TIMES)
+
+
+def test_input_slews_of_an_input_falling_first_fail(tt):
+    vectors = ramps([[(0.0, 1e-12, 0.0, 1.8), (1e-9, 100e-12, 1.8, 0.0), (5e-9, 100e-12, 0.0, 1.8)]])
+    with pytest.raises(WaveformError, match="sense"):
+        driven.input_slews(vectors, [line("agate_buf_8")], tt, TIMES)
+
+
+def test_input_slews_of_a_garbled_input_fail(tt):
+    vectors = ramps([[(1e-9, 100e-12, 0.0, 1.8), (5e-9, 200e-12, 1.8, 0.0)]])
+    vectors["v(drive0)"][3000] = np.nan
+    with pytest.raises(WaveformError):
+        driven.input_slews(vectors, [line("agate_buf_8")], tt, TIMES)
+
+
+def test_run_deck_holds_the_input_slews_and_reads_the_cache_again(tt, tmp_path):
+    lines = [line("agate_buf_8", "rc_buf"), line("agate_inv_4", "rc_inv")]
+    first = driven.run_deck(lines, tt, tmp_path / "run", cache=tmp_path / "cache")
+    again = driven.run_deck(lines, tt, tmp_path / "again", cache=tmp_path / "cache")
+    assert (first.cached, again.cached) == (False, True)
+    assert again.edges == first.edges and again.inputs == first.inputs
+    assert len(first.inputs) == len(first.edges) == 2
+    for rising, falling in first.inputs:
+        # agate_buf_2 into one driver's input takes tens of ps
+        assert 5e-12 < rising < 500e-12 and 5e-12 < falling < 500e-12
+    # each line keeps its own: agate_inv_4's input loads agate_buf_2 more than agate_buf_8's (55 against 18 ps rising)
+    assert first.inputs[1][0] > first.inputs[0][0] and first.inputs[1][1] > first.inputs[0][1]

@@ -138,7 +138,7 @@ def test_study_flag_of_a_sample(tmp_path):
 
 
 def test_driven_lengths_of_a_sample(tmp_path):
-    assert flow.read_driven("ci") == []
+    assert flow.read_driven("ci") == [500.0]
     assert flow.read_driven("default") == [500.0, 8000.0]
     path = tmp_path / "sample.toml"
     path.write_text("[driven]\nci = []\ndefault = [8000, 500.0]\n")

@@ -43,7 +43,12 @@ def from_vectors(series, shunt, length_um, label=""):
     return found
 
 
-def measure(section, folder, label=""):
-    series = spice.run(decks.series_deck(section), folder, "series", points=BAND_POINTS)
-    shunt = spice.run(decks.shunt_deck(section), folder, "shunt", points=BAND_POINTS)
+def measure(section, folder, label="", cache=None):
+    """With a cache folder, a segment deck that was run before is read back, not run again."""
+    if cache is None:
+        series = spice.run(decks.series_deck(section), folder, "series", points=BAND_POINTS)
+        shunt = spice.run(decks.shunt_deck(section), folder, "shunt", points=BAND_POINTS)
+    else:
+        series, _ = spice.cached_run(decks.series_deck(section), folder, "series", cache, BAND_POINTS)
+        shunt, _ = spice.cached_run(decks.shunt_deck(section), folder, "shunt", cache, BAND_POINTS)
     return from_vectors(series, shunt, decks.SEGMENT_UM, label or section.name)

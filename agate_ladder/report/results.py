@@ -131,6 +131,7 @@ class Driven:
     hand_checks: list = field(default_factory=list)
     command: str = ""
     commit: str = ""
+    departure: list = field(default_factory=list)   # lines of the departure section
 
 
 def _ps(value_s):
@@ -286,6 +287,7 @@ def write(studies, differences, command, root, cascades=(), ends=(), characteris
         lines += _cascade_section(cascades)
     if driven is not None and driven.comparisons:
         lines += _driven_section(driven)
+        lines += driven.departure
     if characterised:
         lines += _characterisation_section(ends, characterised)
 

@@ -55,14 +55,14 @@ def spine_runs(studies, cell_lengths):
     return runs
 
 
-def axis_ends(studies, corner_name, corner, cell_lengths, folder):
+def axis_ends(studies, corner_name, corner, cell_lengths, folder, cache=None):
     """Load and slew ends at one corner, from that corner's line studies."""
     studies = [study for study in studies if study.corner == corner_name]
     if not studies:
         raise ValueError(f"no line was studied at {corner_name}")
     load = max(study.data.capacitance[0] * LONGEST_UM * 1e-6 for study in studies) + RECEIVER_ALLOWANCE_F
     runs = spine_runs(studies, cell_lengths)
-    edges = driven.run(runs, corner, Path(folder) / corner_name, f"far-end slews at {corner_name}")
+    edges = driven.run(runs, corner, Path(folder) / corner_name, f"far-end slews at {corner_name}", cache)
     slowest, slew = max(((run.label, max(edge.slew_s for edge in found)) for run, found in zip(runs, edges)),
                         key=lambda item: item[1])
     return AxisEnds(corner_name, round_up(MARGIN * load * 1e12), round_up(MARGIN * slew * 1e9), slowest)

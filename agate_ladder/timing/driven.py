@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import cells, spice
-from .waveform import WaveformError, measure_edge, settled
+from .waveform import SLEW_HIGH, SLEW_LOW, WaveformError, check_waveform, crossing_in, measure_edge, settled
 
 PRE_DRIVER = "agate_buf_2"
 LOAD = "agate_inv_4"
@@ -105,16 +105,39 @@ def edges(vectors, lines, corner, times):
     return found
 
 
+def input_slews(vectors, lines, corner, times):
+    """20 % to 80 % slew at each driver's input, on the rising and then the falling input edge."""
+    rise, fall, stop = times
+    time = vectors["time"].real
+    found = []
+    for k, line in enumerate(lines):
+        _, drive = check_waveform(time, vectors[f"v(drive{k})"].real, f"{line.label} driver input")
+        slews = []
+        for start, end, sense in ((rise, fall, "rise"), (fall, stop, "fall")):
+            low = crossing_in(time, drive, SLEW_LOW * corner.vdd, start, end, sense, f"{line.label} driver input")
+            high = crossing_in(time, drive, SLEW_HIGH * corner.vdd, start, end, sense, f"{line.label} driver input")
+            slews.append(high - low if sense == "rise" else low - high)
+        found.append(tuple(slews))
+    return found
+
+
+@dataclass(frozen=True)
+class DeckRun:
+    edges: list         # for each line, its first and second far-end edge
+    inputs: list        # for each line, the slew at the driver's input on the rising and the falling input edge
+    cached: bool        # whether the waveforms came from the cache
+
+
 def run(lines, corner, folder, title="driven lines", cache=None):
     """Far-end edges of each line; with a cache folder, a deck that was run before is not run again."""
-    return run_counted(lines, corner, folder, title, cache)[0]
+    return run_deck(lines, corner, folder, title, cache).edges
 
 
-def run_counted(lines, corner, folder, title="driven lines", cache=None):
-    """As run(), and also whether the waveforms came from the cache."""
+def run_deck(lines, corner, folder, title="driven lines", cache=None):
+    """As run(), with the slews at the drivers' inputs and whether the waveforms came from the cache."""
     text, times = deck(lines, corner, title)
     if cache is None:
         vectors, cached = spice.run(text, folder, "driven"), False
     else:
         vectors, cached = spice.cached_run(text, folder, "driven", cache)
-    return edges(vectors, lines, corner, times), cached
+    return DeckRun(edges(vectors, lines, corner, times), input_slews(vectors, lines, corner, times), cached)

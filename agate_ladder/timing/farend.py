@@ -84,6 +84,7 @@ class Comparison:
     segments: int
     fine: Edge
     model: Edge
+    input_slews_s: tuple = ()   # at the driver's input in the ladder's run, rising then falling input edge
 
     def pct(self, quantity):
         return pct_of_bound(getattr(self.model, f"{quantity}_s"), getattr(self.fine, f"{quantity}_s"))
@@ -121,7 +122,7 @@ def _ladder_runs(setups, plan):
 
 
 def _deck_job(runs, corner, folder, title, cache):
-    return driven.run_counted(runs, corner, folder, title, cache)
+    return driven.run_deck(runs, corner, folder, title, cache)
 
 
 def check_setups(setups):
@@ -155,7 +156,8 @@ def submit(setups, plan, folder, cache, pool):
 def collect(submitted):
     """Comparisons of one submitted length, and how many of its two decks came from the cache."""
     setups, plan, segments, cells, fine_job, model_job = submitted
-    (fine_edges, fine_cached), (model_edges, model_cached) = fine_job.result(), model_job.result()
+    fine_run, model_run = fine_job.result(), model_job.result()
+    fine_edges, model_edges = fine_run.edges, model_run.edges
     fine_by_key, k = {}, 0
     for setup in setups:
         for driver in plan.drivers:
@@ -172,9 +174,9 @@ def collect(submitted):
                                             f"{model.sense} edge meets the fine line's {fine.sense} edge")
                     found.append(Comparison(setup.name, section.layer, section.width_um, plan.length_um, driver,
                                             setup.corner_name, topology, edge, plan.unseen, cells[setup.name],
-                                            segments[setup.name], fine, model))
+                                            segments[setup.name], fine, model, model_run.inputs[k]))
                 k += 1
-    return found, int(fine_cached) + int(model_cached)
+    return found, int(fine_run.cached) + int(model_run.cached)
 
 
 def run(setups_by_corner, length_plans, folder, cache=None, workers=None):

@@ -157,7 +157,7 @@ def _value(label, value):
     return spice.number(_positive(label, value))
 
 
-def _node(index, cells):
+def node_name(index, cells):
     if index == 0:
         return PINS[0]
     if index == cells:
@@ -209,17 +209,17 @@ def _subcircuit(cell, length_um, cells, layer, width_um, form):
 
     # series branches
     for k in range(1, cells + 1):
-        lines += _series_lines(cell, values, k, _node(k - 1, cells), _node(k, cells), length)
+        lines += _series_lines(cell, values, k, node_name(k - 1, cells), node_name(k, cells), length)
 
     # shunt nodes
     if form == "pi":
         # Two half shunts meet at each inner node and are written as one full shunt.
         for j in range(cells + 1):
             share = 0.5 if j in (0, cells) else 1.0
-            lines += _shunt_lines(values, j, _node(j, cells), share * length)
+            lines += _shunt_lines(values, j, node_name(j, cells), share * length)
     else:
         for j in range(1, cells + 1):
-            lines += _shunt_lines(values, j, _node(j, cells), length)
+            lines += _shunt_lines(values, j, node_name(j, cells), length)
 
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -237,13 +237,16 @@ def paper_subcircuit(cell, length_um, cells, layer, width_um):
 
 # ngspice two-port
 
-def two_port(subcircuit, folder, name="ladder_ac"):
+def two_port(subcircuit, folder, name="ladder_ac", cache=None):
     """ABCD of a subcircuit from ngspice on the band, with port 2 open and then shorted."""
     found = re.search(r"^\.subckt\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", subcircuit, re.M | re.I)
     if not found:
         raise LadderError("the text holds no .subckt line with three pins")
     deck = spice.render("ladder_ac.sp", name=found.group(1), subcircuit=subcircuit.strip())
-    vectors = spice.run(deck, folder, name, points=BAND_POINTS)
+    if cache is None:
+        vectors = spice.run(deck, folder, name, points=BAND_POINTS)
+    else:
+        vectors, _ = spice.cached_run(deck, folder, name, cache, BAND_POINTS)
 
     frequencies = vectors["frequency"].real
     far_open = vectors["v(far_open)"]

@@ -1,0 +1,87 @@
+from pathlib import Path
+
+import pytest
+
+from agate_ladder import driven_bench, flow, solver_bench
+from agate_ladder.extract.cascade import CascadeError
+from agate_ladder.timing import solver
+from agate_ladder.timing.solver import Comparison, EdgeCheck
+from agate_ladder.views import ladder
+
+PS = 1e-12
+RULE = driven_bench.RULE_FILE
+# N = max(2, ceil(length / cell length)) with the committed 250 um (met1) and 500 um (met5 at 4 um)
+EXPECTED = {("met1_w0.14", 500.0): 2, ("met1_w0.14", 8000.0): 32, ("met5_w4", 500.0): 2, ("met5_w4", 8000.0): 16}
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return flow.read_corners()["tt"]
+
+
+@pytest.fixture(scope="module")
+def ci_ladders(tt, tmp_path_factory):
+    return solver_bench.ladders("ci", "tt", tt, RULE, tmp_path_factory.mktemp("solver_bench"), workers=2)
+
+
+# notes
+
+def comparison(name="met1_w0.14 500 um type I, N = 2", solver_s=0.25, ngspice_s=0.5):
+    edges = (EdgeCheck("rise", 12.34 * PS, 30.1 * PS, 0.0012 * PS, -0.0034 * PS),
+             EdgeCheck("fall", 13.5 * PS, 31.25 * PS, -0.002 * PS, 0.0005 * PS))
+    return Comparison(name, 0.5 * PS, 4000, 0.5 * PS, 8001, 0.0123, edges, solver_s, ngspice_s)
+
+
+def test_notes_give_step_edges_and_times_of_each_ladder():
+    (line,) = solver_bench.notes([comparison()])
+    assert line == ("met1_w0.14 500 um type I, N = 2: step 0.5 ps (4000 steps, fastest time constant 0.5 ps), "
+                    "waveform 0.0123 % of the swing; rise delay 12.34 ps +0.0012, slew 30.10 ps -0.0034; "
+                    "fall delay 13.50 ps -0.0020, slew 31.25 ps +0.0005; solver 0.250 s, ngspice 0.500 s, ratio 0.5")
+
+
+def test_notes_keep_the_order_of_the_comparisons():
+    found = solver_bench.notes([comparison("second", 2.0, 0.5), comparison("first", 0.5, 2.0)])
+    assert [line.split(":")[0] for line in found] == ["second", "first"]
+    assert found[0].endswith("ratio 4") and found[1].endswith("ratio 0.25")
+    assert solver_bench.notes([]) == []
+
+
+# ladders of the CI sample
+
+def test_ladders_of_the_ci_sample_follow_the_committed_rule(ci_ladders):
+    assert len(ci_ladders) == 8
+    seen = set()
+    for label, text in ci_ladders:
+        name, length, _, _, topology, _, _, count = label.split()
+        length, topology, count = float(length), topology.rstrip(","), int(count)
+        assert count == EXPECTED[(name, length)]
+        layer, width = name.split("_w")
+        assert solver.parse_subcircuit(text).name == ladder.subcircuit_name(layer, float(width), length, topology, count)
+        seen.add((name, length, topology))
+    assert len(seen) == 8
+
+
+def test_one_short_ladder_against_ngspice(ci_ladders, tmp_path):
+    (label, text), = [item for item in ci_ladders if item[0].startswith("met1_w0.14 500 um type I,")]
+    (found,) = solver_bench.compare([(label, text)], tmp_path, workers=1)
+    assert found.name == label
+    assert [edge.sense for edge in found.edges] == ["rise", "fall"]
+    assert found.within_bounds
+    assert solver_bench.notes([found])[0].startswith(f"{label}: step ")
+
+
+def test_rule_without_a_studied_line_fails(tt, tmp_path):
+    # the committed rule with both met5 lines taken out
+    text = RULE.read_text()
+    blocks = text.split("[[line]]")
+    kept = [blocks[0]] + [block for block in blocks[1:] if 'layer = "met5"' not in block]
+    assert len(kept) == 2
+    path = tmp_path / "cascade_rule.toml"
+    path.write_text("[[line]]".join(kept))
+    with pytest.raises(CascadeError, match="met5_w4"):
+        solver_bench.ladders("ci", "tt", tt, path, tmp_path / "run", workers=2)
+
+
+def test_missing_rule_file_fails(tt, tmp_path):
+    with pytest.raises(CascadeError):
+        solver_bench.ladders("ci", "tt", tt, Path(tmp_path) / "nothing.toml", tmp_path / "run", workers=2)

@@ -12,9 +12,13 @@ The written ladder is N symmetric π cells of the lumped cell, and the paper's s
 
 The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew), one ngspice process a (cell, corner) running its whole grid. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than 5 % and 2 ps, for two rounds. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
 
-Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line.
+Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. The one-segment AC decks and the ladder bench's two-port runs are kept the same way in `build/cache/ac`, so signoff's benches read the main job's runs back. CI starts from an empty `build/`. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line.
 
-The SPEF view and the departure report come next. What is not built yet stands in `signoff/pending`.
+The RC part of each written ladder is what an RC-only flow sees: the kit's signal resistance (sheet resistance over w at the corner's temperature, so without the returns and the silicon) and C at 50 MHz, in the ladder's N cells. It is written as SPEF with the driver's and receiver's pins (`agate_ladder/views/spef.py`) and timed by OpenSTA (`sta/spine_rc.tcl`) with the drivers' Liberty of the same run, at the input slew that the driver sees in the transistor runs. OpenSTA reduces the tree to a π model at the driver, finds an effective capacitance for the Liberty lookup and takes the wire delay from the Elmore delay of the whole tree. The main job sets four delays of every driven point side by side, all from 50 % at the driver's input: the lumped model (the written ladder behind the transistor driver), RC-only in OpenSTA, RC-only in ngspice (the RC part behind the same transistor driver), and Elmore (the first moment of the RC tree behind the driver's resistance, taken from the slope of its Liberty delay, plus its Liberty delay at zero load). `doc/results.md` gives their departures from the lumped model and marks the points where the fine line agrees with the lumped model and an RC-only result does not, and the run's plots folder holds them as heat maps. A point whose driver the run did not characterise is left out and named.
+
+Our own transient solver (`agate_ladder/timing/solver.py`) integrates a written ladder by modified nodal analysis, with a piecewise-linear source behind a resistance and a capacitive load, by the trapezoidal rule at a fixed step after one backward-Euler step. The matrices are factorised once with SciPy's sparse LU. The step is one fastest time constant of the circuit (the largest generalized eigenvalue of the MNA pencil), and a coarser step is refused. The solver bench (`python -m agate_ladder bench-solver`) runs it and ngspice on the same netlists and prints the worst far-end waveform difference and the worst delay and slew difference. On met1 the fastest time constant is L1/R1 of a cell (0.27 ps), far below anything the far end sees, so the solver takes about a million steps at 8000 µm and is much slower than ngspice there.
+
+What is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -31,7 +35,7 @@ The first command runs the main job on the default sample of `signoff/sample.tom
 
 The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) and the ladder bench (`python -m agate_ladder bench-ladder`) at the corners tt, ss and ff and judges their figures by the rows of that file. The ladder bench takes N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. The bench takes its corner from SIGNOFF_RC (the Magic variant) and SIGNOFF_TEMP, and stops with an error when either is missing.
 
-The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
+The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
 
 `signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library (agate_buf_8, agate_inv_4 and agate_nand2_1) at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`), and fails on any warning or error.
 
@@ -55,6 +59,8 @@ Each corner's temperature sets the wire resistance as above. The silicon and oxi
 | fine_line_twoport | R, L, G and C of the fine line at 500 µm from its open and shorted input impedances against the one-segment values, complex | 0.5 % |
 | cascade_converged | written ladder against 128 cells at 8000 µm, far-end delay and slew behind agate_buf_8 | 1 % |
 | ladder_playback | written ladder against the fine line in ngspice, complex S21 difference from 10 GHz, 50 Ω ports, at 500 and 8000 µm | 0.3 |
+| solver_waveform | our solver against ngspice on the written ladders, worst far-end difference in percent of the swing, at tt | 0.5 % |
+| solver_edges | the same runs, far-end delay and slew, worst difference over the larger of 0.5 % and 0.1 ps, at tt | 100 % |
 | far_end_error_pct_of_bound | accuracy gate: written Type-I and Type-II ladders against the fine line behind agate_inv_2 and agate_buf_4 at 700, 1500, 3000 and 6000 µm, worst far-end delay or slew error over the larger of 5 % and 2 ps | 100 % |
 
 The bound of ladder_playback is ours, and `doc/specification.md` gives its reason.
@@ -82,17 +88,17 @@ The fault too_few_cascade_cells is a known miss. The cell length comes from the 
 | `agate_ladder/kit/` | Magic tech file, LEF and metal resistor model readers |
 | `agate_ladder/line/` | cross-section, filaments, silicon mesh, partial inductance, one-segment decks, Foster forms, fine line |
 | `agate_ladder/extract/` | line parameters, lumped cells, recovery, closed forms, cascade counts and rule |
-| `agate_ladder/views/` | ladder subcircuits and their two-ports |
-| `agate_ladder/timing/` | driven-line runs, edge measurements, the far-end comparison and its hand check |
-| `agate_ladder/study.py`, `agate_ladder/ladder_bench.py`, `agate_ladder/driven_bench.py` | the cascade study, the ladder bench and the driven-line bench |
+| `agate_ladder/views/` | ladder subcircuits and their two-ports, the RC part and its SPEF, timed Verilog |
+| `agate_ladder/timing/` | driven-line runs, edge measurements, the far-end comparison and its hand check, our transient solver |
+| `agate_ladder/study.py`, `agate_ladder/ladder_bench.py`, `agate_ladder/driven_bench.py`, `agate_ladder/solver_bench.py` | the cascade study and the ladder, driven-line and solver benches |
 | `agate_ladder/data/` | the committed cascade rule, generated by the main job |
-| `agate_ladder/report/` | histograms, cascade plots and the results report |
+| `agate_ladder/report/` | histograms, cascade plots, the results report and the departure report |
 | `agate_ladder/charact/`, `agate_ladder/library.py` | NLDM characterisation and the Liberty writer |
 | `agate_ladder/readers.py` | OpenSTA and Yosys on the written Liberty |
 | `cells/` | our driver cells |
 | `verilog/` | functional Verilog models of our cells |
 | `lib/` | the committed tt sample of the drivers' library, generated by the main job on the CI sample |
-| `sta/`, `synth/` | Tcl for OpenSTA and Yosys |
+| `sta/`, `synth/` | Tcl for OpenSTA (Liberty reading, SPEF timing) and Yosys |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, CI sample and the pending list |
 | `tests/` | tests, with inputs we wrote in `tests/cases/` and planted faults in `tests/faults/` |
