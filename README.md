@@ -106,7 +106,7 @@ The fault too_few_cascade_cells is a known miss. The cell length comes from the 
 
 ## Costs
 
-The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The others were timed inside the runs of the cascade study, the characterisation and the tests, with other jobs on the machine. The CI sample holds three lines, and each is run at three corners twice, once by the main job and once by signoff's bench.
+The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The others were timed inside the runs of the cascade study, the characterisation, the driven-line bench and the tests, with other jobs on the machine. The CI sample holds three lines, and each is run at three corners twice, once by the main job and once by signoff's bench.
 
 | Run | Size | Cost |
 |---|---|---|
@@ -122,16 +122,36 @@ The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 4
 | Fine line against 2M, met5 at 4 µm, 8000 µm | 256 and 512 segments and two written ladders | 173 s, with other runs on the machine |
 | Characterisation of one (cell, corner), driver or kit cell | 7 × 7 grid, its midpoints and up to two rounds, 2 to 5 processes | 60 to 130 s |
 | Characterisation of agate_inv_4 as the receiver | 16 to 19 points on each axis after two rounds, 4 processes | 245 to 270 s |
+| Fine lines behind agate_inv_2 and agate_buf_4, met1 at 0.14 µm, 6000 µm | 384 segments, both drivers in one deck, 2 × 50 ns | 32 s |
+| Fine lines behind agate_inv_2 and agate_buf_4, met5 at 4 µm, 6000 µm | 192 segments of 15 series sections | 64 s |
+| Written ladders of the same points, Type-I and Type-II | 4 ladders of 12 to 24 cells in one deck | 13 to 15 s, mostly the model load |
+| Driven-line bench at one corner, CI sample | 8 decks (4 fine, 4 ladder), 8 workers | 89 s wall and 243 s of CPU afresh, 9.5 s with every deck in the cache |
+| Driver fit of the hand check | agate_buf_8 into 0.2 and 2 pF, one process | about 11 s |
+| OpenSTA on the SPEF of one corner | a few nets, one `sta` process | under 0.1 s |
 
-The stage times below are wall times of one `.ci/run` on a clean clone at commit 05f1236, limited to two cores with `taskset -c 0,1` while the main job on the default sample ran on the other six cores, as the script prints them. Two cores give at most twice that in core-minutes. After that run the CI sample's cascade study left out met5 at minimum width, which shortens the main job.
+The stage times below are wall times of one `.ci/run` on a clean clone at commit 77ac606, limited to two cores with `taskset -c 0,1` while the main job on the default sample ran on the other six cores for its first half hour, as the script prints them. Two cores give at most twice that in core-minutes. The main job prints the time of each of its stages too. The driven-line, one-segment and cascade-study decks are cached under their hash in `build/cache`, so signoff's driven-line bench read all eight of its decks a corner back from the main job's runs, and the capacitance fault reran only its four ladder decks a corner.
 
 | CI stage | Runs | Wall time on two cores |
 |---|---|---|
-| Python set-up | venv and pip | 58 s |
-| Tests | 688 tests, about 200 ngspice runs | 141 s |
-| Main job on the CI sample | 3 lines × 3 corners × 2 AC decks; the cascade study at tt on 500 and 8000 µm; the axis ends at three corners; agate_buf_8, agate_inv_4, agate_nand2_1 and four kit cells characterised at three corners | 1797 s |
+| Python set-up and the rest | venv and pip, the total less the timed stages | 59 s |
+| Tests | 997 tests | 192 s |
+| Main job, line parameters | 3 lines × 3 corners × 2 AC decks | 10 s |
+| Main job, cascade study | at tt on 500 and 8000 µm, met1 at 0.14 µm and met5 at 4 µm | 314 s |
+| Main job, driven lines | the same two lines at 700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4 and at 500 µm behind agate_buf_8, fine line and ladders, three corners, 30 decks | 362 s |
+| Main job, axis ends | written ladders at 8000 and 6000 µm, three corners | 31 s |
+| Main job, characterisation | agate_buf_8, agate_inv_4, agate_nand2_1 and four kit cells at three corners | 949 s |
+| Main job, departure | RC parts behind the drivers in ngspice and in OpenSTA at 500 µm, three corners | 16 s |
 | OpenSTA and Yosys | six Liberty files read, three mapped | 1 s |
-| signoff run signoff/lines.toml | the line bench and the ladder bench at three corners, and eight faults (four rerun one row's bench at three corners) | 335 s |
+| signoff run signoff/lines.toml | the line, ladder and driven-line benches at three corners, the solver bench at tt, and nine faults (five rerun one row's bench at three corners) | 426 s |
 | signoff run signoff/drivers.toml | logic, Liberty, arcs and the committed tt sample | 13 s |
 | signoff run signoff/kitcheck.toml | logic, Liberty, arcs and the reference medians | 17 s |
-| Whole `.ci/run` | | 2362 s, at most 79 core-minutes against a budget of 90 |
+| Whole `.ci/run` | | 2391 s, at most 80 core-minutes against a budget of 90 |
+
+The solver bench times our solver and ngspice side by side on the same written ladders, each alone around its own run. In that CI run, on two cores with two ladders at a time:
+
+| Ladder (both types) | Solver steps | Solver | ngspice | Solver / ngspice |
+|---|---|---|---|---|
+| met1 at 0.14 µm, 500 µm, N = 2 | 16,710 | 0.66 to 0.68 s | 0.11 to 0.15 s | 4.6 to 6.2 |
+| met1 at 0.14 µm, 8000 µm, N = 32 | 1,121,323 | 89 to 91 s | 0.25 to 0.75 s | 118 to 360 |
+| met5 at 4 µm, 500 µm, N = 2 | 2,682 | 0.11 to 0.16 s | 0.06 to 0.17 s | 0.9 to 1.7 |
+| met5 at 4 µm, 8000 µm, N = 16 | 19,523 | 0.72 to 1.15 s | 0.21 to 0.41 s | 2.8 to 3.5 |
