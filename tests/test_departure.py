@@ -229,3 +229,21 @@ def test_points_refuse_an_rc_edge_whose_sense_disagrees_with_the_ladder(senses):
 def test_points_without_the_driver_input_slews_fail():
     with pytest.raises(DepartureError, match="slew"):
         end_to_end(slews=())
+
+
+@pytest.mark.parametrize("lose", ["sta rise", "sta fall", "spice", "spice edge", "driver", "receiver"])
+def test_points_with_a_missing_input_fail(lose):
+    target = Target(rc_part(), "agate_buf_4", "tt", (comparison(0), comparison(1)))
+    sta = {(*KEY, "rise"): 1200 * PS, (*KEY, "fall"): 1050 * PS}
+    spice = {KEY: [Edge("rise", 1180 * PS, 800 * PS), Edge("fall", 1070 * PS, 700 * PS)]}
+    results = [receiver_result(), driver_result()]
+    if lose.startswith("sta"):
+        del sta[(*KEY, lose.split()[1])]
+    elif lose == "spice":
+        del spice[KEY]
+    elif lose == "spice edge":
+        spice[KEY] = spice[KEY][:1]
+    else:
+        results = [results[0]] if lose == "driver" else [results[1]]
+    with pytest.raises(DepartureError):
+        departure.points({"tt": [target]}, {"tt": results}, sta, spice)
