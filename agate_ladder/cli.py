@@ -16,6 +16,7 @@ from .charact import kitcells
 from .charact.logic import CharacterisationError
 from .timing import axes, farend
 from .views import verilog
+from .extract import cascade
 from .extract.cascade import CascadeError
 from .extract.lumped import ExtractionError
 from .line.fineline import FineLineError
@@ -132,9 +133,7 @@ def _run(arguments):
 
 def _bench(arguments):
     """Prints 'name = value' figures for signoff, one set for each line of the sample."""
-    setting = flow.bench_corner()
-    corner = os.environ.get("SIGNOFF_CORNER", setting.variant)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "lines"
+    setting, corner, folder = _bench_setting("lines")
     lines = flow.read_sample(arguments.sample)
     studies, differences = flow.run(lines, {corner: setting}, folder, arguments.jobs)
     print(format_lef_differences(differences[corner]))
@@ -151,9 +150,7 @@ def _bench(arguments):
 
 def _bench_ladder(arguments):
     """Prints the ladder rows for signoff, one set for each line of the sample."""
-    corner = flow.bench_corner()
-    name = os.environ.get("SIGNOFF_CORNER", corner.variant)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "ladders"
+    corner, name, folder = _bench_setting("ladders")
     records, _ = read_kit(corner.variant, corner.temperature_c)
     sections = [line.section(records) for line in flow.read_sample(arguments.sample)]
     for section, figures, notes in ladder_bench.run(sections, name, corner, folder, arguments.rule, arguments.jobs):
@@ -165,17 +162,17 @@ def _bench_ladder(arguments):
     return 0
 
 
-def _bench_setting(arguments, kind):
-    """The corner that signoff hands to a bench, its name, the run folder and the worker count."""
+def _bench_setting(kind):
+    """The corner that signoff hands to a bench, its name and the bench's run folder."""
     corner = flow.bench_corner()
     name = os.environ.get("SIGNOFF_CORNER", corner.variant)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / kind
-    return corner, name, folder, arguments.jobs or spice.default_workers()
+    return corner, name, Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / kind
 
 
 def _bench_driven(arguments):
     """Prints the far-end row for signoff: the worst unseen point at the bench's corner."""
-    corner, name, folder, workers = _bench_setting(arguments, "driven")
+    corner, name, folder = _bench_setting("driven")
+    workers = arguments.jobs or spice.default_workers()
     setups = driven_bench.bench_setups(arguments.sample, name, corner, arguments.rule, folder, workers)
     comparisons, cached = farend.run({name: setups}, farend.plans(), folder, driven_bench.CACHE, workers)
     print(f"* driven lines at {name}, RC {corner.variant}, {corner.temperature_c:g} C, {corner.process} {corner.vdd:g} V")
@@ -188,7 +185,8 @@ def _bench_driven(arguments):
 
 def _bench_solver(arguments):
     """Prints the solver rows for signoff: our solver against ngspice on the written ladders."""
-    corner, name, folder, workers = _bench_setting(arguments, "solver")
+    corner, name, folder = _bench_setting("solver")
+    workers = arguments.jobs or spice.default_workers()
     found = solver_bench.compare(solver_bench.ladders(arguments.sample, name, corner, arguments.rule, folder, workers),
                                  folder, workers)
     print(f"* solver against ngspice at {name}, RC {corner.variant}, {corner.temperature_c:g} C")
@@ -242,28 +240,18 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one for each core)")
     run.set_defaults(handler=_run)
 
-    bench = commands.add_parser("bench", help="the line bench that signoff runs at one corner")
-    bench.add_argument("--sample", default="ci")
-    bench.add_argument("--jobs", type=int)
-    bench.set_defaults(handler=_bench)
-
-    ladders = commands.add_parser("bench-ladder", help="the ladder bench that signoff runs at one corner")
-    ladders.add_argument("--sample", default="ci")
-    ladders.add_argument("--rule", default=str(ladder_bench.RULE_FILE), help="the committed cascade rule")
-    ladders.add_argument("--jobs", type=int)
-    ladders.set_defaults(handler=_bench_ladder)
-
-    driven = commands.add_parser("bench-driven", help="the driven-line bench that signoff runs at one corner")
-    driven.add_argument("--sample", default="ci")
-    driven.add_argument("--rule", default=str(driven_bench.RULE_FILE), help="the committed cascade rule")
-    driven.add_argument("--jobs", type=int)
-    driven.set_defaults(handler=_bench_driven)
-
-    own = commands.add_parser("bench-solver", help="our transient solver against ngspice on the written ladders")
-    own.add_argument("--sample", default="ci")
-    own.add_argument("--rule", default=str(driven_bench.RULE_FILE), help="the committed cascade rule")
-    own.add_argument("--jobs", type=int)
-    own.set_defaults(handler=_bench_solver)
+    # the benches that signoff runs at one corner; all but the line bench read the committed rule
+    for name, handler, helped, rule in (
+            ("bench", _bench, "the line bench", False),
+            ("bench-ladder", _bench_ladder, "the ladder bench", True),
+            ("bench-driven", _bench_driven, "the driven-line bench", True),
+            ("bench-solver", _bench_solver, "the solver bench", True)):
+        bench = commands.add_parser(name, help=f"{helped} that signoff runs at one corner")
+        bench.add_argument("--sample", default="ci")
+        if rule:
+            bench.add_argument("--rule", default=str(cascade.RULE_FILE), help="the committed cascade rule")
+        bench.add_argument("--jobs", type=int)
+        bench.set_defaults(handler=handler)
 
     kit = commands.add_parser("kit", help="print the layer records and the LEF differences")
     kit.add_argument("--variant", default="nominal")

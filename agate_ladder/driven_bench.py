@@ -10,10 +10,8 @@ from .extract import cascade, lumped, parameters
 from .kit import read_kit
 from .timing import farend, handcheck
 
-ROOT = Path(__file__).resolve().parent.parent
-CACHE = flow.DRIVEN_CACHE
-AC_CACHE = spice.CACHE / "ac"
-RULE_FILE = ROOT / "agate_ladder" / "data" / "cascade_rule.toml"
+CACHE = spice.DRIVEN_CACHE
+AC_CACHE = spice.AC_CACHE
 
 # the hand check's point: RC-dominated, so the closed form for a distributed RC line applies
 HAND_LINE = ("met1", "min")

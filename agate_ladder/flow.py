@@ -210,14 +210,10 @@ def cascade_study(studies, corner_name, corner, lengths, folder, workers=None):
              for found in studies if found.corner == corner_name and found.studied]
     if not lines:
         raise FlowError(f"the cascade study runs at {corner_name}, and no line was studied there")
-    return study_module.run(lines, lengths, corner, folder, workers or spice.default_workers(), DRIVEN_CACHE)
+    return study_module.run(lines, lengths, corner, folder, workers or spice.default_workers(), spice.DRIVEN_CACHE)
 
 
-AC_CACHE = spice.CACHE / "ac"
-DRIVEN_CACHE = spice.CACHE / "driven"
-
-
-def run(lines, corners, folder, workers=None, cache=AC_CACHE):
+def run(lines, corners, folder, workers=None, cache=spice.AC_CACHE):
     """Every line at every corner, one ngspice run folder for each; corners maps name to Corner.
     The segment decks are kept in the cache, so that signoff's benches read the main job's runs back."""
     folder = Path(folder)

@@ -14,12 +14,10 @@ from .timing import driven
 from .timing.waveform import worst
 from .views import ladder
 
-ROOT = Path(__file__).resolve().parent.parent
-RULE_FILE = ROOT / "agate_ladder" / "data" / "cascade_rule.toml"
 CONVERGED_LENGTH_UM = 8000.0
 REFERENCE_CELLS = 128
 PLAYBACK_LENGTHS_UM = (fineline.TWOPORT_CHECK_UM, CONVERGED_LENGTH_UM)
-AC_CACHE = spice.CACHE / "ac"
+AC_CACHE = spice.AC_CACHE
 
 
 def line_figures(section, corner_name, corner, rule, folder):
@@ -67,7 +65,7 @@ def line_figures(section, corner_name, corner, rule, folder):
     return figures, notes
 
 
-def run(sections, corner_name, corner, folder, rule_file=RULE_FILE, workers=None):
+def run(sections, corner_name, corner, folder, rule_file=cascade.RULE_FILE, workers=None):
     """Every line of the sample at one corner; the lines run side by side."""
     rules = cascade.read_rules(rule_file)
     jobs = []

@@ -14,6 +14,8 @@ import numpy as np
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 CACHE = Path(__file__).resolve().parent.parent / "build" / "cache"
+AC_CACHE = CACHE / "ac"
+DRIVEN_CACHE = CACHE / "driven"
 
 # ngspice prints these for a deck it could not run as written
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation\(s\) aborted|Timestep too small|"

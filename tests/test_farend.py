@@ -145,7 +145,7 @@ def test_ngspice_unseen_point_of_met1_behind_an_inverter(tmp_path):
     records, _ = read_kit("nominal", 25.0)
     section = flow.LineSpec("met1", "min").section(records)
     line = driven_bench.prepare(section, "tt", tmp_path)
-    rule = cascade.read_rules(driven_bench.RULE_FILE)[(section.layer, section.width_um)]
+    rule = cascade.read_rules(cascade.RULE_FILE)[(section.layer, section.width_um)]
     setup = Setup(line, rule, flow.read_corners()["tt"])
     plan = Plan(700.0, ("agate_inv_2",), True)
 

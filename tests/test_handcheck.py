@@ -88,7 +88,7 @@ def test_ngspice_far_end_delay_meets_the_closed_form(tmp_path):
     section = flow.LineSpec("met1", "min").section(records)
     corner = flow.read_corners()["tt"]
     line = driven_bench.prepare(section, "tt", tmp_path)
-    rule = cascade.read_rules(driven_bench.RULE_FILE)[(section.layer, section.width_um)]
+    rule = cascade.read_rules(cascade.RULE_FILE)[(section.layer, section.width_um)]
     ladder = study.ladder_line(line, "I", 8000.0, rule.cells(8000.0))
     edges = driven.run([ladder], corner, tmp_path / "ladder")[0]
 

@@ -2,14 +2,15 @@ from pathlib import Path
 
 import pytest
 
-from agate_ladder import driven_bench, flow, solver_bench
+from agate_ladder import flow, solver_bench
+from agate_ladder.extract import cascade
 from agate_ladder.extract.cascade import CascadeError
 from agate_ladder.timing import solver
 from agate_ladder.timing.solver import Comparison, EdgeCheck
 from agate_ladder.views import ladder
 
 PS = 1e-12
-RULE = driven_bench.RULE_FILE
+RULE = cascade.RULE_FILE
 # N = max(2, ceil(length / cell length)) with the committed 250 um (met1) and 500 um (met5 at 4 um)
 EXPECTED = {("met1_w0.14", 500.0): 2, ("met1_w0.14", 8000.0): 32, ("met5_w4", 500.0): 2, ("met5_w4", 8000.0): 16}
 

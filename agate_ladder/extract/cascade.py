@@ -127,6 +127,9 @@ class LengthStudy:
     slew_error: float | None = None
 
 
+RULE_FILE = Path(__file__).resolve().parent.parent / "data" / "cascade_rule.toml"
+
+
 @dataclass(frozen=True)
 class LineRule:
     layer: str

@@ -7,9 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells
-from ..charact import grid
+from ..charact import grid, liberty
 from ..timing import driven, farend
-from ..views import rc
+from ..views import rc, spef
 
 RECEIVER = "agate_inv_4"
 
@@ -251,9 +251,6 @@ def section(found, left_out, command, commit):
 def run(studies, comparisons, characterised, corners, liberty_folder, folder, cache=None, workers=None):
     """Departure points of every driven point whose driver and receiver this run characterised at
     that corner, and the points left out with the reason."""
-    from ..charact import liberty
-    from ..views import spef
-
     studied = {(study.section.name, study.corner): study for study in studies if study.studied}
     parts = {}
     for comparison in comparisons:
