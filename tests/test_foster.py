@@ -342,6 +342,19 @@ def test_oxide_node_outside_the_mesh_fails(met1):
         foster.shunt_from_mesh("met1_w0.14", mesh)
 
 
+@pytest.mark.parametrize("outside", [-1, 2])
+def test_silicon_branch_node_outside_the_mesh_fails(outside):
+    # two mesh nodes, so node 2 is the first index past the end
+    mesh = ShuntMesh(x_um=np.array([-1.0, 0.0, 1.0, 2.0]), z_um=np.array([0.0, 1.0]),
+                     branches=[(0, None, 2.0, 2.1e-11), (0, 1, 2.0, 2.1e-11), (1, outside, 2.0, 2.1e-11)],
+                     oxide={0: 3e-11})
+    assert mesh.node_count == 2
+    with pytest.raises(FosterError, match="silicon branch node .* outside the 2 mesh nodes"):
+        foster.shunt_from_mesh("two_nodes", mesh)
+    mesh.branches[-1] = (1, None, 2.0, 2.1e-11)
+    assert foster.shunt_from_mesh("two_nodes", mesh).capacitance > 0
+
+
 def test_silicon_branch_with_another_time_constant_fails(met1):
     mesh = met1.shunt_mesh()
     node_a, node_b, conductance, capacitance = mesh.branches[5]
