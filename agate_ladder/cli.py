@@ -27,6 +27,7 @@ from .report.departure import DepartureError
 from .views.spef import SpefError
 from .timing.waveform import WaveformError
 from .views.ladder import LadderError
+from .views.readback import ReadbackError
 from .kit import KitError, format_lef_differences, read_kit
 from .report import departure, histograms, results
 from .spice import SpiceError
@@ -174,9 +175,13 @@ def _bench_driven(arguments):
     corner, name, folder = _bench_setting("driven")
     workers = arguments.jobs or spice.default_workers()
     setups = driven_bench.bench_setups(arguments.sample, name, corner, arguments.rule, folder, workers)
-    comparisons, cached = farend.run({name: setups}, farend.plans(), folder, driven_bench.CACHE, workers)
+    # A planted writer fault must still reach the far-end row, so the read-back is only noted
+    # here; the ladder bench's row judges the writer.
+    comparisons, cached = farend.run({name: setups}, farend.plans(), folder, driven_bench.CACHE, workers,
+                                     readback_limit=None)
     print(f"* driven lines at {name}, RC {corner.variant}, {corner.temperature_c:g} C, {corner.process} {corner.vdd:g} V")
     print(f"* note: {cached} of {2 * len(farend.UNSEEN_LENGTHS_UM)} decks came from the cache of driven runs")
+    print(f"* note: {driven_bench.readback_note(comparisons)}")
     for note in driven_bench.point_notes(comparisons):
         print(f"* note: {note}")
     print(f"far_end_error_pct_of_bound = {farend.worst(comparisons).worst_pct:.12g}")
@@ -272,6 +277,6 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
             FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError,
-            SolverError, DepartureError, SpefError) as error:
+            SolverError, DepartureError, SpefError, ReadbackError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1

@@ -112,3 +112,11 @@ def point_notes(comparisons):
                      f"fine, {found.model.delay_s * 1e12:.2f} ps ladder; slew {found.fine.slew_s * 1e12:.2f} ps fine, "
                      f"{found.model.slew_s * 1e12:.2f} ps ladder; {found.worst_pct:.3g} % of the bound")
     return notes
+
+
+def readback_note(comparisons):
+    """The worst read-back difference of the written ladders behind the driven points."""
+    errors = {found.readback_error for found in comparisons}
+    if not errors or None in errors:
+        raise farend.FarEndError("a driven ladder was not read back")
+    return f"written ladders read back to a worst relative difference of {max(errors):.3g}, not judged by this bench"

@@ -1,5 +1,6 @@
 """The ladder bench that signoff runs at each corner: the fine line's two-port, the written
-ladder's convergence and its AC playback against the fine line."""
+ladder's convergence, its AC playback against the fine line, and the read-back of every ladder
+that it writes."""
 
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +13,7 @@ from .extract import cascade, lumped, parameters
 from .line import fineline
 from .timing import driven
 from .timing.waveform import worst
-from .views import ladder
+from .views import ladder, readback
 
 CONVERGED_LENGTH_UM = 8000.0
 REFERENCE_CELLS = 128
@@ -38,13 +39,23 @@ def line_figures(section, corner_name, corner, rule, folder):
         notes.append(f"fine line at {length:g} um: M = {fine.segments}")
     twoport = fineline.twoport_error_percent(references[fineline.TWOPORT_CHECK_UM], fineline.TWOPORT_CHECK_UM, data)
 
+    # Every ladder is written with no read-back limit, so that a ladder past it still gives
+    # each row its figure, and the read-back row judges the worst. The playback ladder at
+    # 8000 um is also the converged one, and is written once.
+    written = {}
+
+    def write(topology, length, count):
+        if (topology, length, count) not in written:
+            written[(topology, length, count)] = study.written_ladder(line, topology, length, count, limit=None)
+        return written[(topology, length, count)]
+
     # written ladders against the fine line, S21 from 10 GHz
     playback = 0.0
     for length in PLAYBACK_LENGTHS_UM:
         reference = ladder.abcd_to_s(references[length])
-        for topology, cell in cells.items():
+        for topology in cells:
             count = rule.cells(length)
-            text = ladder.ladder_subcircuit(cell, length, count, section.layer, section.width_um)
+            text = write(topology, length, count).text
             frequencies, abcd = ladder.two_port(text, folder / f"ladder_l{length:g}_{topology}", cache=AC_CACHE)
             high = frequencies >= study.PLAYBACK_FROM_HZ
             difference = np.abs(ladder.abcd_to_s(abcd)[high, 1, 0] - reference[high, 1, 0]).max()
@@ -53,16 +64,26 @@ def line_figures(section, corner_name, corner, rule, folder):
 
     # written ladder against 128 cells at 8000 um, behind the transistor driver
     count = rule.cells(CONVERGED_LENGTH_UM)
-    runs = [study.ladder_line(line, topology, CONVERGED_LENGTH_UM, cells_used)
+    runs = [study.driven_ladder(write(topology, CONVERGED_LENGTH_UM, cells_used))
             for topology in cells for cells_used in (count, REFERENCE_CELLS)]
     edges = driven.run(runs, corner, folder / "converged", f"cascade_converged of {section.name} at {corner_name}")
     converged = 0.0
     for k in range(0, len(runs), 2):
         converged = max(converged, *worst(edges[k], edges[k + 1]))
 
+    worst_readback, readback_notes = readback_rows(written.values())
+    notes += readback_notes
     figures = {"fine_line_twoport_error_pct": twoport, "ladder_playback_s21": playback,
-               "cascade_converged_error_pct": 100 * converged}
+               "cascade_converged_error_pct": 100 * converged, "ladder_readback_error": worst_readback}
     return figures, notes
+
+
+def readback_rows(written):
+    """The worst read-back difference of the written ladders, and a note on each."""
+    written = list(written)
+    if not written:
+        raise readback.ReadbackError("no written ladder was read back")
+    return max(found.error for found in written), [found.readback.summary() for found in written]
 
 
 def run(sections, corner_name, corner, folder, rule_file=cascade.RULE_FILE, workers=None):

@@ -4,23 +4,24 @@ ladders of the CI sample, both types, at 500 and 8000 um."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import study
 from .driven_bench import bench_setups
 from .timing import solver
-from .views import ladder
 
 LENGTHS_UM = (500.0, 8000.0)
 
 
 def ladders(sample, corner_name, corner, rule_file, folder, workers=None):
-    """(label, subcircuit) of each written ladder of the sample's studied lines."""
+    """(label, subcircuit) of each written ladder of the sample's studied lines, each read back
+    within the limit."""
     found = []
     for setup in bench_setups(sample, corner_name, corner, rule_file, folder, workers):
         section, rule = setup.line.section, setup.rule
         for length in LENGTHS_UM:
-            for topology, cell in setup.line.cells.items():
+            for topology in setup.line.cells:
                 count = rule.cells(length)
-                text = ladder.ladder_subcircuit(cell, length, count, section.layer, section.width_um)
-                found.append((f"{section.name} {length:g} um type {topology}, N = {count}", text))
+                written = study.written_ladder(setup.line, topology, length, count)
+                found.append((f"{section.name} {length:g} um type {topology}, N = {count}", written.text))
     return found
 
 

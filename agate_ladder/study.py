@@ -11,7 +11,7 @@ from .extract.cascade import CascadeError, LengthStudy
 from .line import fineline, foster
 from .timing import driven
 from .timing.waveform import worst
-from .views import ladder
+from .views import ladder, readback
 
 STUDY_DRIVER = "agate_buf_8"
 PLAYBACK_FROM_HZ = 10e9
@@ -39,13 +39,20 @@ def totals(data, length_um):
     return data.resistance[0] * length_um * 1e-6, data.capacitance[0] * length_um * 1e-6
 
 
-def ladder_line(line, topology, length_um, cells, form="pi", driver=STUDY_DRIVER):
+def written_ladder(line, topology, length_um, cells, form="pi", limit=readback.LIMIT):
+    """The ladder's subcircuit, read back against the line's cell and its totals R_l l and C_l l."""
     section = line.section
-    writer = ladder.ladder_subcircuit if form == "pi" else ladder.paper_subcircuit
-    text = writer(line.cells[topology], length_um, cells, section.layer, section.width_um)
-    name = ladder.subcircuit_name(section.layer, section.width_um, length_um, topology, cells, form)
-    resistance, capacitance = totals(line.data, length_um)
-    return driven.DrivenLine(f"{name} behind {driver}", text, name, driver, resistance, capacitance)
+    return readback.write(line.cells[topology], length_um, cells, section.layer, section.width_um,
+                          totals(line.data, length_um), form, limit)
+
+
+def driven_ladder(written, driver=STUDY_DRIVER):
+    return driven.DrivenLine(f"{written.name} behind {driver}", written.text, written.name, driver,
+                             written.resistance_ohm, written.capacitance_f, written.error)
+
+
+def ladder_line(line, topology, length_um, cells, form="pi", driver=STUDY_DRIVER, limit=readback.LIMIT):
+    return driven_ladder(written_ladder(line, topology, length_um, cells, form, limit), driver)
 
 
 def fine_line(line, length_um, segments, driver=STUDY_DRIVER):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..extract import cascade
-from ..views import ladder
+from ..views import readback
 from . import driven, farend
 
 LONGEST_UM = 8000.0
@@ -45,13 +45,13 @@ def spine_runs(studies, cell_lengths):
         section, cell = study.section, study.cells["I"]
         for length, drivers in ((LONGEST_UM, STUDY_DRIVERS), (LONGEST_UNSEEN_UM, UNSEEN_DRIVERS)):
             count = cascade.rule(length, cell_lengths[section.name])
-            text = ladder.ladder_subcircuit(cell, length, count, section.layer, section.width_um)
-            name = ladder.subcircuit_name(section.layer, section.width_um, length, "I", count)
             resistance = study.data.resistance[0] * length * 1e-6
             capacitance = study.data.capacitance[0] * length * 1e-6
+            written = readback.write(cell, length, count, section.layer, section.width_um, (resistance, capacitance))
+            name = written.name
             for driver in drivers:
-                runs.append(driven.DrivenLine(f"{name} behind {driver}", text.replace(name, f"{name}_{driver}"),
-                                              f"{name}_{driver}", driver, resistance, capacitance))
+                runs.append(driven.DrivenLine(f"{name} behind {driver}", written.text.replace(name, f"{name}_{driver}"),
+                                              f"{name}_{driver}", driver, resistance, capacitance, written.error))
     return runs
 
 

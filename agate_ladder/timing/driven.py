@@ -23,7 +23,8 @@ RELTOL = 1e-5
 
 @dataclass(frozen=True)
 class DrivenLine:
-    """A line subcircuit with pins (near far gnd), its driver, and its total R and C for the window."""
+    """A line subcircuit with pins (near far gnd), its driver, and its total R and C for the window.
+    A written ladder also carries its worst read-back difference."""
 
     label: str
     subckt: str
@@ -31,6 +32,7 @@ class DrivenLine:
     driver: str
     resistance_ohm: float
     capacitance_f: float
+    readback_error: float | None = None
 
 
 def drive_strength(driver):

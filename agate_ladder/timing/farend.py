@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import study
+from ..views import readback
 from . import driven
 from .waveform import Edge, WaveformError
 
@@ -85,6 +86,7 @@ class Comparison:
     fine: Edge
     model: Edge
     input_slews_s: tuple = ()   # at the driver's input in the ladder's run, rising then falling input edge
+    readback_error: float | None = None     # of the written ladder
 
     def pct(self, quantity):
         return pct_of_bound(getattr(self.model, f"{quantity}_s"), getattr(self.fine, f"{quantity}_s"))
@@ -111,13 +113,13 @@ def _fine_runs(setups, plan):
     return runs, segments
 
 
-def _ladder_runs(setups, plan):
+def _ladder_runs(setups, plan, limit):
     runs, cells = [], {}
     for setup in setups:
         cells[setup.name] = setup.rule.cells(plan.length_um)
         for topology in setup.line.cells:
-            for driver in plan.drivers:
-                runs.append(study.ladder_line(setup.line, topology, plan.length_um, cells[setup.name], driver=driver))
+            written = study.written_ladder(setup.line, topology, plan.length_um, cells[setup.name], limit=limit)
+            runs += [study.driven_ladder(written, driver) for driver in plan.drivers]
     return runs, cells
 
 
@@ -138,24 +140,25 @@ def check_setups(setups):
     return setups
 
 
-def submit(setups, plan, folder, cache, pool):
+def submit(setups, plan, folder, cache, pool, readback_limit=readback.LIMIT):
     """Two decks for one length at one corner, the fine lines and the written ladders, which
-    hold the same drivers, loads, lines' R and C, and so the same window."""
+    hold the same drivers, loads, lines' R and C, and so the same window. A written ladder that
+    reads back past the limit stops the run, unless the limit is None."""
     setups = check_setups(setups)
     corner_name, corner = setups[0].corner_name, setups[0].corner
     where = Path(folder) / corner_name / f"l{plan.length_um:g}"
     fine, segments = _fine_runs(setups, plan)
-    model, cells = _ladder_runs(setups, plan)
+    model, cells = _ladder_runs(setups, plan, readback_limit)
     fine_job = pool.submit(_deck_job, fine, corner, where / "fine",
                            f"fine lines at {plan.length_um:g} um, {corner_name}", cache)
     model_job = pool.submit(_deck_job, model, corner, where / "ladders",
                             f"written ladders at {plan.length_um:g} um, {corner_name}", cache)
-    return setups, plan, segments, cells, fine_job, model_job
+    return setups, plan, segments, cells, model, fine_job, model_job
 
 
 def collect(submitted):
     """Comparisons of one submitted length, and how many of its two decks came from the cache."""
-    setups, plan, segments, cells, fine_job, model_job = submitted
+    setups, plan, segments, cells, ladders, fine_job, model_job = submitted
     fine_run, model_run = fine_job.result(), model_job.result()
     fine_edges, model_edges = fine_run.edges, model_run.edges
     fine_by_key, k = {}, 0
@@ -174,16 +177,17 @@ def collect(submitted):
                                             f"{model.sense} edge meets the fine line's {fine.sense} edge")
                     found.append(Comparison(setup.name, section.layer, section.width_um, plan.length_um, driver,
                                             setup.corner_name, topology, edge, plan.unseen, cells[setup.name],
-                                            segments[setup.name], fine, model, model_run.inputs[k]))
+                                            segments[setup.name], fine, model, model_run.inputs[k],
+                                            ladders[k].readback_error))
                 k += 1
     return found, int(fine_run.cached) + int(model_run.cached)
 
 
-def run(setups_by_corner, length_plans, folder, cache=None, workers=None):
+def run(setups_by_corner, length_plans, folder, cache=None, workers=None, readback_limit=readback.LIMIT):
     """Every plan at every corner; each deck is one ngspice process, and the decks run side by side.
     Returns the comparisons and the number of decks that came from the cache."""
     with ThreadPoolExecutor(max_workers=workers or 1) as pool:
-        submitted = [submit(setups, plan, folder, cache, pool)
+        submitted = [submit(setups, plan, folder, cache, pool, readback_limit)
                      for setups in setups_by_corner.values() for plan in length_plans]
         results = [collect(item) for item in submitted]
     return [comparison for found, _ in results for comparison in found], sum(hits for _, hits in results)
