@@ -8,7 +8,8 @@ import pytest
 
 from agate_ladder import driven_bench, ladder_bench, study
 from agate_ladder.extract.lumped import LumpedCell
-from agate_ladder.timing.farend import Comparison, FarEndError
+from agate_ladder.timing import farend
+from agate_ladder.timing.farend import Comparison, FarEndError, Plan
 from agate_ladder.views import ladder, readback
 from agate_ladder.views.readback import ReadbackError
 
@@ -92,7 +93,11 @@ def test_write_returns_the_writer_text_and_its_read_back():
     assert found.name == ladder.subcircuit_name("met5", 4.0, LENGTH_UM, "II", COUNT)
     assert (found.resistance_ohm, found.capacitance_f) == totals(TYPE_II)
     assert found.error == found.readback.worst < 1e-14
-    assert found.readback.summary().startswith(f"{found.name} read back, 31 elements: worst ")
+    assert found.readback.summary() == f"{found.name} read back, 31 elements: every value exact, DC resistance 0, C1 total 0"
+    moved = readback.write(TYPE_II, LENGTH_UM, COUNT, "met5", 4.0, (totals(TYPE_II)[0] * (1 + 1e-6), totals(TYPE_II)[1]),
+                           limit=None)
+    assert moved.readback.summary().startswith(f"{found.name} read back, 31 elements: worst 1e-06 at the DC resistance, "
+                                               "DC resistance 1e-06, C1 total 0")
 
 
 def test_values_with_spice_suffixes_read_the_same():
@@ -413,3 +418,18 @@ def test_ladder_bench_row_is_the_worst_in_either_order(errors):
 def test_ladder_bench_row_without_a_ladder_fails():
     with pytest.raises(ReadbackError):
         ladder_bench.readback_rows([])
+
+
+def test_driven_ladders_carry_their_read_back_and_stop_past_the_limit_unless_told():
+    # the line's R_l is Type-I's R1 || R2, 10682.009 ohm/m, and Type-II's R1 is 10682.0, 8.6e-7 below it
+    setup = SimpleNamespace(name="met5_w4", line=line_of({"I": TYPE_I, "II": TYPE_II}),
+                            rule=SimpleNamespace(cells=lambda length: COUNT))
+    plan = Plan(700.0, ("agate_inv_2", "agate_buf_4"), True)
+    with pytest.raises(ReadbackError, match="type2_n4 does not read back"):
+        farend._ladder_runs([setup], plan, readback.LIMIT)
+    runs, cells = farend._ladder_runs([setup], plan, None)
+    assert cells == {"met5_w4": COUNT}
+    assert [run.driver for run in runs] == ["agate_inv_2", "agate_buf_4"] * 2
+    assert all(run.readback_error < 1e-14 for run in runs[:2])
+    expected = 1 - TYPE_II.r1 / dc_per_metre(TYPE_I)
+    assert all(run.readback_error == pytest.approx(expected, rel=1e-6) for run in runs[2:])

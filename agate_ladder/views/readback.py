@@ -54,7 +54,8 @@ class Readback:
     capacitance: float  # sum of C1 against C_l l
 
     def summary(self):
-        return (f"{self.name} read back, {self.elements} elements: worst {self.worst:.3g} at {self.worst_at}, "
+        worst = f"worst {self.worst:.3g} at {self.worst_at}" if self.worst > 0 else "every value exact"
+        return (f"{self.name} read back, {self.elements} elements: {worst}, "
                 f"DC resistance {self.resistance:.3g}, C1 total {self.capacitance:.3g}")
 
 
