@@ -51,8 +51,8 @@ def driven_ladder(written, driver=STUDY_DRIVER):
                              written.resistance_ohm, written.capacitance_f, written.error)
 
 
-def ladder_line(line, topology, length_um, cells, form="pi", driver=STUDY_DRIVER, limit=readback.LIMIT):
-    return driven_ladder(written_ladder(line, topology, length_um, cells, form, limit), driver)
+def ladder_line(line, topology, length_um, cells, form="pi", driver=STUDY_DRIVER):
+    return driven_ladder(written_ladder(line, topology, length_um, cells, form), driver)
 
 
 def fine_line(line, length_um, segments, driver=STUDY_DRIVER):
