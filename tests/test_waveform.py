@@ -59,6 +59,14 @@ def test_garbled_waveform_fails(garble):
         measure_edge(time, source, target, VDD, 0.5e-9, 9e-9, "rise", "case")
 
 
+@pytest.mark.parametrize("vdd", [0.0, -VDD, np.nan])
+def test_supply_that_is_not_positive_fails(vdd):
+    # With a supply of 0 V every threshold is 0 V, and a later check would fail for another reason,
+    # so the message is matched.
+    with pytest.raises(WaveformError, match=f"supply {vdd!r} is not positive"):
+        measure_edge(TIME, ramp(1e-9, 0.1e-9), ramp(2e-9, 1e-9), vdd, 0.5e-9, 9e-9, "rise", "case")
+
+
 def test_source_must_cross_once():
     with pytest.raises(WaveformError, match="0 times"):
         measure_edge(TIME, np.zeros_like(TIME), ramp(2e-9, 1e-9), VDD, 0.5e-9, 9e-9, "rise", "case")
