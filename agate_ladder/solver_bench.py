@@ -40,7 +40,8 @@ def notes(comparisons):
         edges = "; ".join(f"{edge.sense} delay {edge.delay_s * 1e12:.2f} ps {edge.delay_error_s * 1e12:+.4f}, "
                           f"slew {edge.slew_s * 1e12:.2f} ps {edge.slew_error_s * 1e12:+.4f}" for edge in found.edges)
         lines.append(f"{found.name}: step {found.step_s * 1e12:.4g} ps ({found.steps} steps, fastest time constant "
-                     f"{found.fastest_s * 1e12:.4g} ps), waveform {found.waveform_error_pct:.4f} % of the swing; {edges}; "
+                     f"{found.fastest_s * 1e12:.4g} ps, fastest source segment {found.segment_s * 1e12:.4g} ps), "
+                     f"waveform {found.waveform_error_pct:.4f} % of the swing; {edges}; "
                      f"solver {found.solver_s:.3f} s, ngspice {found.ngspice_s:.3f} s, "
                      f"ratio {found.solver_s / found.ngspice_s:.3g}")
     return lines

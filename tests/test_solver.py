@@ -20,6 +20,8 @@ VDD = 1.8
 LOAD_F = 10e-15
 # 1 / omega0 of the RLC section with its load, sqrt(1 nH x 1 pF)
 RLC_TAU = math.sqrt(1e-9 * 1e-12)
+# a ramp long enough that the section's time constant, not the source, sets the step
+SLOW_RAMP_S = 2e-9
 
 
 def ramp(start_s, duration_s, resistance_ohm, stop_s):
@@ -65,7 +67,7 @@ def test_rlc_section_against_closed_form():
     #                                          - 2 alpha cos omega_d t)) / omega0^2)
     alpha, omega0 = 1e10, 1 / RLC_TAU
     omega_d = math.sqrt(omega0 ** 2 - alpha ** 2)
-    drive = ramp(50e-12, 10e-12, 10.0, 1e-9)
+    drive = ramp(50e-12, 50e-12, 10.0, 1e-9)
 
     def step_integral(at):
         decay = np.exp(-alpha * at)
@@ -76,10 +78,10 @@ def test_rlc_section_against_closed_form():
     for step in (1e-12, 0.25e-12):
         found = solver.simulate(RLC, drive, step)
         assert found.fastest_s == pytest.approx(1 / omega0, rel=1e-9)
-        far = ramp_response(step_integral, found.time_s, 50e-12, 10e-12)
+        far = ramp_response(step_integral, found.time_s, 50e-12, 50e-12)
         assert far.max() > 1.3 * VDD
         errors.append(np.max(np.abs(found.far_v - far)))
-    # 5.7e-6 of the swing was measured at 0.25 ps, and a quarter of the step cuts the error
+    # 5.1e-6 of the swing was measured at 0.25 ps, and a quarter of the step cuts the error
     # by 16 because the rule is second order
     assert errors[1] < 2e-5 * VDD
     assert 12 < errors[0] / errors[1] < 20
@@ -103,7 +105,7 @@ def test_each_matrix_is_factorised_once(monkeypatch):
         return original(matrix, *args, **kwargs)
 
     monkeypatch.setattr(scipy.sparse.linalg, "splu", counted)
-    found = solver.simulate(RLC, ramp(50e-12, 10e-12, 10.0, 0.2e-9), 1e-12)
+    found = solver.simulate(RLC, ramp(50e-12, 100e-12, 10.0, 0.2e-9), 1e-12)
     assert len(found.time_s) == 201
     # DC point, backward Euler, trapezoidal
     assert len(factorised) == 3
@@ -123,23 +125,64 @@ def test_fastest_time_constant_is_the_least_in_either_order(case, fastest, rever
 
 # step limits
 
-def test_step_just_inside_the_count_runs():
-    limit = RLC_TAU / solver.STEPS_PER_TIME_CONSTANT
-    step = limit * (1 - 1e-6)
-    found = solver.simulate(RLC, ramp(50e-12, 10e-12, 10.0, 20 * step), step)
+def test_step_just_inside_the_time_constant_count_runs():
+    step = RLC_TAU / solver.STEPS_PER_TIME_CONSTANT * (1 - 1e-6)
+    found = solver.simulate(RLC, ramp(50e-12, SLOW_RAMP_S, 10.0, 20 * step), step)
     assert found.step_s == step
 
 
-def test_step_just_past_the_count_fails():
-    limit = RLC_TAU / solver.STEPS_PER_TIME_CONSTANT
-    step = limit * (1 + 1e-6)
-    with pytest.raises(SolverError, match="fewer than"):
-        solver.simulate(RLC, ramp(50e-12, 10e-12, 10.0, 20 * step), step)
+def test_step_just_past_the_time_constant_count_fails():
+    step = RLC_TAU / solver.STEPS_PER_TIME_CONSTANT * (1 + 1e-6)
+    with pytest.raises(SolverError, match="fastest time constant .* fewer than"):
+        solver.simulate(RLC, ramp(50e-12, SLOW_RAMP_S, 10.0, 20 * step), step)
 
 
-def test_default_step_is_the_coarsest_allowed():
-    found = solver.simulate(RLC, ramp(50e-12, 10e-12, 10.0, 0.5e-9))
+def test_step_just_inside_the_segment_count_runs():
+    step = 10e-12 / solver.STEPS_PER_SEGMENT * (1 - 1e-6)
+    found = solver.simulate(RLC, ramp(50e-12, 10e-12, 10.0, 0.1e-9), step)
+    assert found.step_s == step
+    assert found.segment_s == pytest.approx(10e-12)
+
+
+def test_step_just_past_the_segment_count_fails():
+    step = 10e-12 / solver.STEPS_PER_SEGMENT * (1 + 1e-6)
+    assert step < RLC_TAU / solver.STEPS_PER_TIME_CONSTANT
+    with pytest.raises(SolverError, match="source's fastest segment .* fewer than"):
+        solver.simulate(RLC, ramp(50e-12, 10e-12, 10.0, 0.1e-9), step)
+
+
+@pytest.mark.parametrize("duration, expected", [(SLOW_RAMP_S, RLC_TAU / solver.STEPS_PER_TIME_CONSTANT),
+                                                (10e-12, 10e-12 / solver.STEPS_PER_SEGMENT)])
+def test_default_step_is_the_coarsest_that_both_counts_allow(duration, expected):
+    found = solver.simulate(RLC, ramp(50e-12, duration, 10.0, 0.5e-9))
+    assert found.step_s == pytest.approx(expected, rel=1e-9)
+    assert found.fastest_s == pytest.approx(RLC_TAU, rel=1e-9)
+    assert found.segment_s == pytest.approx(duration, rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fastest_segment_is_the_shortest_moving_one_in_either_order(reverse):
+    # a 40 ps rise, a 5 ps hold, a 20 ps fall, a 1 ps hold and a 30 ps rise
+    spans = [40e-12, 5e-12, 20e-12, 1e-12, 30e-12]
+    levels = [0.0, VDD, VDD, 0.5, 0.5, VDD]
+    if reverse:
+        spans, levels = spans[::-1], levels[::-1]
+    times = np.concatenate([[10e-12], 10e-12 + np.cumsum(spans)])
+    drive = Drive(tuple(times), tuple(levels), 900.0, LOAD_F, 1e-9)
+    assert drive.fastest_segment_s == pytest.approx(20e-12, rel=1e-9)
+
+
+def test_segment_after_the_stop_sets_no_step():
+    drive = Drive((0.0, 100e-12, 150e-12, 2e-9, 2.001e-9), (0.0, 0.0, VDD, VDD, 0.0), 900.0, LOAD_F, 1e-9)
+    assert drive.fastest_segment_s == pytest.approx(50e-12, rel=1e-9)
+
+
+def test_source_that_never_moves_leaves_the_step_to_the_circuit():
+    drive = Drive((0.0, 1e-10), (VDD, VDD), 10.0, LOAD_F, 0.5e-9)
+    assert drive.fastest_segment_s == math.inf
+    found = solver.simulate(RLC, drive)
     assert found.step_s == pytest.approx(RLC_TAU / solver.STEPS_PER_TIME_CONSTANT, rel=1e-9)
+    assert np.allclose(found.far_v, VDD)
 
 
 @pytest.mark.parametrize("step", [0.0, -1e-12, math.nan, math.inf])
@@ -150,10 +193,10 @@ def test_step_that_is_no_step_fails(step):
 
 def test_run_of_max_steps_runs_and_one_more_fails(monkeypatch):
     monkeypatch.setattr(solver, "MAX_STEPS", 100)
-    found = solver.simulate(RC, ramp(10e-12, 20e-12, 900.0, 100e-12), 1e-12)
+    found = solver.simulate(RC, ramp(10e-12, 60e-12, 900.0, 100e-12), 1e-12)
     assert len(found.time_s) == 101
     with pytest.raises(SolverError, match="more than 100"):
-        solver.simulate(RC, ramp(10e-12, 20e-12, 900.0, 101e-12), 1e-12)
+        solver.simulate(RC, ramp(10e-12, 60e-12, 900.0, 101e-12), 1e-12)
 
 
 # garbled input
@@ -180,10 +223,22 @@ def test_garbled_netlist_fails(case, message):
     ((0.0, 2e-10, 1e-10), "do not rise"),
     ((-1e-12, 1e-10, 2e-10), "do not rise"),
     ((0.0, math.nan, 2e-10), "not finite"),
+    ((0.0, 1e-10, math.inf), "not finite"),
 ])
 def test_source_times_that_do_not_rise_fail(times, message):
     with pytest.raises(SolverError, match=message):
         Drive(times, (0.0, 0.0, VDD), 900.0, LOAD_F, 1e-9)
+
+
+@pytest.mark.parametrize("times, volts, message", [
+    ((0.0, 1e-10, 2e-10), (0.0, math.nan, VDD), "not finite"),
+    ((0.0, 1e-10, 2e-10), (0.0, 0.0, -math.inf), "not finite"),
+    ((0.0, 1e-10, 2e-10), (0.0, VDD), "equal lists"),
+    ((0.0,), (0.0,), "two or more"),
+])
+def test_garbled_source_voltages_fail(times, volts, message):
+    with pytest.raises(SolverError, match=message):
+        Drive(times, volts, 900.0, LOAD_F, 1e-9)
 
 
 @pytest.mark.parametrize("field", ["resistance_ohm", "load_f", "stop_s"])
@@ -218,9 +273,9 @@ def test_one_edge_out_of_bounds_fails_the_comparison(order):
     inside = EdgeCheck("rise", 100e-12, 50e-12, 0.1e-12, 0.05e-12)
     outside = EdgeCheck("fall", 100e-12, 50e-12, -0.6e-12, 0.0)
     edges = (inside, outside) if order == 0 else (outside, inside)
-    assert not Comparison("case", 1e-12, 10, 1e-12, 10, 0.1, edges, 0.1, 0.1).within_bounds
-    assert Comparison("case", 1e-12, 10, 1e-12, 10, 0.1, (inside, inside), 0.1, 0.1).within_bounds
-    assert not Comparison("case", 1e-12, 10, 1e-12, 10, 0.6, (inside, inside), 0.1, 0.1).within_bounds
+    assert not Comparison("case", 1e-12, 10, 1e-12, 50e-12, 10, 0.1, edges, 0.1, 0.1).within_bounds
+    assert Comparison("case", 1e-12, 10, 1e-12, 50e-12, 10, 0.1, (inside, inside), 0.1, 0.1).within_bounds
+    assert not Comparison("case", 1e-12, 10, 1e-12, 50e-12, 10, 0.6, (inside, inside), 0.1, 0.1).within_bounds
 
 
 # ngspice
@@ -245,4 +300,46 @@ def test_met1_ladder_matches_ngspice(met1_ladder, tmp_path):
         assert abs(edge.slew_error_s) <= edge.slew_bound_s
     assert found.within_bounds
     assert found.step_s == pytest.approx(found.fastest_s / solver.STEPS_PER_TIME_CONSTANT)
+    assert found.segment_s == pytest.approx(solver.RAMP_S)
     assert found.solver_s > 0 and found.ngspice_s > 0
+
+
+# met5 at 4 um behind 100 ohm, where fast ramps excite the line's fastest modes
+
+@pytest.fixture(scope="module")
+def met5_ladders(tmp_path_factory):
+    records, _ = read_kit("nominal", 25.0)
+    section = flow.LineSpec("met5", 4.0).section(records)
+    data = parameters.measure(section, tmp_path_factory.mktemp("met5_line"), "met5")
+    cell = lumped.extract_cell(data, "I", "met5")
+    rule = cascade.read_rules(ROOT / "agate_ladder" / "data" / "cascade_rule.toml")[(section.layer, section.width_um)]
+    return {length: ladder.ladder_subcircuit(cell, length, rule.cells(length), section.layer, section.width_um)
+            for length in (500.0, 8000.0)}
+
+
+def test_met5_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp(met5_ladders, tmp_path):
+    # 1.65 % of the swing off ngspice at one step a time constant (1.94 ps) before the source set the step
+    text = met5_ladders[8000.0]
+    found = solver.compare_with_ngspice(text, solver.check_drive(text, resistance_ohm=100.0, ramp_s=1e-12), tmp_path)
+    assert found.segment_s == pytest.approx(1e-12)
+    assert found.step_s == pytest.approx(1e-12 / solver.STEPS_PER_SEGMENT)
+    assert found.waveform_error_pct <= solver.WAVEFORM_BOUND_PCT
+    assert found.within_bounds
+
+
+@pytest.mark.parametrize("count, within", [(solver.STEPS_PER_SEGMENT, True), (16, False)])
+def test_met5_at_500_um_behind_100_ohm_needs_the_segment_count(met5_ladders, tmp_path, monkeypatch, count, within):
+    # A 14 ps ramp gives a far-end slew of 13.4 ps, whose bound is the 0.1 ps floor. The slew was
+    # 0.036 ps off at 48 steps a segment and 0.28 ps off at 16, a step still finer than the 1.06 ps
+    # time constant.
+    text = met5_ladders[500.0]
+    drive = solver.check_drive(text, resistance_ohm=100.0, ramp_s=14e-12)
+    step = 14e-12 / count
+    if count < solver.STEPS_PER_SEGMENT:
+        with pytest.raises(SolverError, match="source's fastest segment"):
+            solver.simulate(text, drive, step)
+    monkeypatch.setattr(solver, "STEPS_PER_SEGMENT", count)
+    found = solver.compare_with_ngspice(text, drive, tmp_path)
+    assert found.step_s == pytest.approx(step) and step < found.fastest_s
+    assert found.waveform_error_pct <= solver.WAVEFORM_BOUND_PCT
+    assert found.within_bounds == within

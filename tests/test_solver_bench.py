@@ -30,12 +30,13 @@ def ci_ladders(tt, tmp_path_factory):
 def comparison(name="met1_w0.14 500 um type I, N = 2", solver_s=0.25, ngspice_s=0.5):
     edges = (EdgeCheck("rise", 12.34 * PS, 30.1 * PS, 0.0012 * PS, -0.0034 * PS),
              EdgeCheck("fall", 13.5 * PS, 31.25 * PS, -0.002 * PS, 0.0005 * PS))
-    return Comparison(name, 0.5 * PS, 4000, 0.5 * PS, 8001, 0.0123, edges, solver_s, ngspice_s)
+    return Comparison(name, 0.5 * PS, 4000, 0.5 * PS, 50 * PS, 8001, 0.0123, edges, solver_s, ngspice_s)
 
 
 def test_notes_give_step_edges_and_times_of_each_ladder():
     (line,) = solver_bench.notes([comparison()])
-    assert line == ("met1_w0.14 500 um type I, N = 2: step 0.5 ps (4000 steps, fastest time constant 0.5 ps), "
+    assert line == ("met1_w0.14 500 um type I, N = 2: step 0.5 ps (4000 steps, fastest time constant 0.5 ps, "
+                    "fastest source segment 50 ps), "
                     "waveform 0.0123 % of the swing; rise delay 12.34 ps +0.0012, slew 30.10 ps -0.0034; "
                     "fall delay 13.50 ps -0.0020, slew 31.25 ps +0.0005; solver 0.250 s, ngspice 0.500 s, ratio 0.5")
 

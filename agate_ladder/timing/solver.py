@@ -20,6 +20,16 @@ from .waveform import measure_edge, settled
 # of the swing, and met5 misses them at 0.05. At 1 step the worst is 3.4 % of an edge bound and
 # 0.03 % of the swing, which leaves room for lines whose edges come nearer their fastest time constant.
 STEPS_PER_TIME_CONSTANT = 1
+
+# Steps that the source's fastest segment must hold, from ramps of 1 to 200 ps into 10 fF behind
+# 100 ohm and 1 kohm against ngspice, on the check ladders of met5 and of met1 at 500 um (met1 at
+# 8000 um at 10 ps only). met5 at 500 um behind 100 ohm needs the most. Ramps of 12 to 28 ps
+# give it far-end slews of 13 to 19 ps, whose bound is the 0.1 ps floor, and at one step a time
+# constant the slew is up to 0.44 ps off. On ramps 0.5 ps apart the worst edge there is 109 % of
+# its bound at 32 steps a segment, 70 % at 40 and 48 % at 48, with 0.12 % of the swing. met5 at
+# 8000 um alone would need 10 (0.37 % of the swing).
+STEPS_PER_SEGMENT = 48
+
 MAX_STEPS = 5_000_000
 
 # drive of the ngspice check
@@ -89,6 +99,14 @@ class Drive:
     def voltage(self, at):
         return np.interp(at, self.times_s, self.volts)
 
+    @property
+    def fastest_segment_s(self):
+        """The shortest segment in which the source moves and that starts before the stop, or
+        infinity for a source that never moves there. A hold sets no step."""
+        times = np.asarray(self.times_s, dtype=float)
+        moving = (np.diff(self.volts) != 0) & (times[:-1] < self.stop_s)
+        return float(np.min(np.diff(times)[moving])) if moving.any() else math.inf
+
 
 @dataclass(frozen=True)
 class Transient:
@@ -100,6 +118,7 @@ class Transient:
     far_v: np.ndarray
     step_s: float
     fastest_s: float
+    segment_s: float
 
 
 # netlist
@@ -295,13 +314,18 @@ def fastest_time_constant(system):
     return 1 / largest
 
 
-def check_step(step_s, fastest_s):
+def coarsest_step(fastest_s, segment_s):
+    return min(fastest_s / STEPS_PER_TIME_CONSTANT, segment_s / STEPS_PER_SEGMENT)
+
+
+def check_step(step_s, fastest_s, segment_s=math.inf):
     if isinstance(step_s, bool) or not (isinstance(step_s, (int, float)) and math.isfinite(step_s) and step_s > 0):
         raise SolverError(f"step {step_s!r} is not positive and finite")
-    held = fastest_s / step_s
-    if held < STEPS_PER_TIME_CONSTANT:
-        raise SolverError(f"the fastest time constant {fastest_s:.4g} s holds {held:.4g} steps of "
-                          f"{step_s:.4g} s, fewer than {STEPS_PER_TIME_CONSTANT:g}")
+    for label, span, count in (("the fastest time constant", fastest_s, STEPS_PER_TIME_CONSTANT),
+                               ("the source's fastest segment", segment_s, STEPS_PER_SEGMENT)):
+        held = span / step_s
+        if held < count:
+            raise SolverError(f"{label} {span:.4g} s holds {held:.4g} steps of {step_s:.4g} s, fewer than {count:g}")
 
 
 def _factor(matrix, label):
@@ -315,14 +339,15 @@ def _factor(matrix, label):
 
 def simulate(subcircuit, drive, step_s=None):
     """Near and far waveforms from the DC point at the source's first value. Without a step, the
-    coarsest one that the fastest time constant allows."""
+    coarsest one that the fastest time constant and the source's fastest segment allow."""
     netlist = parse_subcircuit(subcircuit)
     system = build(netlist, drive.resistance_ohm, drive.load_f)
     fastest = fastest_time_constant(system)
+    segment = drive.fastest_segment_s
     if step_s is None:
-        step_s = fastest / STEPS_PER_TIME_CONSTANT
+        step_s = coarsest_step(fastest, segment)
     else:
-        check_step(step_s, fastest)
+        check_step(step_s, fastest, segment)
     steps = math.ceil(drive.stop_s / step_s - 1e-9)
     if steps > MAX_STEPS:
         raise SolverError(f"{steps} steps of {step_s:.4g} s to {drive.stop_s:.4g} s, more than {MAX_STEPS}")
@@ -352,7 +377,7 @@ def simulate(subcircuit, drive, step_s=None):
         right[near] += forcing[n - 1]
         state = trapezoidal.solve(right)
         near_v[n + 1], far_v[n + 1] = state[near], state[far]
-    return Transient(grid, source, near_v, far_v, step_s, fastest)
+    return Transient(grid, source, near_v, far_v, step_s, fastest, segment)
 
 
 # ngspice check
@@ -424,6 +449,7 @@ class Comparison:
     step_s: float
     steps: int
     fastest_s: float
+    segment_s: float
     reference_points: int
     waveform_error_pct: float   # of the swing, worst over the run
     edges: tuple
@@ -487,5 +513,5 @@ def compare_with_ngspice(subcircuit, drive, folder, step_s=None, label=None):
     edges = tuple(EdgeCheck(reference.sense, reference.delay_s, reference.slew_s,
                             own.delay_s - reference.delay_s, own.slew_s - reference.slew_s)
                   for own, reference in zip(solver_edges, reference_edges))
-    return Comparison(label, found.step_s, len(found.time_s) - 1, found.fastest_s, len(reference_time),
+    return Comparison(label, found.step_s, len(found.time_s) - 1, found.fastest_s, found.segment_s, len(reference_time),
                       waveform_pct, edges, solver_s, ngspice_s)
