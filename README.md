@@ -16,7 +16,7 @@ Each line is then driven at transistor level at tt, ss and ff. An ideal ramp fee
 
 The RC part of each written ladder is what an RC-only flow sees: the kit's signal resistance (sheet resistance over w at the corner's temperature, so without the returns and the silicon) and C at 50 MHz, in the ladder's N cells. It is written as SPEF with the driver's and receiver's pins (`agate_ladder/views/spef.py`) and timed by OpenSTA (`sta/spine_rc.tcl`) with the drivers' Liberty of the same run, at the input slew that the driver sees in the transistor runs. OpenSTA reduces the tree to a π model at the driver, finds an effective capacitance for the Liberty lookup and takes the wire delay from the Elmore delay of the whole tree. The main job sets four delays of every driven point side by side, all from 50 % at the driver's input: the lumped model (the written ladder behind the transistor driver), RC-only in OpenSTA, RC-only in ngspice (the RC part behind the same transistor driver), and Elmore (the first moment of the RC tree behind the driver's resistance, taken from the slope of its Liberty delay, plus its Liberty delay at zero load). `doc/results.md` gives their departures from the lumped model and marks the points where the fine line agrees with the lumped model and an RC-only result does not, and the run's plots folder holds them as heat maps. A point whose driver the run did not characterise is left out and named.
 
-Our own transient solver (`agate_ladder/timing/solver.py`) integrates a written ladder by modified nodal analysis, with a piecewise-linear source behind a resistance and a capacitive load, by the trapezoidal rule at a fixed step after one backward-Euler step. The matrices are factorised once with SciPy's sparse LU. The step must resolve both the circuit and the source, so it is at most one fastest time constant of the circuit (from the largest generalized eigenvalue of the MNA pencil) and at most 1/48 of the shortest segment in which the source moves, and a coarser step is refused. Both counts were measured against ngspice. The source's count comes from ramps of 1 to 200 ps into 10 fF behind 100 Ω and 1 kΩ. met5 at 4 µm and 500 µm behind 100 Ω needs the most, because ramps of 12 to 28 ps give it far-end slews of 13 to 19 ps with a bound of 0.1 ps. A fast ramp excites the line's fastest modes, and those, not the source's corners, set the error: steps that land on the corners moved it by at most 0.003 % of the swing on met5 at 8000 µm, so the grid stays uniform. The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists and prints the worst far-end waveform difference and the worst delay and slew difference. On met1 the fastest time constant is L1/R1 of a cell (0.27 ps), far below anything the far end sees, so the solver takes about a million steps at 8000 µm and is much slower than ngspice there. A 1 ps ramp on that line would take 12 million steps behind 100 Ω and 14 million behind 1 kΩ, and the solver refuses any run of more than 5 million.
+Our own transient solver (`agate_ladder/timing/solver.py`) integrates a written ladder by modified nodal analysis, with a piecewise-linear source behind a resistance and a capacitive load, by the trapezoidal rule at a fixed step after one backward-Euler step. The matrices are factorised once with SciPy's sparse LU. The step must resolve both the circuit and the source, so it is at most one fastest time constant of the circuit (from the largest generalized eigenvalue of the MNA pencil) and at most 1/48 of the shortest segment in which the source moves, and a coarser step is refused. Both counts were measured against ngspice. The source's count comes from ramps of 1 to 200 ps into 10 fF behind 100 Ω and 1 kΩ. met5 at 4 µm and 500 µm behind 100 Ω needs the most, because ramps of 12 to 28 ps give it far-end slews of 13 to 19 ps with a bound of 0.1 ps. A fast ramp excites the line's fastest modes, and it is those, not the source's corners, that set the error. Steps that land on the corners, tried at 8 to 20 steps a segment on met5 at 8000 µm, moved it by at most 0.003 % of the swing, so the grid stays uniform. The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists and prints the worst far-end waveform difference and the worst delay and slew difference. On met1 the fastest time constant is L1/R1 of a cell (0.27 ps), far below anything the far end sees, so the solver takes about a million steps at 8000 µm and is much slower than ngspice there. A 1 ps ramp on that line would take 12 million steps behind 100 Ω and 14 million behind 1 kΩ, and the solver refuses any run of more than 5 million.
 
 What is not built yet stands in `signoff/pending`.
 
