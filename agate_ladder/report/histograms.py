@@ -14,29 +14,52 @@ from ..line import fineline  # noqa: E402
 from ..timing.waveform import worst  # noqa: E402
 from ..views import ladder  # noqa: E402
 
+ALIKE = 1e-9
+
 
 def plot_recovery(study, folder):
-    """One PNG for each topology, a panel for each quantity; returns the paths."""
+    """One PNG for the line at its corner, with a panel for each quantity; returns its path in a list."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for topology, errors in study.errors.items():
-        figure, axes = plt.subplots(1, 4, figsize=(13, 3.2))
-        for axis, quantity in zip(axes, QUANTITIES):
-            values = 100 * errors[quantity]
-            axis.hist(values, bins=20, color="tab:blue")
-            axis.axvline(PAPER_WORST_PCT[quantity], color="tab:red", linestyle="--", label="paper's worst")
+    figure = recovery_figure(study)
+    path = folder / f"recovery_{study.section.name}_{study.corner}.png"
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return [path]
+
+
+def recovery_figure(study):
+    """Histograms of the recovery error over the band, each from zero to past the paper's worst.
+    Type-I and Type-II give the same merged impedance and share the shunt cell, so their errors
+    agree to rounding; a quantity whose two types agree within ALIKE of its axis is drawn once."""
+    figure, axes = plt.subplots(1, 4, figsize=(13, 3.6))
+    shared = []
+    for axis, quantity in zip(axes, QUANTITIES):
+        by_type = {topology: 100 * errors[quantity] for topology, errors in study.errors.items()}
+        values = list(by_type.values())
+        top = 1.05 * max(PAPER_WORST_PCT[quantity], *(float(np.max(found)) for found in values))
+        bins = np.linspace(0, top, 41)
+        if len(values) > 1 and all(np.max(np.abs(found - values[0])) <= ALIKE * top for found in values[1:]):
+            shared.append(quantity)
+            axis.hist(values[0], bins=bins, color="tab:gray", label=" and ".join(f"Type-{name}" for name in by_type))
+            axis.set_title(f"{quantity}, both types")
+        else:
+            for (topology, found), color in zip(by_type.items(), ("tab:blue", "tab:orange")):
+                axis.hist(found, bins=bins, histtype="step", linewidth=1.5, color=color, label=f"Type-{topology}")
             axis.set_title(quantity)
-            axis.set_xlabel("recovery error (%)")
-        axes[0].set_ylabel("band points")
-        axes[-1].legend(fontsize="small")
-        figure.suptitle(f"{study.section.name}, {study.corner} ({study.variant}), Type-{topology}, 50 MHz to 40 GHz")
-        figure.tight_layout()
-        path = folder / f"recovery_{study.section.name}_{study.corner}_type{topology}.png"
-        figure.savefig(path, dpi=90)
-        plt.close(figure)
-        written.append(path)
-    return written
+        axis.axvline(PAPER_WORST_PCT[quantity], color="tab:red", linestyle="--", label="paper's worst")
+        axis.set_xlim(0, top)
+        axis.set_xlabel("recovery error (%)")
+        axis.legend(fontsize="x-small")
+    axes[0].set_ylabel("band points")
+
+    title = f"{study.section.name}, {study.corner} ({study.variant}), recovery error from 50 MHz to 40 GHz"
+    if shared:
+        names = ", ".join(shared[:-1]) + " and " + shared[-1] if len(shared) > 1 else shared[0]
+        title += f"\nType-I and Type-II agree within {ALIKE:g} of the axis in {names}, which are drawn once for both"
+    figure.suptitle(title)
+    figure.tight_layout()
+    return figure
 
 
 def plot_cascade(line, folder):
