@@ -8,6 +8,7 @@ from . import spice
 from .charact import kitcells
 from .charact.liberty import write_liberty
 from .charact.tables import characterise
+from .progress import Progress
 
 ROLES = ("drivers", "receivers", "logic", "kit")
 
@@ -33,9 +34,11 @@ def role_axes(spine_load_pf, far_end_slew_ns):
 def characterise_roles(roles, corners, axes, folder, workers=None):
     """Every (cell, corner) as one job in one pool; results by corner, cells in role order."""
     cells = [(cell, role) for role in ROLES for cell in roles.get(role, [])]
-    with ThreadPoolExecutor(max_workers=workers or spice.default_workers()) as pool:
-        jobs = {(cell, name): pool.submit(characterise, cell, name, corner, axes[role].load_pf, axes[role].slew_ns,
-                                          Path(folder) / cell / name)
+    with (ThreadPoolExecutor(max_workers=workers or spice.default_workers()) as pool,
+          Progress("characterisation", len(corners) * len(cells)) as shown):
+        jobs = {(cell, name): shown.watch(pool.submit(characterise, cell, name, corner, axes[role].load_pf,
+                                                      axes[role].slew_ns, Path(folder) / cell / name),
+                                          f"{cell} at {name}")
                 for name, corner in corners.items() for cell, role in cells}
         found = {key: job.result() for key, job in jobs.items()}
     return {name: [found[(cell, name)] for cell, _ in cells] for name in corners}

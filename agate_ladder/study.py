@@ -9,6 +9,7 @@ import numpy as np
 from .extract import cascade
 from .extract.cascade import CascadeError, LengthStudy
 from .line import fineline, foster
+from .progress import Progress
 from .timing import driven
 from .timing.waveform import worst
 from .views import ladder
@@ -149,12 +150,17 @@ def run(lines, lengths, corner, folder, workers, cache=None):
     and with a cache folder a deck that was run before is read back."""
     for line in lines:
         frequency_counts(line, lengths)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool, Progress("cascade study", 2 * len(lines) * len(lengths)) as shown:
         counts = [(line, time_count_jobs(line, lengths, corner, folder, pool, cache)) for line in lines]
+        for line, jobs in counts:
+            for length, job in jobs.items():
+                shown.watch(job, f"cell counts of {line.name} at {length:g} um")
         for line, jobs in counts:
             time_counts(line, jobs)
             written_counts(line, lengths)
-        fine = [pool.submit(fine_segments, line, length, corner, folder, cache) for line in lines for length in lengths]
+        fine = [shown.watch(pool.submit(fine_segments, line, length, corner, folder, cache),
+                            f"fine line of {line.name} at {length:g} um")
+                for line in lines for length in lengths]
         for job in fine:
             job.result()
     return lines

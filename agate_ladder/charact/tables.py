@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells, spice
+from ..progress import Progress
 from . import grid
 from .bench import Job, Point, simulate
 from .logic import CharacterisationError, arcs, function, leakage_states, output_pin
@@ -143,9 +144,10 @@ def characterise_all(cell_names, corners, max_load_pf, max_slew_ns, folder, work
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise CharacterisationError(f"{workers!r} workers, expected a whole number of at least 1")
     jobs = [(cell, name) for name in corners for cell in cell_names]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {job: pool.submit(characterise, job[0], job[1], corners[job[1]], max_load_pf, max_slew_ns,
-                                    Path(folder) / job[0] / job[1], **options) for job in jobs}
+    with ThreadPoolExecutor(max_workers=workers) as pool, Progress("characterisation", len(jobs)) as shown:
+        futures = {job: shown.watch(pool.submit(characterise, job[0], job[1], corners[job[1]], max_load_pf,
+                                                max_slew_ns, Path(folder) / job[0] / job[1], **options),
+                                    f"{job[0]} at {job[1]}") for job in jobs}
         try:
             found = {job: future.result() for job, future in futures.items()}
         except BaseException:

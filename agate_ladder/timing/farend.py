@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import study
+from ..progress import Progress
 from . import driven
 from .waveform import Edge, WaveformError
 
@@ -182,8 +183,13 @@ def collect(submitted):
 def run(setups_by_corner, length_plans, folder, cache=None, workers=None):
     """Every plan at every corner; each deck is one ngspice process, and the decks run side by side.
     Returns the comparisons and the number of decks that came from the cache."""
-    with ThreadPoolExecutor(max_workers=workers or 1) as pool:
+    total = 2 * len(setups_by_corner) * len(length_plans)
+    with ThreadPoolExecutor(max_workers=workers or 1) as pool, Progress("driven lines", total) as shown:
         submitted = [submit(setups, plan, folder, cache, pool)
                      for setups in setups_by_corner.values() for plan in length_plans]
+        for setups, plan, _, _, fine_job, model_job in submitted:
+            where = f"at {plan.length_um:g} um, {setups[0].corner_name}"
+            shown.watch(fine_job, f"fine lines {where}")
+            shown.watch(model_job, f"written ladders {where}")
         results = [collect(item) for item in submitted]
     return [comparison for found, _ in results for comparison in found], sum(hits for _, hits in results)
