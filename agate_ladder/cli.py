@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import os
 import shlex
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -59,6 +60,7 @@ def _run(arguments):
     lengths = flow.read_lengths(arguments.sample)
     driven_lengths = flow.read_driven(arguments.sample)
     roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
+    _check_outputs(arguments)
     clock = _StageClock()
     studies, differences = flow.run(lines, corners, out / "runs", arguments.jobs)
     clock.done("line parameters")
@@ -74,6 +76,7 @@ def _run(arguments):
 
     command = "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     commit = results.source_commit(flow.ROOT)
+    _write(out / "cascade_rule.toml", arguments.rule, study_module.rule_text(cascades, command, commit))
 
     # driven lines: the written ladders against the fine line behind our drivers, at every corner
     setups = driven_bench.main_job_setups(studies, cascades, corners)
@@ -118,22 +121,55 @@ def _run(arguments):
     driven.departure = departure.section(departed, left_out, command, commit)
     clock.done("departure")
 
-    outputs = [(out / "results.md", results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven)),
-               (out / "cascade_rule.toml", study_module.rule_text(cascades, command, commit))]
-    if arguments.report:
-        outputs.append((Path(arguments.report), outputs[0][1]))
-    if arguments.rule:
-        outputs.append((Path(arguments.rule), outputs[1][1]))
-    for path, text in outputs:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(f"wrote {path}")
+    _write(out / "results.md", arguments.report,
+           results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven))
     return 0
+
+
+def _check_outputs(arguments):
+    """Every folder that the run writes, checked before the first stage, so that a folder that
+    cannot be written stops the run at once and not after the hour of characterisation."""
+    for option, folder in (("--out", arguments.out), ("--lib", arguments.lib), ("the cache", spice.CACHE)):
+        _check_folder(option, Path(folder))
+    for option, given in (("--report", arguments.report), ("--rule", arguments.rule)):
+        if given:
+            path = Path(given)
+            if path.is_dir():
+                raise flow.FlowError(f"{option} {path} is a folder, not a file")
+            _check_folder(option, path.parent)
+            if path.exists() and not os.access(path, os.W_OK):
+                raise flow.FlowError(f"{option} {path} cannot be written")
+
+
+def _check_folder(option, folder):
+    """A folder that can be written, or made in the nearest folder above it that exists."""
+    existing = folder
+    while not existing.exists() and existing != existing.parent:
+        existing = existing.parent
+    if not existing.is_dir():
+        raise flow.FlowError(f"{option} {folder}: {existing} is not a folder")
+    # a file made and removed again, because root passes every permission test but not an immutable folder
+    try:
+        with tempfile.NamedTemporaryFile(dir=existing, prefix=".agate-ladder-"):
+            pass
+    except OSError as error:
+        raise flow.FlowError(f"{option} {folder}: cannot write in {existing} ({error.strerror})") from None
+
+
+def _write(path, copy, text):
+    """One output, and its copy where an option names one. Each is written under a temporary name
+    first, so that an interrupted run leaves the old file or the new one, never half of it."""
+    for target in [path] + ([Path(copy)] if copy else []):
+        target.parent.mkdir(parents=True, exist_ok=True)
+        partial = target.with_name(f".{target.name}.partial")
+        partial.write_text(text)
+        partial.replace(target)
+        print(f"wrote {target}")
 
 
 def _bench(arguments):
     """Prints 'name = value' figures for signoff, one set for each line of the sample."""
-    setting, corner, folder = _bench_setting("lines")
+    setting, corner, folder = _bench_setting("lines", devices=False)
     lines = flow.read_sample(arguments.sample)
     studies, differences = flow.run(lines, {corner: setting}, folder, arguments.jobs)
     print(format_lef_differences(differences[corner]))
@@ -162,9 +198,10 @@ def _bench_ladder(arguments):
     return 0
 
 
-def _bench_setting(kind):
-    """The corner that signoff hands to a bench, its name and the bench's run folder."""
-    corner = flow.bench_corner()
+def _bench_setting(kind, devices=True):
+    """The corner that signoff hands to a bench, its name and the bench's run folder. The line and
+    solver benches run no transistor, so they need neither the corner's supply nor its device models."""
+    corner = flow.bench_corner(devices=devices)
     name = os.environ.get("SIGNOFF_CORNER", corner.variant)
     return corner, name, Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / kind
 
@@ -185,7 +222,7 @@ def _bench_driven(arguments):
 
 def _bench_solver(arguments):
     """Prints the solver rows for signoff: our solver against ngspice on the written ladders."""
-    corner, name, folder = _bench_setting("solver")
+    corner, name, folder = _bench_setting("solver", devices=False)
     workers = arguments.jobs or spice.default_workers()
     found = solver_bench.compare(solver_bench.ladders(arguments.sample, name, corner, arguments.rule, folder, workers),
                                  folder, workers)
@@ -237,7 +274,7 @@ def main(argv=None):
     run.add_argument("--report", help="also write the report here, e.g. doc/results.md")
     run.add_argument("--rule", help="also write the cascade rule here, e.g. agate_ladder/data/cascade_rule.toml")
     run.add_argument("--lib", default="build/lib", help="folder for the drivers' Liberty files")
-    run.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one for each core)")
+    run.add_argument("--jobs", help="parallel ngspice runs (default: one for each core)")
     run.set_defaults(handler=_run)
 
     # the benches that signoff runs at one corner; all but the line bench read the committed rule
@@ -250,7 +287,7 @@ def main(argv=None):
         bench.add_argument("--sample", default="ci")
         if rule:
             bench.add_argument("--rule", default=str(cascade.RULE_FILE), help="the committed cascade rule")
-        bench.add_argument("--jobs", type=int)
+        bench.add_argument("--jobs")
         bench.set_defaults(handler=handler)
 
     kit = commands.add_parser("kit", help="print the layer records and the LEF differences")
@@ -269,9 +306,33 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        return arguments.handler(arguments)
+        with spice.stopped_by_signals(spice.leaving("agate-ladder")):
+            if getattr(arguments, "jobs", None) is not None:
+                arguments.jobs = _job_count(arguments.jobs)
+            return arguments.handler(arguments)
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
             FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError,
             SolverError, DepartureError, SpefError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"agate-ladder: error: {_os_error(error)}", file=sys.stderr)
+        return 1
+
+
+def _job_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise flow.FlowError(f"--jobs is {text!r}, not a whole number of at least 1")
+    return count
+
+
+def _os_error(error):
+    """The file and the reason, without Python's errno prefix."""
+    if error.filename is None:
+        return str(error)
+    names = " and ".join(str(name) for name in (error.filename, error.filename2) if name is not None)
+    return f"{names}: {error.strerror or error}"

@@ -1,6 +1,7 @@
 """Chains the line stages over a sample of lines and RC corners."""
 
 import os
+import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -10,6 +11,7 @@ import numpy as np
 
 from . import spice
 from . import study as study_module
+from .progress import Progress
 from .extract import closed_forms, lumped, parameters, recovery
 from .kit import VARIANTS, read_kit
 from .line.crosssection import CrossSection, skin_depth_um
@@ -44,60 +46,138 @@ class LineSpec:
         return CrossSection(record, float(self.width))
 
 
-def sample_entry(path, keys, what):
-    """One entry of the sample file, by its keys."""
+# a TOML table header, [name] or [[name]], and the key that opens an entry
+_HEADER = re.compile(r"^\s*(\[\[?)\s*([^\]]*?)\s*\]")
+_KEY = re.compile(r"^\s*([A-Za-z0-9_-]+|\"[^\"]*\"|'[^']*')\s*=")
+
+
+def read_sample_file(path=SAMPLE_FILE):
+    """The sample file's tables; a file that does not parse is reported with the table and entry of the fault."""
+    path = Path(path)
     try:
-        found = tomllib.loads(Path(path).read_text())
-        for key in keys:
-            found = found[key]
+        text = path.read_text()
     except FileNotFoundError:
         raise FlowError(f"{path}: sample file not found") from None
-    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise FlowError(f"{path}: {what} is missing or malformed ({error})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{path}: {fault_place(text, error)} does not parse ({error})") from None
+
+
+def fault_place(text, error):
+    """The entry and table of a TOML fault, e.g. "the entry ci of [lengths]". tomllib names a line, and
+    for an unclosed array the line after it, so the entry is the first of that table, up to that line,
+    that does not parse alone, or else the one on the line."""
+    lines = text.splitlines()
+    found = re.search(r"at line (\d+)", str(error))
+    last = min(int(found.group(1)), len(lines)) if found else len(lines)
+    if last < 1:
+        return "the file"
+    if _opens_table(lines[last - 1]):
+        if not _parses(lines[last - 1]):
+            return f"the table header {lines[last - 1].strip()}"
+        last -= 1       # a sound header after an unclosed array
+    table, first, counts = "the top level", 0, {}
+    for number, line in enumerate(lines[:last]):
+        header = _HEADER.match(line)
+        if header and not _KEY.match(line):
+            name = header.group(2)
+            if header.group(1) == "[[":
+                counts[name] = counts.get(name, 0) + 1
+                table = f"[[{name}]] number {counts[name]}"
+            else:
+                table = f"[{name}]"
+            first = number + 1
+
+    # each entry runs to the next entry or table header
+    bounds = [number for number in range(first, last) if _KEY.match(lines[number]) or _opens_table(lines[number])]
+    starts = [number for number in bounds if _KEY.match(lines[number])]
+    faulty = None
+    for start in starts:
+        end = next((number for number in bounds if number > start), last)
+        if not _parses("\n".join(lines[start:end])):
+            faulty = start
+            break
+    if faulty is None and starts and starts[-1] == last - 1:
+        faulty = starts[-1]
+    if faulty is None:
+        return table
+    key = _KEY.match(lines[faulty]).group(1).strip("\"'")
+    return f"the entry {key} of {table}"
+
+
+def _parses(text):
+    try:
+        tomllib.loads(text)
+    except tomllib.TOMLDecodeError:
+        return False
+    return True
+
+
+def _opens_table(line):
+    return line.lstrip().startswith("[") and not _KEY.match(line)
+
+
+def sample_entry(path, keys):
+    """One entry of the sample file, by its keys, e.g. ["lengths", "ci"]."""
+    found = read_sample_file(path)
+    for depth, key in enumerate(keys):
+        where = f"[{'.'.join(keys[:depth])}]"
+        if not isinstance(found, dict):
+            raise FlowError(f"{path}: {where} is not a table")
+        if key not in found:
+            raise FlowError(f"{path}: {where} has no entry {key}" if depth else f"{path}: there is no [{key}] table")
+        found = found[key]
     return found
 
 
 def read_sample(name, path=SAMPLE_FILE):
-    entries = sample_entry(path, [name], f"sample {name!r}")
-    try:
-        found = [LineSpec(entry["layer"], entry["width"], entry.get("study", True)) for entry in entries]
-    except (KeyError, TypeError, AttributeError) as error:
-        raise FlowError(f"{path}: sample {name!r} is missing or malformed ({error})") from None
-    if not all(isinstance(line.study, bool) for line in found):
-        raise FlowError(f"{path}: sample {name!r} has a study key that is not true or false")
+    tables = read_sample_file(path)
+    samples = [key for key, value in tables.items() if isinstance(value, list)]
+    if name not in samples:
+        raise FlowError(f"{path}: there is no sample {name!r} (samples: {', '.join(samples) or 'none'})")
+    found = []
+    for number, entry in enumerate(tables[name], 1):
+        where = f"{path}: [[{name}]] number {number}"
+        if not isinstance(entry, dict) or "layer" not in entry or "width" not in entry:
+            raise FlowError(f"{where} needs a layer and a width")
+        found.append(LineSpec(entry["layer"], entry["width"], entry.get("study", True)))
+        if not isinstance(found[-1].study, bool):
+            raise FlowError(f"{where} has a study key that is not true or false")
     return found
 
 
-def _lengths(path, keys, what, empty=False):
-    lengths = sample_entry(path, keys, what)
+def _lengths(path, keys, empty=False):
+    lengths = sample_entry(path, keys)
+    what = f"[{keys[0]}] entry {keys[1]}"
     if not isinstance(lengths, list) or not (lengths or empty) or not all(
             isinstance(length, (int, float)) and not isinstance(length, bool) and 0 < length < float("inf")
             for length in lengths):
-        raise FlowError(f"{path}: {what} must be a list of finite positive numbers")
+        raise FlowError(f"{path}: {what} must be a list of finite positive numbers, not {lengths!r}")
     if len(set(lengths)) != len(lengths):
-        raise FlowError(f"{path}: {what} repeat")
+        raise FlowError(f"{path}: {what} holds lengths that repeat")
     return sorted(float(length) for length in lengths)
 
 
 def read_lengths(name, path=SAMPLE_FILE):
     """The studied lengths of a sample, in um."""
-    return _lengths(path, ["lengths", name], f"lengths of sample {name!r}")
+    return _lengths(path, ["lengths", name])
 
 
 def read_driven(name, path=SAMPLE_FILE):
     """The studied lengths that the main job drives beside the unseen ones, in um; may be none."""
-    return _lengths(path, ["driven", name], f"driven studied lengths of sample {name!r}", empty=True)
+    return _lengths(path, ["driven", name], empty=True)
 
 
 def read_cells(name, path=SAMPLE_FILE):
     """The cells of a sample by role: drivers, receivers and logic."""
-    found = sample_entry(path, ["cells", name], f"cells of sample {name!r}")
+    found = sample_entry(path, ["cells", name])
     roles = ("drivers", "receivers", "logic")
     if not isinstance(found, dict) or set(found) - set(roles) or not found:
-        raise FlowError(f"{path}: cells of sample {name!r} must be lists under {', '.join(roles)}")
+        raise FlowError(f"{path}: [cells.{name}] must hold lists under {', '.join(roles)}")
     names = [cell for role in roles for cell in found.get(role, [])]
     if not all(isinstance(cell, str) for cell in names) or len(set(names)) != len(names):
-        raise FlowError(f"{path}: cells of sample {name!r} must be names, each in one role")
+        raise FlowError(f"{path}: [cells.{name}] must hold names, each in one role")
     return {role: list(found.get(role, [])) for role in roles}
 
 
@@ -226,25 +306,32 @@ def run(lines, corners, folder, workers=None, cache=spice.AC_CACHE):
             jobs.append((line.study, (section, name, corner.variant, folder / name / section.name, cache)))
 
     workers = workers or spice.default_workers()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        studies = list(pool.map(lambda job: study(*job[1]), jobs))
+    with ThreadPoolExecutor(max_workers=workers) as pool, Progress("line parameters", len(jobs)) as shown:
+        futures = [shown.watch(pool.submit(study, *arguments), f"{arguments[0].name} at {arguments[1]}")
+                   for _, arguments in jobs]
+        studies = [future.result() for future in futures]
     for (studied, _), found in zip(jobs, studies):
         found.studied = studied
     return studies, differences
 
 
-def bench_corner(environment=os.environ):
-    """The corner that signoff hands to a bench, from SIGNOFF_RC and SIGNOFF_TEMP."""
+def bench_corner(environment=os.environ, devices=True):
+    """The corner that signoff hands to a bench, from SIGNOFF_RC and SIGNOFF_TEMP, and for a bench
+    that runs transistors (devices) also SIGNOFF_VDD and SIGNOFF_PROCESS; without devices the corner's
+    process and vdd are None."""
     variant = environment.get("SIGNOFF_RC")
     if not variant:
         raise FlowError("SIGNOFF_RC is not set: every [[corner]] must give params = {rc = \"...\"}")
     if variant not in VARIANTS:
         raise FlowError(f"SIGNOFF_RC is {variant!r}, not one of {', '.join(VARIANTS)}")
     temperature = _number(environment, "SIGNOFF_TEMP", "the wire resistance needs the corner's temperature")
-    vdd = _number(environment, "SIGNOFF_VDD", "the driven benches need the corner's supply")
+    if not devices:
+        return Corner(variant, temperature, None, None)
+    vdd = _number(environment, "SIGNOFF_VDD", "the benches that drive lines with transistors need the corner's supply")
     process = environment.get("SIGNOFF_PROCESS")
     if not process:
-        raise FlowError("SIGNOFF_PROCESS is not set: the driven benches need the corner's device models")
+        raise FlowError("SIGNOFF_PROCESS is not set: the benches that drive lines with transistors need the "
+                        "corner's device models")
     return Corner(variant, temperature, process, vdd)
 
 

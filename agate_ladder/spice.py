@@ -1,11 +1,15 @@
 """Running ngspice on one deck in its own folder, and reading its binary raw file."""
 
+import contextlib
 import functools
 import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import threading
 import zipfile
 from pathlib import Path
 from string import Template
@@ -24,6 +28,14 @@ _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation\(s\) aborted|T
 
 class SpiceError(Exception):
     """An ngspice run that failed, printed an error, or wrote no usable result."""
+
+
+# ngspice processes under way, so that an interrupted command can end them
+_lock = threading.RLock()
+_running = set()
+_stopping = None        # the signal that stops the command
+_starting = None        # the thread that is starting a process and has not yet recorded it
+_leave = None           # what the command does once its processes are ended
 
 
 def default_workers():
@@ -57,12 +69,16 @@ def run(deck, folder, name="deck", points=None):
     deck_path.write_text(deck.replace("$RAW", raw_path.name))
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log_path.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode} on {deck_path}; see {log_path}")
-    if found := _ERRORS.search(done.stdout + done.stderr):
+    process = _start(["ngspice", "-b", deck_path.name], folder, environment)
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        with _lock:
+            _running.discard(process)
+    log_path.write_text(stdout + stderr)
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited with {process.returncode} on {deck_path}; see {log_path}")
+    if found := _ERRORS.search(stdout + stderr):
         raise SpiceError(f"ngspice printed '{found.group(0).strip()}' on {deck_path}; see {log_path}")
     if not raw_path.exists():
         raise SpiceError(f"ngspice wrote no {raw_path.name} for {deck_path}; see {log_path}")
@@ -70,6 +86,86 @@ def run(deck, folder, name="deck", points=None):
     if points is not None and any(len(vector) != points for vector in vectors.values()):
         raise SpiceError(f"{raw_path} holds {len(next(iter(vectors.values())))} points, not {points}")
     return vectors
+
+
+def _start(command, folder, environment):
+    """ngspice in a process group of its own, recorded until it ends."""
+    global _starting
+    with _lock:
+        if _stopping is not None:
+            raise SpiceError(f"the command is stopping, so {' '.join(command)} in {folder} was not started")
+        _starting = threading.get_ident()
+        try:
+            process = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True, process_group=0)
+            _running.add(process)
+        finally:
+            _starting = None
+            # a signal that came while the main thread was starting the process ends the command here
+            if _stopping is not None and threading.current_thread() is threading.main_thread():
+                _stop(_stopping)
+    return process
+
+
+def _end_running():
+    """Kills every recorded ngspice process group; returns how many there were."""
+    with _lock:
+        running = list(_running)
+        for process in running:
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except OSError:
+                pass            # the process ended on its own meanwhile
+        return len(running)
+
+
+def _stop(signum):
+    _leave(signum, _end_running())
+
+
+def _on_signal(signum, frame):
+    global _stopping
+    with _lock:
+        _stopping = signum
+        # The main thread was interrupted while starting a process that it has not recorded yet;
+        # _start ends the command as soon as it has, so that no ngspice outlives the command.
+        if _starting == threading.get_ident():
+            return
+    _stop(signum)
+
+
+def leaving(program):
+    """A leave() for stopped_by_signals that prints one line and exits with 128 and the signal's number,
+    as a shell reports a command that a signal ended. It writes to the descriptor itself, because the
+    signal can come while this thread is inside a print."""
+    def leave(signum, ended):
+        try:
+            sys.stdout.flush()
+        except (OSError, RuntimeError, ValueError):
+            pass
+        runs = "run" if ended == 1 else "runs"
+        os.write(2, f"{program}: stopped by {signal.Signals(signum).name}; {ended} ngspice {runs} ended\n".encode())
+        os._exit(128 + signum)
+    return leave
+
+
+@contextlib.contextmanager
+def stopped_by_signals(leave, signals=(signal.SIGINT, signal.SIGTERM)):
+    """Within, each of the signals kills every ngspice process that run() started, refuses new
+    ones, and calls leave(signal number, processes ended), which must end the command. Outside the
+    main thread nothing is installed, as Python takes signals only there."""
+    global _leave
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    _leave = leave
+    previous = {signum: signal.signal(signum, _on_signal) for signum in signals}
+    try:
+        yield
+    finally:
+        for signum, handler in previous.items():
+            signal.signal(signum, handler)
+        _leave = None
 
 
 _INCLUDES = re.compile(rb"^[ \t]*\.(inc|include|lib)[ \t]+(\S+)(?:[ \t]+(\S+))?[ \t]*\r?$", re.M | re.I)

@@ -16,13 +16,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH_CORNER = {"SIGNOFF_RC": "hrhc", "SIGNOFF_TEMP": "100", "SIGNOFF_VDD": "1.6", "SIGNOFF_PROCESS": "ss"}
 
 
-@pytest.mark.parametrize("missing", list(BENCH_CORNER))
-def test_bench_stops_without_its_corner(missing):
+# the line bench needs the corner's RC and temperature, the benches with transistors also its supply and models
+@pytest.mark.parametrize("command, missing", [("bench", "SIGNOFF_RC"), ("bench", "SIGNOFF_TEMP"),
+                                              ("bench-driven", "SIGNOFF_VDD"), ("bench-driven", "SIGNOFF_PROCESS")])
+def test_bench_stops_without_its_corner(command, missing):
     message = f"{missing} is not set"
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment |= BENCH_CORNER
     del environment[missing]
-    done = subprocess.run([sys.executable, "-m", "agate_ladder", "bench"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "agate_ladder", command, "--jobs", "2"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert message in done.stderr
@@ -44,6 +46,17 @@ def test_bench_refuses_a_garbled_number(name, value):
 
 def test_bench_corner_reads_all():
     assert flow.bench_corner(BENCH_CORNER) == flow.Corner("hrhc", 100.0, "ss", 1.6)
+
+
+def test_bench_corner_without_devices_needs_rc_and_temperature_only():
+    wires = {"SIGNOFF_RC": "hrhc", "SIGNOFF_TEMP": "100"}
+    assert flow.bench_corner(wires, devices=False) == flow.Corner("hrhc", 100.0, None, None)
+    for name in wires:
+        with pytest.raises(FlowError, match=f"{name} is not set"):
+            flow.bench_corner({key: value for key, value in wires.items() if key != name}, devices=False)
+    for name in ("SIGNOFF_VDD", "SIGNOFF_PROCESS"):
+        with pytest.raises(FlowError, match=f"{name} is not set"):
+            flow.bench_corner({key: value for key, value in BENCH_CORNER.items() if key != name})
 
 
 def test_corners_follow_the_kit_extraction():
@@ -91,7 +104,7 @@ def test_sample_files(tmp_path, nominal):
         flow.read_sample("nosuch")
     garbled = tmp_path / "sample.toml"
     garbled.write_text("[[ci]]\nlayer = met1\n")
-    with pytest.raises(FlowError, match="malformed"):
+    with pytest.raises(FlowError, match="the entry layer of \\[\\[ci\\]\\] number 1 does not parse"):
         flow.read_sample("ci", garbled)
     with pytest.raises(FlowError, match="at least 1.6"):
         LineSpec("met5", 1.5).section(nominal)
@@ -122,11 +135,58 @@ def test_lengths_and_cells_of_a_sample(tmp_path):
         flow.read_lengths("ci", path)
     with pytest.raises(FlowError, match="each in one role"):
         flow.read_cells("ci", path)
-    with pytest.raises(FlowError, match="missing or malformed"):
+    with pytest.raises(FlowError, match="\\[lengths\\] has no entry default"):
         flow.read_lengths("default", path)
     path.write_text('[cells.ci]\nspares = ["agate_buf_8"]\n')
     with pytest.raises(FlowError, match="lists under"):
         flow.read_cells("ci", path)
+
+
+# faults planted in a copy of the sample file, and the table and entry that the message must name
+@pytest.mark.parametrize("old, new, place", [
+    ("ci = [500.0, 8000.0]", "ci = [500.0, 8000.0,, ]", "the entry ci of [lengths]"),
+    ("ci = [500.0, 8000.0]", "ci = [500.0, 8000.0", "the entry ci of [lengths]"),
+    ("ci = [500.0, 8000.0]", "ci = [500.0, 8000.0]\nci = [1000.0]", "the entry ci of [lengths]"),
+    ("default = [500.0, 8000.0]", "default = [500.0, 8000.0", "the entry default of [driven]"),
+    ('logic = ["agate_nand2_1"]', "logic = [agate_nand2_1]", "the entry logic of [cells.ci]"),
+    ("[cells.ci]", "[cells.ci", "the table header [cells.ci"),
+    ("width = 4.0\n\n# Lines of the main job", "width = 4.0.0\n\n# Lines of the main job", "the entry width of [[ci]] number 3"),
+    ('"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"', '"sky130_fd_sc_hd__buf_1" "sky130_fd_sc_hd__buf_2"',
+     "the entry default of [kitcheck]"),
+])
+def test_a_sample_file_that_does_not_parse_names_the_table_and_entry(tmp_path, old, new, place):
+    text = flow.SAMPLE_FILE.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "sample.toml"
+    path.write_text(text.replace(old, new))
+    for reader in (flow.read_sample, flow.read_lengths, flow.read_driven, flow.read_cells):
+        with pytest.raises(FlowError) as raised:
+            reader("ci", path)
+        assert str(raised.value).startswith(f"{path}: {place} does not parse (")
+        assert "sample 'ci'" not in str(raised.value)
+
+
+def test_an_unknown_sample_lists_the_samples(tmp_path):
+    with pytest.raises(FlowError, match="there is no sample 'nosuch' \\(samples: ci, default\\)$"):
+        flow.read_sample("nosuch")
+    path = tmp_path / "sample.toml"
+    path.write_text("[lengths]\nci = [500.0]\n")
+    with pytest.raises(FlowError, match="there is no sample 'ci' \\(samples: none\\)$"):
+        flow.read_sample("ci", path)
+
+
+def test_a_line_without_a_width_names_its_entry(tmp_path):
+    path = tmp_path / "sample.toml"
+    path.write_text('[[ci]]\nlayer = "met1"\nwidth = "min"\n\n[[ci]]\nlayer = "met5"\n')
+    with pytest.raises(FlowError, match="\\[\\[ci\\]\\] number 2 needs a layer and a width"):
+        flow.read_sample("ci", path)
+
+
+def test_bad_lengths_name_their_table_and_entry(tmp_path):
+    path = tmp_path / "sample.toml"
+    path.write_text("[lengths]\nci = [500.0, 'far']\n")
+    with pytest.raises(FlowError, match="\\[lengths\\] entry ci must be a list of finite positive numbers"):
+        flow.read_lengths("ci", path)
 
 
 def test_study_flag_of_a_sample(tmp_path):
@@ -147,8 +207,9 @@ def test_driven_lengths_of_a_sample(tmp_path):
 
 
 @pytest.mark.parametrize("entry, message", [
-    ("", "missing or malformed"),
-    ("[driven]\nother = [500.0]\n", "missing or malformed"),
+    ("", "there is no \\[driven\\] table"),
+    ("[driven]\nother = [500.0]\n", "\\[driven\\] has no entry ci"),
+    ("driven = [500.0]\n", "\\[driven\\] is not a table"),
     ("[driven]\nci = 500.0\n", "positive numbers"),
     ('[driven]\nci = ["500"]\n', "positive numbers"),
     ("[driven]\nci = [500.0, -8000.0]\n", "positive numbers"),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..flow import FlowError, read_corners
 from ..kit import KitError
-from ..spice import SpiceError
+from ..spice import SpiceError, leaving, stopped_by_signals
 from . import kitcells
 from .liberty import family, write_liberty
 from .tables import GRID_POINTS, ROUNDS, characterise_all
@@ -95,4 +95,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    with stopped_by_signals(leaving("python -m agate_ladder.charact")):
+        status = main()
+    sys.exit(status)

@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from .. import cells
+from .. import cells, flow
 from ..kit import KitError
 from ..kit.reader import CELL_LIBRARY, kit_root
 
@@ -34,11 +34,9 @@ class KitCellError(KitError):
 def kit_sample(name, path=SAMPLE_FILE):
     """Kit cells that a sample characterises, from signoff/sample.toml: CI takes four, the main job all eight."""
     try:
-        found = tomllib.loads(Path(path).read_text())["kitcheck"][name]
-    except FileNotFoundError:
-        raise KitCellError(f"{path}: sample file not found") from None
-    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise KitCellError(f"{path}: unknown or garbled kit sample {name!r} ({error})") from None
+        found = flow.sample_entry(path, ["kitcheck", name])
+    except flow.FlowError as error:
+        raise KitCellError(f"unknown or garbled kit sample {name!r} ({error})") from None
     if not isinstance(found, list) or not found or not all(is_kit_cell(cell) for cell in found):
         raise KitCellError(f"{path}: kit sample {name!r} must list cells of {', '.join(KIT_CELLS)}")
     return tuple(found)

@@ -1,0 +1,184 @@
+import os
+import subprocess
+import sys
+from argparse import Namespace
+from pathlib import Path
+
+import pytest
+
+from agate_ladder import cli, driven_bench, flow, solver_bench, spice
+from agate_ladder import study as study_module
+from agate_ladder.timing.farend import FarEndError
+
+ROOT = Path(__file__).resolve().parent.parent
+LINE_CORNER = {"SIGNOFF_RC": "nominal", "SIGNOFF_TEMP": "25"}
+DEVICE_CORNER = LINE_CORNER | {"SIGNOFF_VDD": "1.8", "SIGNOFF_PROCESS": "tt"}
+
+
+def one_error_line(captured):
+    lines = captured.err.splitlines()
+    assert len(lines) == 1, captured.err
+    assert lines[0].startswith("agate-ladder: error: ")
+    return lines[0]
+
+
+def bench_environment(corner):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return environment | corner
+
+
+# --jobs
+
+@pytest.mark.parametrize("command", ["run", "bench", "bench-driven"])
+@pytest.mark.parametrize("jobs", ["0", "-1", "1.5", "two"])
+def test_jobs_below_one_or_not_whole_fail(command, jobs, capsys, monkeypatch):
+    for name, value in DEVICE_CORNER.items():
+        monkeypatch.setenv(name, value)
+    assert cli.main([command, "--jobs", jobs]) == 1
+    captured = capsys.readouterr()
+    assert f"--jobs is '{jobs}', not a whole number of at least 1" in one_error_line(captured)
+    assert captured.out == ""
+
+
+def test_one_job_passes_to_the_next_check(capsys):
+    assert cli.main(["run", "--jobs", "1", "--sample", "nosuch"]) == 1
+    line = one_error_line(capsys.readouterr())
+    assert "--jobs" not in line and "no sample 'nosuch'" in line
+    assert cli._job_count("1") == 1 and cli._job_count("2") == 2
+
+
+# output folders, checked before any stage
+
+def run_arguments(tmp_path, **given):
+    folders = {"out": str(tmp_path / "out"), "lib": str(tmp_path / "lib"), "report": None, "rule": None}
+    return Namespace(**(folders | given))
+
+
+def test_writable_output_folders_pass_and_nothing_is_made(tmp_path):
+    cli._check_outputs(run_arguments(tmp_path, report=str(tmp_path / "doc" / "results.md"),
+                                     rule=str(tmp_path / "data" / "cascade_rule.toml")))
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("option", ["out", "lib", "report", "rule"])
+def test_an_output_below_a_file_fails_before_any_stage(option, tmp_path, capsys):
+    blocker = tmp_path / "plain_file"
+    blocker.write_text("not a folder\n")
+    target = blocker / "below" / ("results.md" if option in ("report", "rule") else "")
+    assert cli.main(["run", "--sample", "ci", "--jobs", "2", f"--{option}", str(target)]) == 1
+    captured = capsys.readouterr()
+    assert f"--{option} " in one_error_line(captured) and f"{blocker} is not a folder" in captured.err
+    assert captured.out == ""
+
+
+def test_a_report_that_is_a_folder_fails(tmp_path, capsys):
+    assert cli.main(["run", "--sample", "ci", "--report", str(tmp_path)]) == 1
+    assert "is a folder, not a file" in one_error_line(capsys.readouterr())
+
+
+@pytest.fixture
+def unwritable(tmp_path):
+    """A folder that this process cannot write in: read-only for a user, immutable for root."""
+    folder = tmp_path / "locked"
+    folder.mkdir()
+    if os.geteuid() != 0:
+        folder.chmod(0o555)
+        yield folder
+        folder.chmod(0o755)
+        return
+    done = subprocess.run(["chattr", "+i", str(folder)], capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.skip(f"root cannot make an immutable folder here: {done.stderr.strip()}")
+    yield folder
+    subprocess.run(["chattr", "-i", str(folder)], check=True)
+
+
+@pytest.mark.parametrize("option", ["out", "lib", "rule"])
+def test_an_unwritable_output_folder_fails_before_any_stage(option, unwritable, capsys):
+    target = unwritable / ("cascade_rule.toml" if option == "rule" else "lib")
+    assert cli.main(["run", "--sample", "ci", "--jobs", "2", f"--{option}", str(target)]) == 1
+    captured = capsys.readouterr()
+    assert f"cannot write in {unwritable}" in one_error_line(captured)
+    assert captured.out == ""
+
+
+def test_an_os_error_becomes_one_line(monkeypatch, capsys):
+    def refuse(arguments):
+        raise PermissionError(13, "Permission denied", "build/lines/results.md")
+    monkeypatch.setattr(cli, "_pending", refuse)
+    assert cli.main(["pending"]) == 1
+    assert one_error_line(capsys.readouterr()) == "agate-ladder: error: build/lines/results.md: Permission denied"
+
+
+def test_a_programming_error_keeps_its_traceback(monkeypatch):
+    def broken(arguments):
+        raise TypeError("a bug")
+    monkeypatch.setattr(cli, "_pending", broken)
+    with pytest.raises(TypeError, match="a bug"):
+        cli.main(["pending"])
+
+
+# outputs as soon as their stage is done
+
+def test_the_cascade_rule_is_written_before_the_driven_lines(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "run", lambda *arguments: ([], {}))
+    monkeypatch.setattr(flow, "cascade_study", lambda *arguments: [])
+    monkeypatch.setattr(study_module, "rule_text", lambda lines, command, commit: "# the rule\n")
+
+    def stop(*arguments):
+        raise FarEndError("the driven lines stop here")
+    monkeypatch.setattr(driven_bench, "main_job_setups", stop)
+    rule = tmp_path / "data" / "cascade_rule.toml"
+    out = tmp_path / "out"
+    assert cli.main(["run", "--sample", "ci", "--jobs", "2", "--out", str(out), "--lib", str(tmp_path / "lib"),
+                     "--rule", str(rule), "--report", str(tmp_path / "results.md")]) == 1
+    assert "the driven lines stop here" in one_error_line(capsys.readouterr())
+    assert (out / "cascade_rule.toml").read_text() == rule.read_text() == "# the rule\n"
+    assert not (out / "results.md").exists() and not (tmp_path / "results.md").exists()
+    assert not list(tmp_path.rglob("*.partial"))
+
+
+# bench corners
+
+def test_the_line_bench_runs_without_supply_and_process(tmp_path):
+    environment = bench_environment(LINE_CORNER) | {"SIGNOFF_DIR": str(tmp_path)}
+    done = subprocess.run([sys.executable, "-m", "agate_ladder", "bench", "--sample", "ci", "--jobs", "2"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.count("dc_resistance_error_pct = ") == 3
+    assert "line parameters: 3 jobs" in done.stderr and "line parameters: 3/3 jobs done" in done.stderr
+    assert "\r" not in done.stderr
+
+
+@pytest.mark.parametrize("command", ["bench-ladder", "bench-driven"])
+@pytest.mark.parametrize("missing", ["SIGNOFF_VDD", "SIGNOFF_PROCESS"])
+def test_benches_with_transistors_stop_without_supply_or_process(command, missing, monkeypatch, capsys):
+    for name, value in DEVICE_CORNER.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(missing)
+    assert cli.main([command, "--jobs", "2"]) == 1
+    captured = capsys.readouterr()
+    assert f"{missing} is not set" in one_error_line(captured)
+    assert " = " not in captured.out
+
+
+@pytest.mark.parametrize("command, module, stage", [("bench", flow, "run"), ("bench-solver", solver_bench, "ladders")])
+def test_benches_without_transistors_pass_the_corner_without_supply_or_process(command, module, stage, monkeypatch,
+                                                                             capsys):
+    for name in DEVICE_CORNER:
+        monkeypatch.delenv(name, raising=False)
+    for name, value in LINE_CORNER.items():
+        monkeypatch.setenv(name, value)
+
+    def reached(*arguments, **options):
+        raise flow.FlowError("the bench got past its corner")
+    monkeypatch.setattr(module, stage, reached)
+    assert cli.main([command, "--jobs", "2"]) == 1
+    assert one_error_line(capsys.readouterr()).endswith("the bench got past its corner")
+
+
+# samples
+
+def test_an_unknown_sample_lists_the_samples(capsys):
+    assert cli.main(["run", "--sample", "nosuch"]) == 1
+    assert one_error_line(capsys.readouterr()).endswith("there is no sample 'nosuch' (samples: ci, default)")

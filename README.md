@@ -22,18 +22,29 @@ What is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
-On a fresh machine with ngspice, `signoff` and the sky130A kit under `$PDK_ROOT`, from the repository's root:
+On a fresh machine with ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`), `signoff` and the sky130A kit under `$PDK_ROOT`, from the repository's root:
 
 ```sh
 python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && build/venv/bin/python -m agate_ladder run
 build/venv/bin/python -m pytest
 ```
 
-The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`, and the cascade study at tt on the sample's lengths. It writes run folders, plots, `results.md` and `cascade_rule.toml` under `build/lines/`. `--report doc/results.md` renews the committed report, and `--rule agate_ladder/data/cascade_rule.toml` renews the committed cascade rule that the ladder bench reads. The second command runs the tests.
+The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`, and the cascade study at tt on the sample's lengths. It runs ngspice and OpenSTA, and the tests also run Yosys and Icarus Verilog. It writes run folders, plots, `results.md` and `cascade_rule.toml` under `build/lines/`. `--report doc/results.md` renews the committed report, and `--rule agate_ladder/data/cascade_rule.toml` renews the committed cascade rule that the ladder bench reads. The second command runs the tests.
+
+Every output folder (`--out`, `--lib`, the folders of `--report` and `--rule`, and `build/cache`) is checked for writing before the first stage, and `--jobs` must be a whole number of at least 1. Within a stage, a line is printed on standard error as each job finishes (a progress bar on a terminal). Each output is written as soon as its stage has finished: the cascade rule after the cascade study, the Liberty files and Verilog models after characterisation, and `results.md` at the end, so a cut run keeps what its finished stages wrote. Ctrl-C or SIGTERM kills the ngspice runs under way, prints one line and exits with 130 or 143.
 
 ## Sign-off
 
-The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) and the ladder bench (`python -m agate_ladder bench-ladder`) at the corners tt, ss and ff and judges their figures by the rows of that file. The ladder bench takes N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. The bench takes its corner from SIGNOFF_RC (the Magic variant) and SIGNOFF_TEMP, and stops with an error when either is missing.
+The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) and the ladder bench (`python -m agate_ladder bench-ladder`) at the corners tt, ss and ff and judges their figures by the rows of that file. The ladder bench takes N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. Each bench takes its corner from the variables that signoff sets, and stops with an error naming any that it needs and does not find:
+
+| Bench | SIGNOFF_RC (Magic variant) | SIGNOFF_TEMP | SIGNOFF_VDD | SIGNOFF_PROCESS |
+|---|---|---|---|---|
+| line (`bench`) | needed | needed | not read | not read |
+| ladder (`bench-ladder`) | needed | needed | needed | needed |
+| driven-line (`bench-driven`) | needed | needed | needed | needed |
+| solver (`bench-solver`) | needed | needed | not read | not read |
+
+The line bench runs only the one-segment AC decks of the wires, and the solver bench drives the written ladders from an ideal source behind a resistance. The ladder bench (for cascade_converged, behind agate_buf_8) and the driven-line bench run our transistor drivers, which need the corner's supply and device models.
 
 The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
 
