@@ -31,7 +31,7 @@ build/venv/bin/python -m pytest
 
 The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`, and the cascade study at tt on the sample's lengths. It runs ngspice and OpenSTA, and the tests also run Yosys and Icarus Verilog. It writes run folders, plots, `results.md` and `cascade_rule.toml` under `build/lines/`. `--report doc/results.md` renews the committed report, and `--rule agate_ladder/data/cascade_rule.toml` renews the committed cascade rule that the ladder bench reads. The second command runs the tests.
 
-Every output folder (`--out`, `--lib`, the folders of `--report` and `--rule`, and `build/cache`) is checked for writing before the first stage, and `--jobs` must be a whole number of at least 1. Within a stage, a line is printed on standard error as each job finishes (a progress bar on a terminal). Each output is written as soon as its stage has finished: the cascade rule after the cascade study, the Liberty files and Verilog models after characterisation, and `results.md` at the end, so a cut run keeps what its finished stages wrote. Ctrl-C or SIGTERM kills the ngspice runs under way, prints one line and exits with 130 or 143.
+Every output folder (`--out`, `--lib`, the folders of `--report` and `--rule`, and `build/cache`) is checked for writing before the first stage, and `--jobs` must be a whole number of at least 1. In the stages of line parameters, cascade study, driven lines and characterisation, a line is printed on standard error as each job finishes (a progress bar on a terminal). Each output is written as soon as its stage has finished: the cascade rule after the cascade study, the Liberty files and Verilog models after characterisation, and `results.md` at the end, so a cut run keeps what its finished stages wrote. Ctrl-C or SIGTERM kills the ngspice runs under way, prints one line and exits with 130 or 143.
 
 ## Sign-off
 
