@@ -191,7 +191,7 @@ def run(setups_by_corner, length_plans, folder, cache=None, workers=None, readba
     with ThreadPoolExecutor(max_workers=workers or 1) as pool, Progress("driven lines", total) as shown:
         submitted = [submit(setups, plan, folder, cache, pool, readback_limit)
                      for setups in setups_by_corner.values() for plan in length_plans]
-        for setups, plan, _, _, fine_job, model_job in submitted:
+        for setups, plan, *_, fine_job, model_job in submitted:
             where = f"at {plan.length_um:g} um, {setups[0].corner_name}"
             shown.watch(fine_job, f"fine lines {where}")
             shown.watch(model_job, f"written ladders {where}")
