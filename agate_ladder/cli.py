@@ -24,6 +24,7 @@ from .line.foster import FosterError
 from .timing.farend import FarEndError
 from .timing.solver import SolverError
 from .report.departure import DepartureError
+from .views.rc import RcError
 from .views.spef import SpefError
 from .timing.waveform import WaveformError
 from .views.ladder import LadderError
@@ -272,6 +273,6 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
             FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError,
-            SolverError, DepartureError, SpefError) as error:
+            SolverError, DepartureError, RcError, SpefError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1

@@ -1,70 +1,94 @@
 import math
+import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from matplotlib.patches import Rectangle
 
+from agate_ladder import flow
+from agate_ladder.charact import grid, liberty
 from agate_ladder.report import departure
 from agate_ladder.report.departure import DepartureError, Point, Target
 from agate_ladder.timing.farend import Comparison
+from agate_ladder.timing.handcheck import pin_capacitance_f
 from agate_ladder.timing.waveform import Edge
 from agate_ladder.views import rc
 from agate_ladder.views.rc import RcPart
 
 PS = 1e-12
-LN2 = math.log(2)
-SLEWS_NS = (0.01, 0.1, 0.5, 1.5)
-LOADS_PF = (0.001, 0.01, 0.1, 1.0)
-# delay = t0 + ln 2 R C with t0 = a + b x slew, a different driver on each sense
-RISE = dict(a_ns=0.02, b=0.3, ohm=1800.0)
-FALL = dict(a_ns=0.025, b=0.25, ohm=1500.0)
+LIBRARY_FOLDER = Path(__file__).resolve().parent.parent / "lib"
+
+# A driver table whose corners all differ and whose rows are not parallel, so that a lookup is
+# bilinear only in one cell. Rows by input slew (ns), columns by load (pF), values in ns.
+SLEWS_NS = (0.05, 0.2, 0.8)
+LOADS_PF = (0.01, 0.05, 0.3)
+RISE = np.array([[0.030, 0.060, 0.210],
+                 [0.045, 0.078, 0.240],
+                 [0.100, 0.140, 0.330]])
+FALL = np.array([[0.025, 0.050, 0.180],
+                 [0.040, 0.066, 0.205],
+                 [0.090, 0.120, 0.290]])
 
 
-def table(a_ns, b, ohm, sign=1.0):
-    return np.array([[a_ns + b * slew + sign * LN2 * ohm * load * 1e-3 for load in LOADS_PF] for slew in SLEWS_NS])
+def driver_result(cell="agate_buf_4", rise=RISE, fall=FALL):
+    return SimpleNamespace(cell=cell, slews=SLEWS_NS, loads=LOADS_PF, tables={"A": {"cell_rise": rise, "cell_fall": fall}})
 
 
-def driver_result(cell="agate_buf_4", rise=None, fall=None):
-    tables = {"cell_rise": table(**RISE) if rise is None else rise, "cell_fall": table(**FALL) if fall is None else fall}
-    return SimpleNamespace(cell=cell, slews=SLEWS_NS, loads=LOADS_PF, tables={"A": tables})
-
-
-def receiver_result(pf=0.0082):
+def receiver_result(pf=0.01):
     def input_capacitance(pin):
         assert pin == "A"
         return pf
     return SimpleNamespace(cell="agate_inv_4", input_capacitance=input_capacitance)
 
 
-# driver from its Liberty table
+# the driver's delay from its Liberty table
 
-@pytest.mark.parametrize("sense, expected", [("rise", RISE), ("fall", FALL)])
-def test_liberty_driver_recovers_intrinsic_delay_and_resistance(sense, expected):
-    # 0.3 ns lies between slew points, 0.5 pF in the last load interval
-    found = departure.liberty_driver(driver_result(), sense, 0.3e-9, 0.5e-12)
-    assert found.intrinsic_s == pytest.approx((expected["a_ns"] + expected["b"] * 0.3) * 1e-9, rel=1e-9)
-    assert found.resistance_ohm == pytest.approx(expected["ohm"], rel=1e-9)
-
-
-def test_liberty_driver_extrapolates_past_the_grid():
-    found = departure.liberty_driver(driver_result(), "rise", 2.0e-9, 2e-12)
-    assert found.intrinsic_s == pytest.approx((0.02 + 0.3 * 2.0) * 1e-9, rel=1e-9)
-    assert found.resistance_ohm == pytest.approx(1800.0, rel=1e-9)
+def test_liberty_delay_by_hand_off_the_grid_in_the_last_interval():
+    # slew 0.5 ns and load 0.21 pF lie off the grid, in the last interval of both axes:
+    # u = (0.5 - 0.2) / (0.8 - 0.2) = 0.5, v = (0.21 - 0.05) / (0.3 - 0.05) = 0.64
+    # rise: 0.18 x 0.078 + 0.18 x 0.140 + 0.32 x 0.240 + 0.32 x 0.330 = 0.22164 ns
+    # fall: 0.18 x 0.066 + 0.18 x 0.120 + 0.32 x 0.205 + 0.32 x 0.290 = 0.19188 ns
+    assert departure.liberty_delay_s(driver_result(), "rise", 0.5e-9, 0.21e-12) == pytest.approx(221.64 * PS, rel=1e-12)
+    assert departure.liberty_delay_s(driver_result(), "fall", 0.5e-9, 0.21e-12) == pytest.approx(191.88 * PS, rel=1e-12)
 
 
-@pytest.mark.parametrize("sign", [-1.0, 0.0])
-def test_liberty_driver_whose_delay_does_not_grow_with_load_fails(sign):
-    with pytest.raises(DepartureError, match="grow"):
-        departure.liberty_driver(driver_result(fall=table(**FALL, sign=sign)), "fall", 0.3e-9, 0.5e-12)
-    # the other sense still reads
-    assert departure.liberty_driver(driver_result(fall=table(**FALL, sign=sign)), "rise", 0.3e-9, 0.5e-12)
+def test_liberty_delay_extrapolates_from_the_end_intervals_as_opensta_does():
+    # slew 0.02 ns lies below the axis and 0.5 pF above it, so the first slew interval and the
+    # last load interval are extended: u = (0.02 - 0.05) / 0.15 = -0.2, v = (0.5 - 0.05) / 0.25 = 1.8
+    # rise: 1.2 x (-0.8) x 0.060 + (-0.2) x (-0.8) x 0.078 + 1.2 x 1.8 x 0.210 + (-0.2) x 1.8 x 0.240
+    #     = -0.0576 + 0.01248 + 0.4536 - 0.0864 = 0.32208 ns
+    assert departure.liberty_delay_s(driver_result(), "rise", 0.02e-9, 0.5e-12) == pytest.approx(322.08 * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("rise_pct, reads", [(2e-4, True), (0.5e-4, False), (0.0, False), (-10.0, False)])
+def test_liberty_delay_refuses_a_table_that_does_not_grow_with_the_load(rise_pct, reads):
+    # the last load column at or just above the middle one, in the interval the lookup uses
+    flat = FALL.copy()
+    flat[:, 2] = flat[:, 1] * (1 + rise_pct / 100)
+    result = driver_result(fall=flat)
+    if reads:
+        assert departure.liberty_delay_s(result, "fall", 0.5e-9, 0.21e-12) > 0
+    else:
+        with pytest.raises(DepartureError, match="grow"):
+            departure.liberty_delay_s(result, "fall", 0.5e-9, 0.21e-12)
+    # the other sense, and the other load interval of the same table, still read
+    assert departure.liberty_delay_s(result, "rise", 0.5e-9, 0.21e-12) == pytest.approx(221.64 * PS, rel=1e-12)
+    assert departure.liberty_delay_s(result, "fall", 0.5e-9, 0.03e-12) > 0
 
 
 @pytest.mark.parametrize("slew, load", [(0.3e-9, 0.0), (0.3e-9, -1e-15), (0.3e-9, math.nan), (0.3e-9, math.inf),
-                                        (math.nan, 0.5e-12), (0.0, 0.5e-12), (math.inf, 0.5e-12)])
-def test_liberty_driver_refuses_a_load_or_slew_that_is_not_positive(slew, load):
-    with pytest.raises(DepartureError):
-        departure.liberty_driver(driver_result(), "rise", slew, load)
+                                        (math.nan, 0.5e-12), (0.0, 0.5e-12), (-1e-12, 0.5e-12), (math.inf, 0.5e-12)])
+def test_liberty_delay_refuses_a_load_or_slew_that_is_not_positive(slew, load):
+    with pytest.raises(DepartureError, match="positive"):
+        departure.liberty_delay_s(driver_result(), "rise", slew, load)
+
+
+@pytest.mark.parametrize("sense", ["Rise", "high", ""])
+def test_liberty_delay_refuses_an_unknown_sense(sense):
+    with pytest.raises(DepartureError, match="sense"):
+        departure.liberty_delay_s(driver_result(), sense, 0.5e-9, 0.21e-12)
 
 
 # one point's figures
@@ -117,13 +141,13 @@ def test_no_mark_where_the_lumped_model_misses_too():
 
 # targets
 
-def rc_part(length=2000.0, corner="tt", cells=8):
-    return RcPart("met1_w0.14", "met1", 0.14, length, cells, corner, 1.0, 0.2e-15)
+def rc_part(length=2000.0, corner="tt", cells=8, ohm_per_um=1.0):
+    return RcPart("met1_w0.14", "met1", 0.14, length, cells, corner, ohm_per_um, 0.2e-15)
 
 
 def comparison(edge, topology="I", driver="agate_buf_4", corner="tt", length=2000.0, fine=None, model=None,
-               slews=(0.08e-9, 0.12e-9)):
-    sense = "rise" if edge == 0 else "fall"
+               slews=(0.08e-9, 0.12e-9), sense=None):
+    sense = sense or ("rise" if edge == 0 else "fall")
     fine = fine or Edge(sense, 1000 * PS, 900 * PS)
     model = model or Edge(sense, 1010 * PS, 910 * PS)
     return Comparison("met1_w0.14", "met1", 0.14, length, driver, corner, topology, edge, True, 8, 64, fine, model, slews)
@@ -179,14 +203,56 @@ def test_section_has_one_row_a_point_and_the_left_out_list():
     assert "Left out, with the reason:" not in departure.section(found, [], "command", "abc123")
 
 
-def test_heat_maps_write_one_png_a_corner(tmp_path):
+def heat_points():
+    # met1 at 2000 um behind agate_buf_4 is marked on its rise: ngspice misses, OpenSTA holds
     found = [point(corner=corner, length=length, driver=driver, edge=edge, elmore=(90 + 10 * edge) * PS)
              for corner in ("tt", "ss") for length in (700.0, 2000.0) for driver in ("agate_buf_4", "agate_inv_2")
              for edge in (0, 1)]
-    written = departure.heat_maps(found, tmp_path / "plots")
+    marked = point(corner="tt", length=2000.0, edge=0, lumped=103 * PS, spice=110 * PS, sta=101 * PS, elmore=180 * PS)
+    return [marked if (item.corner, item.length_um, item.driver, item.edge) == ("tt", 2000.0, "agate_buf_4", 0) else item
+            for item in found]
+
+
+def test_heat_maps_write_one_png_a_corner(tmp_path):
+    written = departure.heat_maps(heat_points(), tmp_path / "plots")
     assert sorted(path.name for path in written) == ["departure_ss.png", "departure_tt.png"]
     for path in written:
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_heat_map_says_the_edge_keeps_one_scale_and_boxes_the_marked_result():
+    figure = departure.heat_map_figure(heat_points(), "tt")
+    panels = [axis for axis in figure.axes if axis.images]
+    assert [axis.get_title() for axis in panels] == [
+        "Elmore, far end rising", "RC-only, OpenSTA, far end rising", "RC-only, ngspice, far end rising",
+        "Elmore, far end falling", "RC-only, OpenSTA, far end falling", "RC-only, ngspice, far end falling"]
+
+    # one colour scale, from the largest departure of the corner (Elmore, 77 / 103 = +74.76 %), and one labelled bar
+    scales = {(axis.images[0].norm.vmin, axis.images[0].norm.vmax) for axis in panels}
+    assert len(scales) == 1
+    assert next(iter(scales)) == pytest.approx((-100 * 77 / 103, 100 * 77 / 103), rel=1e-12)
+    (bar,) = [axis for axis in figure.axes if not axis.images]
+    assert bar.get_ylabel() == "(X − lumped) / lumped (%)"
+
+    # lengths stand on end, so that they do not run together
+    labels = panels[-1].get_xticklabels()
+    assert [label.get_text() for label in labels] == ["700", "2000"]
+    assert {label.get_rotation() for label in labels} == {90.0}
+    assert panels[-1].get_xlabel() == "length (µm)"
+    assert [label.get_text() for label in panels[0].get_yticklabels()] == ["met1_w0.14 / agate_buf_4",
+                                                                           "met1_w0.14 / agate_inv_2"]
+
+    # the one box is in the ngspice panel of the rise, at 2000 um behind agate_buf_4
+    boxes = [(k, patch.get_xy()) for k, axis in enumerate(panels) for patch in axis.patches if isinstance(patch, Rectangle)]
+    assert boxes == [(2, (0.5, -0.5))]
+    assert "boxed" in figure.get_suptitle()
+    assert "+74.8" in [text.get_text() for text in panels[0].texts]
+
+
+def test_heat_map_refuses_two_points_in_one_cell():
+    found = heat_points() + [point(corner="tt", length=700.0, edge=1)]
+    with pytest.raises(DepartureError, match="two fall points"):
+        departure.heat_map_figure(found, "tt")
 
 
 def test_heat_maps_of_no_point_write_nothing(tmp_path):
@@ -198,26 +264,58 @@ def test_heat_maps_of_no_point_write_nothing(tmp_path):
 KEY = ("met1_w0.14", 2000.0, "agate_buf_4", "tt")
 
 
-def end_to_end(spice_senses=("rise", "fall"), slews=(0.08e-9, 0.12e-9)):
-    target = Target(rc_part(), "agate_buf_4", "tt", (comparison(0, slews=slews), comparison(1, slews=slews)))
-    sta = {(*KEY, "rise"): 1200 * PS, (*KEY, "fall"): 1050 * PS}
-    spice = {KEY: [Edge(spice_senses[0], 1180 * PS, 800 * PS), Edge(spice_senses[1], 1070 * PS, 700 * PS)]}
-    return departure.points({"tt": [target]}, {"tt": [receiver_result(), driver_result()]}, sta, spice)
+def end_to_end(spice_senses=None, slews=(0.08e-9, 0.12e-9), part=None, driver="agate_buf_4",
+               senses=("rise", "fall"), receiver_pf=0.01):
+    part = part or rc_part()
+    spice_senses = spice_senses or senses
+    key = (part.line, part.length_um, driver, "tt")
+    target = Target(part, driver, "tt", tuple(comparison(edge, driver=driver, length=part.length_um, slews=slews,
+                                                         sense=sense) for edge, sense in enumerate(senses)))
+    sta = {(*key, "rise"): 1200 * PS, (*key, "fall"): 1050 * PS}
+    spice = {key: [Edge(spice_senses[0], 1180 * PS, 800 * PS), Edge(spice_senses[1], 1070 * PS, 700 * PS)]}
+    return departure.points({"tt": [target]}, {"tt": [receiver_result(receiver_pf), driver_result(driver)]}, sta, spice)
 
 
-def test_points_take_elmore_from_the_drivers_liberty():
-    # The part is 2000 ohm and 0.4 pF, the receiver 8.2 fF.
-    # rise, input slew 0.08 ns: t0 = 0.02 + 0.3 x 0.08 = 0.044 ns, R_d = 1800 ohm,
-    #   1800 x 0.4082 pF + 2000 x 0.2 pF + 2000 x 8.2 fF = 734.76 + 400 + 16.4 = 1151.16 ps, 1195.16 ps with t0
-    # fall, input slew 0.12 ns: t0 = 0.025 + 0.25 x 0.12 = 0.055 ns, R_d = 1500 ohm,
-    #   1500 x 0.4082 pF + 400 + 16.4 = 1028.7 ps, 1083.7 ps with t0
-    rise, fall = end_to_end()
-    assert rise.elmore_s == pytest.approx(1195.16 * PS, rel=1e-9)
-    assert fall.elmore_s == pytest.approx(1083.7 * PS, rel=1e-9)
-    assert rise.elmore_s == pytest.approx(44 * PS + rc.elmore_s(rc_part(), 1800.0, 8.2e-15), rel=1e-9)
+def test_points_work_the_elmore_figure_by_hand():
+    # 1000 um at 0.5 ohm/um and 0.2 fF/um in 2 cells behind agate_buf_4, 10 fF of receiver:
+    # wire: 250 ohm x (100 + 50 + 10) fF + 250 ohm x (50 + 10) fF = 40 + 15 = 55 ps
+    # total load 200 + 10 fF = 0.21 pF, v = (0.21 - 0.05) / 0.25 = 0.64 in the last load interval
+    # rise, input slew 0.5 ns: u = 0.5,
+    #   0.18 x 0.078 + 0.18 x 0.140 + 0.32 x 0.240 + 0.32 x 0.330 = 0.22164 ns, Elmore 276.64 ps
+    # fall, input slew 0.35 ns: u = 0.25,
+    #   0.27 x 0.066 + 0.09 x 0.120 + 0.48 x 0.205 + 0.16 x 0.290 = 0.17342 ns, Elmore 228.42 ps
+    part = RcPart("met1_w0.14", "met1", 0.14, 1000.0, 2, "tt", 0.5, 0.2e-15)
+    rise, fall = end_to_end(part=part, slews=(0.5e-9, 0.35e-9))
+    assert rise.elmore_s == pytest.approx(276.64 * PS, rel=1e-12)
+    assert fall.elmore_s == pytest.approx(228.42 * PS, rel=1e-12)
     assert [(found.edge, found.sense) for found in (rise, fall)] == [(0, "rise"), (1, "fall")]
     assert (rise.fine_s, rise.lumped_s, rise.rc_sta_s, rise.rc_spice_s) == (1000 * PS, 1010 * PS, 1200 * PS, 1180 * PS)
     assert (fall.rc_sta_s, fall.rc_spice_s) == (1050 * PS, 1070 * PS)
+
+
+@pytest.mark.parametrize("driver, senses", [("agate_buf_4", ("rise", "fall")), ("agate_inv_2", ("fall", "rise"))])
+@pytest.mark.parametrize("length", [100.0, 1000.0, 3000.0])
+def test_elmore_without_wire_resistance_is_the_liberty_lookup_at_the_total_load(driver, senses, length):
+    # The part refuses a resistance of zero, so 1e-12 ohm/um stands for none: its first moment is
+    # below 1e-21 s. The loads (30, 210 and 610 fF) fall in the first and last intervals and past
+    # the axis, and each edge takes the table of its far-end sense at its own input slew.
+    part = rc_part(length=length, cells=4, ohm_per_um=1e-12)
+    slews = (0.5e-9, 0.35e-9)
+    found = end_to_end(part=part, driver=driver, senses=senses, slews=slews)
+    load_pf = part.capacitance_f * 1e12 + 0.01
+    for point_found, slew, sense in zip(found, slews, senses):
+        table = RISE if sense == "rise" else FALL
+        assert point_found.sense == sense
+        assert point_found.elmore_s == pytest.approx(grid.lookup(SLEWS_NS, LOADS_PF, table, slew * 1e9, load_pf) * 1e-9,
+                                                     rel=1e-9)
+    rise_lookup = grid.lookup(SLEWS_NS, LOADS_PF, RISE, 0.5, load_pf)
+    assert abs(rise_lookup - grid.lookup(SLEWS_NS, LOADS_PF, FALL, 0.5, load_pf)) > 0.01 * rise_lookup
+
+
+@pytest.mark.parametrize("receiver_pf", [0.0, -1e-6, math.nan, math.inf])
+def test_points_refuse_a_receiver_pin_that_is_not_positive(receiver_pf):
+    with pytest.raises(DepartureError, match="agate_inv_4 at tt: pin capacitance"):
+        end_to_end(receiver_pf=receiver_pf)
 
 
 @pytest.mark.parametrize("senses", [("fall", "rise"), ("rise", "rise")])
@@ -247,3 +345,63 @@ def test_points_with_a_missing_input_fail(lose):
         results = [results[0]] if lose == "driver" else [results[1]]
     with pytest.raises(DepartureError):
         departure.points({"tt": [target]}, {"tt": results}, sta, spice)
+
+
+# departure.run on one short line, with ngspice and OpenSTA
+
+def committed_result(cell, corner_name="tt"):
+    """The delay tables and pin capacitance of one cell of the committed tt Liberty sample, in the
+    form of a characterisation result."""
+    text = (LIBRARY_FOLDER / "agate_drivers__tt_025C_1v80.lib").read_text()
+    body = re.search(rf"\n  cell \({cell}\) {{(.*?)\n  }}", text, re.S).group(1)
+    tables, axes = {}, set()
+    for name in ("cell_rise", "cell_fall"):
+        block = re.search(rf"{name} \(\w+\) {{(.*?)}}", body, re.S).group(1)
+        numbers = [[float(value) for value in group.split(",")] for group in re.findall(r'"([^"]*)"', block)]
+        axes.add((tuple(numbers[0]), tuple(numbers[1])))
+        tables[name] = np.array(numbers[2:])
+    ((slews, loads),) = axes
+    capacitance = pin_capacitance_f(cell) * 1e12
+    return SimpleNamespace(cell=cell, corner_name=corner_name, slews=slews, loads=loads, tables={"A": tables},
+                           input_capacitance=lambda pin: capacitance)
+
+
+def test_run_times_one_short_line_and_keeps_its_ngspice_run_in_the_cache(met5_wide, tmp_path):
+    # met5 at 4 um and 500 um behind agate_buf_8 at tt, with the committed tt Liberty sample. The
+    # wire holds 3.6 ohm and 93.5 fF, so its first moment is 0.2 ps, and Elmore is nearly the driver's
+    # Liberty delay at the total load. OpenSTA then has little to reduce, and its delay must agree.
+    corners = flow.read_corners()
+    assert liberty.file_name(corners["tt"]) == "agate_drivers__tt_025C_1v80.lib"
+    study = SimpleNamespace(section=met5_wide, corner="tt", data=SimpleNamespace(capacitance=np.array([1.87e-10])),
+                            studied=True)
+    slews = (40 * PS, 45 * PS)
+    found_edges = [Comparison(met5_wide.name, "met5", 4.0, 500.0, "agate_buf_8", "tt", "I", edge, False, 2, 16,
+                              Edge(sense, 226 * PS, 60 * PS), Edge(sense, 226.5 * PS, 60 * PS), slews)
+                   for edge, sense in enumerate(("rise", "fall"))]
+    driver, receiver = committed_result("agate_buf_8"), committed_result("agate_inv_4")
+    cache = tmp_path / "cache"
+
+    found, left_out = departure.run([study], found_edges, {"tt": [driver, receiver]}, corners, LIBRARY_FOLDER,
+                                    tmp_path / "first", cache, 1)
+    assert left_out == []
+    assert [(item.line, item.length_um, item.driver, item.sense) for item in found] == [
+        ("met5_w4", 500.0, "agate_buf_8", "rise"), ("met5_w4", 500.0, "agate_buf_8", "fall")]
+    assert len(list(cache.glob("*.npz"))) == 1
+    assert (tmp_path / "first" / "rc" / "tt" / "l500").is_dir()
+
+    part = rc.rc_part(met5_wide, study.data, 500.0, 2, "tt")
+    load_f = part.capacitance_f + receiver.input_capacitance("A") * 1e-12
+    assert rc.first_moment_s(part, load_f - part.capacitance_f) == pytest.approx(0.196 * PS, rel=1e-2)
+    for item, slew in zip(found, slews):
+        lookup = departure.liberty_delay_s(driver, item.sense, slew, load_f)
+        assert item.elmore_s == pytest.approx(lookup + rc.first_moment_s(part, load_f - part.capacitance_f), rel=1e-12)
+        assert item.elmore_s == pytest.approx(item.rc_sta_s, rel=2e-3)
+        assert item.rc_spice_s == pytest.approx(item.rc_sta_s, rel=0.05)
+    # the two edges differ by more than the tolerances above, so a swapped edge shows
+    assert found[1].rc_sta_s > 1.1 * found[0].rc_sta_s
+
+    # a second run reads the ngspice run back from the cache and runs no deck
+    again, _ = departure.run([study], found_edges, {"tt": [driver, receiver]}, corners, LIBRARY_FOLDER,
+                             tmp_path / "second", cache, 1)
+    assert [item.rc_spice_s for item in again] == [item.rc_spice_s for item in found]
+    assert not (tmp_path / "second" / "rc").exists()

@@ -89,42 +89,54 @@ def test_subcircuit_is_n_pi_cells_with_half_cells_at_the_ends(cells):
     assert [element.nodes for element in resistors] == list(zip(chain, chain[1:]))
 
 
-# Elmore delay
+# first moment of the wire
 
-def test_elmore_of_a_uniform_line_matches_the_closed_form(nominal):
-    # met1 at 0.14 um, 8000 um, 32 cells, C 0.2 fF/um, R_d 1670 ohm, C_L 8.2 fF:
+def test_first_moment_of_a_uniform_line_matches_the_closed_form(nominal):
+    # met1 at 0.14 um, 8000 um, 32 cells, C 0.2 fF/um, C_L 8.2 fF:
     # R = 0.878672 ohm/um x 8000 = 7029.377 ohm, C = 1.6 pF
-    # R_d (C + C_L) = 1670 x 1.6082 pF = 2685.694 ps
-    # R C / 2       = 7029.377 x 0.8 pF = 5623.501 ps
-    # R C_L         = 7029.377 x 8.2 fF = 57.641 ps, so 8366.836 ps in all.
+    # R C / 2 = 7029.377 x 0.8 pF = 5623.501 ps
+    # R C_L   = 7029.377 x 8.2 fF = 57.641 ps, so 5681.142 ps in all.
     # The ladder is exact, not a limit: sum k (R/N) c_k = (R C / N^2) (N (N - 1) / 2 + N / 2) = R C / 2.
     found = rc.rc_part(CrossSection(nominal["met1"], 0.14), data(2e-10), 8000.0, 32, "tt")
     resistance, capacitance = found.resistance_ohm, found.capacitance_f
-    closed = 1670 * (capacitance + 8.2e-15) + resistance * capacitance / 2 + resistance * 8.2e-15
-    assert closed == pytest.approx(8366.836e-12, rel=1e-6)
-    assert rc.elmore_s(found, 1670.0, 8.2e-15) == pytest.approx(closed, rel=1e-9)
+    closed = resistance * capacitance / 2 + resistance * 8.2e-15
+    assert closed == pytest.approx(5681.142e-12, rel=1e-6)
+    assert rc.first_moment_s(found, 8.2e-15) == pytest.approx(closed, rel=1e-9)
+
+
+def test_first_moment_of_two_cells_by_hand():
+    # 1000 um at 0.5 ohm/um and 0.2 fF/um in 2 cells: 250 ohm a cell, nodes of 50, 100 and 50 fF,
+    # and 10 fF of receiver at the far end.
+    # cell 1 sees 100 + 50 + 10 = 160 fF downstream, 250 x 160 fF = 40 ps
+    # cell 2 sees 50 + 10 = 60 fF, 250 x 60 fF = 15 ps, so 55 ps in all
+    found = part(length_um=1000.0, cells=2, ohm_per_um=0.5)
+    assert rc.first_moment_s(found, 10e-15) == pytest.approx(55e-12, rel=1e-12)
 
 
 @pytest.mark.parametrize("cells", [1, 2, 7, 128])
-def test_elmore_does_not_depend_on_the_cell_count(cells):
+def test_first_moment_does_not_depend_on_the_cell_count(cells):
     found = part(cells=cells)
-    closed = 1000 * (found.capacitance_f + 5e-15) + found.resistance_ohm * (found.capacitance_f / 2 + 5e-15)
-    assert rc.elmore_s(found, 1000.0, 5e-15) == pytest.approx(closed, rel=1e-9)
+    closed = found.resistance_ohm * (found.capacitance_f / 2 + 5e-15)
+    assert rc.first_moment_s(found, 5e-15) == pytest.approx(closed, rel=1e-9)
 
 
-def test_elmore_matches_the_solver_first_moment_on_the_written_subcircuit():
+def test_first_moment_matches_the_solver_on_the_written_subcircuit():
+    # the solver's first moment holds the source resistance too, R_s (C + C_L)
     found = part(cells=8, length_um=2000.0)
     system = solver.build(solver.parse_subcircuit(rc.subcircuit(found)), 1670.0, 8.2e-15)
-    assert rc.elmore_s(found, 1670.0, 8.2e-15) == pytest.approx(solver.elmore_delay(system), rel=1e-9)
+    source = 1670.0 * (found.capacitance_f + 8.2e-15)
+    assert rc.first_moment_s(found, 8.2e-15) + source == pytest.approx(solver.elmore_delay(system), rel=1e-9)
 
 
-def test_elmore_without_driver_or_load_is_half_rc():
+def test_first_moment_without_a_receiver_is_half_rc():
     found = part()
-    assert rc.elmore_s(found, 0.0, 0.0) == pytest.approx(found.resistance_ohm * found.capacitance_f / 2, rel=1e-12)
+    assert rc.first_moment_s(found, 0.0) == pytest.approx(found.resistance_ohm * found.capacitance_f / 2, rel=1e-12)
+    assert rc.first_moment_s(found, 0) == rc.first_moment_s(found, 0.0)
 
 
-@pytest.mark.parametrize("driver, receiver", [(-1.0, 8.2e-15), (1670.0, -1e-18), (math.nan, 8.2e-15),
-                                              (1670.0, math.nan), (math.inf, 8.2e-15), (1670.0, math.inf)])
-def test_elmore_refuses_a_negative_or_missing_driver_or_receiver(driver, receiver):
-    with pytest.raises(RcError):
-        rc.elmore_s(part(), driver, receiver)
+@pytest.mark.parametrize("receiver", [-1e-18, -8.2e-15, math.nan, math.inf, -math.inf, None, "8.2e-15", True])
+def test_first_moment_refuses_a_negative_or_missing_receiver(receiver):
+    with pytest.raises(RcError, match="receiver"):
+        rc.first_moment_s(part(), receiver)
+
+

@@ -8,7 +8,7 @@ from agate_ladder import readers
 from agate_ladder.readers import ReaderError
 from agate_ladder.timing.handcheck import pin_capacitance_f
 from agate_ladder.views import spef
-from agate_ladder.views.rc import RcError, RcPart, elmore_s
+from agate_ladder.views.rc import RcError, RcPart, first_moment_s
 from agate_ladder.views.spef import SpefError, TimedNet
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -149,7 +149,7 @@ def test_wire_delay_lies_between_step_and_slow_ramp_response(timed):
     nets, timings = timed
     receiver_f = pin_capacitance_f("agate_inv_4", path=TT)
     for net in nets:
-        tau = elmore_s(net.part, 0.0, receiver_f)
+        tau = first_moment_s(net.part, receiver_f)
         for sense in spef.SENSES:
             timing = timings[(net.index, sense)]
             assert timing.elmore_s == pytest.approx(tau, rel=1e-5)

@@ -6,6 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from .. import cells
 from ..charact import grid, liberty
 from ..timing import driven, farend
@@ -18,29 +20,28 @@ class DepartureError(Exception):
     """A driven point whose departure cannot be computed."""
 
 
-@dataclass(frozen=True)
-class LibertyDriver:
-    """The driver's delay at zero load and its resistance, from its Liberty table at one input slew."""
-
-    intrinsic_s: float
-    resistance_ohm: float
+DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
 
 
-def liberty_driver(result, sense, input_slew_s, load_f):
-    """From the table of the output's sense: the delay extrapolated to zero load, and the resistance
-    that the slope between zero and the given load implies (delay = t0 + ln 2 R C)."""
+def liberty_delay_s(result, sense, input_slew_s, load_f):
+    """The driver's delay from the table of the output's sense, looked up as OpenSTA does (bilinear,
+    extrapolated from the end intervals) at one input slew and total load."""
     if not (load_f > 0 and math.isfinite(load_f) and input_slew_s > 0 and math.isfinite(input_slew_s)):
         raise DepartureError(f"{result.cell}: load {load_f!r} F and input slew {input_slew_s!r} s must be positive")
+    if sense not in DELAY_TABLES:
+        raise DepartureError(f"{result.cell}: no delay table for sense {sense!r}")
     (pin,) = cells.input_pins(result.cell)
-    table = result.tables[pin]["cell_rise" if sense == "rise" else "cell_fall"]
-    slew_ns = input_slew_s * 1e9
-    zero = grid.lookup(result.slews, result.loads, table, slew_ns, 0.0) * 1e-9
-    loaded = grid.lookup(result.slews, result.loads, table, slew_ns, load_f * 1e12) * 1e-9
-    resistance = (loaded - zero) / (math.log(2) * load_f)
-    # a flat table leaves only rounding between the two lookups
-    if not (resistance > 0 and loaded - zero > 1e-6 * max(abs(loaded), abs(zero))):
-        raise DepartureError(f"{result.cell}: its {sense} delay does not grow with the load at {slew_ns:.4g} ns")
-    return LibertyDriver(zero, resistance)
+    table = result.tables[pin][DELAY_TABLES[sense]]
+    slew_ns, load_pf = input_slew_s * 1e9, load_f * 1e12
+
+    # The load interval that the lookup uses must grow with the load. A flat table differs only by
+    # rounding, so a rise below 1e-6 of the delay counts as flat.
+    j = grid.interval(result.loads, load_pf)
+    low, high = (grid.lookup(result.slews, result.loads, table, slew_ns, result.loads[k]) for k in (j, j + 1))
+    if not high - low > 1e-6 * max(abs(high), abs(low)):
+        raise DepartureError(f"{result.cell}: its {sense} delay does not grow with the load between "
+                             f"{result.loads[j]:g} and {result.loads[j + 1]:g} pF at {slew_ns:.4g} ns")
+    return grid.lookup(result.slews, result.loads, table, slew_ns, load_pf) * 1e-9
 
 
 @dataclass(frozen=True)
@@ -147,6 +148,8 @@ def points(targets_by_corner, results_by_corner, sta_delays, spice_edges):
         if RECEIVER not in results:
             raise DepartureError(f"{RECEIVER} was not characterised at {corner_name}")
         receiver = results[RECEIVER].input_capacitance("A") * 1e-12
+        if not (math.isfinite(receiver) and receiver > 0):
+            raise DepartureError(f"{RECEIVER} at {corner_name}: pin capacitance {receiver!r} F is not positive")
         for target in group:
             part = target.part
             key = (part.line, part.length_um, target.driver, corner_name)
@@ -165,53 +168,72 @@ def points(targets_by_corner, results_by_corner, sta_delays, spice_edges):
                     raise DepartureError(f"{key}: the driven run holds no slew at the driver's input")
                 # the driver's input rises on the run's first edge and falls on its second
                 input_slew = comparison.input_slews_s[comparison.edge]
-                model = liberty_driver(results[target.driver], sense, input_slew, part.capacitance_f + receiver)
-                elmore = model.intrinsic_s + rc.elmore_s(part, model.resistance_ohm, receiver)
+                elmore = (liberty_delay_s(results[target.driver], sense, input_slew, part.capacitance_f + receiver)
+                          + rc.first_moment_s(part, receiver))
                 found.append(Point(part.line, part.length_um, target.driver, corner_name, comparison.edge, sense,
                                    comparison.unseen, comparison.fine.delay_s, comparison.model.delay_s, elmore,
                                    sta_delays[(*key, sense)], spice_edge.delay_s))
     return found
 
 
+PANELS = (("Elmore", "elmore_pct", None), ("RC-only, OpenSTA", "rc_sta_pct", "OpenSTA"),
+          ("RC-only, ngspice", "rc_spice_pct", "ngspice"))
+FAR_END = {"rise": "far end rising", "fall": "far end falling"}
+MARK = ("boxed: the fine line agrees with the lumped model within the larger of 5 % and 2 ps, "
+        "and this RC-only result does not")
+
+
+def heat_map_figure(found, corner):
+    """The departures of one corner in percent: a row of panels for each far-end edge, a panel for
+    Elmore and each RC-only result, and in each panel a row for each line and driver and a column
+    for each length, all on one colour scale."""
+    from matplotlib.colors import Normalize
+    from matplotlib.figure import Figure
+    from matplotlib.patches import Rectangle
+
+    mine = [point for point in found if point.corner == corner]
+    rows = sorted({(point.line, point.driver) for point in mine})
+    lengths = sorted({point.length_um for point in mine})
+    limit = max([1.0] + [abs(getattr(point, figure_of)) for point in mine for _, figure_of, _ in PANELS])
+    scale = Normalize(-limit, limit)
+    figure = Figure(figsize=(3.2 + len(PANELS) * (1.2 + 0.45 * len(lengths)), 1.6 + len(FAR_END) * (0.9 + 0.32 * len(rows))),
+                    layout="constrained")
+    axes = figure.subplots(len(FAR_END), len(PANELS), sharex=True, sharey=True, squeeze=False)
+    for panel_row, sense in zip(axes, FAR_END):
+        for axis, (title, figure_of, tool) in zip(panel_row, PANELS):
+            values = np.full((len(rows), len(lengths)), np.nan)
+            for point in mine:
+                if point.sense != sense:
+                    continue
+                i, j = rows.index((point.line, point.driver)), lengths.index(point.length_um)
+                if not np.isnan(values[i, j]):
+                    raise DepartureError(f"{point.line} at {point.length_um:g} um behind {point.driver} at {corner} "
+                                         f"has two {sense} points")
+                values[i, j] = getattr(point, figure_of)
+                if point.marked and tool in point.rc_misses():
+                    axis.add_patch(Rectangle((j - 0.5, i - 0.5), 1, 1, fill=False, edgecolor="black", linewidth=2.5,
+                                           clip_on=False))
+                colour = "white" if abs(values[i, j]) > 0.6 * limit else "black"
+                axis.text(j, i, f"{values[i, j]:+.1f}", ha="center", va="center", fontsize=7, color=colour)
+            image = axis.imshow(values, cmap="coolwarm", norm=scale, aspect="auto")
+            axis.set_title(f"{title}, {FAR_END[sense]}", fontsize=9)
+            axis.set_xticks(range(len(lengths)), [f"{length:g}" for length in lengths], rotation=90)
+            axis.set_yticks(range(len(rows)), [f"{line} / {driver}" for line, driver in rows])
+    for axis in axes[-1]:
+        axis.set_xlabel("length (µm)")
+    figure.colorbar(image, ax=axes.ravel().tolist(), label="(X − lumped) / lumped (%)")
+    figure.suptitle(f"Departure from the lumped model at {corner}\n{MARK}", fontsize=10)
+    return figure
+
+
 def heat_maps(found, folder):
-    """One PNG a corner: (Elmore - lumped) / lumped and (RC-only - lumped) / lumped in percent, a row
-    for each line and driver and a column for each length, the larger departure of the two edges."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    """One PNG a corner, departure_CORNER.png, from heat_map_figure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for corner in sorted({point.corner for point in found}):
-        mine = [point for point in found if point.corner == corner]
-        rows = sorted({(point.line, point.driver) for point in mine})
-        lengths = sorted({point.length_um for point in mine})
-        figure, axes = plt.subplots(1, 3, figsize=(15, 1.2 + 0.45 * len(rows)), squeeze=False)
-        for axis, (title, figure_of) in zip(axes[0], (("Elmore", "elmore_pct"), ("RC-only, OpenSTA", "rc_sta_pct"),
-                                                     ("RC-only, ngspice", "rc_spice_pct"))):
-            values = [[math.nan] * len(lengths) for _ in rows]
-            for point in mine:
-                i, j = rows.index((point.line, point.driver)), lengths.index(point.length_um)
-                value = getattr(point, figure_of)
-                if math.isnan(values[i][j]) or abs(value) > abs(values[i][j]):
-                    values[i][j] = value
-            limit = max(1.0, max(abs(value) for row in values for value in row if not math.isnan(value)))
-            image = axis.imshow(values, cmap="coolwarm", vmin=-limit, vmax=limit, aspect="auto")
-            axis.set_xticks(range(len(lengths)), [f"{length:g}" for length in lengths])
-            axis.set_yticks(range(len(rows)), [f"{line} / {driver}" for line, driver in rows])
-            axis.set_xlabel("length (µm)")
-            axis.set_title(f"{title} against lumped, {corner} (%)")
-            for i, row in enumerate(values):
-                for j, value in enumerate(row):
-                    if not math.isnan(value):
-                        axis.text(j, i, f"{value:.1f}", ha="center", va="center", fontsize=7)
-            figure.colorbar(image, ax=axis)
-        figure.tight_layout()
         path = folder / f"departure_{corner}.png"
-        figure.savefig(path, dpi=110)
-        plt.close(figure)
+        heat_map_figure(found, corner).savefig(path, dpi=110)
         written.append(path)
     return written
 
@@ -227,12 +249,14 @@ def section(found, left_out, command, commit):
         "runs (Type-I ladder). The RC part keeps the kit's signal resistance (sheet resistance over w at the",
         "corner's temperature) and C at 50 MHz in the ladder's N cells. RC-only (OpenSTA) is OpenSTA on the SPEF",
         "of that RC part with the drivers' Liberty of this run, at the driver's input slew of the transistor run;",
-        "RC-only (ngspice) is the same RC part behind the same transistor driver and load. Elmore is the first",
-        "moment of the RC tree with the driver's resistance, from the slope of its Liberty delay between zero",
-        "load and the line's total load, plus the driver's Liberty delay extrapolated to zero load at the same",
-        "input slew. The departures are (X − lumped) / lumped in percent. A point is marked where the fine line",
-        "agrees with the lumped model within the larger of 5 % and 2 ps and an RC-only result does not.",
-        "Heat maps of the same figures are written to the run's plots folder.",
+        "RC-only (ngspice) is the same RC part behind the same transistor driver and load. Elmore is what an",
+        "RC-only flow with Elmore wire delay gives: the driver's Liberty delay at the total load (line and",
+        "receiver pin) and the input slew of the transistor run, plus the first moment of the RC part, the sum",
+        "of R_k C_k over its cells with C_k the capacitance downstream of cell k, receiver pin included. The",
+        "departures are (X − lumped) / lumped in percent. A point is marked where the fine line agrees with the",
+        "lumped model within the larger of 5 % and 2 ps and an RC-only result does not. Heat maps of the same",
+        "figures, a row of panels for each far-end edge with the marked results boxed, are written to the run's",
+        "plots folder.",
         "",
         "| Line | Length (µm) | Driver | Corner | Edge | Lumped (ps) | Fine (ps) | Elmore (%) | RC-only, OpenSTA (%) | "
         "RC-only, ngspice (%) | Marked |",

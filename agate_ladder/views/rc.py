@@ -79,11 +79,14 @@ def subcircuit(part):
     return "\n".join(lines) + "\n"
 
 
-def elmore_s(part, driver_ohm, receiver_f):
-    """Elmore delay at the far end of the RC tree behind the driver's resistance: each node's
-    capacitance times the resistance that it shares with the path from the source."""
-    if not all(math.isfinite(value) and value >= 0 for value in (driver_ohm, receiver_f)):
-        raise RcError(f"driver resistance {driver_ohm!r} and receiver capacitance {receiver_f!r} must be finite and not negative")
-    capacitances = part.node_capacitances()
-    capacitances[-1] += receiver_f
-    return sum((driver_ohm + k * part.cell_resistance_ohm) * capacitance for k, capacitance in enumerate(capacitances))
+def first_moment_s(part, receiver_f):
+    """First moment of the far end of the RC part, sum of R_k C_k, where C_k is the capacitance
+    downstream of cell k with the receiver's pin included."""
+    if isinstance(receiver_f, bool) or not (isinstance(receiver_f, (int, float)) and math.isfinite(receiver_f)
+                                            and receiver_f >= 0):
+        raise RcError(f"receiver capacitance {receiver_f!r} must be finite and not negative")
+    downstream, moment = receiver_f, 0.0
+    for capacitance in reversed(part.node_capacitances()[1:]):
+        downstream += capacitance
+        moment += part.cell_resistance_ohm * downstream
+    return moment
