@@ -91,7 +91,7 @@ def _run(arguments):
 
     # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
     cell_lengths = {line.name: line.cell_length_um for line in cascades}
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(corners), arguments.jobs or spice.default_workers())) as pool:
         ends = list(pool.map(lambda item: axes.axis_ends(studies, item[0], item[1], cell_lengths, out / "axes",
                                                          driven_bench.CACHE),
                              corners.items()))

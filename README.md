@@ -14,7 +14,7 @@ The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's th
 
 Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. The one-segment AC decks and the ladder bench's two-port runs are kept the same way in `build/cache/ac`, so signoff's benches read the main job's runs back. CI starts from an empty `build/`. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line.
 
-The RC part of each written ladder is what an RC-only flow sees: the kit's signal resistance (sheet resistance over w at the corner's temperature, so without the returns and the silicon) and C at 50 MHz, in the ladder's N cells. It is written as SPEF with the driver's and receiver's pins (`agate_ladder/views/spef.py`) and timed by OpenSTA (`sta/spine_rc.tcl`) with the drivers' Liberty of the same run, at the input slew that the driver sees in the transistor runs. OpenSTA reduces the tree to a π model at the driver, finds an effective capacitance for the Liberty lookup and takes the wire delay from the Elmore delay of the whole tree. The main job sets four delays of every driven point side by side, all from 50 % at the driver's input: the lumped model (the written ladder behind the transistor driver), RC-only in OpenSTA, RC-only in ngspice (the RC part behind the same transistor driver), and Elmore (the first moment of the RC tree behind the driver's resistance, taken from the slope of its Liberty delay, plus its Liberty delay at zero load). `doc/results.md` gives their departures from the lumped model and marks the points where the fine line agrees with the lumped model and an RC-only result does not, and the run's plots folder holds them as heat maps. A point whose driver the run did not characterise is left out and named.
+The RC part of each written ladder is what an RC-only flow sees: the kit's signal resistance (sheet resistance over w at the corner's temperature, so without the returns and the silicon) and C at 50 MHz, in the ladder's N cells. It is written as SPEF with the driver's and receiver's pins (`agate_ladder/views/spef.py`) and timed by OpenSTA (`sta/spine_rc.tcl`) with the drivers' Liberty of the same run, at the input slew that the driver sees in the transistor runs. OpenSTA reduces the tree to a π model at the driver, finds an effective capacitance for the Liberty lookup and takes the wire delay from the Elmore delay of the whole tree. The main job sets four delays of every driven point side by side, all from 50 % at the driver's input: the lumped model (the written ladder behind the transistor driver), RC-only in OpenSTA, RC-only in ngspice (the RC part behind the same transistor driver), and Elmore. The Elmore figure is what an RC-only flow with Elmore wire delay gives: the driver's Liberty delay at the total load (line and receiver pin) and the input slew of the transistor run, plus the first moment of the RC part, Σ R_k C_k with C_k the capacitance downstream of cell k, receiver pin included. With no wire resistance it is exactly the Liberty lookup. `doc/results.md` gives the departures from the lumped model and marks the points where the fine line agrees with the lumped model and an RC-only result does not. The run's plots folder holds them as heat maps (`departure_CORNER.png`), with a row of panels for each far-end edge, one colour scale for all panels of a corner, and the RC-only results of the marked points boxed. A point whose driver the run did not characterise is left out and named.
 
 Our own transient solver (`agate_ladder/timing/solver.py`) integrates a written ladder by modified nodal analysis, with a piecewise-linear source behind a resistance and a capacitive load, by the trapezoidal rule at a fixed step after one backward-Euler step. The matrices are factorised once with SciPy's sparse LU. The step is one fastest time constant of the circuit (the largest generalized eigenvalue of the MNA pencil), and a coarser step is refused. The solver bench (`python -m agate_ladder bench-solver`) runs it and ngspice on the same netlists and prints the worst far-end waveform difference and the worst delay and slew difference. On met1 the fastest time constant is L1/R1 of a cell (0.27 ps), far below anything the far end sees, so the solver takes about a million steps at 8000 µm and is much slower than ngspice there.
 
