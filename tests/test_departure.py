@@ -20,8 +20,8 @@ from agate_ladder.views.rc import RcPart
 PS = 1e-12
 LIBRARY_FOLDER = Path(__file__).resolve().parent.parent / "lib"
 
-# A driver table whose corners all differ and whose rows are not parallel, so that a lookup is
-# bilinear only in one cell. Rows by input slew (ns), columns by load (pF), values in ns.
+# A driver table whose corners all differ and whose rows are not parallel, so that a lookup in the
+# wrong interval or with the axes swapped shows. Rows by input slew (ns), columns by load (pF), in ns.
 SLEWS_NS = (0.05, 0.2, 0.8)
 LOADS_PF = (0.01, 0.05, 0.3)
 RISE = np.array([[0.030, 0.060, 0.210],
