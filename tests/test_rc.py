@@ -131,7 +131,7 @@ def test_first_moment_matches_the_solver_on_the_written_subcircuit():
 def test_first_moment_without_a_receiver_is_half_rc():
     found = part()
     assert rc.first_moment_s(found, 0.0) == pytest.approx(found.resistance_ohm * found.capacitance_f / 2, rel=1e-12)
-    assert rc.first_moment_s(found, 0) == rc.first_moment_s(found, 0.0)
+    assert rc.first_moment_s(found, 0) == rc.first_moment_s(found, np.float32(0.0)) == rc.first_moment_s(found, 0.0)
 
 
 @pytest.mark.parametrize("receiver", [-1e-18, -8.2e-15, math.nan, math.inf, -math.inf, None, "8.2e-15", True])

@@ -1,6 +1,7 @@
 """The RC part of a written ladder: the kit's signal resistance and C at 50 MHz in N symmetric pi cells."""
 
 import math
+import numbers
 from dataclasses import dataclass
 
 from .. import spice
@@ -82,7 +83,7 @@ def subcircuit(part):
 def first_moment_s(part, receiver_f):
     """First moment of the far end of the RC part, sum of R_k C_k, where C_k is the capacitance
     downstream of cell k with the receiver's pin included."""
-    if isinstance(receiver_f, bool) or not (isinstance(receiver_f, (int, float)) and math.isfinite(receiver_f)
+    if isinstance(receiver_f, bool) or not (isinstance(receiver_f, numbers.Real) and math.isfinite(receiver_f)
                                             and receiver_f >= 0):
         raise RcError(f"receiver capacitance {receiver_f!r} must be finite and not negative")
     downstream, moment = receiver_f, 0.0
