@@ -224,8 +224,8 @@ def test_heat_map_says_the_edge_keeps_one_scale_and_boxes_the_marked_result():
     figure = departure.heat_map_figure(heat_points(), "tt")
     panels = [axis for axis in figure.axes if axis.images]
     assert [axis.get_title() for axis in panels] == [
-        "Elmore, far end rising", "RC-only, OpenSTA, far end rising", "RC-only, ngspice, far end rising",
-        "Elmore, far end falling", "RC-only, OpenSTA, far end falling", "RC-only, ngspice, far end falling"]
+        "Elmore\nfar end rising", "RC-only, OpenSTA\nfar end rising", "RC-only, ngspice\nfar end rising",
+        "Elmore\nfar end falling", "RC-only, OpenSTA\nfar end falling", "RC-only, ngspice\nfar end falling"]
 
     # one colour scale, from the largest departure of the corner (Elmore, 77 / 103 = +74.76 %), and one labelled bar
     scales = {(axis.images[0].norm.vmin, axis.images[0].norm.vmax) for axis in panels}

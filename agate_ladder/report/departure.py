@@ -179,7 +179,7 @@ def points(targets_by_corner, results_by_corner, sta_delays, spice_edges):
 PANELS = (("Elmore", "elmore_pct", None), ("RC-only, OpenSTA", "rc_sta_pct", "OpenSTA"),
           ("RC-only, ngspice", "rc_spice_pct", "ngspice"))
 FAR_END = {"rise": "far end rising", "fall": "far end falling"}
-MARK = ("boxed: the fine line agrees with the lumped model within the larger of 5 % and 2 ps, "
+MARK = ("boxed: the fine line agrees with the lumped model within the larger of 5 % and 2 ps,\n"
         "and this RC-only result does not")
 
 
@@ -196,7 +196,7 @@ def heat_map_figure(found, corner):
     lengths = sorted({point.length_um for point in mine})
     limit = max([1.0] + [abs(getattr(point, figure_of)) for point in mine for _, figure_of, _ in PANELS])
     scale = Normalize(-limit, limit)
-    figure = Figure(figsize=(3.2 + len(PANELS) * (1.2 + 0.45 * len(lengths)), 1.6 + len(FAR_END) * (0.9 + 0.32 * len(rows))),
+    figure = Figure(figsize=(3.2 + len(PANELS) * (1.6 + 0.45 * len(lengths)), 1.8 + len(FAR_END) * (1.0 + 0.32 * len(rows))),
                     layout="constrained")
     axes = figure.subplots(len(FAR_END), len(PANELS), sharex=True, sharey=True, squeeze=False)
     for panel_row, sense in zip(axes, FAR_END):
@@ -216,7 +216,7 @@ def heat_map_figure(found, corner):
                 colour = "white" if abs(values[i, j]) > 0.6 * limit else "black"
                 axis.text(j, i, f"{values[i, j]:+.1f}", ha="center", va="center", fontsize=7, color=colour)
             image = axis.imshow(values, cmap="coolwarm", norm=scale, aspect="auto")
-            axis.set_title(f"{title}, {FAR_END[sense]}", fontsize=9)
+            axis.set_title(f"{title}\n{FAR_END[sense]}", fontsize=9)
             axis.set_xticks(range(len(lengths)), [f"{length:g}" for length in lengths], rotation=90)
             axis.set_yticks(range(len(rows)), [f"{line} / {driver}" for line, driver in rows])
     for axis in axes[-1]:
