@@ -45,7 +45,7 @@ def receiver_result(pf=0.01):
 
 # the driver's delay from its Liberty table
 
-def test_liberty_delay_by_hand_off_the_grid_in_the_last_interval():
+def test_liberty_delay_against_a_hand_calculation_off_the_grid_in_the_last_interval():
     # slew 0.5 ns and load 0.21 pF lie off the grid, in the last interval of both axes:
     # u = (0.5 - 0.2) / (0.8 - 0.2) = 0.5, v = (0.21 - 0.05) / (0.3 - 0.05) = 0.64
     # rise: 0.18 x 0.078 + 0.18 x 0.140 + 0.32 x 0.240 + 0.32 x 0.330 = 0.22164 ns
@@ -276,7 +276,7 @@ def end_to_end(spice_senses=None, slews=(0.08e-9, 0.12e-9), part=None, driver="a
     return departure.points({"tt": [target]}, {"tt": [receiver_result(receiver_pf), driver_result(driver)]}, sta, spice)
 
 
-def test_points_work_the_elmore_figure_by_hand():
+def test_points_elmore_figure_against_a_hand_calculation():
     # 1000 um at 0.5 ohm/um and 0.2 fF/um in 2 cells behind agate_buf_4, 10 fF of receiver:
     # wire: 250 ohm x (100 + 50 + 10) fF + 250 ohm x (50 + 10) fF = 40 + 15 = 55 ps
     # total load 200 + 10 fF = 0.21 pF, v = (0.21 - 0.05) / 0.25 = 0.64 in the last load interval

@@ -104,7 +104,7 @@ def test_first_moment_of_a_uniform_line_matches_the_closed_form(nominal):
     assert rc.first_moment_s(found, 8.2e-15) == pytest.approx(closed, rel=1e-9)
 
 
-def test_first_moment_of_two_cells_by_hand():
+def test_first_moment_of_two_cells_against_a_hand_calculation():
     # 1000 um at 0.5 ohm/um and 0.2 fF/um in 2 cells: 250 ohm a cell, nodes of 50, 100 and 50 fF,
     # and 10 fF of receiver at the far end.
     # cell 1 sees 100 + 50 + 10 = 160 fF downstream, 250 x 160 fF = 40 ps
