@@ -25,6 +25,7 @@ from .line.foster import FosterError
 from .timing.farend import FarEndError
 from .timing.solver import SolverError
 from .report.departure import DepartureError
+from .views.rc import RcError
 from .views.spef import SpefError
 from .timing.waveform import WaveformError
 from .views.ladder import LadderError
@@ -94,7 +95,7 @@ def _run(arguments):
 
     # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
     cell_lengths = {line.name: line.cell_length_um for line in cascades}
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(corners), arguments.jobs or spice.default_workers())) as pool:
         ends = list(pool.map(lambda item: axes.axis_ends(studies, item[0], item[1], cell_lengths, out / "axes",
                                                          driven_bench.CACHE),
                              corners.items()))
@@ -317,7 +318,7 @@ def main(argv=None):
             return arguments.handler(arguments)
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
             FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError,
-            SolverError, DepartureError, SpefError, ReadbackError) as error:
+            SolverError, DepartureError, RcError, SpefError, ReadbackError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1
     except OSError as error:
