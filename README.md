@@ -18,6 +18,8 @@ The RC part of each written ladder is what an RC-only flow sees: the kit's signa
 
 Our own transient solver (`agate_ladder/timing/solver.py`) integrates a written ladder by modified nodal analysis, with a piecewise-linear source behind a resistance and a capacitive load, by the trapezoidal rule at a fixed step after one backward-Euler step. The matrices are factorised once with SciPy's sparse LU. The step must resolve both the circuit and the source, so it is at most one fastest time constant of the circuit (from the largest generalized eigenvalue of the MNA pencil) and at most 1/48 of the shortest segment in which the source moves, and a coarser step is refused. Both counts were measured against ngspice. The source's count comes from ramps of 1 to 200 ps into 10 fF behind 100 Ω and 1 kΩ. met5 at 4 µm and 500 µm behind 100 Ω needs the most, because ramps of 12 to 28 ps give it far-end slews of 13 to 19 ps with a bound of 0.1 ps. A fast ramp excites the line's fastest modes, and it is those, not the source's corners, that set the error. Steps that land on the corners, tried at 8 to 20 steps a segment on met5 at 8000 µm, moved it by at most 0.003 % of the swing, so the grid stays uniform. The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists and prints the worst far-end waveform difference and the worst delay and slew difference. On met1 the fastest time constant is L1/R1 of a cell (0.27 ps), far below anything the far end sees, so the solver takes about a million steps at 8000 µm and is much slower than ngspice there. A 1 ps ramp on that line would take 12 million steps behind 100 Ω and 14 million behind 1 kΩ, and the solver refuses any run of more than 5 million.
 
+Every ladder that we write is read back from its text by a reader of its own (`agate_ladder/views/readback.py`). It sorts the elements into cells by their node names and holds each element to the extracted cell scaled to ℓ/N, with half shunts at the ends of a π ladder. It also holds the series DC resistance to R_l ℓ and the sum of C1 to C_l ℓ, each to a relative 1e-9. A missing, extra, misplaced or misnamed element, or a line that does not parse, is an error. The ladder bench prints the worst difference of its ladders as `ladder_readback_error` for the row ladder_readback, and the main job and the solver bench stop on a ladder past 1e-9. The driven-line bench only notes the figure, so that a planted fault in the writer still reaches its far-end row.
+
 What is not built yet stands in `signoff/pending`.
 
 ## Set-up
@@ -70,6 +72,7 @@ Each corner's temperature sets the wire resistance as above. The silicon and oxi
 | fine_line_twoport | R, L, G and C of the fine line at 500 µm from its open and shorted input impedances against the one-segment values, complex | 0.5 % |
 | cascade_converged | written ladder against 128 cells at 8000 µm, far-end delay and slew behind agate_buf_8 | 1 % |
 | ladder_playback | written ladder against the fine line in ngspice, complex S21 difference from 10 GHz, 50 Ω ports, at 500 and 8000 µm | 0.3 |
+| ladder_readback | every ladder that the ladder bench writes, read back from its text: each element against the extracted cell scaled to ℓ/N, the series DC resistance against R_l ℓ and the C1 total against C_l ℓ, worst relative difference | 1e-9 |
 | solver_waveform | our solver against ngspice on the written ladders, worst far-end difference in percent of the swing, at tt | 0.5 % |
 | solver_edges | the same runs, far-end delay and slew, worst difference over the larger of 0.5 % and 0.1 ps, at tt | 100 % |
 | far_end_error_pct_of_bound | accuracy gate: written Type-I and Type-II ladders against the fine line behind agate_inv_2 and agate_buf_4 at 700, 1500, 3000 and 6000 µm, worst far-end delay or slew error over the larger of 5 % and 2 ps | 100 % |
@@ -89,6 +92,7 @@ The planted faults are patches under `tests/faults/` that signoff applies to a c
 | mesh_left_ground_dropped | the grounded branches of the slab's left side left out | `tests/test_mesh_symmetry.py` |
 | too_few_cascade_cells | the cascade rule's N divided by 4 | row cascade_converged, not caught and listed in `signoff/pending` with its figures |
 | capacitance_off_by_1000 | the ladder writer's C1 written 1000 times too small | row far_end_error_pct_of_bound |
+| swapped_cell_values | the ladder writer swaps the values of R1 and C2 of the first cell in the Type-I ladder of met1 at 500 µm | row ladder_readback |
 
 The fault too_few_cascade_cells is a known miss. The cell length comes from the 500 µm lines, which need two cells of 250 µm on met1, so the written ladders at 8000 µm hold four times the cells that their own convergence needs, and a quarter of them still meets every row.
 
