@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import driven_bench, flow, ladder_bench, pending, solver_bench, spice
 from . import study as study_module
-from . import library
+from . import charact, library
 from .charact import kitcells
 from .charact.logic import CharacterisationError
 from .timing import axes, farend
@@ -59,6 +59,7 @@ def _run(arguments):
     lengths = flow.read_lengths(arguments.sample)
     driven_lengths = flow.read_driven(arguments.sample)
     roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
+    rows = pending.read(pending.PENDING_FILE)
     clock = _StageClock()
     studies, differences = flow.run(lines, corners, out / "runs", arguments.jobs)
     clock.done("line parameters")
@@ -103,15 +104,20 @@ def _run(arguments):
     for cell_results in found.values():
         for result in cell_results:
             print(result.summary())
+
+    # a (cell, corner) whose tables miss the bound goes into no library, and what follows goes on without it
+    for result in charact.left_out(found):
+        print(f"left out: {result.miss()}; pending row {result.pending_key}")
+    written = charact.kept(found)
     for path in library.write_libraries(found, corners, commit.replace(" with uncommitted changes", "+changes"),
                                         Path(arguments.lib)):
         print(f"wrote {path}")
-    ours = [result for result in found[flow.STUDY_CORNER] if not kitcells.is_kit_cell(result.cell)]
+    ours = [result for result in written[flow.STUDY_CORNER] if not kitcells.is_kit_cell(result.cell)]
     for path in verilog.write_models(ours, Path(arguments.lib) / "verilog"):
         print(f"wrote {path}")
 
     # where Elmore and the RC-only result depart from the lumped model
-    departed, left_out = departure.run(studies, comparisons, found, corners, Path(arguments.lib), out / "departure",
+    departed, left_out = departure.run(studies, comparisons, written, corners, Path(arguments.lib), out / "departure",
                                        driven_bench.CACHE, arguments.jobs or spice.default_workers())
     for path in departure.heat_maps(departed, out / "plots"):
         print(f"wrote {path}")
@@ -128,7 +134,11 @@ def _run(arguments):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         print(f"wrote {path}")
-    return 0
+
+    problems = charact.pending_problems(found, rows)
+    for problem in problems:
+        print(f"agate-ladder: error: {problem}", file=sys.stderr)
+    return 2 if problems else 0
 
 
 def _bench(arguments):

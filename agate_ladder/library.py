@@ -7,7 +7,7 @@ from pathlib import Path
 from . import spice
 from .charact import kitcells
 from .charact.liberty import write_liberty
-from .charact.tables import characterise
+from .charact.tables import characterise, kept
 
 ROLES = ("drivers", "receivers", "logic", "kit")
 
@@ -30,21 +30,21 @@ def role_axes(spine_load_pf, far_end_slew_ns):
             "kit": Axes(kitcells.MAX_LOAD_PF, kitcells.MAX_SLEW_NS)}
 
 
-def characterise_roles(roles, corners, axes, folder, workers=None):
+def characterise_roles(roles, corners, axes, folder, workers=None, cache=spice.CHARACT_CACHE):
     """Every (cell, corner) as one job in one pool; results by corner, cells in role order."""
     cells = [(cell, role) for role in ROLES for cell in roles.get(role, [])]
     with ThreadPoolExecutor(max_workers=workers or spice.default_workers()) as pool:
         jobs = {(cell, name): pool.submit(characterise, cell, name, corner, axes[role].load_pf, axes[role].slew_ns,
-                                          Path(folder) / cell / name)
+                                          Path(folder) / cell / name, cache=cache)
                 for name, corner in corners.items() for cell, role in cells}
         found = {key: job.result() for key, job in jobs.items()}
     return {name: [found[(cell, name)] for cell, _ in cells] for name in corners}
 
 
 def write_libraries(found, corners, commit, folder):
-    """The drivers' library and the kit check's library of each corner."""
+    """The drivers' library and the kit check's library of each corner, of the results that meet the bound."""
     written = []
-    for name, results in found.items():
+    for name, results in kept(found).items():
         ours = [result for result in results if not kitcells.is_kit_cell(result.cell)]
         kit = [result for result in results if kitcells.is_kit_cell(result.cell)]
         written += [write_liberty(part, name, corners[name], commit, folder) for part in (ours, kit) if part]

@@ -8,6 +8,7 @@ from pathlib import Path
 ACCURACY_CHECKS = ("arcs", "reference")
 ACCURACY_PREFIXES = ("far_end", "timed_path")
 OWN_PREFIX = "unbuilt:"
+PENDING_FILE = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 UNBUILT_KINDS = ("config", "row", "fault", "cell")
 
 

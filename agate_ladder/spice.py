@@ -16,6 +16,7 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 CACHE = Path(__file__).resolve().parent.parent / "build" / "cache"
 AC_CACHE = CACHE / "ac"
 DRIVEN_CACHE = CACHE / "driven"
+CHARACT_CACHE = CACHE / "charact"
 
 # ngspice prints these for a deck it could not run as written
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation\(s\) aborted|Timestep too small|"

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -10,6 +11,7 @@ import pytest
 from agate_ladder import cells, spice
 from agate_ladder.charact import __main__ as charact_main
 from agate_ladder.charact import bench, grid, kitcells, logic, tables
+from agate_ladder.charact import cache as charact_cache
 from agate_ladder.charact.bench import Job, Point, collect, measure_point, simulate, window
 from agate_ladder.charact.kitcells import KitCellError, kit_sample
 from agate_ladder.charact.liberty import file_name, write_liberty
@@ -387,9 +389,12 @@ def test_stand_in_characterisation_refines_and_reports(tmp_path):
     assert set(nand.tables) == {"A", "B"} and len(nand.leakage) == 4
 
 
-def test_bad_rounds_and_workers_are_refused(tmp_path):
-    with pytest.raises(CharacterisationError, match="3 rounds, expected 0 to 2"):
-        characterise("agate_inv_1", "tt", STAND_IN_CORNER, 0.1, 1.0, tmp_path, rounds=3, models=STAND_INS)
+def test_bad_rounds_points_and_workers_are_refused(tmp_path):
+    for rounds in (-1, 1.5, True):
+        with pytest.raises(CharacterisationError, match="rounds, expected none or a count"):
+            characterise("agate_inv_1", "tt", STAND_IN_CORNER, 0.1, 1.0, tmp_path, rounds=rounds, models=STAND_INS)
+    with pytest.raises(CharacterisationError, match="49 starting points on an axis of at most 48"):
+        characterise("agate_inv_1", "tt", STAND_IN_CORNER, 0.1, 1.0, tmp_path, points=49, models=STAND_INS)
     for workers in (0, -1, 1.5):
         with pytest.raises(CharacterisationError, match="workers"):
             characterise_all(["agate_inv_1"], {"tt": STAND_IN_CORNER}, 0.1, 1.0, tmp_path, workers=workers)
@@ -408,6 +413,145 @@ def test_workers_default_to_one_a_core_the_process_may_use(tmp_path, monkeypatch
     with pytest.raises(RuntimeError, match="pool size taken"):
         characterise_all(["agate_inv_1"], {"tt": STAND_IN_CORNER}, 0.1, 1.0, tmp_path)
     assert sizes == [11]
+
+
+# rounds until the bound or the axis limit, on made-up simulations
+
+class Simulated:
+    """Stands in for bench.simulate: every table of every point from a function of slew and load."""
+
+    def __init__(self, function):
+        self.function = function
+        self.points = []
+
+    def __call__(self, job, points, folder, title):
+        self.points += points
+        measured = {}
+        for point in points:
+            value = self.function(point.slew, point.load)
+            measured[point] = bench.Measurement(value, value, value, value, 0.001, 0.001, 0.002, 0.002)
+        return measured, {state.levels: 1e-12 for state in leakage_states(job.cell)}, ()
+
+
+def run_made_up(monkeypatch, tmp_path, function, **options):
+    made_up = Simulated(function)
+    monkeypatch.setattr(tables, "simulate", made_up)
+    options = {"points": 3, "models": STAND_INS} | options
+    return characterise("agate_inv_1", "tt", STAND_IN_CORNER, 0.1, 1.0, tmp_path / "runs", **options), made_up
+
+
+def steep(slew, load):
+    # a bend of 0.2 ns over about 0.05 ns of slew, which six rounds resolve to 2 ps
+    return 0.3 + 0.1 * np.tanh((slew - 0.5) / 0.02)
+
+
+def step(slew, load):
+    # a jump of 0.1 ns at 0.3 ns: the interval that holds it never meets the bound
+    return 0.2 + 0.1 * (slew > 0.3) + load
+
+
+def test_rounds_go_on_past_two_until_every_midpoint_meets_the_bound(monkeypatch, tmp_path):
+    result, _ = run_made_up(monkeypatch, tmp_path, steep)
+    assert result.within and result.rounds > 2 and result.limited == ""
+    assert not result.past and result.worst.excess <= 1
+    assert len(result.loads) == 3 and len(result.slews) <= tables.MAX_AXIS_POINTS
+
+    # one round fewer leaves a midpoint past the bound
+    capped, _ = run_made_up(monkeypatch, tmp_path / "capped", steep, rounds=result.rounds - 1)
+    assert not capped.within and capped.limited == f"stopped after {result.rounds - 1} round(s)"
+
+
+@pytest.mark.parametrize("limit", [5, 6])
+def test_refinement_stops_when_the_next_round_would_pass_the_axis_limit(monkeypatch, tmp_path, limit):
+    # each round splits the one slew interval that holds the jump
+    result, made_up = run_made_up(monkeypatch, tmp_path, step, max_points=limit)
+    assert (len(result.slews), len(result.loads)) == (limit, 3) and result.rounds == limit - 3
+    assert result.limited == f"the next round needs {limit + 1} x 3 points, past {limit} on an axis"
+    assert not result.within and result.past and result.worst.excess > 1
+    assert max(point.slew for point in made_up.points) == 1.0
+    assert f"refinement stopped short of the bound: the next round needs {limit + 1} x 3" in result.summary()
+    assert result.miss().startswith(f"agate_inv_1 at tt is left out of the libraries: 20 midpoint table entries past "
+                                    f"the bound on a {limit} x 3 grid after {limit - 3} round(s), the next round needs")
+    assert result.pending_key == "charact:agate_inv_1:tt"
+
+
+def test_the_axis_limit_is_48_points_and_a_split_past_six_digits_stops_too(monkeypatch, tmp_path):
+    assert tables.MAX_AXIS_POINTS == 48
+    result, _ = run_made_up(monkeypatch, tmp_path, step)
+    assert (len(result.slews), len(result.loads)) == (21, 3) and result.rounds == 18
+    assert result.limited == "the next round would split the interval 0.299998 to 0.299999, too narrow at 6 digits"
+    assert not result.within
+
+
+# the cache of finished results
+
+def test_a_finished_result_is_read_back_from_the_cache(monkeypatch, tmp_path):
+    first, made_up = run_made_up(monkeypatch, tmp_path, steep, cache=tmp_path / "cache")
+    assert not first.cached and made_up.points
+    entries = list((tmp_path / "cache").iterdir())
+    assert len(entries) == 1 and entries[0].suffix == ".json"
+
+    again, rerun = run_made_up(monkeypatch, tmp_path / "again", steep, cache=tmp_path / "cache")
+    assert again.cached and rerun.points == []
+    assert "(read back from the cache)" in again.summary()
+    for name in ("slews", "loads", "capacitance", "leakage", "worst", "past", "rounds", "limited", "run_seconds"):
+        assert getattr(again, name) == getattr(first, name), name
+    for name, values in first.tables["A"].items():
+        assert np.array_equal(again.tables["A"][name], values), name
+    assert again.arcs == first.arcs and again.corner == first.corner
+
+
+@pytest.mark.parametrize("change", [
+    {"points": 4},
+    {"rounds": 3},
+    {"max_points": 40},
+    {"models": STAND_INS[:2] + (STAND_INS[2].replace("vto=0.45", "vto=0.46"),) + STAND_INS[3:]},
+])
+def test_a_changed_input_misses_the_cache(monkeypatch, tmp_path, change):
+    run_made_up(monkeypatch, tmp_path, steep, cache=tmp_path / "cache")
+    result, rerun = run_made_up(monkeypatch, tmp_path / "again", steep, cache=tmp_path / "cache", **change)
+    assert not result.cached and rerun.points
+    assert len(list((tmp_path / "cache").iterdir())) == 2
+
+
+def test_a_changed_axis_end_or_corner_misses_the_cache(monkeypatch, tmp_path):
+    made_up = Simulated(steep)
+    monkeypatch.setattr(tables, "simulate", made_up)
+    for load, corner in ((0.1, STAND_IN_CORNER), (0.2, STAND_IN_CORNER), (0.1, Corner("nominal", 25.0, "tt", 1.7))):
+        result = characterise("agate_inv_1", "tt", corner, load, 1.0, tmp_path / "runs", points=3, models=STAND_INS,
+                              cache=tmp_path / "cache")
+        assert not result.cached
+    assert len(list((tmp_path / "cache").iterdir())) == 3
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text[:len(text) // 2], "Unterminated string|Expecting"),
+    (lambda text: "", "Expecting value"),
+    (lambda text: text.replace('"rounds": ', '"rounds": 1', 1), "digest does not match"),
+    (lambda text: text.replace('"format": 1', '"format": 2'), "format or key"),
+])
+def test_a_garbled_cache_entry_fails_and_is_never_read_as_a_result(monkeypatch, tmp_path, garble, message):
+    run_made_up(monkeypatch, tmp_path, steep, cache=tmp_path / "cache")
+    entry = next((tmp_path / "cache").iterdir())
+    entry.write_text(garble(entry.read_text()))
+    with pytest.raises(CharacterisationError, match=rf"{entry.name}: cached result of agate_inv_1 at corner tt "
+                                                    rf"does not read \(.*{message}.*delete it"):
+        run_made_up(monkeypatch, tmp_path / "again", steep, cache=tmp_path / "cache")
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda table: table.pop(),
+    lambda table: table[0].__setitem__(0, float("nan")),
+])
+def test_a_cache_entry_with_a_good_digest_but_a_bad_table_fails(monkeypatch, tmp_path, spoil):
+    run_made_up(monkeypatch, tmp_path, steep, cache=tmp_path / "cache")
+    entry = next((tmp_path / "cache").iterdir())
+    stored = json.loads(entry.read_text())
+    spoil(stored["result"]["tables"]["A"]["cell_fall"])
+    stored["digest"] = charact_cache._digest(stored["result"])
+    entry.write_text(json.dumps(stored))
+    with pytest.raises(CharacterisationError, match=r"does not read \(cell_fall of pin A is not a finite table of"):
+        run_made_up(monkeypatch, tmp_path / "again", steep, cache=tmp_path / "cache")
 
 
 # agate_inv_1 at tt with the kit's models, against a hand calculation and a second deck
@@ -569,8 +713,22 @@ def test_kit_grid_reaches_the_given_ends_and_reports_its_worst_midpoint(inv_tt):
     assert inv_tt.worst.excess > 0 and np.isfinite(inv_tt.worst.excess)
 
 
-def test_kit_result_liberty_reads_in_opensta_without_warnings(inv_tt, corner_tt, tmp_path):
-    path = write_liberty([inv_tt], "tt", corner_tt, "0123abcd4567", tmp_path)
+def test_the_writer_refuses_the_coarse_grid(inv_tt, corner_tt, tmp_path):
+    assert not inv_tt.within and inv_tt.limited == "stopped after 0 round(s)"
+    with pytest.raises(CharacterisationError, match=r"agate_inv_1 at tt is not written: \d+ midpoint table entries"):
+        write_liberty([inv_tt], "tt", corner_tt, "0123abcd4567", tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.fixture(scope="module")
+def inv_fast_tt(tmp_path_factory, corner_tt):
+    # axes narrow enough that a round or two meets the bound
+    return characterise("agate_inv_1", "tt", corner_tt, 0.004, 0.04, tmp_path_factory.mktemp("inv_fast_tt"), points=3)
+
+
+def test_kit_result_liberty_reads_in_opensta_without_warnings(inv_fast_tt, corner_tt, tmp_path):
+    assert inv_fast_tt.within and inv_fast_tt.limited == ""
+    path = write_liberty([inv_fast_tt], "tt", corner_tt, "0123abcd4567", tmp_path)
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells agate_drivers__tt_025C_1v80/*]]\"\n")
     assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
@@ -732,11 +890,12 @@ def test_a_missing_or_garbled_kit_lef_fails(tmp_path, monkeypatch, lef_text, mes
 
 def test_stand_in_characterisation_of_kit_cells(kit_root, tmp_path):
     found = characterise_all([KIT_INV, KIT_BUF], {"tt": STAND_IN_CORNER}, 0.1, 1.0, tmp_path / "runs",
-                             workers=2, points=3, rounds=0, models=STAND_INS)
+                             workers=2, points=3, models=STAND_INS)
     inv, buf = found["tt"]
     assert (inv.function, inv.output, buf.function, buf.output) == ("!A", "Y", "A", "X")
+    assert inv.within and buf.within
     for result in (inv, buf):
-        assert result.slews == (0.01, 0.1, 1.0) and result.loads[-1] == 0.1
+        assert result.slews[::len(result.slews) - 1] == (0.01, 1.0) and result.loads[-1] == 0.1
         for values in result.tables["A"].values():
             assert np.all(np.isfinite(values))
     assert inv.tables["A"]["cell_fall"][0, 0] > 0 and buf.tables["A"]["cell_rise"][0, 0] > 0
@@ -790,8 +949,9 @@ def test_bad_cell_sets_fail_before_any_run(argv, error, message):
 
 def test_command_line_reports_a_missing_kit_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "pending").write_text("")
     code = charact_main.main([KIT_INV, "--corner", "tt", "--out", str(tmp_path / "lib"), "--commit", "abc123",
-                              "--points", "2", "--rounds", "0", "--workers", "1"])
+                              "--points", "2", "--workers", "1", "--pending", str(tmp_path / "pending")])
     assert code == 1
     assert "not found" in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()

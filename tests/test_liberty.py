@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -5,6 +6,9 @@ import subprocess
 import numpy as np
 import pytest
 
+from agate_ladder import charact
+from agate_ladder import library as libraries
+from agate_ladder.charact import __main__ as charact_main
 from agate_ladder.charact import grid
 from agate_ladder.charact.liberty import condition_name, file_name, library_name, liberty_text, write_liberty
 from agate_ladder.charact.logic import CharacterisationError, arcs
@@ -189,6 +193,106 @@ def test_mixed_corners_repeats_and_bad_commits_are_refused():
             liberty_text([tt], "tt", corners["tt"], commit)
     with pytest.raises(CharacterisationError, match="no cell"):
         liberty_text([], "tt", corners["tt"], COMMIT)
+
+
+# results past the midpoint bound
+
+def with_worst(result, excess, past=None):
+    """The result with a worst midpoint of the given excess: 2 ps is the allowance of a 20 ps value."""
+    worst = grid.MidpointError(result.arcs[0].pin, "cell_fall", 0.1, 0.01, 0.02, 0.02 + 0.002 * excess)
+    return dataclasses.replace(result, worst=worst, past=(worst,) if past is None and excess > 1 else past or ())
+
+
+def test_summary_gives_both_ends_of_each_axis():
+    lines = made_up_result("agate_inv_1").summary().splitlines()
+    assert lines[1] == "  input_net_transition 0.01 to 1 ns: 0.01, 0.04, 0.2, 1"
+    assert lines[2] == "  total_output_net_capacitance 0.0005 to 0.2 pF: 0.0005, 0.004, 0.03, 0.2"
+    assert lines[0].startswith("agate_inv_1 at tt: 4 x 4 grid after 0 round(s) that added points, 2 ngspice runs")
+
+
+@pytest.mark.parametrize("excess, within", [(0.9999, True), (1.0, True), (1.0001, False), (1.5, False), (2.0, False)])
+def test_a_worst_midpoint_just_past_the_bound_is_not_within(excess, within):
+    result = with_worst(made_up_result("agate_inv_1"), excess, past=())
+    assert result.worst.excess == pytest.approx(excess, rel=1e-9)
+    assert result.within is within
+
+
+def test_a_result_with_a_midpoint_listed_past_the_bound_is_not_within():
+    result = with_worst(made_up_result("agate_inv_1"), 0.5, past=(grid.MidpointError("A", "cell_rise", 0.1, 0.01,
+                                                                                     0.02, 0.0221),))
+    assert not result.within
+
+
+@pytest.mark.parametrize("excess", [1.0001, 1.5])
+def test_the_library_writer_refuses_a_result_past_the_bound(tmp_path, excess):
+    corner = read_corners()["tt"]
+    results = [made_up_result("agate_inv_1"), with_worst(made_up_result("agate_buf_2"), excess)]
+    with pytest.raises(CharacterisationError, match=r"agate_buf_2 at tt is not written: 1 midpoint table entries past "
+                                                    r"the bound, worst cell_fall from A at 0\.1 ns"):
+        write_liberty(results, "tt", corner, COMMIT, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_libraries_leave_out_a_result_past_the_bound_and_keep_the_rest(tmp_path):
+    corners = read_corners()
+    missed = with_worst(made_up_result("agate_buf_2"), 1.5)
+    found = {"tt": [made_up_result("agate_inv_1"), missed, made_up_result("sky130_fd_sc_hd__inv_1")],
+             "ss": [with_worst(made_up_result("sky130_fd_sc_hd__buf_8", "ss"), 3.0)]}
+    paths = libraries.write_libraries(found, corners, COMMIT, tmp_path)
+    assert [path.name for path in paths] == ["agate_drivers__tt_025C_1v80.lib", "agate_kitcheck__tt_025C_1v80.lib"]
+    assert "cell (agate_inv_1)" in paths[0].read_text() and "agate_buf_2" not in paths[0].read_text()
+    assert charact.left_out(found) == [missed, found["ss"][0]]
+    assert charact.kept(found) == {"tt": [found["tt"][0], found["tt"][2]], "ss": []}
+
+
+def test_pending_rows_must_match_the_results_left_out():
+    kept, missed = made_up_result("agate_inv_1"), with_worst(made_up_result("agate_buf_2", "ss"), 1.5)
+    found = {"tt": [kept], "ss": [missed]}
+    assert missed.pending_key == "charact:agate_buf_2:ss"
+    assert charact.pending_problems(found, {"charact:agate_buf_2:ss": "reason"}) == []
+    assert charact.pending_problems(found, {"charact:agate_buf_2:tt": "reason"}) == [
+        "agate_buf_2 at ss is left out of the libraries, and charact:agate_buf_2:ss is not on the pending list"]
+    assert charact.pending_problems(found, {"charact:agate_buf_2:ss": "reason", "charact:agate_inv_1:tt": "reason"}) == [
+        "charact:agate_inv_1:tt stands on the pending list, but agate_inv_1 at tt meets the bound; the row must go"]
+
+
+def test_results_table_says_which_results_went_into_a_library():
+    from agate_ladder.report import results
+    found = {"tt": [made_up_result("agate_inv_1"), with_worst(made_up_result("agate_buf_2"), 1.5)]}
+    rows = [line for line in results._characterisation_section([], found) if line.startswith("| tt |")]
+    assert rows[0].startswith("| tt | agate_inv_1 | 4 × 4 | 0 | cell_rise from A") and rows[0].endswith("| 0 | written |")
+    assert rows[1].startswith("| tt | agate_buf_2 | 4 × 4 | 0 | cell_fall from A") and rows[1].endswith("| 1 | left out |")
+
+
+PENDING_ROW = "charact:agate_buf_2:tt  Left out: a midpoint is past the bound at the fastest slews.\n"
+
+
+@pytest.mark.parametrize("pending_text, code", [("", 2), (PENDING_ROW, 0)])
+def test_the_characteriser_writes_what_meets_the_bound_and_tells_by_its_exit_status(
+        tmp_path, monkeypatch, capsys, pending_text, code):
+    corner = read_corners()["tt"]
+    found = {"tt": [made_up_result("agate_inv_1"), with_worst(made_up_result("agate_buf_2"), 1.5)]}
+    monkeypatch.setattr(charact_main, "characterise_all", lambda *arguments, **options: found)
+    (tmp_path / "pending").write_text("# open rows\n" + pending_text)
+    status = charact_main.main(["agate_inv_1", "agate_buf_2", "--corner", "tt", "--out", str(tmp_path / "lib"),
+                                "--max-load", "0.2", "--max-slew", "1", "--commit", COMMIT,
+                                "--pending", str(tmp_path / "pending")])
+    out, err = capsys.readouterr()
+    assert status == code
+    text = (tmp_path / "lib" / file_name(corner)).read_text()
+    assert "cell (agate_inv_1)" in text and "agate_buf_2" not in text
+    assert ("left out: agate_buf_2 at tt is left out of the libraries: 1 midpoint table entries past the bound on a "
+            "4 x 4 grid after 0 round(s)") in out
+    assert "pending row charact:agate_buf_2:tt" in out
+    assert ("charact:agate_buf_2:tt is not on the pending list" in err) is (code == 2)
+
+
+def test_the_characteriser_fails_on_a_garbled_pending_list(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(charact_main, "characterise_all", lambda *arguments, **options: pytest.fail("ran"))
+    (tmp_path / "pending").write_text("charact:agate_buf_2:tt\n")
+    status = charact_main.main(["agate_inv_1", "--corner", "tt", "--out", str(tmp_path / "lib"), "--max-load", "0.2",
+                                "--max-slew", "1", "--commit", COMMIT, "--pending", str(tmp_path / "pending")])
+    assert status == 1 and "needs KEY:CHECK and a reason" in capsys.readouterr().err
 
 
 # readers

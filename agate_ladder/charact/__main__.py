@@ -5,12 +5,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .. import pending, spice
 from ..flow import FlowError, read_corners
 from ..kit import KitError
 from ..spice import SpiceError
 from . import kitcells
 from .liberty import family, write_liberty
-from .tables import GRID_POINTS, ROUNDS, characterise_all
+from .tables import GRID_POINTS, MAX_AXIS_POINTS, characterise_all, kept, left_out, pending_problems
 from .logic import CharacterisationError, cell_logic
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -34,10 +35,13 @@ def parser():
     found.add_argument("--max-slew", type=float,
                        help=f"end of the transition axis, ns (kit cells: {kitcells.MAX_SLEW_NS:g} unless given)")
     found.add_argument("--points", type=int, default=GRID_POINTS, help="points of each starting axis")
-    found.add_argument("--rounds", type=int, default=ROUNDS, help="most midpoint rounds that add points")
     found.add_argument("--workers", type=int, help="(cell, corner) jobs at once, one ngspice each (default: one a core)")
     found.add_argument("--work", type=Path, help="folder for decks and logs (default: OUT/work)")
     found.add_argument("--commit", help="revision named in the file header (default: git HEAD)")
+    found.add_argument("--cache", type=Path, default=spice.CHARACT_CACHE,
+                       help="folder of finished (cell, corner) results, read back when nothing they depend on changed")
+    found.add_argument("--pending", type=Path, default=pending.PENDING_FILE,
+                       help="pending list whose charact:CELL:CORNER rows name the results left out")
     return found
 
 
@@ -67,11 +71,16 @@ def axis_ends(options, names):
 
 
 def main(argv=None):
+    """Exit status 0 when every result left out stands on the pending list, 2 when the list and the
+    results disagree, and 1 on an error; the main job follows the same rule."""
     options = parser().parse_args(argv)
     try:
         names = chosen_cells(options)
         max_load, max_slew = axis_ends(options, names)
+        if not 2 <= options.points <= MAX_AXIS_POINTS:
+            raise CharacterisationError(f"--points {options.points}: expected 2 to {MAX_AXIS_POINTS}")
         commit = options.commit or current_commit()
+        rows = pending.read(options.pending)
         known = read_corners()
         unknown = [name for name in options.corner if name not in known]
         if unknown:
@@ -79,19 +88,22 @@ def main(argv=None):
         corners = {name: known[name] for name in dict.fromkeys(options.corner)}
         found = characterise_all(names, corners, max_load, max_slew,
                                  options.work or options.out / "work", workers=options.workers,
-                                 points=options.points, rounds=options.rounds)
-        for name, results in found.items():
+                                 points=options.points, cache=options.cache)
+        for results in found.values():
             for result in results:
                 print(result.summary())
-            print(f"wrote {write_liberty(results, name, corners[name], commit, options.out)}")
-    except (CharacterisationError, FlowError, KitError, SpiceError) as error:
+        for name, results in kept(found).items():
+            if results:
+                print(f"wrote {write_liberty(results, name, corners[name], commit, options.out)}")
+    except (CharacterisationError, FlowError, KitError, SpiceError, pending.PendingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    bound = [result for results in found.values() for result in results if not result.within]
-    for result in bound:
-        print(f"{result.cell} at {result.corner_name} is still past the midpoint bound after "
-              f"{result.rounds} rounds: {result.worst.describe()}", file=sys.stderr)
-    return 2 if bound else 0
+    for result in left_out(found):
+        print(f"left out: {result.miss()}; pending row {result.pending_key}")
+    problems = pending_problems(found, rows)
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    return 2 if problems else 0
 
 
 if __name__ == "__main__":

@@ -41,6 +41,14 @@ def midpoint(low, high):
     return value
 
 
+def too_narrow(axis):
+    """The first interval of an axis whose middle cannot be written apart from its ends, or None."""
+    for low, high in zip(axis, axis[1:]):
+        if not low < axis_value((low + high) / 2) < high:
+            return low, high
+    return None
+
+
 def interval(axis, value):
     """Index of the axis interval used for a value; beyond either end, the end interval (OpenSTA's rule)."""
     if len(axis) < 2:

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from .grid import POWER_TABLES, TIMING_TABLES
+from .grid import ABSOLUTE_BOUND_NS, POWER_TABLES, RELATIVE_BOUND, TIMING_TABLES
 from . import kitcells
 from .logic import SITE_HEIGHT_UM, SITE_WIDTH_UM, CharacterisationError, area_um2
 
@@ -83,7 +83,9 @@ def header(library, corner_name, corner, commit):
         "   Pin capacitance is the input charge over the swing at the smallest grid point, and capacitance",
         "   is the larger of rise and fall. rise_power and fall_power are the energy from VPWR and VPB over",
         "   the edge, less leakage, and less the load's C V^2 on the edge where the supply charges it.",
-        "   cell_leakage_power is the mean over the input states. */",
+        "   cell_leakage_power is the mean over the input states. Bilinear interpolation of every delay and",
+        "   transition table meets the simulated midpoint of every grid interval and cell within the larger",
+        f"   of {RELATIVE_BOUND * 100:g} % and {ABSOLUTE_BOUND_NS * 1e3:g} ps. */",
     ]
 
 
@@ -187,6 +189,10 @@ def liberty_text(results, corner_name, corner, commit):
     for result in results:
         if result.corner != corner or result.corner_name != corner_name:
             raise CharacterisationError(f"{result.cell} was characterised at {result.corner_name}, not {corner_name}")
+    for result in results:
+        if not result.within:
+            raise CharacterisationError(f"{result.cell} at {result.corner_name} is not written: {len(result.past)} "
+                                        f"midpoint table entries past the bound, worst {result.worst.describe()}")
     names = [result.cell for result in results]
     if len(set(names)) != len(names):
         raise CharacterisationError(f"cells repeat: {', '.join(names)}")

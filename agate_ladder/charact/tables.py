@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells, spice
+from . import cache as stored
 from . import grid
 from .bench import Job, Point, simulate
 from .logic import CharacterisationError, arcs, function, leakage_states, output_pin
@@ -13,7 +14,13 @@ from .logic import CharacterisationError, arcs, function, leakage_states, output
 FIRST_SLEW_NS = 0.01
 FIRST_LOAD_PF = 0.0005
 GRID_POINTS = 7
-ROUNDS = 2
+
+# Refinement goes on until every midpoint meets the bound, or until the next round would give an axis
+# more than this many points; a result that still misses is not written into any library.
+MAX_AXIS_POINTS = 48
+
+# own key of the pending list for a (cell, corner) left out: charact:CELL:CORNER
+PENDING_NAME = "charact"
 
 
 @dataclass
@@ -34,6 +41,8 @@ class CellResult:
     run_seconds: tuple          # of each run, with its measurements and any second process
     seconds: float
     retried: tuple = ()         # (run, point) of each point that a failed run missed, run again at a finer step
+    limited: str = ""           # why refinement stopped while a midpoint missed
+    cached: bool = False        # read back from the cache of finished results
 
     @property
     def processes(self):
@@ -45,7 +54,19 @@ class CellResult:
 
     @property
     def within(self):
-        return self.worst.excess <= 1
+        """Whether every midpoint meets the bound, which a library needs."""
+        return not self.past and self.worst.excess <= 1
+
+    @property
+    def pending_key(self):
+        """The row that lists a result left out of the libraries on the pending list."""
+        return f"{PENDING_NAME}:{self.cell}:{self.corner_name}"
+
+    def miss(self):
+        """One line on a result left out of the libraries."""
+        return (f"{self.cell} at {self.corner_name} is left out of the libraries: {len(self.past)} midpoint table "
+                f"entries past the bound on a {len(self.slews)} x {len(self.loads)} grid after {self.rounds} round(s), "
+                f"{self.limited or 'refinement stopped'}; worst midpoint {self.worst.describe()}")
 
     def input_capacitance(self, pin):
         return pin_capacitance(*self.capacitance[pin])
@@ -56,13 +77,15 @@ class CellResult:
 
     def summary(self):
         runs = ", ".join(f"{seconds:.1f}" for seconds in self.run_seconds)
+        source = " (read back from the cache)" if self.cached else ""
         return "\n".join([
             f"{self.cell} at {self.corner_name}: {len(self.slews)} x {len(self.loads)} grid after {self.rounds} "
-            f"round(s) that added points, {self.processes} ngspice runs ({runs} s), {self.seconds:.1f} s in all",
+            f"round(s) that added points, {self.processes} ngspice runs ({runs} s), {self.seconds:.1f} s in all{source}",
             f"  input_net_transition {self.slews[0]:g} to {self.slews[-1]:g} ns: {', '.join(f'{v:g}' for v in self.slews)}",
             f"  total_output_net_capacitance {self.loads[0]:g} to {self.loads[-1]:g} pF: "
             f"{', '.join(f'{v:g}' for v in self.loads)}",
             f"  {self.past_summary()}; worst midpoint: {self.worst.describe()}"]
+            + ([f"  refinement stopped short of the bound: {self.limited}"] if self.limited else [])
             + [f"  run {run} again at a finer step: {point.describe()}" for run, point in self.retried])
 
     def past_summary(self):
@@ -80,11 +103,20 @@ def pin_capacitance(a, b):
     return max(a, b)
 
 
-def characterise(cell, corner_name, corner, max_load_pf, max_slew_ns, folder, points=GRID_POINTS, rounds=ROUNDS,
-                 first_slew_ns=FIRST_SLEW_NS, first_load_pf=FIRST_LOAD_PF, models=None):
-    """Tables of one cell at one corner, whose axes reach the given largest slew and load."""
-    if not 0 <= rounds <= ROUNDS:
-        raise CharacterisationError(f"{cell} at corner {corner_name}: {rounds} rounds, expected 0 to {ROUNDS}")
+def characterise(cell, corner_name, corner, max_load_pf, max_slew_ns, folder, points=GRID_POINTS, rounds=None,
+                 first_slew_ns=FIRST_SLEW_NS, first_load_pf=FIRST_LOAD_PF, models=None, max_points=MAX_AXIS_POINTS,
+                 cache=None):
+    """Tables of one cell at one corner, whose axes reach the given largest slew and load.
+
+    Tests may cap the rounds to save time; the libraries take only results that meet the bound.
+    With a cache folder, a finished result is kept there and read back when everything it depends
+    on is the same.
+    """
+    if rounds is not None and (isinstance(rounds, bool) or not isinstance(rounds, int) or rounds < 0):
+        raise CharacterisationError(f"{cell} at corner {corner_name}: {rounds!r} rounds, expected none or a count of 0 or more")
+    if not points <= max_points:
+        raise CharacterisationError(f"{cell} at corner {corner_name}: {points} starting points on an axis of at most "
+                                    f"{max_points}")
     start = time.monotonic()
     models = tuple(models) if models is not None else tuple(cells.model_lines(corner.process))
     job = Job(cell, corner_name, corner, models)
@@ -92,6 +124,11 @@ def characterise(cell, corner_name, corner, max_load_pf, max_slew_ns, folder, po
     pins = [arc.pin for arc in cell_arcs]
     slews = grid.geometric_axis(first_slew_ns, max_slew_ns, points, f"{cell} at {corner_name}: slew")
     loads = grid.geometric_axis(first_load_pf, max_load_pf, points, f"{cell} at {corner_name}: load")
+    if cache is not None:
+        entry = stored.key(job, cell_arcs, slews, loads, {"rounds": rounds, "max_points": max_points})
+        finished = stored.read(cache, entry, job, cell_arcs, slews, loads, CellResult)
+        if finished is not None:
+            return finished
     folder = Path(folder)
     results = {}
     run_seconds = []
@@ -114,24 +151,41 @@ def characterise(cell, corner_name, corner, max_load_pf, max_slew_ns, folder, po
 
     # midpoint rounds
     added = 0
+    limited = ""
     while True:
         run(grid.check_points(slews, loads), f"midpoints after {added} round(s)")
         errors = grid.midpoint_errors(results, pins, slews, loads)
-        if all(error.excess <= 1 for error in errors) or added == rounds:
+        if all(error.excess <= 1 for error in errors):
             break
-        slews, loads = grid.refine(slews, loads, errors)
+        if added == rounds:
+            limited = f"stopped after {rounds} round(s)"
+            break
+        finer = grid.refine(slews, loads, errors)
+        if max(len(axis) for axis in finer) > max_points:
+            limited = f"the next round needs {len(finer[0])} x {len(finer[1])} points, past {max_points} on an axis"
+            break
+        narrow = grid.too_narrow(finer[0]) or grid.too_narrow(finer[1])
+        if narrow:
+            limited = (f"the next round would split the interval {narrow[0]:g} to {narrow[1]:g}, too narrow at "
+                       f"{grid.SIGNIFICANT_DIGITS} digits")
+            break
+        slews, loads = finer
         added += 1
 
     tables = {pin: {name: grid.table(results, pin, name, slews, loads)
                     for name in grid.TIMING_TABLES + grid.POWER_TABLES} for pin in pins}
     states = leakage_states(cell)
-    return CellResult(
+    result = CellResult(
         cell=cell, corner_name=corner_name, corner=corner, function=function(cell), arcs=cell_arcs,
         slews=slews, loads=loads, tables=tables,
         capacitance={pin: (first[pin].rise_capacitance, first[pin].fall_capacitance) for pin in pins},
         leakage=tuple((state.when, leakage[state.levels] * 1e9) for state in states),
         worst=grid.worst(errors), past=tuple(error for error in errors if error.excess > 1), rounds=added,
+        limited=limited,
         run_seconds=tuple(run_seconds), seconds=time.monotonic() - start, retried=tuple(retried))
+    if cache is not None:
+        stored.write(cache, entry, result)
+    return result
 
 
 def characterise_all(cell_names, corners, max_load_pf, max_slew_ns, folder, workers=None, **options):
@@ -153,3 +207,28 @@ def characterise_all(cell_names, corners, max_load_pf, max_slew_ns, folder, work
                 future.cancel()
             raise
     return {name: [found[(cell, name)] for cell in cell_names] for name in corners}
+
+
+def kept(found):
+    """The results of each corner that meet the bound, the only ones a library takes."""
+    return {name: [result for result in results if result.within] for name, results in found.items()}
+
+
+def left_out(found):
+    return [result for results in found.values() for result in results if not result.within]
+
+
+def pending_problems(found, rows):
+    """What the pending list's rows get wrong about these results: a result left out without its row,
+    or a row on a result that meets the bound."""
+    problems = []
+    for results in found.values():
+        for result in results:
+            listed = result.pending_key in rows
+            if not result.within and not listed:
+                problems.append(f"{result.cell} at {result.corner_name} is left out of the libraries, and "
+                                f"{result.pending_key} is not on the pending list")
+            elif result.within and listed:
+                problems.append(f"{result.pending_key} stands on the pending list, but {result.cell} at "
+                                f"{result.corner_name} meets the bound; the row must go")
+    return problems

@@ -267,7 +267,8 @@ def run(studies, comparisons, characterised, corners, liberty_folder, folder, ca
         missing = [cell for cell in (target.driver, RECEIVER) if cell not in have]
         if missing:
             left_out.append(f"{target.part.line} at {target.part.length_um:g} µm behind {target.driver} at {target.corner}: "
-                            f"{' and '.join(missing)} not characterised by this run, so its Liberty has no table")
+                            f"{' and '.join(missing)} not in this run's library (not characterised, or its tables miss "
+                            "the midpoint bound), so there is no table")
             continue
         by_corner[target.corner].append(target)
 

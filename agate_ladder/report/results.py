@@ -110,16 +110,19 @@ def _characterisation_section(ends, characterised):
     lines += [
         "",
         "Each (cell, corner) starts from a 7 × 7 geometric grid. The midpoints between grid points are simulated and",
-        "compared with bilinear interpolation, and a midpoint past 5 % and 2 ps is added to its axis, for at most",
-        "two rounds. The last column gives the worst midpoint left and the number of midpoints still past the bound.",
+        "compared with bilinear interpolation, and a midpoint past 5 % and 2 ps is added to its axis, round after",
+        "round, until every midpoint meets the bound or the next round would give an axis more than 48 points.",
+        "A (cell, corner) that still misses goes into no library and stands on the pending list as",
+        "charact:CELL:CORNER. The table gives the worst midpoint left and the number of midpoint table entries",
+        "still past the bound.",
         "",
-        "| Corner | Cell | Grid | Worst midpoint | Past the bound |",
-        "|---|---|---|---|---|",
+        "| Corner | Cell | Grid | Rounds | Worst midpoint | Past the bound | Library |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner, results in characterised.items():
         for result in results:
-            lines.append(f"| {corner} | {result.cell} | {len(result.slews)} × {len(result.loads)} | "
-                         f"{result.worst.describe()} | {len(result.past)} |")
+            lines.append(f"| {corner} | {result.cell} | {len(result.slews)} × {len(result.loads)} | {result.rounds} | "
+                         f"{result.worst.describe()} | {len(result.past)} | {'written' if result.within else 'left out'} |")
     return lines
 
 
