@@ -10,7 +10,7 @@ For whole lines, both branches of a segment are reduced exactly to Foster forms 
 
 The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N is chosen by the cascade rule N = max(2, ⌈ℓ / ℓ_cell⌉), where ℓ_cell is the longest cell whose far-end delay and slew lie within 1 % of twice as many cells at every studied length, at tt, with our agate_buf_8 driving and agate_inv_4 loading at transistor level. The fine line's M starts at 8 N and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
 
-The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew), one ngspice process a (cell, corner) running its whole grid. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than the larger of 5 % and 2 ps, round after round, until every midpoint meets that bound or the next round would give an axis more than 48 points. A (cell, corner) that still misses goes into no library. The run names it with its worst midpoint and its row on the pending list (`charact:CELL:CORNER`), and the main job and `python -m agate_ladder.charact` both exit with status 2 when such a result has no row, or when a row stands on a result that meets the bound. The rest of the main job goes on without it, so the departure report leaves out the points that need it and names them. Each finished (cell, corner) is kept in `build/cache/charact` under a hash of the deck of its starting grid (netlist, device models, corner, time step, tolerance and ngspice's version), its axes and limits, and the characteriser's source, so a cut run reads its finished cells back. An entry that does not read fails the job and has to be deleted. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
+The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew), one ngspice process a (cell, corner) running its whole grid. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than the larger of 5 % and 2 ps, round after round, until every midpoint meets that bound, or until the next round would give an axis more than 48 points or split an interval finer than the six digits that the Liberty file writes. The receiver takes the most rounds: the fall delay of agate_inv_4 crosses zero at input slews of 8 to 23 ns and bends with the load there, so it ends on 24 to 28 points an axis after four or five rounds. A (cell, corner) that still misses goes into no library. The run names it with its worst midpoint and its row on the pending list (`charact:CELL:CORNER`), and the main job and `python -m agate_ladder.charact` both exit with status 2 when such a result has no row, or when a row stands on a result that meets the bound. The rest of the main job goes on without it, so the departure report leaves out the points that need it and names them. Each finished (cell, corner) is kept in `build/cache/charact` under a hash of the deck of its starting grid (netlist, device models, corner, time step, tolerance and ngspice's version), its axes and limits, and the characteriser's source, so a cut run reads its finished cells back. An entry that does not read fails the job and has to be deleted. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
 
 Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. The one-segment AC decks and the ladder bench's two-port runs are kept the same way in `build/cache/ac`, so signoff's benches read the main job's runs back. CI starts from an empty `build/`. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line.
 
