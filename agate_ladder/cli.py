@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import driven_bench, flow, ladder_bench, pending, solver_bench, spice
 from . import study as study_module
-from . import library
+from . import charact, library
 from .charact import kitcells
 from .charact.logic import CharacterisationError
 from .timing import axes, farend
@@ -63,6 +63,7 @@ def _run(arguments):
     driven_lengths = flow.read_driven(arguments.sample)
     roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
     _check_outputs(arguments)
+    rows = pending.read(pending.PENDING_FILE)
     clock = _StageClock()
     studies, differences = flow.run(lines, corners, out / "runs", arguments.jobs)
     clock.done("line parameters")
@@ -108,15 +109,20 @@ def _run(arguments):
     for cell_results in found.values():
         for result in cell_results:
             print(result.summary())
+
+    # a (cell, corner) whose tables miss the bound goes into no library, and what follows goes on without it
+    for result in charact.left_out(found):
+        print(f"left out: {result.miss()}; pending row {result.pending_key}")
+    written = charact.kept(found)
     for path in library.write_libraries(found, corners, commit.replace(" with uncommitted changes", "+changes"),
                                         Path(arguments.lib)):
         print(f"wrote {path}")
-    ours = [result for result in found[flow.STUDY_CORNER] if not kitcells.is_kit_cell(result.cell)]
+    ours = [result for result in written[flow.STUDY_CORNER] if not kitcells.is_kit_cell(result.cell)]
     for path in verilog.write_models(ours, Path(arguments.lib) / "verilog"):
         print(f"wrote {path}")
 
     # where Elmore and the RC-only result depart from the lumped model
-    departed, left_out = departure.run(studies, comparisons, found, corners, Path(arguments.lib), out / "departure",
+    departed, left_out = departure.run(studies, comparisons, written, corners, Path(arguments.lib), out / "departure",
                                        driven_bench.CACHE, arguments.jobs or spice.default_workers())
     for path in departure.heat_maps(departed, out / "plots"):
         print(f"wrote {path}")
@@ -125,7 +131,11 @@ def _run(arguments):
 
     _write(out / "results.md", arguments.report,
            results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven))
-    return 0
+
+    problems = charact.pending_problems(found, rows)
+    for problem in problems:
+        print(f"agate-ladder: error: {problem}", file=sys.stderr)
+    return 2 if problems else 0
 
 
 def _check_outputs(arguments):

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import spice
 from .charact import kitcells
 from .charact.liberty import write_liberty
-from .charact.tables import characterise
+from .charact.tables import characterise, kept
 from .progress import Progress
 
 ROLES = ("drivers", "receivers", "logic", "kit")
@@ -31,13 +31,13 @@ def role_axes(spine_load_pf, far_end_slew_ns):
             "kit": Axes(kitcells.MAX_LOAD_PF, kitcells.MAX_SLEW_NS)}
 
 
-def characterise_roles(roles, corners, axes, folder, workers=None):
+def characterise_roles(roles, corners, axes, folder, workers=None, cache=spice.CHARACT_CACHE):
     """Every (cell, corner) as one job in one pool; results by corner, cells in role order."""
     cells = [(cell, role) for role in ROLES for cell in roles.get(role, [])]
     with (ThreadPoolExecutor(max_workers=workers or spice.default_workers()) as pool,
           Progress("characterisation", len(corners) * len(cells)) as shown):
         jobs = {(cell, name): shown.watch(pool.submit(characterise, cell, name, corner, axes[role].load_pf,
-                                                      axes[role].slew_ns, Path(folder) / cell / name),
+                                                      axes[role].slew_ns, Path(folder) / cell / name, cache=cache),
                                           f"{cell} at {name}")
                 for name, corner in corners.items() for cell, role in cells}
         found = {key: job.result() for key, job in jobs.items()}
@@ -45,9 +45,9 @@ def characterise_roles(roles, corners, axes, folder, workers=None):
 
 
 def write_libraries(found, corners, commit, folder):
-    """The drivers' library and the kit check's library of each corner."""
+    """The drivers' library and the kit check's library of each corner, of the results that meet the bound."""
     written = []
-    for name, results in found.items():
+    for name, results in kept(found).items():
         ours = [result for result in results if not kitcells.is_kit_cell(result.cell)]
         kit = [result for result in results if kitcells.is_kit_cell(result.cell)]
         written += [write_liberty(part, name, corners[name], commit, folder) for part in (ours, kit) if part]
