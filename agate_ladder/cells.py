@@ -79,6 +79,29 @@ def output_pin(name):
     return pins(name)[-1]
 
 
+def output_width_um(name):
+    """Width of the devices on the output pin, n and p together: the cell's drive strength."""
+    output = output_pin(name)
+    return sum(device.width_um for device in read_cell(name).devices if output in (device.drain, device.source))
+
+
+def strongest_driver(names, strength=output_width_um):
+    """The inverter or buffer among names with the widest output devices; a tie at the top fails."""
+    names = list(names)
+    if not names:
+        raise CellError("no driver cell to choose the strongest from")
+    if len(set(names)) != len(names):
+        raise CellError(f"driver cells repeat: {', '.join(names)}")
+    others = [name for name in names if name not in DRIVERS]
+    if others:
+        raise CellError(f"{', '.join(others)} is not an inverter or buffer of ours")
+    widths = {name: strength(name) for name in names}
+    first, *rest = sorted(names, key=widths.get, reverse=True)
+    if rest and widths[rest[0]] >= widths[first] - 1e-9:
+        raise CellError(f"{first} and {rest[0]} tie as the strongest driver, with {widths[first]:g} um of output devices")
+    return first
+
+
 def input_pins(name):
     return tuple(pin for pin in pins(name)[:-1] if pin not in SUPPLY_PINS)
 

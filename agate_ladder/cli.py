@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import driven_bench, flow, ladder_bench, pending, solver_bench, spice
+from . import cells, driven_bench, flow, ladder_bench, pending, solver_bench, spice
 from . import study as study_module
 from . import library
 from .charact import kitcells
@@ -66,32 +66,29 @@ def _run(arguments):
         histograms.plot_recovery(study, out / "plots")
         print(f"{study.label}: " + ", ".join(f"{name} {value:.4g}" for name, value in study.figures.items()))
 
-    cascades = flow.cascade_study(studies, flow.STUDY_CORNER, corners[flow.STUDY_CORNER], lengths, out / "study", arguments.jobs)
-    for line in cascades:
-        histograms.plot_cascade(line, out / "plots")
-        print(f"{line.name}: cell length {line.cell_length_um:g} um")
+    driver = cells.strongest_driver(roles["drivers"])
+    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs)
     clock.done("cascade study")
 
-    command = "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    commit = results.source_commit(flow.ROOT)
+    command, commit = _command(), results.source_commit(flow.ROOT)
 
     # driven lines: the written ladders against the fine line behind our drivers, at every corner
     setups = driven_bench.main_job_setups(studies, cascades, corners)
-    plans = farend.plans(studied_lengths=driven_lengths)
+    plans = farend.plans(studied_lengths=driven_lengths, studied_drivers=(driver,))
     comparisons, cached = farend.run(setups, plans, out / "driven", driven_bench.CACHE,
                                      arguments.jobs or spice.default_workers())
     unseen = farend.worst(found for found in comparisons if found.unseen)
     print(f"driven lines: {len(comparisons)} comparisons, {cached} decks from the cache; worst unseen point "
           f"{unseen.worst_pct:.3g} % of the bound ({unseen.line} {unseen.length_um:g} um behind {unseen.driver} at {unseen.corner})")
-    hand = driven_bench.hand_point(setups, comparisons)
-    checks = driven_bench.hand_checks(*hand, study_module.STUDY_DRIVER, out / "driven" / "hand") if hand else []
+    hand = driven_bench.hand_point(setups, comparisons, driver)
+    checks = driven_bench.hand_checks(*hand, driver, out / "driven" / "hand") if hand else []
     driven = results.Driven(comparisons, checks, command, commit)
     clock.done("driven lines")
 
     # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
-    cell_lengths = {line.name: line.cell_length_um for line in cascades}
+    rules = {line.name: study_module.line_rule(line) for line in cascades}
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        ends = list(pool.map(lambda item: axes.axis_ends(studies, item[0], item[1], cell_lengths, out / "axes",
+        ends = list(pool.map(lambda item: axes.axis_ends(studies, item[0], item[1], rules, out / "axes",
                                                          driven_bench.CACHE),
                              corners.items()))
     for end in ends:
@@ -131,6 +128,41 @@ def _run(arguments):
     return 0
 
 
+def _command():
+    return "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+
+
+def _cascade_study(studies, corners, lengths, driver, out, jobs):
+    print(f"cascade study at {flow.STUDY_CORNER} behind {driver}, the strongest of the sample's drivers")
+    cascades = flow.cascade_study(studies, flow.STUDY_CORNER, corners[flow.STUDY_CORNER], lengths, out / "study",
+                                  driver, jobs)
+    for line in cascades:
+        histograms.plot_cascade(line, out / "plots")
+        for text in study_module.summary(line):
+            print(text)
+    return cascades
+
+
+def _study(arguments):
+    """The line parameters and the cascade study at the study's corner, and the cascade rule they give."""
+    lines = flow.read_sample(arguments.sample)
+    corners = flow.read_corners()
+    lengths = flow.read_lengths(arguments.sample)
+    driver = cells.strongest_driver(flow.read_cells(arguments.sample)["drivers"])
+    out = Path(arguments.out)
+    clock = _StageClock()
+    studies, _ = flow.run(lines, {flow.STUDY_CORNER: corners[flow.STUDY_CORNER]}, out / "runs", arguments.jobs)
+    clock.done("line parameters")
+    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs)
+    clock.done("cascade study")
+    text = study_module.rule_text(cascades, _command(), results.source_commit(flow.ROOT))
+    for path in [out / "cascade_rule.toml"] + ([Path(arguments.rule)] if arguments.rule else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
+    return 0
+
+
 def _bench(arguments):
     """Prints 'name = value' figures for signoff, one set for each line of the sample."""
     setting, corner, folder = _bench_setting("lines")
@@ -153,7 +185,8 @@ def _bench_ladder(arguments):
     corner, name, folder = _bench_setting("ladders")
     records, _ = read_kit(corner.variant, corner.temperature_c)
     sections = [line.section(records) for line in flow.read_sample(arguments.sample)]
-    for section, figures, notes in ladder_bench.run(sections, name, corner, folder, arguments.rule, arguments.jobs):
+    for section, figures, notes in ladder_bench.run(arguments.sample, sections, name, corner, folder, arguments.rule,
+                                                    arguments.jobs):
         print(f"* {section.name} at {name}, RC {corner.variant}, {corner.temperature_c:g} C, {corner.process} {corner.vdd:g} V")
         for note in notes:
             print(f"* note: {note}")
@@ -239,6 +272,13 @@ def main(argv=None):
     run.add_argument("--lib", default="build/lib", help="folder for the drivers' Liberty files")
     run.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one for each core)")
     run.set_defaults(handler=_run)
+
+    study = commands.add_parser("study", help="the cascade study alone at tt, and the cascade rule it gives")
+    study.add_argument("--sample", default="default", help="a sample of signoff/sample.toml")
+    study.add_argument("--out", default="build/lines")
+    study.add_argument("--rule", help="also write the cascade rule here, e.g. agate_ladder/data/cascade_rule.toml")
+    study.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one for each core)")
+    study.set_defaults(handler=_study)
 
     # the benches that signoff runs at one corner; all but the line bench read the committed rule
     for name, handler, helped, rule in (

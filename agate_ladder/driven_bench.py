@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import flow, spice, study
+from .cells import output_width_um, strongest_driver
 from .extract import cascade, lumped, parameters
 from .kit import read_kit
 from .timing import farend, handcheck
@@ -31,13 +32,26 @@ def bench_setups(sample, corner_name, corner, rule_file, folder, workers=None):
     """Each studied line of the sample at the bench's corner, with the committed cascade rule."""
     records, _ = read_kit(corner.variant, corner.temperature_c)
     sections = [line.section(records) for line in flow.read_sample(sample) if line.study]
+    rules = sample_rules(sample, sections, rule_file)
+    with ThreadPoolExecutor(max_workers=workers or len(sections)) as pool:
+        lines = list(pool.map(lambda section: prepare(section, corner_name, folder), sections))
+    return [farend.Setup(line, rules[(line.section.layer, line.section.width_um)], corner) for line in lines]
+
+
+def sample_rules(sample, sections, rule_file):
+    """The committed rule of each section, which must hold every one and have been studied behind a
+    driver at least as strong as the strongest of the sample's drivers."""
     rules = cascade.read_rules(rule_file)
     missing = [section.name for section in sections if (section.layer, section.width_um) not in rules]
     if missing:
         raise cascade.CascadeError(f"{rule_file}: no cascade rule for {', '.join(missing)}")
-    with ThreadPoolExecutor(max_workers=workers or len(sections)) as pool:
-        lines = list(pool.map(lambda section: prepare(section, corner_name, folder), sections))
-    return [farend.Setup(line, rules[(line.section.layer, line.section.width_um)], corner) for line in lines]
+    strongest = strongest_driver(flow.read_cells(sample)["drivers"])
+    for section in sections:
+        rule = rules[(section.layer, section.width_um)]
+        if output_width_um(strongest) > output_width_um(rule.driver) + 1e-9:
+            raise cascade.CascadeError(f"{rule_file}: {section.name} was studied behind {rule.driver}, and sample "
+                                       f"{sample!r} holds the stronger {strongest}, so the study must be rerun")
+    return rules
 
 
 def main_job_setups(studies, cascades, corners):
@@ -50,7 +64,8 @@ def main_job_setups(studies, cascades, corners):
         name = found_study.section.name
         if name not in rules:
             raise flow.FlowError(f"{name} was studied at {found_study.corner} but has no cascade rule")
-        line = study.prepare(found_study.section, found_study.corner, found_study.data, found_study.cells)
+        line = study.prepare(found_study.section, found_study.corner, found_study.data, found_study.cells,
+                             rules[name].driver)
         found.setdefault(found_study.corner, []).append(farend.Setup(line, rules[name], corners[found_study.corner]))
     return found
 
@@ -58,6 +73,7 @@ def main_job_setups(studies, cascades, corners):
 @dataclass(frozen=True)
 class HandCheck:
     line: str
+    driver: str
     sense: str
     driver_ohm: float
     intrinsic_s: float
@@ -83,21 +99,21 @@ def hand_checks(setup, edges, driver, folder):
         if fit.sense != edge.sense:
             raise farend.FarEndError(f"the driver's {fit.sense} fit is paired with a {edge.sense} far-end edge")
         closed = handcheck.distributed_delay(resistance, capacitance, fit.resistance_ohm, receiver, fit.intrinsic_s)
-        found.append(HandCheck(setup.name, edge.sense, fit.resistance_ohm, fit.intrinsic_s, resistance, capacitance,
+        found.append(HandCheck(setup.name, driver, edge.sense, fit.resistance_ohm, fit.intrinsic_s, resistance, capacitance,
                                receiver, closed, edge.delay_s))
     return found
 
 
-def hand_point(setups_by_corner, comparisons):
-    """The setup and the fine line's far-end edges at the hand check's point, or None when the
-    main job did not drive it."""
+def hand_point(setups_by_corner, comparisons, driver):
+    """The setup and the fine line's far-end edges behind the given driver at the hand check's point,
+    or None when the main job did not drive it."""
     layer, _ = HAND_LINE
     setups = [setup for setup in setups_by_corner.get(HAND_CORNER, [])
               if setup.line.section.layer == layer and setup.line.section.width_um == setup.line.section.record.min_width_um]
     for setup in setups:
         edges = sorted((found.edge, found.fine) for found in comparisons
                        if found.line == setup.name and found.corner == HAND_CORNER and found.length_um == HAND_LENGTH_UM
-                       and found.driver == study.STUDY_DRIVER and found.topology == "I")
+                       and found.driver == driver and found.topology == "I")
         if edges:
             return setup, [edge for _, edge in edges]
     return None

@@ -204,9 +204,9 @@ def study(section, corner, variant, folder, cache=None):
     return result
 
 
-def cascade_study(studies, corner_name, corner, lengths, folder, workers=None):
-    """The cascade study of every line at one corner, from that corner's line studies."""
-    lines = [study_module.prepare(found.section, corner_name, found.data, found.cells)
+def cascade_study(studies, corner_name, corner, lengths, folder, driver, workers=None):
+    """The cascade study of every line at one corner behind the given driver, from that corner's line studies."""
+    lines = [study_module.prepare(found.section, corner_name, found.data, found.cells, driver)
              for found in studies if found.corner == corner_name and found.studied]
     if not lines:
         raise FlowError(f"the cascade study runs at {corner_name}, and no line was studied there")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice, study
+from . import driven_bench, spice, study
 from .flow import TOPOLOGIES
 from .extract import cascade, lumped, parameters
 from .line import fineline
@@ -26,7 +26,7 @@ def line_figures(section, corner_name, corner, rule, folder):
     where = f"{section.name} at {corner_name}"
     data = parameters.measure(section, folder / "segment", where, AC_CACHE)
     cells = {topology: lumped.extract_cell(data, topology, where) for topology in TOPOLOGIES}
-    line = study.prepare(section, corner_name, data, cells)
+    line = study.prepare(section, corner_name, data, cells, rule.driver)
     notes = [f"{form.summary()}" for form in line.forms]
 
     # fine line at each playback length, in ngspice
@@ -51,7 +51,7 @@ def line_figures(section, corner_name, corner, rule, folder):
             playback = max(playback, float(difference))
             notes.append(f"written ladder at {length:g} um, type {topology}: N = {count}")
 
-    # written ladder against 128 cells at 8000 um, behind the transistor driver
+    # written ladder against 128 cells at 8000 um, behind the study's driver
     count = rule.cells(CONVERGED_LENGTH_UM)
     runs = [study.ladder_line(line, topology, CONVERGED_LENGTH_UM, cells_used)
             for topology in cells for cells_used in (count, REFERENCE_CELLS)]
@@ -59,21 +59,17 @@ def line_figures(section, corner_name, corner, rule, folder):
     converged = 0.0
     for k in range(0, len(runs), 2):
         converged = max(converged, *worst(edges[k], edges[k + 1]))
+    notes.append(f"cascade_converged at {CONVERGED_LENGTH_UM:g} um: N = {count} against {REFERENCE_CELLS} behind {rule.driver}")
 
     figures = {"fine_line_twoport_error_pct": twoport, "ladder_playback_s21": playback,
                "cascade_converged_error_pct": 100 * converged}
     return figures, notes
 
 
-def run(sections, corner_name, corner, folder, rule_file=cascade.RULE_FILE, workers=None):
+def run(sample, sections, corner_name, corner, folder, rule_file=cascade.RULE_FILE, workers=None):
     """Every line of the sample at one corner; the lines run side by side."""
-    rules = cascade.read_rules(rule_file)
-    jobs = []
-    for section in sections:
-        key = (section.layer, section.width_um)
-        if key not in rules:
-            raise cascade.CascadeError(f"{rule_file}: no cascade rule for {section.name}")
-        jobs.append((section, rules[key]))
+    rules = driven_bench.sample_rules(sample, sections, rule_file)
+    jobs = [(section, rules[(section.layer, section.width_um)]) for section in sections]
     with ThreadPoolExecutor(max_workers=workers or len(jobs)) as pool:
         found = [pool.submit(line_figures, section, corner_name, corner, rule, Path(folder) / section.name)
                  for section, rule in jobs]

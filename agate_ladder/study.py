@@ -1,4 +1,4 @@
-"""The cascade study of one line at one corner: N_f, N_t, the cell length, M, and the model's own error."""
+"""The cascade study of one line at one corner: N_f, N_t, the written N, M, and the model's own error."""
 
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -13,9 +13,8 @@ from .timing import driven
 from .timing.waveform import worst
 from .views import ladder
 
-STUDY_DRIVER = "agate_buf_8"
 PLAYBACK_FROM_HZ = 10e9
-TIME_STAGES = ((1, 2, 4, 8, 16), (32, 64), (128, 2 * cascade.LARGEST_COUNT))
+TIME_STAGES = ((1, 2, 4, 8, 16), (32, 64), (128, 256), (512, 1024), (2 * cascade.LARGEST_COUNT,))
 FORMS = ("pi", "paper")
 
 
@@ -26,9 +25,9 @@ class LineCascade:
     data: object
     cells: dict                                    # topology to LumpedCell
     forms: tuple                                   # truncations of the series and shunt Foster forms
+    driver: str | None = None                      # the study's driver, the strongest of the library
     lengths: dict = field(default_factory=dict)    # (length, topology) to LengthStudy
-    cell_length_um: float | None = None
-    beyond: list = field(default_factory=list)     # (length, topology) that need more than 128 cells
+    beyond: list = field(default_factory=list)     # (length, topology) whose N_t needs more than 1024 cells
 
     @property
     def name(self):
@@ -39,7 +38,15 @@ def totals(data, length_um):
     return data.resistance[0] * length_um * 1e-6, data.capacitance[0] * length_um * 1e-6
 
 
-def ladder_line(line, topology, length_um, cells, form="pi", driver=STUDY_DRIVER):
+def study_driver(line, driver=None):
+    if driver is None and line.driver is None:
+        raise CascadeError(f"{line.name}: no driver is named for the run")
+    return driver or line.driver
+
+
+def ladder_line(line, topology, length_um, cells, form="pi", driver=None):
+    """A written ladder behind the given driver, by default the study's."""
+    driver = study_driver(line, driver)
     section = line.section
     writer = ladder.ladder_subcircuit if form == "pi" else ladder.paper_subcircuit
     text = writer(line.cells[topology], length_um, cells, section.layer, section.width_um)
@@ -48,7 +55,8 @@ def ladder_line(line, topology, length_um, cells, form="pi", driver=STUDY_DRIVER
     return driven.DrivenLine(f"{name} behind {driver}", text, name, driver, resistance, capacitance)
 
 
-def fine_line(line, length_um, segments, driver=STUDY_DRIVER):
+def fine_line(line, length_um, segments, driver=None):
+    driver = study_driver(line, driver)
     fine = fineline.build(line.section, length_um, segments, line.forms)
     resistance, capacitance = totals(line.data, length_um)
     return driven.DrivenLine(f"{fine.subcircuit_name} behind {driver}", fine.subcircuit(), fine.subcircuit_name,
@@ -67,7 +75,7 @@ def counts_in_stages(line, length, corner, folder, cache=None):
     """Far-end edges of 1, 2, 4, ... cells of each type and form at one length, run in stages so
     that the large ladders run only for those whose small ones have not converged. Each stage is
     one deck, because loading the device models costs about 10 s a process. Returns, for each
-    (topology, form), the edges by N and N_t (None past 128)."""
+    (topology, form), the edges by N and N_t (None past 1024)."""
     edges = {(topology, form): {} for topology in line.cells for form in FORMS}
     found = {}
     for stage in TIME_STAGES:
@@ -103,11 +111,12 @@ def time_counts(line, jobs):
 
 
 def written_counts(line, lengths):
-    counts = [(length, study.time_count) for (length, _), study in line.lengths.items()]
-    line.cell_length_um = cascade.cell_length(counts)
+    """N at each studied length, max(2, N_t) over both types, so that one N serves either type."""
     for length in lengths:
+        found = [line.lengths[(length, topology)].time_count for topology in line.cells]
+        count = cascade.written_count(f"{line.name} at {length:g} um", found)
         for topology in line.cells:
-            line.lengths[(length, topology)].written = cascade.rule(length, line.cell_length_um)
+            line.lengths[(length, topology)].written = count
 
 
 def fine_segments(line, length, corner, folder, cache=None):
@@ -160,30 +169,54 @@ def run(lines, lengths, corner, folder, workers, cache=None):
     return lines
 
 
-def prepare(section, corner_name, data, cells):
-    return LineCascade(section, corner_name, data, dict(cells), tuple(t for t in foster.truncated_forms(section)))
+def prepare(section, corner_name, data, cells, driver=None):
+    return LineCascade(section, corner_name, data, dict(cells), tuple(t for t in foster.truncated_forms(section)), driver)
 
 
 def line_rule(line):
     """The cascade rule and fine-line M that the line's own study gives."""
-    if line.cell_length_um is None:
-        raise CascadeError(f"{line.name}: the study has no cell length yet")
+    if line.driver is None:
+        raise CascadeError(f"{line.name}: the study names no driver")
     lengths = sorted({length for length, _ in line.lengths})
-    segments = {length: line.lengths[(length, next(iter(line.cells)))].segments for length in lengths}
+    first = next(iter(line.cells))
+    counts = {float(length): line.lengths[(length, first)].written for length in lengths}
+    segments = {float(length): line.lengths[(length, first)].segments for length in lengths}
+    if any(count is None for count in counts.values()):
+        raise CascadeError(f"{line.name}: the study has no written N at every length")
     if any(count is None for count in segments.values()):
         raise CascadeError(f"{line.name}: the study has no fine-line M at every length")
-    return cascade.LineRule(line.section.layer, line.section.width_um, line.cell_length_um, segments)
+    return cascade.LineRule(line.section.layer, line.section.width_um, line.driver, counts, segments)
 
 
 def rule_text(lines, command, commit):
-    """The cascade rule and fine-line M of each studied line, as the TOML that the ladder bench reads."""
+    """The cascade rule and fine-line M of each studied line, as the TOML that the benches read."""
     text = [f"# Cascade rule of the written ladders, generated by `{command}` at commit {commit},",
-            "# by agate_ladder/study.py from the cascade study at the corner named below. Rerun the command to renew it.",
-            "# N = max(2, ceil(length / cell_length_um)); segments is the fine line's M at each studied length.", ""]
+            "# by agate_ladder/study.py from the cascade study at the corner and behind the driver named below.",
+            "# Rerun the command to renew it. cells is the written N at each studied length, max(2, N_t) over",
+            "# Type-I and Type-II; between two studied lengths N is the larger of their two, past the longest it",
+            "# grows in proportion to the length, and below the shortest it is the shortest's. segments is the",
+            "# fine line's M at each studied length.", ""]
     for line in lines:
         rule = line_rule(line)
         text += ["[[line]]", f'layer = "{rule.layer}"', f"width_um = {rule.width_um!r}",
-                 f'corner = "{line.corner}"', f"cell_length_um = {rule.cell_length_um!r}",
-                 f"lengths_um = [{', '.join(repr(float(length)) for length in rule.segments)}]",
+                 f'corner = "{line.corner}"', f'driver = "{rule.driver}"',
+                 f"lengths_um = [{', '.join(repr(length) for length in rule.counts)}]",
+                 f"cells = [{', '.join(str(count) for count in rule.counts.values())}]",
                  f"segments = [{', '.join(str(count) for count in rule.segments.values())}]", ""]
     return "\n".join(text)
+
+
+def summary(line):
+    """One printed line for each studied length: the counts of both types, N and M."""
+    def counts(values):
+        return " / ".join(f"> {cascade.LARGEST_COUNT}" if value is None else str(value) for value in values)
+
+    found = []
+    for length in sorted({length for length, _ in line.lengths}):
+        studies = [line.lengths[(length, topology)] for topology in line.cells]
+        found.append(f"{line.name} at {length:g} um behind {line.driver}, {' / '.join(f'Type-{t}' for t in line.cells)}: "
+                     f"N_f pi {counts(s.frequency_count for s in studies)}, "
+                     f"paper {counts(s.paper_frequency_count for s in studies)}; "
+                     f"N_t pi {counts(s.time_count for s in studies)}, paper {counts(s.paper_time_count for s in studies)}; "
+                     f"written N {studies[0].written}, M {studies[0].segments}")
+    return found

@@ -1,8 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
 from agate_ladder.extract import cascade
-from agate_ladder.extract.cascade import CascadeError
+from agate_ladder.extract.cascade import CascadeError, LineRule
 from agate_ladder.extract.lumped import LumpedCell
 from agate_ladder.timing.waveform import Edge
 
@@ -18,30 +20,70 @@ def edges(delay, slew):
 def converging(change_at_one, order=2):
     """Edges of N cells whose delay and slew fall off as 1/N^order towards 100 and 50 ps."""
     return {n: edges(100e-12 * (1 + change_at_one / n**order), 50e-12 * (1 + change_at_one / n**order))
-            for n in (*cascade.COUNTS, 256)}
+            for n in (*cascade.COUNTS, 2 * cascade.LARGEST_COUNT)}
 
 
-@pytest.mark.parametrize("length, cell, count", [(500, 500, 2), (8000, 500, 16), (8001, 500, 17), (100, 500, 2),
-                                                 (8000, 8000 / 16, 16), (3000, 250, 12)])
-def test_rule(length, cell, count):
-    assert cascade.rule(length, cell) == count
+# the cascade rule: met1 at 0.14 um as the study gave it, with N_t 2, 4, 4, 4 and 8
+RULE = LineRule("met1", 0.14, "agate_inv_8", {500.0: 2, 1000.0: 4, 2000.0: 4, 4000.0: 4, 8000.0: 8},
+                {500.0: 32, 1000.0: 64, 2000.0: 128, 4000.0: 256, 8000.0: 512})
 
 
-@pytest.mark.parametrize("length, cell", [(0, 500), (8000, 0), (-1, 500), (float("nan"), 500), (8000, float("inf"))])
-def test_rule_refuses_bad_lengths(length, cell):
+@pytest.mark.parametrize("length, count", [
+    (500.0, 2), (1000.0, 4), (8000.0, 8),                  # studied lengths
+    (999.999, 4), (1000.001, 4), (500.001, 4),             # the larger neighbour on either side
+    (7999.999, 8), (4000.001, 8), (3999.999, 4),
+    (700.0, 4), (1500.0, 4), (3000.0, 4), (6000.0, 8),     # the unseen lengths
+    (8000.001, 9), (12000.0, 12), (16000.0, 16),           # past the longest, in proportion
+    (499.999, 2), (1.0, 2),                                # below the shortest, the shortest's count
+])
+def test_rule_at_and_between_studied_lengths(length, count):
+    assert RULE.cells(length) == count
+
+
+def test_rule_between_takes_the_larger_neighbour_in_either_order():
+    # the longer neighbour needs fewer cells here, which the study does not give but the rule must still take
+    falling = LineRule("met5", 4.0, "agate_inv_8", {500.0: 6, 8000.0: 3}, {500.0: 48, 8000.0: 64})
+    rising = LineRule("met5", 4.0, "agate_inv_8", {500.0: 3, 8000.0: 6}, {500.0: 48, 8000.0: 64})
+    assert falling.cells(700.0) == rising.cells(700.0) == 6
+    assert falling.cells(8000.0) == 3 and rising.cells(500.0) == 3
+
+
+def test_rule_past_the_longest_never_drops_below_two():
+    one = LineRule("met5", 4.0, "agate_inv_8", {500.0: 2}, {500.0: 16})
+    assert one.cells(500.0) == 2 and one.cells(501.0) == 3 and one.cells(1000.0) == 4
+    # 2 x 750 / 500 is whole but for rounding, and stays 3
+    assert one.cells(750.0) == 3
+
+
+@pytest.mark.parametrize("length", [0.0, -700.0, math.nan, math.inf])
+def test_rule_refuses_a_length_that_is_not_positive_and_finite(length):
     with pytest.raises(CascadeError):
-        cascade.rule(length, cell)
+        RULE.cells(length)
 
 
-@pytest.mark.parametrize("studied", [[(500, 1), (8000, 4)], [(8000, 4), (500, 1)]])
-def test_cell_length_is_the_shortest_in_either_order(studied):
-    assert cascade.cell_length(studied) == 500
+@pytest.mark.parametrize("counts, segments, message", [
+    ({}, {}, "at least one"),
+    ({500.0: 2}, {8000.0: 16}, "same studied lengths"),
+    ({8000.0: 8, 500.0: 2}, {8000.0: 512, 500.0: 32}, "do not rise"),
+    ({500.0: 1, 8000.0: 8}, {500.0: 32, 8000.0: 512}, "below 2"),
+    ({500.0: 2, 8000.0: 8}, {500.0: 32, 8000.0: 0}, "below 2 or M below 1"),
+    ({500.0: 2.5}, {500.0: 32}, "whole"),
+    ({0.0: 2}, {0.0: 32}, "positive and finite"),
+])
+def test_rule_refuses_bad_counts(counts, segments, message):
+    with pytest.raises(CascadeError, match=message):
+        LineRule("met1", 0.14, "agate_inv_8", counts, segments)
 
 
-def test_cell_length_skips_lengths_beyond_128_and_fails_on_none():
-    assert cascade.cell_length([(500, None), (8000, 32)]) == 250
-    with pytest.raises(CascadeError, match="128"):
-        cascade.cell_length([(500, None)])
+@pytest.mark.parametrize("counts, written", [((1, 1), 2), ((2, 2), 2), ((4, 8), 8), ((8, 4), 8), ((3,), 3)])
+def test_written_count_is_the_larger_type_and_at_least_two(counts, written):
+    assert cascade.written_count("met1 at 500 um", counts) == written
+
+
+@pytest.mark.parametrize("counts", [(None, 4), (4, None), ()])
+def test_written_count_fails_past_1024_and_without_a_count(counts):
+    with pytest.raises(CascadeError, match="met1 at 8000 um"):
+        cascade.written_count("met1 at 8000 um", counts)
 
 
 def test_time_count_picks_the_first_converged_pair():
@@ -53,15 +95,17 @@ def test_time_count_picks_the_first_converged_pair():
 @pytest.mark.parametrize("limit, count", [(0.0099, 8), (0.0101, 4)])
 def test_time_count_limit(limit, count):
     # N = 4 against 8 differs by exactly 1 % in slew, as the edges are built
-    runs = {n: edges(100e-12, 50e-12) for n in (*cascade.COUNTS, 256)}
+    runs = {n: edges(100e-12, 50e-12) for n in (*cascade.COUNTS, 2 * cascade.LARGEST_COUNT)}
     runs[4] = [Edge("rise", 100e-12, 50.5e-12), Edge("fall", 110e-12, 60e-12)]
     runs[2] = [Edge("rise", 130e-12, 50e-12), Edge("fall", 110e-12, 60e-12)]
     runs[1] = [Edge("rise", 160e-12, 50e-12), Edge("fall", 110e-12, 60e-12)]
     assert cascade.time_count(runs, limit) == count
 
 
-def test_time_count_beyond_128_is_none():
-    assert cascade.time_count(converging(5000.0, order=1)) is None
+def test_time_count_beyond_1024_is_none():
+    # a change of 25 at N = 1 falling as 1/N leaves 1024 against 2048 at 1.2 %, and 512 against 1024 at 2.4 %
+    assert cascade.time_count(converging(25.0, order=1)) is None
+    assert cascade.time_count(converging(19.0, order=1)) == 1024
 
 
 def test_time_count_needs_every_run():
@@ -134,14 +178,13 @@ class FakeSection:
     layer, width_um, name = "met5", 4.0, "met5_w4"
 
 
-def fake_line(segments=(16, 256)):
+def fake_line(written=(2, 2), segments=(16, 256), driver="agate_inv_8"):
     from agate_ladder.study import LineCascade
 
-    line = LineCascade(FakeSection(), "tt", None, {"I": CELL, "II": CELL}, ())
-    line.cell_length_um = 500.0
-    for length, count in zip((500.0, 8000.0), segments):
+    line = LineCascade(FakeSection(), "tt", None, {"I": CELL, "II": CELL}, (), driver)
+    for length, count, fine in zip((500.0, 8000.0), written, segments):
         for topology in ("I", "II"):
-            line.lengths[(length, topology)] = cascade.LengthStudy(length, topology, segments=count)
+            line.lengths[(length, topology)] = cascade.LengthStudy(length, topology, written=count, segments=fine)
     return line
 
 
@@ -149,13 +192,28 @@ def test_rule_file_round_trip(tmp_path):
     from agate_ladder.study import rule_text
 
     path = tmp_path / "cascade_rule.toml"
-    path.write_text(rule_text([fake_line()], "python -m agate_ladder run", "0123abcd"))
+    path.write_text(rule_text([fake_line(written=(2, 4))], "python -m agate_ladder study", "0123abcd"))
     found = cascade.read_rules(path)[("met5", 4.0)]
-    assert found.cell_length_um == 500.0
-    assert found.cells(8000.0) == 16 and found.cells(700.0) == 2
+    assert found.driver == "agate_inv_8"
+    assert found.counts == {500.0: 2, 8000.0: 4}
+    assert found.cells(8000.0) == 4 and found.cells(700.0) == 4 and found.cells(16000.0) == 8
     assert found.fine_segments(8000.0) == 256
     with pytest.raises(CascadeError, match="no M at 3000"):
         found.fine_segments(3000.0)
+
+
+def test_written_counts_take_the_larger_type():
+    from agate_ladder.study import written_counts
+
+    line = fake_line(written=(None, None))
+    for (length, topology), found in line.lengths.items():
+        found.time_count = {(500.0, "I"): 1, (500.0, "II"): 1, (8000.0, "I"): 4, (8000.0, "II"): 8}[(length, topology)]
+    written_counts(line, (500.0, 8000.0))
+    assert {key: found.written for key, found in line.lengths.items()} == {
+        (500.0, "I"): 2, (500.0, "II"): 2, (8000.0, "I"): 8, (8000.0, "II"): 8}
+    line.lengths[(8000.0, "II")].time_count = None
+    with pytest.raises(CascadeError, match="more than 1024"):
+        written_counts(line, (500.0, 8000.0))
 
 
 def test_rule_text_needs_a_finished_study():
@@ -163,18 +221,35 @@ def test_rule_text_needs_a_finished_study():
 
     with pytest.raises(CascadeError, match="no fine-line M"):
         rule_text([fake_line(segments=(16, None))], "command", "commit")
-    unfinished = fake_line()
-    unfinished.cell_length_um = None
-    with pytest.raises(CascadeError, match="no cell length"):
-        rule_text([unfinished], "command", "commit")
+    with pytest.raises(CascadeError, match="no written N"):
+        rule_text([fake_line(written=(2, None))], "command", "commit")
+    with pytest.raises(CascadeError, match="names no driver"):
+        rule_text([fake_line(driver=None)], "command", "commit")
+
+
+GOOD = 'layer = "met5"\nwidth_um = 4.0\ncorner = "tt"\ndriver = "agate_inv_8"\n'
 
 
 @pytest.mark.parametrize("text", [
     "[[line]]\nlayer = \"met5\"\n",
-    "[[line]]\nlayer = \"met5\"\nwidth_um = 4.0\ncell_length_um = 500.0\nlengths_um = [500.0, 8000.0]\nsegments = [16]\n",
-    "[[line]]\nlayer = \"met5\"\nwidth_um = 4.0\ncell_length_um = -1.0\nlengths_um = [500.0]\nsegments = [16]\n",
-    "[[line]]\nlayer = \"met5\"\nwidth_um = 4.0\ncell_length_um = 500.0\nlengths_um = [500.0]\nsegments = [0]\n",
     "not toml at all = = =\n",
+    # a missing length, count or M
+    "[[line]]\n" + GOOD + "lengths_um = [500.0, 8000.0]\ncells = [2]\nsegments = [16, 256]\n",
+    "[[line]]\n" + GOOD + "lengths_um = [500.0, 8000.0]\ncells = [2, 4]\nsegments = [16]\n",
+    "[[line]]\n" + GOOD + "lengths_um = [500.0]\ncells = [2, 4]\nsegments = [16, 256]\n",
+    "[[line]]\n" + GOOD + "lengths_um = [500.0, 8000.0]\nsegments = [16, 256]\n",
+    # lengths that do not rise, or repeat
+    "[[line]]\n" + GOOD + "lengths_um = [8000.0, 500.0]\ncells = [4, 2]\nsegments = [256, 16]\n",
+    "[[line]]\n" + GOOD + "lengths_um = [500.0, 500.0]\ncells = [2, 2]\nsegments = [16, 16]\n",
+    # a count below 2, an M of 0, a count that is not whole, a length that is not positive
+    "[[line]]\n" + GOOD + "lengths_um = [500.0, 8000.0]\ncells = [1, 4]\nsegments = [16, 256]\n",
+    "[[line]]\n" + GOOD + "lengths_um = [500.0, 8000.0]\ncells = [2, 4]\nsegments = [0, 256]\n",
+    "[[line]]\n" + GOOD + "lengths_um = [500.0, 8000.0]\ncells = [2, 4.5]\nsegments = [16, 256]\n",
+    "[[line]]\n" + GOOD + "lengths_um = [0.0, 8000.0]\ncells = [2, 4]\nsegments = [16, 256]\n",
+    "[[line]]\n" + GOOD + "lengths_um = [500.0, 8000.0]\ncells = [true, 4]\nsegments = [16, 256]\n",
+    # no driver, or an empty one
+    "[[line]]\n" + GOOD.replace('driver = "agate_inv_8"\n', "") + "lengths_um = [500.0]\ncells = [2]\nsegments = [16]\n",
+    "[[line]]\n" + GOOD.replace('"agate_inv_8"', '""') + "lengths_um = [500.0]\ncells = [2]\nsegments = [16]\n",
 ])
 def test_garbled_rule_file_fails(tmp_path, text):
     path = tmp_path / "cascade_rule.toml"
@@ -186,3 +261,14 @@ def test_garbled_rule_file_fails(tmp_path, text):
 def test_missing_rule_file_fails(tmp_path):
     with pytest.raises(CascadeError, match="no cascade rule file"):
         cascade.read_rules(tmp_path / "cascade_rule.toml")
+
+
+def test_good_rule_file_reads(tmp_path):
+    path = tmp_path / "cascade_rule.toml"
+    path.write_text("[[line]]\n" + GOOD + "lengths_um = [500, 8000.0]\ncells = [2, 4]\nsegments = [16, 256]\n")
+    assert cascade.read_rules(path)[("met5", 4.0)].cells(8000.0) == 4
+
+
+def test_committed_rule_file_reads():
+    rules = cascade.read_rules(cascade.RULE_FILE)
+    assert rules and all(rule.cells(500.0) >= 2 for rule in rules.values())

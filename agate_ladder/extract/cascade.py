@@ -10,7 +10,7 @@ import numpy as np
 from ..timing.waveform import worst
 from ..views import ladder
 
-COUNTS = tuple(2**k for k in range(8))          # 1 to 128, each compared with twice itself
+COUNTS = tuple(2**k for k in range(11))         # 1 to 1024, each compared with twice itself
 LARGEST_COUNT = COUNTS[-1]
 S_LIMIT = 0.01                                   # complex S11 and S21, 50 ohm ports
 TIME_LIMIT = 0.01                                # far-end delay and slew
@@ -57,7 +57,7 @@ def converged_count(edges, limit=TIME_LIMIT):
 
 
 def time_count(edges, limit=TIME_LIMIT):
-    """N_t from a finished study: None only when every pair up to 128 against 256 was run and missed."""
+    """N_t from a finished study: None only when every pair up to 1024 against 2048 was run and missed."""
     found = converged_count(edges, limit)
     missing = [cells for cells in (*COUNTS, 2 * LARGEST_COUNT) if cells not in edges]
     if found is None and missing:
@@ -65,20 +65,14 @@ def time_count(edges, limit=TIME_LIMIT):
     return found
 
 
-def cell_length(lengths_and_counts):
-    """The longest cell that met the time-domain criterion at every studied length, in um."""
-    found = [length / count for length, count in lengths_and_counts if count is not None]
-    if not found:
-        raise CascadeError("no studied length met the time-domain criterion within 128 cells")
-    return min(found)
-
-
-def rule(length_um, cell_length_um):
-    """Cells of a written ladder: N = max(2, ceil(length / cell length))."""
-    if not (length_um > 0 and cell_length_um > 0 and math.isfinite(length_um) and math.isfinite(cell_length_um)):
-        raise CascadeError(f"length {length_um!r} and cell length {cell_length_um!r} must be positive and finite")
-    # a ratio that is whole but for rounding (8000 / (8000 / 16)) stays whole
-    return max(SMALLEST_COUNT, math.ceil(length_um / cell_length_um - 1e-9))
+def written_count(where, time_counts):
+    """N of the written ladder at a studied length: max(2, N_t), over the types studied there."""
+    time_counts = list(time_counts)
+    if not time_counts:
+        raise CascadeError(f"{where}: no time-domain count")
+    if any(count is None for count in time_counts):
+        raise CascadeError(f"{where}: N_t needs more than {LARGEST_COUNT} cells, so the rule has no N there")
+    return max(SMALLEST_COUNT, *time_counts)
 
 
 def first_segments(cells):
@@ -132,13 +126,38 @@ RULE_FILE = Path(__file__).resolve().parent.parent / "data" / "cascade_rule.toml
 
 @dataclass(frozen=True)
 class LineRule:
+    """The written counts of one line: N and M at each studied length, and the study's driver.
+
+    N at a studied length is max(2, N_t). Between two studied lengths it is the larger of their
+    two counts, past the longest it grows with the length from the longest's count, and below
+    the shortest it is the shortest's count, since a shorter line is closer to one lumped load.
+    """
+
     layer: str
     width_um: float
-    cell_length_um: float
+    driver: str
+    counts: dict            # studied length in um to the written N
     segments: dict          # studied length in um to the fine line's M
 
+    def __post_init__(self):
+        check_counts(f"{self.layer} at {self.width_um:g} um", self.counts, self.segments)
+
     def cells(self, length_um):
-        return rule(length_um, self.cell_length_um)
+        if not (length_um > 0 and math.isfinite(length_um)):
+            raise CascadeError(f"{self.layer} at {self.width_um:g} um: no N for a length of {length_um!r} um")
+        lengths = sorted(self.counts)
+        if length_um in self.counts:
+            count = self.counts[length_um]
+        elif length_um < lengths[0]:
+            count = self.counts[lengths[0]]
+        elif length_um > lengths[-1]:
+            # a ratio that is whole but for rounding stays whole
+            count = math.ceil(self.counts[lengths[-1]] * length_um / lengths[-1] - 1e-9)
+        else:
+            below = max(length for length in lengths if length < length_um)
+            above = min(length for length in lengths if length > length_um)
+            count = max(self.counts[below], self.counts[above])
+        return max(SMALLEST_COUNT, count)
 
     def fine_segments(self, length_um):
         if length_um not in self.segments:
@@ -150,10 +169,33 @@ class LineRule:
         the shortest that converged at a studied length."""
         if length_um in self.segments:
             return self.segments[length_um]
-        if not (length_um > 0 and math.isfinite(length_um)) or not self.segments:
+        if not (length_um > 0 and math.isfinite(length_um)):
             raise CascadeError(f"{self.layer} at {self.width_um:g} um: no M for a length of {length_um!r} um")
         density = max(count / length for length, count in self.segments.items())
         return math.ceil(length_um * density - 1e-9)
+
+
+def check_counts(where, counts, segments):
+    """Studied lengths rising, positive and finite, each with a whole N of at least 2 and M of at least 1."""
+    if not counts or list(counts) != list(segments):
+        raise CascadeError(f"{where}: the rule needs N and M at the same studied lengths, at least one")
+    lengths = list(counts)
+    if not all(isinstance(length, float) and 0 < length < math.inf for length in lengths):
+        raise CascadeError(f"{where}: studied lengths {lengths} must be positive and finite")
+    if any(later <= earlier for earlier, later in zip(lengths, lengths[1:])):
+        raise CascadeError(f"{where}: studied lengths {lengths} do not rise")
+    whole = [*counts.values(), *segments.values()]
+    if not all(isinstance(count, int) and not isinstance(count, bool) for count in whole):
+        raise CascadeError(f"{where}: N and M must be whole numbers")
+    if min(counts.values()) < SMALLEST_COUNT or min(segments.values()) < 1:
+        raise CascadeError(f"{where}: N below {SMALLEST_COUNT} or M below 1")
+
+
+def _numbers(entry, key, kind):
+    values = entry[key]
+    if not isinstance(values, list) or not all(isinstance(value, kind) and not isinstance(value, bool) for value in values):
+        raise ValueError(f"{key} must be a list of {kind.__name__} values")
+    return values
 
 
 def read_rules(path):
@@ -162,15 +204,18 @@ def read_rules(path):
         entries = tomllib.loads(Path(path).read_text())["line"]
         found = {}
         for entry in entries:
-            segments = {float(length): int(count) for length, count in zip(entry["lengths_um"], entry["segments"], strict=True)}
-            line = LineRule(entry["layer"], float(entry["width_um"]), float(entry["cell_length_um"]), segments)
-            if not (line.cell_length_um > 0 and math.isfinite(line.cell_length_um)) or any(count < 1 for count in segments.values()):
-                raise ValueError(f"{line.layer} holds a cell length or M that is not positive")
-            if not all(length > 0 and math.isfinite(length) for length in segments):
-                raise ValueError(f"{line.layer} holds a studied length that is not positive and finite")
+            lengths = [float(length) for length in _numbers(entry, "lengths_um", (int, float))]
+            counts = dict(zip(lengths, _numbers(entry, "cells", int), strict=True))
+            segments = dict(zip(lengths, _numbers(entry, "segments", int), strict=True))
+            if len(counts) != len(lengths):
+                raise ValueError(f"{entry['layer']} repeats a studied length")
+            driver = entry["driver"]
+            if not isinstance(driver, str) or not driver:
+                raise ValueError(f"{entry['layer']} names no driver")
+            line = LineRule(entry["layer"], float(entry["width_um"]), driver, counts, segments)
             found[(line.layer, line.width_um)] = line
     except FileNotFoundError:
         raise CascadeError(f"{path}: no cascade rule file") from None
-    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+    except (KeyError, TypeError, ValueError, CascadeError, tomllib.TOMLDecodeError) as error:
         raise CascadeError(f"{path}: cascade rule file is garbled ({error})") from None
     return found

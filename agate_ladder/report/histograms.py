@@ -7,6 +7,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
 
 from ..extract import cascade  # noqa: E402
 from ..extract.recovery import PAPER_WORST_PCT, QUANTITIES  # noqa: E402
@@ -40,34 +41,57 @@ def plot_recovery(study, folder):
 
 
 def plot_cascade(line, folder):
-    """S21 of the written ladders against the fine line, and the change from N to 2N, for each length."""
+    """S21 of the written ladders against the fine line, and the change from N to 2N of the pi and the
+    paper's cells, for each length. A colour stands for a length and a line style for a type, and the
+    written N of each length is starred."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     frequency = line.data.frequency
     lengths = sorted({length for length, _ in line.lengths})
-    figure, axes = plt.subplots(1, 2, figsize=(12, 4))
+    colours = dict(zip(lengths, plt.get_cmap("viridis")(np.linspace(0, 0.9, len(lengths)))))
+    styles = {"I": dict(linestyle="-", marker="o", markersize=4),
+              "II": dict(linestyle=":", marker="o", markersize=8, markerfacecolor="none")}
+    figure, axes = plt.subplots(1, 3, figsize=(16, 4.8))
+    spectrum, panels = axes[0], dict(zip(("pi", "paper"), axes[1:]))
+
     for length in lengths:
+        colour = colours[length]
         first = line.lengths[(length, "I")]
         fine = fineline.build(line.section, length, 2 * first.segments, line.forms)
         reference = ladder.abcd_to_s(fine.abcd(frequency))[:, 1, 0]
-        axes[0].semilogx(frequency, 20 * np.log10(np.abs(reference)), color="black", linewidth=0.8)
-        for topology, style in (("I", "-"), ("II", ":")):
+        spectrum.semilogx(frequency, 20 * np.log10(np.abs(reference)), color="black", linewidth=0.8)
+        for topology, style in styles.items():
             found = line.lengths[(length, topology)]
             model = cascade.s_parameters(line.cells[topology], length, found.written, frequency)[:, 1, 0]
-            axes[0].semilogx(frequency, 20 * np.log10(np.abs(model)), style, label=f"{length:g} µm, Type-{topology}, N = {found.written}")
-            for form, edges, marker in (("π", found.edges, "o"), ("paper", found.paper_edges, "x")):
+            spectrum.semilogx(frequency, 20 * np.log10(np.abs(model)), color=colour, linestyle=style["linestyle"])
+            for form, edges in (("pi", found.edges), ("paper", found.paper_edges)):
                 counts = [n for n in cascade.COUNTS if n in edges and 2 * n in edges]
                 changes = [100 * max(worst(edges[n], edges[2 * n])) for n in counts]
-                axes[1].loglog(counts, changes, marker=marker, linestyle=style, label=f"{length:g} µm, Type-{topology}, {form}")
-    axes[0].set_xlabel("frequency (Hz)")
-    axes[0].set_ylabel("|S21| (dB), 50 Ω ports; black: fine line")
-    axes[0].legend(fontsize="x-small")
-    axes[1].axhline(100 * cascade.TIME_LIMIT, color="tab:red", linestyle="--")
-    axes[1].set_xlabel("cells N")
-    axes[1].set_ylabel("far-end delay or slew, N against 2N (%)")
-    axes[1].legend(fontsize="x-small")
-    figure.suptitle(f"{line.name}, cascade study at {line.corner}")
-    figure.tight_layout()
+                panels[form].loglog(counts, changes, color=colour, **style)
+        if first.written in first.edges and 2 * first.written in first.edges:
+            change = 100 * max(worst(first.edges[first.written], first.edges[2 * first.written]))
+            panels["pi"].loglog([first.written], [change], marker="*", markersize=16, color=colour,
+                                markeredgecolor="black", linestyle="none", zorder=5)
+
+    spectrum.set_xlabel("frequency (Hz)")
+    spectrum.set_ylabel("|S21| (dB), 50 Ω ports")
+    spectrum.set_title("written ladders and the fine line")
+    for form, axis in panels.items():
+        axis.axhline(100 * cascade.TIME_LIMIT, color="tab:red", linestyle="--")
+        axis.set_xlabel("cells N")
+        axis.set_ylabel("far-end delay or slew, N against 2N (%)")
+        axis.set_title("symmetric π cells" if form == "pi" else "the paper's series-then-shunt cells")
+
+    # one legend for the whole figure: colour is the length, line style the type
+    handles = [Line2D([], [], color=colours[length], linewidth=3, label=f"{length:g} µm") for length in lengths]
+    handles += [Line2D([], [], color="grey", label=f"Type-{topology}", **style) for topology, style in styles.items()]
+    handles += [Line2D([], [], color="black", linewidth=0.8, label="fine line"),
+                Line2D([], [], color="tab:red", linestyle="--", label=f"{100 * cascade.TIME_LIMIT:g} % limit"),
+                Line2D([], [], color="grey", marker="*", markersize=14, markeredgecolor="black", linestyle="none",
+                       label="written N")]
+    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize="small", frameon=False)
+    figure.suptitle(f"{line.name}, cascade study at {line.corner} behind {line.driver}")
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     path = folder / f"cascade_{line.name}_{line.corner}.png"
     figure.savefig(path, dpi=90)
     plt.close(figure)

@@ -3,11 +3,12 @@
 import subprocess
 from dataclasses import dataclass, field
 
-from ..extract.cascade import LARGEST_COUNT, rule
+from ..extract.cascade import LARGEST_COUNT
 from ..extract.recovery import PAPER_WORST_PCT, QUANTITIES
 from ..kit import format_lef_differences
 from ..timing import farend
 from ..timing.farend import UNSEEN_LENGTHS_UM
+from ..study import line_rule
 
 TOPOLOGY_LABELS = {"I": "type1", "II": "type2"}
 
@@ -47,13 +48,14 @@ def _cascade_section(cascades):
         "",
         "## Cascade study",
         "",
-        f"At {corner}, from the same run, with agate_buf_8 driving behind agate_buf_2 and agate_inv_4 loading, at",
-        "transistor level. N_f is the smallest N whose S11 and S21 (50 Ω ports) lie within 0.01 of 2N's at every",
+        f"At {corner}, from the same run, with {cascades[0].driver} driving behind agate_buf_2 and agate_inv_4 loading,",
+        "at transistor level. The driver is the strongest of the run's driver cells, the one with the widest output",
+        "devices. N_f is the smallest N whose S11 and S21 (50 Ω ports) lie within 0.01 of 2N's at every",
         "band point, and N_t the smallest N whose far-end delay and slew lie within 1 % of 2N's, both for the",
         "symmetric π cell that the written ladders use and for the paper's series-then-shunt cell (section III",
-        "gives 4 cells at 500 µm and 32 at 8000 µm). N is the written ladder's count by the cascade rule, and M",
-        "the fine line's, the smallest from 8 N up whose S11 and S21 lie within 1e-3 and whose delay and slew",
-        "lie within 0.1 % of 2M's. The last four columns are the lumped model's own error against the fine line",
+        "gives 4 cells at 500 µm and 32 at 8000 µm), with N running up to 1024 cells. N is the written ladder's",
+        "count, max(2, N_t) over both types, and M the fine line's, the smallest from 8 N up whose S11 and S21",
+        "lie within 1e-3 and whose delay and slew lie within 0.1 % of 2M's. The last four columns are the lumped model's own error against the fine line",
         "of 2M segments: the largest complex S11 or S21 difference on the band, the largest S21 difference from",
         "10 GHz, and the far-end delay and slew in percent. Type-I and Type-II have the same merged impedance, so",
         "their rows agree. Where a line passes almost nothing at the top of the band, S21 hardly moves with N and",
@@ -72,21 +74,23 @@ def _cascade_section(cascades):
                 f"{100 * found.delay_error:.3g} | {100 * found.slew_error:.3g} |")
     lines += [
         "",
-        "The cascade rule is N = max(2, ⌈ℓ / ℓ_cell⌉), where ℓ_cell is the longest cell that met the time-domain",
-        "criterion at every studied length of the line, over both types.",
+        "The cascade rule writes N of the table above at a studied length. Between two studied lengths it takes",
+        "the larger of their two counts, past the longest it scales the longest's count with the length, rounded",
+        "up, and below the shortest it takes the shortest's count. At the lengths of the accuracy gate, which the",
+        "rule never saw, it gives:",
         "",
-        "| Line | ℓ_cell (µm) | N at 700 µm | N at 1500 µm | N at 3000 µm | N at 6000 µm |",
-        "|---|---|---|---|---|---|",
+        "| Line | " + " | ".join(f"N at {length:g} µm" for length in UNSEEN_LENGTHS_UM) + " |",
+        "|---|" + "---|" * len(UNSEEN_LENGTHS_UM),
     ]
     for line in cascades:
-        counts = " | ".join(str(rule(length, line.cell_length_um)) for length in UNSEEN_LENGTHS_UM)
-        lines.append(f"| {line.name} | {line.cell_length_um:g} | {counts} |")
+        rule = line_rule(line)
+        lines.append(f"| {line.name} | " + " | ".join(str(rule.cells(length)) for length in UNSEEN_LENGTHS_UM) + " |")
     beyond = [f"- {line.name} at {length:g} µm, Type-{topology}: N_t needs more than {LARGEST_COUNT} cells"
               for line in cascades for length, topology in line.beyond]
     beyond += [f"- {line.name} at {length:g} µm, Type-{topology}: N_f needs more than {LARGEST_COUNT} cells"
                for line in cascades for (length, topology), found in sorted(line.lengths.items()) if found.frequency_count is None]
     if beyond:
-        lines += ["", "Lengths that need more than 128 cells, listed in signoff/pending:", "", *beyond]
+        lines += ["", f"Lengths that need more than {LARGEST_COUNT} cells, listed in signoff/pending:", "", *beyond]
     return lines
 
 
@@ -194,7 +198,7 @@ def _driven_section(driven):
             "|---|---|---|---|---|---|---|---|---|",
         ]
         for check in driven.hand_checks:
-            lines.append(f"| {check.line} 8000 µm, agate_buf_8, tt | {check.sense} | {check.resistance_ohm:.0f} | "
+            lines.append(f"| {check.line} 8000 µm, {check.driver}, tt | {check.sense} | {check.resistance_ohm:.0f} | "
                          f"{check.capacitance_f * 1e12:.3f} | {check.driver_ohm:.0f} | {_ps(check.intrinsic_s)} | "
                          f"{_ps(check.closed_form_s)} | {_ps(check.bench_s)} | {check.ratio:.3f} |")
     return lines

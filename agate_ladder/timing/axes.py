@@ -4,13 +4,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..extract import cascade
 from ..views import ladder
 from . import driven, farend
 
 LONGEST_UM = 8000.0
 LONGEST_UNSEEN_UM = max(farend.UNSEEN_LENGTHS_UM)
-STUDY_DRIVERS = farend.STUDIED_DRIVERS
 UNSEEN_DRIVERS = farend.UNSEEN_DRIVERS
 
 # the receiver's input capacitance is not known before characterisation; a drive-4 inverter's
@@ -35,16 +33,17 @@ def round_up(value, digits=2):
     return math.ceil(value / scale - 1e-9) * scale
 
 
-def spine_runs(studies, cell_lengths):
-    """The written Type-I ladders of each studied line at 8000 um behind agate_buf_8 and at
-    6000 um behind agate_inv_2 and agate_buf_4, the extremes of the sampled lines."""
+def spine_runs(studies, rules):
+    """The written Type-I ladders of each studied line at 8000 um behind the study's driver and at
+    6000 um behind agate_inv_2 and agate_buf_4, the extremes of the sampled lines; rules maps a
+    line's name to its cascade rule."""
     runs = []
     for study in studies:
-        if study.section.name not in cell_lengths:
+        if study.section.name not in rules:
             continue
-        section, cell = study.section, study.cells["I"]
-        for length, drivers in ((LONGEST_UM, STUDY_DRIVERS), (LONGEST_UNSEEN_UM, UNSEEN_DRIVERS)):
-            count = cascade.rule(length, cell_lengths[section.name])
+        section, cell, rule = study.section, study.cells["I"], rules[study.section.name]
+        for length, drivers in ((LONGEST_UM, (rule.driver,)), (LONGEST_UNSEEN_UM, UNSEEN_DRIVERS)):
+            count = rule.cells(length)
             text = ladder.ladder_subcircuit(cell, length, count, section.layer, section.width_um)
             name = ladder.subcircuit_name(section.layer, section.width_um, length, "I", count)
             resistance = study.data.resistance[0] * length * 1e-6
@@ -55,13 +54,13 @@ def spine_runs(studies, cell_lengths):
     return runs
 
 
-def axis_ends(studies, corner_name, corner, cell_lengths, folder, cache=None):
+def axis_ends(studies, corner_name, corner, rules, folder, cache=None):
     """Load and slew ends at one corner, from that corner's line studies."""
     studies = [study for study in studies if study.corner == corner_name]
     if not studies:
         raise ValueError(f"no line was studied at {corner_name}")
     load = max(study.data.capacitance[0] * LONGEST_UM * 1e-6 for study in studies) + RECEIVER_ALLOWANCE_F
-    runs = spine_runs(studies, cell_lengths)
+    runs = spine_runs(studies, rules)
     edges = driven.run(runs, corner, Path(folder) / corner_name, f"far-end slews at {corner_name}", cache)
     slowest, slew = max(((run.label, max(edge.slew_s for edge in found)) for run, found in zip(runs, edges)),
                         key=lambda item: item[1])

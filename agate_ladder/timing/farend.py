@@ -11,7 +11,6 @@ from .waveform import Edge, WaveformError
 
 UNSEEN_LENGTHS_UM = (700.0, 1500.0, 3000.0, 6000.0)
 UNSEEN_DRIVERS = ("agate_inv_2", "agate_buf_4")
-STUDIED_DRIVERS = (study.STUDY_DRIVER,)
 BOUND_FRACTION = 0.05
 BOUND_FLOOR_S = 2e-12
 QUANTITIES = ("delay", "slew")
@@ -30,9 +29,12 @@ class Plan:
     unseen: bool
 
 
-def plans(unseen_lengths=UNSEEN_LENGTHS_UM, studied_lengths=()):
+def plans(unseen_lengths=UNSEEN_LENGTHS_UM, studied_lengths=(), studied_drivers=()):
+    """The unseen lengths behind the unseen drivers, and the studied lengths behind the study's drivers."""
+    if studied_lengths and not studied_drivers:
+        raise FarEndError(f"studied lengths {list(studied_lengths)} are given with no driver")
     found = [Plan(float(length), UNSEEN_DRIVERS, True) for length in unseen_lengths]
-    found += [Plan(float(length), STUDIED_DRIVERS, False) for length in studied_lengths]
+    found += [Plan(float(length), tuple(studied_drivers), False) for length in studied_lengths]
     lengths = [plan.length_um for plan in found]
     if not found or len(set(lengths)) != len(lengths):
         raise FarEndError(f"driven lengths must be given once each, not {lengths}")
