@@ -74,21 +74,26 @@ def frequency_counts(line, lengths):
 def counts_in_stages(line, length, corner, folder, cache=None):
     """Far-end edges of 1, 2, 4, ... cells of each type and form at one length, run in stages so
     that the large ladders run only for those whose small ones have not converged. Each stage is
-    one deck, because loading the device models costs about 10 s a process. Returns, for each
-    (topology, form), the edges by N and N_t (None past 1024)."""
+    one deck for each form, because loading the device models costs about 10 s a process. Returns,
+    for each (topology, form), the edges by N and N_t (None past 1024)."""
     edges = {(topology, form): {} for topology in line.cells for form in FORMS}
     found = {}
     for stage in TIME_STAGES:
-        open_keys = [key for key in edges if key not in found]
-        runs = [ladder_line(line, topology, length, cells, form) for topology, form in open_keys for cells in stage]
-        title = f"cascade counts of {line.name} at {length:g} um, cells {stage[0]} to {stage[-1]}"
-        where = Path(folder) / line.corner / line.name / f"counts_l{length:g}_n{stage[0]}"
-        results = iter(driven.run(runs, corner, where, title, cache))
-        for key in open_keys:
-            edges[key].update((cells, next(results)) for cells in stage)
-            count = cascade.converged_count(edges[key])
-            if count is not None:
-                found[key] = count
+        # The two forms run in decks of their own: with both in one deck, met1 at 4000 um behind
+        # agate_inv_8 stops on a time step too small at the first edge, and each form alone runs.
+        for form in FORMS:
+            open_keys = [key for key in edges if key not in found and key[1] == form]
+            if not open_keys:
+                continue
+            runs = [ladder_line(line, topology, length, cells, form) for topology, _ in open_keys for cells in stage]
+            title = f"cascade counts of {line.name} at {length:g} um, {form} cells {stage[0]} to {stage[-1]}"
+            where = Path(folder) / line.corner / line.name / f"counts_l{length:g}_{form}_n{stage[0]}"
+            results = iter(driven.run(runs, corner, where, title, cache))
+            for key in open_keys:
+                edges[key].update((cells, next(results)) for cells in stage)
+                count = cascade.converged_count(edges[key])
+                if count is not None:
+                    found[key] = count
         if len(found) == len(edges):
             break
     return {key: (runs, found[key] if key in found else cascade.time_count(runs)) for key, runs in edges.items()}

@@ -225,6 +225,43 @@ def _evaluate(function, inputs, state):
     return int(eval(expression, {}, dict(zip(inputs, map(bool, state)))))
 
 
+# drive strength and the study's driver
+
+def test_output_width_counts_the_output_stage_only():
+    # eight fingers of the hd inv_1 devices, and of the hd buf_1 output stage without its first stage
+    assert cells.output_width_um("agate_inv_8") == pytest.approx(8 * (0.65 + 1.0))
+    assert cells.output_width_um("agate_buf_8") == pytest.approx(8 * (0.52 + 0.79))
+
+
+@pytest.mark.parametrize("names", [["agate_buf_8", "agate_inv_8"], ["agate_inv_8", "agate_buf_8"]])
+def test_strongest_driver_in_either_order(names):
+    assert cells.strongest_driver(names) == "agate_inv_8"
+
+
+def test_strongest_driver_of_the_samples():
+    assert cells.strongest_driver(flow.read_cells("ci")["drivers"]) == "agate_buf_8"
+    assert cells.strongest_driver(flow.read_cells("default")["drivers"]) == "agate_inv_8"
+
+
+@pytest.mark.parametrize("widths", [{"agate_buf_4": 5.0, "agate_inv_4": 5.0, "agate_inv_1": 1.0},
+                                    {"agate_buf_4": 5.0, "agate_inv_4": 5.0 - 1e-12}])
+def test_strongest_driver_refuses_a_tie(widths):
+    with pytest.raises(CellError, match="tie"):
+        cells.strongest_driver(widths, strength=widths.get)
+
+
+def test_strongest_driver_just_past_a_tie():
+    widths = {"agate_buf_4": 5.0, "agate_inv_4": 5.0 - 1e-6}
+    assert cells.strongest_driver(widths, strength=widths.get) == "agate_buf_4"
+
+
+@pytest.mark.parametrize("names, message", [([], "no driver"), (["agate_nand2_1"], "not an inverter or buffer"),
+                                            (["agate_inv_8", "agate_inv_8"], "repeat"), (["nokit_inv_8"], "not an inverter")])
+def test_strongest_driver_refuses_bad_lists(names, message):
+    with pytest.raises(CellError, match=message):
+        cells.strongest_driver(names)
+
+
 def test_every_cell_has_a_truth_table():
     assert set(TRUTH) == set(cells.CELLS)
     for name in cells.CELLS:

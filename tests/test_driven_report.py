@@ -70,3 +70,31 @@ def test_no_unseen_point_gives_no_worst_line():
     lines = results._driven_section(results.Driven([item for item in sample() if not item.unseen]))
     assert not any(line.startswith("Worst unseen point") for line in lines)
     assert len(rows(lines)) == 1
+
+
+def test_hand_check_row_names_its_driver():
+    from agate_ladder.driven_bench import HandCheck
+
+    check = HandCheck("met1_w0.14", "agate_inv_8", "fall", 1500.0, 20 * PS, 7000.0, 1.9e-12, 8e-15, 9000 * PS, 8500 * PS)
+    lines = results._driven_section(results.Driven(sample(), [check]))
+    row, = [line for line in lines if line.startswith("| met1_w0.14 8000 µm")]
+    assert row.startswith("| met1_w0.14 8000 µm, agate_inv_8, tt | fall | 7000 |")
+
+
+def test_cascade_section_gives_the_rule_at_the_unseen_lengths():
+    from tests.test_cascade import fake_line
+
+    line = fake_line(written=(2, 4))
+    for found in line.lengths.values():
+        found.fine_change, found.s_error, found.playback_error, found.delay_error, found.slew_error = (1e-4,) * 5
+        found.frequency_count = found.time_count = 4
+    lines = results._cascade_section([line])
+    assert any("with agate_inv_8 driving" in text for text in lines)
+    # 700, 1500, 3000 and 6000 um lie between the studied 500 and 8000 um, so each takes 8000's 4
+    assert "| met5_w4 | 4 | 4 | 4 | 4 |" in lines
+    assert not any("more than" in text for text in lines)
+
+    line.lengths[(8000.0, "II")].frequency_count = None
+    listed = [text for text in results._cascade_section([line]) if "more than" in text]
+    assert listed == ["Lengths that need more than 1024 cells, listed in signoff/pending:",
+                      "- met5_w4 at 8000 µm, Type-II: N_f needs more than 1024 cells"]

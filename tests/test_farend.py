@@ -16,9 +16,8 @@ PS = 1e-12
 
 # fine-line M away from the studied lengths
 
-@pytest.mark.parametrize("segments", [{500.0: 16, 1000.0: 64}, {1000.0: 64, 500.0: 16}])
-def test_segments_at_takes_the_densest_studied_length_in_either_order(segments):
-    rule = LineRule("met1", 0.14, 250.0, segments)
+def test_segments_at_takes_the_densest_studied_length_when_it_is_the_longer():
+    rule = LineRule("met1", 0.14, "agate_inv_8", {500.0: 2, 1000.0: 4}, {500.0: 16, 1000.0: 64})
     # the studied M stands even where the denser length would give more
     assert rule.segments_at(500.0) == 16
     assert rule.segments_at(1000.0) == 64
@@ -28,23 +27,30 @@ def test_segments_at_takes_the_densest_studied_length_in_either_order(segments):
     assert rule.segments_at(1500.1) == 97
 
 
+def test_segments_at_takes_the_densest_studied_length_when_it_is_the_shorter():
+    rule = LineRule("met1", 0.14, "agate_inv_8", {500.0: 2, 1000.0: 4}, {500.0: 64, 1000.0: 16})
+    assert rule.segments_at(500.0) == 64 and rule.segments_at(1000.0) == 16
+    # 128 segments a mm: 700 um gives 89.6, so 90
+    assert rule.segments_at(700.0) == 90
+
+
 @pytest.mark.parametrize("length", [0.0, -700.0, math.nan, math.inf])
 def test_segments_at_refuses_a_length_that_is_not_positive_and_finite(length):
     with pytest.raises(CascadeError):
-        LineRule("met1", 0.14, 250.0, {500.0: 16}).segments_at(length)
+        LineRule("met1", 0.14, "agate_inv_8", {500.0: 2}, {500.0: 16}).segments_at(length)
 
 
-def test_segments_at_without_a_studied_length_fails():
+def test_rule_without_a_studied_length_fails():
     with pytest.raises(CascadeError):
-        LineRule("met1", 0.14, 250.0, {}).segments_at(700.0)
+        LineRule("met1", 0.14, "agate_inv_8", {}, {})
 
 
 def test_rule_file_with_a_zero_length_fails(tmp_path):
     path = tmp_path / "cascade_rule.toml"
-    path.write_text('[[line]]\nlayer = "met1"\nwidth_um = 0.14\ncell_length_um = 250.0\n'
-                    'lengths_um = [0.0, 1000.0]\nsegments = [16, 64]\n')
+    path.write_text('[[line]]\nlayer = "met1"\nwidth_um = 0.14\ndriver = "agate_inv_8"\n'
+                    'lengths_um = [0.0, 1000.0]\ncells = [2, 4]\nsegments = [16, 64]\n')
     with pytest.raises(CascadeError):
-        cascade.read_rules(path)[("met1", 0.14)].segments_at(700.0)
+        cascade.read_rules(path)
 
 
 # bound and error
@@ -105,20 +111,24 @@ def test_worst_of_nothing_fails():
 # plans and set-ups
 
 def test_plans_mark_unseen_and_studied_lengths():
-    found = farend.plans(studied_lengths=[500.0, 8000.0])
+    found = farend.plans(studied_lengths=[500.0, 8000.0], studied_drivers=("agate_inv_8",))
     assert [plan.length_um for plan in found] == [*farend.UNSEEN_LENGTHS_UM, 500.0, 8000.0]
     for plan in found:
         assert plan.unseen == (plan.length_um in farend.UNSEEN_LENGTHS_UM)
-        assert plan.drivers == (farend.UNSEEN_DRIVERS if plan.unseen else farend.STUDIED_DRIVERS)
-    assert farend.STUDIED_DRIVERS == ("agate_buf_8",)
+        assert plan.drivers == (farend.UNSEEN_DRIVERS if plan.unseen else ("agate_inv_8",))
     assert farend.plans() == [Plan(length, farend.UNSEEN_DRIVERS, True) for length in farend.UNSEEN_LENGTHS_UM]
+
+
+def test_plans_refuse_studied_lengths_without_a_driver():
+    with pytest.raises(FarEndError, match="no driver"):
+        farend.plans(studied_lengths=[500.0])
 
 
 @pytest.mark.parametrize("unseen, studied", [((700.0, 700.0), ()), ((700.0,), (700.0,)), ((700.0,), (500.0, 500)),
                                              ((), ())])
 def test_plans_refuse_repeated_lengths_and_no_length(unseen, studied):
     with pytest.raises(FarEndError):
-        farend.plans(unseen, studied)
+        farend.plans(unseen, studied, ("agate_inv_8",))
 
 
 def stand_in(name, corner_name, corner):

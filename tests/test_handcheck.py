@@ -89,7 +89,7 @@ def test_ngspice_far_end_delay_meets_the_closed_form(tmp_path):
     corner = flow.read_corners()["tt"]
     line = driven_bench.prepare(section, "tt", tmp_path)
     rule = cascade.read_rules(cascade.RULE_FILE)[(section.layer, section.width_um)]
-    ladder = study.ladder_line(line, "I", 8000.0, rule.cells(8000.0))
+    ladder = study.ladder_line(line, "I", 8000.0, rule.cells(8000.0), driver="agate_buf_8")
     edges = driven.run([ladder], corner, tmp_path / "ladder")[0]
 
     receiver = handcheck.pin_capacitance_f("agate_inv_4")

@@ -102,7 +102,7 @@ def _characterisation_section(ends, characterised):
         "Each cell is characterised on the axes of its role in signoff/sample.toml. A driver's load axis reaches the",
         "largest spine load of the sampled lines at any corner, the longest line's capacitance at 50 MHz plus 10 fF",
         "for the receiver, and its slew axis ends at 1.5 ns. A receiver's slew axis reaches the largest far-end",
-        "slew, that of the written ladders at 8000 µm behind agate_buf_8 and at 6000 µm behind agate_inv_2 and",
+        "slew, that of the written ladders at 8000 µm behind the study's driver and at 6000 µm behind agate_inv_2 and",
         "agate_buf_4, and its load axis ends at 0.5 pF. Logic cells and the kit's cells of the kit check end at",
         "1.5 ns and 0.5 pF. Each spine end has 5 % added and is rounded up to two digits.",
         "",

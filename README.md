@@ -57,7 +57,7 @@ Each corner's temperature sets the wire resistance as above. The silicon and oxi
 | silicon_conductance | G at 40 GHz against the oxide in series with a strip on a grounded silicon slab | 20 % |
 | recovery_{r,l,g,c}_type{1,2} | worst recovery error over the band | the paper's 2.9, 1.2, 4.7 and 2.0 %, stretch rows for comparison only |
 | fine_line_twoport | R, L, G and C of the fine line at 500 µm from its open and shorted input impedances against the one-segment values, complex | 0.5 % |
-| cascade_converged | written ladder against 128 cells at 8000 µm, far-end delay and slew behind agate_buf_8 | 1 % |
+| cascade_converged | written ladder against 128 cells at 8000 µm, far-end delay and slew behind the study's driver | 1 % |
 | ladder_playback | written ladder against the fine line in ngspice, complex S21 difference from 10 GHz, 50 Ω ports, at 500 and 8000 µm | 0.3 |
 | solver_waveform | our solver against ngspice on the written ladders, worst far-end difference in percent of the swing, at tt | 0.5 % |
 | solver_edges | the same runs, far-end delay and slew, worst difference over the larger of 0.5 % and 0.1 ps, at tt | 100 % |

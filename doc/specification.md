@@ -10,7 +10,7 @@ The rows below are the figures that `signoff run signoff/lines.toml` judges at t
 | silicon_conductance | G at 40 GHz against the oxide in series with a strip on the grounded slab | 20 % | yes | line |
 | recovery_{r,l,g,c}_type{1,2} | worst recovery error of eq. 2 and 4 over the band | 2.9, 1.2, 4.7, 2.0 % (the paper's) | no | line |
 | fine_line_twoport | R, L, G and C of the fine line at 500 µm from its open and shorted input impedances against the one-segment values, complex, worst over the band | 0.5 % | yes | ladder |
-| cascade_converged | written ladder against a 128-cell ladder of the same cell at 8000 µm, far-end delay and slew, agate_buf_8 driving and agate_inv_4 loading | 1 % | yes | ladder |
+| cascade_converged | written ladder against a 128-cell ladder of the same cell at 8000 µm, far-end delay and slew, the study's driver that the committed rule names (the strongest of the library) driving and agate_inv_4 loading | 1 % | yes | ladder |
 | ladder_playback | written ladder against the fine line, largest complex difference of S21 (50 Ω ports) at the band points from 10 GHz to 40 GHz, at 500 and 8000 µm | 0.3 | yes | ladder |
 | far_end_error_pct_of_bound | written Type-I and Type-II ladders against the fine line behind agate_inv_2 and agate_buf_4, agate_inv_4 loading, at 700, 1500, 3000 and 6000 µm on met1 at minimum width and met5 at 4 µm, worst far-end delay or slew error over the larger of 5 % of the fine line's value and 2 ps | 100 % | yes, accuracy gate | driven |
 
