@@ -250,6 +250,8 @@ GOOD = 'layer = "met5"\nwidth_um = 4.0\ncorner = "tt"\ndriver = "agate_inv_8"\n'
     # no driver, or an empty one
     "[[line]]\n" + GOOD.replace('driver = "agate_inv_8"\n', "") + "lengths_um = [500.0]\ncells = [2]\nsegments = [16]\n",
     "[[line]]\n" + GOOD.replace('"agate_inv_8"', '""') + "lengths_um = [500.0]\ncells = [2]\nsegments = [16]\n",
+    "[[line]]\n" + GOOD.replace('"agate_inv_8"', '"nokit_buf_8"') + "lengths_um = [500.0]\ncells = [2]\nsegments = [16]\n",
+    "[[line]]\n" + GOOD.replace('"agate_inv_8"', '"agate_nand2_1"') + "lengths_um = [500.0]\ncells = [2]\nsegments = [16]\n",
 ])
 def test_garbled_rule_file_fails(tmp_path, text):
     path = tmp_path / "cascade_rule.toml"

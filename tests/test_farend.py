@@ -173,3 +173,33 @@ def test_ngspice_unseen_point_of_met1_behind_an_inverter(tmp_path):
     again, cached = farend.run({"tt": [setup]}, [plan], tmp_path / "second", cache=tmp_path / "cache", workers=2)
     assert cached == 2
     assert again == found
+
+
+# the committed rule against the sample's drivers
+
+def rule_file(tmp_path, driver):
+    path = tmp_path / "cascade_rule.toml"
+    path.write_text(f'[[line]]\nlayer = "met1"\nwidth_um = 0.14\ndriver = "{driver}"\n'
+                    'lengths_um = [500.0, 8000.0]\ncells = [2, 8]\nsegments = [32, 512]\n')
+    return path
+
+
+MET1 = SimpleNamespace(layer="met1", width_um=0.14, name="met1_w0.14")
+
+
+def test_rule_studied_behind_a_weaker_driver_than_the_sample_holds_fails(tmp_path):
+    # the default sample holds agate_inv_8, whose output devices are wider than agate_buf_8's
+    with pytest.raises(CascadeError, match="agate_buf_8.*stronger agate_inv_8"):
+        driven_bench.sample_rules("default", [MET1], rule_file(tmp_path, "agate_buf_8"))
+
+
+@pytest.mark.parametrize("sample, driver", [("ci", "agate_buf_8"), ("ci", "agate_inv_8"), ("default", "agate_inv_8")])
+def test_rule_studied_behind_the_strongest_or_a_stronger_driver_reads(tmp_path, sample, driver):
+    rules = driven_bench.sample_rules(sample, [MET1], rule_file(tmp_path, driver))
+    assert rules[("met1", 0.14)].driver == driver
+
+
+def test_rule_without_the_sample_line_fails(tmp_path):
+    met5 = SimpleNamespace(layer="met5", width_um=4.0, name="met5_w4")
+    with pytest.raises(CascadeError, match="no cascade rule for met5_w4"):
+        driven_bench.sample_rules("ci", [MET1, met5], rule_file(tmp_path, "agate_inv_8"))

@@ -11,8 +11,8 @@ from agate_ladder.views import ladder
 
 PS = 1e-12
 RULE = cascade.RULE_FILE
-# N = max(2, ceil(length / cell length)) with the committed 250 um (met1) and 500 um (met5 at 4 um)
-EXPECTED = {("met1_w0.14", 500.0): 2, ("met1_w0.14", 8000.0): 32, ("met5_w4", 500.0): 2, ("met5_w4", 8000.0): 16}
+# N = max(2, N_t) of the committed rule at the studied 500 and 8000 um
+EXPECTED = {("met1_w0.14", 500.0): 2, ("met1_w0.14", 8000.0): 8, ("met5_w4", 500.0): 2, ("met5_w4", 8000.0): 2}
 
 
 @pytest.fixture(scope="module")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..cells import DRIVERS
 from ..timing.waveform import worst
 from ..views import ladder
 
@@ -210,8 +211,8 @@ def read_rules(path):
             if len(counts) != len(lengths):
                 raise ValueError(f"{entry['layer']} repeats a studied length")
             driver = entry["driver"]
-            if not isinstance(driver, str) or not driver:
-                raise ValueError(f"{entry['layer']} names no driver")
+            if driver not in DRIVERS:
+                raise ValueError(f"{entry['layer']} names {driver!r}, not one of our driver cells")
             line = LineRule(entry["layer"], float(entry["width_um"]), driver, counts, segments)
             found[(line.layer, line.width_um)] = line
     except FileNotFoundError:

@@ -8,6 +8,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
+from matplotlib.ticker import NullLocator, StrMethodFormatter  # noqa: E402
 
 from ..extract import cascade  # noqa: E402
 from ..extract.recovery import PAPER_WORST_PCT, QUANTITIES  # noqa: E402
@@ -78,6 +79,9 @@ def plot_cascade(line, folder):
     spectrum.set_title("written ladders and the fine line")
     for form, axis in panels.items():
         axis.axhline(100 * cascade.TIME_LIMIT, color="tab:red", linestyle="--")
+        axis.set_xscale("log", base=2)
+        axis.xaxis.set_major_formatter(StrMethodFormatter("{x:g}"))
+        axis.xaxis.set_minor_locator(NullLocator())
         axis.set_xlabel("cells N")
         axis.set_ylabel("far-end delay or slew, N against 2N (%)")
         axis.set_title("symmetric π cells" if form == "pi" else "the paper's series-then-shunt cells")
