@@ -8,7 +8,7 @@ From those we take the lumped cells of "Wideband Lumped Element Model for On-Chi
 
 For whole lines, both branches of a segment are reduced exactly to Foster forms from the eigenvalues of the filament matrices and of the silicon mesh (series R0 and L∞ with parallel R-L sections, and C∞ with series R-C branches). Branches whose poles lie above 100 times the top of the band are folded into R0, L∞ or C∞, and branches whose largest effect over the band is small are dropped, folded or merged, cheapest first, while their summed effect stays within 1e-5. The truncated forms stay within 1e-4 of the full networks over the band (met5 at 4 µm keeps 15 of 104 series sections and 2 of 22 shunt branches). The fine line is M symmetric segments of these forms (half a shunt, the series branch, half a shunt).
 
-The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N is chosen by the cascade rule N = max(2, ⌈ℓ / ℓ_cell⌉), where ℓ_cell is the longest cell whose far-end delay and slew lie within 1 % of twice as many cells at every studied length, at tt, with our agate_buf_8 driving and agate_inv_4 loading at transistor level. The fine line's M starts at 8 N and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
+The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_inv_8 in the default sample), with agate_inv_4 loading at transistor level. At each studied length N_t is the smallest of 1, 2, 4, ..., 1024 cells whose far-end delay and slew lie within 1 % of twice as many cells, and the written N is max(2, N_t), the larger of Type-I's and Type-II's. Between two studied lengths the rule takes the larger of the two counts, past the longest studied length it scales that length's count with ℓ and rounds up, and below the shortest it takes the shortest's count. N does not grow in proportion to ℓ, because a long narrow line is RC-dominated and the error of N π cells on a distributed RC line depends on N rather than on ℓ. On met1 at 0.14 µm the rule writes 2 cells at 500 µm, 4 from 1000 to 4000 µm and 8 at 8000 µm, and on met5 2 cells at every studied length. The committed rule `agate_ladder/data/cascade_rule.toml` holds N and the fine line's M at each studied length and names the study's driver, and the ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M starts at 8 N and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
 
 The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew), one ngspice process a (cell, corner) running its whole grid. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than 5 % and 2 ps, for two rounds. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
 
@@ -29,7 +29,7 @@ python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && build/v
 build/venv/bin/python -m pytest
 ```
 
-The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`, and the cascade study at tt on the sample's lengths. It writes run folders, plots, `results.md` and `cascade_rule.toml` under `build/lines/`. `--report doc/results.md` renews the committed report, and `--rule agate_ladder/data/cascade_rule.toml` renews the committed cascade rule that the ladder bench reads. The second command runs the tests.
+The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`, and the cascade study at tt on the sample's lengths. It writes run folders, plots, `results.md` and `cascade_rule.toml` under `build/lines/`. `--report doc/results.md` renews the committed report, and `--rule agate_ladder/data/cascade_rule.toml` renews the committed cascade rule that the benches read. `python -m agate_ladder study` runs the line parameters and the cascade study at tt alone and writes the rule and the cascade plots, with the same `--rule` option. The second command runs the tests.
 
 ## Sign-off
 
@@ -76,10 +76,10 @@ The planted faults are patches under `tests/faults/` that signoff applies to a c
 | mesh_left_fringe_misplaced | the left edge's fringe share measured from the wrong edge | `tests/test_mesh_symmetry.py` |
 | mesh_dual_width_shifted | the cell width behind each vertical silicon branch taken one column to the left | `tests/test_mesh_symmetry.py` |
 | mesh_left_ground_dropped | the grounded branches of the slab's left side left out | `tests/test_mesh_symmetry.py` |
-| too_few_cascade_cells | the cascade rule's N divided by 4 | row cascade_converged, not caught and listed in `signoff/pending` with its figures |
+| too_few_cascade_cells | the cascade rule's N divided by 4, never below 2 | row cascade_converged |
 | capacitance_off_by_1000 | the ladder writer's C1 written 1000 times too small | row far_end_error_pct_of_bound |
 
-The fault too_few_cascade_cells is a known miss. The cell length comes from the 500 µm lines, which need two cells of 250 µm on met1, so the written ladders at 8000 µm hold four times the cells that their own convergence needs, and a quarter of them still meets every row.
+The fault too_few_cascade_cells leaves met1 at 0.14 µm and 8000 µm with 2 cells in place of 8. Behind agate_inv_8, 2 cells then lie 6.0 % (tt), 6.0 % (ss) and 6.1 % (ff) from 128 cells in far-end delay or slew, past the 1 % of cascade_converged, where the rule's 8 cells lie within 0.36 % at every corner.
 
 ## Layout
 
