@@ -6,9 +6,9 @@ from dataclasses import dataclass, field
 from ..extract.cascade import LARGEST_COUNT
 from ..extract.recovery import PAPER_WORST_PCT, QUANTITIES
 from ..kit import format_lef_differences
+from ..study import line_rule
 from ..timing import farend
 from ..timing.farend import UNSEEN_LENGTHS_UM
-from ..study import line_rule
 
 TOPOLOGY_LABELS = {"I": "type1", "II": "type2"}
 
@@ -49,18 +49,19 @@ def _cascade_section(cascades):
         "## Cascade study",
         "",
         f"At {corner}, from the same run, with {cascades[0].driver} driving behind agate_buf_2 and agate_inv_4 loading,",
-        "at transistor level. The driver is the strongest of the run's driver cells, the one with the widest output",
-        "devices. N_f is the smallest N whose S11 and S21 (50 Ω ports) lie within 0.01 of 2N's at every",
+        "at transistor level. The driver is the strongest of the run's driver cells, the one with the widest",
+        "output devices. N_f is the smallest N whose S11 and S21 (50 Ω ports) lie within 0.01 of 2N's at every",
         "band point, and N_t the smallest N whose far-end delay and slew lie within 1 % of 2N's, both for the",
         "symmetric π cell that the written ladders use and for the paper's series-then-shunt cell (section III",
         "gives 4 cells at 500 µm and 32 at 8000 µm), with N running up to 1024 cells. N is the written ladder's",
         "count, max(2, N_t) over both types, and M the fine line's, the smallest from 8 N up whose S11 and S21",
-        "lie within 1e-3 and whose delay and slew lie within 0.1 % of 2M's. The last four columns are the lumped model's own error against the fine line",
-        "of 2M segments: the largest complex S11 or S21 difference on the band, the largest S21 difference from",
-        "10 GHz, and the far-end delay and slew in percent. Type-I and Type-II have the same merged impedance, so",
-        "their rows agree. Where a line passes almost nothing at the top of the band, S21 hardly moves with N and",
-        "a cell that starts with its series branch keeps S11 near 1, so a small N_f of the paper's cell there says",
-        "little.",
+        "lie within 1e-3 and whose delay and slew lie within 0.1 % of 2M's. The last four columns are the",
+        "written ladder's own error against the fine line of 2M segments: the largest complex S11 or S21",
+        "difference on the band, the largest S21 difference from 10 GHz, and the far-end delay and slew in",
+        "percent. Those errors include the ladder's own discretisation, since N serves timing and lies far",
+        "below N_f on long lines. Type-I and Type-II have the same merged impedance, so their rows agree. Where",
+        "a line passes almost nothing at the top of the band, S21 hardly moves with N and a cell that starts",
+        "with its series branch keeps S11 near 1, so a small N_f of the paper's cell there says little.",
         "",
         "| Line | Length (µm) | Type | N_f π | N_f paper | N_t π | N_t paper | N | M | M to 2M (%) | S on the band | S21 from 10 GHz | Delay (%) | Slew (%) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
