@@ -1,4 +1,4 @@
-"""The cascade study of one line at one corner: N_f, N_t, the cell length, M, and the model's own error."""
+"""The cascade study of one line at one corner: N_f, N_t, the written N, M, and the model's own error."""
 
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -14,9 +14,8 @@ from .timing import driven
 from .timing.waveform import worst
 from .views import ladder, readback
 
-STUDY_DRIVER = "agate_buf_8"
 PLAYBACK_FROM_HZ = 10e9
-TIME_STAGES = ((1, 2, 4, 8, 16), (32, 64), (128, 2 * cascade.LARGEST_COUNT))
+TIME_STAGES = ((1, 2, 4, 8, 16), (32, 64), (128, 256), (512, 1024), (2 * cascade.LARGEST_COUNT,))
 FORMS = ("pi", "paper")
 
 
@@ -27,9 +26,9 @@ class LineCascade:
     data: object
     cells: dict                                    # topology to LumpedCell
     forms: tuple                                   # truncations of the series and shunt Foster forms
+    driver: str | None = None                      # the study's driver, the strongest of the library
     lengths: dict = field(default_factory=dict)    # (length, topology) to LengthStudy
-    cell_length_um: float | None = None
-    beyond: list = field(default_factory=list)     # (length, topology) that need more than 128 cells
+    beyond: list = field(default_factory=list)     # (length, topology) whose N_t needs more than 1024 cells
 
     @property
     def name(self):
@@ -40,6 +39,12 @@ def totals(data, length_um):
     return data.resistance[0] * length_um * 1e-6, data.capacitance[0] * length_um * 1e-6
 
 
+def study_driver(line, driver=None):
+    if driver is None and line.driver is None:
+        raise CascadeError(f"{line.name}: no driver is named for the run")
+    return driver or line.driver
+
+
 def written_ladder(line, topology, length_um, cells, form="pi", limit=readback.LIMIT):
     """The ladder's subcircuit, read back against the line's cell and its totals R_l l and C_l l."""
     section = line.section
@@ -47,16 +52,18 @@ def written_ladder(line, topology, length_um, cells, form="pi", limit=readback.L
                           totals(line.data, length_um), form, limit)
 
 
-def driven_ladder(written, driver=STUDY_DRIVER):
+def driven_ladder(written, driver):
     return driven.DrivenLine(f"{written.name} behind {driver}", written.text, written.name, driver,
                              written.resistance_ohm, written.capacitance_f, written.error)
 
 
-def ladder_line(line, topology, length_um, cells, form="pi", driver=STUDY_DRIVER):
-    return driven_ladder(written_ladder(line, topology, length_um, cells, form), driver)
+def ladder_line(line, topology, length_um, cells, form="pi", driver=None):
+    """A written ladder behind the given driver, by default the study's."""
+    return driven_ladder(written_ladder(line, topology, length_um, cells, form), study_driver(line, driver))
 
 
-def fine_line(line, length_um, segments, driver=STUDY_DRIVER):
+def fine_line(line, length_um, segments, driver=None):
+    driver = study_driver(line, driver)
     fine = fineline.build(line.section, length_um, segments, line.forms)
     resistance, capacitance = totals(line.data, length_um)
     return driven.DrivenLine(f"{fine.subcircuit_name} behind {driver}", fine.subcircuit(), fine.subcircuit_name,
@@ -74,21 +81,26 @@ def frequency_counts(line, lengths):
 def counts_in_stages(line, length, corner, folder, cache=None):
     """Far-end edges of 1, 2, 4, ... cells of each type and form at one length, run in stages so
     that the large ladders run only for those whose small ones have not converged. Each stage is
-    one deck, because loading the device models costs about 10 s a process. Returns, for each
-    (topology, form), the edges by N and N_t (None past 128)."""
+    one deck for each form, because loading the device models costs about 10 s a process. Returns,
+    for each (topology, form), the edges by N and N_t (None past 1024)."""
     edges = {(topology, form): {} for topology in line.cells for form in FORMS}
     found = {}
     for stage in TIME_STAGES:
-        open_keys = [key for key in edges if key not in found]
-        runs = [ladder_line(line, topology, length, cells, form) for topology, form in open_keys for cells in stage]
-        title = f"cascade counts of {line.name} at {length:g} um, cells {stage[0]} to {stage[-1]}"
-        where = Path(folder) / line.corner / line.name / f"counts_l{length:g}_n{stage[0]}"
-        results = iter(driven.run(runs, corner, where, title, cache))
-        for key in open_keys:
-            edges[key].update((cells, next(results)) for cells in stage)
-            count = cascade.converged_count(edges[key])
-            if count is not None:
-                found[key] = count
+        # The two forms run in decks of their own: with both in one deck, met1 at 4000 um behind
+        # agate_inv_8 stops on a time step too small at the first edge, and each form alone runs.
+        for form in FORMS:
+            open_keys = [key for key in edges if key not in found and key[1] == form]
+            if not open_keys:
+                continue
+            runs = [ladder_line(line, topology, length, cells, form) for topology, _ in open_keys for cells in stage]
+            title = f"cascade counts of {line.name} at {length:g} um, {form} cells {stage[0]} to {stage[-1]}"
+            where = Path(folder) / line.corner / line.name / f"counts_l{length:g}_{form}_n{stage[0]}"
+            results = iter(driven.run(runs, corner, where, title, cache))
+            for key in open_keys:
+                edges[key].update((cells, next(results)) for cells in stage)
+                count = cascade.converged_count(edges[key])
+                if count is not None:
+                    found[key] = count
         if len(found) == len(edges):
             break
     return {key: (runs, found[key] if key in found else cascade.time_count(runs)) for key, runs in edges.items()}
@@ -111,11 +123,12 @@ def time_counts(line, jobs):
 
 
 def written_counts(line, lengths):
-    counts = [(length, study.time_count) for (length, _), study in line.lengths.items()]
-    line.cell_length_um = cascade.cell_length(counts)
+    """N at each studied length, max(2, N_t) over both types, so that one N serves either type."""
     for length in lengths:
+        found = [line.lengths[(length, topology)].time_count for topology in line.cells]
+        count = cascade.written_count(f"{line.name} at {length:g} um", found)
         for topology in line.cells:
-            line.lengths[(length, topology)].written = cascade.rule(length, line.cell_length_um)
+            line.lengths[(length, topology)].written = count
 
 
 def fine_segments(line, length, corner, folder, cache=None):
@@ -173,30 +186,54 @@ def run(lines, lengths, corner, folder, workers, cache=None):
     return lines
 
 
-def prepare(section, corner_name, data, cells):
-    return LineCascade(section, corner_name, data, dict(cells), tuple(t for t in foster.truncated_forms(section)))
+def prepare(section, corner_name, data, cells, driver=None):
+    return LineCascade(section, corner_name, data, dict(cells), tuple(t for t in foster.truncated_forms(section)), driver)
 
 
 def line_rule(line):
     """The cascade rule and fine-line M that the line's own study gives."""
-    if line.cell_length_um is None:
-        raise CascadeError(f"{line.name}: the study has no cell length yet")
+    if line.driver is None:
+        raise CascadeError(f"{line.name}: the study names no driver")
     lengths = sorted({length for length, _ in line.lengths})
-    segments = {length: line.lengths[(length, next(iter(line.cells)))].segments for length in lengths}
+    first = next(iter(line.cells))
+    counts = {float(length): line.lengths[(length, first)].written for length in lengths}
+    segments = {float(length): line.lengths[(length, first)].segments for length in lengths}
+    if any(count is None for count in counts.values()):
+        raise CascadeError(f"{line.name}: the study has no written N at every length")
     if any(count is None for count in segments.values()):
         raise CascadeError(f"{line.name}: the study has no fine-line M at every length")
-    return cascade.LineRule(line.section.layer, line.section.width_um, line.cell_length_um, segments)
+    return cascade.LineRule(line.section.layer, line.section.width_um, line.driver, counts, segments)
 
 
 def rule_text(lines, command, commit):
-    """The cascade rule and fine-line M of each studied line, as the TOML that the ladder bench reads."""
+    """The cascade rule and fine-line M of each studied line, as the TOML that the benches read."""
     text = [f"# Cascade rule of the written ladders, generated by `{command}` at commit {commit},",
-            "# by agate_ladder/study.py from the cascade study at the corner named below. Rerun the command to renew it.",
-            "# N = max(2, ceil(length / cell_length_um)); segments is the fine line's M at each studied length.", ""]
+            "# by agate_ladder/study.py from the cascade study at the corner and behind the driver named below.",
+            "# Rerun the command to renew it. cells is the written N at each studied length, max(2, N_t) over",
+            "# Type-I and Type-II; between two studied lengths N is the larger of their two, past the longest it",
+            "# grows in proportion to the length, and below the shortest it is the shortest's. segments is the",
+            "# fine line's M at each studied length.", ""]
     for line in lines:
         rule = line_rule(line)
         text += ["[[line]]", f'layer = "{rule.layer}"', f"width_um = {rule.width_um!r}",
-                 f'corner = "{line.corner}"', f"cell_length_um = {rule.cell_length_um!r}",
-                 f"lengths_um = [{', '.join(repr(float(length)) for length in rule.segments)}]",
+                 f'corner = "{line.corner}"', f'driver = "{rule.driver}"',
+                 f"lengths_um = [{', '.join(repr(length) for length in rule.counts)}]",
+                 f"cells = [{', '.join(str(count) for count in rule.counts.values())}]",
                  f"segments = [{', '.join(str(count) for count in rule.segments.values())}]", ""]
     return "\n".join(text)
+
+
+def summary(line):
+    """One printed line for each studied length: the counts of both types, N and M."""
+    def counts(values):
+        return " / ".join(f"> {cascade.LARGEST_COUNT}" if value is None else str(value) for value in values)
+
+    found = []
+    for length in sorted({length for length, _ in line.lengths}):
+        studies = [line.lengths[(length, topology)] for topology in line.cells]
+        found.append(f"{line.name} at {length:g} um behind {line.driver}, {' / '.join(f'Type-{t}' for t in line.cells)}: "
+                     f"N_f pi {counts(s.frequency_count for s in studies)}, "
+                     f"paper {counts(s.paper_frequency_count for s in studies)}; "
+                     f"N_t pi {counts(s.time_count for s in studies)}, paper {counts(s.paper_time_count for s in studies)}; "
+                     f"written N {studies[0].written}, M {studies[0].segments}")
+    return found
