@@ -1,6 +1,6 @@
 # Specification table of the line models
 
-The rows below are the figures that `signoff run signoff/lines.toml` judges at tt, ss and ff. The binding rows of the line bench are locked in `signoff/lines.limits.toml`, and the rows of the ladder and driven-line benches stand in `signoff/lines.toml`. Each bound is the specification's or the architecture's, except ladder_playback, whose bound is ours and is fixed here with its reason.
+The rows below are the figures that `signoff run signoff/lines.toml` judges at tt, ss and ff. The binding rows of the line, ladder, driven-line and solver benches are locked in `signoff/lines.limits.toml`, except ladder_readback, which stands in `signoff/lines.toml` with the comparison rows of the paper. Each bound is the specification's or the architecture's, except ladder_playback, whose bound is ours and is fixed here with its reason.
 
 | Row | Figure | Bound | Binding | Bench |
 |---|---|---|---|---|
