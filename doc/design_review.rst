@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). Rows B-1 to B-5 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). A review of the second landing read the fine line, cascade rule, drivers' Liberty, driven lines, solver, SPEF and departure report and ran held-back cases (rows 18 to 23, of which row 22 belongs to the step that adds met2 to met4 and is not in this table yet), a second mutation draw (rows M-1 to M-5) and a newcomer trial on a fresh clone (rows N1 to N8). Rows B-1 to B-7 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan of the line models (agate-ladder architecture) was put through a design
    * - 2
      - Cells of a series branch followed by a shunt converge only to first order. At 8000 µm no N up to 128 meets the S11 limit, so N_t ends at 128, the rule writes 256 cells and the fine line needs M = 2048. On met1 at 8000 µm behind 460 Ω the delay error is 10.6 % at 8 such cells and still 0.67 % at 128, against 0.016 % at 8 symmetric cells.
      - serious
-     - Written ladders and fine-line segments use the symmetric π cell (half shunt, series, half shunt). N is chosen by comparing N with 2N cells of the same kind, and the paper's form is reported beside it. A length that needs more than 128 cells is listed.
-     - The cascade study in doc/results.md (500 to 8000 µm on met1 and met5, both cell forms) and tests/test_ladder.py, test_rc_line_convergence_order (π cells converge as 1/N², the paper's cells as 1/N). N_f of met1 at 0.14 µm and 8000 µm needs more than 128 cells and is listed in signoff/pending.
+     - Written ladders and fine-line segments use the symmetric π cell (half shunt, series, half shunt). N is chosen by comparing N with 2N cells of the same kind, and the paper's form is reported beside it. A length that needs more than 1024 cells is listed (128 in the plan as first reviewed, raised to 1024 by row 20).
+     - The cascade study in doc/results.md (500 to 8000 µm on met1 and met5, both cell forms) and tests/test_ladder.py, test_rc_line_convergence_order (π cells converge as 1/N², the paper's cells as 1/N). N_f of met1 at 0.14 µm and 8000 µm converges at 256 cells.
    * - 3
      - The open and short check of the fine line cannot reach 0.5 %. The image impedance of an unsymmetric cell is off by γd/2, atanh wraps every π (βℓ is 15.7 rad at 8000 µm and 40 GHz), and at αℓ = 35 the ratio Zsc/Zoc rounds to 1.
      - serious
@@ -31,7 +31,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - The too-few-cells fault escapes. Halving N moves the worst S21 difference only from 0.238 to 0.245, and a 5 % slew row still passes with N = 4 and with N = 2.
      - serious
      - The planted fault divides N by 4. A row holds the written ladder within 1 % of a 128-cell ladder in far-end delay and slew at 8000 µm.
-     - The [[fault]] entry too_few_cascade_cells on the cascade_converged row. It is not caught (B-3), and its miss stands in signoff/pending.
+     - The [[fault]] entry too_few_cascade_cells on the cascade_converged row. It was not caught under the first rule (B-3), and it is caught since the rule of row 20.
    * - 5
      - A capacitance off by 1000 is caught in only one reading of four. A slip in C2 moves the far-end delay by 0.15 % because G2 shorts C2 (C2/G2 is about 13 ps on met5). With C1 1000 times too large the far end never crosses 50 %, and signoff does not count a void run as a catch.
      - moderate
@@ -96,7 +96,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - Elmore and the lumped delay start at different points. The far-end delay includes the buffer's own delay, while Elmore holds only the RC tree and the driver resistance, so the reported departure can change sign (Elmore 40 ps against 128 ps is printed as −69 %).
      - serious
      - All three delays use one start point. For example, the driver's zero-load Liberty delay at the same input slew is added to Elmore, or it is subtracted from the RC-only and lumped delays.
-     - agate_ladder/report/departure.py measures every delay from 50 % at the driver's input. Elmore adds the driver's Liberty delay at zero load at the input slew of the transistor run, and OpenSTA's delay is taken from the arrival at the driver's input pin. tests/test_departure.py works the Elmore figure of one point by hand.
+     - agate_ladder/report/departure.py measures every delay from 50 % at the driver's input. Elmore is the driver's Liberty delay at the total load and the input slew of the transistor run plus the wire's first moment (row 18), and OpenSTA's delay is taken from the arrival at the driver's input pin. tests/test_departure.py compares the Elmore figure of one point with a hand calculation.
    * - 13
      - The corner's temperature never reached the wires. The kit's metal resistor models give tc1 = 3.5e-3 and tc2 = −7.5e-7 for met5 at tnom 30 °C, so met5 R at ss (100 °C) should be 1.241 times the variant's value and at ff (−40 °C) 0.751 times. Every ss and ff R, R1 and R2 was at room temperature, and dc_resistance read the same record, so nothing failed.
      - serious
@@ -122,6 +122,96 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - Tests at each limit through the reader and the rule themselves. The LEF reader now also fails on a file without END LIBRARY, a statement without its closing semicolon before END and a byte that is not UTF-8, each naming file and line.
      - tests/test_lumped.py (test_flat_needs_both_r_and_l and test_inductance_just_inside_the_flat_limit, Type-I and Type-II), tests/test_kit.py (test_met3_thickness_against_lef at +10.6 % and +9.4 %, test_garbled_lef_number, test_missing_edge_capacitance, test_truncated_lef) and tests/test_closed_forms.py (test_silicon_conductance_of_met5_spine_by_hand, 2.3614 S/m).
+   * - 18
+     - The departure report's Elmore column read 1/ln 2 of the driver's load-dependent delay. The driver's resistance was fitted as (D(C) − D(0)) / (ln 2 C) and then used in a first moment, so with no wire at all the figure was D(0) + (D(C) − D(0)) / ln 2. For agate_buf_8 at 1 pF the Liberty delay is 1279.5 ps rising and the figure read 1800.9 ps. On met5 at 4 µm and 8000 µm Elmore read +42 % while RC-only read −0.6 %.
+     - serious
+     - The Elmore figure is the driver's Liberty delay at the total load (line and receiver pin) and the input slew of the transistor run, plus the wire's first moment Σ R_k C_k, with C_k the capacitance downstream of cell k. No driver resistance is fitted.
+     - tests/test_departure.py: test_elmore_without_wire_resistance_is_the_liberty_lookup_at_the_total_load (both edges, a buffer and an inverter), test_points_elmore_figure_against_a_hand_calculation, test_liberty_delay_against_a_hand_calculation_off_the_grid_in_the_last_interval, and test_run_times_one_short_line_and_keeps_its_ngspice_run_in_the_cache, in which the figure lies within 0.2 % of OpenSTA's RC-only delay on met5 at 4 µm and 500 µm. tests/test_rc.py holds the first moment to a closed form and to a hand calculation. The departure table of doc/results.md is renewed by the main job.
+   * - 19
+     - Tables that miss were written. agate_inv_4 as the receiver kept 19 to 21 midpoints a corner past 5 % and 2 ps after two rounds (tt: 43.65 ps in the table against 58.13 ps simulated at 8.414 ns and 0.0635 pF, five times the bound), and the main job wrote it into the library and exited 0, while the standalone characteriser exited 2 on the same result. The miss is interpolation, not measurement: at a four times finer time step the midpoint and its eight neighbours move by 0.03 ps at most (58.128 against 58.152 ps at the midpoint), against a 14.5 ps miss, and halving the grid once brings the cell's middle within 4.1 ps.
+     - serious
+     - Rounds go on until every midpoint meets the larger of 5 % and 2 ps, or until the next round would give an axis more than 48 points or split an interval finer than the six digits the Liberty file writes. The library writer refuses a result past the bound. The main job and the standalone characteriser write only results within it, name each one left out with its pending row (charact:CELL:CORNER) and its worst midpoint, and exit 2 while that row is missing.
+     - tests/test_liberty.py: test_the_library_writer_refuses_a_result_past_the_bound, test_libraries_leave_out_a_result_past_the_bound_and_keep_the_rest and test_pending_rows_must_match_the_results_left_out. tests/test_charact.py: test_rounds_go_on_past_two_until_every_midpoint_meets_the_bound and test_refinement_stops_when_the_next_round_would_pass_the_axis_limit. The grid table of doc/results.md, in which agate_inv_4 meets the bound at every corner after four or five rounds.
+   * - 20
+     - The too-few-cells fault could not be seen (B-3). The rule N = ⌈ℓ / ℓ_cell⌉ took ℓ_cell from 500 and 1000 µm, where met1 needs 2 and 4 cells, and wrote 32 cells at 8000 µm where N_t is 8, so a quarter of the cells still met every row. A distributed RC line's ladder error depends on N and not on ℓ.
+     - serious
+     - N at a studied length is max(2, N_t), the larger of Type-I and Type-II. Between studied lengths N is the larger of the two neighbours' counts, past the longest it is scaled with ℓ, and below the shortest it is the shortest's. N_f and N_t are searched up to 1024 cells. The study's driver is the strongest of the library's drivers, taken as the widest output devices (agate_inv_8 in the default sample), and the rule file names it.
+     - The [[fault]] entry too_few_cascade_cells, caught by cascade_converged (6.05, 5.95 and 6.06 % at tt, ss and ff against 0.80, 0.78 and 0.66 % without it). tests/test_cascade.py: test_rule_at_and_between_studied_lengths, test_rule_between_takes_the_larger_neighbour_in_either_order, test_rule_past_the_longest_never_drops_below_two, test_rule_refuses_bad_counts and test_written_count_fails_past_1024_and_without_a_count. tests/test_cells.py for the strongest driver. N_f of met1 at 0.14 µm and 8000 µm converges at 256 cells and leaves the pending list.
+   * - 21
+     - The solver's step ignored the source. On met5 at 4 µm and 8000 µm behind 100 Ω with a 10 fF load, ramps of 1, 2, 5 and 10 ps left the solver 1.65, 1.30, 1.19 and 0.88 % of the swing off ngspice, past the 0.5 % bound, while a 50 ps ramp gave 0.10 %.
+     - serious
+     - The step is also at most the source's fastest moving segment over 48 steps. The count comes from a sweep of ramps from 1 to 200 ps behind 100 Ω and 1 kΩ on met1 and met5 at 500 and 8000 µm against ngspice at 64,000 points, and it leaves 52 % of the edge bound at the worst point (B-6). Steps aligned with the source's corners did not help and are not used.
+     - tests/test_solver.py: test_met5_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp (0.030 % of the swing), test_step_just_inside_the_segment_count_runs, test_step_just_past_the_segment_count_fails and the garbled source tests.
+   * - 23
+     - A random ladder fault (seed 20261221: R1 and C2 swapped in one cell of the Type-I ladder of met1 at 500 µm) met every accuracy row. ladder_playback moved from 0.034 to 0.191 against its 0.3, no driven point uses that ladder, and only the solver stopped on a 1.5e-13 Ω resistor.
+     - moderate
+     - Every written ladder is read back from its text by a reader of its own (agate_ladder/views/readback.py), which sorts the elements into cells by node name and holds each to the extracted cell scaled to ℓ/N, the series DC resistance to R_l ℓ and the sum of C1 to C_l ℓ, to a relative 1e-9. A missing, extra, misplaced or misnamed element or an unparsed line is an error. The ladder bench prints the worst.
+     - The row ladder_readback (1e-9; about 2e-15 on the CI sample at every corner) and the [[fault]] entry swapped_cell_values, caught by it. tests/test_readback.py (just past and just inside 1e-9, garbled lines, missing, extra and misplaced elements, swapped pairs, both types, the frequency-flat branch and the DC totals).
+   * - M-1
+     - Mutation draw of the second landing: CellResult.summary printed the load range ending at loads[-2], and nothing noticed because the summary is only printed.
+     - minor
+     - A test reads the summary of a known result.
+     - tests/test_liberty.py, test_summary_gives_both_ends_of_each_axis.
+   * - M-2
+     - Mutation draw: measure_edge accepted a supply of 0 V (vdd >= 0 in place of vdd > 0), because every caller passes a corner's supply.
+     - minor
+     - A test that a supply of 0 V, a negative one and NaN are refused.
+     - tests/test_waveform.py.
+   * - M-3
+     - Mutation draw: CellResult.within counted a worst midpoint up to twice the bound as within, because no test had an excess between 1 and 2.
+     - moderate
+     - Tests at excesses of 0.9999, 1.0, 1.0001, 1.5 and 2.0. A result with any midpoint listed past the bound is not within either.
+     - tests/test_liberty.py, test_a_worst_midpoint_just_past_the_bound_is_not_within and test_a_result_with_a_midpoint_listed_past_the_bound_is_not_within.
+   * - M-4
+     - Mutation draw: in shunt_from_mesh a silicon branch node equal to the node count passed the range check, and SciPy raised its own error later.
+     - minor
+     - A test with a branch node of −1 and one equal to the count, each refused with FosterError.
+     - tests/test_foster.py, test_silicon_branch_node_outside_the_mesh_fails.
+   * - M-5
+     - Mutation draw: the cache and worker arguments of rc_spice swapped in departure.run survived, because only the main job calls it.
+     - moderate
+     - A test runs departure.run on one short line with a cache folder.
+     - tests/test_departure.py, test_run_times_one_short_line_and_keeps_its_ngspice_run_in_the_cache, which fails with the swap and with no cache.
+   * - N1
+     - Newcomer trial of the second landing: the first README command did not finish in 75 minutes on two cores, and the README gave no time for the default sample.
+     - moderate
+     - The README gives the measured time of the default sample and of each of its stages.
+     - The README's cost section, from the main job's run named there.
+   * - N2
+     - No line was printed inside a stage: 23 minutes of silence in the cascade study, 14 in the driven lines and 50 in characterisation.
+     - moderate
+     - A line on standard error as each job of the line parameters, cascade study, driven lines and characterisation finishes, and a tqdm bar on a terminal.
+     - tests/test_progress.py.
+   * - N3
+     - Characterisation was not cached and every output was written at the end, so a cut run left no Liberty, results or rule, and a rerun repeated the 50 minutes.
+     - moderate
+     - Each finished (cell, corner) is kept in build/cache/charact under a hash of its deck, models, axes, limits and the characteriser's source, and a garbled entry fails. The cascade rule is written after the cascade study and the Liberty after characterisation, each through a temporary file.
+     - tests/test_charact.py (cache hit, a miss on each changed input, garbled entries), tests/test_cli.py, test_the_cascade_rule_is_written_before_the_driven_lines.
+   * - N4
+     - Output folders were checked only when first written. An unwritable --lib failed after 1469 s of characterisation, and a bad --out, an immutable build/ and --jobs -1 ended in tracebacks.
+     - moderate
+     - Every output folder and --jobs are checked before the first stage, and an OSError becomes a one-line agate-ladder: message.
+     - tests/test_cli.py.
+   * - N5
+     - Ctrl-C printed a 25-line traceback, and with the signal sent to the Python process alone the ngspice runs under way went on for up to 16 s.
+     - moderate
+     - Each ngspice runs in its own process group, which is killed on SIGINT or SIGTERM. One line is printed and the exit status is 130 or 143.
+     - tests/test_interrupt.py.
+   * - N6
+     - The benches stopped without SIGNOFF_VDD and SIGNOFF_PROCESS, which the line bench never uses, while the README named only SIGNOFF_RC and SIGNOFF_TEMP.
+     - minor
+     - The line and solver benches need only SIGNOFF_RC and SIGNOFF_TEMP, and the README has a table of the variables each bench needs.
+     - tests/test_flow.py and tests/test_cli.py.
+   * - N7
+     - The set-up did not name OpenSTA, --sample nosuch did not list the samples, and a fault in [lengths] was reported as sample 'ci' being malformed.
+     - minor
+     - The set-up names every tool. An unknown sample lists the samples, and a sample file that does not parse names its table and entry.
+     - tests/test_flow.py, test_a_sample_file_that_does_not_parse_names_the_table_and_entry and test_an_unknown_sample_lists_the_samples.
+   * - N8
+     - Plots: the departure heat maps' length labels ran together, their colour bars had no label and differed between panels, the edge was not said and the marked points were not marked. The cascade plot had 20 curves in 10 repeating colours under a legend, with the chosen N not shown. The G histograms started at 2.3 to 3.5 %, and the Type-I and Type-II plots repeated each other.
+     - minor
+     - Heat maps with upright length labels, one labelled scale a corner, a row for each far-end edge and the marked results boxed. The cascade plot tells length by colour and type by line style and marks the written N. The histograms start at zero and draw a quantity once where both types agree.
+     - tests/test_departure.py, test_heat_map_says_the_edge_keeps_one_scale_and_boxes_the_marked_result, and tests/test_histograms.py.
    * - B-1
      - The open and short check of the fine line assumed βℓ below π/2 at 500 µm. That holds on met5, but met1 at 0.14 µm is an RC line whose β equals α, and γℓ reaches about 3.2 (1 + j) at 40 GHz, so the principal atanh returns the wrong branch and the check read 134 %.
      - serious
@@ -135,8 +225,8 @@ The plan of the line models (agate-ladder architecture) was put through a design
    * - B-3
      - The too-few-cells fault (N divided by 4) is not caught. The cell length comes from the shortest studied length (two cells of 250 µm on met1 at 500 µm), so the ladders written at 8000 µm hold four times the cells that their own N_t needs, and with a quarter of them cascade_converged reads at most 0.34 % and ladder_playback at most 0.22 at tt.
      - moderate
-     - None yet. The rule and the rows are as the plan gives them, and no gate is tightened for the fault's sake. The [[fault]] entry stays, and its miss stands in signoff/pending with these figures.
-     - The [[fault]] entry too_few_cascade_cells, run on every signoff run.
+     - Fixed by the cascade rule of row 20, which writes max(2, N_t) cells at a studied length. No gate was tightened for the fault's sake.
+     - The [[fault]] entry too_few_cascade_cells, run on every signoff run and caught by cascade_converged.
    * - B-4
      - Tables whose slew axis reaches the far-end slews (23 ns at ss) cannot meet 5 % or 2 ps between grid points where the delay crosses zero. With every cell on both long axes, agate_inv_4, agate_buf_8, agate_nand2_1 and agate_nor2_1 left 11 to 56 midpoints each past the bound after two rounds (up to 25 ps at 8 to 23 ns of input slew), and a job took 170 to 430 s against the plan's 20 s.
      - moderate
@@ -147,3 +237,13 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - None yet. The step rule stays as the plan gives it. At 0.1 steps per fastest time constant every check ladder still met both bounds (worst waveform 0.39 % of the swing and worst edge 52 % of its bound on met5 at 500 µm), so a rule on the modes that the far end sees could be ten times faster. The departure report runs its RC-only ladders in ngspice. Found by the build's own runs, not by a review.
      - The solver rows solver_waveform and solver_edges at tt, and the times of both in the solver bench's notes and the README's cost table.
+   * - B-6
+     - At one step a fastest time constant, met5 at 4 µm and 500 µm behind 100 Ω with ramps of 12 to 28 ps misses the solver's edge bound by up to 4.4 times (slew 0.44 ps off at a 14 ps ramp, against the 0.1 ps floor of far-end slews of 13 to 19 ps).
+     - moderate
+     - The source's count is 48 steps a segment, which leaves that case at 48 % of the edge bound. met1 at 8000 µm behind a 1 ps ramp would then need 12 million steps, past the solver's limit of 5 million, so the solver refuses it, and no bench runs it. The counts are to be measured again when the circuit's step follows the modes that the far end sees. Found by the build's own runs, not by a review.
+     - tests/test_solver.py, test_met5_at_500_um_behind_100_ohm_needs_the_segment_count (within at 48 steps a segment, slew 284 % of its bound at 16).
+   * - B-7
+     - With the cascade rule by convergence, met5 at 4 µm and 8000 µm is written with 2 cells, because N_t is 1, and its S21 from 10 GHz lies 0.326 from the fine line at ff, past ladder_playback's 0.3 (0.240 at tt and 0.156 at ss). In NumPy, 4 and 8 cells give 0.311 and 0.328, and 16 give 0.153.
+     - moderate
+     - None yet. The written ladder serves timing, so N comes from the time domain, and the bound of ladder_playback was fixed before its first run. The miss stands in signoff/pending with its figures. Found by the build's own runs, not by a review.
+     - The row ladder_playback at ff, listed in signoff/pending.
