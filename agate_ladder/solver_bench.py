@@ -1,5 +1,5 @@
-"""The solver bench that signoff runs: our own trapezoidal solver against ngspice on the written
-ladders of the CI sample, both types, at 500 and 8000 um."""
+"""The solver bench that signoff runs: our own solver against ngspice on the written ladders of
+the CI sample, both types, at 500 and 8000 um."""
 
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,13 +26,20 @@ def ladders(sample, corner_name, corner, rule_file, folder, workers=None):
 
 
 def compare(found, folder, workers=None):
-    """Each ladder in the solver and in ngspice, side by side in a pool of workers."""
+    """Each ladder in the solver and in ngspice. The solver runs one ladder at a time in this
+    thread, so that no other thread of the bench takes its time, and the ngspice processes then
+    run side by side in a pool of workers."""
+    drives = [solver.check_drive(text) for _, text in found]
+    solved = [solver.run_solver(text, drive) for (_, text), drive in zip(found, drives)]
+
     def one(item):
-        index, (label, text) = item
-        return solver.compare_with_ngspice(text, solver.check_drive(text), Path(folder) / f"ladder{index}", label=label)
+        index, ((_, text), drive) = item
+        return solver.run_ngspice(text, drive, Path(folder) / f"ladder{index}")
 
     with ThreadPoolExecutor(max_workers=workers or 1) as pool:
-        return list(pool.map(one, enumerate(found)))
+        references = list(pool.map(one, enumerate(zip(found, drives))))
+    return [solver.compare(label, drive, result, solver_s, vectors, ngspice_s)
+            for (label, _), drive, (result, solver_s), (vectors, ngspice_s) in zip(found, drives, solved, references)]
 
 
 def notes(comparisons):
@@ -40,9 +47,16 @@ def notes(comparisons):
     for found in comparisons:
         edges = "; ".join(f"{edge.sense} delay {edge.delay_s * 1e12:.2f} ps {edge.delay_error_s * 1e12:+.4f}, "
                           f"slew {edge.slew_s * 1e12:.2f} ps {edge.slew_error_s * 1e12:+.4f}" for edge in found.edges)
-        lines.append(f"{found.name}: step {found.step_s * 1e12:.4g} ps ({found.steps} steps, fastest time constant "
-                     f"{found.fastest_s * 1e12:.4g} ps, fastest source segment {found.segment_s * 1e12:.4g} ps), "
-                     f"waveform {found.waveform_error_pct:.4f} % of the swing; {edges}; "
-                     f"solver {found.solver_s:.3f} s, ngspice {found.ngspice_s:.3f} s, "
-                     f"ratio {found.solver_s / found.ngspice_s:.3g}")
+        lines.append(f"{found.name}: {found.modes} modes (fastest time constant {found.fastest_s * 1e12:.4g} ps), "
+                     f"{found.points} points written, waveform {found.waveform_error_pct:.4f} % of the swing; {edges}; "
+                     f"solver {found.solver_s * 1e3:.2f} ms, ngspice {found.ngspice_s * 1e3:.1f} ms, "
+                     f"{found.speedup:.3g} times faster")
     return lines
+
+
+def least_speedup(comparisons):
+    """The note on the ladder on which the solver gains least over ngspice."""
+    if not comparisons:
+        raise solver.SolverError("no ladder was compared")
+    worst = min(comparisons, key=lambda found: found.speedup)
+    return f"least gain over ngspice: {worst.speedup:.3g} times on {worst.name}"

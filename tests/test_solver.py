@@ -3,7 +3,6 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-import scipy.sparse.linalg
 
 from agate_ladder import flow
 from agate_ladder.extract import cascade, lumped, parameters
@@ -20,8 +19,6 @@ VDD = 1.8
 LOAD_F = 10e-15
 # 1 / omega0 of the RLC section with its load, sqrt(1 nH x 1 pF)
 RLC_TAU = math.sqrt(1e-9 * 1e-12)
-# a ramp long enough that the section's time constant, not the source, sets the step
-SLOW_RAMP_S = 2e-9
 
 
 def ramp(start_s, duration_s, resistance_ohm, stop_s):
@@ -44,7 +41,8 @@ def test_rc_section_against_closed_form():
     # source and the far end by the two resistances.
     tau = 1000 * 200e-15
     drive = ramp(100e-12, 50e-12, 900.0, 2e-9)
-    found = solver.simulate(RC, drive, 1e-12)
+    found = solver.simulate(RC, drive)
+    assert found.modes == 1
     assert found.fastest_s == pytest.approx(tau, rel=1e-9)
 
     def step_integral(at):
@@ -52,39 +50,65 @@ def test_rc_section_against_closed_form():
 
     far = ramp_response(step_integral, found.time_s, 100e-12, 50e-12)
     near = found.source_v - 900 * (found.source_v - far) / 1000
-    # trapezoidal error is near (h / tau)^2 / 12 of the swing, 2e-6 here
-    assert np.max(np.abs(found.far_v - far)) < 1e-5 * VDD
-    assert np.max(np.abs(found.near_v - near)) < 1e-5 * VDD
+    # 3.7e-15 of the swing was measured at the written points
+    assert np.max(np.abs(found.far_v - far)) < 1e-12 * VDD
+    assert np.max(np.abs(found.near_v - near)) < 1e-12 * VDD
+
+
+# R_t = 10 ohm source + 10 ohm R1, L1 = 1 nH, C_t = 990 fF + 10 fF load = 1 pF, so
+# alpha = R_t / 2 L1 = 1e10 /s, omega0 = 1 / sqrt(L1 C_t) = 3.162e10 /s and the far end rings at
+# omega_d = sqrt(omega0^2 - alpha^2) = 3e10 /s.
+ALPHA = 1e10
+OMEGA_D = math.sqrt(1 / RLC_TAU ** 2 - ALPHA ** 2)
+
+
+def rlc_step(at):
+    """s(t) = V (1 - exp(-alpha t) (cos omega_d t + alpha / omega_d sin omega_d t))"""
+    return VDD * (1 - np.exp(-ALPHA * at) * (np.cos(OMEGA_D * at) + ALPHA / OMEGA_D * np.sin(OMEGA_D * at)))
+
+
+def rlc_step_integral(at):
+    """S(t) = V (t - (2 alpha + exp(-alpha t) ((omega_d - alpha^2 / omega_d) sin omega_d t
+                                              - 2 alpha cos omega_d t)) / omega0^2)"""
+    swing = (OMEGA_D - ALPHA ** 2 / OMEGA_D) * np.sin(OMEGA_D * at) - 2 * ALPHA * np.cos(OMEGA_D * at)
+    return VDD * (at - (2 * ALPHA + np.exp(-ALPHA * at) * swing) * RLC_TAU ** 2)
 
 
 def test_rlc_section_against_closed_form():
-    # R_t = 10 ohm source + 10 ohm R1, L1 = 1 nH, C_t = 990 fF + 10 fF load = 1 pF, so
-    # alpha = R_t / 2 L1 = 1e10 /s, omega0 = 1 / sqrt(L1 C_t) = 3.162e10 /s and the far end rings at
-    # omega_d = sqrt(omega0^2 - alpha^2) = 3e10 /s. Step response:
-    #   s(t) = V (1 - exp(-alpha t) (cos omega_d t + alpha / omega_d sin omega_d t))
-    # and its integral:
-    #   S(t) = V (t - (2 alpha + exp(-alpha t) ((omega_d - alpha^2 / omega_d) sin omega_d t
-    #                                          - 2 alpha cos omega_d t)) / omega0^2)
-    alpha, omega0 = 1e10, 1 / RLC_TAU
-    omega_d = math.sqrt(omega0 ** 2 - alpha ** 2)
-    drive = ramp(50e-12, 50e-12, 10.0, 1e-9)
+    found = solver.simulate(RLC, ramp(50e-12, 50e-12, 10.0, 1e-9))
+    assert found.modes == 2
+    assert found.fastest_s == pytest.approx(RLC_TAU, rel=1e-9)
+    far = ramp_response(rlc_step_integral, found.time_s, 50e-12, 50e-12)
+    assert far.max() > 1.3 * VDD
+    # 2.6e-15 of the swing was measured
+    assert np.max(np.abs(found.far_v - far)) < 1e-12 * VDD
+
+
+def test_critically_damped_section_against_closed_form():
+    # R_t = 2 sqrt(L1 / C_t), so both poles sit at -alpha = -omega0 = -3.162e10 /s and the pencil
+    # is defective. Step response s(t) = V (1 - exp(-alpha t) (1 + alpha t)), and its integral
+    #   S(t) = V (t - 2 / alpha (1 - exp(-alpha t)) + t exp(-alpha t)).
+    alpha = 1 / RLC_TAU
 
     def step_integral(at):
-        decay = np.exp(-alpha * at)
-        swing = (omega_d - alpha ** 2 / omega_d) * np.sin(omega_d * at) - 2 * alpha * np.cos(omega_d * at)
-        return VDD * (at - (2 * alpha + decay * swing) / omega0 ** 2)
+        return VDD * (at - 2 / alpha * (1 - np.exp(-alpha * at)) + at * np.exp(-alpha * at))
 
-    errors = []
-    for step in (1e-12, 0.25e-12):
-        found = solver.simulate(RLC, drive, step)
-        assert found.fastest_s == pytest.approx(1 / omega0, rel=1e-9)
-        far = ramp_response(step_integral, found.time_s, 50e-12, 50e-12)
-        assert far.max() > 1.3 * VDD
-        errors.append(np.max(np.abs(found.far_v - far)))
-    # 5.1e-6 of the swing was measured at 0.25 ps, and a quarter of the step cuts the error
-    # by 16 because the rule is second order
-    assert errors[1] < 2e-5 * VDD
-    assert 12 < errors[0] / errors[1] < 20
+    found = solver.simulate((CASES / "solver_rlc_critical.sp").read_text(), ramp(50e-12, 20e-12, 10.0, 1e-9))
+    far = ramp_response(step_integral, found.time_s, 50e-12, 20e-12)
+    # 1.2e-8 off in the modal checks, and 1.3e-8 of the swing off here
+    assert np.max(np.abs(found.far_v - far)) < 1e-6 * VDD
+    # no overshoot when critically damped
+    assert found.far_v.max() <= VDD * (1 + 1e-6)
+
+
+def test_near_end_without_capacitance_follows_its_divider():
+    # near is a node without capacitance in solver_rlc.sp, so it is folded into the state and
+    # written as the source less the drop across the source: u - 10 ohm x i_L, where i_L charges
+    # the 1 pF at the far end, C_t dv/dt, and dv/dt of a ramp response is a difference of steps.
+    found = solver.simulate(RLC, ramp(50e-12, 50e-12, 10.0, 1e-9))
+    slope = ramp_response(lambda at: rlc_step(at) * 50e-12, found.time_s, 50e-12, 50e-12) / 50e-12
+    expected = found.source_v - 10.0 * 1e-12 * slope
+    assert np.max(np.abs(found.near_v - expected)) < 1e-12 * VDD
 
 
 def test_elmore_delay_and_check_window():
@@ -96,21 +120,6 @@ def test_elmore_delay_and_check_window():
     assert drive.stop_s - drive.times_s[3] == pytest.approx(half, rel=1e-9)
 
 
-def test_each_matrix_is_factorised_once(monkeypatch):
-    factorised = []
-    original = scipy.sparse.linalg.splu
-
-    def counted(matrix, *args, **kwargs):
-        factorised.append(matrix.shape)
-        return original(matrix, *args, **kwargs)
-
-    monkeypatch.setattr(scipy.sparse.linalg, "splu", counted)
-    found = solver.simulate(RLC, ramp(50e-12, 100e-12, 10.0, 0.2e-9), 1e-12)
-    assert len(found.time_s) == 201
-    # DC point, backward Euler, trapezoidal
-    assert len(factorised) == 3
-
-
 @pytest.mark.parametrize("case, fastest", [("solver_rlc_fast_side.sp", 1e-12), ("solver_rlc_slow_side.sp", RLC_TAU)])
 @pytest.mark.parametrize("reverse", [False, True])
 def test_fastest_time_constant_is_the_least_in_either_order(case, fastest, reverse):
@@ -120,83 +129,109 @@ def test_fastest_time_constant_is_the_least_in_either_order(case, fastest, rever
         body.reverse()
     text = "\n".join([*lines[:3], *body, lines[-1]]) + "\n"
     system = solver.build(solver.parse_subcircuit(text), 10.0, LOAD_F)
-    assert solver.fastest_time_constant(system) == pytest.approx(fastest, rel=1e-9)
+    assert solver.modes(system).fastest_s == pytest.approx(fastest, rel=1e-9)
 
 
-# step limits
+# written points
 
-def test_step_just_inside_the_time_constant_count_runs():
-    step = RLC_TAU / solver.STEPS_PER_TIME_CONSTANT * (1 - 1e-6)
-    found = solver.simulate(RLC, ramp(50e-12, SLOW_RAMP_S, 10.0, 20 * step), step)
-    assert found.step_s == step
-
-
-def test_step_just_past_the_time_constant_count_fails():
-    step = RLC_TAU / solver.STEPS_PER_TIME_CONSTANT * (1 + 1e-6)
-    with pytest.raises(SolverError, match="fastest time constant .* fewer than"):
-        solver.simulate(RLC, ramp(50e-12, SLOW_RAMP_S, 10.0, 20 * step), step)
+def midpoint_error(found, exact):
+    middle = (found.time_s[1:] + found.time_s[:-1]) / 2
+    return np.max(np.abs((found.far_v[1:] + found.far_v[:-1]) / 2 - exact(middle)))
 
 
-def test_step_just_inside_the_segment_count_runs():
-    step = 10e-12 / solver.STEPS_PER_SEGMENT * (1 - 1e-6)
-    found = solver.simulate(RLC, ramp(50e-12, 10e-12, 10.0, 0.1e-9), step)
-    assert found.step_s == step
-    assert found.segment_s == pytest.approx(10e-12)
+@pytest.mark.parametrize("fraction", [solver.INTERPOLATION_FRACTION, 1e-2])
+def test_straight_lines_between_points_stay_within_the_fraction(monkeypatch, fraction):
+    # The spacing comes from a bound on the curvature, so the worst midpoint must lie within the
+    # fraction and not far inside it (0.96 of it was measured at 1e-4).
+    monkeypatch.setattr(solver, "INTERPOLATION_FRACTION", fraction)
+    found = solver.simulate(RLC, ramp(50e-12, 50e-12, 10.0, 1e-9))
+    worst = midpoint_error(found, lambda at: ramp_response(rlc_step_integral, at, 50e-12, 50e-12))
+    assert 0.5 * fraction * VDD < worst <= fraction * VDD
 
 
-def test_step_just_past_the_segment_count_fails():
-    step = 10e-12 / solver.STEPS_PER_SEGMENT * (1 + 1e-6)
-    assert step < RLC_TAU / solver.STEPS_PER_TIME_CONSTANT
-    with pytest.raises(SolverError, match="source's fastest segment .* fewer than"):
-        solver.simulate(RLC, ramp(50e-12, 10e-12, 10.0, 0.1e-9), step)
+def test_points_follow_the_fraction_as_its_square_root(monkeypatch):
+    counts = []
+    for fraction in (1e-4, 1e-6):
+        monkeypatch.setattr(solver, "INTERPOLATION_FRACTION", fraction)
+        counts.append(solver.simulate(RLC, ramp(50e-12, 50e-12, 10.0, 1e-9)).time_s.size)
+    assert 8 < counts[1] / counts[0] < 12
 
 
-@pytest.mark.parametrize("duration, expected", [(SLOW_RAMP_S, RLC_TAU / solver.STEPS_PER_TIME_CONSTANT),
-                                                (10e-12, 10e-12 / solver.STEPS_PER_SEGMENT)])
-def test_default_step_is_the_coarsest_that_both_counts_allow(duration, expected):
-    found = solver.simulate(RLC, ramp(50e-12, duration, 10.0, 0.5e-9))
-    assert found.step_s == pytest.approx(expected, rel=1e-9)
-    assert found.fastest_s == pytest.approx(RLC_TAU, rel=1e-9)
-    assert found.segment_s == pytest.approx(duration, rel=1e-9)
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_fastest_segment_is_the_shortest_moving_one_in_either_order(reverse):
-    # a 40 ps rise, a 5 ps hold, a 20 ps fall, a 1 ps hold and a 30 ps rise
-    spans = [40e-12, 5e-12, 20e-12, 1e-12, 30e-12]
-    levels = [0.0, VDD, VDD, 0.5, 0.5, VDD]
-    if reverse:
-        spans, levels = spans[::-1], levels[::-1]
-    times = np.concatenate([[10e-12], 10e-12 + np.cumsum(spans)])
-    drive = Drive(tuple(times), tuple(levels), 900.0, LOAD_F, 1e-9)
-    assert drive.fastest_segment_s == pytest.approx(20e-12, rel=1e-9)
-
-
-def test_segment_after_the_stop_sets_no_step():
-    drive = Drive((0.0, 100e-12, 150e-12, 2e-9, 2.001e-9), (0.0, 0.0, VDD, VDD, 0.0), 900.0, LOAD_F, 1e-9)
-    assert drive.fastest_segment_s == pytest.approx(50e-12, rel=1e-9)
-
-
-def test_source_that_never_moves_leaves_the_step_to_the_circuit():
-    drive = Drive((0.0, 1e-10), (VDD, VDD), 10.0, LOAD_F, 0.5e-9)
-    assert drive.fastest_segment_s == math.inf
+def test_points_land_on_the_source_corners_and_the_stop():
+    drive = Drive((20e-12, 70e-12, 90e-12, 400e-12, 2e-9), (0.0, VDD, VDD, 0.0, 0.0), 10.0, LOAD_F, 1e-9)
     found = solver.simulate(RLC, drive)
-    assert found.step_s == pytest.approx(RLC_TAU / solver.STEPS_PER_TIME_CONSTANT, rel=1e-9)
-    assert np.allclose(found.far_v, VDD)
+    for corner in (0.0, 20e-12, 70e-12, 90e-12, 400e-12, 1e-9):
+        assert corner in found.time_s
+    assert found.time_s[-1] == 1e-9
+    assert np.all(np.diff(found.time_s) > 0)
+    assert np.array_equal(found.source_v, drive.voltage(found.time_s))
 
 
-@pytest.mark.parametrize("step", [0.0, -1e-12, math.nan, math.inf])
-def test_step_that_is_no_step_fails(step):
-    with pytest.raises(SolverError, match="step"):
-        solver.simulate(RC, ramp(100e-12, 50e-12, 900.0, 1e-9), step)
+def test_pieces_end_at_the_stop_and_hold_before_the_first_corner():
+    drive = Drive((100e-12, 150e-12, 2e-9, 2.001e-9), (0.0, VDD, VDD, 0.0), 900.0, LOAD_F, 1e-9)
+    corners, lengths, levels, slopes = drive.pieces()
+    assert list(corners) == [0.0, 100e-12, 150e-12, 1e-9]
+    assert list(levels) == [0.0, 0.0, VDD]
+    assert slopes == pytest.approx([0.0, VDD / 50e-12, 0.0])
+    assert lengths == pytest.approx([100e-12, 50e-12, 850e-12])
 
 
-def test_run_of_max_steps_runs_and_one_more_fails(monkeypatch):
-    monkeypatch.setattr(solver, "MAX_STEPS", 100)
-    found = solver.simulate(RC, ramp(10e-12, 60e-12, 900.0, 100e-12), 1e-12)
-    assert len(found.time_s) == 101
-    with pytest.raises(SolverError, match="more than 100"):
-        solver.simulate(RC, ramp(10e-12, 60e-12, 900.0, 101e-12), 1e-12)
+def test_source_that_never_moves_stays_at_its_level():
+    drive = Drive((0.0, 1e-10), (VDD, VDD), 10.0, LOAD_F, 0.5e-9)
+    found = solver.simulate(RLC, drive)
+    assert np.allclose(found.far_v, VDD, rtol=0, atol=1e-12)
+    assert np.allclose(found.near_v, VDD, rtol=0, atol=1e-12)
+    assert found.time_s.size < 10
+
+
+def test_blocks_of_points_give_the_same_waveforms(monkeypatch):
+    drive = ramp(50e-12, 50e-12, 10.0, 1e-9)
+    whole = solver.simulate(RLC, drive)
+    # two modes, so blocks of three points
+    monkeypatch.setattr(solver, "BLOCK_VALUES", 7)
+    split = solver.simulate(RLC, drive)
+    assert np.array_equal(split.time_s, whole.time_s)
+    assert np.allclose(split.far_v, whole.far_v, rtol=0, atol=1e-15)
+    assert np.allclose(split.near_v, whole.near_v, rtol=0, atol=1e-15)
+
+
+def test_run_of_max_points_runs_and_one_fewer_fails(monkeypatch):
+    drive = ramp(50e-12, 50e-12, 10.0, 1e-9)
+    count = solver.simulate(RLC, drive).time_s.size
+    monkeypatch.setattr(solver, "MAX_POINTS", count)
+    assert solver.simulate(RLC, drive).time_s.size == count
+    monkeypatch.setattr(solver, "MAX_POINTS", count - 1)
+    with pytest.raises(SolverError, match=f"more than {count - 1} points"):
+        solver.simulate(RLC, drive)
+
+
+# modal checks
+
+def critical_modes():
+    return solver.modes(solver.build(solver.parse_subcircuit((CASES / "solver_rlc_critical.sp").read_text()), 10.0, LOAD_F))
+
+
+def test_modal_error_just_inside_the_tolerance_runs_and_just_past_fails(monkeypatch):
+    committed = solver.MODAL_TOLERANCE
+    error = critical_modes().error
+    # 1.2e-8 was measured, and the ladders give 1e-11 or less
+    assert 1e-12 < error < committed
+    monkeypatch.setattr(solver, "MODAL_TOLERANCE", error)
+    assert critical_modes().error == error
+    monkeypatch.setattr(solver, "MODAL_TOLERANCE", error * (1 - 1e-6))
+    with pytest.raises(SolverError, match="off the matrices"):
+        critical_modes()
+
+
+def test_ladder_modes_are_far_inside_the_tolerance():
+    # the RLC section's poles are well apart, and its modal error is rounding
+    system = solver.build(solver.parse_subcircuit(RLC), 10.0, LOAD_F)
+    assert solver.modes(system).error < 1e-12
+
+
+def test_mode_that_never_decays_fails():
+    with pytest.raises(SolverError, match="does not decay"):
+        solver.simulate((CASES / "solver_undamped_tank.sp").read_text(), ramp(100e-12, 50e-12, 100.0, 1e-9))
 
 
 # garbled input
@@ -273,73 +308,94 @@ def test_one_edge_out_of_bounds_fails_the_comparison(order):
     inside = EdgeCheck("rise", 100e-12, 50e-12, 0.1e-12, 0.05e-12)
     outside = EdgeCheck("fall", 100e-12, 50e-12, -0.6e-12, 0.0)
     edges = (inside, outside) if order == 0 else (outside, inside)
-    assert not Comparison("case", 1e-12, 10, 1e-12, 50e-12, 10, 0.1, edges, 0.1, 0.1).within_bounds
-    assert Comparison("case", 1e-12, 10, 1e-12, 50e-12, 10, 0.1, (inside, inside), 0.1, 0.1).within_bounds
-    assert not Comparison("case", 1e-12, 10, 1e-12, 50e-12, 10, 0.6, (inside, inside), 0.1, 0.1).within_bounds
+    assert not Comparison("case", 100, 4, 1e-12, 10, 0.1, edges, 0.1, 0.1).within_bounds
+    assert Comparison("case", 100, 4, 1e-12, 10, 0.1, (inside, inside), 0.1, 0.1).within_bounds
+    assert not Comparison("case", 100, 4, 1e-12, 10, 0.6, (inside, inside), 0.1, 0.1).within_bounds
+
+
+def test_speedup_is_ngspice_over_the_solver():
+    assert Comparison("case", 100, 4, 1e-12, 10, 0.1, (), 0.004, 0.12).speedup == pytest.approx(30)
+    assert Comparison("case", 100, 4, 1e-12, 10, 0.1, (), 0.12, 0.004).speedup == pytest.approx(1 / 30)
+
+
+@pytest.mark.parametrize("runs", [0, -1, 1.5, True, None])
+def test_timing_runs_that_are_not_a_count_fail(runs):
+    with pytest.raises(SolverError, match="timing runs"):
+        solver.run_solver(RC, ramp(100e-12, 50e-12, 900.0, 1e-9), runs)
+
+
+def test_timing_takes_the_least_of_the_runs(monkeypatch):
+    clock = iter([0.0, 0.5, 1.0, 1.2, 2.0, 2.9])
+    monkeypatch.setattr(solver.time, "perf_counter", lambda: next(clock))
+    found, seconds = solver.run_solver(RC, ramp(100e-12, 50e-12, 900.0, 1e-9), 3)
+    assert seconds == pytest.approx(0.2)
+    assert found.modes == 1
 
 
 # ngspice
 
-@pytest.fixture(scope="module")
-def met1_ladder(tmp_path_factory):
+def line_ladders(tmp_path_factory, layer, width, lengths):
     records, _ = read_kit("nominal", 25.0)
-    section = flow.LineSpec("met1", "min").section(records)
-    data = parameters.measure(section, tmp_path_factory.mktemp("met1_line"), "met1")
-    cell = lumped.extract_cell(data, "I", "met1")
-    rules = cascade.read_rules(ROOT / "agate_ladder" / "data" / "cascade_rule.toml")
-    cells = rules[(section.layer, section.width_um)].cells(500.0)
-    return ladder.ladder_subcircuit(cell, 500.0, cells, section.layer, section.width_um)
+    section = flow.LineSpec(layer, width).section(records)
+    data = parameters.measure(section, tmp_path_factory.mktemp(f"{layer}_line"), layer)
+    cell = lumped.extract_cell(data, "I", layer)
+    rule = cascade.read_rules(ROOT / "agate_ladder" / "data" / "cascade_rule.toml")[(section.layer, section.width_um)]
+    return {length: ladder.ladder_subcircuit(cell, length, rule.cells(length), section.layer, section.width_um)
+            for length in lengths}
 
 
-def test_met1_ladder_matches_ngspice(met1_ladder, tmp_path):
-    found = solver.compare_with_ngspice(met1_ladder, solver.check_drive(met1_ladder), tmp_path)
+@pytest.fixture(scope="module")
+def met1_ladders(tmp_path_factory):
+    return line_ladders(tmp_path_factory, "met1", "min", (500.0, 8000.0))
+
+
+def test_met1_ladder_matches_ngspice(met1_ladders, tmp_path):
+    found = solver.compare_with_ngspice(met1_ladders[500.0], solver.check_drive(met1_ladders[500.0]), tmp_path)
     assert [edge.sense for edge in found.edges] == ["rise", "fall"]
     assert found.waveform_error_pct <= solver.WAVEFORM_BOUND_PCT
     for edge in found.edges:
         assert abs(edge.delay_error_s) <= edge.delay_bound_s
         assert abs(edge.slew_error_s) <= edge.slew_bound_s
     assert found.within_bounds
-    assert found.step_s == pytest.approx(found.fastest_s / solver.STEPS_PER_TIME_CONSTANT)
-    assert found.segment_s == pytest.approx(solver.RAMP_S)
+    assert found.modes == 8 and found.points > 100
     assert found.solver_s > 0 and found.ngspice_s > 0
+
+
+def test_met1_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp(met1_ladders, tmp_path):
+    # The far end does not see L1 / R1 of a cell (0.27 ps), so it sets no points. 1094 points were
+    # written, with the waveform within 0.0095 % of the swing and the edges within 0.2 % of their
+    # bound.
+    text = met1_ladders[8000.0]
+    found = solver.compare_with_ngspice(text, solver.check_drive(text, resistance_ohm=100.0, ramp_s=1e-12), tmp_path)
+    assert found.modes == 26 and found.points < 5000
+    assert found.waveform_error_pct <= solver.WAVEFORM_BOUND_PCT
+    assert found.within_bounds
 
 
 # met5 at 4 um behind 100 ohm, where fast ramps excite the line's fastest modes
 
 @pytest.fixture(scope="module")
 def met5_ladders(tmp_path_factory):
-    records, _ = read_kit("nominal", 25.0)
-    section = flow.LineSpec("met5", 4.0).section(records)
-    data = parameters.measure(section, tmp_path_factory.mktemp("met5_line"), "met5")
-    cell = lumped.extract_cell(data, "I", "met5")
-    rule = cascade.read_rules(ROOT / "agate_ladder" / "data" / "cascade_rule.toml")[(section.layer, section.width_um)]
-    return {length: ladder.ladder_subcircuit(cell, length, rule.cells(length), section.layer, section.width_um)
-            for length in (500.0, 8000.0)}
+    return line_ladders(tmp_path_factory, "met5", 4.0, (500.0, 8000.0))
 
 
 def test_met5_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp(met5_ladders, tmp_path):
-    # 1.65 % of the swing off ngspice at one step a time constant (1.94 ps) before the source set the step
+    # 1.65 % of the swing off ngspice when one trapezoidal step a time constant (1.94 ps) set the
+    # step, and 0.0092 % here
     text = met5_ladders[8000.0]
     found = solver.compare_with_ngspice(text, solver.check_drive(text, resistance_ohm=100.0, ramp_s=1e-12), tmp_path)
-    assert found.segment_s == pytest.approx(1e-12)
-    assert found.step_s == pytest.approx(1e-12 / solver.STEPS_PER_SEGMENT)
     assert found.waveform_error_pct <= solver.WAVEFORM_BOUND_PCT
     assert found.within_bounds
 
 
-@pytest.mark.parametrize("count, within", [(solver.STEPS_PER_SEGMENT, True), (16, False)])
-def test_met5_at_500_um_behind_100_ohm_needs_the_segment_count(met5_ladders, tmp_path, monkeypatch, count, within):
-    # A 14 ps ramp gives a far-end slew of 13.4 ps, whose bound is the 0.1 ps floor. The slew was
-    # 0.036 ps off at 48 steps a segment and 0.28 ps off at 16, a step still finer than the 1.06 ps
-    # time constant.
+@pytest.mark.parametrize("fraction, within", [(solver.INTERPOLATION_FRACTION, True), (4e-3, False)])
+def test_met5_at_500_um_needs_the_interpolation_fraction(met5_ladders, tmp_path, monkeypatch, fraction, within):
+    # A 50 ps ramp behind 1 kohm into 100 fF gives a far-end delay of 134 ps and a slew of 272 ps.
+    # The worst edge was 6.1 % of its bound at the committed 1e-4 (502 points), 37 % at 1e-3, 99 %
+    # at 2e-3 and 230 % at 4e-3 (84 points), with the waveform within 0.33 % of the swing throughout.
     text = met5_ladders[500.0]
-    drive = solver.check_drive(text, resistance_ohm=100.0, ramp_s=14e-12)
-    step = 14e-12 / count
-    if count < solver.STEPS_PER_SEGMENT:
-        with pytest.raises(SolverError, match="source's fastest segment"):
-            solver.simulate(text, drive, step)
-    monkeypatch.setattr(solver, "STEPS_PER_SEGMENT", count)
-    found = solver.compare_with_ngspice(text, drive, tmp_path)
-    assert found.step_s == pytest.approx(step) and step < found.fastest_s
-    assert found.waveform_error_pct <= solver.WAVEFORM_BOUND_PCT
+    drive = solver.check_drive(text, resistance_ohm=1e3, load_f=100e-15, ramp_s=50e-12)
+    monkeypatch.setattr(solver, "INTERPOLATION_FRACTION", fraction)
+    found = solver.compare_with_ngspice(text, drive, tmp_path, runs=1)
     assert found.within_bounds == within
+    assert (max(edge.worst_pct_of_bound for edge in found.edges) > 100) != within

@@ -27,25 +27,38 @@ def ci_ladders(tt, tmp_path_factory):
 
 # notes
 
-def comparison(name="met1_w0.14 500 um type I, N = 2", solver_s=0.25, ngspice_s=0.5):
+def comparison(name="met1_w0.14 500 um type I, N = 2", solver_s=0.004, ngspice_s=0.1):
     edges = (EdgeCheck("rise", 12.34 * PS, 30.1 * PS, 0.0012 * PS, -0.0034 * PS),
              EdgeCheck("fall", 13.5 * PS, 31.25 * PS, -0.002 * PS, 0.0005 * PS))
-    return Comparison(name, 0.5 * PS, 4000, 0.5 * PS, 50 * PS, 8001, 0.0123, edges, solver_s, ngspice_s)
+    return Comparison(name, 486, 8, 0.2734 * PS, 8001, 0.0123, edges, solver_s, ngspice_s)
 
 
-def test_notes_give_step_edges_and_times_of_each_ladder():
+def test_notes_give_modes_points_edges_and_times_of_each_ladder():
     (line,) = solver_bench.notes([comparison()])
-    assert line == ("met1_w0.14 500 um type I, N = 2: step 0.5 ps (4000 steps, fastest time constant 0.5 ps, "
-                    "fastest source segment 50 ps), "
+    assert line == ("met1_w0.14 500 um type I, N = 2: 8 modes (fastest time constant 0.2734 ps), 486 points written, "
                     "waveform 0.0123 % of the swing; rise delay 12.34 ps +0.0012, slew 30.10 ps -0.0034; "
-                    "fall delay 13.50 ps -0.0020, slew 31.25 ps +0.0005; solver 0.250 s, ngspice 0.500 s, ratio 0.5")
+                    "fall delay 13.50 ps -0.0020, slew 31.25 ps +0.0005; solver 4.00 ms, ngspice 100.0 ms, "
+                    "25 times faster")
 
 
 def test_notes_keep_the_order_of_the_comparisons():
-    found = solver_bench.notes([comparison("second", 2.0, 0.5), comparison("first", 0.5, 2.0)])
+    found = solver_bench.notes([comparison("second", 0.002, 0.05), comparison("first", 0.05, 0.002)])
     assert [line.split(":")[0] for line in found] == ["second", "first"]
-    assert found[0].endswith("ratio 4") and found[1].endswith("ratio 0.25")
+    assert found[0].endswith("25 times faster") and found[1].endswith("0.04 times faster")
     assert solver_bench.notes([]) == []
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_speedup_names_the_slower_ladder_in_either_order(reverse):
+    found = [comparison("quick", 0.004, 0.16), comparison("slow", 0.01, 0.12)]
+    if reverse:
+        found.reverse()
+    assert solver_bench.least_speedup(found) == "least gain over ngspice: 12 times on slow"
+
+
+def test_least_speedup_of_no_ladder_fails():
+    with pytest.raises(solver.SolverError, match="no ladder"):
+        solver_bench.least_speedup([])
 
 
 # ladders of the CI sample
@@ -69,7 +82,8 @@ def test_one_short_ladder_against_ngspice(ci_ladders, tmp_path):
     assert found.name == label
     assert [edge.sense for edge in found.edges] == ["rise", "fall"]
     assert found.within_bounds
-    assert solver_bench.notes([found])[0].startswith(f"{label}: step ")
+    assert found.solver_s > 0 and found.ngspice_s > 0
+    assert solver_bench.notes([found])[0].startswith(f"{label}: 8 modes ")
 
 
 def test_rule_without_a_studied_line_fails(tt, tmp_path):

@@ -1,4 +1,5 @@
-"""Our own transient solver for the written ladders: modified nodal analysis and the trapezoidal rule at a fixed step."""
+"""Our own transient solver for the written ladders: the exact response of the ladder's modes to a
+piecewise-linear source."""
 
 import math
 import re
@@ -7,30 +8,27 @@ from dataclasses import dataclass
 
 import numpy as np
 import scipy.linalg
-import scipy.sparse
-import scipy.sparse.linalg
 
 from .. import spice
 from ..views.ladder import PINS
 from .waveform import measure_edge, settled
 
-# Steps that the fastest time constant must hold, from the eight check ladders against ngspice
-# (met1 at minimum width and met5 at 4 um, Type-I and Type-II, 500 and 8000 um). All eight meet
-# the bounds from 0.1 step on, where met5 at 500 um already uses half of its delay bound and 0.39 %
-# of the swing, and met5 misses them at 0.05. At 1 step the worst is 3.4 % of an edge bound and
-# 0.03 % of the swing, which leaves room for lines whose edges come nearer their fastest time constant.
-STEPS_PER_TIME_CONSTANT = 1
+# Largest error of a straight line between two written points of the far end, as a fraction of
+# the swing. The points are exact, so this is the solver's only approximation. On the sweep
+# against ngspice (the CI sample's ladders, ramps of 1 to 200 ps, 100 ohm and 1 kohm, 10 and
+# 100 fF) every run met both bounds up to 1e-3, with the worst edge at 55 % of its bound, and 66
+# of the 320 runs missed at 4e-3. At 1e-4 the worst edge is 9.4 % of its bound.
+INTERPOLATION_FRACTION = 1e-4
 
-# Steps that the source's fastest segment must hold, from ramps of 1 to 200 ps into 10 fF behind
-# 100 ohm and 1 kohm against ngspice, on the check ladders of met5 and of met1 at 500 um (met1 at
-# 8000 um at 10 ps only). met5 at 500 um behind 100 ohm needs the most. Ramps of 12 to 28 ps
-# give it far-end slews of 13 to 19 ps, whose bound is the 0.1 ps floor, and at one step a time
-# constant the slew is up to 0.44 ps off. On ramps 0.5 ps apart the worst edge there is 109 % of
-# its bound at 32 steps a segment, 70 % at 40 and 48 % at 48, with 0.12 % of the swing. met5 at
-# 8000 um alone would need 10 (0.37 % of the swing).
-STEPS_PER_SEGMENT = 48
+# The modes must give the DC gains of both ends and the far end's first moment as the matrices
+# give them, within a millionth. The ladders give 1e-11 or less, and a critically damped RLC
+# section, whose pencil is defective, gives 1.2e-8.
+MODAL_TOLERANCE = 1e-6
 
-MAX_STEPS = 5_000_000
+MAX_POINTS = 1_000_000
+
+# points evaluated at once, so that a block of exponentials holds about a million values
+BLOCK_VALUES = 1 << 20
 
 # drive of the ngspice check
 SOURCE_OHM = 1e3
@@ -44,6 +42,10 @@ TIME_CONSTANTS = 12
 RELTOL = 1e-6
 REFERENCE_POINTS = 8000
 
+# Each side of the check is run this many times and timed by its least wall time, so that a
+# moment of load on a shared machine does not decide the ratio.
+TIMING_RUNS = 3
+
 WAVEFORM_BOUND_PCT = 0.5
 EDGE_BOUND_FRACTION = 0.005
 EDGE_BOUND_FLOOR_S = 0.1e-12
@@ -56,7 +58,7 @@ _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class SolverError(Exception):
-    """A netlist, source or step that the solver cannot run as given."""
+    """A netlist or source that the solver cannot run as given."""
 
 
 @dataclass(frozen=True)
@@ -99,26 +101,33 @@ class Drive:
     def voltage(self, at):
         return np.interp(at, self.times_s, self.volts)
 
+    def pieces(self):
+        """The corners of the source's linear pieces from 0 to the stop, and each piece's length,
+        starting level and slope."""
+        inner = [at for at in self.times_s if 0 < at < self.stop_s]
+        corners = np.array([0.0, *inner, self.stop_s])
+        levels = self.voltage(corners)
+        lengths = np.diff(corners)
+        return corners, lengths, levels[:-1], np.diff(levels) / lengths
+
     @property
-    def fastest_segment_s(self):
-        """The shortest segment in which the source moves and that starts before the stop, or
-        infinity for a source that never moves there. A hold sets no step."""
-        times = np.asarray(self.times_s, dtype=float)
-        moving = (np.diff(self.volts) != 0) & (times[:-1] < self.stop_s)
-        return float(np.min(np.diff(times)[moving])) if moving.any() else math.inf
+    def tolerance_v(self):
+        """INTERPOLATION_FRACTION of the swing, or of the level of a source that never moves."""
+        volts = np.asarray(self.volts, dtype=float)
+        swing = float(np.ptp(volts))
+        return INTERPOLATION_FRACTION * (swing if swing > 0 else float(np.max(np.abs(volts))))
 
 
 @dataclass(frozen=True)
 class Transient:
-    """Waveforms on the fixed grid; source is the ideal source ahead of its resistance."""
+    """Waveforms at the written points; source is the ideal source ahead of its resistance."""
 
     time_s: np.ndarray
     source_v: np.ndarray
     near_v: np.ndarray
     far_v: np.ndarray
-    step_s: float
+    modes: int
     fastest_s: float
-    segment_s: float
 
 
 # netlist
@@ -248,8 +257,8 @@ def _check_paths(netlist, nodes):
 class _System:
     """C dx/dt + G x = b u(t), with x the node voltages and then the inductor currents."""
 
-    conductance: scipy.sparse.csc_matrix
-    capacitance: scipy.sparse.csc_matrix
+    conductance: np.ndarray
+    capacitance: np.ndarray
     drive: np.ndarray
     near: int
     far: int
@@ -262,131 +271,189 @@ def build(netlist, resistance_ohm, load_f):
     index = {node: k for k, node in enumerate(nodes)}
     inductors = [element for element in netlist.elements if element.kind == "L"]
     size = len(nodes) + len(inductors)
-    g_entries, c_entries = [], []
+    conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
 
-    def stamp(entries, first, second, value):
+    def stamp(matrix, first, second, value):
         a, b = index.get(first), index.get(second)
         for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
             if row is not None and column is not None:
-                entries.append((row, column, sign * value))
+                matrix[row, column] += sign * value
 
     for element in netlist.elements:
         if element.kind == "R":
-            stamp(g_entries, *element.nodes, 1 / element.value)
+            stamp(conductance, *element.nodes, 1 / element.value)
         elif element.kind == "C":
-            stamp(c_entries, *element.nodes, element.value)
+            stamp(capacitance, *element.nodes, element.value)
     for k, element in enumerate(inductors):
         branch = len(nodes) + k
         for node, sign in zip(element.nodes, (1, -1)):
             if node in index:
-                g_entries += [(index[node], branch, sign), (branch, index[node], -sign)]
-        c_entries.append((branch, branch, element.value))
+                conductance[index[node], branch] += sign
+                conductance[branch, index[node]] -= sign
+        capacitance[branch, branch] = element.value
 
     # source as a Norton pair, load as a grounded capacitor
-    g_entries.append((index[NEAR], index[NEAR], 1 / resistance_ohm))
-    c_entries.append((index[FAR], index[FAR], load_f))
+    conductance[index[NEAR], index[NEAR]] += 1 / resistance_ohm
+    capacitance[index[FAR], index[FAR]] += load_f
     vector = np.zeros(size)
     vector[index[NEAR]] = 1 / resistance_ohm
-
-    def matrix(entries):
-        rows, columns, values = zip(*entries)
-        return scipy.sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
-
-    return _System(matrix(g_entries), matrix(c_entries), vector, index[NEAR], index[FAR],
+    return _System(conductance, capacitance, vector, index[NEAR], index[FAR],
                    np.array(sorted(index[node] for node in bare), dtype=int))
 
 
-def fastest_time_constant(system):
-    """1 / the largest |lambda| of det(G + lambda C) = 0, after the nodes without capacitance are
-    folded into the rest, so that the pencil keeps no infinite eigenvalue."""
-    conductance = system.conductance.toarray()
-    capacitance = system.capacitance.toarray()
-    dynamic = np.setdiff1d(np.arange(conductance.shape[0]), system.algebraic)
-    algebraic = system.algebraic
-    reduced = conductance[np.ix_(dynamic, dynamic)]
-    if algebraic.size:
-        inner = conductance[np.ix_(algebraic, algebraic)]
-        reduced = reduced - conductance[np.ix_(dynamic, algebraic)] @ np.linalg.solve(inner, conductance[np.ix_(algebraic, dynamic)])
-    values = scipy.linalg.eigvals(reduced, capacitance[np.ix_(dynamic, dynamic)])
-    largest = np.max(np.abs(values))
-    if not (math.isfinite(largest) and largest > 0):
-        raise SolverError(f"the circuit has no finite time constant (largest |lambda| {largest!r})")
-    return 1 / largest
-
-
-def coarsest_step(fastest_s, segment_s):
-    return min(fastest_s / STEPS_PER_TIME_CONSTANT, segment_s / STEPS_PER_SEGMENT)
-
-
-def check_step(step_s, fastest_s, segment_s=math.inf):
-    if isinstance(step_s, bool) or not (isinstance(step_s, (int, float)) and math.isfinite(step_s) and step_s > 0):
-        raise SolverError(f"step {step_s!r} is not positive and finite")
-    for label, span, count in (("the fastest time constant", fastest_s, STEPS_PER_TIME_CONSTANT),
-                               ("the source's fastest segment", segment_s, STEPS_PER_SEGMENT)):
-        held = span / step_s
-        if held < count:
-            raise SolverError(f"{label} {span:.4g} s holds {held:.4g} steps of {step_s:.4g} s, fewer than {count:g}")
-
-
-def _factor(matrix, label):
+def _solve(matrix, right, label):
     try:
-        return scipy.sparse.linalg.splu(matrix.tocsc())
-    except RuntimeError as error:
+        return np.linalg.solve(matrix, right)
+    except np.linalg.LinAlgError as error:
         raise SolverError(f"the {label} matrix does not factorise ({error})") from None
 
 
-# integration
+@dataclass(frozen=True)
+class Modes:
+    """dz/dt = rate z + input u(t) for each mode. The far and near ends are rows @ z, plus direct u
+    at a near end without capacitance. error is the worst of the checks against the matrices."""
 
-def simulate(subcircuit, drive, step_s=None):
-    """Near and far waveforms from the DC point at the source's first value. Without a step, the
-    coarsest one that the fastest time constant and the source's fastest segment allow."""
-    netlist = parse_subcircuit(subcircuit)
-    system = build(netlist, drive.resistance_ohm, drive.load_f)
-    fastest = fastest_time_constant(system)
-    segment = drive.fastest_segment_s
-    if step_s is None:
-        step_s = coarsest_step(fastest, segment)
+    rates: np.ndarray
+    inputs: np.ndarray
+    rows: np.ndarray
+    direct: np.ndarray
+    error: float
+
+    @property
+    def fastest_s(self):
+        return float(1 / np.max(np.abs(self.rates)))
+
+
+def modes(system):
+    """The eigenvalues and eigenvectors of the state matrix, after the nodes without capacitance
+    are folded into the rest so that the pencil keeps no infinite eigenvalue."""
+    conductance, capacitance, drive = system.conductance, system.capacitance, system.drive
+    algebraic = system.algebraic
+    dynamic = np.setdiff1d(np.arange(conductance.shape[0]), algebraic)
+    position = {node: k for k, node in enumerate(dynamic)}
+    reduced, forcing = conductance[np.ix_(dynamic, dynamic)], drive[dynamic]
+    outputs, direct = np.zeros((2, dynamic.size)), np.zeros(2)
+    outputs[0, position[system.far]] = 1
+    if algebraic.size:
+        inner = _solve(conductance[np.ix_(algebraic, algebraic)],
+                       np.column_stack([conductance[np.ix_(algebraic, dynamic)], drive[algebraic]]), "resistive")
+        coupling = conductance[np.ix_(dynamic, algebraic)]
+        reduced = reduced - coupling @ inner[:, :-1]
+        forcing = forcing - coupling @ inner[:, -1]
+    if system.near in position:
+        outputs[1, position[system.near]] = 1
     else:
-        check_step(step_s, fastest, segment)
-    steps = math.ceil(drive.stop_s / step_s - 1e-9)
-    if steps > MAX_STEPS:
-        raise SolverError(f"{steps} steps of {step_s:.4g} s to {drive.stop_s:.4g} s, more than {MAX_STEPS}")
-    steps = max(steps, 2)
+        row = int(np.searchsorted(algebraic, system.near))
+        outputs[1], direct[1] = -inner[row, :-1], inner[row, -1]
 
-    grid = np.arange(steps + 1) * step_s
-    source = drive.voltage(grid)
-    near_v, far_v = np.empty(steps + 1), np.empty(steps + 1)
-    conductance, capacitance = system.conductance, system.capacitance
-    near, far, weight = system.near, system.far, system.drive[system.near]
+    stored = capacitance[np.ix_(dynamic, dynamic)]
+    solved = _solve(stored, np.column_stack([reduced, forcing]), "capacitance")
+    rates, vectors = scipy.linalg.eig(-solved[:, :-1], check_finite=False)
+    if not np.all(np.isfinite(rates)):
+        raise SolverError("the state matrix has an eigenvalue that is not finite")
+    if np.any(rates.real >= 0):
+        worst = rates[np.argmax(rates.real)]
+        raise SolverError(f"the circuit has a mode that does not decay (eigenvalue {worst:.4g} /s)")
+    inputs = _solve(vectors, solved[:, -1], "eigenvector")
+    rows = outputs @ vectors
 
-    state = _factor(conductance, "DC").solve(system.drive * source[0])
-    near_v[0], far_v[0] = state[near], state[far]
+    # Eigenvectors near to parallel (a pencil that is defective or nearly so) give large modal
+    # terms that cancel. That shows in the DC gains, in volts per volt, and in the far end's first
+    # moment, relative to itself.
+    steady = _solve(reduced, forcing, "DC")
+    gains = (rows @ (-inputs / rates)).real
+    moment = (rows[0] @ (inputs / rates ** 2)).real / (outputs[0] @ _solve(reduced, stored @ steady, "DC"))
+    errors = {"DC gain of the far end": abs(gains[0] - outputs[0] @ steady),
+              "DC gain of the near end": abs(gains[1] - outputs[1] @ steady),
+              "first moment of the far end": abs(moment - 1)}
+    for label, error in errors.items():
+        if not error <= MODAL_TOLERANCE:
+            raise SolverError(f"the modes give the {label} {error:.3g} off the matrices, more than {MODAL_TOLERANCE:g}")
+    return Modes(rates, inputs, rows, direct, max(errors.values()))
 
-    # one backward-Euler step, then trapezoidal steps
-    first = capacitance / step_s
-    right = first @ state
-    right[near] += weight * source[1]
-    state = _factor(first + conductance, "backward-Euler").solve(right)
-    near_v[1], far_v[1] = state[near], state[far]
 
-    trapezoidal = _factor(2 * first + conductance, "trapezoidal")
-    history = (2 * first - conductance).tocsr()
-    forcing = weight * (source[1:-1] + source[2:])
-    for n in range(1, steps):
-        right = history @ state
-        right[near] += forcing[n - 1]
-        state = trapezoidal.solve(right)
-        near_v[n + 1], far_v[n + 1] = state[near], state[far]
-    return Transient(grid, source, near_v, far_v, step_s, fastest, segment)
+def _piece_times(length, decays, weights, tolerance_v, budget):
+    """Times in (0, length] at which one piece of the source is written. A straight line over a
+    spacing h is within h^2 / 8 max|y''| of the waveform, and |y''| is at most the sum of
+    weights e^(-decay t) from t on, so each run of points keeps one spacing until that sum falls
+    to a quarter and the spacing can double."""
+    live = weights > 0
+    decays, weights = decays[live], weights[live]
+    runs, start, count = [], 0.0, 0
+    while True:
+        bound = float(weights @ np.exp(-decays * start))
+        spacing = math.sqrt(8 * tolerance_v / bound) if bound > 0 else math.inf
+        if start + spacing >= length:
+            runs.append(np.array([length]))
+            count += 1
+            stop = length
+        else:
+            quarter = np.log(4 * weights.size * weights / bound) / decays
+            stop = min(max(float(quarter.max()), start + spacing), length)
+            points = math.ceil((stop - start) / spacing)
+            count += points
+            if count <= budget:
+                runs.append(start + (stop - start) * np.arange(1, points + 1) / points)
+        if count > budget:
+            raise SolverError(f"the far end needs more than {MAX_POINTS} points")
+        if stop == length:
+            return np.concatenate(runs)
+        start = stop
+
+
+def response(found, drive):
+    """The far and near ends, exact at each written point. The points are set by the far end's
+    curvature, which each mode enters with its share of the far end's waveform."""
+    corners, lengths, levels, slopes = drive.pieces()
+    rates, inputs, rows, direct = found.rates, found.inputs, found.rows, found.direct
+    gains = (rows @ (-inputs / rates)).real
+    decays, curvatures = -rates.real, np.abs(rates) ** 2
+
+    # each piece's modal shift from its own particular solution, and its times
+    state = -inputs / rates * levels[0]
+    plan, total = [], 1
+    for length, level, slope in zip(lengths, levels, slopes):
+        shift = state + inputs * (level / rates + slope / rates ** 2)
+        coefficients = rows * shift
+        times = _piece_times(length, decays, np.abs(coefficients[0]) * curvatures, drive.tolerance_v,
+                             MAX_POINTS - total)
+        total += times.size
+        plan.append((times, (rows @ state).real, coefficients))
+        state = state + shift * np.expm1(rates * length) - inputs * slope * length / rates
+
+    # A conjugate pair of modes gives conjugate terms, so one of each pair is taken twice.
+    real = rates.imag == 0
+    paired = rates.imag > 0
+    time_s, values = [np.zeros(1)], [((gains + direct) * levels[0])[None, :]]
+    block = max(1, BLOCK_VALUES // rates.size)
+    for (times, begin, coefficients), start, end, level, slope in zip(plan, corners, corners[1:], levels, slopes):
+        single, double = coefficients[:, real].real, coefficients[:, paired]
+        offset = begin - single.sum(axis=1) - 2 * double.real.sum(axis=1)
+        for first in range(0, times.size, block):
+            local = times[first:first + block, None]
+            waves = np.exp(local * rates[real].real) @ single.T + 2 * (np.exp(local * rates[paired]) @ double.T).real
+            values.append(waves + offset + local * (gains * slope) + direct * (level + slope * local))
+        placed = start + times
+        placed[-1] = end
+        time_s.append(placed)
+    time_s = np.concatenate(time_s)
+    far, near = np.concatenate(values).T
+    return Transient(time_s, drive.voltage(time_s), near, far, rates.size, found.fastest_s)
+
+
+def simulate(subcircuit, drive):
+    """Near and far waveforms from the DC point at the source's first value."""
+    system = build(parse_subcircuit(subcircuit), drive.resistance_ohm, drive.load_f)
+    return response(modes(system), drive)
 
 
 # ngspice check
 
+
 def elmore_delay(system):
     """First moment of the far end's impulse response, source resistance and load included."""
-    dc = _factor(system.conductance, "DC")
-    start = dc.solve(system.drive)
-    return float(dc.solve(system.capacitance @ start)[system.far] / start[system.far])
+    start = _solve(system.conductance, system.drive, "DC")
+    return float(_solve(system.conductance, system.capacitance @ start, "DC")[system.far] / start[system.far])
 
 
 def check_drive(subcircuit, resistance_ohm=SOURCE_OHM, load_f=LOAD_F, swing_v=SWING_V, ramp_s=RAMP_S):
@@ -446,10 +513,9 @@ class EdgeCheck:
 @dataclass(frozen=True)
 class Comparison:
     name: str
-    step_s: float
-    steps: int
+    points: int
+    modes: int
     fastest_s: float
-    segment_s: float
     reference_points: int
     waveform_error_pct: float   # of the swing, worst over the run
     edges: tuple
@@ -460,6 +526,11 @@ class Comparison:
     def within_bounds(self):
         return self.waveform_error_pct <= WAVEFORM_BOUND_PCT and all(edge.worst_pct_of_bound <= 100 for edge in self.edges)
 
+    @property
+    def speedup(self):
+        """How many times faster the solver ran than ngspice."""
+        return self.ngspice_s / self.solver_s
+
 
 def reference_deck(subcircuit, name, drive):
     number = spice.number
@@ -468,6 +539,29 @@ def reference_deck(subcircuit, name, drive):
     return spice.render("solver_check.sp", name=name, subcircuit=subcircuit.strip(), source=source,
                         resistance=number(drive.resistance_ohm), load=number(drive.load_f), reltol=f"{RELTOL:g}",
                         step=number(maxstep), stop=number(drive.stop_s), maxstep=number(maxstep))
+
+
+def _timed(run, runs):
+    if isinstance(runs, bool) or not (isinstance(runs, int) and runs >= 1):
+        raise SolverError(f"{runs!r} timing runs, not a whole number of one or more")
+    least = math.inf
+    for _ in range(runs):
+        start = time.perf_counter()
+        found = run()
+        least = min(least, time.perf_counter() - start)
+    return found, least
+
+
+def run_solver(subcircuit, drive, runs=TIMING_RUNS):
+    """The solver's waveforms, from text to the written far end, and its least wall time."""
+    return _timed(lambda: simulate(subcircuit, drive), runs)
+
+
+def run_ngspice(subcircuit, drive, folder, runs=TIMING_RUNS):
+    """ngspice's vectors on the same netlist, source and load, and the least wall time of its
+    whole process. spice.run also writes the deck and reads the raw file, in milliseconds."""
+    deck = reference_deck(subcircuit, parse_subcircuit(subcircuit).name, drive)
+    return _timed(lambda: spice.run(deck, folder, "solver_check"), runs)
 
 
 def _edges(time_s, source, target, drive, label, check_settled):
@@ -481,37 +575,29 @@ def _edges(time_s, source, target, drive, label, check_settled):
     return found
 
 
-def compare_with_ngspice(subcircuit, drive, folder, step_s=None, label=None):
-    """The solver against ngspice on the same netlist, source and load, each timed alone."""
-    name = parse_subcircuit(subcircuit).name
-    label = label or name
-
-    start = time.perf_counter()
-    found = simulate(subcircuit, drive, step_s)
-    solver_s = time.perf_counter() - start
-
-    deck = reference_deck(subcircuit, name, drive)
-    # spice.run writes the deck and reads the raw file around the process; both take milliseconds
-    start = time.perf_counter()
-    vectors = spice.run(deck, folder, "solver_check")
-    ngspice_s = time.perf_counter() - start
-
+def compare(label, drive, solved, solver_s, vectors, ngspice_s):
+    """The solver's far end against ngspice's at ngspice's own points, and the edges of both."""
     reference_time = vectors["time"].real
     reference_far = vectors["v(far)"].real
     if not abs(reference_time[-1] - drive.stop_s) <= 1e-9 * drive.stop_s:
         raise SolverError(f"{label}: ngspice stops at {reference_time[-1]:.6g} s, not {drive.stop_s:.6g} s")
 
-    # Compared at ngspice's own points, with the solver interpolated linearly. On the eight check
-    # ladders at the accepted step, the other way round (ngspice interpolated onto the solver's
-    # grid) moves the worst error by less than 0.002 % of the swing.
     swing = max(drive.volts) - min(drive.volts)
-    difference = np.interp(reference_time, found.time_s, found.far_v) - reference_far
+    difference = np.interp(reference_time, solved.time_s, solved.far_v) - reference_far
     waveform_pct = 100 * float(np.max(np.abs(difference))) / swing
 
     reference_edges = _edges(reference_time, vectors["v(in)"].real, reference_far, drive, f"{label} ngspice", True)
-    solver_edges = _edges(found.time_s, found.source_v, found.far_v, drive, f"{label} solver", False)
+    solver_edges = _edges(solved.time_s, solved.source_v, solved.far_v, drive, f"{label} solver", False)
     edges = tuple(EdgeCheck(reference.sense, reference.delay_s, reference.slew_s,
                             own.delay_s - reference.delay_s, own.slew_s - reference.slew_s)
                   for own, reference in zip(solver_edges, reference_edges))
-    return Comparison(label, found.step_s, len(found.time_s) - 1, found.fastest_s, found.segment_s, len(reference_time),
+    return Comparison(label, solved.time_s.size, solved.modes, solved.fastest_s, reference_time.size,
                       waveform_pct, edges, solver_s, ngspice_s)
+
+
+def compare_with_ngspice(subcircuit, drive, folder, label=None, runs=TIMING_RUNS):
+    """The solver against ngspice on the same netlist, source and load, each timed alone."""
+    label = label or parse_subcircuit(subcircuit).name
+    solved, solver_s = run_solver(subcircuit, drive, runs)
+    vectors, ngspice_s = run_ngspice(subcircuit, drive, folder, runs)
+    return compare(label, drive, solved, solver_s, vectors, ngspice_s)
