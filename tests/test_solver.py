@@ -324,8 +324,10 @@ def test_timing_runs_that_are_not_a_count_fail(runs):
         solver.run_solver(RC, ramp(100e-12, 50e-12, 900.0, 1e-9), runs)
 
 
-def test_timing_takes_the_least_of_the_runs(monkeypatch):
-    clock = iter([0.0, 0.5, 1.0, 1.2, 2.0, 2.9])
+@pytest.mark.parametrize("durations", [(0.5, 0.2, 0.9), (0.2, 0.9, 0.5), (0.9, 0.5, 0.2)])
+def test_timing_takes_the_least_of_the_runs_in_any_order(monkeypatch, durations):
+    marks = np.concatenate([[start, start + duration] for start, duration in zip((0.0, 1.0, 2.0), durations)])
+    clock = iter(marks)
     monkeypatch.setattr(solver.time, "perf_counter", lambda: next(clock))
     found, seconds = solver.run_solver(RC, ramp(100e-12, 50e-12, 900.0, 1e-9), 3)
     assert seconds == pytest.approx(0.2)

@@ -449,7 +449,6 @@ def simulate(subcircuit, drive):
 
 # ngspice check
 
-
 def elmore_delay(system):
     """First moment of the far end's impulse response, source resistance and load included."""
     start = _solve(system.conductance, system.drive, "DC")
