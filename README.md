@@ -16,7 +16,7 @@ Each line is then driven at transistor level at tt, ss and ff. An ideal ramp fee
 
 The RC part of each written ladder is what an RC-only flow sees: the kit's signal resistance (sheet resistance over w at the corner's temperature, so without the returns and the silicon) and C at 50 MHz, in the ladder's N cells. It is written as SPEF with the driver's and receiver's pins (`agate_ladder/views/spef.py`) and timed by OpenSTA (`sta/spine_rc.tcl`) with the drivers' Liberty of the same run, at the input slew that the driver sees in the transistor runs. OpenSTA reduces the tree to a π model at the driver, finds an effective capacitance for the Liberty lookup and takes the wire delay from the Elmore delay of the whole tree. The main job sets four delays of every driven point side by side, all from 50 % at the driver's input: the lumped model (the written ladder behind the transistor driver), RC-only in OpenSTA, RC-only in ngspice (the RC part behind the same transistor driver), and Elmore. The Elmore figure is what an RC-only flow with Elmore wire delay gives: the driver's Liberty delay at the total load (line and receiver pin) and the input slew of the transistor run, plus the first moment of the RC part, Σ R_k C_k with C_k the capacitance downstream of cell k, receiver pin included. With no wire resistance it is exactly the Liberty lookup. `doc/results.md` gives the departures from the lumped model and marks the points where the fine line agrees with the lumped model and an RC-only result does not. The run's plots folder holds them as heat maps (`departure_CORNER.png`), with a row of panels for each far-end edge, one colour scale for all panels of a corner, and the RC-only results of the marked points boxed. A point whose driver the run did not characterise is left out and named.
 
-Our own transient solver (`agate_ladder/timing/solver.py`) solves a written ladder exactly, driven by a piecewise-linear source behind a resistance and loaded by a capacitor. It builds the modified nodal equations C dx/dt + G x = b u(t), folds the nodes without capacitance into the rest, and diagonalises the state matrix once with SciPy's dense eigendecomposition. On each linear piece of the source every mode responds in closed form, an exponential plus a ramp, so the waveform at any time is exact to rounding and there is no time step to choose. Complex poles come in conjugate pairs and are taken as pairs. A pencil that is defective or nearly so would give large modal terms that cancel, so the modes must reproduce the DC gain of both ends and the far end's first moment within 1e-6 of the matrices' own (the written ladders give 1e-11 or less, and a critically damped RLC section 1.2e-8). What is left to choose is where the far end is written, because the delay, the slew and the comparison with ngspice draw straight lines between written points. Within a piece the far end's curvature is at most the sum over the modes of |a_k| |λ_k|² e^(Re λ_k t), where a_k is the mode's share of the far end, so we space the points for a straight line to stay within 1e-4 of the swing and double the spacing each time that sum falls to a quarter. A mode that the far end hardly sees, such as L1/R1 of a met1 cell (0.27 ps), then costs only a few points after each corner of the source. The fraction was set on a sweep against ngspice of the CI sample's ladders (both types at 500 and 8000 µm) with ramps of 1 to 200 ps behind 100 Ω and 1 kΩ into 10 and 100 fF. All 320 runs met both bounds at 1e-3, with the worst edge at 55 % of its bound, and 66 missed at 4e-3. At 1e-4 the worst waveform difference is 0.018 % of the swing and the worst edge 9.4 % of its bound, and most of that is ngspice's own error at the check's 8000 points. With ngspice at 64,000 points and the solver written at 1e-8, five of the sweep's runs, the worst of each kind among them, agree within 0.0022 % of the swing and 0.73 % of the edge bound. A run that needs more than 1,000,000 points is refused. The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists and prints the worst far-end waveform difference and the worst delay and slew difference. Its notes give each ladder's time in both and their ratio, each the least of three runs, with the whole ngspice process counted. The eigendecomposition grows with the cube of the modes, so the solver's lead shrinks on long ladders. At 8000 µm, in one run each, it was 4 to 6 times faster than ngspice on ladders of 128 cells (386 modes on met1 and 514 on met5) and level with it at 512 cells, where it took 10 to 20 s.
+Our own transient solver (`agate_ladder/timing/solver.py`) solves a written ladder exactly, driven by a piecewise-linear source behind a resistance and loaded by a capacitor. It builds the modified nodal equations C dx/dt + G x = b u(t), folds the nodes without capacitance into the rest, and diagonalises the state matrix once with SciPy's dense eigendecomposition. On each linear piece of the source every mode responds in closed form, an exponential plus a ramp, so the waveform at any time is exact to rounding and there is no time step to choose. Complex poles come in conjugate pairs and are taken as pairs. A pencil that is defective or nearly so would give large modal terms that cancel, so the modes must reproduce the DC gain of both ends and the far end's first moment within 1e-6 of the matrices' own (the written ladders give 1e-11 or less, and a critically damped RLC section 1.2e-8). What is left to choose is where the far end is written, because the delay, the slew and the comparison with ngspice draw straight lines between written points. Within a piece the far end's curvature is at most the sum over the modes of |a_k| |λ_k|² e^(Re λ_k t), where a_k is the mode's share of the far end, so we space the points for a straight line to stay within 1e-4 of the swing and double the spacing each time that sum falls to a quarter. A mode that the far end hardly sees, such as L1/R1 of a met1 cell (0.27 ps), then costs only a few points after each corner of the source. The fraction was set on a sweep against ngspice of the CI sample's ladders (both types at 500 and 8000 µm) with ramps of 1 to 200 ps behind 100 Ω and 1 kΩ into 10 and 100 fF. All 320 runs met both bounds at 1e-3, with the worst edge at 55 % of its bound, and 66 missed at 4e-3. At 1e-4 the worst waveform difference is 0.018 % of the swing, nearly all of it ngspice's own error at the check's 8000 points (0.017 % with the solver written at 1e-8), and the worst edge is 9.4 % of its bound, nearly all of it from the straight lines (under 0.01 % at 1e-8). With ngspice at 64,000 points and the solver written at 1e-8, five of the sweep's runs, the worst of each kind among them, agree within 0.0022 % of the swing and 0.73 % of the edge bound. A run that needs more than 1,000,000 points is refused. The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists and prints the worst far-end waveform difference and the worst delay and slew difference. Its notes give each ladder's time in both and their ratio, each the least of three runs, with the whole ngspice process counted. The eigendecomposition grows with the cube of the modes, so the solver's lead shrinks on long ladders. At 8000 µm, in one run each, it was 4 to 6 times faster than ngspice on ladders of 128 cells (386 modes on met1 and 514 on met5) and level with it at 512 cells, where it took 10 to 20 s.
 
 Every ladder that we write is read back from its text by a reader of its own (`agate_ladder/views/readback.py`). It sorts the elements into cells by their node names and holds each element to the extracted cell scaled to ℓ/N, with half shunts at the ends of a π ladder. It also holds the series DC resistance to R_l ℓ and the sum of C1 to C_l ℓ, each to a relative 1e-9. A missing, extra, misplaced or misnamed element, or a line that does not parse, is an error. The ladder bench prints the worst difference of its ladders as `ladder_readback_error` for the row ladder_readback, and the main job and the solver bench stop on a ladder past 1e-9. The driven-line bench only notes the figure, so that a planted fault in the writer still reaches its far-end row.
 
