@@ -140,8 +140,8 @@ The plan of the line models (agate-ladder architecture) was put through a design
    * - 21
      - The solver's step ignored the source. On met5 at 4 µm and 8000 µm behind 100 Ω with a 10 fF load, ramps of 1, 2, 5 and 10 ps left the solver 1.65, 1.30, 1.19 and 0.88 % of the swing off ngspice, past the 0.5 % bound, while a 50 ps ramp gave 0.10 %.
      - serious
-     - The step is also at most the source's fastest moving segment over 48 steps. The count comes from a sweep of ramps from 1 to 200 ps behind 100 Ω and 1 kΩ on met1 and met5 at 500 and 8000 µm against ngspice at 64,000 points, and it leaves 52 % of the edge bound at the worst point (B-6). Steps aligned with the source's corners did not help and are not used.
-     - tests/test_solver.py: test_met5_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp (0.030 % of the swing), test_step_just_inside_the_segment_count_runs, test_step_just_past_the_segment_count_fails and the garbled source tests.
+     - First the step was also held to the source's fastest moving segment over 48 steps (B-6). The solver now solves the ladder exactly by its modes, so a piecewise-linear source of any speed needs no step (B-5), and a 1 ps ramp on met5 at 4 µm and 8000 µm lies within 0.0092 % of the swing of ngspice.
+     - tests/test_solver.py: test_met5_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp and test_met1_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp, and the garbled source tests.
    * - 23
      - A random ladder fault (seed 20261221: R1 and C2 swapped in one cell of the Type-I ladder of met1 at 500 µm) met every accuracy row. ladder_playback moved from 0.034 to 0.191 against its 0.3, no driven point uses that ladder, and only the solver stopped on a 1.5e-13 Ω resistor.
      - moderate
@@ -235,13 +235,13 @@ The plan of the line models (agate-ladder architecture) was put through a design
    * - B-5
      - The solver's step is refused below one fastest time constant of the circuit. On met1 that is L1/R1 of one cell (0.27 ps), a mode the far end never sees, so met1 at 8000 µm takes 1.1 million steps and 28 to 31 s in the solver against 0.3 to 0.4 s in ngspice on an unloaded machine. The plan's use of the solver, many linear runs where an ngspice process would pay its start-up, does not hold on met1.
      - moderate
-     - None yet. The step rule stays as the plan gives it. At 0.1 steps per fastest time constant every check ladder still met both bounds (worst waveform 0.39 % of the swing and worst edge 52 % of its bound on met5 at 500 µm), so a rule on the modes that the far end sees could be ten times faster. The departure report runs its RC-only ladders in ngspice. Found by the build's own runs, not by a review.
-     - The solver rows solver_waveform and solver_edges at tt, and the times of both in the solver bench's notes and the README's cost table.
+     - The solver solves the ladder exactly by its modes: the state matrix is diagonalised once, and each mode's response to a linear piece of the source is a closed form, so there is no time step and L1/R1 of a met1 cell costs only a few written points. The modes must give the DC gains and the far end's first moment within 1e-6. The far end is written where straight lines between points stay within 1e-4 of the swing, spaced from each mode's share of the far end. A step set by the modes that the far end sees was measured first and could not reach ten times ngspice on met5 at 500 µm, whose fastest modes (1.0 to 1.5 ps) are seen at the far end. On the CI sample the solver takes 2.4 to 4.2 ms a ladder against 68 to 105 ms for ngspice, 24.7 to 29.6 times faster, met1 at 8000 µm included (the least of three runs each, ngspice's whole process counted). Found by the build's own runs, not by a review.
+     - solver_waveform and solver_edges at tt, the times and ratios in the solver bench's notes and the README's cost table, and tests/test_solver.py, test_met1_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp (1094 points, 0.0095 % of the swing).
    * - B-6
      - At one step a fastest time constant, met5 at 4 µm and 500 µm behind 100 Ω with ramps of 12 to 28 ps misses the solver's edge bound by up to 4.4 times (slew 0.44 ps off at a 14 ps ramp, against the 0.1 ps floor of far-end slews of 13 to 19 ps).
      - moderate
-     - The source's count is 48 steps a segment, which leaves that case at 48 % of the edge bound. met1 at 8000 µm behind a 1 ps ramp would then need 12 million steps, past the solver's limit of 5 million, so the solver refuses it, and no bench runs it. The counts are to be measured again when the circuit's step follows the modes that the far end sees. Found by the build's own runs, not by a review.
-     - tests/test_solver.py, test_met5_at_500_um_behind_100_ohm_needs_the_segment_count (within at 48 steps a segment, slew 284 % of its bound at 16).
+     - First the source's count was set to 48 steps a segment, which left that case at 48 % of the edge bound but made met1 at 8000 µm behind a 1 ps ramp need 12 million steps. The step and its counts went with the modal solution of B-5. The one setting left, the fraction of the swing that straight lines between written points may miss (1e-4), was set on a sweep against ngspice of the CI sample's ladders with ramps of 1 to 200 ps behind 100 Ω and 1 kΩ into 10 and 100 fF: all 320 runs met both bounds up to 1e-3 (worst edge 55 % of its bound), 66 missed at 4e-3, and at 1e-4 the worst is 9.4 % of the edge bound and 0.018 % of the swing. met5 at 500 µm behind 100 Ω with ramps of 10 to 30 ps, 0.5 ps apart, stays within 2.0 % of its edge bound. Found by the build's own runs, not by a review.
+     - tests/test_solver.py: test_met5_at_500_um_needs_the_interpolation_fraction (6.1 % of the edge bound at 1e-4, 230 % at 4e-3), test_straight_lines_between_points_stay_within_the_fraction and the two 1 ps ramp tests.
    * - B-7
      - With the cascade rule by convergence, met5 at 4 µm and 8000 µm is written with 2 cells, because N_t is 1, and its S21 from 10 GHz lies 0.326 from the fine line at ff, past ladder_playback's 0.3 (0.240 at tt and 0.156 at ss). In NumPy, 4 and 8 cells give 0.311 and 0.328, and 16 give 0.153.
      - moderate
