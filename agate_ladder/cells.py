@@ -216,12 +216,62 @@ def model_library(pdk="sky130A", pdk_root=None):
 
 
 def model_lines(section, pdk="sky130A", pdk_root=None):
-    """Deck lines that load the kit's device models of one process corner."""
+    """Deck lines that load the kit's device models of one process corner: the cards of the library's
+    section, written out with whole paths.
+
+    ngspice reads every section of a library that a .lib line names, which costs about 10 s a
+    process with sky130, while the cards of one section load in under half a second and give the
+    same models. signoff loads its models in the same way.
+    """
     if section not in MODEL_SECTIONS:
         raise KitError(f"unknown model corner '{section}', expected one of {', '.join(MODEL_SECTIONS)}")
     path = model_library(pdk, pdk_root)
-    if not re.search(rf"^\.lib\s+{section}\s*$", path.read_text(errors="replace"), re.M | re.I):
-        raise KitError(f"{path}: no .lib {section} section")
 
     # The library sets scale=1.0u itself, so w and l in the cell netlists are in um.
-    return [f".lib {path} {section}"]
+    return [f"* models of section {section} of {path}", *section_cards(path, section)]
+
+
+_SECTION = re.compile(r"^\.lib\s+(\S+)\s*$", re.I)
+_SECTION_END = re.compile(r"^\.endl\b", re.I)
+_CALL = re.compile(r"^\.lib\s+(\S+)\s+(\S+)\s*$", re.I)
+_INCLUDE = re.compile(r"^\.inc(?:lude)?\s+(\S+)\s*$", re.I)
+
+
+def section_cards(path, section, seen=()):
+    """The .param and .include cards of one section of a model library, each include with its whole
+    path, and any section that it calls written out in its place."""
+    path = Path(path)
+    if (path, section.lower()) in seen:
+        raise KitError(f"{path}: section {section} calls itself")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"{path}: cannot read the model library ({error})") from None
+    starts = [number for number, line in enumerate(lines)
+              if (found := _SECTION.match(line.strip())) and found.group(1).lower() == section.lower()]
+    if len(starts) != 1:
+        raise KitError(f"{path}: no .lib {section} section" if not starts else
+                       f"{path}: .lib {section} at lines {', '.join(str(number + 1) for number in starts)}")
+
+    cards = []
+    for number in range(starts[0] + 1, len(lines)):
+        text = lines[number].strip()
+        where = f"{path}:{number + 1}"
+        if not text or text.startswith("*"):
+            continue
+        if _SECTION_END.match(text):
+            return cards
+        if include := _INCLUDE.match(text):
+            cards.append(f".include {_whole(path, include.group(1))}")
+        elif call := _CALL.match(text):
+            cards += section_cards(_whole(path, call.group(1)), call.group(2), (*seen, (path, section.lower())))
+        elif text.lower().startswith(".param "):
+            cards.append(text)
+        else:
+            raise KitError(f"{where}: '{text}' in section {section} is not a .param, .include or .lib card")
+    raise KitError(f"{path}: section {section} has no .endl")
+
+
+def _whole(library, name):
+    found = Path(name.strip("\"'"))
+    return found if found.is_absolute() else library.parent / found

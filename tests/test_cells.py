@@ -3,6 +3,7 @@ import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -339,12 +340,86 @@ def test_missing_netlist_and_unknown_cell_fail(tmp_path):
 
 # model library
 
-def test_model_lines_name_the_kit_library():
+def test_model_lines_write_out_the_kit_section():
+    library = cells.model_library()
     for section in cells.MODEL_SECTIONS:
-        [line] = cells.model_lines(section)
-        keyword, path, named = line.split()
-        assert (keyword, named) == (".lib", section)
-        assert path.endswith("libs.tech/combined/sky130.lib.spice")
+        comment, *cards = cells.model_lines(section)
+        assert comment == f"* models of section {section} of {library}"
+        body = re.search(rf"^\.lib {section}$(.*?)^\.endl", library.read_text(), re.S | re.M).group(1)
+        expected = [line if line.startswith(".param") else f".include {library.parent / line.split()[1]}"
+                    for line in body.splitlines() if line.startswith((".param", ".include"))]
+        assert cards == expected and len(cards) > 10
+        assert any(card.endswith(f"parameters_fet_{section}.spice") for card in cards)
+        assert all(Path(card.split()[1]).is_file() for card in cards if card.startswith(".include"))
+
+
+MODEL_CHECK = """* {title}
+{models}
+.include {cell}
+.temp 25
+.option num_threads=1
+Vpwr vpwr 0 1.8
+Va a 0 pulse(0 1.8 0.1n 50p 50p 1n 2n)
+X1 a 0 0 vpwr vpwr y agate_inv_4
+C1 y 0 20f
+.control
+set filetype=binary
+tran 2p 2.2n
+write $RAW v(y) i(vpwr)
+.endc
+.end
+"""
+
+
+def test_written_out_section_gives_the_same_waveforms_as_the_library_line(tmp_path):
+    # the kit's own .lib line, which loads every section, against the cards of one
+    cell = cells.CELL_FOLDER / "agate_inv_4.spice"
+    whole = spice.run(MODEL_CHECK.format(title="library line", models=f".lib {cells.model_library()} ss",
+                                         cell=cell), tmp_path / "library", "deck")
+    cards = spice.run(MODEL_CHECK.format(title="section cards", models="\n".join(cells.model_lines("ss")),
+                                         cell=cell), tmp_path / "cards", "deck")
+    assert sorted(whole) == sorted(cards) == ["i(vpwr)", "time", "v(y)"]
+    for name in whole:
+        assert np.array_equal(whole[name], cards[name]), name
+    assert whole["v(y)"].max() > 1.5 and whole["v(y)"].min() < 0.1
+
+
+def made_up_library(root, text):
+    library = root / "sky130A" / cells.MODEL_LIBRARY
+    library.parent.mkdir(parents=True, exist_ok=True)
+    library.write_text(text)
+    return library
+
+
+def test_model_lines_resolve_includes_and_write_out_called_sections(tmp_path):
+    other = tmp_path / "elsewhere" / "other.lib"
+    other.parent.mkdir()
+    other.write_text(".lib inner\n.include deep/inner.spice\n.endl inner\n.lib unused\n.include never.spice\n.endl\n")
+    library = made_up_library(tmp_path, "\n".join([
+        "* made-up model library", ".lib ss", ".param corner_factor=1", "", "* a comment",
+        ".include continuous/fet.spice", '.INCLUDE "quoted/fet.spice"', f".include {tmp_path}/whole.spice",
+        f".lib {other} inner", ".endl ss", ".lib tt", ".include tt.spice", ".endl tt", ""]))
+    assert cells.model_lines("ss", pdk_root=tmp_path) == [
+        f"* models of section ss of {library}", ".param corner_factor=1",
+        f".include {library.parent}/continuous/fet.spice", f".include {library.parent}/quoted/fet.spice",
+        f".include {tmp_path}/whole.spice", f".include {other.parent}/deep/inner.spice"]
+    assert cells.model_lines("tt", pdk_root=tmp_path)[1:] == [f".include {library.parent}/tt.spice"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".lib tt\n.endl tt\n.lib ssx\n.endl ssx\n", "no .lib ss section"),
+    (".lib ss\n.include a.spice\n", "section ss has no .endl"),
+    (".lib ss\n.endl\n.lib ss\n.endl\n", r"\.lib ss at lines 1, 3"),
+    (".lib ss\n.model nfet nmos level=1\n.endl\n", r":2: '\.model nfet nmos level=1' in section ss is not a"),
+    (".lib ss\nM1 d g s b nfet\n.endl\n", r":2: 'M1 d g s b nfet' in section ss"),
+    (".lib ss\n.include\n.endl\n", r":2: '\.include' in section ss"),
+    (".lib ss\n.lib LIBRARY ss\n.endl\n", "section ss calls itself"),
+])
+def test_a_garbled_model_library_fails(tmp_path, text, message):
+    library = made_up_library(tmp_path, text.replace("LIBRARY", str(tmp_path / "sky130A" / cells.MODEL_LIBRARY)))
+    with pytest.raises(KitError, match=message):
+        cells.model_lines("ss", pdk_root=tmp_path)
+    assert library.is_file()
 
 
 def test_model_lines_fail_without_kit_or_section(tmp_path):
@@ -352,11 +427,7 @@ def test_model_lines_fail_without_kit_or_section(tmp_path):
         cells.model_lines("tt", pdk="nokit")
     with pytest.raises(KitError, match="unknown model corner 'sf'"):
         cells.model_lines("sf")
-
-    library = tmp_path / "sky130A" / cells.MODEL_LIBRARY
-    library.parent.mkdir(parents=True)
-    library.write_text(".lib tt\n.endl tt\n.lib ssx\n.endl ssx\n")
-    assert cells.model_lines("tt", pdk_root=tmp_path) == [f".lib {library} tt"]
+    made_up_library(tmp_path, ".lib tt\n.endl tt\n")
     with pytest.raises(KitError, match="no .lib ss section"):
         cells.model_lines("ss", pdk_root=tmp_path)
 
