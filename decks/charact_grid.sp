@@ -4,7 +4,7 @@
 ${models}
 ${cell_include}
 .temp ${temperature}
-.option reltol=${reltol} num_threads=1
+.option reltol=${reltol} trtol=${trtol} num_threads=1
 Vpwr vpwr 0 ${vdd}
 Vpb vpb 0 ${vdd}
 Vgnd vgnd 0 0

@@ -21,17 +21,22 @@ SELF_CAPACITANCE_PER_DRIVE_F = 2e-15
 TIME_CONSTANTS = 12
 SHORTEST_SETTLE_S = 0.5e-9
 
-# On a 7 x 7 grid of agate_inv_1 and agate_buf_8 at tt, these settings kept every delay and
-# transition within 0.5 % or 0.2 ps of runs at 20000 points and reltol 1e-6.
-POINTS_PER_WINDOW = 1000
+# Steps. ngspice chooses each step from its truncation error, with trtol at 0.02 in place of its
+# default of 7, so the edges take short steps and the quiet parts of a window long ones, and no
+# step is longer than a twentieth of the half window. On the 7 x 7 grids of agate_buf_8 and
+# agate_inv_4 at tt this kept every delay and transition within 0.32 % or 0.32 ps of runs at a
+# fixed step of 1/10000 of the half window and reltol 1e-6, with a median of 290 to 350 steps a
+# point, where a fixed step of 1/1000 of the half window took 2050 and came within 0.35 % or 0.35 ps.
+STEPS_PER_WINDOW = 20
+TRTOL = 0.02
 RELTOL = 1e-4
 SETTLED_FRACTION = 1e-3
 
 # ngspice can stop a transient with 'Timestep too small' where a corner of the input pulse falls just so
 # against its steps (sky130_fd_sc_hd__buf_1 at tt, 1.5 ns and 0.0005 pF, at the end of the falling ramp),
 # and another step clears it. So the points that failed in a run that ngspice failed are run once more
-# at this finer step in a second process, and fail if they fail again.
-RETRY_POINTS_PER_WINDOW = 1250
+# with a finer largest step in a second process, and fail if they fail again.
+RETRY_STEPS_PER_WINDOW = 100
 
 # An input that does not move: a pulse whose edges lie past any run.
 HELD = "0 1 1 1 4"
@@ -109,7 +114,7 @@ def held(level, vdd):
     return f"{value} {value} {HELD}"
 
 
-def point_lines(job, index, point, points_per_window=POINTS_PER_WINDOW):
+def point_lines(job, index, point, steps_per_window=STEPS_PER_WINDOW):
     vdd = job.corner.vdd
     timing = window(job.cell, point)
     number = spice.number
@@ -118,7 +123,7 @@ def point_lines(job, index, point, points_per_window=POINTS_PER_WINDOW):
     arc = point.arc
     lines = [f"echo agate point {index}", f"alter @{source_name(arc.pin)}[pulse] = [ {ramp} ]"]
     lines += [f"alter @{source_name(pin)}[pulse] = [ {held(level, vdd)} ]" for pin, level in arc.side]
-    step = timing.half_s / points_per_window
+    step = timing.half_s / steps_per_window
     vectors = f"v({arc.pin.lower()}) v({arc.output.lower()}) i(vpwr) i(vpb) i({source_name(arc.pin)})"
     lines += [f"alter cload = {number(point.load * 1e-12)}",
               f"tran {number(step)} {number(timing.stop_s)} 0 {number(step)}",
@@ -133,20 +138,21 @@ def state_lines(job, index, state):
     return lines + ["op", f"write state_{index}.raw i(vpwr) i(vpb)"]
 
 
-def deck(job, points, title, points_per_window=POINTS_PER_WINDOW):
+def deck(job, points, title, steps_per_window=STEPS_PER_WINDOW):
     pins = cell_pins(job.cell)
     states = leakage_states(job.cell)
     inputs = [pin for pin, _ in states[0].levels]
     runs = []
     for index, point in enumerate(points):
-        runs += point_lines(job, index, point, points_per_window)
+        runs += point_lines(job, index, point, steps_per_window)
     for index, state in enumerate(states):
         runs += state_lines(job, index, state)
     sources = [f"{source_name(pin)} {pin.lower()} 0 pulse({held(0, job.corner.vdd)})" for pin in inputs]
     return spice.render(
         DECK, cell=job.cell, corner=job.corner_name, title=title, models="\n".join(job.models),
         cell_include="\n".join(netlist_lines(job.cell)),
-        temperature=f"{job.corner.temperature_c:g}", reltol=f"{RELTOL:g}", vdd=spice.number(job.corner.vdd),
+        temperature=f"{job.corner.temperature_c:g}", reltol=f"{RELTOL:g}", trtol=f"{TRTOL:g}",
+        vdd=spice.number(job.corner.vdd),
         sources="\n".join(sources), ports=" ".join(pin.lower() for pin in pins),
         output=pins[-1].lower(), runs="\n".join(runs))
 
@@ -171,7 +177,7 @@ def simulate(job, points, folder, title):
 def run_again(job, points, folder, title, first):
     before = f"{first}; again at a finer step, "
     try:
-        spice.run(deck(job, points, f"{title}, again at a finer step", RETRY_POINTS_PER_WINDOW), folder, "deck")
+        spice.run(deck(job, points, f"{title}, again at a finer step", RETRY_STEPS_PER_WINDOW), folder, "deck")
     except SpiceError as error:
         _, _, missed = failed_run(job, points, folder, error, before)
         raise CharacterisationError(f"{before}{next(iter(missed.values()))}; {error}") from None
