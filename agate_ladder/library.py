@@ -34,12 +34,17 @@ def role_axes(spine_load_pf, far_end_slew_ns):
 def characterise_roles(roles, corners, axes, folder, workers=None, cache=spice.CHARACT_CACHE):
     """Every (cell, corner) as one job in one pool; results by corner, cells in role order."""
     cells = [(cell, role) for role in ROLES for cell in roles.get(role, [])]
+
+    # A receiver takes several times as long as any other cell, so the receivers start first and
+    # no worker is left with one at the end.
+    order = sorted(((name, cell, role) for name in corners for cell, role in cells),
+                   key=lambda job: job[2] != "receivers")
     with (ThreadPoolExecutor(max_workers=workers or spice.default_workers()) as pool,
-          Progress("characterisation", len(corners) * len(cells)) as shown):
-        jobs = {(cell, name): shown.watch(pool.submit(characterise, cell, name, corner, axes[role].load_pf,
+          Progress("characterisation", len(order)) as shown):
+        jobs = {(cell, name): shown.watch(pool.submit(characterise, cell, name, corners[name], axes[role].load_pf,
                                                       axes[role].slew_ns, Path(folder) / cell / name, cache=cache),
                                           f"{cell} at {name}")
-                for name, corner in corners.items() for cell, role in cells}
+                for name, cell, role in order}
         found = {key: job.result() for key, job in jobs.items()}
     return {name: [found[(cell, name)] for cell, _ in cells] for name in corners}
 

@@ -264,6 +264,25 @@ def test_results_table_says_which_results_went_into_a_library():
     assert rows[1].startswith("| tt | agate_buf_2 | 4 × 4 | 0 | cell_fall from A") and rows[1].endswith("| 1 | left out |")
 
 
+def test_receivers_start_first_and_results_come_back_in_role_order(tmp_path, monkeypatch):
+    started = []
+
+    def made_up(cell, corner_name, corner, load, slew, folder, cache=None):
+        started.append((cell, corner_name, load, slew))
+        return (cell, corner_name)
+
+    monkeypatch.setattr(libraries, "characterise", made_up)
+    corners = {name: read_corners()[name] for name in ("tt", "ss")}
+    roles = {"drivers": ["agate_buf_8", "agate_inv_8"], "receivers": ["agate_inv_4"], "logic": ["agate_nand2_1"]}
+    axes = libraries.role_axes(2.4, 23.0)
+    found = libraries.characterise_roles(roles, corners, axes, tmp_path, workers=1, cache=None)
+    assert started == [("agate_inv_4", "tt", 0.5, 23.0), ("agate_inv_4", "ss", 0.5, 23.0),
+                       ("agate_buf_8", "tt", 2.4, 1.5), ("agate_inv_8", "tt", 2.4, 1.5), ("agate_nand2_1", "tt", 0.5, 1.5),
+                       ("agate_buf_8", "ss", 2.4, 1.5), ("agate_inv_8", "ss", 2.4, 1.5), ("agate_nand2_1", "ss", 0.5, 1.5)]
+    assert found == {name: [("agate_buf_8", name), ("agate_inv_8", name), ("agate_inv_4", name), ("agate_nand2_1", name)]
+                     for name in ("tt", "ss")}
+
+
 PENDING_ROW = "charact:agate_buf_2:tt  Left out: a midpoint is past the bound at the fastest slews.\n"
 
 
