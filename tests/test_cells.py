@@ -240,7 +240,7 @@ def test_strongest_driver_in_either_order(names):
 
 
 def test_strongest_driver_of_the_samples():
-    assert cells.strongest_driver(flow.read_cells("ci")["drivers"]) == "agate_buf_8"
+    assert cells.strongest_driver(flow.read_cells("ci")["drivers"]) == "agate_inv_8"
     assert cells.strongest_driver(flow.read_cells("default")["drivers"]) == "agate_inv_8"
 
 

@@ -148,7 +148,7 @@ def test_lengths_and_cells_of_a_sample(tmp_path):
     ("ci = [500.0, 8000.0]", "ci = [500.0, 8000.0", "the entry ci of [lengths]"),
     ("ci = [500.0, 8000.0]", "ci = [500.0, 8000.0]\nci = [1000.0]", "the entry ci of [lengths]"),
     ("default = [500.0, 8000.0]", "default = [500.0, 8000.0", "the entry default of [driven]"),
-    ('logic = ["agate_nand2_1"]', "logic = [agate_nand2_1]", "the entry logic of [cells.ci]"),
+    ('[cells.ci]\ndrivers = ["agate_inv_1"', '[cells.ci]\ndrivers = [agate_inv_1', "the entry drivers of [cells.ci]"),
     ("[cells.ci]", "[cells.ci", "the table header [cells.ci"),
     ("width = 4.0\n\n# Lines of the main job", "width = 4.0.0\n\n# Lines of the main job", "the entry width of [[ci]] number 3"),
     ('"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"', '"sky130_fd_sc_hd__buf_1" "sky130_fd_sc_hd__buf_2"',
