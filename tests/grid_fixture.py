@@ -21,7 +21,8 @@ from agate_ladder.flow import read_corners  # noqa: E402
 
 CORNER = "tt"
 
-# the CI main job's axis ends, the largest over tt, ss and ff (ss: 2.4 pF and 23 ns)
+# the largest axis ends over tt, ss and ff of the CI main job at commit bdaac92, when agate_buf_8 was
+# the CI sample's strongest driver (ss: 2.4 pF and 23 ns)
 SPINE_LOAD_PF = 2.4
 FAR_END_SLEW_NS = 23.0
 CELLS = {"agate_buf_8": "drivers", "agate_inv_4": "receivers"}

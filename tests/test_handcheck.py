@@ -36,7 +36,7 @@ def test_distributed_delay_refuses_an_intrinsic_delay_that_is_not_finite():
 def test_pin_capacitance_of_the_receiver():
     found = handcheck.pin_capacitance_f("agate_inv_4")
     assert 1e-15 < found < 50e-15
-    assert found == pytest.approx(0.008225768e-12, rel=1e-12)
+    assert found == pytest.approx(0.008225609e-12, rel=1e-12)
 
 
 def garbled(tmp_path, old, new, count=1):
@@ -51,9 +51,9 @@ def garbled(tmp_path, old, new, count=1):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (r"^(\s*)capacitance : 0\.008225768 ;", r"\1capacitance : 0.0082.25768 ;", "not a number"),
-    (r"^(\s*)capacitance : 0\.008225768 ;", r"\1capacitance : small ;", "no capacitance"),
-    (r"^(\s*)capacitance : 0\.008225768 ;", r"\1capacitance : 0 ;", "is 0"),
+    (r"^(\s*)capacitance : 0\.008225609 ;", r"\1capacitance : 0.0082.25609 ;", "not a number"),
+    (r"^(\s*)capacitance : 0\.008225609 ;", r"\1capacitance : small ;", "no capacitance"),
+    (r"^(\s*)capacitance : 0\.008225609 ;", r"\1capacitance : 0 ;", "is 0"),
     (r"cell \(agate_inv_4\)", "cell (agate_inv_3)", "no capacitance"),
 ])
 def test_garbled_pin_capacitance_fails(tmp_path, old, new, message):

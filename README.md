@@ -8,9 +8,9 @@ From those we take the lumped cells of "Wideband Lumped Element Model for On-Chi
 
 For whole lines, both branches of a segment are reduced exactly to Foster forms from the eigenvalues of the filament matrices and of the silicon mesh (series R0 and L∞ with parallel R-L sections, and C∞ with series R-C branches). Branches whose poles lie above 100 times the top of the band are folded into R0, L∞ or C∞, and branches whose largest effect over the band is small are dropped, folded or merged, cheapest first, while their summed effect stays within 1e-5. The truncated forms stay within 1e-4 of the full networks over the band (met5 at 4 µm keeps 15 of 104 series sections and 2 of 22 shunt branches). The fine line is M symmetric segments of these forms (half a shunt, the series branch, half a shunt).
 
-The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_inv_8 in the default sample), with agate_inv_4 loading at transistor level. At each studied length N_t is the smallest of 1, 2, 4, ..., 1024 cells whose far-end delay and slew lie within 1 % of twice as many cells, and the written N is max(2, N_t), the larger of Type-I's and Type-II's. Between two studied lengths the rule takes the larger of the two counts, past the longest studied length it scales that length's count with ℓ and rounds up, and below the shortest it takes the shortest's count. N does not grow in proportion to ℓ, because a long narrow line is RC-dominated and the error of N π cells on a distributed RC line depends on N rather than on ℓ. On met1 at 0.14 µm the rule writes 2 cells at 500 µm, 4 from 1000 to 4000 µm and 8 at 8000 µm, and on met5 2 cells at every studied length. The committed rule `agate_ladder/data/cascade_rule.toml` holds N and the fine line's M at each studied length and names the study's driver, and the ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M starts at 8 N and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
+The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_inv_8 in both samples), with agate_inv_4 loading at transistor level. At each studied length N_t is the smallest of 1, 2, 4, ..., 1024 cells whose far-end delay and slew lie within 1 % of twice as many cells, and the written N is max(2, N_t), the larger of Type-I's and Type-II's. Between two studied lengths the rule takes the larger of the two counts, past the longest studied length it scales that length's count with ℓ and rounds up, and below the shortest it takes the shortest's count. N does not grow in proportion to ℓ, because a long narrow line is RC-dominated and the error of N π cells on a distributed RC line depends on N rather than on ℓ. On met1 at 0.14 µm the rule writes 2 cells at 500 µm, 4 from 1000 to 4000 µm and 8 at 8000 µm, and on met5 2 cells at every studied length. The committed rule `agate_ladder/data/cascade_rule.toml` holds N and the fine line's M at each studied length and names the study's driver, and the ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M starts at 8 N and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
 
-The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew), one ngspice process a (cell, corner) running its whole grid. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than the larger of 5 % and 2 ps, round after round, until every midpoint meets that bound, or until the next round would give an axis more than 48 points or split an interval finer than the six digits that the Liberty file writes. The receiver takes the most rounds: the fall delay of agate_inv_4 crosses zero at input slews of 8 to 23 ns and bends with the load there, so it ends on 24 to 28 points an axis after four or five rounds. A (cell, corner) that still misses goes into no library. The run names it with its worst midpoint and its row on the pending list (`charact:CELL:CORNER`), and the main job and `python -m agate_ladder.charact` both exit with status 2 when such a result has no row, or when a row stands on a result that meets the bound. The rest of the main job goes on without it, so the departure report leaves out the points that need it and names them. Each finished (cell, corner) is kept in `build/cache/charact` under a hash of the deck of its starting grid (netlist, device models, corner, time step, tolerance and ngspice's version), its axes and limits, and the characteriser's source, so a cut run reads its finished cells back. An entry that does not read fails the job and has to be deleted. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
+The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew). Each grid point is one transient with a rising and a falling input ramp, and the points of each round of a (cell, corner) run in one ngspice process. ngspice chooses every step from its truncation error, with trtol at 0.02 in place of its default of 7 and no step longer than a twentieth of the half window, so the edges get short steps and the settled parts of the window long ones. On the 7 × 7 grids of agate_buf_8 and agate_inv_4 at tt every delay and transition then lies within 0.32 % or 0.32 ps of runs at a fixed step of 1/10000 of the half window, with a median of 290 to 350 steps a point. The fixed step of 1/1000 of the half window that we used before took 2050 steps a point and lay within 0.35 % or 0.35 ps, and `tests/test_charact_grid.py` holds both grids within 0.5 % or 0.5 ps of a fixture made with it. Every deck of the project loads the kit's device models as the cards of the corner's section of the kit's model library, written out with whole paths as signoff writes them. A `.lib` line makes ngspice read every section of the library, about 10 s a process, while the cards of one section load in 0.4 s and give the same waveforms to the last bit, which a test checks. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than the larger of 5 % and 2 ps, round after round, until every midpoint meets that bound, or until the next round would give an axis more than 48 points or split an interval finer than the six digits that the Liberty file writes. The receiver takes the most rounds: the fall delay of agate_inv_4 crosses zero at input slews of 8 to 23 ns and bends with the load there, so on the CI sample it ends on 24 to 30 points an axis after four or five rounds. A (cell, corner) that still misses goes into no library. The run names it with its worst midpoint and its row on the pending list (`charact:CELL:CORNER`), and the main job and `python -m agate_ladder.charact` both exit with status 2 when such a result has no row, or when a row stands on a result that meets the bound. The rest of the main job goes on without it, so the departure report leaves out the points that need it and names them. Each finished (cell, corner) is kept in `build/cache/charact` under a hash of the deck of its starting grid (netlist, device models, corner, step limit, tolerances and ngspice's version), its axes and limits, and the characteriser's source, so a cut run reads its finished cells back. An entry that does not read fails the job and has to be deleted. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
 
 Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. The one-segment AC decks and the ladder bench's two-port runs are kept the same way in `build/cache/ac`, so signoff's benches read the main job's runs back. CI starts from an empty `build/`. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line.
 
@@ -46,11 +46,11 @@ The project needs the `signoff` command that is installed on the machine. `signo
 | driven-line (`bench-driven`) | needed | needed | needed | needed |
 | solver (`bench-solver`) | needed | needed | not read | not read |
 
-The line bench runs only the one-segment AC decks of the wires, and the solver bench drives the written ladders from an ideal source behind a resistance. The ladder bench (for cascade_converged, behind agate_buf_8) and the driven-line bench run our transistor drivers, which need the corner's supply and device models.
+The line bench runs only the one-segment AC decks of the wires, and the solver bench drives the written ladders from an ideal source behind a resistance. The ladder bench (for cascade_converged, behind the committed rule's driver, agate_inv_8) and the driven-line bench run our transistor drivers, which need the corner's supply and device models.
 
 The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
 
-`signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library (agate_buf_8, agate_inv_4 and agate_nand2_1) at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`), and fails on any warning or error.
+`signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library, which holds every cell of ours (agate_inv_1, 2, 4 and 8, agate_buf_1, 2, 4 and 8, agate_nand2_1 and agate_nor2_1), at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`), and fails on any warning or error.
 
 The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests, builds the CI sample afresh, runs that sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row.
 
