@@ -16,6 +16,9 @@ from string import Template
 
 import numpy as np
 
+from .kit import KitError
+from .kit.reader import kit_root
+
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 CACHE = Path(__file__).resolve().parent.parent / "build" / "cache"
 AC_CACHE = CACHE / "ac"
@@ -29,6 +32,31 @@ _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation\(s\) aborted|T
 
 class SpiceError(Exception):
     """An ngspice run that failed, printed an error, or wrote no usable result."""
+
+
+START_UP = Path("libs.tech") / "ngspice" / "spinit"
+
+
+@functools.cache
+def start_up(pdk="sky130A", pdk_root=None):
+    """The kit's ngspice start-up commands, which every run gets as its own .spiceinit.
+
+    sky130's models are written for ngspice's HSPICE compatibility mode (set ngbehavior=hsa),
+    which also scales model parameters by the library's scale option. A run without it gives
+    other transistor currents (behind agate_inv_2 at ff the far end of met5 at 4 um and 700 um
+    rises 2.8 % later), and a start-up file that a caller leaves in HOME, the run folder or
+    SPICE_USERINIT_DIR (signoff sets one for its benches) would otherwise change the results of
+    one deck from one caller to the next. So each run reads the kit's file and no other.
+    """
+    try:
+        path = kit_root(pdk, pdk_root) / START_UP
+        text = path.read_text()
+    except (KitError, OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"the kit's ngspice start-up file cannot be read ({error})") from None
+    lines = tuple(line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*"))
+    if not lines or not all(line.split()[0].lower() in ("set", "unset", "setcs", "option") for line in lines):
+        raise SpiceError(f"{path}: the start-up file holds no commands, or a line that is not set, unset or option")
+    return lines
 
 
 # ngspice processes under way, so that an interrupted command can end them
@@ -69,7 +97,8 @@ def run(deck, folder, name="deck", points=None):
     raw_path.unlink(missing_ok=True)
     deck_path.write_text(deck.replace("$RAW", raw_path.name))
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    (folder / ".spiceinit").write_text("\n".join(start_up()) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     process = _start(["ngspice", "-b", deck_path.name], folder, environment)
     try:
         stdout, stderr = process.communicate()
@@ -175,8 +204,8 @@ _INCLUDES = re.compile(rb"^[ \t]*\.(inc|include|lib)[ \t]+(\S+)(?:[ \t]+(\S+))?[
 def deck_key(deck):
     """A hash of the deck as ngspice would run it, wherever the project lies: each included
     file enters by its content (and that of the files it includes), not by its path, and the
-    ngspice version is part of it too."""
-    return _digest(deck.encode(), Path.cwd(), (), {}, version())
+    ngspice version and the start-up commands are part of it too."""
+    return _digest(deck.encode(), Path.cwd(), (), {}, "\n".join((version(), *start_up())))
 
 
 def _digest(content, folder, seen, known, head=""):
