@@ -10,6 +10,7 @@ ACCURACY_PREFIXES = ("far_end", "timed_path")
 OWN_PREFIX = "unbuilt:"
 PENDING_FILE = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 UNBUILT_KINDS = ("config", "row", "fault", "cell")
+SAMPLE_PREFIX = "sample:drivers:"      # a driver cell that no signoff library judges yet
 
 
 class PendingError(Exception):
@@ -136,6 +137,13 @@ def built_rows(rows, folder):
     return built
 
 
+def judged_rows(rows, folder):
+    """sample:drivers:CELL rows whose cell a [library] or [[cell]] of the signoff folder now judges."""
+    cells = parts_in(folder)["cell"]
+    return [f"{key} ({cells[key.removeprefix(SAMPLE_PREFIX)].name})" for key in rows
+            if key.startswith(SAMPLE_PREFIX) and key.removeprefix(SAMPLE_PREFIX) in cells]
+
+
 def check(path, folder=None):
     rows = read(path)
     folder = Path(path).parent if folder is None else Path(folder)
@@ -146,6 +154,9 @@ def check(path, folder=None):
     built = built_rows(rows, folder)
     if built:
         problems.append(f"an unbuilt row names a part that is built in {folder}: {', '.join(built)}")
+    judged = judged_rows(rows, folder)
+    if judged:
+        problems.append(f"a sample row names a cell that signoff judges in {folder}: {', '.join(judged)}")
     if problems:
         raise PendingError(f"{path}: {'; '.join(problems)}")
     return rows

@@ -963,20 +963,23 @@ def test_command_line_reports_a_missing_kit_file(tmp_path, monkeypatch, capsys):
 # the kit's inv_1 against agate_inv_1, which is made of the same two devices
 
 @pytest.fixture(scope="module")
-def kit_inv_tt(tmp_path_factory, corner_tt):
-    return characterise(KIT_INV, "tt", corner_tt, TEST_LOAD_PF, TEST_SLEW_NS,
-                        tmp_path_factory.mktemp("kit_inv_tt"), points=3, rounds=0)
-
-
-def test_kit_inverter_matches_our_inverter_of_the_same_devices(kit_inv_tt, inv_tt):
+def same_devices_tt(tmp_path_factory, corner_tt):
     # The kit's netlist names drain and source the other way round, so ngspice chooses other steps
-    # for it, and the tables agree to the characteriser's own accuracy: 0.24 % at most at tt, in the
-    # rise transition at 1 ns and 0.5 pF.
-    assert kit_inv_tt.slews == inv_tt.slews and kit_inv_tt.loads == inv_tt.loads
+    # for it. Both run at a hundredth of the characteriser's truncation-error tolerance, so that the
+    # steps leave the tables within 1e-3 of each other and what remains is the netlists.
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(bench, "TRTOL", bench.TRTOL / 100)
+        return {cell: characterise(cell, "tt", corner_tt, TEST_LOAD_PF, TEST_SLEW_NS,
+                                   tmp_path_factory.mktemp(cell), points=3, rounds=0)
+                for cell in (KIT_INV, "agate_inv_1")}
+
+
+def test_kit_inverter_matches_our_inverter_of_the_same_devices(same_devices_tt):
+    kits, ours = same_devices_tt[KIT_INV], same_devices_tt["agate_inv_1"]
+    assert kits.slews == ours.slews and kits.loads == ours.loads
     for name in grid.TIMING_TABLES + grid.POWER_TABLES:
-        ours, kits = inv_tt.tables["A"][name], kit_inv_tt.tables["A"][name]
-        assert np.allclose(kits, ours, rtol=5e-3, atol=5e-4 if name in grid.TIMING_TABLES else 1e-5), name
-    assert kit_inv_tt.capacitance["A"] == pytest.approx(inv_tt.capacitance["A"], rel=1e-3)
+        assert np.allclose(kits.tables["A"][name], ours.tables["A"][name], rtol=1e-3, atol=1e-5), name
+    assert kits.capacitance["A"] == pytest.approx(ours.capacitance["A"], rel=1e-3)
 
 
 def test_a_kit_sample_of_other_cells_fails(tmp_path):

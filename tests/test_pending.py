@@ -81,12 +81,15 @@ def test_part_not_built_passes(tmp_path, key):
     assert key in pending.check(project(tmp_path, key, lines=CONFIGURATION, lines_limits=LIMITS))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a sample:drivers:CELL row, which says that signoff does not judge "
-                                      "CELL, is not yet refused once a [library] of the signoff folder holds CELL")
 def test_a_sample_row_on_a_judged_cell_is_refused(tmp_path):
     path = project(tmp_path, "sample:drivers:agate_inv_1", drivers=CONFIGURATION, lines_limits=LIMITS)
-    with pytest.raises(PendingError, match="agate_inv_1"):
+    with pytest.raises(PendingError, match="sample row names a cell that signoff judges .*agate_inv_1"):
         pending.check(path)
+
+
+def test_a_sample_row_on_a_cell_no_library_holds_passes(tmp_path):
+    path = project(tmp_path, "sample:drivers:agate_inv_8", drivers=CONFIGURATION, lines_limits=LIMITS)
+    assert "sample:drivers:agate_inv_8" in pending.check(path)
 
 
 def test_folder_is_a_parameter(tmp_path):
