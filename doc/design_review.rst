@@ -247,3 +247,13 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - None yet. The written ladder serves timing, so N comes from the time domain, and the bound of ladder_playback was fixed before its first run. The miss stands in signoff/pending with its figures. Found by the build's own runs, not by a review.
      - The row ladder_playback at ff, listed in signoff/pending.
+   * - B-8
+     - One (cell, corner) cost 60 to 270 s and the receiver at tt 540 to 614 s, against the plan's 20 s. About 10 s a process went to ngspice reading every section of the model library through a .lib line, and each grid point took about 2050 fixed steps, which was about 90 % of the time. With every driver cell in the CI sample the stage would not fit CI's budget.
+     - moderate
+     - The models are loaded as the cards of the corner's section (0.4 s a process). ngspice chooses each step from its truncation error at trtol 0.02 with a largest step of a twentieth of the half window (a median of 290 to 350 steps a point, within 0.32 % or 0.32 ps of runs at a fixed step of 1/10000 of the half window and reltol 1e-6). Receivers start first. agate_buf_8 at tt went from 81.2 to 15.7 s, agate_nand2_1 at ss from 88.4 to 12.4 s, sky130_fd_sc_hd__buf_2 at ff from 61.8 to 8.5 s and agate_inv_4 at tt from 540.5 to 114.8 s, so signoff now judges every driver cell at three corners. Found by the build's own runs, not by a review.
+     - tests/test_charact_grid.py, the new method against the old method's 7 × 7 grids of agate_buf_8 and agate_inv_4 at tt (tests/fixtures/charact_grid_tt.toml) within 0.5 % or 0.5 ps. tests/test_cells.py, the written-out section against the library's .lib line (the same waveforms) and the garbled model libraries. The characterisation stage time of .ci/run in the README.
+   * - B-9
+     - Our ngspice runs started up without the kit's start-up commands (libs.tech/ngspice/spinit: set ngbehavior=hsa and set ng_nomodcheck), while signoff runs its benches with a start-up file of its own that sets HSPICE compatibility, which our runs inside a bench then read. The same deck therefore gave two results: behind agate_inv_2 at ff the far end of met5 at 4 µm and 700 µm rose at 347.27 ps in the main job and at 337.93 ps inside signoff's driven-line bench. The bench compared its own ladder with a fine line read from the main job's cache, and far_end_error_pct_of_bound read 55 % at ff against 13 % at tt and ss. At tt the two modes agree to 5e-12.
+     - serious
+     - Every run writes the kit's start-up commands as the .spiceinit of its own folder and points SPICE_USERINIT_DIR there, so that no start-up file of the caller, of HOME or of signoff applies. The commands are part of every deck's cache key, and a kit without a readable start-up file fails. The driven, cascade and characterisation figures of doc/results.md are from runs with the kit's commands. Found by the build's own runs, not by a review.
+     - tests/test_spice.py: test_every_run_starts_up_as_the_kit_asks, test_a_start_up_file_of_the_caller_changes_nothing, test_the_kit_mode_moves_the_transistor_current (a pfet at ff), test_the_start_up_commands_enter_the_deck_key and the missing and garbled start-up files.
