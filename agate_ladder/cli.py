@@ -10,7 +10,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cells, driven_bench, flow, ladder_bench, pending, solver_bench, spice
+from . import cells, driven_bench, flow, ladder_bench, pending, playback, solver_bench, spice
 from . import study as study_module
 from . import charact, library
 from .charact import kitcells
@@ -78,8 +78,16 @@ def _run(arguments):
     command, commit = _command(), results.source_commit(flow.ROOT)
     _write(out / "cascade_rule.toml", arguments.rule, study_module.rule_text(cascades, command, commit))
 
+    # written ladders of every studied length and corner, held to ladder_playback's bound
+    setups = driven_bench.main_job_setups(studies, cascades, corners, cascade.read_rules(cascade.RULE_FILE))
+    played = playback.check(setups, lengths, out / "playback", spice.AC_CACHE, arguments.jobs or spice.default_workers())
+    for item in played:
+        print(f"{'written' if item.within else 'left out'}: {item.describe()}")
+    for path in playback.write(played, Path(arguments.lib) / "ladders"):
+        print(f"wrote {path}")
+    clock.done("ladder playback")
+
     # driven lines: the written ladders against the fine line behind our drivers, at every corner
-    setups = driven_bench.main_job_setups(studies, cascades, corners)
     plans = farend.plans(studied_lengths=driven_lengths, studied_drivers=(driver,))
     comparisons, cached = farend.run(setups, plans, out / "driven", driven_bench.CACHE,
                                      arguments.jobs or spice.default_workers())
@@ -127,9 +135,9 @@ def _run(arguments):
     clock.done("departure")
 
     _write(out / "results.md", arguments.report,
-           results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven))
+           results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven, played))
 
-    problems = charact.pending_problems(found, rows)
+    problems = charact.pending_problems(found, rows) + playback.pending_problems(played, rows)
     for problem in problems:
         print(f"agate-ladder: error: {problem}", file=sys.stderr)
     return 2 if problems else 0
@@ -365,7 +373,7 @@ def main(argv=None):
             return arguments.handler(arguments)
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
             FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError,
-            SolverError, DepartureError, RcError, SpefError, ReadbackError) as error:
+            SolverError, DepartureError, RcError, SpefError, ReadbackError, playback.PlaybackError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -54,8 +54,9 @@ def sample_rules(sample, sections, rule_file):
     return rules
 
 
-def main_job_setups(studies, cascades, corners):
-    """Every studied line at every corner, from the main job's line studies and its own cascade rule."""
+def main_job_setups(studies, cascades, corners, committed=None):
+    """Every studied line at every corner, from the main job's line studies and its own cascade rule.
+    With the committed rules (by layer and width), the fine lines take their M from those."""
     rules = {line.name: study.line_rule(line) for line in cascades}
     found = {}
     for found_study in studies:
@@ -64,9 +65,17 @@ def main_job_setups(studies, cascades, corners):
         name = found_study.section.name
         if name not in rules:
             raise flow.FlowError(f"{name} was studied at {found_study.corner} but has no cascade rule")
+        fine_rule = None
+        if committed is not None:
+            key = (found_study.section.layer, found_study.section.width_um)
+            if key not in committed:
+                raise flow.FlowError(f"the committed cascade rule holds no {name}, so its fine lines have no M; "
+                                     f"renew it with --rule {cascade.RULE_FILE.relative_to(flow.ROOT)}")
+            fine_rule = committed[key]
         line = study.prepare(found_study.section, found_study.corner, found_study.data, found_study.cells,
                              rules[name].driver)
-        found.setdefault(found_study.corner, []).append(farend.Setup(line, rules[name], corners[found_study.corner]))
+        found.setdefault(found_study.corner, []).append(farend.Setup(line, rules[name], corners[found_study.corner],
+                                                                     fine_rule))
     return found
 
 

@@ -1,11 +1,11 @@
 """The ladder bench that signoff runs at each corner: the fine line's two-port, the written
-ladder's convergence, its AC playback against the fine line, and the read-back of every ladder
-that it writes."""
+ladder's convergence in time and on the band, its AC playback against the fine line, and the
+read-back of every ladder that it writes."""
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 
 from . import driven_bench, spice, study
 from .flow import TOPOLOGIES
@@ -16,8 +16,8 @@ from .timing.waveform import worst
 from .views import ladder, readback
 
 CONVERGED_LENGTH_UM = 8000.0
-REFERENCE_CELLS = 128
 PLAYBACK_LENGTHS_UM = (fineline.TWOPORT_CHECK_UM, CONVERGED_LENGTH_UM)
+BAND_LENGTHS_UM = PLAYBACK_LENGTHS_UM
 AC_CACHE = spice.AC_CACHE
 
 
@@ -30,18 +30,8 @@ def line_figures(section, corner_name, corner, rule, folder):
     line = study.prepare(section, corner_name, data, cells, rule.driver)
     notes = [f"{form.summary()}" for form in line.forms]
 
-    # fine line at each playback length, in ngspice
-    references = {}
-    for length in PLAYBACK_LENGTHS_UM:
-        fine = fineline.build(section, length, rule.fine_segments(length), line.forms)
-        _, abcd = ladder.two_port(fine.subcircuit(), folder / f"fine_l{length:g}", cache=AC_CACHE)
-        references[length] = abcd
-        notes.append(f"fine line at {length:g} um: M = {fine.segments}")
-    twoport = fineline.twoport_error_percent(references[fineline.TWOPORT_CHECK_UM], fineline.TWOPORT_CHECK_UM, data)
-
     # Every ladder is written with no read-back limit, so that a ladder past it still gives
-    # each row its figure, and the read-back row judges the worst. The playback ladder at
-    # 8000 um is also the converged one, and is written once.
+    # each row its figure, and the read-back row judges the worst.
     written = {}
 
     def write(topology, length, count):
@@ -50,33 +40,55 @@ def line_figures(section, corner_name, corner, rule, folder):
         return written[(topology, length, count)]
 
     # written ladders against the fine line, S21 from 10 GHz
-    playback = 0.0
+    references, playback = {}, []
     for length in PLAYBACK_LENGTHS_UM:
-        reference = ladder.abcd_to_s(references[length])
-        for topology in cells:
-            count = rule.cells(length)
-            text = write(topology, length, count).text
-            frequencies, abcd = ladder.two_port(text, folder / f"ladder_l{length:g}_{topology}", cache=AC_CACHE)
-            high = frequencies >= study.PLAYBACK_FROM_HZ
-            difference = np.abs(ladder.abcd_to_s(abcd)[high, 1, 0] - reference[high, 1, 0]).max()
-            playback = max(playback, float(difference))
-            notes.append(f"written ladder at {length:g} um, type {topology}: N = {count}")
+        count, segments = rule.cells(length), rule.fine_segments(length)
+        references[length], found = study.playback(line, length, count, segments, folder, AC_CACHE, limit=None)
+        notes.append(f"fine line at {length:g} um: M = {segments}")
+        for topology, (ladder_found, difference) in found.items():
+            written[(topology, length, count)] = ladder_found
+            playback.append(difference)
+            notes.append(f"written ladder at {length:g} um, type {topology}: N = {count}, S21 from 10 GHz {difference:.4g}")
+    twoport = fineline.twoport_error_percent(references[fineline.TWOPORT_CHECK_UM], fineline.TWOPORT_CHECK_UM, data)
 
-    # written ladder against 128 cells at 8000 um, behind the study's driver
+    # written ladder against 2N cells on the band, S11 and S21
+    band = []
+    for length in BAND_LENGTHS_UM:
+        count = rule.cells(length)
+        for topology in cells:
+            found = [ladder.abcd_to_s(ladder.two_port(write(topology, length, cells_used).text,
+                                                      folder / f"band_l{length:g}_{topology}_n{cells_used}",
+                                                      cache=AC_CACHE)[1])
+                     for cells_used in (count, 2 * count)]
+            difference = cascade.s_difference(*found)
+            band.append(difference)
+            notes.append(f"band at {length:g} um, type {topology}: N = {count} against {2 * count}, S11 and S21 {difference:.4g}")
+
+    # written ladder against max(128, 2N) cells at 8000 um, behind the study's driver
     count = rule.cells(CONVERGED_LENGTH_UM)
+    reference = cascade.reference_count(count)
     runs = [study.driven_ladder(write(topology, CONVERGED_LENGTH_UM, cells_used), rule.driver)
-            for topology in cells for cells_used in (count, REFERENCE_CELLS)]
+            for topology in cells for cells_used in (count, reference)]
     edges = driven.run(runs, corner, folder / "converged", f"cascade_converged of {section.name} at {corner_name}")
-    converged = 0.0
-    for k in range(0, len(runs), 2):
-        converged = max(converged, *worst(edges[k], edges[k + 1]))
-    notes.append(f"cascade_converged at {CONVERGED_LENGTH_UM:g} um: N = {count} against {REFERENCE_CELLS} behind {rule.driver}")
+    converged = [change for k in range(0, len(runs), 2) for change in worst(edges[k], edges[k + 1])]
+    notes.append(f"cascade_converged at {CONVERGED_LENGTH_UM:g} um: N = {count} against {reference} behind {rule.driver}")
 
     worst_readback, readback_notes = readback_rows(written.values())
     notes += readback_notes
-    figures = {"fine_line_twoport_error_pct": twoport, "ladder_playback_s21": playback,
-               "cascade_converged_error_pct": 100 * converged, "ladder_readback_error": worst_readback}
+    figures = {"fine_line_twoport_error_pct": twoport, "ladder_playback_s21": worst_of(playback, "playback"),
+               "cascade_converged_error_pct": 100 * worst_of(converged, "cascade_converged"),
+               "cascade_band_converged_s": worst_of(band, "band"), "ladder_readback_error": worst_readback}
     return figures, notes
+
+
+def worst_of(values, row):
+    """The largest of a row's figures; a row with no figure, or one that is not finite, fails."""
+    values = list(values)
+    if not values:
+        raise cascade.CascadeError(f"the {row} row has no figure")
+    if not all(math.isfinite(value) for value in values):
+        raise cascade.CascadeError(f"the {row} row has a figure that is not finite: {values}")
+    return max(values)
 
 
 def readback_rows(written):

@@ -62,6 +62,22 @@ def ladder_line(line, topology, length_um, cells, form="pi", driver=None):
     return driven_ladder(written_ladder(line, topology, length_um, cells, form), study_driver(line, driver))
 
 
+def playback(line, length_um, cells, segments, folder, cache=None, limit=readback.LIMIT):
+    """The fine line's ABCD and, for each type, the written ladder and its largest complex S21
+    difference from 10 GHz against the fine line, both from ngspice AC of their netlists."""
+    folder = Path(folder)
+    fine = fineline.build(line.section, length_um, segments, line.forms)
+    _, reference = ladder.two_port(fine.subcircuit(), folder / f"fine_l{length_um:g}", cache=cache)
+    target = ladder.abcd_to_s(reference)
+    found = {}
+    for topology in line.cells:
+        written = written_ladder(line, topology, length_um, cells, limit=limit)
+        frequencies, abcd = ladder.two_port(written.text, folder / f"ladder_l{length_um:g}_{topology}", cache=cache)
+        high = frequencies >= PLAYBACK_FROM_HZ
+        found[topology] = (written, float(np.abs(ladder.abcd_to_s(abcd)[high, 1, 0] - target[high, 1, 0]).max()))
+    return reference, found
+
+
 def fine_line(line, length_um, segments, driver=None):
     driver = study_driver(line, driver)
     fine = fineline.build(line.section, length_um, segments, line.forms)
@@ -123,24 +139,25 @@ def time_counts(line, jobs):
 
 
 def written_counts(line, lengths):
-    """N at each studied length, max(2, N_t) over both types, so that one N serves either type."""
+    """N at each studied length, max(2, N_t, N_f) over both types, so that one N serves either type."""
     for length in lengths:
-        found = [line.lengths[(length, topology)].time_count for topology in line.cells]
-        count = cascade.written_count(f"{line.name} at {length:g} um", found)
+        studies = [line.lengths[(length, topology)] for topology in line.cells]
+        count = cascade.written_count(f"{line.name} at {length:g} um", [study.time_count for study in studies],
+                                      [study.frequency_count for study in studies])
         for topology in line.cells:
             line.lengths[(length, topology)].written = count
 
 
 def fine_segments(line, length, corner, folder, cache=None):
-    """M from max(8 N, 8), doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in
-    far-end delay and slew; then the written ladders against 2M."""
+    """M, the larger of the fine line's own convergence and 2N. Its own count starts at 8 segments and
+    is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and
+    slew. The written ladders are then held against 2M."""
     written = max(line.lengths[(length, topology)].written for topology in line.cells)
 
     def fine_abcd(segments, frequencies):
         return fineline.build(line.section, length, segments, line.forms).abcd(frequencies)
 
-    segments = cascade.fine_frequency_segments(fine_abcd, cascade.first_segments(written), line.data.frequency)
-    while True:
+    def converge(segments):
         if 2 * segments > cascade.LARGEST_SEGMENTS:
             raise CascadeError(f"{line.name} at {length:g} um: the fine line did not converge within "
                                f"{cascade.LARGEST_SEGMENTS} segments")
@@ -149,9 +166,20 @@ def fine_segments(line, length, corner, folder, cache=None):
         where = Path(folder) / line.corner / line.name / f"fine_l{length:g}_m{segments}"
         edges = driven.run(runs, corner, where, f"fine line of {line.name} at {length:g} um, M = {segments}", cache)
         converged, change = cascade.fine_converged(edges[0], edges[1])
+        return converged, change, edges
+
+    own = cascade.fine_frequency_segments(fine_abcd, cascade.FIRST_SEGMENTS, line.data.frequency)
+    while True:
+        converged, change, edges = converge(own)
         if converged:
             break
-        segments *= 2
+        own *= 2
+    segments = cascade.fine_count(own, written)
+    if segments != own:
+        converged, change, edges = converge(segments)
+        if not converged:
+            raise CascadeError(f"{line.name} at {length:g} um: the fine line at 2N = {segments} segments moves by "
+                               f"{100 * change:.3g} % against {2 * segments}, past the 0.1 % that {own} met")
 
     fine = fineline.build(line.section, length, 2 * segments, line.forms)
     reference = ladder.abcd_to_s(fine.abcd(line.data.frequency))
@@ -198,27 +226,33 @@ def line_rule(line):
     first = next(iter(line.cells))
     counts = {float(length): line.lengths[(length, first)].written for length in lengths}
     segments = {float(length): line.lengths[(length, first)].segments for length in lengths}
-    if any(count is None for count in counts.values()):
-        raise CascadeError(f"{line.name}: the study has no written N at every length")
-    if any(count is None for count in segments.values()):
-        raise CascadeError(f"{line.name}: the study has no fine-line M at every length")
-    return cascade.LineRule(line.section.layer, line.section.width_um, line.driver, counts, segments)
+    time_counts = {}
+    for length in lengths:
+        found = [line.lengths[(length, topology)].time_count for topology in line.cells]
+        time_counts[float(length)] = None if None in found else max(found)
+    for label, values in (("written N", counts), ("fine-line M", segments), ("N_t", time_counts)):
+        if any(count is None for count in values.values()):
+            raise CascadeError(f"{line.name}: the study has no {label} at every length")
+    return cascade.LineRule(line.section.layer, line.section.width_um, line.driver, counts, segments, time_counts)
 
 
 def rule_text(lines, command, commit):
     """The cascade rule and fine-line M of each studied line, as the TOML that the benches read."""
     text = [f"# Cascade rule of the written ladders, generated by `{command}` at commit {commit},",
             "# by agate_ladder/study.py from the cascade study at the corner and behind the driver named below.",
-            "# Rerun the command to renew it. cells is the written N at each studied length, max(2, N_t) over",
-            "# Type-I and Type-II; between two studied lengths N is the larger of their two, past the longest it",
-            "# grows in proportion to the length, and below the shortest it is the shortest's. segments is the",
-            "# fine line's M at each studied length.", ""]
+            "# Rerun the command to renew it. cells is the written N at each studied length, max(2, N_t, N_f)",
+            "# over Type-I and Type-II, and time_cells the larger N_t of the two. Between two studied lengths N is",
+            "# the length over the shorter cell of the two, rounded up, and at least their larger N_t; past the",
+            "# longest the longest's cell length is used, and below the shortest its count. segments is the fine",
+            "# line's M at each studied length, the larger of its own convergence and 2N, and at other lengths",
+            "# the fine line takes segments no longer than the shortest of these.", ""]
     for line in lines:
         rule = line_rule(line)
         text += ["[[line]]", f'layer = "{rule.layer}"', f"width_um = {rule.width_um!r}",
                  f'corner = "{line.corner}"', f'driver = "{rule.driver}"',
                  f"lengths_um = [{', '.join(repr(length) for length in rule.counts)}]",
                  f"cells = [{', '.join(str(count) for count in rule.counts.values())}]",
+                 f"time_cells = [{', '.join(str(count) for count in rule.time_counts.values())}]",
                  f"segments = [{', '.join(str(count) for count in rule.segments.values())}]", ""]
     return "\n".join(text)
 

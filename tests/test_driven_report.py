@@ -84,14 +84,14 @@ def test_hand_check_row_names_its_driver():
 def test_cascade_section_gives_the_rule_at_the_unseen_lengths():
     from tests.test_cascade import fake_line
 
-    line = fake_line(written=(2, 4))
+    line = fake_line(written=(4, 64), time_counts=((4, 4), (4, 4)))
     for found in line.lengths.values():
         found.fine_change, found.s_error, found.playback_error, found.delay_error, found.slew_error = (1e-4,) * 5
-        found.frequency_count = found.time_count = 4
+        found.frequency_count = found.written
     lines = results._cascade_section([line])
     assert any("with agate_inv_8 driving" in text for text in lines)
-    # 700, 1500, 3000 and 6000 um lie between the studied 500 and 8000 um, so each takes 8000's 4
-    assert "| met5_w4 | 4 | 4 | 4 | 4 |" in lines
+    # 700, 1500, 3000 and 6000 um lie between the studied 500 and 8000 um, in cells of 125 um
+    assert "| met5_w4 | 6 | 12 | 24 | 48 |" in lines
     assert not any("more than" in text for text in lines)
 
     line.lengths[(8000.0, "II")].frequency_count = None

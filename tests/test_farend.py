@@ -17,7 +17,7 @@ PS = 1e-12
 # fine-line M away from the studied lengths
 
 def test_segments_at_takes_the_densest_studied_length_when_it_is_the_longer():
-    rule = LineRule("met1", 0.14, "agate_inv_8", {500.0: 2, 1000.0: 4}, {500.0: 16, 1000.0: 64})
+    rule = LineRule("met1", 0.14, "agate_inv_8", {500.0: 2, 1000.0: 4}, {500.0: 16, 1000.0: 64}, {500.0: 1, 1000.0: 2})
     # the studied M stands even where the denser length would give more
     assert rule.segments_at(500.0) == 16
     assert rule.segments_at(1000.0) == 64
@@ -28,7 +28,7 @@ def test_segments_at_takes_the_densest_studied_length_when_it_is_the_longer():
 
 
 def test_segments_at_takes_the_densest_studied_length_when_it_is_the_shorter():
-    rule = LineRule("met1", 0.14, "agate_inv_8", {500.0: 2, 1000.0: 4}, {500.0: 64, 1000.0: 16})
+    rule = LineRule("met1", 0.14, "agate_inv_8", {500.0: 2, 1000.0: 4}, {500.0: 64, 1000.0: 16}, {500.0: 1, 1000.0: 2})
     assert rule.segments_at(500.0) == 64 and rule.segments_at(1000.0) == 16
     # 128 segments a mm: 700 um gives 89.6, so 90
     assert rule.segments_at(700.0) == 90
@@ -37,18 +37,18 @@ def test_segments_at_takes_the_densest_studied_length_when_it_is_the_shorter():
 @pytest.mark.parametrize("length", [0.0, -700.0, math.nan, math.inf])
 def test_segments_at_refuses_a_length_that_is_not_positive_and_finite(length):
     with pytest.raises(CascadeError):
-        LineRule("met1", 0.14, "agate_inv_8", {500.0: 2}, {500.0: 16}).segments_at(length)
+        LineRule("met1", 0.14, "agate_inv_8", {500.0: 2}, {500.0: 16}, {500.0: 1}).segments_at(length)
 
 
 def test_rule_without_a_studied_length_fails():
     with pytest.raises(CascadeError):
-        LineRule("met1", 0.14, "agate_inv_8", {}, {})
+        LineRule("met1", 0.14, "agate_inv_8", {}, {}, {})
 
 
 def test_rule_file_with_a_zero_length_fails(tmp_path):
     path = tmp_path / "cascade_rule.toml"
     path.write_text('[[line]]\nlayer = "met1"\nwidth_um = 0.14\ndriver = "agate_inv_8"\n'
-                    'lengths_um = [0.0, 1000.0]\ncells = [2, 4]\nsegments = [16, 64]\n')
+                    'lengths_um = [0.0, 1000.0]\ncells = [2, 4]\nsegments = [16, 64]\ntime_cells = [1, 1]\n')
     with pytest.raises(CascadeError):
         cascade.read_rules(path)
 
@@ -180,7 +180,7 @@ def test_ngspice_unseen_point_of_met1_behind_an_inverter(tmp_path):
 def rule_file(tmp_path, driver):
     path = tmp_path / "cascade_rule.toml"
     path.write_text(f'[[line]]\nlayer = "met1"\nwidth_um = 0.14\ndriver = "{driver}"\n'
-                    'lengths_um = [500.0, 8000.0]\ncells = [2, 8]\nsegments = [32, 512]\n')
+                    'lengths_um = [500.0, 8000.0]\ncells = [2, 8]\nsegments = [32, 512]\ntime_cells = [1, 2]\n')
     return path
 
 
@@ -204,3 +204,40 @@ def test_rule_without_the_sample_line_fails(tmp_path):
     met5 = SimpleNamespace(layer="met5", width_um=4.0, name="met5_w4")
     with pytest.raises(CascadeError, match="no cascade rule for met5_w4"):
         driven_bench.sample_rules("ci", [MET1, met5], rule_file(tmp_path, "agate_inv_8"))
+
+
+# the fine line's M in the main job
+
+OWN_RULE = LineRule("met1", 0.14, "agate_inv_8", {500.0: 16, 8000.0: 256}, {500.0: 64, 8000.0: 512},
+                    {500.0: 2, 8000.0: 8})
+COMMITTED_RULE = LineRule("met1", 0.14, "agate_inv_8", {500.0: 16, 1000.0: 32, 8000.0: 256},
+                          {500.0: 32, 1000.0: 64, 8000.0: 512}, {500.0: 2, 1000.0: 4, 8000.0: 8})
+
+
+@pytest.mark.parametrize("length", [700.0, 500.0, 3000.0])
+def test_fine_lines_take_m_from_the_committed_rule_whatever_the_run_gives(monkeypatch, length):
+    monkeypatch.setattr(farend.study, "fine_line", lambda line, length_um, segments, driver: (length_um, segments, driver))
+    corner = flow.read_corners()["tt"]
+    line = SimpleNamespace(name="met1_w0.14", corner="tt")
+    plan = Plan(length, ("agate_inv_2", "agate_buf_4"), True)
+
+    runs, segments = farend._fine_runs([Setup(line, OWN_RULE, corner, COMMITTED_RULE)], plan)
+    assert segments == {"met1_w0.14": COMMITTED_RULE.segments_at(length)}
+    assert runs == [(length, COMMITTED_RULE.segments_at(length), driver) for driver in plan.drivers]
+    if length == 700.0:
+        assert OWN_RULE.segments_at(700.0) == 90 and COMMITTED_RULE.segments_at(700.0) == 45
+
+    _, own = farend._fine_runs([Setup(line, OWN_RULE, corner)], plan)
+    assert own == {"met1_w0.14": OWN_RULE.segments_at(length)}
+
+
+def test_main_job_setups_refuse_a_line_that_the_committed_rule_lacks():
+    from agate_ladder.study import LineCascade
+
+    section = SimpleNamespace(name="met1_w0.14", layer="met1", width_um=0.14)
+    line = LineCascade(section, "tt", None, {"I": None}, (), "agate_inv_8")
+    for length in (500.0, 8000.0):
+        line.lengths[(length, "I")] = cascade.LengthStudy(length, "I", time_count=2, written=16, segments=32)
+    studies = [SimpleNamespace(studied=True, corner="tt", section=section, data=None, cells={})]
+    with pytest.raises(flow.FlowError, match="committed cascade rule holds no met1_w0.14"):
+        driven_bench.main_job_setups(studies, [line], flow.read_corners(), {("met5", 4.0): COMMITTED_RULE})

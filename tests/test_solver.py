@@ -9,6 +9,7 @@ from agate_ladder.extract import cascade, lumped, parameters
 from agate_ladder.kit import read_kit
 from agate_ladder.timing import solver
 from agate_ladder.timing.solver import Comparison, Drive, EdgeCheck, SolverError
+from agate_ladder.timing.waveform import WaveformError
 from agate_ladder.views import ladder
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -336,19 +337,30 @@ def test_timing_takes_the_least_of_the_runs_in_any_order(monkeypatch, durations)
 
 # ngspice
 
-def line_ladders(tmp_path_factory, layer, width, lengths):
+def line_ladders(tmp_path_factory, layer, width, counts=None):
+    """Type-I ladders at 500 and 8000 um, with the committed rule's N unless counts gives it by length."""
     records, _ = read_kit("nominal", 25.0)
     section = flow.LineSpec(layer, width).section(records)
     data = parameters.measure(section, tmp_path_factory.mktemp(f"{layer}_line"), layer)
     cell = lumped.extract_cell(data, "I", layer)
     rule = cascade.read_rules(ROOT / "agate_ladder" / "data" / "cascade_rule.toml")[(section.layer, section.width_um)]
-    return {length: ladder.ladder_subcircuit(cell, length, rule.cells(length), section.layer, section.width_um)
-            for length in lengths}
+    counts = counts or {length: rule.cells(length) for length in (500.0, 8000.0)}
+    return {length: ladder.ladder_subcircuit(cell, length, count, section.layer, section.width_um)
+            for length, count in counts.items()}
+
+
+# The cases below were set on the ladders of the former rule, max(2, N_t), and keep its counts.
+FORMER_COUNTS = {"met1": {500.0: 2, 8000.0: 8}, "met5": {500.0: 2, 8000.0: 2}}
 
 
 @pytest.fixture(scope="module")
 def met1_ladders(tmp_path_factory):
-    return line_ladders(tmp_path_factory, "met1", "min", (500.0, 8000.0))
+    return line_ladders(tmp_path_factory, "met1", "min", FORMER_COUNTS["met1"])
+
+
+@pytest.fixture(scope="module")
+def met1_written(tmp_path_factory):
+    return line_ladders(tmp_path_factory, "met1", "min")
 
 
 def test_met1_ladder_matches_ngspice(met1_ladders, tmp_path):
@@ -359,8 +371,17 @@ def test_met1_ladder_matches_ngspice(met1_ladders, tmp_path):
         assert abs(edge.delay_error_s) <= edge.delay_bound_s
         assert abs(edge.slew_error_s) <= edge.slew_bound_s
     assert found.within_bounds
+    # a frequency-flat met1 cell: N + 1 ladder nodes, N + 1 shunt nodes and N inductors
     assert found.modes == 8 and found.points > 100
     assert found.solver_s > 0 and found.ngspice_s > 0
+
+
+def test_written_met1_ladder_at_500_um_matches_ngspice(met1_written, tmp_path):
+    text = met1_written[500.0]
+    cells = int(solver.parse_subcircuit(text).name.rsplit("_n", 1)[1])
+    found = solver.compare_with_ngspice(text, solver.check_drive(text), tmp_path, runs=1)
+    assert found.within_bounds
+    assert cells >= 16 and found.modes == 3 * cells + 2
 
 
 def test_met1_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp(met1_ladders, tmp_path):
@@ -378,7 +399,12 @@ def test_met1_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp(met1_ladders, tmp_pa
 
 @pytest.fixture(scope="module")
 def met5_ladders(tmp_path_factory):
-    return line_ladders(tmp_path_factory, "met5", 4.0, (500.0, 8000.0))
+    return line_ladders(tmp_path_factory, "met5", 4.0, FORMER_COUNTS["met5"])
+
+
+@pytest.fixture(scope="module")
+def met5_written(tmp_path_factory):
+    return line_ladders(tmp_path_factory, "met5", 4.0)
 
 
 def test_met5_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp(met5_ladders, tmp_path):
@@ -388,6 +414,20 @@ def test_met5_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp(met5_ladders, tmp_pa
     found = solver.compare_with_ngspice(text, solver.check_drive(text, resistance_ohm=100.0, ramp_s=1e-12), tmp_path)
     assert found.waveform_error_pct <= solver.WAVEFORM_BOUND_PCT
     assert found.within_bounds
+
+
+def test_written_met5_ladder_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp(met5_written, tmp_path):
+    # The written ladder of 64 cells rings at its far end behind 100 ohm, so the far end crosses
+    # 20 % of the swing more than once and its edges are not measured; the waveform is compared.
+    text = met5_written[8000.0]
+    drive = solver.check_drive(text, resistance_ohm=100.0, ramp_s=1e-12)
+    solved, _ = solver.run_solver(text, drive, runs=1)
+    vectors, _ = solver.run_ngspice(text, drive, tmp_path, runs=1)
+    reference_time = vectors["time"].real
+    difference = np.interp(reference_time, solved.time_s, solved.far_v) - vectors["v(far)"].real
+    assert 100 * np.max(np.abs(difference)) / solver.SWING_V <= solver.WAVEFORM_BOUND_PCT
+    with pytest.raises(WaveformError, match="not monotonic"):
+        solver.compare("met5 at 8000 um", drive, solved, 1.0, vectors, 1.0)
 
 
 @pytest.mark.parametrize("fraction, within", [(solver.INTERPOLATION_FRACTION, True), (4e-3, False)])

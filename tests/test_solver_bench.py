@@ -11,8 +11,8 @@ from agate_ladder.views import ladder
 
 PS = 1e-12
 RULE = cascade.RULE_FILE
-# N = max(2, N_t) of the committed rule at the studied 500 and 8000 um
-EXPECTED = {("met1_w0.14", 500.0): 2, ("met1_w0.14", 8000.0): 8, ("met5_w4", 500.0): 2, ("met5_w4", 8000.0): 2}
+# N = max(2, N_t, N_f) of the committed rule at the studied 500 and 8000 um
+EXPECTED = {("met1_w0.14", 500.0): 16, ("met1_w0.14", 8000.0): 256, ("met5_w4", 500.0): 4, ("met5_w4", 8000.0): 64}
 
 
 @pytest.fixture(scope="module")
@@ -83,7 +83,8 @@ def test_one_short_ladder_against_ngspice(ci_ladders, tmp_path):
     assert [edge.sense for edge in found.edges] == ["rise", "fall"]
     assert found.within_bounds
     assert found.solver_s > 0 and found.ngspice_s > 0
-    assert solver_bench.notes([found])[0].startswith(f"{label}: 8 modes ")
+    # a frequency-flat met1 cell: N + 1 ladder nodes, N + 1 shunt nodes and N inductors
+    assert solver_bench.notes([found])[0].startswith(f"{label}: 50 modes ")
 
 
 def test_rule_without_a_studied_line_fails(tt, tmp_path):

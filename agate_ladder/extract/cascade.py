@@ -17,9 +17,10 @@ S_LIMIT = 0.01                                   # complex S11 and S21, 50 ohm p
 TIME_LIMIT = 0.01                                # far-end delay and slew
 FINE_LIMIT = 1e-3                                # the fine line, M against 2M, delay and slew
 FINE_S_LIMIT = 1e-3                              # the fine line, M against 2M, S11 and S21
-FINE_PER_CELL = 8                                # M is at least this many times N
+FIRST_SEGMENTS = 8                               # the fine line's own convergence starts here
 LARGEST_SEGMENTS = 1024
 SMALLEST_COUNT = 2
+REFERENCE_CELLS = 128                            # cascade_converged's reference holds at least this many
 
 
 class CascadeError(Exception):
@@ -66,18 +67,25 @@ def time_count(edges, limit=TIME_LIMIT):
     return found
 
 
-def written_count(where, time_counts):
-    """N of the written ladder at a studied length: max(2, N_t), over the types studied there."""
-    time_counts = list(time_counts)
-    if not time_counts:
-        raise CascadeError(f"{where}: no time-domain count")
-    if any(count is None for count in time_counts):
-        raise CascadeError(f"{where}: N_t needs more than {LARGEST_COUNT} cells, so the rule has no N there")
-    return max(SMALLEST_COUNT, *time_counts)
+def written_count(where, time_counts, frequency_counts):
+    """N of the written ladder at a studied length: max(2, N_t, N_f), over the types studied there."""
+    time_counts, frequency_counts = list(time_counts), list(frequency_counts)
+    for label, counts in (("N_t", time_counts), ("N_f", frequency_counts)):
+        if not counts:
+            raise CascadeError(f"{where}: no {label}")
+        if any(count is None for count in counts):
+            raise CascadeError(f"{where}: {label} needs more than {LARGEST_COUNT} cells, so the rule has no N there")
+    return max(SMALLEST_COUNT, *time_counts, *frequency_counts)
 
 
-def first_segments(cells):
-    return max(FINE_PER_CELL * cells, FINE_PER_CELL)
+def fine_count(own, cells):
+    """The fine line's M at a studied length: its own convergence count, and at least 2N."""
+    return max(own, 2 * cells)
+
+
+def reference_count(cells):
+    """The cell count that cascade_converged holds a written ladder of N cells against."""
+    return max(REFERENCE_CELLS, 2 * cells)
 
 
 def fine_frequency_segments(fine_abcd, start, frequencies, limit=FINE_S_LIMIT):
@@ -127,11 +135,11 @@ RULE_FILE = Path(__file__).resolve().parent.parent / "data" / "cascade_rule.toml
 
 @dataclass(frozen=True)
 class LineRule:
-    """The written counts of one line: N and M at each studied length, and the study's driver.
+    """The written counts of one line: N, N_t and M at each studied length, and the study's driver.
 
-    N at a studied length is max(2, N_t). Between two studied lengths it is the larger of their
-    two counts, past the longest it grows with the length from the longest's count, and below
-    the shortest it is the shortest's count, since a shorter line is closer to one lumped load.
+    N at a studied length is max(2, N_t, N_f). Between two studied lengths N is the length over the
+    shorter cell of the two neighbours, rounded up, and at least the larger N_t of the two. Past the
+    longest the longest's cell length is used, and below the shortest its count.
     """
 
     layer: str
@@ -139,25 +147,31 @@ class LineRule:
     driver: str
     counts: dict            # studied length in um to the written N
     segments: dict          # studied length in um to the fine line's M
+    time_counts: dict       # studied length in um to N_t, the larger of both types
 
     def __post_init__(self):
-        check_counts(f"{self.layer} at {self.width_um:g} um", self.counts, self.segments)
+        check_counts(f"{self.layer} at {self.width_um:g} um", self.counts, self.segments, self.time_counts)
+
+    def _length(self, length_um, what):
+        if isinstance(length_um, bool) or not isinstance(length_um, (int, float)) or not (
+                length_um > 0 and math.isfinite(length_um)):
+            raise CascadeError(f"{self.layer} at {self.width_um:g} um: no {what} for a length of {length_um!r} um")
+        return float(length_um)
 
     def cells(self, length_um):
-        if not (length_um > 0 and math.isfinite(length_um)):
-            raise CascadeError(f"{self.layer} at {self.width_um:g} um: no N for a length of {length_um!r} um")
+        length_um = self._length(length_um, "N")
         lengths = sorted(self.counts)
         if length_um in self.counts:
             count = self.counts[length_um]
         elif length_um < lengths[0]:
             count = self.counts[lengths[0]]
         elif length_um > lengths[-1]:
-            # a ratio that is whole but for rounding stays whole
-            count = math.ceil(self.counts[lengths[-1]] * length_um / lengths[-1] - 1e-9)
+            count = _cells_of(length_um, lengths[-1] / self.counts[lengths[-1]])
         else:
             below = max(length for length in lengths if length < length_um)
             above = min(length for length in lengths if length > length_um)
-            count = max(self.counts[below], self.counts[above])
+            shorter = min(below / self.counts[below], above / self.counts[above])
+            count = max(_cells_of(length_um, shorter), self.time_counts[below], self.time_counts[above])
         return max(SMALLEST_COUNT, count)
 
     def fine_segments(self, length_um):
@@ -170,26 +184,33 @@ class LineRule:
         the shortest that converged at a studied length."""
         if length_um in self.segments:
             return self.segments[length_um]
-        if not (length_um > 0 and math.isfinite(length_um)):
-            raise CascadeError(f"{self.layer} at {self.width_um:g} um: no M for a length of {length_um!r} um")
-        density = max(count / length for length, count in self.segments.items())
-        return math.ceil(length_um * density - 1e-9)
+        length_um = self._length(length_um, "M")
+        return _cells_of(length_um, min(length / count for length, count in self.segments.items()))
 
 
-def check_counts(where, counts, segments):
-    """Studied lengths rising, positive and finite, each with a whole N of at least 2 and M of at least 1."""
-    if not counts or list(counts) != list(segments):
-        raise CascadeError(f"{where}: the rule needs N and M at the same studied lengths, at least one")
+def _cells_of(length_um, cell_um):
+    # a ratio that is whole but for rounding stays whole
+    return math.ceil(length_um / cell_um - 1e-9)
+
+
+def check_counts(where, counts, segments, time_counts):
+    """Studied lengths rising, positive and finite, each with a whole N of at least 2 and of at least
+    N_t, N_t of at least 1, and M of at least 1."""
+    if not counts or list(counts) != list(segments) or list(counts) != list(time_counts):
+        raise CascadeError(f"{where}: the rule needs N, N_t and M at the same studied lengths, at least one")
     lengths = list(counts)
     if not all(isinstance(length, float) and 0 < length < math.inf for length in lengths):
         raise CascadeError(f"{where}: studied lengths {lengths} must be positive and finite")
     if any(later <= earlier for earlier, later in zip(lengths, lengths[1:])):
         raise CascadeError(f"{where}: studied lengths {lengths} do not rise")
-    whole = [*counts.values(), *segments.values()]
+    whole = [*counts.values(), *segments.values(), *time_counts.values()]
     if not all(isinstance(count, int) and not isinstance(count, bool) for count in whole):
-        raise CascadeError(f"{where}: N and M must be whole numbers")
-    if min(counts.values()) < SMALLEST_COUNT or min(segments.values()) < 1:
-        raise CascadeError(f"{where}: N below {SMALLEST_COUNT} or M below 1")
+        raise CascadeError(f"{where}: N, N_t and M must be whole numbers")
+    if min(counts.values()) < SMALLEST_COUNT or min(segments.values()) < 1 or min(time_counts.values()) < 1:
+        raise CascadeError(f"{where}: N below {SMALLEST_COUNT}, N_t below 1 or M below 1")
+    below = [length for length in lengths if counts[length] < time_counts[length]]
+    if below:
+        raise CascadeError(f"{where}: N lies below N_t at {', '.join(f'{length:g}' for length in below)} um")
 
 
 def _numbers(entry, key, kind):
@@ -208,12 +229,13 @@ def read_rules(path):
             lengths = [float(length) for length in _numbers(entry, "lengths_um", (int, float))]
             counts = dict(zip(lengths, _numbers(entry, "cells", int), strict=True))
             segments = dict(zip(lengths, _numbers(entry, "segments", int), strict=True))
+            time_counts = dict(zip(lengths, _numbers(entry, "time_cells", int), strict=True))
             if len(counts) != len(lengths):
                 raise ValueError(f"{entry['layer']} repeats a studied length")
             driver = entry["driver"]
             if driver not in DRIVERS:
                 raise ValueError(f"{entry['layer']} names {driver!r}, not one of our driver cells")
-            line = LineRule(entry["layer"], float(entry["width_um"]), driver, counts, segments)
+            line = LineRule(entry["layer"], float(entry["width_um"]), driver, counts, segments, time_counts)
             found[(line.layer, line.width_um)] = line
     except FileNotFoundError:
         raise CascadeError(f"{path}: no cascade rule file") from None

@@ -54,14 +54,14 @@ def _cascade_section(cascades):
         "band point, and N_t the smallest N whose far-end delay and slew lie within 1 % of 2N's, both for the",
         "symmetric π cell that the written ladders use and for the paper's series-then-shunt cell (section III",
         "gives 4 cells at 500 µm and 32 at 8000 µm), with N running up to 1024 cells. N is the written ladder's",
-        "count, max(2, N_t) over both types, and M the fine line's, the smallest from 8 N up whose S11 and S21",
-        "lie within 1e-3 and whose delay and slew lie within 0.1 % of 2M's. The last four columns are the",
+        "count, max(2, N_t, N_f) of the π cell over both types, so the ladder holds on the band as well as in",
+        "time. M is the fine line's, the larger of 2N and its own count, the smallest from 8 up whose S11 and",
+        "S21 lie within 1e-3 and whose delay and slew lie within 0.1 % of 2M's. The last four columns are the",
         "written ladder's own error against the fine line of 2M segments: the largest complex S11 or S21",
         "difference on the band, the largest S21 difference from 10 GHz, and the far-end delay and slew in",
-        "percent. Those errors include the ladder's own discretisation, since N serves timing and lies far",
-        "below N_f on long lines. Type-I and Type-II have the same merged impedance, so their rows agree. Where",
-        "a line passes almost nothing at the top of the band, S21 hardly moves with N and a cell that starts",
-        "with its series branch keeps S11 near 1, so a small N_f of the paper's cell there says little.",
+        "percent. Type-I and Type-II have the same merged impedance, so their rows agree. Where a line passes",
+        "almost nothing at the top of the band, S21 hardly moves with N and a cell that starts with its series",
+        "branch keeps S11 near 1, so a small N_f of the paper's cell there says little.",
         "",
         "| Line | Length (µm) | Type | N_f π | N_f paper | N_t π | N_t paper | N | M | M to 2M (%) | S on the band | S21 from 10 GHz | Delay (%) | Slew (%) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
@@ -75,10 +75,10 @@ def _cascade_section(cascades):
                 f"{100 * found.delay_error:.3g} | {100 * found.slew_error:.3g} |")
     lines += [
         "",
-        "The cascade rule writes N of the table above at a studied length. Between two studied lengths it takes",
-        "the larger of their two counts, past the longest it scales the longest's count with the length, rounded",
-        "up, and below the shortest it takes the shortest's count. At the lengths of the accuracy gate, which the",
-        "rule never saw, it gives:",
+        "The cascade rule writes N of the table above at a studied length. Between two studied lengths it divides",
+        "the length by the shorter cell of the two neighbours, rounds up and takes at least their larger N_t. Past",
+        "the longest it keeps the longest's cell length, and below the shortest it takes the shortest's count. At",
+        "the lengths of the accuracy gate, which the rule never saw, it gives:",
         "",
         "| Line | " + " | ".join(f"N at {length:g} µm" for length in UNSEEN_LENGTHS_UM) + " |",
         "|---|" + "---|" * len(UNSEEN_LENGTHS_UM),
@@ -92,6 +92,25 @@ def _cascade_section(cascades):
                for line in cascades for (length, topology), found in sorted(line.lengths.items()) if found.frequency_count is None]
     if beyond:
         lines += ["", f"Lengths that need more than {LARGEST_COUNT} cells, listed in signoff/pending:", "", *beyond]
+    return lines
+
+
+def _playback_section(played):
+    lines = [
+        "",
+        "## Written ladders",
+        "",
+        "Every studied length of every line is written at every corner, with N of the cascade rule and both types,",
+        "once its S21 from 10 GHz (50 Ω ports, complex) lies within the bound of ladder_playback against the fine",
+        f"line of the rule's M. Both come from ngspice AC of their netlists. The bound is {played[0].bound:g}. A ladder",
+        "that misses is not written and stands on the pending list as ladder:LINE:LENGTH:CORNER.",
+        "",
+        "| Line | Length (µm) | Corner | N | M | S21 from 10 GHz, worse type | Written |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for item in played:
+        lines.append(f"| {item.line} | {item.length_um:g} | {item.corner} | {item.cells} | {item.segments} | "
+                     f"{item.worst:.3g} | {'yes' if item.within else 'no, listed'} |")
     return lines
 
 
@@ -208,7 +227,7 @@ def _driven_section(driven):
     return lines
 
 
-def write(studies, differences, command, root, cascades=(), ends=(), characterised=None, driven=None):
+def write(studies, differences, command, root, cascades=(), ends=(), characterised=None, driven=None, played=()):
     lines = [
         "# Line results",
         "",
@@ -293,6 +312,8 @@ def write(studies, differences, command, root, cascades=(), ends=(), characteris
 
     if cascades:
         lines += _cascade_section(cascades)
+    if played:
+        lines += _playback_section(played)
     if driven is not None and driven.comparisons:
         lines += _driven_section(driven)
         lines += driven.departure

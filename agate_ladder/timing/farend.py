@@ -46,11 +46,18 @@ def plans(unseen_lengths=UNSEEN_LENGTHS_UM, studied_lengths=(), studied_drivers=
 @dataclass(frozen=True)
 class Setup:
     """One line at one corner, ready to drive: the study's line (section, data, cells and Foster
-    forms), the cascade rule that writes its ladders, and the corner's supply and models."""
+    forms), the cascade rule that writes its ladders, and the corner's supply and models. The fine
+    line's M follows fine_rule where one is given, so that a run with a rule of its own builds the
+    same fine line as signoff's benches, which read the committed rule."""
 
     line: object        # study.LineCascade
     rule: object        # cascade.LineRule
     corner: object      # flow.Corner
+    fine_rule: object = None
+
+    @property
+    def segments_rule(self):
+        return self.rule if self.fine_rule is None else self.fine_rule
 
     @property
     def name(self):
@@ -110,7 +117,7 @@ def worst(comparisons):
 def _fine_runs(setups, plan):
     runs, segments = [], {}
     for setup in setups:
-        segments[setup.name] = setup.rule.segments_at(plan.length_um)
+        segments[setup.name] = setup.segments_rule.segments_at(plan.length_um)
         for driver in plan.drivers:
             runs.append(study.fine_line(setup.line, plan.length_um, segments[setup.name], driver))
     return runs, segments
