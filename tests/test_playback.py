@@ -94,3 +94,42 @@ def test_ladder_bench_row_is_the_largest_in_any_order(values):
 def test_ladder_bench_row_with_no_figure_or_one_not_finite_fails(values):
     with pytest.raises(CascadeError, match="band row"):
         ladder_bench.worst_of(values, "band")
+
+
+# the ngspice figures against the same cascades in NumPy, at one point
+
+@pytest.fixture(scope="module")
+def met5_line(tmp_path_factory):
+    from agate_ladder import driven_bench
+    from agate_ladder.kit import read_kit
+
+    records, _ = read_kit("nominal", 25.0)
+    section = flow.LineSpec("met5", 4.0).section(records)
+    return driven_bench.prepare(section, "tt", tmp_path_factory.mktemp("met5"))
+
+
+def test_playback_and_band_figures_agree_with_numpy_cascades(met5_line, tmp_path):
+    import numpy as np
+
+    from agate_ladder import study
+    from agate_ladder.extract import cascade
+    from agate_ladder.line import fineline
+    from agate_ladder.views import ladder
+
+    length, cells, segments = 500.0, 4, 16
+    frequencies = met5_line.data.frequency
+    high = frequencies >= study.PLAYBACK_FROM_HZ
+    reference, found = study.playback(met5_line, length, cells, segments, tmp_path)
+    fine = fineline.build(met5_line.section, length, segments, met5_line.forms).abcd(frequencies)
+    assert np.abs(reference - fine).max() <= 1e-6 * np.abs(fine).max()
+    target = ladder.abcd_to_s(fine)
+    for topology, (written, difference) in found.items():
+        model = cascade.s_parameters(met5_line.cells[topology], length, cells, frequencies)
+        assert difference == pytest.approx(np.abs(model[high, 1, 0] - target[high, 1, 0]).max(), rel=1e-4)
+        assert 0.001 < difference < 0.3
+
+        ngspice = [ladder.abcd_to_s(ladder.two_port(study.written_ladder(met5_line, topology, length, count).text,
+                                                    tmp_path / f"band_{topology}_{count}")[1])
+                   for count in (cells, 2 * cells)]
+        numpy = [cascade.s_parameters(met5_line.cells[topology], length, count, frequencies) for count in (cells, 2 * cells)]
+        assert cascade.s_difference(*ngspice) == pytest.approx(cascade.s_difference(*numpy), rel=1e-4)
