@@ -266,7 +266,7 @@ def _bench_driven(arguments):
     comparisons, cached = farend.run({name: setups}, farend.plans(), folder, driven_bench.CACHE, workers,
                                      readback_limit=None)
     print(f"* driven lines at {name}, RC {corner.variant}, {corner.temperature_c:g} C, {corner.process} {corner.vdd:g} V")
-    print(f"* note: {cached} of {2 * len(farend.UNSEEN_LENGTHS_UM)} decks came from the cache of driven runs")
+    print(f"* note: {cached} of {2 * len(farend.UNSEEN_LENGTHS_UM) * len(setups)} decks came from the cache of driven runs")
     print(f"* note: {driven_bench.readback_note(comparisons)}")
     for note in driven_bench.point_notes(comparisons):
         print(f"* note: {note}")

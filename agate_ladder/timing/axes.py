@@ -35,9 +35,9 @@ def round_up(value, digits=2):
 
 def spine_runs(studies, rules):
     """The written Type-I ladders of each studied line at 8000 um behind the study's driver and at
-    6000 um behind agate_inv_2 and agate_buf_4, the extremes of the sampled lines; rules maps a
-    line's name to its cascade rule."""
-    runs = []
+    6000 um behind agate_inv_2 and agate_buf_4, the extremes of the sampled lines, by line; rules
+    maps a line's name to its cascade rule."""
+    runs = {}
     for study in studies:
         if study.section.name not in rules:
             continue
@@ -49,19 +49,25 @@ def spine_runs(studies, rules):
             written = readback.write(cell, length, count, section.layer, section.width_um, (resistance, capacitance))
             name = written.name
             for driver in drivers:
-                runs.append(driven.DrivenLine(f"{name} behind {driver}", written.text.replace(name, f"{name}_{driver}"),
-                                              f"{name}_{driver}", driver, resistance, capacitance, written.error))
+                runs.setdefault(section.name, []).append(
+                    driven.DrivenLine(f"{name} behind {driver}", written.text.replace(name, f"{name}_{driver}"),
+                                      f"{name}_{driver}", driver, resistance, capacitance, written.error))
     return runs
 
 
 def axis_ends(studies, corner_name, corner, rules, folder, cache=None):
-    """Load and slew ends at one corner, from that corner's line studies."""
+    """Load and slew ends at one corner, from that corner's line studies. Each line runs in a deck
+    of its own, so that its window is its own."""
     studies = [study for study in studies if study.corner == corner_name]
     if not studies:
         raise ValueError(f"no line was studied at {corner_name}")
     load = max(study.data.capacitance[0] * LONGEST_UM * 1e-6 for study in studies) + RECEIVER_ALLOWANCE_F
-    runs = spine_runs(studies, rules)
-    edges = driven.run(runs, corner, Path(folder) / corner_name, f"far-end slews at {corner_name}", cache)
-    slowest, slew = max(((run.label, max(edge.slew_s for edge in found)) for run, found in zip(runs, edges)),
-                        key=lambda item: item[1])
+    slews = []
+    for name, runs in spine_runs(studies, rules).items():
+        edges = driven.run(runs, corner, Path(folder) / corner_name / name, f"far-end slews of {name} at {corner_name}",
+                           cache)
+        slews += [(run.label, max(edge.slew_s for edge in found)) for run, found in zip(runs, edges)]
+    if not slews:
+        raise ValueError(f"no studied line has a cascade rule at {corner_name}")
+    slowest, slew = max(slews, key=lambda item: item[1])
     return AxisEnds(corner_name, round_up(MARGIN * load * 1e12), round_up(MARGIN * slew * 1e9), slowest)

@@ -157,12 +157,15 @@ def submit(setups, plan, folder, cache, pool, readback_limit=readback.LIMIT):
     setups = check_setups(setups)
     corner_name, corner = setups[0].corner_name, setups[0].corner
     where = Path(folder) / corner_name / f"l{plan.length_um:g}"
+    if len(setups) == 1:
+        where = where / setups[0].name
     fine, segments = _fine_runs(setups, plan)
     model, cells = _ladder_runs(setups, plan, readback_limit)
+    lines = "lines" if len(setups) > 1 else setups[0].name
     fine_job = pool.submit(_deck_job, fine, corner, where / "fine",
-                           f"fine lines at {plan.length_um:g} um, {corner_name}", cache)
+                           f"fine {lines} at {plan.length_um:g} um, {corner_name}", cache)
     model_job = pool.submit(_deck_job, model, corner, where / "ladders",
-                            f"written ladders at {plan.length_um:g} um, {corner_name}", cache)
+                            f"written ladders of {lines} at {plan.length_um:g} um, {corner_name}", cache)
     return setups, plan, segments, cells, model, fine_job, model_job
 
 
@@ -194,15 +197,18 @@ def collect(submitted):
 
 
 def run(setups_by_corner, length_plans, folder, cache=None, workers=None, readback_limit=readback.LIMIT):
-    """Every plan at every corner; each deck is one ngspice process, and the decks run side by side.
-    Returns the comparisons and the number of decks that came from the cache."""
-    total = 2 * len(setups_by_corner) * len(length_plans)
-    with ThreadPoolExecutor(max_workers=workers or 1) as pool, Progress("driven lines", total) as shown:
-        submitted = [submit(setups, plan, folder, cache, pool, readback_limit)
-                     for setups in setups_by_corner.values() for plan in length_plans]
+    """Every plan at every corner. Each line has decks of its own, so that a slow line does not set
+    the window and the steps of a fast one: met1 at 6000 um and met5 at 4 um took 81 s together in
+    one deck and 29 s and 27 s apart, with met5's window still the slow line's. Each deck is one
+    ngspice process, and the decks run side by side. Returns the comparisons and the number of
+    decks that came from the cache."""
+    jobs = [([setup], plan) for setups in setups_by_corner.values() for setup in check_setups(setups)
+            for plan in length_plans]
+    with ThreadPoolExecutor(max_workers=workers or 1) as pool, Progress("driven lines", 2 * len(jobs)) as shown:
+        submitted = [submit(setups, plan, folder, cache, pool, readback_limit) for setups, plan in jobs]
         for setups, plan, *_, fine_job, model_job in submitted:
-            where = f"at {plan.length_um:g} um, {setups[0].corner_name}"
-            shown.watch(fine_job, f"fine lines {where}")
+            where = f"of {setups[0].name} at {plan.length_um:g} um, {setups[0].corner_name}"
+            shown.watch(fine_job, f"fine line {where}")
             shown.watch(model_job, f"written ladders {where}")
         results = [collect(item) for item in submitted]
     return [comparison for found, _ in results for comparison in found], sum(hits for _, hits in results)
