@@ -19,6 +19,7 @@ CONVERGED_LENGTH_UM = 8000.0
 PLAYBACK_LENGTHS_UM = (fineline.TWOPORT_CHECK_UM, CONVERGED_LENGTH_UM)
 BAND_LENGTHS_UM = PLAYBACK_LENGTHS_UM
 AC_CACHE = spice.AC_CACHE
+DRIVEN_CACHE = spice.DRIVEN_CACHE
 
 
 def line_figures(section, corner_name, corner, rule, folder):
@@ -69,7 +70,8 @@ def line_figures(section, corner_name, corner, rule, folder):
     reference = cascade.reference_count(count)
     runs = [study.driven_ladder(write(topology, CONVERGED_LENGTH_UM, cells_used), rule.driver)
             for topology in cells for cells_used in (count, reference)]
-    edges = driven.run(runs, corner, folder / "converged", f"cascade_converged of {section.name} at {corner_name}")
+    edges = driven.run(runs, corner, folder / "converged", f"cascade_converged of {section.name} at {corner_name}",
+                       DRIVEN_CACHE)
     converged = [change for k in range(0, len(runs), 2) for change in worst(edges[k], edges[k + 1])]
     notes.append(f"cascade_converged at {CONVERGED_LENGTH_UM:g} um: N = {count} against {reference} behind {rule.driver}")
 

@@ -161,10 +161,16 @@ def fine_segments(line, length, corner, folder, cache=None):
         if 2 * segments > cascade.LARGEST_SEGMENTS:
             raise CascadeError(f"{line.name} at {length:g} um: the fine line did not converge within "
                                f"{cascade.LARGEST_SEGMENTS} segments")
-        runs = [fine_line(line, length, segments), fine_line(line, length, 2 * segments)]
-        runs += [ladder_line(line, topology, length, line.lengths[(length, topology)].written) for topology in line.cells]
-        where = Path(folder) / line.corner / line.name / f"fine_l{length:g}_m{segments}"
-        edges = driven.run(runs, corner, where, f"fine line of {line.name} at {length:g} um, M = {segments}", cache)
+        # The two fine lines and the written ladders run in decks of their own, because the
+        # largest deck sets the cost of every step of a deck that holds them all.
+        where = Path(folder) / line.corner / line.name
+        edges = []
+        for count in (segments, 2 * segments):
+            edges += driven.run([fine_line(line, length, count)], corner, where / f"fine_l{length:g}_m{count}",
+                                f"fine line of {line.name} at {length:g} um, M = {count}", cache)
+        ladders = [ladder_line(line, topology, length, line.lengths[(length, topology)].written) for topology in line.cells]
+        edges += driven.run(ladders, corner, where / f"written_l{length:g}",
+                            f"written ladders of {line.name} at {length:g} um", cache)
         converged, change = cascade.fine_converged(edges[0], edges[1])
         return converged, change, edges
 
