@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). A review of the second landing read the fine line, cascade rule, drivers' Liberty, driven lines, solver, SPEF and departure report and ran held-back cases (rows 18 to 23, of which row 22 belongs to the step that adds met2 to met4 and is not in this table yet), a second mutation draw (rows M-1 to M-5) and a newcomer trial on a fresh clone (rows N1 to N8). Rows B-1 to B-7 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). A review of the second landing read the fine line, cascade rule, drivers' Liberty, driven lines, solver, SPEF and departure report and ran held-back cases (rows 18 to 23, of which row 22 belongs to the step that adds met2 to met4 and is not in this table yet), a second mutation draw (rows M-1 to M-5) and a newcomer trial on a fresh clone (rows N1 to N8). A review of the third landing and of the plan change after it gave rows 24 to 31, of which 24, 27 and 28 (the wideband written ladders) are in this table. Rows B-1 to B-7 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - The too-few-cells fault escapes. Halving N moves the worst S21 difference only from 0.238 to 0.245, and a 5 % slew row still passes with N = 4 and with N = 2.
      - serious
      - The planted fault divides N by 4. A row holds the written ladder within 1 % of a 128-cell ladder in far-end delay and slew at 8000 µm.
-     - The [[fault]] entry too_few_cascade_cells on the cascade_converged row. It was not caught under the first rule (B-3), and it is caught since the rule of row 20.
+     - The [[fault]] entry too_few_cascade_cells. It was not caught under the first rule (B-3), was caught by cascade_converged under the rule of row 20, and is caught by cascade_band_converged since N comes from N_f (rows 24 and 28).
    * - 5
      - A capacitance off by 1000 is caught in only one reading of four. A slip in C2 moves the far-end delay by 0.15 % because G2 shorts C2 (C2/G2 is about 13 ps on met5). With C1 1000 times too large the far end never crosses 50 %, and signoff does not count a void run as a catch.
      - moderate
@@ -147,6 +147,21 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - Every written ladder is read back from its text by a reader of its own (agate_ladder/views/readback.py), which sorts the elements into cells by node name and holds each to the extracted cell scaled to ℓ/N, the series DC resistance to R_l ℓ and the sum of C1 to C_l ℓ, to a relative 1e-9. A missing, extra, misplaced or misnamed element or an unparsed line is an error. The ladder bench prints the worst.
      - The row ladder_readback (1e-9; about 2e-15 on the CI sample at every corner) and the [[fault]] entry swapped_cell_values, caught by it. tests/test_readback.py (just past and just inside 1e-9, garbled lines, missing, extra and misplaced elements, swapped pairs, both types, the frequency-flat branch and the DC totals).
+   * - 24
+     - The written ladders were not wideband (B-7). With N = max(2, N_t), met5 was written with 2 cells at every length behind agate_inv_8, so at 8000 µm the first cell was 4000 µm long. Its S21 from 10 GHz lay 0.326 from the fine line at ff (bound 0.3), and 4 and 8 cells still missed (0.311 and 0.328), while 16 cells gave 0.153. At 2000 µm at tt the written ladder read 0.466 and at 4000 µm 0.407, and no row saw it, because ladder_playback looked at 500 and 8000 µm only.
+     - serious
+     - N = max(2, N_t, N_f) at a studied length over both types, which is N_f on every line studied (16 to 256 cells on met1 at 0.14 µm, 4 to 64 on met5). Between studied lengths N is the length over the shorter cell of the two neighbours, rounded up, and at least their larger N_t; past the longest the longest's cell length is used, and below the shortest its count. The main job holds the written ladders of every studied length at every corner to ladder_playback's 0.3, writes those that meet it and lists any that misses as ladder:LINE:LENGTH:CORNER. cascade_converged compares against max(128, 2N) cells.
+     - The committed rule from `python -m agate_ladder study` at d72d768. The row ladder_playback (0.00033 to 0.087 on the CI sample over three corners) and the written-ladder table of doc/results.md. tests/test_cascade.py: test_rule_between_takes_the_shorter_cell_of_either_neighbour (both orders), test_rule_between_is_at_least_the_larger_time_count_of_the_neighbours, test_rule_just_past_the_longest_takes_its_cell_length and test_written_count_is_the_largest_of_both_domains_and_types_and_at_least_two. tests/test_playback.py for the main job's bound, its pending rows and the ladders it writes, and the ngspice figures against NumPy at one point.
+   * - 27
+     - The plan gave two rules for the fine line's M, at least eight times the largest count in use and at least 2N. With N = 256 on met1 at 8000 µm, 8N asked for 2048 segments checked against 4096, past the 1024 cap. At unseen lengths a run with a rule of its own (the CI sample studies 500 and 8000 µm only) would build other fine lines than signoff's benches, which read the committed rule.
+     - serious
+     - At a studied length M = max(own convergence, 2N), the own count starting at 8 segments. At any other length the fine line takes segments no longer than the shortest of the committed rule, in the main job too, so both build the same fine lines. The eight-times rule is gone. met1 at 0.14 µm and 8000 µm has M = 512, checked against 1024.
+     - tests/test_cascade.py, test_fine_count_is_its_own_convergence_and_at_least_2n and test_segments_away_from_the_studied_lengths_are_no_longer_than_the_shortest. tests/test_farend.py, test_fine_lines_take_m_from_the_committed_rule_whatever_the_run_gives and test_main_job_setups_refuse_a_line_that_the_committed_rule_lacks. The M column of the cascade study in doc/results.md.
+   * - 28
+     - With N_f setting N, cascade_converged cannot see a quarter of the cells. met1 at 8000 µm with 64 cells against the reference moves by about 0.006 %, so a [[fault]] entry that named cascade_converged would not be caught.
+     - moderate
+     - A binding row, cascade_band_converged, holds the written ladder against a ladder of 2N cells of the same cell to N_f's own criterion: S11 and S21 with 50 Ω ports within 0.01 (complex) at every band point, both from ngspice AC, at 500 and 8000 µm, at every corner. The fault names that row. The locked text of cascade_converged still says 128 cells and is renewed with the band row's lock.
+     - The row cascade_band_converged (0.0019 to 0.0062 on the CI sample over three corners) in signoff/lines.toml, and the [[fault]] entry too_few_cascade_cells, caught by it at 0.031 to 0.097 on every line and corner. tests/test_playback.py, test_ladder_bench_row_is_the_largest_in_any_order and the band figure against NumPy.
    * - M-1
      - Mutation draw of the second landing: CellResult.summary printed the load range ending at loads[-2], and nothing noticed because the summary is only printed.
      - minor
@@ -225,8 +240,8 @@ The plan of the line models (agate-ladder architecture) was put through a design
    * - B-3
      - The too-few-cells fault (N divided by 4) is not caught. The cell length comes from the shortest studied length (two cells of 250 µm on met1 at 500 µm), so the ladders written at 8000 µm hold four times the cells that their own N_t needs, and with a quarter of them cascade_converged reads at most 0.34 % and ladder_playback at most 0.22 at tt.
      - moderate
-     - Fixed by the cascade rule of row 20, which writes max(2, N_t) cells at a studied length. No gate was tightened for the fault's sake.
-     - The [[fault]] entry too_few_cascade_cells, run on every signoff run and caught by cascade_converged.
+     - Fixed by the cascade rule of row 20, which wrote max(2, N_t) cells at a studied length, and since row 24 by N = max(2, N_t, N_f) with the band row of row 28. No gate was tightened for the fault's sake.
+     - The [[fault]] entry too_few_cascade_cells, run on every signoff run and caught by cascade_band_converged.
    * - B-4
      - Tables whose slew axis reaches the far-end slews (23 ns at ss) cannot meet 5 % or 2 ps between grid points where the delay crosses zero. With every cell on both long axes, agate_inv_4, agate_buf_8, agate_nand2_1 and agate_nor2_1 left 11 to 56 midpoints each past the bound after two rounds (up to 25 ps at 8 to 23 ns of input slew), and a job took 170 to 430 s against the plan's 20 s.
      - moderate
@@ -245,8 +260,8 @@ The plan of the line models (agate-ladder architecture) was put through a design
    * - B-7
      - With the cascade rule by convergence, met5 at 4 µm and 8000 µm is written with 2 cells, because N_t is 1, and its S21 from 10 GHz lies 0.326 from the fine line at ff, past ladder_playback's 0.3 (0.240 at tt and 0.156 at ss). In NumPy, 4 and 8 cells give 0.311 and 0.328, and 16 give 0.153.
      - moderate
-     - None yet. The written ladder serves timing, so N comes from the time domain, and the bound of ladder_playback was fixed before its first run. The miss stands in signoff/pending with its figures. Found by the build's own runs, not by a review.
-     - The row ladder_playback at ff, listed in signoff/pending.
+     - Fixed by row 24: N now comes from both domains, so met5 at 4 µm and 8000 µm has 64 cells. The bound of ladder_playback was not moved. Found by the build's own runs, not by a review.
+     - The row ladder_playback, met at every corner (0.087 at worst, ff) and no longer on the pending list.
    * - B-8
      - One (cell, corner) cost 60 to 270 s and the receiver at tt 540 to 614 s, against the plan's 20 s. About 10 s a process went to ngspice reading every section of the model library through a .lib line, and each grid point took about 2050 fixed steps, which was about 90 % of the time. With every driver cell in the CI sample the stage would not fit CI's budget.
      - moderate
