@@ -95,7 +95,7 @@ The planted faults are patches under `tests/faults/` that signoff applies to a c
 | capacitance_off_by_1000 | the ladder writer's C1 written 1000 times too small | row far_end_error_pct_of_bound |
 | swapped_cell_values | the ladder writer swaps the values of R1 and C2 of the first cell in the Type-I ladder of met1 at 500 µm | row ladder_readback |
 
-The fault too_few_cascade_cells leaves met1 at 0.14 µm and 8000 µm with 2 cells in place of 8. Behind agate_inv_8, 2 cells then lie 6.0 % (tt), 6.0 % (ss) and 6.1 % (ff) from 128 cells in far-end delay or slew, past the 1 % of cascade_converged, where the rule's 8 cells lie within 0.36 % at every corner.
+The fault too_few_cascade_cells leaves met1 at 0.14 µm and 8000 µm with 64 cells in place of 256 and met5 at 4 µm with 16 in place of 64. Against twice as many cells the band then moves by 0.031 to 0.097 in S11 or S21 on every line and corner of the CI sample, past the 0.01 of cascade_band_converged, where the rule's counts give 0.0019 to 0.0062. cascade_converged cannot see it, because a quarter of N_f still lies far above N_t.
 
 ## Layout
 
