@@ -4,10 +4,13 @@ piecewise-linear source."""
 import math
 import re
 import time
-from dataclasses import dataclass
+from collections import deque
+from dataclasses import dataclass, replace
 
 import numpy as np
 import scipy.linalg
+import scipy.sparse
+import scipy.sparse.linalg
 
 from .. import spice
 from ..views.ladder import PINS
@@ -26,6 +29,25 @@ INTERPOLATION_FRACTION = 1e-4
 MODAL_TOLERANCE = 1e-6
 
 MAX_POINTS = 1_000_000
+
+# Ladders of up to this many cells are solved whole. Longer ones are reduced first, because the
+# dense eigendecomposition grows with the cube of the states.
+DENSE_CELLS = 32
+
+# reduction of a long ladder
+FIRST_ORDER = 8
+ORDER_TOLERANCE = 1e-5
+REDUCED_TOLERANCE = 1e-9
+
+# Expansion points lie on the imaginary axis, evenly in log frequency over BAND_DECADES below
+# BAND_REACH / t, where t is the source's fastest segment. The fast modes behind the near end
+# (0.1 to 0.3 ps on the written ladders) need the band to reach well past 1 / t.
+BAND_REACH = 32
+BAND_DECADES = 5
+
+# A candidate direction that keeps less than this fraction of itself after it is made orthogonal
+# to the basis adds nothing, and is left out.
+DEPENDENT_FRACTION = 1e-10
 
 # points evaluated at once, so that a block of exponentials holds about a million values
 BLOCK_VALUES = 1 << 20
@@ -111,11 +133,23 @@ class Drive:
         return corners, lengths, levels[:-1], np.diff(levels) / lengths
 
     @property
-    def tolerance_v(self):
-        """INTERPOLATION_FRACTION of the swing, or of the level of a source that never moves."""
+    def swing_v(self):
+        """The source's swing, or its level if it never moves."""
         volts = np.asarray(self.volts, dtype=float)
         swing = float(np.ptp(volts))
-        return INTERPOLATION_FRACTION * (swing if swing > 0 else float(np.max(np.abs(volts))))
+        return swing if swing > 0 else float(np.max(np.abs(volts)))
+
+    @property
+    def tolerance_v(self):
+        return INTERPOLATION_FRACTION * self.swing_v
+
+    @property
+    def fastest_segment_s(self):
+        """The shortest piece that moves before the stop, or the whole run for a source that never
+        moves."""
+        _, lengths, _, slopes = self.pieces()
+        moving = lengths[slopes != 0]
+        return float(moving.min()) if moving.size else float(self.stop_s)
 
 
 @dataclass(frozen=True)
@@ -128,6 +162,9 @@ class Transient:
     far_v: np.ndarray
     modes: int
     fastest_s: float
+    states: int
+    reduced: bool = False
+    orders: tuple = ()          # (order, movement in parts of the swing) of each reduced model tried
 
 
 # netlist
@@ -265,40 +302,65 @@ class _System:
     algebraic: np.ndarray
 
 
-def build(netlist, resistance_ohm, load_f):
+@dataclass(frozen=True)
+class _Stamps:
+    """The ladder's own sparse matrices, without source or load."""
+
+    conductance: scipy.sparse.csc_matrix
+    capacitance: scipy.sparse.csc_matrix
+    index: dict
+    bare: tuple
+
+
+def _stamps(netlist):
     nodes = sorted({node for element in netlist.elements for node in element.nodes} - {REF})
     bare = _check_paths(netlist, nodes)
     index = {node: k for k, node in enumerate(nodes)}
     inductors = [element for element in netlist.elements if element.kind == "L"]
     size = len(nodes) + len(inductors)
-    conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
+    entries = {"G": ([], [], []), "C": ([], [], [])}
 
-    def stamp(matrix, first, second, value):
-        a, b = index.get(first), index.get(second)
-        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-            if row is not None and column is not None:
-                matrix[row, column] += sign * value
+    def add(kind, row, column, value):
+        rows, columns, values = entries[kind]
+        rows.append(row)
+        columns.append(column)
+        values.append(value)
 
     for element in netlist.elements:
-        if element.kind == "R":
-            stamp(conductance, *element.nodes, 1 / element.value)
-        elif element.kind == "C":
-            stamp(capacitance, *element.nodes, element.value)
+        if element.kind == "L":
+            continue
+        kind, value = ("G", 1 / element.value) if element.kind == "R" else ("C", element.value)
+        a, b = (index.get(node) for node in element.nodes)
+        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if row is not None and column is not None:
+                add(kind, row, column, sign * value)
     for k, element in enumerate(inductors):
         branch = len(nodes) + k
         for node, sign in zip(element.nodes, (1, -1)):
             if node in index:
-                conductance[index[node], branch] += sign
-                conductance[branch, index[node]] -= sign
-        capacitance[branch, branch] = element.value
+                add("G", index[node], branch, sign)
+                add("G", branch, index[node], -sign)
+        add("C", branch, branch, element.value)
+
+    def matrix(kind):
+        rows, columns, values = entries[kind]
+        return scipy.sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
+
+    return _Stamps(matrix("G"), matrix("C"), index, tuple(bare))
+
+
+def build(netlist, resistance_ohm, load_f):
+    stamps = _stamps(netlist)
+    index = stamps.index
+    conductance, capacitance = stamps.conductance.toarray(), stamps.capacitance.toarray()
 
     # source as a Norton pair, load as a grounded capacitor
     conductance[index[NEAR], index[NEAR]] += 1 / resistance_ohm
     capacitance[index[FAR], index[FAR]] += load_f
-    vector = np.zeros(size)
+    vector = np.zeros(conductance.shape[0])
     vector[index[NEAR]] = 1 / resistance_ohm
     return _System(conductance, capacitance, vector, index[NEAR], index[FAR],
-                   np.array(sorted(index[node] for node in bare), dtype=int))
+                   np.array(sorted(index[node] for node in stamps.bare), dtype=int))
 
 
 def _solve(matrix, right, label):
@@ -401,44 +463,64 @@ def _piece_times(length, decays, weights, tolerance_v, budget):
         start = stop
 
 
-def response(found, drive):
-    """The far and near ends, exact at each written point. The points are set by the far end's
-    curvature, which each mode enters with its share of the far end's waveform."""
-    corners, lengths, levels, slopes = drive.pieces()
-    rates, inputs, rows, direct = found.rates, found.inputs, found.rows, found.direct
-    gains = (rows @ (-inputs / rates)).real
-    decays, curvatures = -rates.real, np.abs(rates) ** 2
-
-    # each piece's modal shift from its own particular solution, and its times
+def _plan(found, drive):
+    """Each piece's starting values at both ends and its modal terms, from its own particular
+    solution."""
+    _, lengths, levels, slopes = drive.pieces()
+    rates, inputs, rows = found.rates, found.inputs, found.rows
     state = -inputs / rates * levels[0]
-    plan, total = [], 1
+    plan = []
     for length, level, slope in zip(lengths, levels, slopes):
         shift = state + inputs * (level / rates + slope / rates ** 2)
-        coefficients = rows * shift
-        times = _piece_times(length, decays, np.abs(coefficients[0]) * curvatures, drive.tolerance_v,
-                             MAX_POINTS - total)
-        total += times.size
-        plan.append((times, (rows @ state).real, coefficients))
+        plan.append(((rows @ state).real, rows * shift))
         state = state + shift * np.expm1(rates * length) - inputs * slope * length / rates
+    return plan
+
+
+def _times(found, drive, plan):
+    """The written points of each piece, set by the far end's curvature, which each mode enters
+    with its share of the far end's waveform."""
+    _, lengths, _, _ = drive.pieces()
+    decays, curvatures = -found.rates.real, np.abs(found.rates) ** 2
+    times, total = [], 1
+    for length, (_, coefficients) in zip(lengths, plan):
+        local = _piece_times(length, decays, np.abs(coefficients[0]) * curvatures, drive.tolerance_v,
+                             MAX_POINTS - total)
+        total += local.size
+        times.append(local)
+    return times
+
+
+def _values(found, drive, plan, times):
+    """Time, far end and near end, exact at t = 0 and at each piece's own times."""
+    corners, _, levels, slopes = drive.pieces()
+    rates, inputs, rows, direct = found.rates, found.inputs, found.rows, found.direct
+    gains = (rows @ (-inputs / rates)).real
 
     # A conjugate pair of modes gives conjugate terms, so one of each pair is taken twice.
     real = rates.imag == 0
     paired = rates.imag > 0
     time_s, values = [np.zeros(1)], [((gains + direct) * levels[0])[None, :]]
     block = max(1, BLOCK_VALUES // rates.size)
-    for (times, begin, coefficients), start, end, level, slope in zip(plan, corners, corners[1:], levels, slopes):
+    for (begin, coefficients), local, start, end, level, slope in zip(plan, times, corners, corners[1:], levels, slopes):
         single, double = coefficients[:, real].real, coefficients[:, paired]
         offset = begin - single.sum(axis=1) - 2 * double.real.sum(axis=1)
-        for first in range(0, times.size, block):
-            local = times[first:first + block, None]
-            waves = np.exp(local * rates[real].real) @ single.T + 2 * (np.exp(local * rates[paired]) @ double.T).real
-            values.append(waves + offset + local * (gains * slope) + direct * (level + slope * local))
-        placed = start + times
+        for first in range(0, local.size, block):
+            at = local[first:first + block, None]
+            waves = np.exp(at * rates[real].real) @ single.T + 2 * (np.exp(at * rates[paired]) @ double.T).real
+            values.append(waves + offset + at * (gains * slope) + direct * (level + slope * at))
+        placed = start + local
         placed[-1] = end
         time_s.append(placed)
-    time_s = np.concatenate(time_s)
     far, near = np.concatenate(values).T
-    return Transient(time_s, drive.voltage(time_s), near, far, rates.size, found.fastest_s)
+    return np.concatenate(time_s), far, near
+
+
+def response(found, drive):
+    """The far and near ends, exact at each written point."""
+    plan = _plan(found, drive)
+    time_s, far, near = _values(found, drive, plan, _times(found, drive, plan))
+    return Transient(time_s, drive.voltage(time_s), near, far, found.rates.size, found.fastest_s, found.rates.size)
 
 
 def simulate(subcircuit, drive):
