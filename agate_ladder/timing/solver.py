@@ -10,6 +10,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 import scipy.linalg
 import scipy.sparse
+import scipy.sparse.csgraph
 import scipy.sparse.linalg
 
 from .. import spice
@@ -47,7 +48,7 @@ BAND_DECADES = 5
 
 # A candidate direction that keeps less than this fraction of itself after it is made orthogonal
 # to the basis adds nothing, and is left out.
-DEPENDENT_FRACTION = 1e-10
+DEPENDENT_FRACTION = 1e-12
 
 # points evaluated at once, so that a block of exponentials holds about a million values
 BLOCK_VALUES = 1 << 20
@@ -523,10 +524,291 @@ def response(found, drive):
     return Transient(time_s, drive.voltage(time_s), near, far, found.rates.size, found.fastest_s, found.rates.size)
 
 
+# reduction of a long ladder
+
+def cell_count(netlist):
+    """The nodes with capacitance on the shortest path of R and L elements from near to far, near
+    left out, which is N for a ladder of N pi cells or of N series-then-shunt cells. A netlist
+    with no such path counts no cell."""
+    links = {}
+    for element in netlist.elements:
+        if element.kind != "C" and REF not in element.nodes:
+            first, second = element.nodes
+            links.setdefault(first, []).append(second)
+            links.setdefault(second, []).append(first)
+    capacitive = {node for element in netlist.elements if element.kind == "C" for node in element.nodes}
+
+    previous, queue = {NEAR: None}, deque([NEAR])
+    while queue and FAR not in previous:
+        node = queue.popleft()
+        for neighbour in links.get(node, ()):
+            if neighbour not in previous:
+                previous[neighbour] = node
+                queue.append(neighbour)
+    if FAR not in previous:
+        return 0
+    count, node = 0, FAR
+    while node != NEAR:
+        count += node in capacitive
+        node = previous[node]
+    return count
+
+
+def _factor(matrix, label, order="COLAMD"):
+    matrix = matrix if matrix.format == "csc" else scipy.sparse.csc_matrix(matrix)
+    try:
+        return scipy.sparse.linalg.splu(matrix, permc_spec=order)
+    except RuntimeError as error:
+        raise SolverError(f"the {label} matrix does not factorise ({error})") from None
+
+
+def _fold(conductance, capacitance, folded):
+    """The Schur complement of the nodes without capacitance. x^T S x equals z^T G z for the z that
+    the folded rows give, so S keeps G's passivity."""
+    kept = np.setdiff1d(np.arange(conductance.shape[0]), folded)
+    if not folded.size:
+        return conductance, capacitance, kept
+    conductance = scipy.sparse.csc_matrix(conductance)
+    to_kept, to_folded = conductance[:, kept], conductance[:, folded]
+    inner, outer = to_kept[folded], to_folded[kept]
+    factors = _factor(to_folded[folded], "resistive")
+    touched = np.flatnonzero(np.diff(inner.indptr))
+    solved = scipy.sparse.csc_matrix(factors.solve(inner[:, touched].toarray()))
+    spread = scipy.sparse.csc_matrix((np.ones(touched.size), (np.arange(touched.size), touched)),
+                                     shape=(touched.size, kept.size))
+    schur = to_kept[kept] - outer @ solved @ spread
+    return scipy.sparse.csc_matrix(schur), scipy.sparse.csc_matrix(capacitance)[kept][:, kept], kept
+
+
+class Reduction:
+    """A passive two-port model of a ladder without its source or load, for sources whose fastest
+    segment lasts fastest_s or longer.
+
+    Its basis holds the near and far nodes as their own directions, so that the source's
+    conductance and the load capacitor stamp into the reduced matrices exactly, and the DC
+    response with the near end held and the far end's first-moment directions, so that the DC
+    gains and the far end's first moment are those of the whole ladder. The rest of the basis
+    comes from shifted solves with the near end held, at points over the band, and grows as
+    the orders of the sources that use it need. Every basis vector is real and orthonormal to
+    the others."""
+
+    def __init__(self, netlist, fastest_s):
+        if isinstance(fastest_s, bool) or not (isinstance(fastest_s, (int, float)) and math.isfinite(fastest_s)
+                                                and fastest_s > 0):
+            raise SolverError(f"fastest segment {fastest_s!r} s is not positive and finite")
+        self.netlist = netlist
+        self.fastest_s = float(fastest_s)
+        stamps = _stamps(netlist)
+        self._whole = stamps
+        near, far = stamps.index[NEAR], stamps.index[FAR]
+        folded = np.array(sorted(stamps.index[node] for node in stamps.bare if node not in (NEAR, FAR)), dtype=int)
+        self._conductance, self._capacitance, kept = _fold(stamps.conductance, stamps.capacitance, folded)
+        position = {state: k for k, state in enumerate(kept)}
+        self._near, self._far = position[near], position[far]
+        size = kept.size
+        self._held_near = self._capacitance[:, [self._near]].count_nonzero() == 0
+        self.states = size - self._held_near
+
+        # The near end is held at its voltage. The other states are put in reverse Cuthill-McKee
+        # order, so that the shifted matrices are banded and factorise in their own order.
+        interior = np.setdiff1d(np.arange(size), [self._near])
+        pattern = abs(self._conductance[interior][:, interior]) + abs(self._capacitance[interior][:, interior])
+        rows = interior[scipy.sparse.csgraph.reverse_cuthill_mckee(scipy.sparse.csr_matrix(pattern + pattern.T),
+                                                                    symmetric_mode=True)]
+        self._interior = rows
+        self._inner_g = scipy.sparse.csc_matrix(self._conductance[rows][:, rows])
+        inner_c = scipy.sparse.csc_matrix(self._capacitance[rows][:, rows])
+        self._pattern = scipy.sparse.csc_matrix(abs(self._inner_g) + abs(inner_c))
+        self._pattern.sort_indices()
+        places = self._pattern.tocoo()
+        self._g_values = np.asarray(self._inner_g[places.row, places.col]).ravel()
+        self._c_values = np.asarray(inner_c[places.row, places.col]).ravel()
+        self._edge_g = self._conductance[rows][:, [self._near]].toarray()[:, 0]
+        self._edge_c = self._capacitance[rows][:, [self._near]].toarray()[:, 0]
+        self._far_inner = (rows == self._far).astype(float)
+
+        capacity = max(2, size // 2 + 1)
+        self._basis = np.zeros((size, capacity))
+        self._basis[self._near, 0] = self._basis[self._far, 1] = 1
+        self._count, self._pending = 2, None
+
+    @property
+    def band_hz(self):
+        top = BAND_REACH / self.fastest_s
+        return top / 10 ** BAND_DECADES, top
+
+    def _lift(self, near, interior):
+        vector = np.zeros(self._basis.shape[0], dtype=interior.dtype)
+        vector[self._near] = near
+        vector[self._interior] = interior
+        return vector
+
+    def _add(self, candidates):
+        """Adds each candidate that keeps more than DEPENDENT_FRACTION of itself once it is made
+        orthogonal to the basis, up to the basis's capacity, and returns how many it added. The
+        candidates are first made orthogonal to the basis together, twice, and then one by one
+        to each other."""
+        block = np.column_stack(candidates)
+        lengths = np.linalg.norm(block, axis=0)
+        present = self._basis[:, :self._count]
+        for _ in range(2):
+            block = block - present @ (present.T @ block)
+        added = 0
+        for candidate, length in zip(block.T, lengths):
+            if self._count == self._basis.shape[1]:
+                break
+            fresh = self._basis[:, self._count - added:self._count]
+            for _ in range(2):
+                candidate = candidate - fresh @ (fresh.T @ candidate)
+            left = np.linalg.norm(candidate)
+            if left > DEPENDENT_FRACTION * length:
+                self._basis[:, self._count] = candidate / left
+                self._count += 1
+                added += 1
+        return added
+
+    def _start(self):
+        factors = _factor(self._inner_g, "DC", "NATURAL")
+        steady = self._lift(1.0, -factors.solve(self._edge_g))
+        self._add([steady, self._lift(0.0, factors.solve(self._far_inner)),
+                   self._lift(0.0, factors.solve((self._capacitance @ steady)[self._interior]))])
+        low, high = np.log(self.band_hz)
+        self._pending = deque([(high, None), (low, None), ((low + high) / 2, (low, high))])
+        self.points_hz = []
+
+    def _shifted(self, frequency):
+        s = 2j * math.pi * frequency
+        shifted = scipy.sparse.csc_matrix((self._g_values + s * self._c_values, self._pattern.indices,
+                                           self._pattern.indptr), shape=self._pattern.shape)
+        factors = _factor(shifted, "shifted", "NATURAL")
+        found = []
+        for vector in (self._lift(1.0, -factors.solve(self._edge_g + s * self._edge_c)),
+                       self._lift(0.0, factors.solve(self._far_inner.astype(complex)))):
+            found += [vector.real, vector.imag]
+        return found
+
+    def basis(self, order):
+        """The first order directions, or as many as the band gives. Points are taken breadth
+        first, the two ends of the band, then midpoints in log frequency, and the two halves
+        around a midpoint are split again only where the midpoint added a direction. Where it
+        added none, the basis already holds the response there."""
+        if self._pending is None:
+            self._start()
+        while self._count < min(order, self._basis.shape[1]) and self._pending:
+            point, interval = self._pending.popleft()
+            self.points_hz.append(math.exp(point))
+            if self._add(self._shifted(math.exp(point))) and interval is not None:
+                low, high = interval
+                self._pending.append(((low + point) / 2, (low, point)))
+                self._pending.append(((point + high) / 2, (point, high)))
+        return self._basis[:, :min(order, self._count)]
+
+    def system(self, order, resistance_ohm, load_f):
+        """The reduced matrices with the source and load, of the given order or as many
+        directions as the band gives."""
+        vectors = self.basis(order)
+        size = vectors.shape[1]
+        conductance = vectors.T @ (self._conductance @ vectors)
+        capacitance = vectors.T @ (self._capacitance @ vectors)
+        conductance[0, 0] += 1 / resistance_ohm
+        capacitance[1, 1] += load_f
+        drive = np.zeros(size)
+        drive[0] = 1 / resistance_ohm
+        return _System(conductance, capacitance, drive, 0, 1, np.arange(int(self._held_near)))
+
+    def whole_figures(self, resistance_ohm, load_f):
+        """DC gains of the far and near ends and the far end's first moment, from the whole
+        ladder's own matrices."""
+        stamps = self._whole
+        near, far = stamps.index[NEAR], stamps.index[FAR]
+        shape = stamps.conductance.shape
+        conductance = stamps.conductance + scipy.sparse.csc_matrix(([1 / resistance_ohm], ([near], [near])), shape)
+        capacitance = stamps.capacitance + scipy.sparse.csc_matrix(([load_f], ([far], [far])), shape)
+        factors = _factor(conductance, "DC")
+        drive = np.zeros(shape[0])
+        drive[near] = 1 / resistance_ohm
+        steady = factors.solve(drive)
+        moment = factors.solve(capacitance @ steady)
+        return float(steady[far]), float(steady[near]), float(moment[far])
+
+    def check(self, found, resistance_ohm, load_f):
+        """The worst difference of the reduced modes from the whole ladder, which must lie within
+        REDUCED_TOLERANCE."""
+        far_gain, near_gain, moment = self.whole_figures(resistance_ohm, load_f)
+        rates, inputs, rows = found.rates, found.inputs, found.rows
+        gains = (rows @ (-inputs / rates)).real + found.direct
+        errors = {"DC gain of the far end": abs(gains[0] - far_gain),
+                  "DC gain of the near end": abs(gains[1] - near_gain),
+                  "first moment of the far end": abs((rows[0] @ (inputs / rates ** 2)).real / moment - 1)}
+        for label, error in errors.items():
+            if not error <= REDUCED_TOLERANCE:
+                raise SolverError(f"the reduced model of order {rates.size} gives the {label} {error:.3g} off "
+                                  f"the whole ladder, more than {REDUCED_TOLERANCE:g}")
+        return max(errors.values())
+
+    def solve(self, drive):
+        """The order is doubled, or raised as far as the band gives directions, until neither end
+        moves by ORDER_TOLERANCE of the swing at the written points. An order past half the states,
+        or a band with no more directions, leaves the whole ladder to be solved instead."""
+        fastest = drive.fastest_segment_s
+        if fastest < self.fastest_s:
+            raise SolverError(f"the source's fastest segment ({fastest * 1e12:.6g} ps) lies past the band of this "
+                              f"reduction, built for {self.fastest_s * 1e12:.6g} ps and slower")
+        steps, previous, order = [], None, FIRST_ORDER
+        while order <= self.states / 2:
+            system = self.system(order, drive.resistance_ohm, drive.load_f)
+            size = system.conductance.shape[0]
+            if steps and size <= steps[-1][0]:
+                break
+            found = modes(system)
+            plan = _plan(found, drive)
+            times = _times(found, drive, plan)
+            time_s, far, near = _values(found, drive, plan, times)
+            movement = math.nan
+            if previous is not None:
+                _, earlier_far, earlier_near = _values(*previous, times)
+                movement = _movement(far, near, earlier_far, earlier_near, drive.swing_v)
+            steps.append((size, movement))
+            if movement < ORDER_TOLERANCE:
+                self.check(found, drive.resistance_ohm, drive.load_f)
+                return Transient(time_s, drive.voltage(time_s), near, far, found.rates.size, found.fastest_s,
+                                 self.states, True, tuple(steps))
+            previous = (found, drive, plan)
+            order = 2 * size
+        whole = response(modes(build(self.netlist, drive.resistance_ohm, drive.load_f)), drive)
+        return replace(whole, orders=tuple(steps))
+
+
+def _movement(far, near, earlier_far, earlier_near, swing_v):
+    """The larger move of the two ends between two orders, in parts of the swing."""
+    return float(max(np.max(np.abs(far - earlier_far)), np.max(np.abs(near - earlier_near))) / swing_v)
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """A netlist ready for any number of sources, with its reduction where it has more than
+    DENSE_CELLS cells."""
+
+    netlist: Netlist
+    cells: int
+    reduction: Reduction = None
+
+    def simulate(self, drive):
+        if self.reduction is None:
+            return response(modes(build(self.netlist, drive.resistance_ohm, drive.load_f)), drive)
+        return self.reduction.solve(drive)
+
+
+def prepare(subcircuit, fastest_s):
+    """One ladder for a sweep whose fastest source segment lasts fastest_s."""
+    netlist = parse_subcircuit(subcircuit)
+    cells = cell_count(netlist)
+    return Ladder(netlist, cells, Reduction(netlist, fastest_s) if cells > DENSE_CELLS else None)
+
+
 def simulate(subcircuit, drive):
     """Near and far waveforms from the DC point at the source's first value."""
-    system = build(parse_subcircuit(subcircuit), drive.resistance_ohm, drive.load_f)
-    return response(modes(system), drive)
+    return prepare(subcircuit, drive.fastest_segment_s).simulate(drive)
 
 
 # ngspice check
@@ -602,6 +884,9 @@ class Comparison:
     edges: tuple
     solver_s: float
     ngspice_s: float
+    states: int = 0
+    reduced: bool = False
+    orders: tuple = ()
 
     @property
     def within_bounds(self):
@@ -638,6 +923,20 @@ def run_solver(subcircuit, drive, runs=TIMING_RUNS):
     return _timed(lambda: simulate(subcircuit, drive), runs)
 
 
+def run_sweep(subcircuit, drives, runs=TIMING_RUNS):
+    """The waveforms of a sweep of sources on one ladder, whose reduction the sweep shares, and the
+    least wall time of the whole sweep from text to the last far end."""
+    if not drives:
+        raise SolverError("the sweep holds no source")
+    fastest = min(drive.fastest_segment_s for drive in drives)
+
+    def sweep():
+        ladder = prepare(subcircuit, fastest)
+        return [ladder.simulate(drive) for drive in drives]
+
+    return _timed(sweep, runs)
+
+
 def run_ngspice(subcircuit, drive, folder, runs=TIMING_RUNS):
     """ngspice's vectors on the same netlist, source and load, and the least wall time of its
     whole process. spice.run also writes the deck and reads the raw file, in milliseconds."""
@@ -656,16 +955,21 @@ def _edges(time_s, source, target, drive, label, check_settled):
     return found
 
 
-def compare(label, drive, solved, solver_s, vectors, ngspice_s):
-    """The solver's far end against ngspice's at ngspice's own points, and the edges of both."""
+def waveform_error_pct(label, drive, solved, vectors):
+    """The worst difference of the solver's far end from ngspice's at ngspice's own points, in
+    percent of the swing."""
     reference_time = vectors["time"].real
-    reference_far = vectors["v(far)"].real
     if not abs(reference_time[-1] - drive.stop_s) <= 1e-9 * drive.stop_s:
         raise SolverError(f"{label}: ngspice stops at {reference_time[-1]:.6g} s, not {drive.stop_s:.6g} s")
+    difference = np.interp(reference_time, solved.time_s, solved.far_v) - vectors["v(far)"].real
+    return 100 * float(np.max(np.abs(difference))) / (max(drive.volts) - min(drive.volts))
 
-    swing = max(drive.volts) - min(drive.volts)
-    difference = np.interp(reference_time, solved.time_s, solved.far_v) - reference_far
-    waveform_pct = 100 * float(np.max(np.abs(difference))) / swing
+
+def compare(label, drive, solved, solver_s, vectors, ngspice_s):
+    """The solver's far end against ngspice's at ngspice's own points, and the edges of both."""
+    waveform_pct = waveform_error_pct(label, drive, solved, vectors)
+    reference_time = vectors["time"].real
+    reference_far = vectors["v(far)"].real
 
     reference_edges = _edges(reference_time, vectors["v(in)"].real, reference_far, drive, f"{label} ngspice", True)
     solver_edges = _edges(solved.time_s, solved.source_v, solved.far_v, drive, f"{label} solver", False)
@@ -673,7 +977,7 @@ def compare(label, drive, solved, solver_s, vectors, ngspice_s):
                             own.delay_s - reference.delay_s, own.slew_s - reference.slew_s)
                   for own, reference in zip(solver_edges, reference_edges))
     return Comparison(label, solved.time_s.size, solved.modes, solved.fastest_s, reference_time.size,
-                      waveform_pct, edges, solver_s, ngspice_s)
+                      waveform_pct, edges, solver_s, ngspice_s, solved.states, solved.reduced, solved.orders)
 
 
 def compare_with_ngspice(subcircuit, drive, folder, label=None, runs=TIMING_RUNS):
