@@ -273,10 +273,10 @@ def _bench_solver(arguments):
     found = solver_bench.compare(solver_bench.ladders(arguments.sample, name, corner, arguments.rule, folder, workers),
                                  folder, workers)
     print(f"* solver against ngspice at {name}, RC {corner.variant}, {corner.temperature_c:g} C")
-    for note in [*solver_bench.notes(found), solver_bench.least_speedup(found)]:
+    for note in [*solver_bench.notes(found), *solver_bench.least_speedup(found), solver_bench.slow_ladders(found)]:
         print(f"* note: {note}")
-    print(f"solver_waveform_error_pct = {max(item.waveform_error_pct for item in found):.12g}")
-    print(f"solver_edge_error_pct_of_bound = {max(edge.worst_pct_of_bound for item in found for edge in item.edges):.12g}")
+    print(f"solver_waveform_error_pct = {solver_bench.worst_waveform_pct(found):.12g}")
+    print(f"solver_edge_error_pct_of_bound = {solver_bench.worst_edge_pct(found):.12g}")
     return 0
 
 
