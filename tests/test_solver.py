@@ -205,6 +205,14 @@ def test_run_of_max_points_runs_and_one_fewer_fails(monkeypatch):
         solver.simulate(RLC, drive)
 
 
+def test_piece_that_needs_only_its_end_point_fails_with_no_point_left():
+    # a mode whose curvature allows one straight line over the whole piece
+    decays, weights = np.array([1e10]), np.array([1.0])
+    assert list(solver._piece_times(1e-9, decays, weights, 1e-4, 1)) == [1e-9]
+    with pytest.raises(SolverError, match="more than"):
+        solver._piece_times(1e-9, decays, weights, 1e-4, 0)
+
+
 # modal checks
 
 def critical_modes():
