@@ -231,8 +231,10 @@ def test_reduced_error_just_inside_the_tolerance_runs_and_just_past_fails(met1, 
         reduction.check(found, drive.resistance_ohm, drive.load_f)
 
 
-def test_basis_is_real_and_orthonormal_and_the_reduced_model_passive(met5):
-    reduction = solver.Reduction(solver.parse_subcircuit(met5(8000.0, 64)), 10e-12)
+@pytest.mark.parametrize("line, cells", [("met1", 256), ("met5", 64)])
+def test_basis_is_real_and_orthonormal_and_the_reduced_model_passive(met1, met5, line, cells):
+    text = {"met1": met1, "met5": met5}[line](8000.0, cells)
+    reduction = solver.Reduction(solver.parse_subcircuit(text), 10e-12)
     vectors = reduction.basis(128)
     assert vectors.shape[1] == 128 and np.isrealobj(vectors)
     assert np.max(np.abs(vectors.T @ vectors - np.eye(128))) < 1e-12

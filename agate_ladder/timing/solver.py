@@ -47,7 +47,7 @@ BAND_REACH = 32
 BAND_DECADES = 5
 
 # A candidate direction that keeps less than this fraction of itself after it is made orthogonal
-# to the basis adds nothing, and is left out.
+# to the basis already lies in it, and is left out.
 DEPENDENT_FRACTION = 1e-12
 
 # points evaluated at once, so that a block of exponentials holds about a million values
@@ -646,8 +646,9 @@ class Reduction:
     def _add(self, candidates):
         """Adds each candidate that keeps more than DEPENDENT_FRACTION of itself once it is made
         orthogonal to the basis, up to the basis's capacity, and returns how many it added. The
-        candidates are first made orthogonal to the basis together, twice, and then one by one
-        to each other."""
+        candidates are made orthogonal to the basis together, twice, then one by one to each
+        other, and each one kept once more to the whole basis, because what is left of a
+        candidate near the fraction is mostly rounding."""
         block = np.column_stack(candidates)
         lengths = np.linalg.norm(block, axis=0)
         present = self._basis[:, :self._count]
@@ -662,7 +663,10 @@ class Reduction:
                 candidate = candidate - fresh @ (fresh.T @ candidate)
             left = np.linalg.norm(candidate)
             if left > DEPENDENT_FRACTION * length:
-                self._basis[:, self._count] = candidate / left
+                whole = self._basis[:, :self._count]
+                candidate = candidate / left
+                candidate = candidate - whole @ (whole.T @ candidate)
+                self._basis[:, self._count] = candidate / np.linalg.norm(candidate)
                 self._count += 1
                 added += 1
         return added
