@@ -1,5 +1,5 @@
 """Our own transient solver for the written ladders: the exact response of the ladder's modes to a
-piecewise-linear source."""
+piecewise-linear source, with a long ladder reduced to a passive two-port model first."""
 
 import math
 import re
@@ -41,8 +41,8 @@ ORDER_TOLERANCE = 1e-5
 REDUCED_TOLERANCE = 1e-9
 
 # Expansion points lie on the imaginary axis, evenly in log frequency over BAND_DECADES below
-# BAND_REACH / t, where t is the source's fastest segment. The fast modes behind the near end
-# (0.1 to 0.3 ps on the written ladders) need the band to reach well past 1 / t.
+# BAND_REACH / t, where t is the source's fastest segment. Behind a fast source the near end
+# sees the ladder's fastest modes (0.13 ps on met1 at 8000 um), so the band reaches well past 1 / t.
 BAND_REACH = 32
 BAND_DECADES = 5
 
