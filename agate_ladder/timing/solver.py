@@ -305,12 +305,26 @@ class _System:
 
 @dataclass(frozen=True)
 class _Stamps:
-    """The ladder's own sparse matrices, without source or load."""
+    """The ladder's own entries, without source or load, as (rows, columns, values) of G and of C.
+    Repeated places add up."""
 
-    conductance: scipy.sparse.csc_matrix
-    capacitance: scipy.sparse.csc_matrix
+    size: int
+    conductance: tuple
+    capacitance: tuple
     index: dict
     bare: tuple
+
+    def sparse(self):
+        return tuple(scipy.sparse.csc_matrix((values, (rows, columns)), shape=(self.size, self.size))
+                     for rows, columns, values in (self.conductance, self.capacitance))
+
+    def dense(self):
+        found = []
+        for rows, columns, values in (self.conductance, self.capacitance):
+            matrix = np.zeros((self.size, self.size))
+            np.add.at(matrix, (np.array(rows, dtype=int), np.array(columns, dtype=int)), values)
+            found.append(matrix)
+        return found
 
 
 def _stamps(netlist):
@@ -318,7 +332,6 @@ def _stamps(netlist):
     bare = _check_paths(netlist, nodes)
     index = {node: k for k, node in enumerate(nodes)}
     inductors = [element for element in netlist.elements if element.kind == "L"]
-    size = len(nodes) + len(inductors)
     entries = {"G": ([], [], []), "C": ([], [], [])}
 
     def add(kind, row, column, value):
@@ -342,18 +355,13 @@ def _stamps(netlist):
                 add("G", index[node], branch, sign)
                 add("G", branch, index[node], -sign)
         add("C", branch, branch, element.value)
-
-    def matrix(kind):
-        rows, columns, values = entries[kind]
-        return scipy.sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
-
-    return _Stamps(matrix("G"), matrix("C"), index, tuple(bare))
+    return _Stamps(len(nodes) + len(inductors), entries["G"], entries["C"], index, tuple(bare))
 
 
 def build(netlist, resistance_ohm, load_f):
     stamps = _stamps(netlist)
     index = stamps.index
-    conductance, capacitance = stamps.conductance.toarray(), stamps.capacitance.toarray()
+    conductance, capacitance = stamps.dense()
 
     # source as a Norton pair, load as a grounded capacitor
     conductance[index[NEAR], index[NEAR]] += 1 / resistance_ohm
@@ -599,10 +607,11 @@ class Reduction:
         self.netlist = netlist
         self.fastest_s = float(fastest_s)
         stamps = _stamps(netlist)
-        self._whole = stamps
+        self._index = stamps.index
+        self._whole = stamps.sparse()
         near, far = stamps.index[NEAR], stamps.index[FAR]
         folded = np.array(sorted(stamps.index[node] for node in stamps.bare if node not in (NEAR, FAR)), dtype=int)
-        self._conductance, self._capacitance, kept = _fold(stamps.conductance, stamps.capacitance, folded)
+        self._conductance, self._capacitance, kept = _fold(*self._whole, folded)
         position = {state: k for k, state in enumerate(kept)}
         self._near, self._far = position[near], position[far]
         size = kept.size
@@ -723,11 +732,11 @@ class Reduction:
     def whole_figures(self, resistance_ohm, load_f):
         """DC gains of the far and near ends and the far end's first moment, from the whole
         ladder's own matrices."""
-        stamps = self._whole
-        near, far = stamps.index[NEAR], stamps.index[FAR]
-        shape = stamps.conductance.shape
-        conductance = stamps.conductance + scipy.sparse.csc_matrix(([1 / resistance_ohm], ([near], [near])), shape)
-        capacitance = stamps.capacitance + scipy.sparse.csc_matrix(([load_f], ([far], [far])), shape)
+        whole_g, whole_c = self._whole
+        near, far = self._index[NEAR], self._index[FAR]
+        shape = whole_g.shape
+        conductance = whole_g + scipy.sparse.csc_matrix(([1 / resistance_ohm], ([near], [near])), shape)
+        capacitance = whole_c + scipy.sparse.csc_matrix(([load_f], ([far], [far])), shape)
         factors = _factor(conductance, "DC")
         drive = np.zeros(shape[0])
         drive[near] = 1 / resistance_ohm
