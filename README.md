@@ -20,7 +20,7 @@ Our own transient solver (`agate_ladder/timing/solver.py`) solves a written ladd
 
 A dense eigendecomposition grows with the cube of the states, and at 128 cells it left the solver only 4 to 5 times faster than an ngspice process. A ladder of more than 32 cells, counted as the nodes with capacitance on its series path from near to far, is therefore first reduced to a two-port model by a rational Krylov projection. The reduction is made of the ladder without its source or load. The near and far nodes are directions of their own in its basis, so the source's conductance and the load capacitor stamp into the reduced matrices exactly, and one reduction serves every source resistance, ramp and load of a sweep. The basis is real and orthonormal and the reduced matrices are V^T G V and V^T C V, so the reduced model stays passive. Beside the two end nodes the basis holds the DC response with the near end held and the far end's first-moment directions, so the reduced model has the whole ladder's DC gains at both ends and its far end's first moment, and the solver holds them to 1e-9 of the whole ladder's own sparse matrices. The other directions are the ladder's responses, with the near end held, at points on the imaginary axis, each found with SciPy's sparse LU. The points lie evenly in log frequency over five decades below 32/t, where t is the source's fastest segment, because behind a fast source the near end sees the ladder's fastest modes (0.13 ps on met1 at 8000 µm). The two ends of that band come first, then midpoints, and the two halves around a midpoint are split again only where the midpoint added a direction. A reduction refuses a source whose fastest segment is shorter than the one that it was built for. For each source and load the order starts at 8 and is doubled, or raised as far as the band gives directions, until neither end moves by 1e-5 of the swing at the written points. Once the order would pass half the states, the whole ladder is solved instead. The points are spread over the band because a fast source excites line resonances far from DC. A projection matched at DC alone (PRIMA) needed an order of 216 on met5 at 4 µm and 8000 µm (64 cells, 258 states) behind 10 Ω and a 10 ps ramp, according to "Design review of the line models", section "Review of the plan change after the third landing".
 
-The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists, once with the check's source (1 kΩ and 50 ps into 10 fF) and once for each point of a sweep of eight sources from 10 Ω and 10 ps to 2 kΩ and 200 ps into the same load. It prints the worst far-end waveform difference over all these runs and the worst delay and slew difference of the check's two edges. The sweep's edges are not compared, because behind a few ohms the far end of a short line rings through the thresholds. Its notes give each ladder's path and its times in both for a single run and for a point of the sweep, each time the least of three runs, with the whole ngspice process counted. A point of the sweep costs the solver the whole sweep, its one reduction included, over eight, and costs ngspice the mean of each point's least. A note names every ladder whose point of a sweep runs less than ten times faster than ngspice. We measured the CI sample's ladders at the counts that N_f gives (met1 at 0.14 µm with 16 cells at 500 µm and 256 at 8000 µm, met5 at 4 µm with 4 and 64, both types) in one bench run at commit afcfaaf, with a cascade rule of those counts in place of the committed one and three ngspice workers, on six cores shared with other runs (load average 9 to 18). met1 at 8000 µm was reduced to order 128 of its 770 states with the check's source and behind 10 Ω and 10 ps, and to 64 behind 2 kΩ and 200 ps. It ran 14 to 16 times faster than ngspice in a single run and 35 to 60 times a point of the sweep. met5 at 8000 µm was not reduced. At order 128 its ends still moved by 3.3e-4 to 3.6e-4 of the swing with the check's source, 1.1e-2 to 1.2e-2 behind 10 Ω and 10 ps and 4.7e-5 to 4.9e-5 behind 2 kΩ and 200 ps, so the whole ladder was solved after the orders had been tried. That made it 7.7 to 9.2 times faster than ngspice in a single run and 8.8 to 9.0 times a point of the sweep, and the bench's note names both types. Solved whole from the start, without the orders, it took 93 ms in place of 210 ms for a single run in a separate run on the same machine. The ladders at 500 µm keep the dense path and ran 16 to 55 times faster than ngspice. Over all these runs the waveforms agreed within 0.071 % of the swing and the edges within 0.58 % of their bound.
+The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists, once with the check's source (1 kΩ and 50 ps into 10 fF) and once for each point of a sweep of eight sources from 10 Ω and 10 ps to 2 kΩ and 200 ps into the same load. It prints the worst far-end waveform difference over all these runs and the worst delay and slew difference of the check's two edges. The sweep's edges are not compared, because behind a few ohms the far end of a short line rings through the thresholds. Its notes give each ladder's path and its times in both for a single run and for a point of the sweep, each time the least of three runs, with the whole ngspice process counted. A point of the sweep costs the solver the whole sweep, its one reduction included, over eight, and costs ngspice the mean of each point's least. A note names every ladder whose point of a sweep runs less than ten times faster than ngspice. We measured the CI sample's ladders at the counts that N_f gives (met1 at 0.14 µm with 16 cells at 500 µm and 256 at 8000 µm, met5 at 4 µm with 4 and 64, both types) in one bench run at commit 1608733, with a cascade rule of those counts in place of the committed one and one ngspice worker, on six cores shared with other runs (load average 11 to 15). met1 at 8000 µm was reduced to order 128 of its 770 states with the check's source and behind 10 Ω and 10 ps, and to 64 behind 2 kΩ and 200 ps. It ran 12 to 14 times faster than ngspice in a single run and 29 to 30 times a point of the sweep. met5 at 8000 µm was not reduced. At order 128 its ends still moved by 3.3e-4 to 3.6e-4 of the swing with the check's source, 1.1e-2 to 1.2e-2 behind 10 Ω and 10 ps and 4.7e-5 to 4.9e-5 behind 2 kΩ and 200 ps, so the whole ladder was solved after the orders had been tried. That made it only 2.8 times faster than ngspice in a single run and 3.5 to 3.8 times a point of the sweep, and the bench's note names both types. In a separate run on the same machine, solving Type-I whole from the start took 97 ms for a single run against 339 ms with the orders tried first, and 94 ms against 187 ms a point of the sweep. The ladders at 500 µm keep the dense path and ran 14 to 28 times faster than ngspice. With three ngspice workers side by side, in two otherwise equal runs, ngspice took up to twice as long and the ratios read higher. Over all these runs the waveforms agreed within 0.071 % of the swing and the edges within 0.58 % of their bound.
 
 Every ladder that we write is read back from its text by a reader of its own (`agate_ladder/views/readback.py`). It sorts the elements into cells by their node names and holds each element to the extracted cell scaled to ℓ/N, with half shunts at the ends of a π ladder. It also holds the series DC resistance to R_l ℓ and the sum of C1 to C_l ℓ, each to a relative 1e-9. A missing, extra, misplaced or misnamed element, or a line that does not parse, is an error. The ladder bench prints the worst difference of its ladders as `ladder_readback_error` for the row ladder_readback, and the main job and the solver bench stop on a ladder past 1e-9. The driven-line bench only notes the figure, so that a planted fault in the writer still reaches its far-end row.
 
