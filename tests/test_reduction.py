@@ -104,7 +104,7 @@ def test_netlist_without_a_series_path_counts_no_cell():
 @pytest.mark.parametrize("resistance_ohm, ramp_s", EXTREMES)
 def test_met5_at_8000_um_agrees_with_the_whole_ladder(met5, resistance_ohm, ramp_s):
     # No reduced order up to half of the 258 states settles to 1e-5 of the swing (orders 64 and
-    # 128 still moved by 4.6e-2 and 1.1e-2 behind 10 ohm, 1.1e-4 and 6.1e-5 behind 2 kohm), so
+    # 128 still moved by 4.6e-2 and 1.1e-2 behind 10 ohm, 1.1e-4 and 5.0e-5 behind 2 kohm), so
     # the whole ladder is solved after the orders are tried.
     text = met5(8000.0, 64)
     drive = solver.check_drive(text, resistance_ohm=resistance_ohm, ramp_s=ramp_s)
@@ -125,7 +125,7 @@ def test_met5_at_8000_um_is_reduced(met5, resistance_ohm, ramp_s):
 
 @pytest.mark.parametrize("resistance_ohm, ramp_s", EXTREMES)
 def test_met1_at_8000_um_reduced_agrees_with_the_whole_ladder(met1, resistance_ohm, ramp_s):
-    # 9e-7 of the swing was measured behind 2 kohm and 7e-11 behind 10 ohm
+    # 1.2e-6 of the swing was measured behind 2 kohm and 5.9e-11 behind 10 ohm
     text = met1(8000.0, 256)
     drive = solver.check_drive(text, resistance_ohm=resistance_ohm, ramp_s=ramp_s)
     found = solver.simulate(text, drive)
