@@ -101,16 +101,17 @@ def test_netlist_without_a_series_path_counts_no_cell():
 
 # against the whole ladder
 
-@pytest.mark.parametrize("resistance_ohm, ramp_s", EXTREMES)
-def test_met5_at_8000_um_agrees_with_the_whole_ladder(met5, resistance_ohm, ramp_s):
+@pytest.mark.parametrize("resistance_ohm, ramp_s, orders", [(*EXTREMES[0], [8, 16, 32]), (*EXTREMES[1], [8, 16, 32, 64])])
+def test_met5_at_8000_um_agrees_with_the_whole_ladder(met5, resistance_ohm, ramp_s, orders):
     # No reduced order up to half of the 258 states settles to 1e-5 of the swing (orders 64 and
-    # 128 still moved by 4.6e-2 and 1.1e-2 behind 10 ohm, 1.1e-4 and 5.0e-5 behind 2 kohm), so
-    # the whole ladder is solved after the orders are tried.
+    # 128 moved by 4.6e-2 and 1.1e-2 behind 10 ohm, 1.1e-4 and 5.0e-5 behind 2 kohm), and the
+    # move falls by a factor of 4 to 9 a doubling, so the whole ladder is solved once the orders
+    # tried show that it would need more than 129.
     text = met5(8000.0, 64)
     drive = solver.check_drive(text, resistance_ohm=resistance_ohm, ramp_s=ramp_s)
     found = solver.simulate(text, drive)
-    assert found.states == 258
-    assert [order for order, _ in found.orders] == [8, 16, 32, 64, 128]
+    assert found.states == 258 and not found.reduced
+    assert [order for order, _ in found.orders] == orders
     assert worst_difference(text, drive, found) < 1e-5
 
 
@@ -279,10 +280,29 @@ def test_order_that_never_settles_falls_back_to_the_whole_ladder(met5, monkeypat
     drive = solver.check_drive(text)
     found = solver.simulate(text, drive)
     assert not found.reduced and found.modes == 258
-    assert [order for order, _ in found.orders] == [8, 16, 32, 64, 128]
+    assert [order for order, _ in found.orders] == [8, 16, 32]
     whole = solver.response(solver.modes(solver.build(solver.parse_subcircuit(text), drive.resistance_ohm,
                                                       drive.load_f)), drive)
     assert np.array_equal(found.far_v, whole.far_v) and np.array_equal(found.near_v, whole.near_v)
+
+
+@pytest.mark.parametrize("order, earlier, latest, settles", [
+    (32, 1e-3, 1e-4, 64),           # one doubling at a tenth a doubling reaches 1e-5
+    (32, 1e-3, 1.0001e-4, 128),     # just past it needs a second
+    (32, 1e-3, 0.9999e-5, 32),      # already settled
+    (32, 1e-3, 1e-3, math.inf),     # no fall
+    (32, 1e-3, 2e-3, math.inf),     # a rise
+    (32, 3.25e-3 / 0.158, 3.25e-3, 512),    # met5 at 8000 um behind 1 kohm, after order 32
+])
+def test_settling_order_extrapolates_the_fall_a_doubling(order, earlier, latest, settles):
+    assert solver.settling_order(order, earlier, latest) == settles
+
+
+@pytest.mark.parametrize("earlier, latest", [(math.nan, 1e-4), (1e-3, math.nan), (0.0, 1e-4), (1e-3, -1e-4),
+                                             (math.inf, 1e-4)])
+def test_settling_order_of_garbled_moves_fails(earlier, latest):
+    with pytest.raises(SolverError):
+        solver.settling_order(32, earlier, latest)
 
 
 @pytest.mark.parametrize("reverse", [False, True])

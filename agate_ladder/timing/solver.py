@@ -786,10 +786,27 @@ class Reduction:
                 self.check(found, drive.resistance_ohm, drive.load_f)
                 return Transient(time_s, drive.voltage(time_s), near, far, found.rates.size, found.fastest_s,
                                  self.states, True, tuple(steps))
+            # Orders that cannot settle within half the states are not tried: met5 at 4 um and
+            # 8000 um moves about a quarter as much at each doubling and would need an order of 512.
+            if len(steps) > 2 and settling_order(size, steps[-2][1], movement) > self.states / 2:
+                break
             previous = (found, drive, plan)
             order = 2 * size
         whole = response(modes(build(self.netlist, drive.resistance_ohm, drive.load_f)), drive)
         return replace(whole, orders=tuple(steps))
+
+
+def settling_order(order, earlier, latest, tolerance=ORDER_TOLERANCE):
+    """The order at which a move that fell from earlier to latest at the last doubling falls below
+    the tolerance, if it goes on falling at that rate; infinite where it does not fall."""
+    if not (math.isfinite(earlier) and math.isfinite(latest) and earlier > 0 and latest >= 0):
+        raise SolverError(f"orders moved by {earlier!r} and then {latest!r} of the swing")
+    if latest < tolerance:
+        return order
+    if latest >= earlier or tolerance <= 0:
+        return math.inf
+    doublings = math.ceil(math.log(tolerance / latest) / math.log(latest / earlier) - 1e-12)
+    return order * 2 ** doublings
 
 
 def _movement(far, near, earlier_far, earlier_near, swing_v):
