@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from agate_ladder import spice
+from agate_ladder.kit import read_layers
 from agate_ladder.line import decks, foster, solve
 from agate_ladder.line.crosssection import EPS0, SILICON_PERMITTIVITY, SILICON_RESISTIVITY_OHM_M, CrossSection
 from agate_ladder.line.crosssection import Filament, ShuntMesh
@@ -22,7 +23,13 @@ def met5_narrow(nominal):
     return CrossSection(nominal["met5"], 1.6)
 
 
-@pytest.fixture(scope="module", params=["met1", "met5_wide"])
+@pytest.fixture(scope="session")
+def met3_ss():
+    record = read_layers("hrhc", 100.0)["met3"]
+    return CrossSection(record, record.min_width_um)
+
+
+@pytest.fixture(scope="module", params=["met1", "met5_wide", "met3_ss"])
 def forms(request):
     section = request.getfixturevalue(request.param)
     series, shunt = foster.series_foster(section), foster.shunt_foster(section)
@@ -179,7 +186,7 @@ def test_series_pole_limit_just_inside_and_past(reverse):
     if reverse:
         poles, inductance = poles[::-1], inductance[::-1]
     form = SeriesFoster("synthetic_w1", 1e4, 3e-7, np.multiply(poles, inductance), inductance)
-    folded = foster.fold_far_poles(form)
+    folded, _ = foster.fold_far_poles(form, form.impedance(foster.BAND_HZ), budget=np.inf)
     inside = int(np.argmin(poles))
     assert folded.branch_count == 1
     assert folded.section_inductance[0] == inductance[inside]
@@ -194,7 +201,7 @@ def test_shunt_pole_limit_just_inside_and_past(reverse):
     if reverse:
         poles, capacitance = poles[::-1], capacitance[::-1]
     form = ShuntFoster("synthetic_w1", 1e-10, 1 / np.multiply(poles, capacitance), capacitance)
-    folded = foster.fold_far_poles(form)
+    folded, _ = foster.fold_far_poles(form, form.admittance(foster.BAND_HZ), budget=np.inf)
     inside = int(np.argmin(poles))
     assert folded.branch_count == 1
     assert folded.branch_capacitance[0] == capacitance[inside]
@@ -202,7 +209,10 @@ def test_shunt_pole_limit_just_inside_and_past(reverse):
 
 
 def test_pole_rule_keeps_every_shunt_branch(forms):
-    assert foster.fold_far_poles(forms["shunt"]).branch_count == forms["shunt"].branch_count
+    shunt = forms["shunt"]
+    folded, spent = foster.fold_far_poles(shunt, shunt.admittance(foster.BAND_HZ), budget=np.inf)
+    assert folded.branch_count == shunt.branch_count
+    assert spent == 0.0
 
 
 def shunt_branch_costs(form, index):
@@ -218,8 +228,20 @@ def test_reduction_budget_just_inside_and_past():
     form = ShuntFoster("synthetic_w1", 1e-10, [1 / (2 * np.pi * 5e9 * 1e-14)], [1e-14])
     cost = min(shunt_branch_costs(form, 0))
     reference = form.admittance(foster.BAND_HZ)
-    assert foster.reduce_small(form, reference, budget=cost * (1 + 1e-9)).branch_count == 0
-    assert foster.reduce_small(form, reference, budget=cost * (1 - 1e-9)).branch_count == 1
+    reduced, spent = foster.reduce_small(form, reference, budget=cost * (1 + 1e-9))
+    assert reduced.branch_count == 0
+    assert spent == pytest.approx(cost, rel=1e-12)
+    reduced, spent = foster.reduce_small(form, reference, budget=cost * (1 - 1e-9))
+    assert reduced.branch_count == 1
+    assert spent == 0.0
+
+
+def test_reduction_counts_what_was_spent_before():
+    form = ShuntFoster("synthetic_w1", 1e-10, [1 / (2 * np.pi * 5e9 * 1e-14)], [1e-14])
+    cost = min(shunt_branch_costs(form, 0))
+    reference = form.admittance(foster.BAND_HZ)
+    assert foster.reduce_small(form, reference, budget=2 * cost, spent=cost * (1 - 1e-9))[0].branch_count == 0
+    assert foster.reduce_small(form, reference, budget=2 * cost, spent=cost * (1 + 1e-9))[0].branch_count == 1
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -235,7 +257,7 @@ def test_cheapest_change_first(reverse):
     drop_large, fold_large = shunt_branch_costs(form, 1 - small)
     assert fold_small < min(drop_small, drop_large, fold_large)
 
-    reduced = foster.reduce_small(form, form.admittance(foster.BAND_HZ), budget=fold_small * (1 + 1e-9))
+    reduced, _ = foster.reduce_small(form, form.admittance(foster.BAND_HZ), budget=fold_small * (1 + 1e-9))
     assert reduced.branch_count == 1
     assert reduced.branch_capacitance[0] == capacitance[1 - small]
     assert reduced.capacitance == 1e-10 + capacitance[small]
@@ -244,7 +266,7 @@ def test_cheapest_change_first(reverse):
 @pytest.mark.parametrize("pole_hz, folds_into", [(1e6, "resistance"), (2e12, "inductance")])
 def test_series_section_folds_into_the_cheaper_term(pole_hz, folds_into):
     form = SeriesFoster("synthetic_w1", 1e4, 3e-7, [2 * np.pi * pole_hz * 1e-9], [1e-9])
-    reduced = foster.reduce_small(form, form.impedance(foster.BAND_HZ), budget=1.0)
+    reduced, _ = foster.reduce_small(form, form.impedance(foster.BAND_HZ), budget=1.0)
     assert reduced.branch_count == 0
     expected = {"resistance": (1e4 + form.section_resistance[0], 3e-7), "inductance": (1e4, 3e-7 + 1e-9)}[folds_into]
     assert (reduced.resistance, reduced.inductance) == pytest.approx(expected, rel=1e-15)
@@ -253,7 +275,7 @@ def test_series_section_folds_into_the_cheaper_term(pole_hz, folds_into):
 @pytest.mark.parametrize("pole_hz, dropped", [(1e6, True), (1e12, False)])
 def test_shunt_branch_dropped_or_folded(pole_hz, dropped):
     form = ShuntFoster("synthetic_w1", 1e-10, [1 / (2 * np.pi * pole_hz * 1e-15)], [1e-15])
-    reduced = foster.reduce_small(form, form.admittance(foster.BAND_HZ), budget=1.0)
+    reduced, _ = foster.reduce_small(form, form.admittance(foster.BAND_HZ), budget=1.0)
     assert reduced.branch_count == 0
     assert reduced.capacitance == pytest.approx(1e-10 if dropped else 1e-10 + 1e-15, rel=1e-15)
 
@@ -267,11 +289,84 @@ def test_error_limit_just_inside_and_past():
             foster.require_within_limit(form, past)
 
 
+def test_far_section_past_the_budget_is_kept():
+    # the section just past the pole limit carries most of the loop inductance, so its fold
+    # would cost about a hundredth of the response at the top of the band
+    form = SeriesFoster("synthetic_w1", 1e3, 1e-9, [LIMIT * 1.001 * 1e-6], [1e-6])
+    cut = foster.truncate(form)
+    assert (cut.far, cut.folded, cut.branches_after) == (1, 0, 1)
+    assert cut.spent == 0.0
+    assert cut.error == 0.0
+
+
 def test_truncation_past_limit_names_the_line():
-    # the section just past the pole limit carries most of the loop inductance
     form = SeriesFoster("synthetic_w1", 1e3, 1e-9, [LIMIT * 1.001 * 1e-6], [1e-6])
     with pytest.raises(FosterError, match="synthetic_w1: the truncated series Foster form is off by"):
-        foster.truncate(form)
+        foster.truncate(form, budget=1.0)
+
+
+def far_fold_costs(form):
+    """Each section's cost of folding into L_inf, worked from R L s / (R + s L) - s L = -s^2 L^2 / (R + s L)."""
+    s = 2j * np.pi * foster.BAND_HZ[:, None]
+    resistance, inductance = form.section_resistance, form.section_inductance
+    change = -(s * inductance) ** 2 / (resistance + s * inductance)
+    return np.max(np.abs(change) / np.abs(form.impedance(foster.BAND_HZ))[:, None], axis=0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_far_fold_budget_just_inside_and_past(reverse):
+    # two sections above the pole limit, the second with ten times the first's inductance
+    poles = np.array([2.0, 3.0]) * LIMIT
+    inductance = np.array([1e-12, 1e-11])
+    if reverse:
+        poles, inductance = poles[::-1], inductance[::-1]
+    form = SeriesFoster("synthetic_w1", 1e4, 3e-7, poles * inductance, inductance)
+    reference = form.impedance(foster.BAND_HZ)
+    costs = far_fold_costs(form)
+    cheap = int(np.argmin(costs))
+    assert costs[1 - cheap] > 2 * costs[cheap]
+
+    folded, spent = foster.fold_far_poles(form, reference, budget=costs[cheap] * (1 + 1e-9))
+    assert folded.branch_count == 1
+    assert folded.section_inductance[0] == inductance[1 - cheap]
+    assert folded.inductance == 3e-7 + inductance[cheap]
+    assert spent == pytest.approx(costs[cheap], rel=1e-9)
+
+    folded, spent = foster.fold_far_poles(form, reference, budget=costs[cheap] * (1 - 1e-9))
+    assert folded.branch_count == 2
+    assert spent == 0.0
+
+    folded, spent = foster.fold_far_poles(form, reference, budget=costs.sum() * (1 + 1e-9))
+    assert folded.branch_count == 0
+    assert folded.inductance == pytest.approx(3e-7 + inductance.sum(), rel=1e-15)
+    assert spent == pytest.approx(costs.sum(), rel=1e-9)
+
+    folded, _ = foster.fold_far_poles(form, reference, budget=costs.sum() * (1 - 1e-9))
+    assert folded.branch_count == 1
+    assert folded.section_inductance[0] == inductance[1 - cheap]
+
+
+def test_far_fold_counts_what_was_spent_before():
+    form = SeriesFoster("synthetic_w1", 1e4, 3e-7, [2 * LIMIT * 1e-12], [1e-12])
+    reference = form.impedance(foster.BAND_HZ)
+    cost = far_fold_costs(form)[0]
+    assert foster.fold_far_poles(form, reference, budget=2 * cost, spent=cost * (1 - 1e-9))[0].branch_count == 0
+    assert foster.fold_far_poles(form, reference, budget=2 * cost, spent=cost * (1 + 1e-9))[0].branch_count == 1
+
+
+def test_met3_at_ss_folds_within_the_budget(met3_ss):
+    form = foster.series_foster(met3_ss)
+    reference = form.impedance(foster.BAND_HZ)
+
+    # every far pole folded, as the fold did before it was counted, costs 1.145e-4 alone
+    everything, _ = foster.fold_far_poles(form, reference, budget=np.inf)
+    assert foster.truncation_error(form, everything) == pytest.approx(1.145e-4, rel=1e-3)
+
+    cut = foster.truncate(form)
+    assert 0 < cut.folded < cut.far
+    assert cut.error <= cut.spent <= foster.REDUCTION_BUDGET
+    assert cut.error < foster.TRUNCATION_LIMIT
+    assert f"summed cost {cut.spent:.2e} of the 1e-05 budget" in cut.summary()
 
 
 @pytest.mark.parametrize("change, worst", [({"resistance": 1.01e4}, 0), ({"inductance": 3.03e-7}, -1)])
@@ -288,7 +383,15 @@ def test_summary_names_counts_and_error(forms):
     text = cut.summary()
     assert forms["section"].name in text
     assert f"{cut.branches_before} branches, {cut.branches_after} after truncation" in text
-    assert f"{cut.error:.2e}" in text
+    assert f"({cut.folded} of {cut.far} far poles folded)" in text
+    assert f"summed cost {cut.spent:.2e} of the 1e-05 budget" in text
+    assert f"off by {cut.error:.2e} over the band" in text
+
+
+def test_summed_cost_bounds_the_error(forms):
+    for kind in ("series_cut", "shunt_cut"):
+        cut = forms[kind]
+        assert cut.error <= cut.spent * (1 + 1e-9) <= foster.REDUCTION_BUDGET * (1 + 1e-9)
 
 
 # garbled inputs

@@ -322,6 +322,9 @@ class Truncation:
     full: object
     form: object
     error: float        # largest |truncated - full| / |full| on the band
+    spent: float        # summed cost of every fold, drop and merge, within REDUCTION_BUDGET
+    far: int            # branches with poles from POLE_LIMIT_RAD_S up
+    folded: int         # of those, folded into L_inf or C_inf
 
     @property
     def branches_before(self):
@@ -333,7 +336,9 @@ class Truncation:
 
     def summary(self):
         return (f"{self.full.line} {self.full.kind} Foster form has {self.branches_before} branches, "
-                f"{self.branches_after} after truncation, off by {self.error:.2e} over the band")
+                f"{self.branches_after} after truncation ({self.folded} of {self.far} far poles folded), "
+                f"summed cost {self.spent:.2e} of the {REDUCTION_BUDGET:g} budget, "
+                f"off by {self.error:.2e} over the band")
 
 
 def truncation_error(full, truncated, frequencies=BAND_HZ):
@@ -348,10 +353,32 @@ def require_within_limit(form, error):
     return error
 
 
-def fold_far_poles(form):
-    """Fold every branch whose pole is at or above 100 times the top of the band into L_inf or C_inf."""
-    far = form.poles >= POLE_LIMIT_RAD_S
-    return form.reduced(~far, slope=form.slopes[far].sum())
+def _require_finite(form, costs):
+    if not np.all(np.isfinite(costs)):
+        raise FosterError(f"{form.line}: a {form.kind} branch change has a cost that is not finite")
+
+
+def fold_far_poles(form, reference, frequencies=BAND_HZ, budget=REDUCTION_BUDGET, spent=0.0):
+    """Fold branches whose poles lie at or above 100 times the top of the band into L_inf or C_inf,
+    the cheapest first, while the summed cost stays within the budget. Returns the form and the sum.
+
+    A fold costs its largest |change in response| / |reference| over the band, as in reduce_small.
+    A far branch that the budget cannot pay for is kept.
+    """
+    s = _angular(frequencies)
+    far = np.flatnonzero(form.poles >= POLE_LIMIT_RAD_S)
+    branches = form.branch_responses(s)[:, far]
+    costs = np.max(np.abs(branches - s[:, None] * form.slopes[far]) / np.abs(reference)[:, None], axis=0)
+    _require_finite(form, costs)
+
+    folded = []
+    for k in np.argsort(costs, kind="stable"):
+        if spent + costs[k] > budget:
+            break
+        spent += costs[k]
+        folded.append(far[k])
+    kept = ~np.isin(np.arange(form.branch_count), folded)
+    return form.reduced(kept, slope=form.slopes[folded].sum()), spent
 
 
 def _changes(form, s, scale):
@@ -375,33 +402,35 @@ def _changes(form, s, scale):
     return found
 
 
-def reduce_small(form, reference, frequencies=BAND_HZ, budget=REDUCTION_BUDGET):
-    """Take branches out one at a time, the cheapest change first, while the summed cost stays within the budget.
+def reduce_small(form, reference, frequencies=BAND_HZ, budget=REDUCTION_BUDGET, spent=0.0):
+    """Take branches out one at a time, the cheapest change first, while the summed cost stays within
+    the budget, counting from what was spent before. Returns the form and the sum.
 
     A change costs its largest |change in response| / |reference| over the band, so the changes
     taken together move the response by at most the budget.
     """
     s = _angular(frequencies)
     scale = np.abs(reference)
-    spent = 0.0
     while form.branch_count:
         changes = _changes(form, s, scale)
         costs = np.array([change[0] for change in changes])
-        if not np.all(np.isfinite(costs)):
-            raise FosterError(f"{form.line}: a {form.kind} branch change has a cost that is not finite")
+        _require_finite(form, costs)
         cost, apply, arguments = changes[int(np.argmin(costs))]
         if spent + cost > budget:
             break
         spent += cost
         form = apply(*arguments)
-    return form
+    return form, spent
 
 
-def truncate(form, frequencies=BAND_HZ):
+def truncate(form, frequencies=BAND_HZ, budget=REDUCTION_BUDGET):
+    """The far-pole fold and then the small branches' removal, all within one budget."""
     reference = form.response(frequencies)
-    truncated = reduce_small(fold_far_poles(form), reference, frequencies)
+    folded, spent = fold_far_poles(form, reference, frequencies, budget)
+    truncated, spent = reduce_small(folded, reference, frequencies, budget, spent)
     error = require_within_limit(form, truncation_error(form, truncated, frequencies))
-    return Truncation(form, truncated, error)
+    far = int(np.count_nonzero(form.poles >= POLE_LIMIT_RAD_S))
+    return Truncation(form, truncated, error, spent, far, form.branch_count - folded.branch_count)
 
 
 def truncated_forms(section):
