@@ -98,3 +98,143 @@ def test_silicon_conductance_of_met5_spine_by_hand(met5_wide):
     expected = (oxide * silicon / (oxide + silicon)).real
     assert expected == pytest.approx(2.3614, rel=1e-4)
     assert closed_forms.silicon_conductance(met5_wide, 40e9) == pytest.approx(expected, rel=1e-3)
+
+
+# low-frequency loop inductance of the bars
+ROW_BOUND_PCT = 1.4      # the row low_inductance
+
+
+def test_low_inductance_of_met1_spine_by_hand(met1):
+    # bars of 0.14 x 0.36 um at a pitch of 0.42 um: the bar's own GMD is 0.11182 um (ln -2.19085),
+    # signal to return 0.44020 um (ln -0.82052) and return to return 0.85069 um (ln -0.16171), so
+    # L = 2e-7 x (2 x -0.82052 - 1.5 x -2.19085 - 0.5 x -0.16171) = 2e-7 x 1.72608 H/m
+    assert closed_forms.bar_self_log_distance(0.14, 0.36) == pytest.approx(-2.19085, abs=1e-5)
+    assert closed_forms.low_inductance(met1) == pytest.approx(0.345217e-6, rel=1e-5)
+
+
+def test_square_bar_geometric_mean_distance():
+    assert np.exp(closed_forms.bar_self_log_distance(1.0, 1.0)) == pytest.approx(0.447049, rel=1e-6)
+    assert closed_forms.bar_log_distance((0, 1, 0, 1), (0, 1, 0, 1)) == pytest.approx(
+        closed_forms.bar_self_log_distance(1.0, 1.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("width, height", [(0.14, 0.36), (4.0, 1.26), (200.0, 100.0)])
+def test_self_distance_by_two_routes(width, height):
+    # Grover's formula against the corner sum of two coincident bars
+    bar = (-width / 2, width / 2, 0.0, height)
+    assert closed_forms.bar_self_log_distance(width, height) == pytest.approx(
+        closed_forms.bar_log_distance(bar, bar), abs=1e-9)
+
+
+@pytest.mark.parametrize("pitch", [0.42, 0.84, 3.0])
+def test_bar_distance_against_quadrature(pitch):
+    # two 0.14 x 0.36 um bars side by side: the offsets between their points have triangular densities
+    from scipy import integrate
+
+    width, height = 0.14, 0.36
+
+    def integrand(v, u):
+        return ((width - abs(u - pitch)) / width**2) * ((height - abs(v)) / height**2) * 0.5 * np.log(u * u + v * v)
+
+    expected, _ = integrate.dblquad(integrand, pitch - width, pitch + width, -height, height, epsabs=1e-12)
+    found = closed_forms.bar_log_distance((-width / 2, width / 2, 0, height), (pitch - width / 2, pitch + width / 2, 0, height))
+    assert found == pytest.approx(expected, abs=1e-9)
+
+
+def test_bar_to_slab_against_quadrature():
+    # met1's signal over the slab: the bar's points are taken at a 4 x 4 Gauss-Legendre grid, which
+    # is exact to well below 1e-9 at this distance, and the slab's integral in x and z is done by quad
+    from scipy import integrate
+
+    bar, slab = (-0.07, 0.07, 0.1, 0.46), (-100.0, 100.0, -100.0, 0.0)
+    nodes, weights = np.polynomial.legendre.leggauss(4)
+    expected = 0.0
+    for xi, wx in zip(nodes, weights):
+        for zi, wz in zip(nodes, weights):
+            x, z = 0.07 * xi, 0.28 + 0.18 * zi
+            inner, _ = integrate.dblquad(lambda v, u: 0.5 * np.log((x - u) ** 2 + (z - v) ** 2),
+                                         -100, 100, -100, 0, epsabs=1e-10)
+            expected += wx * wz / 4 * inner / 20000
+    assert closed_forms.bar_log_distance(bar, slab) == pytest.approx(expected, abs=1e-7)
+
+
+def test_low_inductance_does_not_call_the_model(met1, monkeypatch):
+    from agate_ladder.line import inductance
+
+    def refuse(*arguments):
+        raise AssertionError("the closed form called the model's partial inductance")
+    monkeypatch.setattr(inductance, "partial_inductance", refuse)
+    monkeypatch.setattr(inductance, "mean_log_distance", refuse)
+    monkeypatch.setattr(inductance, "MU0", 2e-7 * np.pi)
+    assert closed_forms.low_inductance(met1) == pytest.approx(0.345217e-6, rel=1e-5)
+
+
+def test_silicon_share_of_met1_by_hand(met1):
+    # returns 0.125 x 0.98 / 0.14 um / 2 against the slab's 0.1 / (200 um x 100 um) = 5e6 ohm/m
+    returns = met1.record.sheet_ohm * met1.record.temperature_factor / 0.14e-6 / 2
+    assert closed_forms.silicon_share(met1) == pytest.approx(returns / (returns + 5e6), rel=1e-12)
+    assert 0.08 < closed_forms.silicon_share(met1) < 0.082
+
+
+def test_silicon_shift_meets_the_filament_model(met1):
+    # the model at 50 MHz, with the slab among its return filaments, against the bars
+    from agate_ladder.line import solve
+
+    model = solve.loop_impedance(met1, [50e6])[0].imag / (2 * np.pi * 50e6)
+    shift = closed_forms.silicon_inductance_shift(met1, closed_forms.silicon_share(met1))
+    assert model / closed_forms.low_inductance(met1) - 1 == pytest.approx(shift, abs=2e-5)
+    assert shift == pytest.approx(-0.012584, abs=1e-5)
+
+
+@pytest.mark.parametrize("times, least, greatest", [(0.5, "end", "none"), (1.5, "vertex", "none"),
+                                                    (3.0, "vertex", "end")])
+def test_silicon_range_picks_its_ends_and_vertex(met1, monkeypatch, times, least, greatest):
+    slope, curvature = closed_forms._shift_terms(met1)
+    vertex = -slope / (2 * curvature)
+    share = times * vertex
+    monkeypatch.setattr(closed_forms, "silicon_share", lambda section: share)
+    values = {"end": slope * share + curvature * share**2, "vertex": -slope**2 / (4 * curvature), "none": 0.0}
+    found = closed_forms.silicon_inductance_range(met1)
+    assert found == pytest.approx((values[least], values[greatest]), abs=1e-15)
+    assert found[0] <= found[1]
+
+
+def test_silicon_range_of_every_layer_within_the_row():
+    from agate_ladder.kit import read_layers
+
+    worst, shares = {}, {}
+    for variant, temperature in (("nominal", 25.0), ("hrhc", 100.0), ("lrlc", -40.0)):
+        records = read_layers(variant, temperature)
+        sections = [CrossSection(record, record.min_width_um) for record in records.values()]
+        sections += [CrossSection(records["met4"], 2.0), CrossSection(records["met5"], 4.0)]
+        for section in sections:
+            least, greatest = closed_forms.silicon_inductance_range(section)
+            assert greatest == 0.0
+            worst[(section.name, variant)] = least
+            shares[(section.name, variant)] = closed_forms.silicon_share(section)
+    assert len(worst) == 21
+    name = min(worst, key=worst.get)
+    assert name == ("met1_w0.14", "nominal")
+    assert 100 * worst[name] == pytest.approx(-1.338, abs=1e-3)
+    assert -100 * worst[name] < ROW_BOUND_PCT
+    most = max(shares, key=shares.get)
+    assert most == ("met1_w0.14", "hrhc")
+    assert 100 * shares[most] == pytest.approx(11.25, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_low_inductance_figure_just_inside_and_past_the_row(met1, sign):
+    low = closed_forms.low_inductance(met1)
+    inside = low * (1 + sign * ROW_BOUND_PCT / 100 * (1 - 1e-6))
+    past = low * (1 + sign * ROW_BOUND_PCT / 100 * (1 + 1e-6))
+    assert closed_forms.percent_error(inside, low) < ROW_BOUND_PCT < closed_forms.percent_error(past, low)
+
+
+@pytest.mark.parametrize("field, value", [("thickness_um", float("nan")), ("thickness_um", 0.0),
+                                          ("height_um", -1.0), ("min_spacing_um", None), ("min_spacing_um", "0.14")])
+def test_low_inductance_of_a_garbled_record_fails(met1, field, value):
+    garbled = CrossSection(dataclasses.replace(met1.record, **{field: value}), 0.14)
+    with pytest.raises(closed_forms.ClosedFormError, match="met1: .* is not a positive number"):
+        closed_forms.low_inductance(garbled)
+    with pytest.raises(closed_forms.ClosedFormError):
+        closed_forms.silicon_inductance_range(garbled)

@@ -79,6 +79,125 @@ def loop_inductance(section, frequency):
     return external_inductance(section) + internal_inductance(section, frequency)
 
 
+class ClosedFormError(ValueError):
+    """A line whose record cannot give a closed form."""
+
+
+# partial inductance of parallel bars with uniform current, lengths in um
+def _corner_term(x, y):
+    """Fourfold antiderivative of ln sqrt(x^2 + y^2), twice in x and twice in y; even in both."""
+    x, y = abs(x), abs(y)
+    square = x * x + y * y
+    if square == 0:
+        return 0.0
+    angles = x * x * np.arctan2(y, x) + y * y * np.arctan2(x, y)
+    return x * y * angles / 6 - (x**4 - 6 * x * x * y * y + y**4) * np.log(square) / 48 - 25 * x * x * y * y / 48
+
+
+def bar_log_distance(first, second):
+    """Mean of ln r between two parallel bars (x0, x1, z0, z1), by the corner sum of _corner_term.
+    The sum loses digits when the bars lie many times their size apart (3e-6 at 500 times), which
+    the shielded spine and its slab never do."""
+    total = 0.0
+    for x_first, x_sign in ((first[1], 1), (first[0], -1)):
+        for x_second, x_other in ((second[1], 1), (second[0], -1)):
+            for z_first, z_sign in ((first[3], 1), (first[2], -1)):
+                for z_second, z_other in ((second[3], 1), (second[2], -1)):
+                    total += x_sign * x_other * z_sign * z_other * _corner_term(x_first - x_second, z_first - z_second)
+    areas = (first[1] - first[0]) * (first[3] - first[2]) * (second[1] - second[0]) * (second[3] - second[2])
+    return total / areas
+
+
+def bar_self_log_distance(width, height):
+    """ln of a rectangle's geometric mean distance from itself (Grover, Inductance Calculations, ch. 2)."""
+    a, b = float(width), float(height)
+    return (0.5 * np.log(a * a + b * b) - a * a / (12 * b * b) * np.log(1 + b * b / (a * a))
+            - b * b / (12 * a * a) * np.log(1 + a * a / (b * b))
+            + 2 * a / (3 * b) * np.arctan(b / a) + 2 * b / (3 * a) * np.arctan(a / b) - 25 / 12)
+
+
+def _bars(section):
+    """Signal, left and right return, and the silicon slab, from the layer record's own fields."""
+    record = section.record
+    values = {"width": section.width_um, "thickness": record.thickness_um, "height": record.height_um,
+              "minimum spacing": record.min_spacing_um}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not (
+                np.isfinite(value) and value > 0):
+            raise ClosedFormError(f"{record.layer}: {name} {value!r} um is not a positive number")
+    width, bottom = section.width_um, record.height_um
+    top = bottom + record.thickness_um
+    pitch = width + RETURN_SPACING_OVER_MINIMUM * record.min_spacing_um
+    return [(-width / 2, width / 2, bottom, top),
+            (-pitch - width / 2, -pitch + width / 2, bottom, top),
+            (pitch - width / 2, pitch + width / 2, bottom, top),
+            (-SILICON_WIDTH_UM / 2, SILICON_WIDTH_UM / 2, -SILICON_DEPTH_UM, 0.0)]
+
+
+def _log_distances(bars):
+    count = len(bars)
+    found = np.empty((count, count))
+    for i, first in enumerate(bars):
+        found[i, i] = bar_self_log_distance(first[1] - first[0], first[3] - first[2])
+        for k in range(i + 1, count):
+            found[i, k] = found[k, i] = bar_log_distance(first, bars[k])
+    return found
+
+
+def _loop_inductance(logs, currents, others=None):
+    """Loop inductance in H/m of currents that sum to zero, so the reference length drops out, or with
+    others the mutual inductance of two such loops."""
+    currents = np.asarray(currents, dtype=float)
+    others = currents if others is None else np.asarray(others, dtype=float)
+    return float(-MU0 / (2 * np.pi) * currents @ logs @ others)
+
+
+# signal, left and right return, slab; the share moves from the returns to the slab
+_METAL_LOOP = [1, -0.5, -0.5, 0]
+_MOVED = [0, 0.5, 0.5, -1]
+
+
+def low_inductance(section):
+    """Loop inductance of the signal against its two returns at low frequency, H/m: three bars of
+    width w and the layer's thickness with uniform current, the returns sharing theirs evenly."""
+    logs = _log_distances(_bars(section)[:3])
+    return _loop_inductance(logs, _METAL_LOOP[:3])
+
+
+def silicon_share(section):
+    """Share of the return current in the silicon slab at 50 MHz, where the returns and the slab divide
+    it as their resistances (wL is under 1e-3 of R on the thin layers' returns)."""
+    record = section.record
+    returns = record.sheet_ohm * wire_temperature_factor(record) / (section.width_um * MICRON) / 2
+    silicon = SILICON_RESISTIVITY_OHM_M / (SILICON_WIDTH_UM * SILICON_DEPTH_UM * MICRON**2)
+    return returns / (returns + silicon)
+
+
+def _shift_terms(section):
+    """slope and curvature of the relative change of low_inductance with the slab's share x of the
+    return current, spread evenly over the slab: change = slope x + curvature x^2."""
+    logs = _log_distances(_bars(section))
+    metal = _loop_inductance(logs, _METAL_LOOP)
+    return 2 * _loop_inductance(logs, _METAL_LOOP, _MOVED) / metal, _loop_inductance(logs, _MOVED) / metal
+
+
+def silicon_inductance_shift(section, share):
+    slope, curvature = _shift_terms(section)
+    return slope * share + curvature * share**2
+
+
+def silicon_inductance_range(section):
+    """Least and greatest relative change of low_inductance over slab shares from none to silicon_share.
+    The curvature is the loop inductance of the returns against the slab, which is positive, so the
+    greatest lies at an end and the least at an end or at the vertex."""
+    share = silicon_share(section)
+    slope, curvature = _shift_terms(section)
+    ends = [0.0, slope * share + curvature * share**2]
+    vertex = -slope / (2 * curvature)
+    least = -slope**2 / (4 * curvature) if 0 < vertex < share else min(ends)
+    return least, max(ends)
+
+
 def strip_shape(width_um, depth_um):
     """Conductance per unit sigma of a strip on top of a slab grounded below, 2 K(k)/K(k')."""
     return 2 * _modulus_ratio(np.tanh(np.pi * width_um / (4 * depth_um)))
