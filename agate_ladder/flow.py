@@ -266,6 +266,14 @@ def study(section, corner, variant, folder, cache=None):
     figures = result.figures
     figures["dc_resistance_error_pct"] = closed_forms.percent_error(data.resistance[0], closed_forms.dc_resistance(section))
     figures["low_capacitance_error_pct"] = closed_forms.percent_error(data.capacitance[0], closed_forms.low_capacitance(section))
+    try:
+        low_inductance = closed_forms.low_inductance(section)
+        least, greatest = closed_forms.silicon_inductance_range(section)
+    except closed_forms.ClosedFormError as error:
+        raise FlowError(f"{where}: {error}") from None
+    figures["low_inductance_error_pct"] = closed_forms.percent_error(data.inductance[0], low_inductance)
+    result.notes.append(f"the silicon carries {100 * closed_forms.silicon_share(section):.3g} % of the return current "
+                        f"at 50 MHz, which moves L by {100 * least:.3g} to {100 * greatest:.3g} % from the bars' value")
     figures["silicon_conductance_error_pct"] = closed_forms.percent_error(data.conductance[-1], closed_forms.silicon_conductance(section, top))
     if inductance_applies(section):
         figures["loop_inductance_error_pct"] = closed_forms.percent_error(data.inductance[-1], closed_forms.loop_inductance(section, top))

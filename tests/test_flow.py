@@ -123,7 +123,18 @@ def test_study_of_met1(met1, tmp_path):
     assert "loop_inductance_error_pct" not in result.figures
     assert any("thinner than two skin depths" in note for note in result.notes)
     assert result.figures["dc_resistance_error_pct"] < 1
+    assert "low_inductance_error_pct" in result.figures
+    assert any(note.startswith("the silicon carries 8.08 % of the return current at 50 MHz, which moves L by -1.34 to 0 %")
+               for note in result.notes)
     assert all(np.isfinite(value) for value in result.figures.values())
+
+
+def test_a_record_without_a_closed_form_fails(met1, monkeypatch, tmp_path):
+    def garbled(section):
+        raise closed_forms.ClosedFormError("met1: thickness nan um is not a positive number")
+    monkeypatch.setattr(closed_forms, "low_inductance", garbled)
+    with pytest.raises(FlowError, match="met1_w0.14 at tt \\(nominal\\): met1: thickness nan um"):
+        flow.study(met1, "tt", "nominal", tmp_path)
 
 
 def test_lengths_and_cells_of_a_sample(tmp_path):

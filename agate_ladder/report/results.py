@@ -263,19 +263,21 @@ def write(studies, differences, command, root, cascades=(), ends=(), characteris
         "",
         "Each figure is the difference in percent from a closed form, and the bound is that of the row in signoff/lines.toml.",
         "R at 50 MHz is held to the signal plus both returns and the silicon in parallel (1 %), C at 50 MHz to the",
-        "kit's oxide and sidewall capacitance (1 %), L at 40 GHz to the coplanar loop inductance with surface",
+        "kit's oxide and sidewall capacitance (1 %), L at 50 MHz to the signal and both returns as bars with uniform",
+        "current (1.4 %, which covers the silicon's share of the return current), L at 40 GHz to the coplanar loop inductance with surface",
         "inductance (20 %, only where the metal is thicker than two skin depths), and G at 40 GHz to the oxide",
         "in series with a strip on a grounded silicon slab (20 %). The R closed form applies the temperature",
         "coefficients with its own code, and the C closed form reads the layer record's fields, not the",
         "cross-section's sums.",
         "",
-        "| Line | Corner | dc_resistance | low_capacitance | loop_inductance | silicon_conductance |",
-        "|---|---|---|---|---|---|",
+        "| Line | Corner | dc_resistance | low_capacitance | low_inductance | loop_inductance | silicon_conductance |",
+        "|---|---|---|---|---|---|---|",
     ]
     for study in studies:
         figure = study.figures
         lines.append(f"| {study.section.name} | {_corner(study)} | {_percent(figure['dc_resistance_error_pct'])} | "
-                     f"{_percent(figure['low_capacitance_error_pct'])} | {_percent(figure.get('loop_inductance_error_pct'))} | "
+                     f"{_percent(figure['low_capacitance_error_pct'])} | {_percent(figure['low_inductance_error_pct'])} | "
+                     f"{_percent(figure.get('loop_inductance_error_pct'))} | "
                      f"{_percent(figure['silicon_conductance_error_pct'])} |")
 
     lines += [
