@@ -219,7 +219,7 @@ def _study(arguments):
 def _bench(arguments):
     """Prints 'name = value' figures for signoff, one set for each line of the sample."""
     setting, corner, folder = _bench_setting("lines", devices=False)
-    lines = flow.read_sample(arguments.sample)
+    lines = flow.read_sample(arguments.sample, line_bench=True)
     studies, differences = flow.run(lines, {corner: setting}, folder, arguments.jobs)
     print(format_lef_differences(differences[corner]))
     for study in studies:

@@ -131,7 +131,9 @@ def sample_entry(path, keys):
     return found
 
 
-def read_sample(name, path=SAMPLE_FILE):
+def read_sample(name, path=SAMPLE_FILE, line_bench=False):
+    """The lines of a sample. A line with line_only = true is read by the line bench alone, so it
+    comes back only for line_bench."""
     tables = read_sample_file(path)
     samples = [key for key, value in tables.items() if isinstance(value, list)]
     if name not in samples:
@@ -141,9 +143,17 @@ def read_sample(name, path=SAMPLE_FILE):
         where = f"{path}: [[{name}]] number {number}"
         if not isinstance(entry, dict) or "layer" not in entry or "width" not in entry:
             raise FlowError(f"{where} needs a layer and a width")
-        found.append(LineSpec(entry["layer"], entry["width"], entry.get("study", True)))
-        if not isinstance(found[-1].study, bool):
+        line_only = entry.get("line_only", False)
+        if not isinstance(line_only, bool):
+            raise FlowError(f"{where} has a line_only key that is not true or false")
+        if line_only and "study" in entry:
+            raise FlowError(f"{where} is for the line bench only, so the cascade study never takes it; "
+                            f"leave out its study key")
+        spec = LineSpec(entry["layer"], entry["width"], entry.get("study", not line_only))
+        if not isinstance(spec.study, bool):
             raise FlowError(f"{where} has a study key that is not true or false")
+        if line_bench or not line_only:
+            found.append(spec)
     return found
 
 

@@ -145,8 +145,11 @@ def test_the_line_bench_runs_without_supply_and_process(tmp_path):
     done = subprocess.run([sys.executable, "-m", "agate_ladder", "bench", "--sample", "ci", "--jobs", "2"], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.count("dc_resistance_error_pct = ") == 3
-    assert "line parameters: 3 jobs" in done.stderr and "line parameters: 3/3 jobs done" in done.stderr
+    assert done.stdout.count("dc_resistance_error_pct = ") == 6
+    assert done.stdout.count("low_inductance_error_pct = ") == 6
+    for name in ("met1_w0.14", "met2_w0.14", "met3_w0.3", "met4_w0.3", "met5_w1.6", "met5_w4"):
+        assert f"* {name} at " in done.stdout
+    assert "line parameters: 6 jobs" in done.stderr and "line parameters: 6/6 jobs done" in done.stderr
     assert "\r" not in done.stderr
 
 

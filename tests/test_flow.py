@@ -161,7 +161,7 @@ def test_lengths_and_cells_of_a_sample(tmp_path):
     ("default = [500.0, 8000.0]", "default = [500.0, 8000.0", "the entry default of [driven]"),
     ('[cells.ci]\ndrivers = ["agate_inv_1"', '[cells.ci]\ndrivers = [agate_inv_1', "the entry drivers of [cells.ci]"),
     ("[cells.ci]", "[cells.ci", "the table header [cells.ci"),
-    ("width = 4.0\n\n# Lines of the main job", "width = 4.0.0\n\n# Lines of the main job", "the entry width of [[ci]] number 3"),
+    ("width = 4.0\n\n# Lines of the main job", "width = 4.0.0\n\n# Lines of the main job", "the entry width of [[ci]] number 6"),
     ('"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"', '"sky130_fd_sc_hd__buf_1" "sky130_fd_sc_hd__buf_2"',
      "the entry default of [kitcheck]"),
 ])
@@ -206,6 +206,34 @@ def test_study_flag_of_a_sample(tmp_path):
     path.write_text('[[ci]]\nlayer = "met1"\nwidth = "min"\nstudy = "no"\n')
     with pytest.raises(FlowError, match="true or false"):
         flow.read_sample("ci", path)
+
+
+def test_line_only_lines_go_to_the_line_bench_alone():
+    assert [(line.layer, line.width) for line in flow.read_sample("ci")] == [("met1", "min"), ("met5", "min"), ("met5", 4.0)]
+    found = flow.read_sample("ci", line_bench=True)
+    assert [line.layer for line in found] == ["met1", "met2", "met3", "met4", "met5", "met5"]
+    assert all(line.width == "min" for line in found[:5])
+    assert [line.study for line in found] == [True, False, False, False, False, True]
+    assert [line.layer for line in flow.read_sample("default", line_bench=True)] == ["met1", "met5", "met5"]
+
+
+@pytest.mark.parametrize("value", ['"yes"', "1", "[true]"])
+def test_a_line_only_key_that_is_not_true_or_false_fails(tmp_path, value):
+    path = tmp_path / "sample.toml"
+    path.write_text(f'[[ci]]\nlayer = "met1"\nwidth = "min"\n\n[[ci]]\nlayer = "met3"\nwidth = "min"\nline_only = {value}\n')
+    for line_bench in (False, True):
+        with pytest.raises(FlowError, match="\\[\\[ci\\]\\] number 2 has a line_only key that is not true or false"):
+            flow.read_sample("ci", path, line_bench)
+
+
+@pytest.mark.parametrize("study", ["true", "false"])
+def test_a_line_only_line_with_a_study_key_fails(tmp_path, study):
+    path = tmp_path / "sample.toml"
+    path.write_text(f'[[ci]]\nlayer = "met3"\nwidth = "min"\nline_only = true\nstudy = {study}\n')
+    with pytest.raises(FlowError, match="number 1 is for the line bench only.*leave out its study key"):
+        flow.read_sample("ci", path, line_bench=True)
+    path.write_text(f'[[ci]]\nlayer = "met3"\nwidth = "min"\nline_only = false\nstudy = {study}\n')
+    assert flow.read_sample("ci", path)[0].study == (study == "true")
 
 
 def test_driven_lengths_of_a_sample(tmp_path):
