@@ -166,7 +166,8 @@ def low_inductance(section):
 
 def silicon_share(section):
     """Share of the return current in the silicon slab at 50 MHz, where the returns and the slab divide
-    it as their resistances (wL is under 1e-3 of R on the thin layers' returns)."""
+    it as their resistances. wL of the loop is at most 2.2e-3 of the returns' R on met1 to met4 at
+    minimum width, and where it is more (7 % on met5 at 4 um) the share is under 0.35 %."""
     record = section.record
     returns = record.sheet_ohm * wire_temperature_factor(record) / (section.width_um * MICRON) / 2
     silicon = SILICON_RESISTIVITY_OHM_M / (SILICON_WIDTH_UM * SILICON_DEPTH_UM * MICRON**2)
