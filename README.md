@@ -4,9 +4,11 @@ agate-ladder models the long wires of a sky130 design (clock, reset and bus spin
 
 We describe each metal layer as a shielded spine: the signal runs between two VSS returns on the same layer, over the oxide and a lossy silicon slab (εr 11.9, 10 Ω·cm). The layer data are the kit's own, read at run time from the Magic tech file under `$PDK_ROOT`, with the technology LEF printed beside them. The Magic variants hold the spread of R and C at room temperature, so at each corner the wire sheet resistance is multiplied by 1 + tc1 ΔT + tc2 ΔT², with tc1, tc2 and tnom read from the kit's SPICE models of the metal resistors (sky130_fd_pr__res_generic_m1 to _m5) and ΔT the corner's temperature less tnom. For met5 that is 1.2413 at 100 °C and 0.7513 at −40 °C. The silicon keeps the paper's 10 Ω·cm and the oxide its εr of 4.1 at every corner. The series branch is a filament model of signal, returns and silicon with its partial inductances, and the shunt branch is the kit's oxide and sidewall capacitance over a finite-difference mesh of the silicon. ngspice AC runs of one segment give R, L, G and C per unit length from 50 MHz to 40 GHz.
 
-From those we take the lumped cells of "Wideband Lumped Element Model for On-Chip Interconnects on Lossy Silicon Substrate" (Sun et al.), section II, in both the Type-I and Type-II forms, with no optimisation. The limits of eq. 1 and 3 are taken at the band edges. The merged forms of eq. 2 and 4 give the recovery error over the band, which we report next to the paper's figures. Each kind of figure is also held to a hand calculation: R at 50 MHz (with the temperature factor applied by the hand check's own code), C at 50 MHz (from the layer record's own fields), L at 40 GHz and G at 40 GHz.
+From those we take the lumped cells of "Wideband Lumped Element Model for On-Chip Interconnects on Lossy Silicon Substrate" (Sun et al.), section II, in both the Type-I and Type-II forms, with no optimisation. The limits of eq. 1 and 3 are taken at the band edges. The merged forms of eq. 2 and 4 give the recovery error over the band, which we report next to the paper's figures. Each kind of figure is also held to a hand calculation: R at 50 MHz (with the temperature factor applied by the hand check's own code), C at 50 MHz (from the layer record's own fields), L at 50 MHz on every layer, L at 40 GHz where the metal is thicker than two skin depths, and G at 40 GHz.
 
-For whole lines, both branches of a segment are reduced exactly to Foster forms from the eigenvalues of the filament matrices and of the silicon mesh (series R0 and L∞ with parallel R-L sections, and C∞ with series R-C branches). Branches whose poles lie above 100 times the top of the band are folded into R0, L∞ or C∞, and branches whose largest effect over the band is small are dropped, folded or merged, cheapest first, while their summed effect stays within 1e-5. The truncated forms stay within 1e-4 of the full networks over the band (met5 at 4 µm keeps 15 of 104 series sections and 2 of 22 shunt branches). The fine line is M symmetric segments of these forms (half a shunt, the series branch, half a shunt).
+The coplanar form with surface inductance that holds L at 40 GHz needs metal thicker than two skin depths, and met1 to met4 are thinner (met3 and met4 are 0.845 µm against 2δ of 0.99 µm at tt and 1.22 µm at ss, and only at ff, where 2δ is 0.78 µm, are they thicker, so loop_inductance holds them there). Every line's L at 50 MHz is therefore held to a closed form of its own, where the current is uniform: the loop inductance of the signal and its two returns as bars of width w and the layer's thickness, each with uniform current, from their partial self and mutual inductances by the geometric mean distance (Grover's formula for a bar with itself, and the corner sum of the fourfold integral of ln r for two bars). For met1 at minimum width that is 0.3452 µH/m. The closed form has its own copy of μ0 and its own bar code and never calls the filament model's partial inductance, so a slip there moves the model and not the check. At 50 MHz some of the return current flows in the silicon. The returns and the slab share it as their resistances, because ωL of the loop is at most 2.2e-3 of the returns' R on met1 to met4 at minimum width (where it reaches 7 %, on met5 at 4 µm, the share is under 0.35 %), so the silicon carries R_returns / (R_returns + R_slab) of it: 8.1 % on met1 at minimum width at tt and at most 11.3 % (met1 at ss). A share x moves L by a x + b x², with a and b from the same bars and the slab as a fourth bar of uniform current. b is the loop inductance of the returns against the slab and positive, so for every share from none to the line's own the silicon can only lower L, and by at most 1.34 % (met1 and met2 at minimum width), 0.76 % on met3 and met4 and 0.14 % on met5. The row low_inductance allows 1.4 %, and the line bench notes each line's share and range. The filament model gives 1.26 % on met1 at tt, within 2e-5 of a x + b x² at its share.
+
+For whole lines, both branches of a segment are reduced exactly to Foster forms from the eigenvalues of the filament matrices and of the silicon mesh (series R0 and L∞ with parallel R-L sections, and C∞ with series R-C branches). The truncation has a budget of 1e-5 of the response over the band, and each change costs its largest effect over the band. Branches whose poles lie above 100 times the top of the band are folded into L∞ or C∞ first, cheapest first, and then branches whose effect is small are dropped, folded into R0, L∞ or C∞, or merged, cheapest first. A change is taken only while the summed cost stays within the budget, so a far branch whose fold the budget cannot pay for is kept. The sum bounds the truncation error, which is printed with the branch counts and must stay below 1e-4. Folding every far pole of met3 at minimum width at ss would cost 1.145e-4 alone. Within the budget 24 of its 27 far poles are folded, and 3 of 38 sections are kept, 9.6e-6 off the full form. At tt met1 at minimum width keeps 2 of 47 series sections, met5 at 4 µm 17 of 104 and 2 of 22 shunt branches. The fine line is M symmetric segments of these forms (half a shunt, the series branch, half a shunt).
 
 The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence in both domains. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_inv_8 in both samples), with agate_inv_4 loading at transistor level. At each studied length N_f is the smallest of 1, 2, 4, ..., 1024 cells whose S11 and S21 (50 Ω ports) lie within 0.01 of twice as many cells at every band point, and N_t the smallest whose far-end delay and slew lie within 1 % of twice as many. The written N is max(2, N_t, N_f), the largest of Type-I's and Type-II's. A ladder written from N_t alone would serve the far end behind our drivers and little else: met5 at 4 µm and 8000 µm got 2 cells of 4000 µm, whose S21 from 10 GHz lay 0.33 from the fine line. N_f is at least four times N_t on every studied line, so in practice N grows in proportion to the length, with cells of 31.25 µm on met1 at 0.14 µm and 125 µm on met5. Between two studied lengths the rule divides the length by the shorter cell of its two neighbours, rounds up and takes at least their larger N_t. Past the longest studied length it keeps that length's cell, and below the shortest it takes the shortest's count. The committed rule `agate_ladder/data/cascade_rule.toml` holds N, N_t and the fine line's M at each studied length and names the study's driver, and the ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M at a studied length is the larger of 2N and its own count, which starts at 8 segments and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. At any other length the fine line takes segments no longer than the shortest of the committed rule, also in a main job whose sample gives it a rule of its own, so that the main job and signoff's benches build the same fine lines. The main job holds the written ladders of every studied length at every corner to the bound of ladder_playback (S21 from 10 GHz against the fine line, both from ngspice AC), writes those that meet it into `--lib`/ladders/CORNER/, and leaves out any that misses, which must then stand on the pending list as `ladder:LINE:LENGTH:CORNER`. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
 
@@ -46,7 +48,7 @@ The project needs the `signoff` command that is installed on the machine. `signo
 | driven-line (`bench-driven`) | needed | needed | needed | needed |
 | solver (`bench-solver`) | needed | needed | not read | not read |
 
-The line bench runs only the one-segment AC decks of the wires, and the solver bench drives the written ladders from an ideal source behind a resistance. The ladder bench (for cascade_converged, behind the committed rule's driver, agate_inv_8) and the driven-line bench run our transistor drivers, which need the corner's supply and device models.
+The line bench runs only the one-segment AC decks of the wires, so the CI sample gives it every layer at minimum width. met2, met3 and met4 stand in the sample with `line_only = true`, which keeps them out of the other benches and the main job. The solver bench drives the written ladders from an ideal source behind a resistance. The ladder bench (for cascade_converged, behind the committed rule's driver, agate_inv_8) and the driven-line bench run our transistor drivers, which need the corner's supply and device models.
 
 The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
 
@@ -66,6 +68,7 @@ Each corner's temperature sets the wire resistance as above. The silicon and oxi
 |---|---|---|
 | dc_resistance | R at 50 MHz against signal plus both returns and the silicon in parallel, at the corner's temperature | 1 % |
 | low_capacitance | C at 50 MHz against the area, perimeter and sidewall capacitance of the layer record | 1 % |
+| low_inductance | L at 50 MHz against the signal and both returns as bars with uniform current, on every layer; the silicon's share of the return current lowers L by at most 1.34 % | 1.4 % |
 | loop_inductance | L at 40 GHz against the coplanar loop inductance with surface inductance, where the metal is thicker than two skin depths | 20 % |
 | silicon_conductance | G at 40 GHz against the oxide in series with a strip on a grounded silicon slab | 20 % |
 | recovery_{r,l,g,c}_type{1,2} | worst recovery error over the band | the paper's 2.9, 1.2, 4.7 and 2.0 %, stretch rows for comparison only |
@@ -86,6 +89,7 @@ The planted faults are patches under `tests/faults/` that signoff applies to a c
 |---|---|---|
 | swap_r1_r2 | R1 and R2 swapped in the extraction | `tests/test_extraction.py`, on Type-I and Type-II networks of known elements in ngspice |
 | half_partial_inductance | μ0/4π in place of μ0/2π in the partial inductance | row loop_inductance |
+| half_partial_inductance_thin | the same patch | row low_inductance |
 | double_silicon_conductivity | silicon at 5 Ω·cm in place of 10 | row silicon_conductance |
 | single_perimeter | the cross-section's oxide capacitance counts one perimeter in place of two | row low_capacitance |
 | mesh_left_fringe_misplaced | the left edge's fringe share measured from the wrong edge | `tests/test_mesh_symmetry.py` |
@@ -96,6 +100,8 @@ The planted faults are patches under `tests/faults/` that signoff applies to a c
 | swapped_cell_values | the ladder writer swaps the values of R1 and C2 of the first cell in the Type-I ladder of met1 at 500 µm | row ladder_readback |
 
 The fault too_few_cascade_cells leaves met1 at 0.14 µm and 8000 µm with 2 cells in place of 8. Behind agate_inv_8, 2 cells then lie 6.0 % (tt), 6.0 % (ss) and 6.1 % (ff) from 128 cells in far-end delay or slew, past the 1 % of cascade_converged, where the rule's 8 cells lie within 0.36 % at every corner.
+
+The patch of half_partial_inductance halves every partial inductance of the filament model. On a patched copy the line bench at tt read low_inductance at 50.6 % on met1 and met2 at minimum width, 50.3 % on met3 and met4 and 50.0 % on met5 at minimum width and 4 µm, against 0.03 to 1.26 % without the patch.
 
 ## Layout
 
@@ -122,7 +128,7 @@ The fault too_few_cascade_cells leaves met1 at 0.14 µm and 8000 µm with 2 cell
 
 ## Costs
 
-The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The others were timed inside the runs of the cascade study, the characterisation, the driven-line bench and the tests, with other jobs on the machine. The CI sample holds three lines, and each is run at three corners twice, once by the main job and once by signoff's bench.
+The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The others were timed inside the runs of the cascade study, the characterisation, the driven-line bench and the tests, with other jobs on the machine. The CI sample holds three lines for the main job and every bench (met1 at minimum width and met5 at minimum width and 4 µm), and each is run at three corners twice, once by the main job and once by signoff's bench. met2, met3 and met4 at minimum width are run by the line bench alone.
 
 | Run | Size | Cost |
 |---|---|---|
@@ -142,6 +148,7 @@ The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 4
 | Fine lines behind agate_inv_2 and agate_buf_4, met5 at 4 µm, 6000 µm | 192 segments of 15 series sections | 64 s |
 | Written ladders of the same points, Type-I and Type-II | 4 ladders of 12 to 24 cells in one deck | 13 to 15 s, mostly the model load |
 | Driven-line bench at one corner, CI sample | 8 decks (4 fine, 4 ladder), 8 workers | 89 s wall and 243 s of CPU afresh, 9.5 s with every deck in the cache |
+| Line bench at one corner, CI sample | 6 lines, 12 one-segment AC decks, 3 workers | 9 to 15 s afresh |
 | Driver fit of the hand check | agate_buf_8 into 0.2 and 2 pF, one process | about 11 s |
 | OpenSTA on the SPEF of one corner | a few nets, one `sta` process | under 0.1 s |
 
