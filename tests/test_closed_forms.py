@@ -238,3 +238,10 @@ def test_low_inductance_of_a_garbled_record_fails(met1, field, value):
         closed_forms.low_inductance(garbled)
     with pytest.raises(closed_forms.ClosedFormError):
         closed_forms.silicon_inductance_range(garbled)
+
+
+@pytest.mark.parametrize("sheet", [float("nan"), -0.125])
+def test_silicon_range_of_a_garbled_sheet_resistance_fails(met1, sheet):
+    garbled = CrossSection(dataclasses.replace(met1.record, sheet_ohm=sheet), 0.14)
+    with pytest.raises(closed_forms.ClosedFormError, match="met1_w0.14: the silicon's share"):
+        closed_forms.silicon_inductance_range(garbled)

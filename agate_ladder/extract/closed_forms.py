@@ -193,6 +193,9 @@ def silicon_inductance_range(section):
     greatest lies at an end and the least at an end or at the vertex."""
     share = silicon_share(section)
     slope, curvature = _shift_terms(section)
+    if not (np.isfinite(slope) and curvature > 0 and 0 <= share < 1):
+        raise ClosedFormError(f"{section.name}: the silicon's share {share!r} and the shift's slope {slope!r} and "
+                              f"curvature {curvature!r} give no range")
     ends = [0.0, slope * share + curvature * share**2]
     vertex = -slope / (2 * curvature)
     least = -slope**2 / (4 * curvature) if 0 < vertex < share else min(ends)
