@@ -255,9 +255,17 @@ class LineStudy:
         return f"{self.section.name} {self.corner}"
 
 
+# The locked loop_inductance row names met5. met3 and met4 are 0.845 um thick, which passes two
+# skin depths only at ff (0.784 um at -40 C), and there the coplanar form reads 23.6 % off, since it
+# holds only for metal well past two skin depths; low_inductance holds every layer instead.
+LOOP_INDUCTANCE_LAYERS = ("met5",)
+
+
 def inductance_applies(section):
-    """The surface-inductance closed form needs conductors thicker than two skin depths."""
-    return section.record.thickness_um >= 2 * skin_depth_um(section.record.resistivity_ohm_m)
+    """The surface-inductance closed form needs conductors thicker than two skin depths, on the
+    layers that the loop_inductance row names."""
+    return (section.layer in LOOP_INDUCTANCE_LAYERS
+            and section.record.thickness_um >= 2 * skin_depth_um(section.record.resistivity_ohm_m))
 
 
 def study(section, corner, variant, folder, cache=None):
@@ -288,7 +296,8 @@ def study(section, corner, variant, folder, cache=None):
     if inductance_applies(section):
         figures["loop_inductance_error_pct"] = closed_forms.percent_error(data.inductance[-1], closed_forms.loop_inductance(section, top))
     else:
-        result.notes.append("loop inductance not held to the closed form: conductor thinner than two skin depths at 40 GHz")
+        result.notes.append(f"loop inductance not held to the closed form: the row holds {', '.join(LOOP_INDUCTANCE_LAYERS)} "
+                            "thicker than two skin depths at 40 GHz, and low_inductance holds this line")
     for topology, label in zip(TOPOLOGIES, ("type1", "type2")):
         for quantity, worst in recovery.worst_percent(result.errors[topology]).items():
             figures[f"recovery_{SHORT_NAMES[quantity]}_{label}_pct"] = worst

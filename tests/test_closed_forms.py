@@ -82,6 +82,18 @@ def test_inductance_form_applies_from_two_skin_depths(nominal):
     assert not inductance_applies(CrossSection(nominal["met1"], 0.14))
 
 
+def test_inductance_form_holds_met5_only_as_the_locked_row_names(tmp_path):
+    from agate_ladder.kit import read_kit
+
+    # met3 and met4 pass two skin depths at ff alone, where the coplanar form reads 23.6 % off
+    cold, _ = read_kit("lrlc", -40.0)
+    for layer in ("met3", "met4"):
+        record = cold[layer]
+        assert record.thickness_um >= 2 * skin_depth_um(record.resistivity_ohm_m)
+        assert not inductance_applies(CrossSection(record, record.min_width_um))
+    assert inductance_applies(CrossSection(cold["met5"], cold["met5"].min_width_um))
+
+
 def test_silicon_conductance_of_met5_spine_by_hand(met5_wide):
     # strip 4 + 2 x 5.3711 = 14.7422 um on 100 um of silicon, k = tanh(pi x 14.7422 / 400) = 0.11527,
     # K(k) = 1.57605 and K(k') = 3.55529, so the shape is 2 x 1.57605 / 3.55529 = 0.88660.

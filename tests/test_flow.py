@@ -121,7 +121,7 @@ def test_study_of_met1(met1, tmp_path):
     result = flow.study(met1, "tt", "nominal", tmp_path)
     assert result.cells["I"].flat and result.cells["II"].flat
     assert "loop_inductance_error_pct" not in result.figures
-    assert any("thinner than two skin depths" in note for note in result.notes)
+    assert any("loop inductance not held to the closed form" in note for note in result.notes)
     assert result.figures["dc_resistance_error_pct"] < 1
     assert "low_inductance_error_pct" in result.figures
     assert any(note.startswith("the silicon carries 8.08 % of the return current at 50 MHz, which moves L by -1.34 to 0 %")
