@@ -303,9 +303,9 @@ def _kit(arguments):
 
 
 def _pending(arguments):
-    rows = pending.check(arguments.path)
+    rows = pending.check(arguments.path, arguments.signoff)
     print(f"{arguments.path}: {len(rows)} open rows, {sum(key.startswith(pending.OWN_PREFIX) for key in rows)} of them unbuilt parts; "
-          "no accuracy gate among them")
+          f"no accuracy gate among them, and no unbuilt or sample row on a part that {arguments.signoff} holds")
     return 0
 
 
@@ -353,8 +353,13 @@ def main(argv=None):
     check.add_argument("--into", default="doc/results.md")
     check.set_defaults(handler=_kit_check)
 
-    listed = commands.add_parser("pending", help="fail when an accuracy gate stands on the pending list")
-    listed.add_argument("path", nargs="?", default="signoff/pending")
+    listed = commands.add_parser(
+        "pending", help="fail when an accuracy gate stands on the pending list, or a row names a part that is built",
+        description="Judges a pending list. Its unbuilt: and sample: rows are held to the project's signoff/ folder, "
+                    "wherever the list lies, so a copy of the list is judged as the list itself is.")
+    listed.add_argument("path", nargs="?", default="signoff/pending", help="the list or a copy of it (default: %(default)s)")
+    listed.add_argument("--signoff", metavar="FOLDER", default=str(pending.SIGNOFF_FOLDER),
+                        help="the signoff folder that the rows are held to (default: the project's signoff/)")
     listed.set_defaults(handler=_pending)
 
     arguments = parser.parse_args(argv)

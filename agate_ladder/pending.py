@@ -8,9 +8,11 @@ from pathlib import Path
 ACCURACY_CHECKS = ("arcs", "reference")
 ACCURACY_PREFIXES = ("far_end", "timed_path")
 OWN_PREFIX = "unbuilt:"
-PENDING_FILE = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+SIGNOFF_FOLDER = Path(__file__).resolve().parent.parent / "signoff"
+PENDING_FILE = SIGNOFF_FOLDER / "pending"
 UNBUILT_KINDS = ("config", "row", "fault", "cell")
 SAMPLE_PREFIX = "sample:drivers:"      # a driver cell that no signoff library judges yet
+QUOTE_LIMIT = 80
 
 
 class PendingError(Exception):
@@ -22,11 +24,26 @@ def _key_error(key):
     if key.startswith(OWN_PREFIX):
         forms = "unbuilt:PART or unbuilt:KIND:NAME with KIND one of " + ", ".join(UNBUILT_KINDS)
         if "*" in key or not all(parts[1:]) or len(parts) > 3 or (len(parts) == 3 and parts[1] not in UNBUILT_KINDS):
-            return f"{key} is not {forms}"
+            return f"{quoted(key)} is not {forms}"
         return None
     if len(parts) < 2 or not all(parts):
-        return f"{key} needs KEY:CHECK"
+        return f"{quoted(key)} needs KEY:CHECK"
     return None
+
+
+def quoted(text, limit=QUOTE_LIMIT):
+    """A row or key in quotes, cut to its first characters, since a reason can run to hundreds."""
+    return repr(text if len(text) <= limit else text[:limit] + "...")
+
+
+def read_text(path, kind="pending list"):
+    """A file as UTF-8 text; a byte that is not UTF-8 is an error at its line."""
+    data = Path(path).read_bytes()
+    try:
+        return data.decode()
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise PendingError(f"{path}:{line}: byte {data[error.start]:#04x} is not UTF-8, so the {kind} cannot be read") from None
 
 
 def read(path):
@@ -34,18 +51,19 @@ def read(path):
     if not path.is_file():
         raise PendingError(f"{path}: no pending list")
     rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(read_text(path).splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)
         key, reason = parts[0], parts[1].strip() if len(parts) > 1 else ""
         if key.count(":") < 1 or len(reason.split()) < 3:
-            raise PendingError(f"{path}:{number}: '{line.strip()}' needs KEY:CHECK and a reason of three words or more")
+            raise PendingError(f"{path}:{number}: the row {quoted(line.strip())} needs KEY:CHECK and a reason of "
+                               "three words or more")
         problem = _key_error(key)
         if problem:
             raise PendingError(f"{path}:{number}: {problem}")
         if key in rows:
-            raise PendingError(f"{path}:{number}: {key} is listed twice")
+            raise PendingError(f"{path}:{number}: {quoted(key)} is listed twice")
         rows[key] = reason
     return rows
 
@@ -93,8 +111,8 @@ def parts_in(folder):
     found = {kind: {} for kind in UNBUILT_KINDS}
     for path in files:
         try:
-            data = tomllib.loads(path.read_text())
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            data = tomllib.loads(read_text(path, "configuration"))
+        except tomllib.TOMLDecodeError as error:
             raise PendingError(f"{path}: not read as TOML: {error}") from error
         found["config"][path.name.removesuffix(".toml")] = path
 
@@ -144,9 +162,11 @@ def judged_rows(rows, folder):
             if key.startswith(SAMPLE_PREFIX) and key.removeprefix(SAMPLE_PREFIX) in cells]
 
 
-def check(path, folder=None):
+def check(path, folder=SIGNOFF_FOLDER):
+    """The rows of a pending list, judged against the signoff folder, which is the project's own
+    wherever the list lies, so that a copy is refused what the real list is refused."""
     rows = read(path)
-    folder = Path(path).parent if folder is None else Path(folder)
+    folder = Path(folder)
     problems = []
     gates = accuracy_rows(rows)
     if gates:
