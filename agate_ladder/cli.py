@@ -327,7 +327,7 @@ def main(argv=None):
     study.add_argument("--sample", default="default", help="a sample of signoff/sample.toml")
     study.add_argument("--out", default="build/lines")
     study.add_argument("--rule", help="also write the cascade rule here, e.g. agate_ladder/data/cascade_rule.toml")
-    study.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one for each core)")
+    study.add_argument("--jobs", help="parallel ngspice runs (default: one for each core)")
     study.set_defaults(handler=_study)
 
     # the benches that signoff runs at one corner; all but the line bench read the committed rule

@@ -29,7 +29,7 @@ def bench_environment(corner):
 
 # --jobs
 
-@pytest.mark.parametrize("command", ["run", "bench", "bench-driven"])
+@pytest.mark.parametrize("command", ["run", "study", "bench", "bench-driven"])
 @pytest.mark.parametrize("jobs", ["0", "-1", "1.5", "two"])
 def test_jobs_below_one_or_not_whole_fail(command, jobs, capsys, monkeypatch):
     for name, value in DEVICE_CORNER.items():
@@ -38,6 +38,14 @@ def test_jobs_below_one_or_not_whole_fail(command, jobs, capsys, monkeypatch):
     captured = capsys.readouterr()
     assert f"--jobs is '{jobs}', not a whole number of at least 1" in one_error_line(captured)
     assert captured.out == ""
+
+
+def test_study_and_run_refuse_jobs_alike(capsys):
+    found = []
+    for command in ("study", "run"):
+        status = cli.main([command, "--jobs", "x"])
+        found.append((status, one_error_line(capsys.readouterr())))
+    assert found[0] == found[1] == (1, "agate-ladder: error: --jobs is 'x', not a whole number of at least 1")
 
 
 def test_one_job_passes_to_the_next_check(capsys):
