@@ -1,5 +1,6 @@
 """Chains the line stages over a sample of lines and RC corners."""
 
+import math
 import os
 import re
 import tomllib
@@ -318,32 +319,51 @@ def run(lines, corners, folder, workers=None, cache=spice.AC_CACHE):
 def bench_corner(environment=os.environ, devices=True):
     """The corner that signoff hands to a bench, from SIGNOFF_RC and SIGNOFF_TEMP, and for a bench
     that runs transistors (devices) also SIGNOFF_VDD and SIGNOFF_PROCESS; without devices the corner's
-    process and vdd are None."""
+    process and vdd are None. Every variable that is missing or garbled is named in one message."""
+    names = BENCH_VARIABLES if devices else BENCH_VARIABLES[:2]
+    missing = [name for name in names if not environment.get(name)]
+    garbled = []
     variant = environment.get("SIGNOFF_RC")
-    if not variant:
-        raise FlowError("SIGNOFF_RC is not set: every [[corner]] must give params = {rc = \"...\"}")
-    if variant not in VARIANTS:
-        raise FlowError(f"SIGNOFF_RC is {variant!r}, not one of {', '.join(VARIANTS)}")
-    temperature = _number(environment, "SIGNOFF_TEMP", "the wire resistance needs the corner's temperature")
+    if variant and variant not in VARIANTS:
+        garbled.append(f"SIGNOFF_RC is {variant!r}, not one of {', '.join(VARIANTS)}")
+    values = {}
+    for name in (name for name in names if name in ("SIGNOFF_TEMP", "SIGNOFF_VDD")):
+        text = environment.get(name)
+        if text:
+            try:
+                values[name] = float(text)
+            except ValueError:
+                values[name] = math.nan
+            if not np.isfinite(values[name]):
+                garbled.append(f"{name} is {text!r}, not a number")
+    if missing or garbled:
+        raise FlowError(_corner_problem(missing, garbled, names))
     if not devices:
-        return Corner(variant, temperature, None, None)
-    vdd = _number(environment, "SIGNOFF_VDD", "the benches that drive lines with transistors need the corner's supply")
-    process = environment.get("SIGNOFF_PROCESS")
-    if not process:
-        raise FlowError("SIGNOFF_PROCESS is not set: the benches that drive lines with transistors need the "
-                        "corner's device models")
-    return Corner(variant, temperature, process, vdd)
+        return Corner(variant, values["SIGNOFF_TEMP"], None, None)
+    return Corner(variant, values["SIGNOFF_TEMP"], environment["SIGNOFF_PROCESS"], values["SIGNOFF_VDD"])
 
 
-def _number(environment, name, why):
-    text = environment.get(name)
-    if not text:
-        raise FlowError(f"{name} is not set: {why}")
+# the variables of a bench's corner, and the key of a [[corner]] that signoff sets each from
+BENCH_VARIABLES = ("SIGNOFF_RC", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_PROCESS")
+CORNER_KEYS = {"SIGNOFF_RC": "params.rc", "SIGNOFF_TEMP": "temp", "SIGNOFF_VDD": "vdd", "SIGNOFF_PROCESS": "process"}
+
+
+def _corner_problem(missing, garbled, names):
+    """One message for a bench run by signoff or by hand: what is wrong, where signoff takes each
+    variable from, and the study corner's values as an example."""
+    parts = []
+    if missing:
+        listed = missing[0] if len(missing) == 1 else ", ".join(missing[:-1]) + " and " + missing[-1]
+        parts.append(f"{listed} {'is' if len(missing) == 1 else 'are'} not set")
+    parts += garbled
+    keys = ", ".join(f"{name} from {CORNER_KEYS[name]}" for name in names)
+    text = (f"the bench takes its corner from the environment, and {'; '.join(parts)}. signoff sets these "
+            f"variables from the [[corner]] that it runs ({keys})")
     try:
-        value = float(text)
-    except ValueError:
-        raise FlowError(f"{name} is {text!r}, not a number") from None
-    if not np.isfinite(value):
-        raise FlowError(f"{name} is {text!r}, not a number")
-    return value
-
+        corner = read_corners()[STUDY_CORNER]
+    except FlowError:
+        return text + "; to run the bench by hand, set them in the environment"
+    example = {"SIGNOFF_RC": corner.variant, "SIGNOFF_TEMP": f"{corner.temperature_c:g}",
+               "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_PROCESS": corner.process}
+    return (text + "; to run the bench by hand, set them in the environment, e.g. "
+            + " ".join(f"{name}={example[name]}" for name in names) + f" for {STUDY_CORNER}")

@@ -185,6 +185,21 @@ def test_benches_without_transistors_pass_the_corner_without_supply_or_process(c
     assert one_error_line(capsys.readouterr()).endswith("the bench got past its corner")
 
 
+@pytest.mark.parametrize("command, names", [
+    ("bench", "SIGNOFF_RC and SIGNOFF_TEMP are"), ("bench-solver", "SIGNOFF_RC and SIGNOFF_TEMP are"),
+    ("bench-ladder", "SIGNOFF_RC, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_PROCESS are"),
+    ("bench-driven", "SIGNOFF_RC, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_PROCESS are")])
+def test_a_bench_without_its_corner_names_every_variable_at_once(command, names, monkeypatch, capsys):
+    for name in DEVICE_CORNER:
+        monkeypatch.delenv(name, raising=False)
+    assert cli.main([command, "--jobs", "2"]) == 1
+    line = one_error_line(capsys.readouterr())
+    assert f"the bench takes its corner from the environment, and {names} not set." in line
+    assert "signoff sets these variables from the [[corner]] that it runs (SIGNOFF_RC from params.rc" in line
+    example = " ".join(f"{name}={value}" for name, value in DEVICE_CORNER.items() if name in line)
+    assert line.endswith(f"to run the bench by hand, set them in the environment, e.g. {example} for tt")
+
+
 # samples
 
 def test_an_unknown_sample_lists_the_samples(capsys):

@@ -44,6 +44,16 @@ def test_bench_refuses_a_garbled_number(name, value):
         flow.bench_corner(BENCH_CORNER | {name: value})
 
 
+def test_bench_corner_names_every_missing_and_garbled_variable_at_once():
+    with pytest.raises(FlowError) as raised:
+        flow.bench_corner({"SIGNOFF_RC": "typical", "SIGNOFF_VDD": "high"})
+    assert str(raised.value).startswith(
+        "the bench takes its corner from the environment, and SIGNOFF_TEMP and SIGNOFF_PROCESS are not set; "
+        "SIGNOFF_RC is 'typical', not one of nominal, hrhc, lrlc; SIGNOFF_VDD is 'high', not a number. ")
+    with pytest.raises(FlowError, match="and SIGNOFF_TEMP is not set. .* e.g. SIGNOFF_RC=nominal SIGNOFF_TEMP=25 for tt$"):
+        flow.bench_corner({"SIGNOFF_RC": "hrhc"}, devices=False)
+
+
 def test_bench_corner_reads_all():
     assert flow.bench_corner(BENCH_CORNER) == flow.Corner("hrhc", 100.0, "ss", 1.6)
 
