@@ -10,7 +10,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cells, driven_bench, flow, ladder_bench, pending, solver_bench, spice
+from . import driven_bench, flow, ladder_bench, pending, solver_bench, spice
 from . import study as study_module
 from . import charact, library
 from .charact import kitcells
@@ -62,6 +62,7 @@ def _run(arguments):
     lengths = flow.read_lengths(arguments.sample)
     driven_lengths = flow.read_driven(arguments.sample)
     roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
+    driver = flow.study_driver(arguments.sample)
     _check_outputs(arguments)
     rows = pending.read(pending.PENDING_FILE)
     clock = _StageClock()
@@ -71,7 +72,6 @@ def _run(arguments):
         histograms.plot_recovery(study, out / "plots")
         print(f"{study.label}: " + ", ".join(f"{name} {value:.4g}" for name, value in study.figures.items()))
 
-    driver = cells.strongest_driver(roles["drivers"])
     cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs)
     clock.done("cascade study")
 
@@ -196,7 +196,7 @@ def _study(arguments):
     lines = flow.read_sample(arguments.sample)
     corners = flow.read_corners()
     lengths = flow.read_lengths(arguments.sample)
-    driver = cells.strongest_driver(flow.read_cells(arguments.sample)["drivers"])
+    driver = flow.study_driver(arguments.sample)
     out = Path(arguments.out)
     clock = _StageClock()
     studies, _ = flow.run(lines, {flow.STUDY_CORNER: corners[flow.STUDY_CORNER]}, out / "runs", arguments.jobs)

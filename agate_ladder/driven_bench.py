@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import flow, spice, study
-from .cells import output_width_um, strongest_driver
+from .cells import output_width_um
 from .extract import cascade, lumped, parameters
 from .kit import read_kit
 from .timing import farend, handcheck
@@ -45,7 +45,7 @@ def sample_rules(sample, sections, rule_file):
     missing = [section.name for section in sections if (section.layer, section.width_um) not in rules]
     if missing:
         raise cascade.CascadeError(f"{rule_file}: no cascade rule for {', '.join(missing)}")
-    strongest = strongest_driver(flow.read_cells(sample)["drivers"])
+    strongest = flow.study_driver(sample)
     for section in sections:
         rule = rules[(section.layer, section.width_um)]
         if output_width_um(strongest) > output_width_um(rule.driver) + 1e-9:

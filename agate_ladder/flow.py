@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import cells as cell_names, spice
 from . import study as study_module
 from .progress import Progress
 from .extract import closed_forms, lumped, parameters, recovery
-from .kit import VARIANTS, read_kit
+from .kit import LAYERS, VARIANTS, read_kit
 from .line.crosssection import CrossSection, skin_depth_um
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,16 +35,33 @@ class LineSpec:
     layer: str
     width: object
     study: bool = True      # whether the cascade study takes the line too
+    where: str = field(default="", compare=False)   # file and entry, for messages
 
     def section(self, records):
+        where = f"{self.where}: " if self.where else ""
         if self.layer not in records:
-            raise FlowError(f"layer {self.layer} is not in the kit records")
+            raise FlowError(f"{where}layer {self.layer} is not in the kit records")
         record = records[self.layer]
         if self.width == "min":
             return CrossSection(record, record.min_width_um)
-        if not isinstance(self.width, (int, float)) or self.width < record.min_width_um:
-            raise FlowError(f"{self.layer}: width {self.width!r} is neither 'min' nor a number of at least {record.min_width_um} um")
+        if not _is_number(self.width) or self.width < record.min_width_um:
+            raise FlowError(f"{where}{self.layer} width {self.width!r} is neither 'min' nor a number of at least "
+                            f"{record.min_width_um} um")
         return CrossSection(record, float(self.width))
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def read_text(path, kind):
+    """A file as UTF-8 text; a byte that is not UTF-8 is an error at its line."""
+    data = Path(path).read_bytes()
+    try:
+        return data.decode()
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise FlowError(f"{path}:{line}: byte {data[error.start]:#04x} is not UTF-8, so the {kind} cannot be read") from None
 
 
 # a TOML table header, [name] or [[name]], and the key that opens an entry
@@ -52,11 +69,11 @@ _HEADER = re.compile(r"^\s*(\[\[?)\s*([^\]]*?)\s*\]")
 _KEY = re.compile(r"^\s*([A-Za-z0-9_-]+|\"[^\"]*\"|'[^']*')\s*=")
 
 
-def read_sample_file(path=SAMPLE_FILE):
+def read_sample_file(path=None):
     """The sample file's tables; a file that does not parse is reported with the table and entry of the fault."""
-    path = Path(path)
+    path = Path(path or SAMPLE_FILE)
     try:
-        text = path.read_text()
+        text = read_text(path, "sample file")
     except FileNotFoundError:
         raise FlowError(f"{path}: sample file not found") from None
     try:
@@ -121,6 +138,7 @@ def _opens_table(line):
 
 def sample_entry(path, keys):
     """One entry of the sample file, by its keys, e.g. ["lengths", "ci"]."""
+    path = path or SAMPLE_FILE
     found = read_sample_file(path)
     for depth, key in enumerate(keys):
         where = f"[{'.'.join(keys[:depth])}]"
@@ -132,7 +150,8 @@ def sample_entry(path, keys):
     return found
 
 
-def read_sample(name, path=SAMPLE_FILE):
+def read_sample(name, path=None):
+    path = path or SAMPLE_FILE
     tables = read_sample_file(path)
     samples = [key for key, value in tables.items() if isinstance(value, list)]
     if name not in samples:
@@ -142,13 +161,19 @@ def read_sample(name, path=SAMPLE_FILE):
         where = f"{path}: [[{name}]] number {number}"
         if not isinstance(entry, dict) or "layer" not in entry or "width" not in entry:
             raise FlowError(f"{where} needs a layer and a width")
-        found.append(LineSpec(entry["layer"], entry["width"], entry.get("study", True)))
-        if not isinstance(found[-1].study, bool):
+        layer, width, study = entry["layer"], entry["width"], entry.get("study", True)
+        if layer not in LAYERS:
+            raise FlowError(f"{where} has layer {layer!r}, not one of {', '.join(LAYERS)}")
+        if width != "min" and not (_is_number(width) and 0 < width < float("inf")):
+            raise FlowError(f"{where} has width {width!r}, neither 'min' nor a positive number of um")
+        if not isinstance(study, bool):
             raise FlowError(f"{where} has a study key that is not true or false")
+        found.append(LineSpec(layer, width, study, where))
     return found
 
 
 def _lengths(path, keys, empty=False):
+    path = path or SAMPLE_FILE
     lengths = sample_entry(path, keys)
     what = f"[{keys[0]}] entry {keys[1]}"
     if not isinstance(lengths, list) or not (lengths or empty) or not all(
@@ -160,26 +185,49 @@ def _lengths(path, keys, empty=False):
     return sorted(float(length) for length in lengths)
 
 
-def read_lengths(name, path=SAMPLE_FILE):
+def read_lengths(name, path=None):
     """The studied lengths of a sample, in um."""
     return _lengths(path, ["lengths", name])
 
 
-def read_driven(name, path=SAMPLE_FILE):
+def read_driven(name, path=None):
     """The studied lengths that the main job drives beside the unseen ones, in um; may be none."""
     return _lengths(path, ["driven", name], empty=True)
 
 
-def read_cells(name, path=SAMPLE_FILE):
-    """The cells of a sample by role: drivers, receivers and logic."""
+def read_cells(name, path=None):
+    """The cells of a sample by role: drivers, receivers and logic. Every name must be a cell of ours,
+    and a driver an inverter or buffer, so that a slip is found before the first stage."""
+    path = path or SAMPLE_FILE
     found = sample_entry(path, ["cells", name])
     roles = ("drivers", "receivers", "logic")
     if not isinstance(found, dict) or set(found) - set(roles) or not found:
         raise FlowError(f"{path}: [cells.{name}] must hold lists under {', '.join(roles)}")
-    names = [cell for role in roles for cell in found.get(role, [])]
-    if not all(isinstance(cell, str) for cell in names) or len(set(names)) != len(names):
-        raise FlowError(f"{path}: [cells.{name}] must hold names, each in one role")
+    seen = {}
+    for role in roles:
+        listed = found.get(role, [])
+        where = f"{path}: [cells.{name}] {role}"
+        if not isinstance(listed, list) or not all(isinstance(cell, str) for cell in listed):
+            raise FlowError(f"{where} must be a list of cell names")
+        known = cell_names.DRIVERS if role == "drivers" else cell_names.CELLS
+        for cell in listed:
+            if cell not in known:
+                kind = "an inverter or buffer" if role == "drivers" else "a cell"
+                raise FlowError(f"{where} names {cell!r}, which is not {kind} of ours ({', '.join(known)})")
+            if cell in seen:
+                other = "again" if seen[cell] == role else f"also among the {seen[cell]}"
+                raise FlowError(f"{where} names {cell} {other}, and each cell takes one role")
+            seen[cell] = role
     return {role: list(found.get(role, [])) for role in roles}
+
+
+def study_driver(name, path=None):
+    """The cascade study's driver: the strongest of the sample's drivers."""
+    path = path or SAMPLE_FILE
+    try:
+        return cell_names.strongest_driver(read_cells(name, path)["drivers"])
+    except cell_names.CellError as error:
+        raise FlowError(f"{path}: [cells.{name}] drivers: {error}") from None
 
 
 @dataclass(frozen=True)
@@ -196,7 +244,7 @@ def configuration_tables(path, root=ROOT, seen=()):
     if path in seen:
         raise FlowError(f"{path}: included twice")
     try:
-        table = tomllib.loads(path.read_text())
+        table = tomllib.loads(read_text(path, "configuration"))
     except FileNotFoundError:
         raise FlowError(f"{path}: configuration file not found") from None
     except tomllib.TOMLDecodeError as error:

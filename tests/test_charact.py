@@ -985,5 +985,5 @@ def test_kit_inverter_matches_our_inverter_of_the_same_devices(same_devices_tt):
 def test_a_kit_sample_of_other_cells_fails(tmp_path):
     path = tmp_path / "sample.toml"
     path.write_text('[kitcheck]\nci = ["sky130_fd_sc_hd__nand2_1"]\n')
-    with pytest.raises(KitCellError, match="must list cells"):
+    with pytest.raises(KitCellError, match=r"\[kitcheck\] entry ci names 'sky130_fd_sc_hd__nand2_1'"):
         kit_sample("ci", path)

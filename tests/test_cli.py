@@ -205,3 +205,87 @@ def test_a_bench_without_its_corner_names_every_variable_at_once(command, names,
 def test_an_unknown_sample_lists_the_samples(capsys):
     assert cli.main(["run", "--sample", "nosuch"]) == 1
     assert one_error_line(capsys.readouterr()).endswith("there is no sample 'nosuch' (samples: ci, default)")
+
+
+@pytest.fixture
+def sample_copy(tmp_path, monkeypatch):
+    """A copy of signoff/sample.toml that the commands read in its place, and a first stage that must not start."""
+    copy = tmp_path / "sample.toml"
+    copy.write_bytes(flow.SAMPLE_FILE.read_bytes())
+    monkeypatch.setattr(flow, "SAMPLE_FILE", copy)
+
+    def started(*arguments, **options):
+        raise AssertionError("the first stage started")
+    monkeypatch.setattr(flow, "run", started)
+    return copy
+
+
+def changed(path, old, new):
+    text = path.read_bytes()
+    assert text.count(old) == 1, old
+    path.write_bytes(text.replace(old, new))
+
+
+def run_on_copy(tmp_path, command="run"):
+    return cli.main([command, "--sample", "ci", "--jobs", "2", "--out", str(tmp_path / "out"),
+                     *(["--lib", str(tmp_path / "lib")] if command == "run" else [])])
+
+
+@pytest.mark.parametrize("command", ["run", "study"])
+def test_a_byte_that_is_not_utf8_in_the_sample_names_the_file_and_line(command, sample_copy, tmp_path, capsys):
+    changed(sample_copy, b"[cells.ci]", b"[cells.ci]  # \xff")
+    line = sample_copy.read_bytes().split(b"\n").index(b"[cells.ci]  # \xff") + 1
+    assert run_on_copy(tmp_path, command) == 1
+    captured = capsys.readouterr()
+    assert one_error_line(captured) == (f"agate-ladder: error: {sample_copy}:{line}: byte 0xff is not UTF-8, "
+                                        "so the sample file cannot be read")
+    assert captured.out == ""
+
+
+# every role, and the kit check's cells, before the first stage
+@pytest.mark.parametrize("old, new, message", [
+    (b'[cells.ci]\ndrivers = ["agate_inv_1", "agate_inv_2"', b'[cells.ci]\ndrivers = ["agate_inv_1", "agate_inv_3"',
+     "[cells.ci] drivers names 'agate_inv_3', which is not an inverter or buffer of ours"),
+    (b'[cells.ci]\ndrivers = ["agate_inv_1", "agate_inv_2"', b'[cells.ci]\ndrivers = ["agate_inv_1", "agate_nor2_1"',
+     "[cells.ci] drivers names 'agate_nor2_1', which is not an inverter or buffer of ours"),
+    (b'receivers = ["agate_inv_4"]\nlogic = ["agate_nand2_1", "agate_nor2_1"]\n\n[cells.default]',
+     b'receivers = ["agate_inv_3"]\nlogic = ["agate_nand2_1", "agate_nor2_1"]\n\n[cells.default]',
+     "[cells.ci] receivers names 'agate_inv_3', which is not a cell of ours"),
+    (b'logic = ["agate_nand2_1", "agate_nor2_1"]\n\n[cells.default]',
+     b'logic = ["agate_nand3_1", "agate_nor2_1"]\n\n[cells.default]',
+     "[cells.ci] logic names 'agate_nand3_1', which is not a cell of ours"),
+    (b'ci = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"', b'ci = ["sky130_fd_sc_hd__inv_3", "sky130_fd_sc_hd__inv_4"',
+     "[kitcheck] entry ci names 'sky130_fd_sc_hd__inv_3', which is not one of"),
+])
+def test_an_unknown_cell_is_found_before_the_first_stage(old, new, message, sample_copy, tmp_path, capsys):
+    changed(sample_copy, old, new)
+    assert run_on_copy(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert one_error_line(captured).startswith(f"agate-ladder: error: {sample_copy}: {message}")
+    assert captured.out == "" and not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (b'layer = "met1"\nwidth = "min"\n\n[[ci]]', b'layer = "met1"\nwidth = "mni"\n\n[[ci]]',
+     "[[ci]] number 1 has width 'mni', neither 'min' nor a positive number of um"),
+    (b'layer = "met5"\nwidth = 4.0\n\n# Lines', b'layer = "met9"\nwidth = 4.0\n\n# Lines',
+     "[[ci]] number 3 has layer 'met9', not one of met1, met2, met3, met4, met5"),
+    (b'layer = "met5"\nwidth = 4.0\n\n# Lines', b'layer = "met5"\nwidth = -4.0\n\n# Lines',
+     "[[ci]] number 3 has width -4.0, neither 'min' nor a positive number of um"),
+])
+def test_a_bad_line_names_the_file_and_entry(old, new, message, sample_copy, tmp_path, capsys):
+    changed(sample_copy, old, new)
+    for command in ("run", "study"):
+        assert run_on_copy(tmp_path, command) == 1
+        captured = capsys.readouterr()
+        assert one_error_line(captured) == f"agate-ladder: error: {sample_copy}: {message}"
+        assert captured.out == ""
+
+
+def test_a_width_below_the_layers_least_names_the_file_and_entry(sample_copy, nominal):
+    changed(sample_copy, b'layer = "met5"\nwidth = 4.0\n\n# Lines', b'layer = "met5"\nwidth = 1.5\n\n# Lines')
+    line = flow.read_sample("ci")[2]
+    with pytest.raises(flow.FlowError) as raised:
+        line.section(nominal)
+    assert str(raised.value) == (f"{sample_copy}: [[ci]] number 3: met5 width 1.5 is neither 'min' nor a number of "
+                                 f"at least {nominal['met5'].min_width_um} um")

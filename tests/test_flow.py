@@ -143,7 +143,7 @@ def test_lengths_and_cells_of_a_sample(tmp_path):
     path.write_text('[lengths]\nci = [500.0, -1.0]\n[cells.ci]\ndrivers = ["agate_buf_8"]\nlogic = ["agate_buf_8"]\n')
     with pytest.raises(FlowError, match="positive numbers"):
         flow.read_lengths("ci", path)
-    with pytest.raises(FlowError, match="each in one role"):
+    with pytest.raises(FlowError, match="\\[cells.ci\\] logic names agate_buf_8 also among the drivers"):
         flow.read_cells("ci", path)
     with pytest.raises(FlowError, match="\\[lengths\\] has no entry default"):
         flow.read_lengths("default", path)
@@ -174,6 +174,27 @@ def test_a_sample_file_that_does_not_parse_names_the_table_and_entry(tmp_path, o
             reader("ci", path)
         assert str(raised.value).startswith(f"{path}: {place} does not parse (")
         assert "sample 'ci'" not in str(raised.value)
+
+
+def test_a_byte_that_is_not_utf8_names_the_file_and_line(tmp_path):
+    path = tmp_path / "sample.toml"
+    path.write_bytes(flow.SAMPLE_FILE.read_bytes().replace(b"[driven]", b"[driven]\n# caf\xe9"))
+    line = path.read_bytes().split(b"\n").index(b"# caf\xe9") + 1
+    for reader in (flow.read_sample, flow.read_lengths, flow.read_driven, flow.read_cells):
+        with pytest.raises(FlowError, match=f"^{path}:{line}: byte 0xe9 is not UTF-8, so the sample file cannot be read$"):
+            reader("ci", path)
+    corners = tmp_path / "lines.toml"
+    corners.write_bytes(b'name = "lines"\n\xff\n')
+    with pytest.raises(FlowError, match=f"^{corners}:2: byte 0xff is not UTF-8, so the configuration cannot be read$"):
+        flow.read_corners(corners)
+
+
+def test_the_study_driver_names_the_file_and_table(tmp_path):
+    assert flow.study_driver("ci") == flow.study_driver("default") == "agate_inv_8"
+    path = tmp_path / "sample.toml"
+    path.write_text('[cells.ci]\ndrivers = []\nlogic = ["agate_nand2_1"]\n')
+    with pytest.raises(FlowError, match=f"^{path}: \\[cells.ci\\] drivers: no driver cell to choose the strongest from$"):
+        flow.study_driver("ci", path)
 
 
 def test_an_unknown_sample_lists_the_samples(tmp_path):

@@ -9,7 +9,6 @@ from ..kit import KitError
 from ..kit.reader import CELL_LIBRARY, kit_root
 
 PDK = "sky130A"
-SAMPLE_FILE = Path(__file__).resolve().parent.parent.parent / "signoff" / "sample.toml"
 PREFIX = f"{CELL_LIBRARY}__"
 DRIVES = (1, 2, 4, 8)
 INVERTERS = tuple(f"{PREFIX}inv_{drive}" for drive in DRIVES)
@@ -31,14 +30,20 @@ class KitCellError(KitError):
     """A kit cell that is unknown, or that the kit's SPICE or LEF does not hold in the expected form."""
 
 
-def kit_sample(name, path=SAMPLE_FILE):
+def kit_sample(name, path=None):
     """Kit cells that a sample characterises, from signoff/sample.toml: CI takes four, the main job all eight."""
+    path = path or flow.SAMPLE_FILE
     try:
         found = flow.sample_entry(path, ["kitcheck", name])
     except flow.FlowError as error:
         raise KitCellError(f"unknown or garbled kit sample {name!r} ({error})") from None
-    if not isinstance(found, list) or not found or not all(is_kit_cell(cell) for cell in found):
-        raise KitCellError(f"{path}: kit sample {name!r} must list cells of {', '.join(KIT_CELLS)}")
+    if not isinstance(found, list) or not found:
+        raise KitCellError(f"{path}: [kitcheck] entry {name} must list cells of {', '.join(KIT_CELLS)}")
+    for cell in found:
+        if not is_kit_cell(cell):
+            raise KitCellError(f"{path}: [kitcheck] entry {name} names {cell!r}, which is not one of {', '.join(KIT_CELLS)}")
+    if len(set(found)) != len(found):
+        raise KitCellError(f"{path}: [kitcheck] entry {name} names a cell twice")
     return tuple(found)
 
 
