@@ -1,3 +1,4 @@
+import inspect
 import os
 import subprocess
 import sys
@@ -144,6 +145,26 @@ def test_the_cascade_rule_is_written_before_the_driven_lines(tmp_path, monkeypat
     assert (out / "cascade_rule.toml").read_text() == rule.read_text() == "# the rule\n"
     assert not (out / "results.md").exists() and not (tmp_path / "results.md").exists()
     assert not list(tmp_path.rglob("*.partial"))
+
+
+# the cascade study's driver and workers
+
+@pytest.mark.parametrize("command", ["run", "study"])
+def test_the_cascade_study_runs_behind_the_strongest_driver_with_the_given_jobs(command, tmp_path, monkeypatch,
+                                                                               capsys):
+    real = flow.cascade_study
+    calls = []
+
+    def recorded(*arguments, **options):
+        calls.append(inspect.signature(real).bind(*arguments, **options).arguments)
+        raise flow.FlowError("the cascade study stops here")
+    monkeypatch.setattr(flow, "run", lambda *arguments: ([], {}))
+    monkeypatch.setattr(flow, "cascade_study", recorded)
+    assert cli.main([command, "--sample", "ci", "--jobs", "3", "--out", str(tmp_path / "out")]) == 1
+    assert one_error_line(capsys.readouterr()).endswith("the cascade study stops here")
+    [call] = calls
+    assert call["driver"] == "agate_inv_8" and call["workers"] == 3
+    assert call["corner_name"] == flow.STUDY_CORNER and call["lengths"] == [500.0, 8000.0]
 
 
 # bench corners
