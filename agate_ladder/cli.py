@@ -31,6 +31,7 @@ from .timing.waveform import WaveformError
 from .views.ladder import LadderError
 from .views.readback import ReadbackError
 from .kit import KitError, format_lef_differences, read_kit
+from .provenance import Provenance
 from .report import departure, histograms, results
 from .spice import SpiceError
 
@@ -65,17 +66,18 @@ def _run(arguments):
     driver = flow.study_driver(arguments.sample)
     _check_outputs(arguments)
     rows = pending.read(pending.PENDING_FILE)
+    command, commit = _command(), results.source_commit(flow.ROOT)
+    source = Provenance(command, commit, arguments.sample)
     clock = _StageClock()
     studies, differences = flow.run(lines, corners, out / "runs", arguments.jobs)
     clock.done("line parameters")
     for study in studies:
-        histograms.plot_recovery(study, out / "plots")
+        histograms.plot_recovery(study, out / "plots", source=source)
         print(f"{study.label}: " + ", ".join(f"{name} {value:.4g}" for name, value in study.figures.items()))
 
-    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs)
+    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs, source)
     clock.done("cascade study")
 
-    command, commit = _command(), results.source_commit(flow.ROOT)
     _write(out / "cascade_rule.toml", arguments.rule, study_module.rule_text(cascades, command, commit))
 
     # driven lines: the written ladders against the fine line behind our drivers, at every corner
@@ -112,7 +114,7 @@ def _run(arguments):
         print(f"left out: {result.miss()}; pending row {result.pending_key}")
     written = charact.kept(found)
     for path in library.write_libraries(found, corners, commit.replace(" with uncommitted changes", "+changes"),
-                                        Path(arguments.lib)):
+                                        Path(arguments.lib), source):
         print(f"wrote {path}")
     ours = [result for result in written[flow.STUDY_CORNER] if not kitcells.is_kit_cell(result.cell)]
     for path in verilog.write_models(ours, Path(arguments.lib) / "verilog"):
@@ -120,8 +122,8 @@ def _run(arguments):
 
     # where Elmore and the RC-only result depart from the lumped model
     departed, left_out = departure.run(studies, comparisons, written, corners, Path(arguments.lib), out / "departure",
-                                       driven_bench.CACHE, arguments.jobs or spice.default_workers())
-    for path in departure.heat_maps(departed, out / "plots"):
+                                       driven_bench.CACHE, arguments.jobs or spice.default_workers(), source=source)
+    for path in departure.heat_maps(departed, out / "plots", source=source):
         print(f"wrote {path}")
     driven.departure = departure.section(departed, left_out, command, commit)
     clock.done("departure")
@@ -180,12 +182,12 @@ def _command():
     return "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
 
 
-def _cascade_study(studies, corners, lengths, driver, out, jobs):
+def _cascade_study(studies, corners, lengths, driver, out, jobs, source):
     print(f"cascade study at {flow.STUDY_CORNER} behind {driver}, the strongest of the sample's drivers")
     cascades = flow.cascade_study(studies, flow.STUDY_CORNER, corners[flow.STUDY_CORNER], lengths, out / "study",
                                   driver, jobs)
     for line in cascades:
-        histograms.plot_cascade(line, out / "plots")
+        histograms.plot_cascade(line, out / "plots", source=source)
         for text in study_module.summary(line):
             print(text)
     return cascades
@@ -198,13 +200,14 @@ def _study(arguments):
     lengths = flow.read_lengths(arguments.sample)
     driver = flow.study_driver(arguments.sample)
     out = Path(arguments.out)
+    command, commit = _command(), results.source_commit(flow.ROOT)
     clock = _StageClock()
     studies, _ = flow.run(lines, {flow.STUDY_CORNER: corners[flow.STUDY_CORNER]}, out / "runs", arguments.jobs)
     clock.done("line parameters")
-    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs)
+    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs,
+                              Provenance(command, commit, arguments.sample))
     clock.done("cascade study")
-    _write(out / "cascade_rule.toml", arguments.rule,
-           study_module.rule_text(cascades, _command(), results.source_commit(flow.ROOT)))
+    _write(out / "cascade_rule.toml", arguments.rule, study_module.rule_text(cascades, command, commit))
     return 0
 
 

@@ -49,11 +49,11 @@ def characterise_roles(roles, corners, axes, folder, workers=None, cache=spice.C
     return {name: [found[(cell, name)] for cell, _ in cells] for name in corners}
 
 
-def write_libraries(found, corners, commit, folder):
+def write_libraries(found, corners, commit, folder, source=None):
     """The drivers' library and the kit check's library of each corner, of the results that meet the bound."""
     written = []
     for name, results in kept(found).items():
         ours = [result for result in results if not kitcells.is_kit_cell(result.cell)]
         kit = [result for result in results if kitcells.is_kit_cell(result.cell)]
-        written += [write_liberty(part, name, corners[name], commit, folder) for part in (ours, kit) if part]
+        written += [write_liberty(part, name, corners[name], commit, folder, source) for part in (ours, kit) if part]
     return written

@@ -6,9 +6,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 from matplotlib.patches import Rectangle
+from PIL import Image
 
 from agate_ladder import flow
 from agate_ladder.charact import grid, liberty
+from agate_ladder.provenance import Provenance
 from agate_ladder.report import departure
 from agate_ladder.report.departure import DepartureError, Point, Target
 from agate_ladder.timing.farend import Comparison
@@ -19,6 +21,7 @@ from agate_ladder.views.rc import RcPart
 
 PS = 1e-12
 LIBRARY_FOLDER = Path(__file__).resolve().parent.parent / "lib"
+SOURCE = Provenance("python -m agate_ladder run --sample ci", "0123abcd4567", "ci")
 
 # A driver table whose corners all differ and whose rows are not parallel, so that a lookup in the
 # wrong interval or with the axes swapped shows. Rows by input slew (ns), columns by load (pF), in ns.
@@ -214,10 +217,12 @@ def heat_points():
 
 
 def test_heat_maps_write_one_png_a_corner(tmp_path):
-    written = departure.heat_maps(heat_points(), tmp_path / "plots")
+    written = departure.heat_maps(heat_points(), tmp_path / "plots", source=SOURCE)
     assert sorted(path.name for path in written) == ["departure_ss.png", "departure_tt.png"]
     for path in written:
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        with Image.open(path) as image:
+            assert image.text["Description"] == f"Made by {SOURCE.text()}"
 
 
 def test_heat_map_says_the_edge_keeps_one_scale_and_boxes_the_marked_result():
@@ -256,7 +261,7 @@ def test_heat_map_refuses_two_points_in_one_cell():
 
 
 def test_heat_maps_of_no_point_write_nothing(tmp_path):
-    assert departure.heat_maps([], tmp_path) == []
+    assert departure.heat_maps([], tmp_path, source=SOURCE) == []
 
 
 # points, end to end
@@ -382,12 +387,13 @@ def test_run_times_one_short_line_and_keeps_its_ngspice_run_in_the_cache(met5_wi
     cache = tmp_path / "cache"
 
     found, left_out = departure.run([study], found_edges, {"tt": [driver, receiver]}, corners, LIBRARY_FOLDER,
-                                    tmp_path / "first", cache, 1)
+                                    tmp_path / "first", cache, 1, source=SOURCE)
     assert left_out == []
     assert [(item.line, item.length_um, item.driver, item.sense) for item in found] == [
         ("met5_w4", 500.0, "agate_buf_8", "rise"), ("met5_w4", 500.0, "agate_buf_8", "fall")]
     assert len(list(cache.glob("*.npz"))) == 1
     assert (tmp_path / "first" / "rc" / "tt" / "l500").is_dir()
+    assert f"// Made by {SOURCE.text()}\n" in (tmp_path / "first" / "sta" / "tt" / "spine_rc.spef").read_text()
 
     part = rc.rc_part(met5_wide, study.data, 500.0, 2, "tt")
     load_f = part.capacitance_f + receiver.input_capacitance("A") * 1e-12
@@ -402,6 +408,6 @@ def test_run_times_one_short_line_and_keeps_its_ngspice_run_in_the_cache(met5_wi
 
     # a second run reads the ngspice run back from the cache and runs no deck
     again, _ = departure.run([study], found_edges, {"tt": [driver, receiver]}, corners, LIBRARY_FOLDER,
-                             tmp_path / "second", cache, 1)
+                             tmp_path / "second", cache, 1, source=SOURCE)
     assert [item.rc_spice_s for item in again] == [item.rc_spice_s for item in found]
     assert not (tmp_path / "second" / "rc").exists()

@@ -1,11 +1,14 @@
+import inspect
 from types import SimpleNamespace
 
 import matplotlib.pyplot as plt
 import numpy as np
 import pytest
+from PIL import Image
 
 from agate_ladder.extract.recovery import PAPER_WORST_PCT, QUANTITIES
-from agate_ladder.report import histograms
+from agate_ladder.provenance import Provenance
+from agate_ladder.report import departure, histograms
 
 
 def fake_study(type2_resistance_offset):
@@ -58,5 +61,15 @@ def test_types_that_agree_are_drawn_once(offset, twice):
 
 
 def test_one_file_for_the_line_at_its_corner(tmp_path):
-    assert histograms.plot_recovery(fake_study(0.01), tmp_path) == [tmp_path / "recovery_met5_w4_tt.png"]
+    source = Provenance("python -m agate_ladder run --sample ci", "0123abcd4567", "ci")
+    assert histograms.plot_recovery(fake_study(0.01), tmp_path, source=source) == [tmp_path / "recovery_met5_w4_tt.png"]
     assert [path.name for path in tmp_path.iterdir()] == ["recovery_met5_w4_tt.png"]
+    with Image.open(tmp_path / "recovery_met5_w4_tt.png") as image:
+        assert image.text["Description"] == ("Made by `python -m agate_ladder run --sample ci` at commit 0123abcd4567, "
+                                             "sample ci")
+
+
+@pytest.mark.parametrize("writer", [histograms.plot_recovery, histograms.plot_cascade, departure.heat_maps])
+def test_every_png_writer_needs_the_run_that_made_it(writer):
+    source = inspect.signature(writer).parameters["source"]
+    assert source.kind is inspect.Parameter.KEYWORD_ONLY and source.default is inspect.Parameter.empty

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from agate_ladder import readers
+from agate_ladder.provenance import Provenance
 from agate_ladder.readers import ReaderError
 from agate_ladder.timing.handcheck import pin_capacitance_f
 from agate_ladder.views import spef
@@ -303,6 +304,14 @@ def test_sta_fails_on_top_that_does_not_link(monkeypatch, one_net, tmp_path, old
     monkeypatch.setattr(spef, "verilog_text", lambda *args: garbled(old, new, written(*args)))
     with pytest.raises(SpefError, match=message):
         spef.time_nets(one_net, [TT], tmp_path, "tt")
+
+
+def test_the_spef_names_the_run_that_made_it(one_net, tmp_path):
+    source = Provenance("python -m agate_ladder run --sample ci", "0123abcd4567", "ci")
+    spef.time_nets(one_net, [TT], tmp_path, "tt", source=source)
+    comments = [line for line in (tmp_path / "spine_rc.spef").read_text().splitlines() if line.startswith("//")]
+    assert comments[2:4] == ["// Made by `python -m agate_ladder run --sample ci` at commit 0123abcd4567, sample ci",
+                             f"// Liberty: {TT}"]
 
 
 def test_sta_fails_on_missing_liberty(one_net, tmp_path):

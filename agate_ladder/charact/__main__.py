@@ -1,6 +1,7 @@
 """Characterise our driver cells, or the kit cells of the kit check, at some corners and write one Liberty file per corner."""
 
 import argparse
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ from pathlib import Path
 from .. import pending, spice
 from ..flow import FlowError, read_corners
 from ..kit import KitError
+from ..provenance import Provenance
 from ..spice import SpiceError, leaving, stopped_by_signals
 from . import kitcells
 from .liberty import family, write_liberty
@@ -73,13 +75,16 @@ def axis_ends(options, names):
 def main(argv=None):
     """Exit status 0 when every result left out stands on the pending list, 2 when the list and the
     results disagree, and 1 on an error; the main job follows the same rule."""
-    options = parser().parse_args(argv)
+    words = sys.argv[1:] if argv is None else list(argv)
+    options = parser().parse_args(words)
     try:
         names = chosen_cells(options)
         max_load, max_slew = axis_ends(options, names)
         if not 2 <= options.points <= MAX_AXIS_POINTS:
             raise CharacterisationError(f"--points {options.points}: expected 2 to {MAX_AXIS_POINTS}")
         commit = options.commit or current_commit()
+        source = Provenance("python -m agate_ladder.charact " + " ".join(shlex.quote(word) for word in words), commit,
+                            None if options.cells else options.kit_sample)
         rows = pending.read(options.pending)
         known = read_corners()
         unknown = [name for name in options.corner if name not in known]
@@ -94,7 +99,7 @@ def main(argv=None):
                 print(result.summary())
         for name, results in kept(found).items():
             if results:
-                print(f"wrote {write_liberty(results, name, corners[name], commit, options.out)}")
+                print(f"wrote {write_liberty(results, name, corners[name], commit, options.out, source)}")
     except (CharacterisationError, FlowError, KitError, SpiceError, pending.PendingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,7 @@ import numpy as np
 
 from .. import cells
 from ..charact import grid, liberty
+from ..provenance import save_figure
 from ..timing import driven, farend
 from ..views import rc, spef
 
@@ -226,14 +227,14 @@ def heat_map_figure(found, corner):
     return figure
 
 
-def heat_maps(found, folder):
+def heat_maps(found, folder, *, source):
     """One PNG a corner, departure_CORNER.png, from heat_map_figure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for corner in sorted({point.corner for point in found}):
         path = folder / f"departure_{corner}.png"
-        heat_map_figure(found, corner).savefig(path, dpi=110)
+        save_figure(heat_map_figure(found, corner), path, 110, source)
         written.append(path)
     return written
 
@@ -272,7 +273,7 @@ def section(found, left_out, command, commit):
     return lines
 
 
-def run(studies, comparisons, characterised, corners, liberty_folder, folder, cache=None, workers=None):
+def run(studies, comparisons, characterised, corners, liberty_folder, folder, cache=None, workers=None, *, source):
     """Departure points of every driven point whose driver and receiver this run characterised at
     that corner, and the points left out with the reason."""
     studied = {(study.section.name, study.corner): study for study in studies if study.studied}
@@ -302,7 +303,7 @@ def run(studies, comparisons, characterised, corners, liberty_folder, folder, ca
         nets = [spef.TimedNet(k, target.part, target.driver, RECEIVER, *target.comparisons[0].input_slews_s)
                 for k, target in enumerate(group)]
         library = Path(liberty_folder) / liberty.file_name(corners[corner_name])
-        timing = spef.time_nets(nets, [library], Path(folder) / "sta" / corner_name, corner_name)
+        timing = spef.time_nets(nets, [library], Path(folder) / "sta" / corner_name, corner_name, source=source)
         for k, target in enumerate(group):
             for sense in spef.SENSES:
                 sta[(target.part.line, target.part.length_um, target.driver, corner_name, sense)] = timing[(k, sense)].delay_s

@@ -13,19 +13,20 @@ from matplotlib.ticker import NullLocator, StrMethodFormatter  # noqa: E402
 from ..extract import cascade  # noqa: E402
 from ..extract.recovery import PAPER_WORST_PCT, QUANTITIES  # noqa: E402
 from ..line import fineline  # noqa: E402
+from ..provenance import save_figure  # noqa: E402
 from ..timing.waveform import worst  # noqa: E402
 from ..views import ladder  # noqa: E402
 
 ALIKE = 1e-9
 
 
-def plot_recovery(study, folder):
+def plot_recovery(study, folder, *, source):
     """One PNG for the line at its corner, with a panel for each quantity; returns its path in a list."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     figure = recovery_figure(study)
     path = folder / f"recovery_{study.section.name}_{study.corner}.png"
-    figure.savefig(path, dpi=90)
+    save_figure(figure, path, 90, source)
     plt.close(figure)
     return [path]
 
@@ -64,7 +65,7 @@ def recovery_figure(study):
     return figure
 
 
-def plot_cascade(line, folder):
+def plot_cascade(line, folder, *, source):
     """S21 of the written ladders against the fine line, and the change from N to 2N of the pi and the
     paper's cells, for each length. A colour stands for a length and a line style for a type, and the
     written N of each length is starred."""
@@ -120,6 +121,6 @@ def plot_cascade(line, folder):
     figure.suptitle(f"{line.name}, cascade study at {line.corner} behind {line.driver}")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     path = folder / f"cascade_{line.name}_{line.corner}.png"
-    figure.savefig(path, dpi=90)
+    save_figure(figure, path, 90, source)
     plt.close(figure)
     return path

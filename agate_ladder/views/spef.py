@@ -212,9 +212,10 @@ def verilog_text(nets, module):
 
 # timing
 
-def time_nets(nets, liberty_paths, folder, corner_name, design="spine_rc"):
+def time_nets(nets, liberty_paths, folder, corner_name, design="spine_rc", source=None):
     """Each net's RC-only timing in OpenSTA with the corner's Liberty files, as
-    {(index, far-end sense): SpineTiming}. The SPEF and the Verilog are left in folder."""
+    {(index, far-end sense): SpineTiming}. The SPEF and the Verilog are left in folder, the SPEF
+    naming the run that made it where a source (Provenance) is given."""
     nets = check_nets(nets)
     check_name(design, "design")
     try:
@@ -228,7 +229,8 @@ def time_nets(nets, liberty_paths, folder, corner_name, design="spine_rc"):
     folder.mkdir(parents=True, exist_ok=True)
     spef_path = folder / f"{design}.spef"
     verilog_path = folder / f"{design}.v"
-    spef_path.write_text(spef_text(nets, design, corner_name, [f"Liberty: {', '.join(liberty)}"]))
+    made = [f"Made by {source.text()}"] if source is not None else []
+    spef_path.write_text(spef_text(nets, design, corner_name, made + [f"Liberty: {', '.join(liberty)}"]))
     verilog_path.write_text(verilog_text(nets, design))
 
     words = []
