@@ -89,8 +89,7 @@ def _run(arguments):
     print(f"driven lines: {len(comparisons)} comparisons, {cached} decks from the cache; worst unseen point "
           f"{unseen.worst_pct:.3g} % of the bound ({unseen.line} {unseen.length_um:g} um behind {unseen.driver} at {unseen.corner})")
     hand = driven_bench.hand_point(setups, comparisons, driver)
-    checks = driven_bench.hand_checks(*hand, driver, out / "driven" / "hand") if hand else []
-    driven = results.Driven(comparisons, checks, command, commit)
+    driven = results.Driven(comparisons, [], command, commit)
     clock.done("driven lines")
 
     # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
@@ -119,6 +118,20 @@ def _run(arguments):
     ours = [result for result in written[flow.STUDY_CORNER] if not kitcells.is_kit_cell(result.cell)]
     for path in verilog.write_models(ours, Path(arguments.lib) / "verilog"):
         print(f"wrote {path}")
+
+    # hand check of the far-end delay, with the receiver's pin capacitance from this run's Liberty
+    if hand is None:
+        driven.hand_left_out = (f"the run drove no {driven_bench.HAND_LENGTH_UM:g} µm line of "
+                                f"{' at '.join(driven_bench.HAND_LINE)} width behind {driver} at {driven_bench.HAND_CORNER}")
+    elif driven_bench.RECEIVER not in {result.cell for result in written.get(driven_bench.HAND_CORNER, [])}:
+        driven.hand_left_out = (f"{driven_bench.RECEIVER} at {driven_bench.HAND_CORNER} is not in this run's library, "
+                                "so there is no pin capacitance of its own")
+    else:
+        liberty = Path(arguments.lib) / charact.file_name(corners[driven_bench.HAND_CORNER])
+        driven.hand_checks = driven_bench.hand_checks(*hand, driver, out / "driven" / "hand", liberty)
+    if driven.hand_left_out:
+        print(f"hand check left out: {driven.hand_left_out}")
+    clock.done("hand check")
 
     # where Elmore and the RC-only result depart from the lumped model
     departed, left_out = departure.run(studies, comparisons, written, corners, Path(arguments.lib), out / "departure",

@@ -82,16 +82,18 @@ class HandCheck:
     receiver_f: float
     closed_form_s: float
     bench_s: float
+    liberty: str = ""       # the Liberty file that gave the receiver's pin capacitance
 
     @property
     def ratio(self):
         return self.bench_s / self.closed_form_s
 
 
-def hand_checks(setup, edges, driver, folder):
+def hand_checks(setup, edges, driver, folder, liberty):
     """The closed form of a driven distributed RC line against the bench's far-end delays at one point,
-    with the driver's resistance fitted on each edge from its own delay into two lumped loads."""
-    receiver = handcheck.pin_capacitance_f(RECEIVER)
+    with the driver's resistance fitted on each edge from its own delay into two lumped loads, and the
+    receiver's pin capacitance from the given Liberty file."""
+    receiver = handcheck.pin_capacitance_f(RECEIVER, liberty)
     fits = handcheck.fit_driver(driver, setup.corner, Path(folder) / "driver_fit", receiver)
     resistance, capacitance = study.totals(setup.line.data, HAND_LENGTH_UM)
     found = []
@@ -100,7 +102,7 @@ def hand_checks(setup, edges, driver, folder):
             raise farend.FarEndError(f"the driver's {fit.sense} fit is paired with a {edge.sense} far-end edge")
         closed = handcheck.distributed_delay(resistance, capacitance, fit.resistance_ohm, receiver, fit.intrinsic_s)
         found.append(HandCheck(setup.name, driver, edge.sense, fit.resistance_ohm, fit.intrinsic_s, resistance, capacitance,
-                               receiver, closed, edge.delay_s))
+                               receiver, closed, edge.delay_s, Path(liberty).name))
     return found
 
 

@@ -366,7 +366,7 @@ def committed_result(cell, corner_name="tt"):
         axes.add((tuple(numbers[0]), tuple(numbers[1])))
         tables[name] = np.array(numbers[2:])
     ((slews, loads),) = axes
-    capacitance = pin_capacitance_f(cell) * 1e12
+    capacitance = pin_capacitance_f(cell, LIBRARY_FOLDER / "agate_drivers__tt_025C_1v80.lib") * 1e12
     return SimpleNamespace(cell=cell, corner_name=corner_name, slews=slews, loads=loads, tables={"A": tables},
                            input_capacitance=lambda pin: capacitance)
 

@@ -75,10 +75,18 @@ def test_no_unseen_point_gives_no_worst_line():
 def test_hand_check_row_names_its_driver():
     from agate_ladder.driven_bench import HandCheck
 
-    check = HandCheck("met1_w0.14", "agate_inv_8", "fall", 1500.0, 20 * PS, 7000.0, 1.9e-12, 8e-15, 9000 * PS, 8500 * PS)
+    check = HandCheck("met1_w0.14", "agate_inv_8", "fall", 1500.0, 20 * PS, 7000.0, 1.9e-12, 8e-15, 9000 * PS, 8500 * PS,
+                      "agate_drivers__tt_025C_1v80.lib")
     lines = results._driven_section(results.Driven(sample(), [check]))
     row, = [line for line in lines if line.startswith("| met1_w0.14 8000 µm")]
     assert row.startswith("| met1_w0.14 8000 µm, agate_inv_8, tt | fall | 7000 |")
+    assert any("pin capacitance from this run's agate_drivers__tt_025C_1v80.lib" in line for line in lines)
+
+
+def test_a_hand_check_left_out_says_why():
+    lines = results._driven_section(results.Driven(sample(), hand_left_out="agate_inv_4 at tt is not in this run's library"))
+    assert lines[-3:] == ["### Hand check of the far-end delay", "",
+                          "Not run: agate_inv_4 at tt is not in this run's library."]
 
 
 def test_cascade_section_gives_the_rule_at_the_unseen_lengths():

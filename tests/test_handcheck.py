@@ -1,5 +1,6 @@
 import math
 import re
+from types import SimpleNamespace
 
 import pytest
 
@@ -34,7 +35,7 @@ def test_distributed_delay_refuses_an_intrinsic_delay_that_is_not_finite():
 
 
 def test_pin_capacitance_of_the_receiver():
-    found = handcheck.pin_capacitance_f("agate_inv_4")
+    found = handcheck.pin_capacitance_f("agate_inv_4", handcheck.TT_LIBRARY)
     assert 1e-15 < found < 50e-15
     assert found == pytest.approx(0.008225609e-12, rel=1e-12)
 
@@ -74,6 +75,25 @@ def test_missing_liberty_file_fails(tmp_path):
         handcheck.pin_capacitance_f("agate_inv_4", path=tmp_path / "absent.lib")
 
 
+def test_the_hand_check_reads_the_receiver_from_the_liberty_it_is_given(tmp_path, monkeypatch):
+    # the run's own library, in which agate_inv_4's pin holds 0.02 pF in place of the committed sample's
+    own = garbled(tmp_path, r"^(\s*)capacitance : 0\.008225609 ;", r"\1capacitance : 0.02 ;")
+    seen = []
+
+    def fit(driver, corner, folder, receiver_f):
+        seen.append(receiver_f)
+        return [handcheck.DriverFit("rise", 1000.0, 10e-12), handcheck.DriverFit("fall", 900.0, 12e-12)]
+    monkeypatch.setattr(handcheck, "fit_driver", fit)
+    monkeypatch.setattr(study, "totals", lambda data, length: (7000.0, 1.6e-12))
+    setup = SimpleNamespace(name="met1_w0.14", corner=None, line=SimpleNamespace(data=None))
+    edges = [SimpleNamespace(sense="rise", delay_s=5e-9), SimpleNamespace(sense="fall", delay_s=5.2e-9)]
+    checks = driven_bench.hand_checks(setup, edges, "agate_inv_8", tmp_path, own)
+    assert seen == [pytest.approx(0.02e-12, rel=1e-12)]
+    assert [(check.receiver_f, check.liberty) for check in checks] == [(seen[0], own.name)] * 2
+    assert checks[0].closed_form_s == pytest.approx(
+        handcheck.distributed_delay(7000.0, 1.6e-12, 1000.0, 0.02e-12, 10e-12), rel=1e-12)
+
+
 @pytest.mark.parametrize("loads", [(2e-12, 0.2e-12), (0.2e-12, 0.2e-12), (0.0, 2e-12)])
 def test_fit_refuses_loads_that_do_not_rise(tmp_path, loads):
     corner = flow.read_corners()["tt"]
@@ -92,7 +112,8 @@ def test_ngspice_far_end_delay_meets_the_closed_form(tmp_path):
     ladder = study.ladder_line(line, "I", 8000.0, rule.cells(8000.0), driver="agate_buf_8")
     edges = driven.run([ladder], corner, tmp_path / "ladder")[0]
 
-    receiver = handcheck.pin_capacitance_f("agate_inv_4")
+    # no characterisation runs here, so the receiver's pin capacitance comes from the committed sample
+    receiver = handcheck.pin_capacitance_f("agate_inv_4", handcheck.TT_LIBRARY)
     fits = handcheck.fit_driver("agate_buf_8", corner, tmp_path / "fit", receiver)
     assert sorted(fit.sense for fit in fits) == sorted(edge.sense for edge in edges) == ["fall", "rise"]
     resistance, capacitance = study.totals(line.data, 8000.0)

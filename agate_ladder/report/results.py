@@ -140,6 +140,7 @@ class Driven:
     command: str = ""
     commit: str = ""
     departure: list = field(default_factory=list)   # lines of the departure section
+    hand_left_out: str = ""     # why the run has no hand check, where it has none
 
 
 def _ps(value_s):
@@ -194,8 +195,8 @@ def _driven_section(driven):
             "",
             "At one RC-dominated point the fine line's far-end delay is set beside the closed form for a driven",
             "distributed RC line, t = t0 + 0.377 R C + 0.693 (R_d (C + C_L) + R C_L). R and C are the line's at",
-            "50 MHz, C_L is agate_inv_4's pin capacitance from lib/agate_drivers__tt_025C_1v80.lib, and R_d and t0",
-            "are the driver's own, fitted on each edge from its delay into 0.2 pF and 2 pF in the same ngspice set-up.",
+            f"50 MHz, C_L is agate_inv_4's pin capacitance from this run's {driven.hand_checks[0].liberty}, and R_d",
+            "and t0 are the driver's own, fitted on each edge from its delay into 0.2 pF and 2 pF in the same ngspice set-up.",
             "The form sums its terms and so reads high where R_d and R are of one order.",
             "",
             "| Line | Edge | R (Ω) | C (pF) | R_d (Ω) | t0 (ps) | Closed form (ps) | Bench (ps) | Bench / form |",
@@ -205,6 +206,8 @@ def _driven_section(driven):
             lines.append(f"| {check.line} 8000 µm, {check.driver}, tt | {check.sense} | {check.resistance_ohm:.0f} | "
                          f"{check.capacitance_f * 1e12:.3f} | {check.driver_ohm:.0f} | {_ps(check.intrinsic_s)} | "
                          f"{_ps(check.closed_form_s)} | {_ps(check.bench_s)} | {check.ratio:.3f} |")
+    elif driven.hand_left_out:
+        lines += ["", "### Hand check of the far-end delay", "", f"Not run: {driven.hand_left_out}."]
     return lines
 
 

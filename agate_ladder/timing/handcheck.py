@@ -9,6 +9,10 @@ from . import driven
 from .waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+
+# The committed tt sample of another run (the CI sample's main job). The main job reads the
+# receiver's pin capacitance from its own Liberty, so only a test or check with no characterisation
+# run of its own may read it from here.
 TT_LIBRARY = ROOT / "lib" / "agate_drivers__tt_025C_1v80.lib"
 
 # two lumped loads a decade apart, both far above the receiver's gate
@@ -62,13 +66,13 @@ def distributed_delay(resistance_ohm, capacitance_f, driver_ohm, receiver_f, int
         driver_ohm * (capacitance_f + receiver_f) + resistance_ohm * receiver_f)
 
 
-def pin_capacitance_f(cell, pin="A", path=TT_LIBRARY):
-    """A pin's capacitance from our committed Liberty sample, in farads (the file's unit is pF)."""
+def pin_capacitance_f(cell, path, pin="A"):
+    """A pin's capacitance from one of our Liberty files, in farads (the file's unit is pF)."""
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise WaveformError(f"{path}: cannot read the Liberty sample ({error})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveformError(f"{path}: cannot read the Liberty file ({error})") from None
     if not re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", text):
         raise WaveformError(f"{path}: the capacitance unit is not 1 pF")
     body = re.search(rf"cell\s*\(\s*{re.escape(cell)}\s*\)\s*{{(.*?)\n  }}", text, re.S)
