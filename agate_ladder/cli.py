@@ -65,6 +65,7 @@ def _run(arguments):
     roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
     driver = flow.study_driver(arguments.sample)
     _check_outputs(arguments)
+    _kit_check_section(arguments)
     rows = pending.read(pending.PENDING_FILE)
     command, commit = _command(), results.source_commit(flow.ROOT)
     source = Provenance(command, commit, arguments.sample)
@@ -142,7 +143,8 @@ def _run(arguments):
     clock.done("departure")
 
     _write(out / "results.md", arguments.report,
-           results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven))
+           results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven,
+                         _kit_check_section(arguments)))
 
     problems = charact.pending_problems(found, rows)
     for problem in problems:
@@ -193,6 +195,18 @@ def _write(path, copy, text):
 
 def _command():
     return "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+
+
+def _kit_check_section(arguments):
+    """The kit check section of the report, carried over from the earlier report at --report, or else
+    at the run's own results.md, whichever exists first."""
+    for given in (arguments.report, Path(arguments.out) / "results.md"):
+        if given and Path(given).is_file():
+            try:
+                return results.carried_kit_check(flow.read_text(given, "earlier report"), given)
+            except ValueError as error:
+                raise flow.FlowError(str(error)) from None
+    return results.no_kit_check_section()
 
 
 def _cascade_study(studies, corners, lengths, driver, out, jobs, source):

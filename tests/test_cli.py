@@ -4,11 +4,13 @@ import subprocess
 import sys
 from argparse import Namespace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from agate_ladder import cli, driven_bench, flow, solver_bench, spice
 from agate_ladder import study as study_module
+from agate_ladder.report import results
 from agate_ladder.timing.farend import FarEndError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,6 +169,73 @@ def test_the_cascade_study_runs_behind_the_strongest_driver_with_the_given_jobs(
     assert call["corner_name"] == flow.STUDY_CORNER and call["lengths"] == [500.0, 8000.0]
 
 
+# the main job's later stages, each replaced by a stand-in that records what it is given
+
+@pytest.fixture
+def main_job(tmp_path, monkeypatch):
+    from agate_ladder import charact, library
+    from agate_ladder.report import departure
+    from agate_ladder.timing import axes, farend
+    from agate_ladder.views import verilog
+
+    seen = {}
+
+    def keep(name, value=None):
+        def stand_in(*arguments, **options):
+            seen[name] = (arguments, options)
+            return value
+        return stand_in
+
+    def cell(name):
+        return SimpleNamespace(cell=name, summary=lambda: f"{name} characterised")
+
+    monkeypatch.setattr(flow, "run", lambda *arguments: ([], {}))
+    monkeypatch.setattr(flow, "cascade_study", lambda *arguments: [])
+    monkeypatch.setattr(study_module, "rule_text", lambda lines, command, commit: "# the rule\n")
+    monkeypatch.setattr(driven_bench, "main_job_setups", lambda *arguments: {})
+    monkeypatch.setattr(farend, "run", lambda *arguments, **options: ([], 0))
+    monkeypatch.setattr(farend, "worst", lambda found: SimpleNamespace(worst_pct=1.0, line="met1_w0.14", length_um=700.0,
+                                                                      driver="agate_inv_2", corner="tt"))
+    monkeypatch.setattr(driven_bench, "hand_point", lambda *arguments: ("setup", ["edges"]))
+    monkeypatch.setattr(axes, "axis_ends", lambda studies, corner, *arguments: SimpleNamespace(
+        corner=corner, load_pf=1.0, slew_ns=2.0, slowest="met1_w0.14"))
+    found = {"tt": [cell("agate_inv_8"), cell("agate_inv_4")], "ss": [cell("agate_inv_4")]}
+    monkeypatch.setattr(library, "characterise_roles", lambda *arguments: found)
+    monkeypatch.setattr(charact, "left_out", lambda found: [])
+    monkeypatch.setattr(charact, "kept", lambda found: found)
+    monkeypatch.setattr(charact, "pending_problems", lambda found, rows: [])
+    monkeypatch.setattr(library, "write_libraries", keep("libraries", []))
+    monkeypatch.setattr(verilog, "write_models", lambda *arguments: [])
+    monkeypatch.setattr(driven_bench, "hand_checks", keep("hand", []))
+    monkeypatch.setattr(departure, "run", keep("departure", ([], [])))
+    monkeypatch.setattr(departure, "heat_maps", keep("heat maps", []))
+    monkeypatch.setattr(departure, "section", lambda *arguments: [])
+    monkeypatch.setattr(results, "write", keep("report", "# Line results\n"))
+    monkeypatch.setattr(cli, "_command", lambda: "python -m agate_ladder run --sample ci")
+    return SimpleNamespace(seen=seen, found=found, arguments=[
+        "run", "--sample", "ci", "--jobs", "2", "--out", str(tmp_path / "out"), "--lib", str(tmp_path / "lib")])
+
+
+def test_the_hand_check_reads_this_runs_liberty_and_every_output_names_the_run(main_job, tmp_path):
+    assert cli.main(main_job.arguments) == 0
+    seen = main_job.seen
+    assert seen["hand"][0][-1] == tmp_path / "lib" / "agate_drivers__tt_025C_1v80.lib"
+    for name in ("libraries", "departure", "heat maps"):
+        source = seen[name][1].get("source") or seen[name][0][-1]
+        assert (source.command, source.sample) == ("python -m agate_ladder run --sample ci", "ci"), name
+    assert seen["report"][0][-1] == results.no_kit_check_section()
+
+
+def test_without_a_receiver_of_its_own_the_hand_check_is_left_out(main_job, capsys):
+    main_job.found["tt"].pop()
+    assert cli.main(main_job.arguments) == 0
+    assert "hand" not in main_job.seen
+    driven = main_job.seen["report"][0][7]
+    assert driven.hand_checks == []
+    assert driven.hand_left_out == "agate_inv_4 at tt is not in this run's library, so there is no pin capacitance of its own"
+    assert f"hand check left out: {driven.hand_left_out}" in capsys.readouterr().out
+
+
 # bench corners
 
 def test_the_line_bench_runs_without_supply_and_process(tmp_path):
@@ -310,3 +379,32 @@ def test_a_width_below_the_layers_least_names_the_file_and_entry(sample_copy, no
         line.section(nominal)
     assert str(raised.value) == (f"{sample_copy}: [[ci]] number 3: met5 width 1.5 is neither 'min' nor a number of "
                                  f"at least {nominal['met5'].min_width_um} um")
+
+
+# the kit check's section, carried over from the earlier report
+
+def test_a_kit_check_that_cannot_be_carried_over_fails_before_the_first_stage(sample_copy, tmp_path, capsys):
+    report = tmp_path / "results.md"
+    report.write_text("# Line results\n\n## Kit check\n\nSome medians of unknown origin.\n")
+    assert cli.main(["run", "--sample", "ci", "--out", str(tmp_path / "out"), "--lib", str(tmp_path / "lib"),
+                     "--report", str(report)]) == 1
+    captured = capsys.readouterr()
+    assert one_error_line(captured) == (f"agate-ladder: error: {report}: its Kit check section is neither the medians "
+                                        "that kit-check writes nor the note that no kit check was run, so it cannot be "
+                                        "carried over")
+    assert captured.out == ""
+
+
+def test_the_kit_check_comes_from_the_report_then_the_run_folder(tmp_path):
+    from tests.test_kit_check_report import REPORT
+
+    section = results.kit_check_section(REPORT, "report.json", "abc123")
+    out = tmp_path / "out"
+    out.mkdir()
+    arguments = run_arguments(tmp_path, report=str(tmp_path / "doc" / "results.md"))
+    assert cli._kit_check_section(arguments) == results.no_kit_check_section()
+    (out / "results.md").write_text("# Line results\n\n" + section)
+    assert "abc123" in cli._kit_check_section(arguments)
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "results.md").write_text("# Line results\n")
+    assert cli._kit_check_section(arguments) == results.no_kit_check_section()

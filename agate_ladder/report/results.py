@@ -1,5 +1,6 @@
 """The short results report of the line stages."""
 
+import re
 import subprocess
 from dataclasses import dataclass, field
 
@@ -211,7 +212,7 @@ def _driven_section(driven):
     return lines
 
 
-def write(studies, differences, command, root, cascades=(), ends=(), characterised=None, driven=None):
+def write(studies, differences, command, root, cascades=(), ends=(), characterised=None, driven=None, kit_check=None):
     lines = [
         "# Line results",
         "",
@@ -311,7 +312,8 @@ def write(studies, differences, command, root, cascades=(), ends=(), characteris
         lines += ["", "## Kit files", "", "From the kit's records. The Magic tech file against the technology LEF at nominal,",
                   "in percent of the LEF value.", "", "```",
                   format_lef_differences(nominal).rstrip(), "```"]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    return replace_section(text, kit_check) if kit_check else text
 
 
 KIT_CHECK_HEADING = "## Kit check"
@@ -348,11 +350,54 @@ def kit_check_section(report, report_path, commit):
     return "\n".join(lines) + "\n"
 
 
+def _section_bounds(text):
+    """Start and end of the kit check section, or None."""
+    found = re.search(rf"^{re.escape(KIT_CHECK_HEADING)}[ \t]*$", text, re.M)
+    if not found:
+        return None
+    following = re.compile(r"^## ", re.M).search(text, found.end())
+    return found.start(), following.start() if following else len(text)
+
+
 def replace_section(text, section):
     """The document with its kit check section replaced, or added at the end."""
-    start = text.find(KIT_CHECK_HEADING)
-    if start < 0:
+    bounds = _section_bounds(text)
+    if bounds is None:
         return text.rstrip("\n") + "\n\n" + section
-    following = text.find("\n## ", start + len(KIT_CHECK_HEADING))
-    rest = text[following + 1:] if following >= 0 else ""
+    start, end = bounds
+    rest = text[end:]
     return text[:start] + section + ("\n" + rest if rest else "")
+
+
+# The main job does not run the kit check, so its report carries over the section that kit-check
+# last wrote into the earlier report, or says that there is none.
+NO_KIT_CHECK = ("No kit check was run for this report. `signoff run signoff/kitcheck.toml` judges our tables of the",
+                "kit's cells against the kit's own, and `python -m agate_ladder kit-check` then writes its medians here.")
+CARRIED = "The main job does not run the kit check, so this section is carried over from the earlier report at"
+KIT_CHECK_SOURCE = "From `signoff run signoff/kitcheck.toml`, read from "
+
+
+def no_kit_check_section():
+    return "\n".join([KIT_CHECK_HEADING, "", *NO_KIT_CHECK]) + "\n"
+
+
+def carried_kit_check(text, where):
+    """The kit check section of an earlier report at where, for the report that replaces it: the
+    medians as kit-check wrote them, with a line saying where they were carried from, or the note
+    that no kit check was run. A section that is neither fails, because it cannot be told apart
+    from figures of unknown origin."""
+    bounds = _section_bounds(text)
+    if bounds is None:
+        return no_kit_check_section()
+    start, end = bounds
+    paragraphs = [part for part in re.split(r"\n\s*\n", text[start:end].strip()) if part.strip()][1:]
+    if paragraphs and paragraphs[0].startswith(CARRIED):
+        paragraphs = paragraphs[1:]
+    if paragraphs and paragraphs[0].startswith(NO_KIT_CHECK[0]):
+        return no_kit_check_section()
+    table = paragraphs[1].splitlines() if len(paragraphs) > 1 else []
+    if (not paragraphs or not paragraphs[0].startswith(KIT_CHECK_SOURCE) or " at commit " not in paragraphs[0]
+            or len(table) < 3 or not table[0].startswith("| Corner | Median error (%) |")):
+        raise ValueError(f"{where}: its {KIT_CHECK_HEADING[3:]} section is neither the medians that kit-check writes "
+                         "nor the note that no kit check was run, so it cannot be carried over")
+    return "\n\n".join([KIT_CHECK_HEADING, f"{CARRIED} {where}.", *paragraphs]) + "\n"
