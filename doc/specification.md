@@ -13,7 +13,11 @@ The rows below are the figures that `signoff run signoff/lines.toml` judges at t
 | cascade_converged | written ladder against a 128-cell ladder of the same cell at 8000 µm, far-end delay and slew, the study's driver that the committed rule names (the strongest of the library) driving and agate_inv_4 loading | 1 % | yes | ladder |
 | ladder_playback | written ladder against the fine line, largest complex difference of S21 (50 Ω ports) at the band points from 10 GHz to 40 GHz, at 500 and 8000 µm | 0.3 | yes | ladder |
 | ladder_readback | every ladder that the ladder bench writes (both types at 500 and 8000 µm, and the 128-cell ladders at 8000 µm), read back from its text: each element against the extracted cell scaled to ℓ/N, the series DC resistance against R_l ℓ and the C1 total against C_l ℓ, worst relative difference | 1e-9 | yes | ladder |
+| solver_waveform | our transient solver against ngspice on the written ladders of the CI sample (both types at 500 and 8000 µm), each driven by a rising and a falling ramp behind a resistance into a load capacitor, worst far-end difference in percent of the swing | 0.5 % | yes, at tt | solver |
+| solver_edges | the same runs, far-end delay and slew of each edge, worst difference over the larger of 0.5 % and 0.1 ps | 100 % | yes, at tt | solver |
 | far_end_error_pct_of_bound | written Type-I and Type-II ladders against the fine line behind agate_inv_2 and agate_buf_4, agate_inv_4 loading, at 700, 1500, 3000 and 6000 µm on met1 at minimum width and met5 at 4 µm, worst far-end delay or slew error over the larger of 5 % of the fine line's value and 2 ps | 100 % | yes, accuracy gate | driven |
+
+The solver rows are judged at tt only. The solver is linear, and the ladders of ss and ff differ from those of tt only in their element values.
 
 ## The bound of ladder_playback
 
