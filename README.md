@@ -12,7 +12,7 @@ The written ladder is N symmetric π cells of the lumped cell, and the paper's s
 
 The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew). Each grid point is one transient with a rising and a falling input ramp, and the points of each round of a (cell, corner) run in one ngspice process. ngspice chooses every step from its truncation error, with trtol at 0.02 in place of its default of 7 and no step longer than a twentieth of the half window, so the edges get short steps and the settled parts of the window long ones. On the 7 × 7 grids of agate_buf_8 and agate_inv_4 at tt every delay and transition then lies within 0.32 % or 0.32 ps of runs at a fixed step of 1/10000 of the half window, with a median of 290 to 350 steps a point. The fixed step of 1/1000 of the half window that we used before took 2050 steps a point and lay within 0.35 % or 0.35 ps, and `tests/test_charact_grid.py` holds both grids within 0.5 % or 0.5 ps of a fixture made with it. Every deck of the project loads the kit's device models as the cards of the corner's section of the kit's model library, written out with whole paths as signoff writes them. A `.lib` line makes ngspice read every section of the library, about 10 s a process, while the cards of one section load in 0.4 s and give the same waveforms to the last bit, which a test checks. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than the larger of 5 % and 2 ps, round after round, until every midpoint meets that bound, or until the next round would give an axis more than 48 points or split an interval finer than the six digits that the Liberty file writes. The receiver takes the most rounds: the fall delay of agate_inv_4 crosses zero at input slews of 8 to 23 ns and bends with the load there, so on the CI sample it ends on 24 to 30 points an axis after four or five rounds. A (cell, corner) that still misses goes into no library. The run names it with its worst midpoint and its row on the pending list (`charact:CELL:CORNER`), and the main job and `python -m agate_ladder.charact` both exit with status 2 when such a result has no row, or when a row stands on a result that meets the bound. The rest of the main job goes on without it, so the departure report leaves out the points that need it and names them. Each finished (cell, corner) is kept in `build/cache/charact` under a hash of the deck of its starting grid (netlist, device models, corner, step limit, tolerances and ngspice's version), its axes and limits, and the characteriser's source, so a cut run reads its finished cells back. An entry that does not read fails the job and has to be deleted. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
 
-Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. The one-segment AC decks and the ladder bench's two-port runs are kept the same way in `build/cache/ac`, so signoff's benches read the main job's runs back. CI starts from an empty `build/`. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line.
+Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. The one-segment AC decks and the ladder bench's two-port runs are kept the same way in `build/cache/ac`, so signoff's benches read the main job's runs back. CI starts from an empty `build/`. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line. The hand check runs after characterisation and takes agate_inv_4's pin capacitance from the run's own tt Liberty, so a run whose library lacks agate_inv_4 at tt leaves it out and says so.
 
 The RC part of each written ladder is what an RC-only flow sees: the kit's signal resistance (sheet resistance over w at the corner's temperature, so without the returns and the silicon) and C at 50 MHz, in the ladder's N cells. It is written as SPEF with the driver's and receiver's pins (`agate_ladder/views/spef.py`) and timed by OpenSTA (`sta/spine_rc.tcl`) with the drivers' Liberty of the same run, at the input slew that the driver sees in the transistor runs. OpenSTA reduces the tree to a π model at the driver, finds an effective capacitance for the Liberty lookup and takes the wire delay from the Elmore delay of the whole tree. The main job sets four delays of every driven point side by side, all from 50 % at the driver's input: the lumped model (the written ladder behind the transistor driver), RC-only in OpenSTA, RC-only in ngspice (the RC part behind the same transistor driver), and Elmore. The Elmore figure is what an RC-only flow with Elmore wire delay gives: the driver's Liberty delay at the total load (line and receiver pin) and the input slew of the transistor run, plus the first moment of the RC part, Σ R_k C_k with C_k the capacitance downstream of cell k, receiver pin included. With no wire resistance it is exactly the Liberty lookup. `doc/results.md` gives the departures from the lumped model and marks the points where the fine line agrees with the lumped model and an RC-only result does not. The run's plots folder holds them as heat maps (`departure_CORNER.png`), with a row of panels for each far-end edge, one colour scale for all panels of a corner, and the RC-only results of the marked points boxed. A point whose driver the run did not characterise is left out and named.
 
@@ -31,13 +31,13 @@ python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && build/v
 build/venv/bin/python -m pytest
 ```
 
-The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`, and the cascade study at tt on the sample's lengths. It runs ngspice and OpenSTA, and the tests also run Yosys and Icarus Verilog. It writes run folders, plots, `results.md` and `cascade_rule.toml` under `build/lines/`. `--report doc/results.md` renews the committed report, and `--rule agate_ladder/data/cascade_rule.toml` renews the committed cascade rule that the benches read. `python -m agate_ladder study` runs the line parameters and the cascade study at tt alone and writes the rule and the cascade plots, with the same `--rule` option. The second command runs the tests.
+The first command runs the main job on the default sample of `signoff/sample.toml` at the corners of `signoff/lines.toml`, and the cascade study at tt on the sample's lengths. It runs ngspice and OpenSTA, and the tests also run Yosys and Icarus Verilog. It writes run folders, plots, `results.md` and `cascade_rule.toml` under `build/lines/`. `--report doc/results.md` renews the committed report, and `--rule agate_ladder/data/cascade_rule.toml` renews the committed cascade rule that the benches read. `python -m agate_ladder study` runs the line parameters and the cascade study at tt alone and writes the rule and the cascade plots, with the same `--rule` option. The second command runs the tests. Every plot names the command, the commit and the sample that made it below its panels and in the PNG's Description, and so do the headers of the Liberty files and the SPEF, so a library of the default sample can be told from one of the CI sample.
 
-Every output folder (`--out`, `--lib`, the folders of `--report` and `--rule`, and `build/cache`) is checked for writing before the first stage, and `--jobs` must be a whole number of at least 1. In the stages of line parameters, cascade study, driven lines and characterisation, a line is printed on standard error as each job finishes (a progress bar on a terminal). Each output is written as soon as its stage has finished: the cascade rule after the cascade study, the Liberty files and Verilog models after characterisation, and `results.md` at the end, so a cut run keeps what its finished stages wrote. Ctrl-C or SIGTERM kills the ngspice runs under way, prints one line and exits with 130 or 143.
+Every output folder (`--out`, `--lib`, the folders of `--report` and `--rule`, and `build/cache`) is checked for writing before the first stage, and `--jobs` must be a whole number of at least 1. The sample is checked before the first stage too: every line's layer and width, and every cell name of each role and of the kit check. A fault in the sample file or the pending list is reported in one line with the file and the entry or line. In the stages of line parameters, cascade study, driven lines and characterisation, a line is printed on standard error as each job finishes (a progress bar on a terminal). Each output is written as soon as its stage has finished: the cascade rule after the cascade study, the Liberty files and Verilog models after characterisation, and `results.md` at the end, so a cut run keeps what its finished stages wrote. Ctrl-C or SIGTERM kills the ngspice runs under way, prints one line and exits with 130 or 143.
 
 ## Sign-off
 
-The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) and the ladder bench (`python -m agate_ladder bench-ladder`) at the corners tt, ss and ff and judges their figures by the rows of that file. The ladder bench takes N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. Each bench takes its corner from the variables that signoff sets, and stops with an error naming any that it needs and does not find:
+The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) and the ladder bench (`python -m agate_ladder bench-ladder`) at the corners tt, ss and ff and judges their figures by the rows of that file. The ladder bench takes N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. Each bench takes its corner from the variables that signoff sets, and stops with one error that names every one that it needs and does not find, and gives the tt values to set by hand:
 
 | Bench | SIGNOFF_RC (Magic variant) | SIGNOFF_TEMP | SIGNOFF_VDD | SIGNOFF_PROCESS |
 |---|---|---|---|---|
@@ -50,9 +50,9 @@ The line bench runs only the one-segment AC decks of the wires, and the solver b
 
 The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
 
-`signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library, which holds every cell of ours (agate_inv_1, 2, 4 and 8, agate_buf_1, 2, 4 and 8, agate_nand2_1 and agate_nor2_1), at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`), and fails on any warning or error.
+`signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library, which holds every cell of ours (agate_inv_1, 2, 4 and 8, agate_buf_1, 2, 4 and 8, agate_nand2_1 and agate_nor2_1), at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. The main job does not run the kit check, so the report it writes carries that section over from the earlier report at `--report` (or else at `--out`), naming the run that made it, or says that no kit check was run. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`), and fails on any warning or error.
 
-The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests, builds the CI sample afresh, runs that sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row.
+The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests, builds the CI sample afresh, runs that sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row. `python -m agate_ladder pending [FILE]` is the check that CI runs on the list. It holds the `unbuilt:` and `sample:drivers:` rows to the project's own `signoff/` folder wherever FILE lies, so a copy is refused what the list is refused, and its last line names the folder (`--signoff FOLDER` names another).
 
 | Corner | Process | VDD | Temperature | RC variant of the Magic tech file |
 |---|---|---|---|---|
