@@ -2,6 +2,13 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+# height of the strip under a plot that names the run, in inches
+STRIP_IN = 0.22
+
 
 @dataclass(frozen=True)
 class Provenance:
@@ -18,6 +25,18 @@ class Provenance:
 
 
 def save_figure(figure, path, dpi, source):
-    """A PNG with its provenance written below the plot and in the file's Description."""
-    figure.text(0.005, 0, f"Made by {source.text()}", fontsize=7, color="0.35", ha="left", va="top", parse_math=False)
-    figure.savefig(path, dpi=dpi, bbox_inches="tight", metadata={"Description": f"Made by {source.text()}"})
+    """A PNG of the figure with a strip below it that names the run, which the file's Description
+    names too. The figure is drawn first and the strip added under its pixels, because a figure
+    legend placed at the bottom would follow any text put below it into a tight bounding box."""
+    figure.set_dpi(dpi)
+    canvas = figure.canvas if isinstance(figure.canvas, FigureCanvasAgg) else FigureCanvasAgg(figure)
+    canvas.draw()
+    pixels = np.asarray(canvas.buffer_rgba())
+    height, width = pixels.shape[:2]
+    strip = round(STRIP_IN * dpi)
+
+    made = f"Made by {source.text()}"
+    framed = Figure(figsize=(width / dpi, (height + strip) / dpi), dpi=dpi, facecolor="white")
+    framed.figimage(pixels, 0, strip)
+    framed.text(4 / width, strip / 2 / (height + strip), made, fontsize=7, color="0.35", va="center", parse_math=False)
+    framed.savefig(path, dpi=dpi, metadata={"Description": made})

@@ -7,7 +7,7 @@ import pytest
 from PIL import Image
 
 from agate_ladder.extract.recovery import PAPER_WORST_PCT, QUANTITIES
-from agate_ladder.provenance import Provenance
+from agate_ladder.provenance import STRIP_IN, Provenance, save_figure
 from agate_ladder.report import departure, histograms
 
 
@@ -73,3 +73,17 @@ def test_one_file_for_the_line_at_its_corner(tmp_path):
 def test_every_png_writer_needs_the_run_that_made_it(writer):
     source = inspect.signature(writer).parameters["source"]
     assert source.kind is inspect.Parameter.KEYWORD_ONLY and source.default is inspect.Parameter.empty
+
+
+def test_the_strip_that_names_the_run_lies_below_the_untouched_plot(tmp_path):
+    figure = histograms.recovery_figure(fake_study(0.01))
+    figure.set_dpi(90)
+    figure.canvas.draw()
+    plot = np.asarray(figure.canvas.buffer_rgba()).copy()
+    save_figure(figure, tmp_path / "plot.png", 90, Provenance("python -m agate_ladder run", "0123abcd4567", "default"))
+    plt.close(figure)
+    with Image.open(tmp_path / "plot.png") as image:
+        saved = np.asarray(image.convert("RGBA"))
+    assert saved.shape[0] == plot.shape[0] + round(STRIP_IN * 90) and saved.shape[1] == plot.shape[1]
+    assert np.array_equal(saved[:plot.shape[0]], plot)
+    assert (saved[plot.shape[0]:, :, :3] < 200).any()
