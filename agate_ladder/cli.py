@@ -10,7 +10,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cells, driven_bench, flow, ladder_bench, pending, playback, solver_bench, spice
+from . import driven_bench, flow, ladder_bench, pending, playback, solver_bench, spice
 from . import study as study_module
 from . import charact, library
 from .charact import kitcells
@@ -31,6 +31,7 @@ from .timing.waveform import WaveformError
 from .views.ladder import LadderError
 from .views.readback import ReadbackError
 from .kit import KitError, format_lef_differences, read_kit
+from .provenance import Provenance
 from .report import departure, histograms, results
 from .spice import SpiceError
 
@@ -62,20 +63,22 @@ def _run(arguments):
     lengths = flow.read_lengths(arguments.sample)
     driven_lengths = flow.read_driven(arguments.sample)
     roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
+    driver = flow.study_driver(arguments.sample)
     _check_outputs(arguments)
+    _kit_check_section(arguments)
     rows = pending.read(pending.PENDING_FILE)
+    command, commit = _command(), results.source_commit(flow.ROOT)
+    source = Provenance(command, commit, arguments.sample)
     clock = _StageClock()
     studies, differences = flow.run(lines, corners, out / "runs", arguments.jobs)
     clock.done("line parameters")
     for study in studies:
-        histograms.plot_recovery(study, out / "plots")
+        histograms.plot_recovery(study, out / "plots", source=source)
         print(f"{study.label}: " + ", ".join(f"{name} {value:.4g}" for name, value in study.figures.items()))
 
-    driver = cells.strongest_driver(roles["drivers"])
-    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs)
+    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs, source)
     clock.done("cascade study")
 
-    command, commit = _command(), results.source_commit(flow.ROOT)
     _write(out / "cascade_rule.toml", arguments.rule, study_module.rule_text(cascades, command, commit))
 
     # written ladders of every studied length and corner, held to ladder_playback's bound
@@ -95,8 +98,7 @@ def _run(arguments):
     print(f"driven lines: {len(comparisons)} comparisons, {cached} decks from the cache; worst unseen point "
           f"{unseen.worst_pct:.3g} % of the bound ({unseen.line} {unseen.length_um:g} um behind {unseen.driver} at {unseen.corner})")
     hand = driven_bench.hand_point(setups, comparisons, driver)
-    checks = driven_bench.hand_checks(*hand, driver, out / "driven" / "hand") if hand else []
-    driven = results.Driven(comparisons, checks, command, commit)
+    driven = results.Driven(comparisons, [], command, commit)
     clock.done("driven lines")
 
     # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
@@ -120,22 +122,37 @@ def _run(arguments):
         print(f"left out: {result.miss()}; pending row {result.pending_key}")
     written = charact.kept(found)
     for path in library.write_libraries(found, corners, commit.replace(" with uncommitted changes", "+changes"),
-                                        Path(arguments.lib)):
+                                        Path(arguments.lib), source):
         print(f"wrote {path}")
     ours = [result for result in written[flow.STUDY_CORNER] if not kitcells.is_kit_cell(result.cell)]
     for path in verilog.write_models(ours, Path(arguments.lib) / "verilog"):
         print(f"wrote {path}")
 
+    # hand check of the far-end delay, with the receiver's pin capacitance from this run's Liberty
+    if hand is None:
+        driven.hand_left_out = (f"the run drove no {driven_bench.HAND_LENGTH_UM:g} µm line of "
+                                f"{' at '.join(driven_bench.HAND_LINE)} width behind {driver} at {driven_bench.HAND_CORNER}")
+    elif driven_bench.RECEIVER not in {result.cell for result in written.get(driven_bench.HAND_CORNER, [])}:
+        driven.hand_left_out = (f"{driven_bench.RECEIVER} at {driven_bench.HAND_CORNER} is not in this run's library, "
+                                "so there is no pin capacitance of its own")
+    else:
+        liberty = Path(arguments.lib) / charact.file_name(corners[driven_bench.HAND_CORNER])
+        driven.hand_checks = driven_bench.hand_checks(*hand, driver, out / "driven" / "hand", liberty)
+    if driven.hand_left_out:
+        print(f"hand check left out: {driven.hand_left_out}")
+    clock.done("hand check")
+
     # where Elmore and the RC-only result depart from the lumped model
     departed, left_out = departure.run(studies, comparisons, written, corners, Path(arguments.lib), out / "departure",
-                                       driven_bench.CACHE, arguments.jobs or spice.default_workers())
-    for path in departure.heat_maps(departed, out / "plots"):
+                                       driven_bench.CACHE, arguments.jobs or spice.default_workers(), source=source)
+    for path in departure.heat_maps(departed, out / "plots", source=source):
         print(f"wrote {path}")
     driven.departure = departure.section(departed, left_out, command, commit)
     clock.done("departure")
 
     _write(out / "results.md", arguments.report,
-           results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven, played))
+           results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven,
+                         played=played, kit_check=_kit_check_section(arguments)))
 
     problems = charact.pending_problems(found, rows) + playback.pending_problems(played, rows)
     for problem in problems:
@@ -188,12 +205,24 @@ def _command():
     return "python -m agate_ladder " + " ".join(shlex.quote(word) for word in sys.argv[1:])
 
 
-def _cascade_study(studies, corners, lengths, driver, out, jobs):
+def _kit_check_section(arguments):
+    """The kit check section of the report, carried over from the earlier report at --report, or else
+    at the run's own results.md, whichever exists first."""
+    for given in (arguments.report, Path(arguments.out) / "results.md"):
+        if given and Path(given).is_file():
+            try:
+                return results.carried_kit_check(flow.read_text(given, "earlier report"), given)
+            except ValueError as error:
+                raise flow.FlowError(str(error)) from None
+    return results.no_kit_check_section()
+
+
+def _cascade_study(studies, corners, lengths, driver, out, jobs, source):
     print(f"cascade study at {flow.STUDY_CORNER} behind {driver}, the strongest of the sample's drivers")
     cascades = flow.cascade_study(studies, flow.STUDY_CORNER, corners[flow.STUDY_CORNER], lengths, out / "study",
                                   driver, jobs)
     for line in cascades:
-        histograms.plot_cascade(line, out / "plots")
+        histograms.plot_cascade(line, out / "plots", source=source)
         for text in study_module.summary(line):
             print(text)
     return cascades
@@ -204,15 +233,16 @@ def _study(arguments):
     lines = flow.read_sample(arguments.sample)
     corners = flow.read_corners()
     lengths = flow.read_lengths(arguments.sample)
-    driver = cells.strongest_driver(flow.read_cells(arguments.sample)["drivers"])
+    driver = flow.study_driver(arguments.sample)
     out = Path(arguments.out)
+    command, commit = _command(), results.source_commit(flow.ROOT)
     clock = _StageClock()
     studies, _ = flow.run(lines, {flow.STUDY_CORNER: corners[flow.STUDY_CORNER]}, out / "runs", arguments.jobs)
     clock.done("line parameters")
-    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs)
+    cascades = _cascade_study(studies, corners, lengths, driver, out, arguments.jobs,
+                              Provenance(command, commit, arguments.sample))
     clock.done("cascade study")
-    _write(out / "cascade_rule.toml", arguments.rule,
-           study_module.rule_text(cascades, _command(), results.source_commit(flow.ROOT)))
+    _write(out / "cascade_rule.toml", arguments.rule, study_module.rule_text(cascades, command, commit))
     return 0
 
 
@@ -311,9 +341,9 @@ def _kit(arguments):
 
 
 def _pending(arguments):
-    rows = pending.check(arguments.path)
+    rows = pending.check(arguments.path, arguments.signoff)
     print(f"{arguments.path}: {len(rows)} open rows, {sum(key.startswith(pending.OWN_PREFIX) for key in rows)} of them unbuilt parts; "
-          "no accuracy gate among them")
+          f"no accuracy gate among them, and no unbuilt or sample row on a part that {arguments.signoff} holds")
     return 0
 
 
@@ -335,7 +365,7 @@ def main(argv=None):
     study.add_argument("--sample", default="default", help="a sample of signoff/sample.toml")
     study.add_argument("--out", default="build/lines")
     study.add_argument("--rule", help="also write the cascade rule here, e.g. agate_ladder/data/cascade_rule.toml")
-    study.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one for each core)")
+    study.add_argument("--jobs", help="parallel ngspice runs (default: one for each core)")
     study.set_defaults(handler=_study)
 
     # the benches that signoff runs at one corner; all but the line bench read the committed rule
@@ -361,8 +391,13 @@ def main(argv=None):
     check.add_argument("--into", default="doc/results.md")
     check.set_defaults(handler=_kit_check)
 
-    listed = commands.add_parser("pending", help="fail when an accuracy gate stands on the pending list")
-    listed.add_argument("path", nargs="?", default="signoff/pending")
+    listed = commands.add_parser(
+        "pending", help="fail when an accuracy gate stands on the pending list, or a row names a part that is built",
+        description="Judges a pending list. Its unbuilt: and sample: rows are held to the project's signoff/ folder, "
+                    "wherever the list lies, so a copy of the list is judged as the list itself is.")
+    listed.add_argument("path", nargs="?", default="signoff/pending", help="the list or a copy of it (default: %(default)s)")
+    listed.add_argument("--signoff", metavar="FOLDER", default=str(pending.SIGNOFF_FOLDER),
+                        help="the signoff folder that the rows are held to (default: the project's signoff/)")
     listed.set_defaults(handler=_pending)
 
     arguments = parser.parse_args(argv)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import flow, spice, study
-from .cells import output_width_um, strongest_driver
+from .cells import output_width_um
 from .extract import cascade, lumped, parameters
 from .kit import read_kit
 from .timing import farend, handcheck
@@ -45,7 +45,7 @@ def sample_rules(sample, sections, rule_file):
     missing = [section.name for section in sections if (section.layer, section.width_um) not in rules]
     if missing:
         raise cascade.CascadeError(f"{rule_file}: no cascade rule for {', '.join(missing)}")
-    strongest = strongest_driver(flow.read_cells(sample)["drivers"])
+    strongest = flow.study_driver(sample)
     for section in sections:
         rule = rules[(section.layer, section.width_um)]
         if output_width_um(strongest) > output_width_um(rule.driver) + 1e-9:
@@ -91,16 +91,18 @@ class HandCheck:
     receiver_f: float
     closed_form_s: float
     bench_s: float
+    liberty: str = ""       # the Liberty file that gave the receiver's pin capacitance
 
     @property
     def ratio(self):
         return self.bench_s / self.closed_form_s
 
 
-def hand_checks(setup, edges, driver, folder):
+def hand_checks(setup, edges, driver, folder, liberty):
     """The closed form of a driven distributed RC line against the bench's far-end delays at one point,
-    with the driver's resistance fitted on each edge from its own delay into two lumped loads."""
-    receiver = handcheck.pin_capacitance_f(RECEIVER)
+    with the driver's resistance fitted on each edge from its own delay into two lumped loads, and the
+    receiver's pin capacitance from the given Liberty file."""
+    receiver = handcheck.pin_capacitance_f(RECEIVER, liberty)
     fits = handcheck.fit_driver(driver, setup.corner, Path(folder) / "driver_fit", receiver)
     resistance, capacitance = study.totals(setup.line.data, HAND_LENGTH_UM)
     found = []
@@ -109,7 +111,7 @@ def hand_checks(setup, edges, driver, folder):
             raise farend.FarEndError(f"the driver's {fit.sense} fit is paired with a {edge.sense} far-end edge")
         closed = handcheck.distributed_delay(resistance, capacitance, fit.resistance_ohm, receiver, fit.intrinsic_s)
         found.append(HandCheck(setup.name, driver, edge.sense, fit.resistance_ohm, fit.intrinsic_s, resistance, capacitance,
-                               receiver, closed, edge.delay_s))
+                               receiver, closed, edge.delay_s, Path(liberty).name))
     return found
 
 

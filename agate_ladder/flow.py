@@ -1,5 +1,6 @@
 """Chains the line stages over a sample of lines and RC corners."""
 
+import math
 import os
 import re
 import tomllib
@@ -9,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import cells as cell_names, spice
 from . import study as study_module
 from .progress import Progress
 from .extract import closed_forms, lumped, parameters, recovery
-from .kit import VARIANTS, read_kit
+from .kit import LAYERS, VARIANTS, read_kit
 from .line.crosssection import CrossSection, skin_depth_um
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,16 +35,33 @@ class LineSpec:
     layer: str
     width: object
     study: bool = True      # whether the cascade study takes the line too
+    where: str = field(default="", compare=False)   # file and entry, for messages
 
     def section(self, records):
+        where = f"{self.where}: " if self.where else ""
         if self.layer not in records:
-            raise FlowError(f"layer {self.layer} is not in the kit records")
+            raise FlowError(f"{where}layer {self.layer} is not in the kit records")
         record = records[self.layer]
         if self.width == "min":
             return CrossSection(record, record.min_width_um)
-        if not isinstance(self.width, (int, float)) or self.width < record.min_width_um:
-            raise FlowError(f"{self.layer}: width {self.width!r} is neither 'min' nor a number of at least {record.min_width_um} um")
+        if not _is_number(self.width) or self.width < record.min_width_um:
+            raise FlowError(f"{where}{self.layer} width {self.width!r} is neither 'min' nor a number of at least "
+                            f"{record.min_width_um} um")
         return CrossSection(record, float(self.width))
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def read_text(path, kind):
+    """A file as UTF-8 text; a byte that is not UTF-8 is an error at its line."""
+    data = Path(path).read_bytes()
+    try:
+        return data.decode()
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise FlowError(f"{path}:{line}: byte {data[error.start]:#04x} is not UTF-8, so the {kind} cannot be read") from None
 
 
 # a TOML table header, [name] or [[name]], and the key that opens an entry
@@ -51,11 +69,11 @@ _HEADER = re.compile(r"^\s*(\[\[?)\s*([^\]]*?)\s*\]")
 _KEY = re.compile(r"^\s*([A-Za-z0-9_-]+|\"[^\"]*\"|'[^']*')\s*=")
 
 
-def read_sample_file(path=SAMPLE_FILE):
+def read_sample_file(path=None):
     """The sample file's tables; a file that does not parse is reported with the table and entry of the fault."""
-    path = Path(path)
+    path = Path(path or SAMPLE_FILE)
     try:
-        text = path.read_text()
+        text = read_text(path, "sample file")
     except FileNotFoundError:
         raise FlowError(f"{path}: sample file not found") from None
     try:
@@ -120,6 +138,7 @@ def _opens_table(line):
 
 def sample_entry(path, keys):
     """One entry of the sample file, by its keys, e.g. ["lengths", "ci"]."""
+    path = path or SAMPLE_FILE
     found = read_sample_file(path)
     for depth, key in enumerate(keys):
         where = f"[{'.'.join(keys[:depth])}]"
@@ -131,9 +150,10 @@ def sample_entry(path, keys):
     return found
 
 
-def read_sample(name, path=SAMPLE_FILE, line_bench=False):
+def read_sample(name, path=None, line_bench=False):
     """The lines of a sample. A line with line_only = true is read by the line bench alone, so it
     comes back only for line_bench."""
+    path = path or SAMPLE_FILE
     tables = read_sample_file(path)
     samples = [key for key, value in tables.items() if isinstance(value, list)]
     if name not in samples:
@@ -143,21 +163,27 @@ def read_sample(name, path=SAMPLE_FILE, line_bench=False):
         where = f"{path}: [[{name}]] number {number}"
         if not isinstance(entry, dict) or "layer" not in entry or "width" not in entry:
             raise FlowError(f"{where} needs a layer and a width")
+        layer, width = entry["layer"], entry["width"]
         line_only = entry.get("line_only", False)
         if not isinstance(line_only, bool):
             raise FlowError(f"{where} has a line_only key that is not true or false")
         if line_only and "study" in entry:
             raise FlowError(f"{where} is for the line bench only, so the cascade study never takes it; "
                             f"leave out its study key")
-        spec = LineSpec(entry["layer"], entry["width"], entry.get("study", not line_only))
-        if not isinstance(spec.study, bool):
+        study = entry.get("study", not line_only)
+        if layer not in LAYERS:
+            raise FlowError(f"{where} has layer {layer!r}, not one of {', '.join(LAYERS)}")
+        if width != "min" and not (_is_number(width) and 0 < width < float("inf")):
+            raise FlowError(f"{where} has width {width!r}, neither 'min' nor a positive number of um")
+        if not isinstance(study, bool):
             raise FlowError(f"{where} has a study key that is not true or false")
         if line_bench or not line_only:
-            found.append(spec)
+            found.append(LineSpec(layer, width, study, where))
     return found
 
 
 def _lengths(path, keys, empty=False):
+    path = path or SAMPLE_FILE
     lengths = sample_entry(path, keys)
     what = f"[{keys[0]}] entry {keys[1]}"
     if not isinstance(lengths, list) or not (lengths or empty) or not all(
@@ -169,26 +195,49 @@ def _lengths(path, keys, empty=False):
     return sorted(float(length) for length in lengths)
 
 
-def read_lengths(name, path=SAMPLE_FILE):
+def read_lengths(name, path=None):
     """The studied lengths of a sample, in um."""
     return _lengths(path, ["lengths", name])
 
 
-def read_driven(name, path=SAMPLE_FILE):
+def read_driven(name, path=None):
     """The studied lengths that the main job drives beside the unseen ones, in um; may be none."""
     return _lengths(path, ["driven", name], empty=True)
 
 
-def read_cells(name, path=SAMPLE_FILE):
-    """The cells of a sample by role: drivers, receivers and logic."""
+def read_cells(name, path=None):
+    """The cells of a sample by role: drivers, receivers and logic. Every name must be a cell of ours,
+    and a driver an inverter or buffer, so that a slip is found before the first stage."""
+    path = path or SAMPLE_FILE
     found = sample_entry(path, ["cells", name])
     roles = ("drivers", "receivers", "logic")
     if not isinstance(found, dict) or set(found) - set(roles) or not found:
         raise FlowError(f"{path}: [cells.{name}] must hold lists under {', '.join(roles)}")
-    names = [cell for role in roles for cell in found.get(role, [])]
-    if not all(isinstance(cell, str) for cell in names) or len(set(names)) != len(names):
-        raise FlowError(f"{path}: [cells.{name}] must hold names, each in one role")
+    seen = {}
+    for role in roles:
+        listed = found.get(role, [])
+        where = f"{path}: [cells.{name}] {role}"
+        if not isinstance(listed, list) or not all(isinstance(cell, str) for cell in listed):
+            raise FlowError(f"{where} must be a list of cell names")
+        known = cell_names.DRIVERS if role == "drivers" else cell_names.CELLS
+        for cell in listed:
+            if cell not in known:
+                kind = "an inverter or buffer" if role == "drivers" else "a cell"
+                raise FlowError(f"{where} names {cell!r}, which is not {kind} of ours ({', '.join(known)})")
+            if cell in seen:
+                other = "again" if seen[cell] == role else f"also among the {seen[cell]}"
+                raise FlowError(f"{where} names {cell} {other}, and each cell takes one role")
+            seen[cell] = role
     return {role: list(found.get(role, [])) for role in roles}
+
+
+def study_driver(name, path=None):
+    """The cascade study's driver: the strongest of the sample's drivers."""
+    path = path or SAMPLE_FILE
+    try:
+        return cell_names.strongest_driver(read_cells(name, path)["drivers"])
+    except cell_names.CellError as error:
+        raise FlowError(f"{path}: [cells.{name}] drivers: {error}") from None
 
 
 @dataclass(frozen=True)
@@ -205,7 +254,7 @@ def configuration_tables(path, root=ROOT, seen=()):
     if path in seen:
         raise FlowError(f"{path}: included twice")
     try:
-        table = tomllib.loads(path.read_text())
+        table = tomllib.loads(read_text(path, "configuration"))
     except FileNotFoundError:
         raise FlowError(f"{path}: configuration file not found") from None
     except tomllib.TOMLDecodeError as error:
@@ -345,32 +394,51 @@ def run(lines, corners, folder, workers=None, cache=spice.AC_CACHE):
 def bench_corner(environment=os.environ, devices=True):
     """The corner that signoff hands to a bench, from SIGNOFF_RC and SIGNOFF_TEMP, and for a bench
     that runs transistors (devices) also SIGNOFF_VDD and SIGNOFF_PROCESS; without devices the corner's
-    process and vdd are None."""
+    process and vdd are None. Every variable that is missing or garbled is named in one message."""
+    names = BENCH_VARIABLES if devices else BENCH_VARIABLES[:2]
+    missing = [name for name in names if not environment.get(name)]
+    garbled = []
     variant = environment.get("SIGNOFF_RC")
-    if not variant:
-        raise FlowError("SIGNOFF_RC is not set: every [[corner]] must give params = {rc = \"...\"}")
-    if variant not in VARIANTS:
-        raise FlowError(f"SIGNOFF_RC is {variant!r}, not one of {', '.join(VARIANTS)}")
-    temperature = _number(environment, "SIGNOFF_TEMP", "the wire resistance needs the corner's temperature")
+    if variant and variant not in VARIANTS:
+        garbled.append(f"SIGNOFF_RC is {variant!r}, not one of {', '.join(VARIANTS)}")
+    values = {}
+    for name in (name for name in names if name in ("SIGNOFF_TEMP", "SIGNOFF_VDD")):
+        text = environment.get(name)
+        if text:
+            try:
+                values[name] = float(text)
+            except ValueError:
+                values[name] = math.nan
+            if not np.isfinite(values[name]):
+                garbled.append(f"{name} is {text!r}, not a number")
+    if missing or garbled:
+        raise FlowError(_corner_problem(missing, garbled, names))
     if not devices:
-        return Corner(variant, temperature, None, None)
-    vdd = _number(environment, "SIGNOFF_VDD", "the benches that drive lines with transistors need the corner's supply")
-    process = environment.get("SIGNOFF_PROCESS")
-    if not process:
-        raise FlowError("SIGNOFF_PROCESS is not set: the benches that drive lines with transistors need the "
-                        "corner's device models")
-    return Corner(variant, temperature, process, vdd)
+        return Corner(variant, values["SIGNOFF_TEMP"], None, None)
+    return Corner(variant, values["SIGNOFF_TEMP"], environment["SIGNOFF_PROCESS"], values["SIGNOFF_VDD"])
 
 
-def _number(environment, name, why):
-    text = environment.get(name)
-    if not text:
-        raise FlowError(f"{name} is not set: {why}")
+# the variables of a bench's corner, and the key of a [[corner]] that signoff sets each from
+BENCH_VARIABLES = ("SIGNOFF_RC", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_PROCESS")
+CORNER_KEYS = {"SIGNOFF_RC": "params.rc", "SIGNOFF_TEMP": "temp", "SIGNOFF_VDD": "vdd", "SIGNOFF_PROCESS": "process"}
+
+
+def _corner_problem(missing, garbled, names):
+    """One message for a bench run by signoff or by hand: what is wrong, where signoff takes each
+    variable from, and the study corner's values as an example."""
+    parts = []
+    if missing:
+        listed = missing[0] if len(missing) == 1 else ", ".join(missing[:-1]) + " and " + missing[-1]
+        parts.append(f"{listed} {'is' if len(missing) == 1 else 'are'} not set")
+    parts += garbled
+    keys = ", ".join(f"{name} from {CORNER_KEYS[name]}" for name in names)
+    text = (f"the bench takes its corner from the environment, and {'; '.join(parts)}. signoff sets these "
+            f"variables from the [[corner]] that it runs ({keys})")
     try:
-        value = float(text)
-    except ValueError:
-        raise FlowError(f"{name} is {text!r}, not a number") from None
-    if not np.isfinite(value):
-        raise FlowError(f"{name} is {text!r}, not a number")
-    return value
-
+        corner = read_corners()[STUDY_CORNER]
+    except FlowError:
+        return text + "; to run the bench by hand, set them in the environment"
+    example = {"SIGNOFF_RC": corner.variant, "SIGNOFF_TEMP": f"{corner.temperature_c:g}",
+               "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_PROCESS": corner.process}
+    return (text + "; to run the bench by hand, set them in the environment, e.g. "
+            + " ".join(f"{name}={example[name]}" for name in names) + f" for {STUDY_CORNER}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). A review of the second landing read the fine line, cascade rule, drivers' Liberty, driven lines, solver, SPEF and departure report and ran held-back cases (rows 18 to 23, of which row 22 belongs to the step that adds met2 to met4 and is not in this table yet), a second mutation draw (rows M-1 to M-5) and a newcomer trial on a fresh clone (rows N1 to N8). A review of the third landing and of the plan change after it gave rows 24 to 31, of which 24, 27 and 28 (the wideband written ladders) are in this table. Rows B-1 to B-7 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). A review of the second landing read the fine line, cascade rule, drivers' Liberty, driven lines, solver, SPEF and departure report and ran held-back cases (rows 18 to 23, of which row 22 belongs to the step that adds met2 to met4 and is not in this table yet), a second mutation draw (rows M-1 to M-5) and a newcomer trial on a fresh clone (rows N1 to N8). A review of the third landing and of the plan change after it gave rows 24 to 31, of which 24, 25 and 27 to 29 (the wideband written ladders and the reduced-order solver) are in this table, with a third mutation draw (rows M-6 and M-7) and newcomer trial (rows N9 to N16). Rows B-1 to B-7 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,11 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - serious
      - N = max(2, N_t, N_f) at a studied length over both types, which is N_f on every line studied (16 to 256 cells on met1 at 0.14 µm, 4 to 64 on met5). Between studied lengths N is the length over the shorter cell of the two neighbours, rounded up, and at least their larger N_t; past the longest the longest's cell length is used, and below the shortest its count. The main job holds the written ladders of every studied length at every corner to ladder_playback's 0.3, writes those that meet it and lists any that misses as ladder:LINE:LENGTH:CORNER. cascade_converged compares against max(128, 2N) cells.
      - The committed rule from `python -m agate_ladder study` at d72d768. The row ladder_playback (0.00033 to 0.087 on the CI sample over three corners) and the written-ladder table of doc/results.md. tests/test_cascade.py: test_rule_between_takes_the_shorter_cell_of_either_neighbour (both orders), test_rule_between_is_at_least_the_larger_time_count_of_the_neighbours, test_rule_just_past_the_longest_takes_its_cell_length and test_written_count_is_the_largest_of_both_domains_and_types_and_at_least_two. tests/test_playback.py for the main job's bound, its pending rows and the ladders it writes, and the ngspice figures against NumPy at one point.
+   * - 25
+     - With ladders of 64 to 256 cells the solver fell short of its purpose. On held-back ladders of 128 cells it was 3.9 times faster than an ngspice process on met1 at 2500 µm and 4.8 times on met5 at 3000 µm, because the dense eigendecomposition grows with the cube of the states. At the counts of the former rule (2 to 8 cells) it was 20 to 27 times faster.
+     - moderate
+     - A ladder of more than 32 cells is reduced (row 29) before its modal solution. The whole ladder stays the reference of the ngspice check. The solver bench prints, for each written ladder of the CI sample, the time of a single run and of a point of a sweep of eight sources with the reduction shared, beside ngspice's whole process, and names every ladder below ten times ngspice.
+     - The solver bench's notes. On the CI sample's ladders at the N_f counts, with the machine loaded, a sweep point was 15 to 17 times faster on met1 at 500 µm (16 cells), 29 to 30 times on met1 at 8000 µm (256 cells) and 21 to 28 times on met5 at 500 µm. met5 at 4 µm and 8000 µm (64 cells) stays below ten and stands on signoff/pending with its ratio.
    * - 27
      - The plan gave two rules for the fine line's M, at least eight times the largest count in use and at least 2N. With N = 256 on met1 at 8000 µm, 8N asked for 2048 segments checked against 4096, past the 1024 cap. At unseen lengths a run with a rule of its own (the CI sample studies 500 and 8000 µm only) would build other fine lines than signoff's benches, which read the committed rule.
      - serious
@@ -162,6 +167,11 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - A binding row, cascade_band_converged, holds the written ladder against a ladder of 2N cells of the same cell to N_f's own criterion: S11 and S21 with 50 Ω ports within 0.01 (complex) at every band point, both from ngspice AC, at 500 and 8000 µm, at every corner. The fault names that row. The locked text of cascade_converged still says 128 cells and is renewed with the band row's lock.
      - The row cascade_band_converged (0.0019 to 0.0062 on the CI sample over three corners) in signoff/lines.toml, and the [[fault]] entry too_few_cascade_cells, caught by it at 0.031 to 0.097 on every line and corner. tests/test_playback.py, test_ladder_bench_row_is_the_largest_in_any_order and the band figure against NumPy.
+   * - 29
+     - A Krylov projection matched at s = 0 does not reduce met5 where the solver is needed. On met5 at 4 µm and 8000 µm (64 cells, 258 states) behind 10 Ω and a 10 ps ramp the order must reach 216 before the far end settles to 1e-5 of the swing. A basis built at 1 kΩ and 100 ps and reused at 10 Ω and 10 ps is 2.2e-3 of the swing off.
+     - moderate
+     - A rational Krylov reduction of the unterminated ladder's two ports by congruence, with the near and far nodes, the DC response and the far end's first-moment directions in its real orthonormal basis and shifted solves at points over five decades below the source's fastest segment. Its order is doubled, and established for each source and load, until neither end moves by 1e-5 of the swing. Orders past half the states, and orders that the last doubling's fall shows cannot settle within half, leave the whole ladder to the dense solution. A reduction refuses a source faster than the band it was built for. The reduced DC gains and far-end first moment must equal the whole ladder's within 1e-9. The multipoint basis still does not settle met5 at 4 µm and 8000 µm within half its states (its move falls by only 4 to 9 times a doubling, 1.1e-2 of the swing at order 128 behind 10 Ω), so that ladder is solved whole, which is exact.
+     - tests/test_reduction.py: the paths at 32 and 33 cells, agreement with the whole ladder within 1e-5 of the swing at 10 Ω and 10 ps and at 2 kΩ and 200 ps on both ends (met1 reduced, met5 whole), the exact DC gains and first moment, the refused band, the order criterion and half-state limit just inside and just past, the predicted settling order and the garbled and empty ladders. The reduction of met5 at 64 cells is a listed miss (xfail) and stands on signoff/pending.
    * - M-1
      - Mutation draw of the second landing: CellResult.summary printed the load range ending at loads[-2], and nothing noticed because the summary is only printed.
      - minor
@@ -187,6 +197,16 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - A test runs departure.run on one short line with a cache folder.
      - tests/test_departure.py, test_run_times_one_short_line_and_keeps_its_ngspice_run_in_the_cache, which fails with the swap and with no cache.
+   * - M-6
+     - Mutation draw of the third landing: in the solver's point plan, the count went down by one where a piece needs only its end point, so a budget of 0 let that point through.
+     - minor
+     - A test that a piece needing only its end point fails with no point left.
+     - tests/test_solver.py, the test of a piece that needs only its end point with a budget of 0.
+   * - M-7
+     - Mutation draw of the third landing: the driver and worker arguments of flow.cascade_study swapped in the command line, unseen because the test's stand-in ignored its arguments.
+     - minor
+     - The stand-in binds its arguments to the real signature, and the test holds the driver to agate_inv_8 and the workers to --jobs, for run and study.
+     - tests/test_cli.py, test_the_cascade_study_runs_behind_the_strongest_driver_with_the_given_jobs.
    * - N1
      - Newcomer trial of the second landing: the first README command did not finish in 75 minutes on two cores, and the README gave no time for the default sample.
      - moderate
@@ -227,6 +247,46 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - minor
      - Heat maps with upright length labels, one labelled scale a corner, a row for each far-end edge and the marked results boxed. The cascade plot tells length by colour and type by line style and marks the written N. The histograms start at zero and draw a quantity once where both types agree.
      - tests/test_departure.py, test_heat_map_says_the_edge_keeps_one_scale_and_boxes_the_marked_result, and tests/test_histograms.py.
+   * - N9
+     - Newcomer trial of the third landing: a byte that is not UTF-8 in the sample file or the pending list ended in a UnicodeDecodeError traceback.
+     - minor
+     - Both readers name the file and line of the byte in the project's one line.
+     - tests/test_cli.py, test_a_byte_that_is_not_utf8_in_the_sample_names_the_file_and_line, and tests/test_pending.py, test_a_byte_that_is_not_utf8_names_the_list_and_line.
+   * - N10
+     - An unknown cell name in the sample was found only when its stage started, up to 25 minutes in.
+     - moderate
+     - Every cell of each role and of the kit check is checked before the first stage.
+     - tests/test_cli.py, test_an_unknown_cell_is_found_before_the_first_stage (agate_inv_3 among the drivers, and a bad receiver, logic and kit cell).
+   * - N11
+     - Some sample errors named neither the file nor the entry, and a bad pending row was echoed whole.
+     - minor
+     - Every sample error names the file and the [[sample]] entry, and a pending row is quoted to at most 80 characters.
+     - tests/test_cli.py, test_a_bad_line_names_the_file_and_entry and test_a_width_below_the_layers_least_names_the_file_and_entry; tests/test_pending.py, test_a_bad_row_is_quoted_in_part.
+   * - N12
+     - A bench without the corner variables named only the first that was missing.
+     - minor
+     - Every missing or garbled variable is named at once, with where signoff takes it from and the tt values to set by hand.
+     - tests/test_cli.py, test_a_bench_without_its_corner_names_every_variable_at_once.
+   * - N13
+     - study --jobs x ended in argparse usage with status 2, and run --jobs x in the project's one line with status 1.
+     - minor
+     - Both take the same check, one line and status 1.
+     - tests/test_cli.py, test_study_and_run_refuse_jobs_alike.
+   * - N14
+     - pending FILE judged unbuilt rows against the folder that held FILE, so a copy outside signoff/ passed a row that the real list refused.
+     - moderate
+     - A list is judged against the project's signoff/ wherever it lies, --signoff names another folder, and the summary line names the folder used.
+     - tests/test_pending.py, test_a_copy_outside_signoff_is_refused_what_the_list_is_refused and test_the_command_names_the_folder_it_judged_against.
+   * - N15
+     - The committed doc/results.md was made with uncommitted changes, the README's cost tables dated from 77ac606, the README gave no time for the default sample, and doc/specification.md had no solver rows.
+     - moderate
+     - doc/results.md, the committed rule and the README's cost tables are renewed from runs at commits with no uncommitted changes, each named, with the default sample's time. doc/specification.md has the solver rows.
+     - The README's Costs section and the first lines of doc/results.md, which name the command and commit.
+   * - N16
+     - Plots, Liberty headers and SPEF did not name the commit, command or sample that made them, and the far-end hand check took agate_inv_4's pin capacitance from the committed lib/ of another run.
+     - minor
+     - Every plot, Liberty header and SPEF header names the command, commit and sample. The hand check runs after characterisation and reads the run's own tt Liberty.
+     - tests/test_histograms.py, tests/test_departure.py, tests/test_spef.py and tests/test_liberty.py (the run named in each), tests/test_handcheck.py, test_the_hand_check_reads_the_receiver_from_the_liberty_it_is_given, and tests/test_cli.py, test_the_hand_check_reads_this_runs_liberty_and_every_output_names_the_run.
    * - B-1
      - The open and short check of the fine line assumed βℓ below π/2 at 500 µm. That holds on met5, but met1 at 0.14 µm is an RC line whose β equals α, and γℓ reaches about 3.2 (1 + j) at 40 GHz, so the principal atanh returns the wrong branch and the check read 134 %.
      - serious

@@ -1,13 +1,16 @@
+import inspect
 import os
 import subprocess
 import sys
 from argparse import Namespace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from agate_ladder import cli, driven_bench, flow, solver_bench, spice
 from agate_ladder import study as study_module
+from agate_ladder.report import results
 from agate_ladder.timing.farend import FarEndError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +32,7 @@ def bench_environment(corner):
 
 # --jobs
 
-@pytest.mark.parametrize("command", ["run", "bench", "bench-driven"])
+@pytest.mark.parametrize("command", ["run", "study", "bench", "bench-driven"])
 @pytest.mark.parametrize("jobs", ["0", "-1", "1.5", "two"])
 def test_jobs_below_one_or_not_whole_fail(command, jobs, capsys, monkeypatch):
     for name, value in DEVICE_CORNER.items():
@@ -38,6 +41,14 @@ def test_jobs_below_one_or_not_whole_fail(command, jobs, capsys, monkeypatch):
     captured = capsys.readouterr()
     assert f"--jobs is '{jobs}', not a whole number of at least 1" in one_error_line(captured)
     assert captured.out == ""
+
+
+def test_study_and_run_refuse_jobs_alike(capsys):
+    found = []
+    for command in ("study", "run"):
+        status = cli.main([command, "--jobs", "x"])
+        found.append((status, one_error_line(capsys.readouterr())))
+    assert found[0] == found[1] == (1, "agate-ladder: error: --jobs is 'x', not a whole number of at least 1")
 
 
 def test_one_job_passes_to_the_next_check(capsys):
@@ -138,6 +149,94 @@ def test_the_cascade_rule_is_written_before_the_driven_lines(tmp_path, monkeypat
     assert not list(tmp_path.rglob("*.partial"))
 
 
+# the cascade study's driver and workers
+
+@pytest.mark.parametrize("command", ["run", "study"])
+def test_the_cascade_study_runs_behind_the_strongest_driver_with_the_given_jobs(command, tmp_path, monkeypatch,
+                                                                               capsys):
+    real = flow.cascade_study
+    calls = []
+
+    def recorded(*arguments, **options):
+        calls.append(inspect.signature(real).bind(*arguments, **options).arguments)
+        raise flow.FlowError("the cascade study stops here")
+    monkeypatch.setattr(flow, "run", lambda *arguments: ([], {}))
+    monkeypatch.setattr(flow, "cascade_study", recorded)
+    assert cli.main([command, "--sample", "ci", "--jobs", "3", "--out", str(tmp_path / "out")]) == 1
+    assert one_error_line(capsys.readouterr()).endswith("the cascade study stops here")
+    [call] = calls
+    assert call["driver"] == "agate_inv_8" and call["workers"] == 3
+    assert call["corner_name"] == flow.STUDY_CORNER and call["lengths"] == [500.0, 8000.0]
+
+
+# the main job's later stages, each replaced by a stand-in that records what it is given
+
+@pytest.fixture
+def main_job(tmp_path, monkeypatch):
+    from agate_ladder import charact, library, playback
+    from agate_ladder.report import departure
+    from agate_ladder.timing import axes, farend
+    from agate_ladder.views import verilog
+
+    seen = {}
+
+    def keep(name, value=None):
+        def stand_in(*arguments, **options):
+            seen[name] = (arguments, options)
+            return value
+        return stand_in
+
+    def cell(name):
+        return SimpleNamespace(cell=name, summary=lambda: f"{name} characterised")
+
+    monkeypatch.setattr(flow, "run", lambda *arguments: ([], {}))
+    monkeypatch.setattr(flow, "cascade_study", lambda *arguments: [])
+    monkeypatch.setattr(study_module, "rule_text", lambda lines, command, commit: "# the rule\n")
+    monkeypatch.setattr(driven_bench, "main_job_setups", lambda *arguments: {})
+    monkeypatch.setattr(playback, "check", keep("playback", []))
+    monkeypatch.setattr(farend, "run", lambda *arguments, **options: ([], 0))
+    monkeypatch.setattr(farend, "worst", lambda found: SimpleNamespace(worst_pct=1.0, line="met1_w0.14", length_um=700.0,
+                                                                      driver="agate_inv_2", corner="tt"))
+    monkeypatch.setattr(driven_bench, "hand_point", lambda *arguments: ("setup", ["edges"]))
+    monkeypatch.setattr(axes, "axis_ends", lambda studies, corner, *arguments: SimpleNamespace(
+        corner=corner, load_pf=1.0, slew_ns=2.0, slowest="met1_w0.14"))
+    found = {"tt": [cell("agate_inv_8"), cell("agate_inv_4")], "ss": [cell("agate_inv_4")]}
+    monkeypatch.setattr(library, "characterise_roles", lambda *arguments: found)
+    monkeypatch.setattr(charact, "left_out", lambda found: [])
+    monkeypatch.setattr(charact, "kept", lambda found: found)
+    monkeypatch.setattr(charact, "pending_problems", lambda found, rows: [])
+    monkeypatch.setattr(library, "write_libraries", keep("libraries", []))
+    monkeypatch.setattr(verilog, "write_models", lambda *arguments: [])
+    monkeypatch.setattr(driven_bench, "hand_checks", keep("hand", []))
+    monkeypatch.setattr(departure, "run", keep("departure", ([], [])))
+    monkeypatch.setattr(departure, "heat_maps", keep("heat maps", []))
+    monkeypatch.setattr(departure, "section", lambda *arguments: [])
+    monkeypatch.setattr(results, "write", keep("report", "# Line results\n"))
+    monkeypatch.setattr(cli, "_command", lambda: "python -m agate_ladder run --sample ci")
+    return SimpleNamespace(seen=seen, found=found, arguments=[
+        "run", "--sample", "ci", "--jobs", "2", "--out", str(tmp_path / "out"), "--lib", str(tmp_path / "lib")])
+
+
+def test_the_hand_check_reads_this_runs_liberty_and_every_output_names_the_run(main_job, tmp_path):
+    assert cli.main(main_job.arguments) == 0
+    seen = main_job.seen
+    assert seen["hand"][0][-1] == tmp_path / "lib" / "agate_drivers__tt_025C_1v80.lib"
+    for name in ("libraries", "departure", "heat maps"):
+        source = seen[name][1].get("source") or seen[name][0][-1]
+        assert (source.command, source.sample) == ("python -m agate_ladder run --sample ci", "ci"), name
+    assert seen["report"][1]["kit_check"] == results.no_kit_check_section()
+
+
+def test_without_a_receiver_of_its_own_the_hand_check_is_left_out(main_job, capsys):
+    main_job.found["tt"].pop()
+    assert cli.main(main_job.arguments) == 0
+    assert "hand" not in main_job.seen
+    driven = main_job.seen["report"][0][7]
+    assert driven.hand_checks == []
+    assert driven.hand_left_out == "agate_inv_4 at tt is not in this run's library, so there is no pin capacitance of its own"
+    assert f"hand check left out: {driven.hand_left_out}" in capsys.readouterr().out
+
+
 # bench corners
 
 def test_the_line_bench_runs_without_supply_and_process(tmp_path):
@@ -180,8 +279,136 @@ def test_benches_without_transistors_pass_the_corner_without_supply_or_process(c
     assert one_error_line(capsys.readouterr()).endswith("the bench got past its corner")
 
 
+@pytest.mark.parametrize("command, names", [
+    ("bench", "SIGNOFF_RC and SIGNOFF_TEMP are"), ("bench-solver", "SIGNOFF_RC and SIGNOFF_TEMP are"),
+    ("bench-ladder", "SIGNOFF_RC, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_PROCESS are"),
+    ("bench-driven", "SIGNOFF_RC, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_PROCESS are")])
+def test_a_bench_without_its_corner_names_every_variable_at_once(command, names, monkeypatch, capsys):
+    for name in DEVICE_CORNER:
+        monkeypatch.delenv(name, raising=False)
+    assert cli.main([command, "--jobs", "2"]) == 1
+    line = one_error_line(capsys.readouterr())
+    assert f"the bench takes its corner from the environment, and {names} not set." in line
+    assert "signoff sets these variables from the [[corner]] that it runs (SIGNOFF_RC from params.rc" in line
+    example = " ".join(f"{name}={value}" for name, value in DEVICE_CORNER.items() if name in line)
+    assert line.endswith(f"to run the bench by hand, set them in the environment, e.g. {example} for tt")
+
+
 # samples
 
 def test_an_unknown_sample_lists_the_samples(capsys):
     assert cli.main(["run", "--sample", "nosuch"]) == 1
     assert one_error_line(capsys.readouterr()).endswith("there is no sample 'nosuch' (samples: ci, default)")
+
+
+@pytest.fixture
+def sample_copy(tmp_path, monkeypatch):
+    """A copy of signoff/sample.toml that the commands read in its place, and a first stage that must not start."""
+    copy = tmp_path / "sample.toml"
+    copy.write_bytes(flow.SAMPLE_FILE.read_bytes())
+    monkeypatch.setattr(flow, "SAMPLE_FILE", copy)
+
+    def started(*arguments, **options):
+        raise AssertionError("the first stage started")
+    monkeypatch.setattr(flow, "run", started)
+    return copy
+
+
+def changed(path, old, new):
+    text = path.read_bytes()
+    assert text.count(old) == 1, old
+    path.write_bytes(text.replace(old, new))
+
+
+def run_on_copy(tmp_path, command="run"):
+    return cli.main([command, "--sample", "ci", "--jobs", "2", "--out", str(tmp_path / "out"),
+                     *(["--lib", str(tmp_path / "lib")] if command == "run" else [])])
+
+
+@pytest.mark.parametrize("command", ["run", "study"])
+def test_a_byte_that_is_not_utf8_in_the_sample_names_the_file_and_line(command, sample_copy, tmp_path, capsys):
+    changed(sample_copy, b"[cells.ci]", b"[cells.ci]  # \xff")
+    line = sample_copy.read_bytes().split(b"\n").index(b"[cells.ci]  # \xff") + 1
+    assert run_on_copy(tmp_path, command) == 1
+    captured = capsys.readouterr()
+    assert one_error_line(captured) == (f"agate-ladder: error: {sample_copy}:{line}: byte 0xff is not UTF-8, "
+                                        "so the sample file cannot be read")
+    assert captured.out == ""
+
+
+# every role, and the kit check's cells, before the first stage
+@pytest.mark.parametrize("old, new, message", [
+    (b'[cells.ci]\ndrivers = ["agate_inv_1", "agate_inv_2"', b'[cells.ci]\ndrivers = ["agate_inv_1", "agate_inv_3"',
+     "[cells.ci] drivers names 'agate_inv_3', which is not an inverter or buffer of ours"),
+    (b'[cells.ci]\ndrivers = ["agate_inv_1", "agate_inv_2"', b'[cells.ci]\ndrivers = ["agate_inv_1", "agate_nor2_1"',
+     "[cells.ci] drivers names 'agate_nor2_1', which is not an inverter or buffer of ours"),
+    (b'receivers = ["agate_inv_4"]\nlogic = ["agate_nand2_1", "agate_nor2_1"]\n\n[cells.default]',
+     b'receivers = ["agate_inv_3"]\nlogic = ["agate_nand2_1", "agate_nor2_1"]\n\n[cells.default]',
+     "[cells.ci] receivers names 'agate_inv_3', which is not a cell of ours"),
+    (b'logic = ["agate_nand2_1", "agate_nor2_1"]\n\n[cells.default]',
+     b'logic = ["agate_nand3_1", "agate_nor2_1"]\n\n[cells.default]',
+     "[cells.ci] logic names 'agate_nand3_1', which is not a cell of ours"),
+    (b'ci = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"', b'ci = ["sky130_fd_sc_hd__inv_3", "sky130_fd_sc_hd__inv_4"',
+     "[kitcheck] entry ci names 'sky130_fd_sc_hd__inv_3', which is not one of"),
+])
+def test_an_unknown_cell_is_found_before_the_first_stage(old, new, message, sample_copy, tmp_path, capsys):
+    changed(sample_copy, old, new)
+    assert run_on_copy(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert one_error_line(captured).startswith(f"agate-ladder: error: {sample_copy}: {message}")
+    assert captured.out == "" and not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (b'layer = "met1"\nwidth = "min"\n\n[[ci]]', b'layer = "met1"\nwidth = "mni"\n\n[[ci]]',
+     "[[ci]] number 1 has width 'mni', neither 'min' nor a positive number of um"),
+    (b'layer = "met5"\nwidth = 4.0\n\n# Lines', b'layer = "met9"\nwidth = 4.0\n\n# Lines',
+     "[[ci]] number 6 has layer 'met9', not one of met1, met2, met3, met4, met5"),
+    (b'layer = "met5"\nwidth = 4.0\n\n# Lines', b'layer = "met5"\nwidth = -4.0\n\n# Lines',
+     "[[ci]] number 6 has width -4.0, neither 'min' nor a positive number of um"),
+])
+def test_a_bad_line_names_the_file_and_entry(old, new, message, sample_copy, tmp_path, capsys):
+    changed(sample_copy, old, new)
+    for command in ("run", "study"):
+        assert run_on_copy(tmp_path, command) == 1
+        captured = capsys.readouterr()
+        assert one_error_line(captured) == f"agate-ladder: error: {sample_copy}: {message}"
+        assert captured.out == ""
+
+
+def test_a_width_below_the_layers_least_names_the_file_and_entry(sample_copy, nominal):
+    changed(sample_copy, b'layer = "met5"\nwidth = 4.0\n\n# Lines', b'layer = "met5"\nwidth = 1.5\n\n# Lines')
+    line = flow.read_sample("ci")[2]
+    with pytest.raises(flow.FlowError) as raised:
+        line.section(nominal)
+    assert str(raised.value) == (f"{sample_copy}: [[ci]] number 6: met5 width 1.5 is neither 'min' nor a number of "
+                                 f"at least {nominal['met5'].min_width_um} um")
+
+
+# the kit check's section, carried over from the earlier report
+
+def test_a_kit_check_that_cannot_be_carried_over_fails_before_the_first_stage(sample_copy, tmp_path, capsys):
+    report = tmp_path / "results.md"
+    report.write_text("# Line results\n\n## Kit check\n\nSome medians of unknown origin.\n")
+    assert cli.main(["run", "--sample", "ci", "--out", str(tmp_path / "out"), "--lib", str(tmp_path / "lib"),
+                     "--report", str(report)]) == 1
+    captured = capsys.readouterr()
+    assert one_error_line(captured) == (f"agate-ladder: error: {report}: its Kit check section is neither the medians "
+                                        "that kit-check writes nor the note that no kit check was run, so it cannot be "
+                                        "carried over")
+    assert captured.out == ""
+
+
+def test_the_kit_check_comes_from_the_report_then_the_run_folder(tmp_path):
+    from tests.test_kit_check_report import REPORT
+
+    section = results.kit_check_section(REPORT, "report.json", "abc123")
+    out = tmp_path / "out"
+    out.mkdir()
+    arguments = run_arguments(tmp_path, report=str(tmp_path / "doc" / "results.md"))
+    assert cli._kit_check_section(arguments) == results.no_kit_check_section()
+    (out / "results.md").write_text("# Line results\n\n" + section)
+    assert "abc123" in cli._kit_check_section(arguments)
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "results.md").write_text("# Line results\n")
+    assert cli._kit_check_section(arguments) == results.no_kit_check_section()

@@ -1,11 +1,14 @@
+import inspect
 from types import SimpleNamespace
 
 import matplotlib.pyplot as plt
 import numpy as np
 import pytest
+from PIL import Image
 
 from agate_ladder.extract.recovery import PAPER_WORST_PCT, QUANTITIES
-from agate_ladder.report import histograms
+from agate_ladder.provenance import STRIP_IN, Provenance, save_figure
+from agate_ladder.report import departure, histograms
 
 
 def fake_study(type2_resistance_offset):
@@ -58,5 +61,29 @@ def test_types_that_agree_are_drawn_once(offset, twice):
 
 
 def test_one_file_for_the_line_at_its_corner(tmp_path):
-    assert histograms.plot_recovery(fake_study(0.01), tmp_path) == [tmp_path / "recovery_met5_w4_tt.png"]
+    source = Provenance("python -m agate_ladder run --sample ci", "0123abcd4567", "ci")
+    assert histograms.plot_recovery(fake_study(0.01), tmp_path, source=source) == [tmp_path / "recovery_met5_w4_tt.png"]
     assert [path.name for path in tmp_path.iterdir()] == ["recovery_met5_w4_tt.png"]
+    with Image.open(tmp_path / "recovery_met5_w4_tt.png") as image:
+        assert image.text["Description"] == ("Made by `python -m agate_ladder run --sample ci` at commit 0123abcd4567, "
+                                             "sample ci")
+
+
+@pytest.mark.parametrize("writer", [histograms.plot_recovery, histograms.plot_cascade, departure.heat_maps])
+def test_every_png_writer_needs_the_run_that_made_it(writer):
+    source = inspect.signature(writer).parameters["source"]
+    assert source.kind is inspect.Parameter.KEYWORD_ONLY and source.default is inspect.Parameter.empty
+
+
+def test_the_strip_that_names_the_run_lies_below_the_untouched_plot(tmp_path):
+    figure = histograms.recovery_figure(fake_study(0.01))
+    figure.set_dpi(90)
+    figure.canvas.draw()
+    plot = np.asarray(figure.canvas.buffer_rgba()).copy()
+    save_figure(figure, tmp_path / "plot.png", 90, Provenance("python -m agate_ladder run", "0123abcd4567", "default"))
+    plt.close(figure)
+    with Image.open(tmp_path / "plot.png") as image:
+        saved = np.asarray(image.convert("RGBA"))
+    assert saved.shape[0] == plot.shape[0] + round(STRIP_IN * 90) and saved.shape[1] == plot.shape[1]
+    assert np.array_equal(saved[:plot.shape[0]], plot)
+    assert (saved[plot.shape[0]:, :, :3] < 200).any()
