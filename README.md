@@ -6,7 +6,7 @@ We describe each metal layer as a shielded spine: the signal runs between two VS
 
 From those we take the lumped cells of "Wideband Lumped Element Model for On-Chip Interconnects on Lossy Silicon Substrate" (Sun et al.), section II, in both the Type-I and Type-II forms, with no optimisation. The limits of eq. 1 and 3 are taken at the band edges. The merged forms of eq. 2 and 4 give the recovery error over the band, which we report next to the paper's figures. Each kind of figure is also held to a hand calculation: R at 50 MHz (with the temperature factor applied by the hand check's own code), C at 50 MHz (from the layer record's own fields), L at 50 MHz on every layer, L at 40 GHz where the metal is thicker than two skin depths, and G at 40 GHz.
 
-The coplanar form with surface inductance that holds L at 40 GHz needs metal thicker than two skin depths, and met1 to met4 are thinner (met3 and met4 are 0.845 µm against 2δ of 0.99 µm at tt and 1.22 µm at ss, and only at ff, where 2δ is 0.78 µm, are they thicker, so loop_inductance holds them there). Every line's L at 50 MHz is therefore held to a closed form of its own, where the current is uniform: the loop inductance of the signal and its two returns as bars of width w and the layer's thickness, each with uniform current, from their partial self and mutual inductances by the geometric mean distance (Grover's formula for a bar with itself, and the corner sum of the fourfold integral of ln r for two bars). For met1 at minimum width that is 0.3452 µH/m. The closed form has its own copy of μ0 and its own bar code and never calls the filament model's partial inductance, so a slip there moves the model and not the check. At 50 MHz some of the return current flows in the silicon. The returns and the slab share it as their resistances, because ωL of the loop is at most 2.2e-3 of the returns' R on met1 to met4 at minimum width (where it reaches 7 %, on met5 at 4 µm, the share is under 0.35 %), so the silicon carries R_returns / (R_returns + R_slab) of it: 8.1 % on met1 at minimum width at tt and at most 11.3 % (met1 at ss). A share x moves L by a x + b x², with a and b from the same bars and the slab as a fourth bar of uniform current. b is the loop inductance of the returns against the slab and positive, so for every share from none to the line's own the silicon can only lower L, and by at most 1.34 % (met1 and met2 at minimum width), 0.76 % on met3 and met4 and 0.14 % on met5. The row low_inductance allows 1.4 %, and the line bench notes each line's share and range. The filament model gives 1.26 % on met1 at tt, within 2e-5 of a x + b x² at its share.
+The coplanar form with surface inductance that holds L at 40 GHz needs metal thicker than two skin depths, and met1 to met4 are thinner (met3 and met4 are 0.845 µm against 2δ of 0.99 µm at tt and 1.22 µm at ss, and only at ff, where 2δ is 0.78 µm, are they thicker). There the coplanar form reads 23.6 % off, because it holds only for metal well past two skin depths, so loop_inductance holds met5 alone, as its locked row names. Every line's L at 50 MHz is therefore held to a closed form of its own, where the current is uniform: the loop inductance of the signal and its two returns as bars of width w and the layer's thickness, each with uniform current, from their partial self and mutual inductances by the geometric mean distance (Grover's formula for a bar with itself, and the corner sum of the fourfold integral of ln r for two bars). For met1 at minimum width that is 0.3452 µH/m. The closed form has its own copy of μ0 and its own bar code and never calls the filament model's partial inductance, so a slip there moves the model and not the check. At 50 MHz some of the return current flows in the silicon. The returns and the slab share it as their resistances, because ωL of the loop is at most 2.2e-3 of the returns' R on met1 to met4 at minimum width (where it reaches 7 %, on met5 at 4 µm, the share is under 0.35 %), so the silicon carries R_returns / (R_returns + R_slab) of it: 8.1 % on met1 at minimum width at tt and at most 11.3 % (met1 at ss). A share x moves L by a x + b x², with a and b from the same bars and the slab as a fourth bar of uniform current. b is the loop inductance of the returns against the slab and positive, so for every share from none to the line's own the silicon can only lower L, and by at most 1.34 % (met1 and met2 at minimum width), 0.76 % on met3 and met4 and 0.14 % on met5. The row low_inductance allows 1.4 %, and the line bench notes each line's share and range. The filament model gives 1.26 % on met1 at tt, within 2e-5 of a x + b x² at its share.
 
 For whole lines, both branches of a segment are reduced exactly to Foster forms from the eigenvalues of the filament matrices and of the silicon mesh (series R0 and L∞ with parallel R-L sections, and C∞ with series R-C branches). The truncation has a budget of 1e-5 of the response over the band, and each change costs its largest effect over the band. Branches whose poles lie above 100 times the top of the band are folded into L∞ or C∞ first, cheapest first, and then branches whose effect is small are dropped, folded into R0, L∞ or C∞, or merged, cheapest first. A change is taken only while the summed cost stays within the budget, so a far branch whose fold the budget cannot pay for is kept. The sum bounds the truncation error, which is printed with the branch counts and must stay below 1e-4. Folding every far pole of met3 at minimum width at ss would cost 1.145e-4 alone. Within the budget 24 of its 27 far poles are folded, and 3 of 38 sections are kept, 9.6e-6 off the full form. At tt met1 at minimum width keeps 2 of 47 series sections, met5 at 4 µm 17 of 104 and 2 of 22 shunt branches. The fine line is M symmetric segments of these forms (half a shunt, the series branch, half a shunt).
 
