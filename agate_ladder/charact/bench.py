@@ -48,6 +48,8 @@ class Job:
     corner_name: str
     corner: object          # flow.Corner
     models: tuple           # deck lines that load the device models
+    netlist: tuple = ()     # deck lines that define the cell, where it has no netlist of its own (a spine macro)
+    line: tuple = ()        # R in ohms and C in farads of a line inside the cell, which the window must hold
 
     @property
     def label(self):
@@ -96,12 +98,17 @@ class Window:
         return FIRST_EDGE_S + 2 * self.half_s
 
 
-def window(cell, point):
+def window(cell, point, line=()):
+    """The ramp and half window of one point. A line inside the cell adds its Elmore time constant,
+    with the line's own resistance into half its capacitance and the load."""
     ramp = point.slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
     strength = drive(cell)
     resistance = DRIVE_ONE_RESISTANCE_OHM / strength
-    capacitance = point.load * 1e-12 + SELF_CAPACITANCE_PER_DRIVE_F * strength
-    settle = max(SHORTEST_SETTLE_S, TIME_CONSTANTS * resistance * capacitance)
+    load = point.load * 1e-12
+    line_resistance, line_capacitance = line or (0.0, 0.0)
+    constant = (resistance * (load + SELF_CAPACITANCE_PER_DRIVE_F * strength + line_capacitance)
+                + line_resistance * (line_capacitance / 2 + load))
+    settle = max(SHORTEST_SETTLE_S, TIME_CONSTANTS * constant)
     return Window(ramp, ramp + settle)
 
 
@@ -116,7 +123,7 @@ def held(level, vdd):
 
 def point_lines(job, index, point, steps_per_window=STEPS_PER_WINDOW):
     vdd = job.corner.vdd
-    timing = window(job.cell, point)
+    timing = window(job.cell, point, job.line)
     number = spice.number
     ramp = " ".join(number(value) for value in (0.0, vdd, timing.rise_start_s, timing.ramp_s, timing.ramp_s,
                                                 timing.half_s - timing.ramp_s, 2 * timing.half_s))
@@ -150,7 +157,7 @@ def deck(job, points, title, steps_per_window=STEPS_PER_WINDOW):
     sources = [f"{source_name(pin)} {pin.lower()} 0 pulse({held(0, job.corner.vdd)})" for pin in inputs]
     return spice.render(
         DECK, cell=job.cell, corner=job.corner_name, title=title, models="\n".join(job.models),
-        cell_include="\n".join(netlist_lines(job.cell)),
+        cell_include="\n".join(job.netlist or netlist_lines(job.cell)),
         temperature=f"{job.corner.temperature_c:g}", reltol=f"{RELTOL:g}", trtol=f"{TRTOL:g}",
         vdd=spice.number(job.corner.vdd),
         sources="\n".join(sources), ports=" ".join(pin.lower() for pin in pins),
@@ -281,7 +288,7 @@ def measure_point(vectors, point, job, leakage):
     target = vector(vectors, f"v({arc.output.lower()})", size)
     supply = -(vector(vectors, "i(vpwr)", size) + vector(vectors, "i(vpb)", size))
     drawn = -vector(vectors, f"i({source_name(arc.pin)})", size)
-    timing = window(job.cell, point)
+    timing = window(job.cell, point, job.line)
     label = f"{arc.pin} to {arc.output}"
 
     positive = arc.sense == "positive_unate"

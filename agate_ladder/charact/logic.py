@@ -12,6 +12,12 @@ SITE_WIDTH_UM = 0.46
 SITE_HEIGHT_UM = 2.72
 
 _DRIVE = re.compile(r"_(\d+)$")
+
+# A spine macro is one of our drivers and a written ladder, pin A at the driver's input and Y at the far
+# end, named after its parts: agate_spine_met5_w4_l8000_buf_8 holds agate_buf_8.
+SPINE_PREFIX = "agate_spine_"
+SPINE_OUTPUT = "Y"
+_SPINE = re.compile(r"^agate_spine_[a-z0-9]+_w[0-9p]+_l[0-9p]+_((?:inv|buf)_[0-9]+)$")
 _TOKENS = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|()])")
 
 
@@ -33,7 +39,23 @@ class LeakageState:
     when: str
 
 
+def is_spine(cell):
+    return cell.startswith(SPINE_PREFIX)
+
+
+def spine_driver(cell):
+    """The driver cell of a spine macro, from the end of its name."""
+    found = _SPINE.match(cell)
+    driver = f"agate_{found.group(1)}" if found else None
+    if driver not in cells.DRIVERS:
+        raise CharacterisationError(f"{cell} is not a spine macro name agate_spine_LAYER_wWIDTH_lLENGTH_DRIVER "
+                                    f"with one of our inverters or buffers")
+    return driver
+
+
 def drive(cell):
+    if is_spine(cell):
+        return drive(spine_driver(cell))
     if kitcells.is_kit_name(cell):
         kitcells.check_name(cell)
     else:
@@ -45,10 +67,15 @@ def drive(cell):
 
 
 def pins(cell):
+    if is_spine(cell):
+        return cells.pins(spine_driver(cell))[:-1] + (SPINE_OUTPUT,)
     return kitcells.pins(cell) if kitcells.is_kit_name(cell) else cells.pins(cell)
 
 
 def cell_logic(cell):
+    if is_spine(cell):
+        found = cells.logic(spine_driver(cell))
+        return cells.Logic(found.inputs, SPINE_OUTPUT, found.function)
     return kitcells.logic(cell) if kitcells.is_kit_name(cell) else cells.logic(cell)
 
 
@@ -65,7 +92,10 @@ def output_pin(cell):
 
 
 def netlist_lines(cell):
-    """Deck lines that define the cell: our netlist in cells/, or the kit's own subcircuit."""
+    """Deck lines that define the cell: our netlist in cells/, or the kit's own subcircuit. A spine
+    macro's netlist depends on the corner, so its job carries it."""
+    if is_spine(cell):
+        raise CharacterisationError(f"{cell} is a spine macro, whose netlist comes with its job")
     return kitcells.netlist_lines(cell) if kitcells.is_kit_name(cell) else cells.include_lines([cell])
 
 
@@ -160,7 +190,10 @@ def area_sites(cell):
 
 
 def area_um2(cell):
-    """A kit cell's area from the kit's LEF, and ours from our site rule."""
+    """A kit cell's area from the kit's LEF, ours from our site rule, and a spine macro's that of its driver,
+    since the line runs over other cells."""
+    if is_spine(cell):
+        return area_um2(spine_driver(cell))
     if kitcells.is_kit_name(cell):
         return kitcells.area_um2(cell)
     return area_sites(cell) * SITE_WIDTH_UM * SITE_HEIGHT_UM

@@ -106,12 +106,12 @@ def pin_capacitance(a, b):
 
 def characterise(cell, corner_name, corner, max_load_pf, max_slew_ns, folder, points=GRID_POINTS, rounds=None,
                  first_slew_ns=FIRST_SLEW_NS, first_load_pf=FIRST_LOAD_PF, models=None, max_points=MAX_AXIS_POINTS,
-                 cache=None):
+                 cache=None, netlist=(), line=()):
     """Tables of one cell at one corner, whose axes reach the given largest slew and load.
 
     Tests may cap the rounds to save time; the libraries take only results that meet the bound.
     With a cache folder, a finished result is kept there and read back when everything it depends
-    on is the same.
+    on is the same. A spine macro gives its netlist lines and its line's R and C (see bench.Job).
     """
     if rounds is not None and (isinstance(rounds, bool) or not isinstance(rounds, int) or rounds < 0):
         raise CharacterisationError(f"{cell} at corner {corner_name}: {rounds!r} rounds, expected none or a count of 0 or more")
@@ -120,7 +120,7 @@ def characterise(cell, corner_name, corner, max_load_pf, max_slew_ns, folder, po
                                     f"{max_points}")
     start = time.monotonic()
     models = tuple(models) if models is not None else tuple(cells.model_lines(corner.process))
-    job = Job(cell, corner_name, corner, models)
+    job = Job(cell, corner_name, corner, models, tuple(netlist), tuple(line))
     cell_arcs = arcs(cell)
     pins = [arc.pin for arc in cell_arcs]
     slews = grid.geometric_axis(first_slew_ns, max_slew_ns, points, f"{cell} at {corner_name}: slew")
