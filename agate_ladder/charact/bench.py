@@ -100,16 +100,17 @@ class Window:
 
 def window(cell, point, line=()):
     """The ramp and half window of one point. A line inside the cell adds its Elmore time constant,
-    with the line's own resistance into half its capacitance and the load."""
+    the driver into the line's capacitance and the line's own resistance into half of it and the load."""
     ramp = point.slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
     strength = drive(cell)
     resistance = DRIVE_ONE_RESISTANCE_OHM / strength
-    load = point.load * 1e-12
-    line_resistance, line_capacitance = line or (0.0, 0.0)
-    constant = (resistance * (load + SELF_CAPACITANCE_PER_DRIVE_F * strength + line_capacitance)
-                + line_resistance * (line_capacitance / 2 + load))
-    settle = max(SHORTEST_SETTLE_S, TIME_CONSTANTS * constant)
-    return Window(ramp, ramp + settle)
+    capacitance = point.load * 1e-12 + SELF_CAPACITANCE_PER_DRIVE_F * strength
+    settle = TIME_CONSTANTS * resistance * capacitance
+    if line:
+        line_resistance, line_capacitance = line
+        settle += TIME_CONSTANTS * (resistance * line_capacitance
+                                    + line_resistance * (line_capacitance / 2 + point.load * 1e-12))
+    return Window(ramp, ramp + max(SHORTEST_SETTLE_S, settle))
 
 
 def source_name(pin):
