@@ -33,6 +33,11 @@ from .views.readback import ReadbackError
 from .kit import KitError, format_lef_differences, read_kit
 from .report import departure, histograms, results
 from .spice import SpiceError
+from .spines import bench as spine_bench, report as spine_report, stage as spine_stage
+from .spines.liberty import LibertyError
+from .spines.macros import SpineError
+from .spines.paths import PathError
+from .spines.sdf import SdfError
 
 
 class _StageClock:
@@ -134,10 +139,23 @@ def _run(arguments):
     driven.departure = departure.section(departed, left_out, command, commit)
     clock.done("departure")
 
-    _write(out / "results.md", arguments.report,
-           results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven, played))
+    # spine macros, the SDF of sta/spine_top.v and its timed paths
+    built = spine_stage.build(arguments.sample, lines, studies, corners, roles, driven_lengths, driver, written,
+                              commit.replace(" with uncommitted changes", "+changes"), Path(arguments.lib),
+                              out / "spines", rows, arguments.jobs)
+    for text in spine_report.printed(built):
+        print(text)
+    clock.done("spine macros")
+    timed, untimed = spine_stage.time_paths(built, corners, Path(arguments.lib), out / "spines", arguments.jobs)
+    for text in spine_report.printed_paths(timed, untimed):
+        print(text)
+    clock.done("timed paths")
 
-    problems = charact.pending_problems(found, rows) + playback.pending_problems(played, rows)
+    _write(out / "results.md", arguments.report,
+           results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven, played,
+                         spines=spine_report.section(built, timed, untimed, command, commit)))
+
+    problems = charact.pending_problems(found, rows) + playback.pending_problems(played, rows) + built.problems
     for problem in problems:
         print(f"agate-ladder: error: {problem}", file=sys.stderr)
     return 2 if problems else 0
@@ -288,6 +306,21 @@ def _bench_solver(arguments):
     return 0
 
 
+def _bench_spines(arguments):
+    """Prints the timed-path rows for signoff: the paths of sta/spine_top.v at the bench's corner."""
+    name, corner = spine_bench.bench_corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "spines"
+    timed = spine_bench.run(arguments.sample, name, corner, arguments.rule, Path(arguments.lib), folder,
+                            arguments.jobs)
+    print(f"* timed paths of sta/spine_top.v at {name}, RC {corner.variant}, {corner.temperature_c:g} C, "
+          f"{corner.process} {corner.vdd:g} V")
+    for note in spine_report.bench_notes(timed):
+        print(f"* note: {note}")
+    for figure, value in spine_report.bench_figures(timed).items():
+        print(f"{figure} = {value:.12g}")
+    return 0
+
+
 def _kit_check(arguments):
     """Writes the kit check's medians from signoff's report.json into the results document."""
     path = Path(arguments.report)
@@ -351,6 +384,13 @@ def main(argv=None):
         bench.add_argument("--jobs")
         bench.set_defaults(handler=handler)
 
+    spines = commands.add_parser("bench-spines", help="the timed-path bench that signoff runs at one corner")
+    spines.add_argument("--sample", default="ci")
+    spines.add_argument("--rule", default=str(cascade.RULE_FILE), help="the committed cascade rule")
+    spines.add_argument("--lib", default="build/lib", help="folder of the drivers' and the spines' Liberty files")
+    spines.add_argument("--jobs")
+    spines.set_defaults(handler=_bench_spines)
+
     kit = commands.add_parser("kit", help="print the layer records and the LEF differences")
     kit.add_argument("--variant", default="nominal")
     kit.add_argument("--temperature", type=float, required=True, help="corner temperature in degrees Celsius")
@@ -373,7 +413,8 @@ def main(argv=None):
             return arguments.handler(arguments)
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
             FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError,
-            SolverError, DepartureError, RcError, SpefError, ReadbackError, playback.PlaybackError) as error:
+            SolverError, DepartureError, RcError, SpefError, ReadbackError, playback.PlaybackError, SpineError,
+            PathError, SdfError, LibertyError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -227,7 +227,8 @@ def _driven_section(driven):
     return lines
 
 
-def write(studies, differences, command, root, cascades=(), ends=(), characterised=None, driven=None, played=()):
+def write(studies, differences, command, root, cascades=(), ends=(), characterised=None, driven=None, played=(),
+          spines=()):
     lines = [
         "# Line results",
         "",
@@ -319,6 +320,7 @@ def write(studies, differences, command, root, cascades=(), ends=(), characteris
         lines += driven.departure
     if characterised:
         lines += _characterisation_section(ends, characterised)
+    lines += spines
 
     notes = [f"- {study.label}: {note}" for study in studies for note in study.notes]
     if notes:
