@@ -20,6 +20,12 @@ Our own transient solver (`agate_ladder/timing/solver.py`) solves a written ladd
 
 Every ladder that we write is read back from its text by a reader of its own (`agate_ladder/views/readback.py`). It sorts the elements into cells by their node names and holds each element to the extracted cell scaled to ℓ/N, with half shunts at the ends of a π ladder. It also holds the series DC resistance to R_l ℓ and the sum of C1 to C_l ℓ, each to a relative 1e-9. A missing, extra, misplaced or misnamed element, or a line that does not parse, is an error. The ladder bench prints the worst difference of its ladders as `ladder_readback_error` for the row ladder_readback, and the main job and the solver bench stop on a ladder past 1e-9. The driven-line bench only notes the figure, so that a planted fault in the writer still reaches its far-end row.
 
+A driven spine is also written as a Liberty macro, because RC-only SPEF cannot carry its inductance or loss. Library agate_spines holds one cell for each spine, named after its parts: agate_spine_met5_w4_l8000_buf_8 is agate_buf_8 driving met5 at 4 µm over 8000 µm. Pin A is the driver's input, with the driver's capacitances from the drivers' library of the same corner, and Y is the far end. The drivers' characteriser runs the driver with the written Type-I ladder of the line and length, with N and M of the committed cascade rule as signoff's benches take them, and the window adds the line's Elmore time constant (the driver's estimate into the line's capacitance, and the line's resistance into half of it and the load) to the driver's own. A macro's tables are nearly straight in slew and flat in load, while a point of met5 at 8000 µm costs about 1 s, so its grid starts from 5 × 5 points, and the midpoint rounds add points where the bound needs them, as for any cell. The slew axis runs from 10 ps to the largest transition that any cell of the drivers' library gives into pin A over its own slew axis, and the load axis from 0.5 fF to four pins of the receiver, each with 5 % added and rounded up to two digits (1.9 ns, set by agate_inv_4 at ff, and 0.036 pF on the CI sample). The CI sample builds the two macros that signoff judges (`[spines]` in `signoff/sample.toml`), and the default sample also one for every (line, length, driver) that its main job drives. Each finished macro and corner is kept in `build/cache/charact` like any cell. A macro that misses the midpoint bound stands on the pending list as `charact:CELL:CORNER`, and one whose row `spines:liberty:CELL/CORNER/present` stands there is left out of the library by the main job.
+
+For signoff the main job also writes each macro's reference netlist to `build/spines/CORNER/CELL.sp`: the driver, by an include so that signoff takes the file as it is, and the fine line of the rule's M. signoff's arcs check then holds our ladder-made tables to the fine line on and off the grid.
+
+`sta/spine_top.v` holds one path for each of the two sampled macros: an input port, agate_buf_2, the macro, agate_inv_4 and an output port with 10 fF. The main job writes its SDF at each corner (`build/spines/spine_top__CONDITION.sdf`) from the written Liberty files. Each IOPATH delay is the table lookup of its cell at the slew that the stage before gives and the capacitance of the next pin for that edge, by OpenSTA's bilinear rule, and a lookup outside a table's axes stops the run. OpenSTA times the paths three ways: with the macros, with the SDF, and with the driver and the RC-only SPEF of the same line. ngspice runs the same paths at transistor level with the driver and the fine line, from an ideal ramp of 50 ps (30 ps from 20 % to 80 %, which OpenSTA takes as the input transition), with 200 points a half window (1000 moved no delay of the tt paths by more than 0.01 %). Every delay runs from 50 % at the input port to 50 % at the output port. Every table lookup that OpenSTA makes in the three runs is read from its `report_dcalc` and must lie inside the interval of the axis that it used, or the run fails. The path decks are kept in `build/cache/driven`, so the timed-path bench reads the main job's runs back. On the CI sample the worst error against ngspice is 1.42 % with the macros and with the SDF (ff, met1 at 500 µm, output falling), and 1.45 % with the RC-only SPEF, so behind these drivers the RC-only flow times these two spines as well as the macros do.
+
 What is not built yet stands in `signoff/pending`.
 
 ## Set-up
@@ -45,12 +51,15 @@ The project needs the `signoff` command that is installed on the machine. `signo
 | ladder (`bench-ladder`) | needed | needed | needed | needed |
 | driven-line (`bench-driven`) | needed | needed | needed | needed |
 | solver (`bench-solver`) | needed | needed | not read | not read |
+| timed paths (`bench-spines`) | not read; the variant of the corner of the same name in `signoff/lines.toml` | needed, and equal to that corner's | needed, and equal | needed, and equal |
 
 The line bench runs only the one-segment AC decks of the wires, and the solver bench drives the written ladders from an ideal source behind a resistance. The ladder bench (for cascade_converged, behind the committed rule's driver, agate_inv_8) and the driven-line bench run our transistor drivers, which need the corner's supply and device models.
 
+`signoff/spines.toml` gives its corners no rc, because signoff writes a corner's params into every deck of its arcs check, where ngspice cannot read the name of an RC variant. So the timed-path bench takes its corner by SIGNOFF_CORNER from `signoff/lines.toml` and stops when SIGNOFF_PROCESS, SIGNOFF_VDD or SIGNOFF_TEMP differs from that corner's.
+
 The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
 
-`signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library, which holds every cell of ours (agate_inv_1, 2, 4 and 8, agate_buf_1, 2, 4 and 8, agate_nand2_1 and agate_nor2_1), at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`), and fails on any warning or error.
+`signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library, which holds every cell of ours (agate_inv_1, 2, 4 and 8, agate_buf_1, 2, 4 and 8, agate_nand2_1 and agate_nor2_1), at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. `signoff run signoff/spines.toml` judges the logic, Liberty and arcs of the two sampled spine macros at the three corners against their reference netlists (the driver and the fine line), and runs the timed-path bench (`python -m agate_ladder bench-spines`), whose rows timed_path_error_pct and timed_path_sdf_error_pct are accuracy gates at 10 %. The RC-only figure is a stretch row beside them. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`). It reads every SDF of `sta/spine_top.v` with its corner's Liberty files (`sta/read_sdf.tcl`), which must annotate every cell arc, and Yosys maps `sta/spine_top.v` with the macros kept as cells and the rest on the drivers' library (`synth/map_spines.tcl`). CI fails on any warning or error.
 
 The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests, builds the CI sample afresh, runs that sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row.
 
@@ -77,6 +86,9 @@ Each corner's temperature sets the wire resistance as above. The silicon and oxi
 | solver_waveform | our solver against ngspice on the written ladders, worst far-end difference in percent of the swing, at tt | 0.5 % |
 | solver_edges | the same runs, far-end delay and slew, worst difference over the larger of 0.5 % and 0.1 ps, at tt | 100 % |
 | far_end_error_pct_of_bound | accuracy gate: written Type-I and Type-II ladders against the fine line behind agate_inv_2 and agate_buf_4 at 700, 1500, 3000 and 6000 µm, worst far-end delay or slew error over the larger of 5 % and 2 ps | 100 % |
+| timed_path_error_pct | accuracy gate: OpenSTA with the spine macros against ngspice with the fine line, whole paths of `sta/spine_top.v`, worst over both spines and both output edges, in `signoff/spines.toml` | 10 % |
+| timed_path_sdf_error_pct | accuracy gate: the same paths in OpenSTA with the main job's SDF | 10 % |
+| timed_path_rc_error_pct | the same paths in OpenSTA with the drivers and the RC-only SPEF, a stretch row for comparison only | 10 % |
 
 The bound of ladder_playback is ours, and `doc/specification.md` gives its reason.
 
@@ -94,6 +106,7 @@ The planted faults are patches under `tests/faults/` that signoff applies to a c
 | too_few_cascade_cells | the cascade rule's N divided by 4, never below 2 | row cascade_band_converged |
 | capacitance_off_by_1000 | the ladder writer's C1 written 1000 times too small | row far_end_error_pct_of_bound |
 | swapped_cell_values | the ladder writer swaps the values of R1 and C2 of the first cell in the Type-I ladder of met1 at 500 µm | row ladder_readback |
+| swapped_macro_delays | the spines' library writes each macro's rise and fall delay tables swapped; its build reruns the main job, which reads every ngspice run back from the cache | row timed_path_error_pct of `signoff/spines.toml` |
 
 The fault too_few_cascade_cells leaves met1 at 0.14 µm and 8000 µm with 2 cells in place of 8. Behind agate_inv_8, 2 cells then lie 6.0 % (tt), 6.0 % (ss) and 6.1 % (ff) from 128 cells in far-end delay or slew, past the 1 % of cascade_converged, where the rule's 8 cells lie within 0.36 % at every corner.
 
@@ -111,10 +124,11 @@ The fault too_few_cascade_cells leaves met1 at 0.14 µm and 8000 µm with 2 cell
 | `agate_ladder/report/` | histograms, cascade plots, the results report and the departure report |
 | `agate_ladder/charact/`, `agate_ladder/library.py` | NLDM characterisation and the Liberty writer |
 | `agate_ladder/readers.py` | OpenSTA and Yosys on the written Liberty |
+| `agate_ladder/spines/` | spine macros, their reference netlists, the SDF and the timed paths of `sta/spine_top.v`, their bench, and OpenSTA and Yosys on them |
 | `cells/` | our driver cells |
 | `verilog/` | functional Verilog models of our cells |
 | `lib/` | the committed tt sample of the drivers' library, generated by the main job on the CI sample |
-| `sta/`, `synth/` | Tcl for OpenSTA (Liberty reading, SPEF timing) and Yosys |
+| `sta/`, `synth/` | Tcl for OpenSTA (Liberty and SDF reading, SPEF timing, the timed paths) and Yosys, and `sta/spine_top.v` |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, CI sample and the pending list |
 | `tests/` | tests, with inputs we wrote in `tests/cases/` and planted faults in `tests/faults/` |
@@ -144,6 +158,11 @@ The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 4
 | Driven-line bench at one corner, CI sample | 8 decks (4 fine, 4 ladder), 8 workers | 89 s wall and 243 s of CPU afresh, 9.5 s with every deck in the cache |
 | Driver fit of the hand check | agate_buf_8 into 0.2 and 2 pF, one process | about 11 s |
 | OpenSTA on the SPEF of one corner | a few nets, one `sta` process | under 0.1 s |
+| Characterisation of a spine macro, met5 at 4 µm and 8000 µm behind agate_buf_8 | 64 cells, 5 × 5 grid and its midpoints, 2 processes | 75 to 78 s |
+| Characterisation of a spine macro, met1 at 0.14 µm and 500 µm behind agate_buf_2 | 16 cells, the same | 8 s |
+| Timed paths at one corner in ngspice | both paths in one deck, fine lines of 256 and 32 segments, 2 × 23 ns | 16 to 20 s |
+| OpenSTA on `sta/spine_top.v`, one of the three ways | 6 cells, 24 table lookups | 0.1 to 0.3 s |
+| signoff's arcs of agate_spine_met5_w4_l8000_buf_8 at tt | the fine line of 256 segments: leakage operating points, timing runs, logic | 116 s, 52 s and 43 s |
 
 The stage times below are wall times of one `.ci/run` on a clean clone at commit 77ac606, limited to two cores with `taskset -c 0,1` while the main job on the default sample ran on the other six cores for its first half hour, as the script prints them. Two cores give at most twice that in core-minutes. The main job prints the time of each of its stages too. The driven-line, one-segment and cascade-study decks are cached under their hash in `build/cache`, so signoff's driven-line bench read all eight of its decks a corner back from the main job's runs, and the capacitance fault reran only its four ladder decks a corner.
 
@@ -162,6 +181,15 @@ The stage times below are wall times of one `.ci/run` on a clean clone at commit
 | signoff run signoff/drivers.toml | logic, Liberty, arcs and the committed tt sample | 13 s |
 | signoff run signoff/kitcheck.toml | logic, Liberty, arcs and the reference medians | 17 s |
 | Whole `.ci/run` | | 2391 s, at most 80 core-minutes against a budget of 90 |
+
+The spine stages were timed on their own and not in that `.ci/run`: the main job on the CI sample and `signoff run signoff/spines.toml -j 3`, both under `taskset -c 2-7` with three workers and with other runs on the machine. Their work falls into six (macro, corner) jobs, of which the three of met5 at 8000 µm take nearly all, so on two cores each stage takes about one and a half times as long. From these figures the spine stages would add some 9 to 10 minutes to `.ci/run` on two cores, which the budget above does not hold; that is an estimate, not a run.
+
+| CI stage | Runs | Wall time, three workers |
+|---|---|---|
+| Main job, spine macros | 2 macros × 3 corners, afresh | 96 s |
+| Main job, timed paths | the SDF, one ngspice deck of both paths and OpenSTA three ways a corner, afresh | 16 s |
+| OpenSTA and Yosys on the spines | three Liberty files read, three SDF files read and `sta/spine_top.v` mapped at each corner | 3 s |
+| signoff run signoff/spines.toml | logic 46 s, Liberty 3 s, arcs 207 s, the bench 9 s, and the fault 64 s, whose build reruns the main job with every run in the cache | 273 s |
 
 The solver bench times our solver and ngspice side by side on the same written ladders, each alone around its own run. In that CI run, on two cores with two ladders at a time:
 
