@@ -36,13 +36,17 @@ def made_up_macro(name, offset):
                       seconds=1.0)
 
 
-@pytest.fixture()
-def libraries(tmp_path):
-    folder = tmp_path / "lib"
+def made_up_libraries(folder):
+    """The example drivers' library and made-up macros, named as the main job names the tt files."""
     folder.mkdir()
     shutil.copy(EXAMPLE, folder / file_name(CORNER, DRIVERS_LIBRARY))
     write_liberty([made_up_macro(spine.name, 0.1 * k) for k, spine in enumerate(SPINES)], "tt", CORNER, "0123abcd", folder)
     return folder
+
+
+@pytest.fixture()
+def libraries(tmp_path):
+    return made_up_libraries(tmp_path / "lib")
 
 
 # netlists

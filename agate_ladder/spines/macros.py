@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import cells, flow, spice, study
 from ..charact import grid
-from ..charact.liberty import SPINES_LIBRARY, file_name, write_liberty
+from ..charact.liberty import write_liberty
 from ..charact.logic import SPINE_OUTPUT, SPINE_PREFIX, pins, spine_driver
 from ..charact.tables import characterise
 from ..line import fineline
@@ -185,10 +185,6 @@ class Axes:
     driven_by: str          # the cell and corner whose slew sets the slew end
 
 
-def pin_capacitance_pf(result, pin="A"):
-    return result.input_capacitance(pin)
-
-
 def largest_transition_ns(result, load_pf):
     """The largest transition that a characterised cell gives into a load, over its own slew axis."""
     if not result.loads[0] <= load_pf <= result.loads[-1]:
@@ -211,8 +207,8 @@ def axes(driver, receivers, library):
         missing = [cell for cell in (driver, *receivers) if cell not in by_cell]
         if missing:
             raise SpineError(f"{', '.join(missing)} is not in the drivers' library at {corner_name}")
-        pins_pf += [pin_capacitance_pf(by_cell[cell]) for cell in receivers]
-        load = pin_capacitance_pf(by_cell[driver])
+        pins_pf += [by_cell[cell].input_capacitance("A") for cell in receivers]
+        load = by_cell[driver].input_capacitance("A")
         slews += [(largest_transition_ns(result, load), f"{result.cell} at {corner_name}") for result in results]
     if not pins_pf or not slews:
         raise SpineError("no drivers' library to take the macro axes from")
@@ -290,7 +286,3 @@ def write_references(found_macros, folder=NETLISTS):
             path.write_text(macro.reference_text())
             paths.append(path)
     return paths
-
-
-def library_path(folder, corner):
-    return Path(folder) / file_name(corner, SPINES_LIBRARY)

@@ -3,7 +3,6 @@
 from . import macros, paths
 
 FIGURES = {"macro": "timed_path_error_pct", "sdf": "timed_path_sdf_error_pct", "rc": "timed_path_rc_error_pct"}
-WAY_NAMES = {"macro": "OpenSTA with the macro", "sdf": "OpenSTA with the SDF", "rc": "OpenSTA with the RC-only SPEF"}
 
 
 def printed(built):
@@ -46,14 +45,13 @@ def section(built, timed, untimed, command, commit):
         "",
         "## Spine macros",
         "",
-        f"From `{command}` at commit {commit}, by agate_ladder/spines/macros.py. Each macro of library agate_spines",
-        "is one of our drivers and the written Type-I ladder of one line and length, with N and M of the committed",
-        "cascade rule, characterised as one cell by the drivers' characteriser. Pin A is the driver's input, with",
-        "the driver's capacitance, and Y the far end. The load axis reaches four pins of the receiver, and the slew",
-        f"axis the largest transition that any cell of the drivers' library gives into pin A, each with "
-        f"{(macros.MARGIN - 1) * 100:g} % added.",
-        "signoff/spines.toml holds the tables of the sampled macros to ngspice runs of the driver and the fine line",
-        "(build/spines/CORNER/CELL.sp) on and off the grid.",
+        f"From `{command}` at commit {commit}, by agate_ladder/spines/macros.py. Each macro of",
+        "library agate_spines is one of our drivers and the written Type-I ladder of one line and length, with",
+        "N and M of the committed cascade rule, characterised as one cell by the drivers' characteriser. Pin A",
+        "is the driver's input, with the driver's capacitance, and Y the far end. The load axis reaches four pins",
+        "of the receiver, and the slew axis the largest transition that any cell of the drivers' library gives",
+        f"into pin A, each with {(macros.MARGIN - 1) * 100:g} % added. signoff/spines.toml holds the tables of the sampled macros to",
+        "ngspice runs of the driver and the fine line (build/spines/CORNER/CELL.sp) on and off the grid.",
         "",
         "| Driver | Load end (pF) | Slew end (ns) | Slew end set by |",
         "|---|---|---|---|",
@@ -79,14 +77,14 @@ def section(built, timed, untimed, command, commit):
         "",
         "## Timed paths",
         "",
-        "From the same run, by agate_ladder/spines/paths.py. sta/spine_top.v holds a path for each sampled macro:",
-        f"an input port with a transition of {paths.INPUT_SLEW_S * 1e12:g} ps, agate_buf_2, the macro, agate_inv_4 and an output",
-        f"port with {paths.OUTPUT_LOAD_F * 1e15:g} fF. OpenSTA times it with the macros, with the SDF that this run wrote from",
-        "the same Liberty tables, and with the driver and the RC-only SPEF of the same line (the kit's signal",
+        "From the same run, by agate_ladder/spines/paths.py. sta/spine_top.v holds a path for each sampled",
+        f"macro: an input port with a transition of {paths.INPUT_SLEW_S * 1e12:g} ps, agate_buf_2, the macro, agate_inv_4 and an",
+        f"output port with {paths.OUTPUT_LOAD_F * 1e15:g} fF. OpenSTA times it with the macros, with the SDF that this run wrote",
+        "from the same Liberty tables, and with the driver and the RC-only SPEF of the same line (the kit's signal",
         "resistance and C at 50 MHz in the ladder's N cells). ngspice runs the same path at transistor level with",
-        f"the fine line, from an ideal ramp of {paths.RAMP_S * 1e12:g} ps. Each delay runs from 50 % at the input to 50 % at the",
-        "output, and the error is |OpenSTA − ngspice| / ngspice. The macro and SDF rows are accuracy gates at 10 %;",
-        "the RC-only row gates nothing.",
+        f"the driver and the fine line, from an ideal ramp of {paths.RAMP_S * 1e12:g} ps. Each delay runs from 50 % at the input",
+        "to 50 % at the output, and the error is |OpenSTA − ngspice| / ngspice. The macro and SDF errors are accuracy",
+        "gates at 10 %, and the RC-only error gates nothing.",
         "",
         "| Corner | Macro | Output edge | ngspice (ps) | Macro (ps) | Error (%) | SDF (ps) | Error (%) | RC-only (ps) | Error (%) |",
         "|---|---|---|---|---|---|---|---|---|---|",
