@@ -198,10 +198,13 @@ def test_the_axes_reach_the_largest_transition_and_four_receiver_pins_in_any_ord
     other = driver_result("agate_inv_4", 0.2, 0.0095, "ss")
     assert macros.axes("agate_buf_8", ["agate_inv_4"], {"tt": [slow, fast, receiver], "ss": [fast, other]}).load_pf \
         == pytest.approx(0.04)
+    # a corner whose library lacks the driver is passed over
+    assert macros.axes("agate_buf_8", ["agate_inv_4"], {"tt": [slow, fast, receiver], "ss": [other]}).load_pf \
+        == pytest.approx(0.034)
 
 
 def test_axes_without_the_driver_or_past_a_cells_loads_fail():
-    with pytest.raises(SpineError, match="agate_buf_8 is not in the drivers' library"):
+    with pytest.raises(SpineError, match="agate_buf_8 at tt is not in it"):
         macros.axes("agate_buf_8", ["agate_inv_4"], {"tt": [driver_result("agate_inv_4", 0.2, 0.008)]})
     with pytest.raises(SpineError, match="outside its load axis"):
         macros.largest_transition_ns(driver_result("agate_inv_1", 0.5, 0.002), 0.2)

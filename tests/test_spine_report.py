@@ -2,8 +2,9 @@ from types import SimpleNamespace
 
 import pytest
 
+from agate_ladder import flow
 from agate_ladder.charact import grid
-from agate_ladder.spines import macros, report
+from agate_ladder.spines import macros, report, stage
 from agate_ladder.spines.paths import CornerTiming, PathTiming
 from agate_ladder.spines.stage import Built
 
@@ -51,3 +52,17 @@ def test_the_bench_prints_each_figure_and_its_notes():
     notes = report.bench_notes(timed)
     assert "72 table lookups, every one inside its table's axes" in notes[0]
     assert any("out_0 rise: ngspice 1000.0 ps, macro 1010.0 ps (1 %)" in note for note in notes)
+
+
+def test_a_corner_without_a_sampled_macro_or_a_path_cell_is_left_untimed(tmp_path):
+    spine = macros.Spine("met5", 4.0, 8000.0, "agate_buf_8")
+    macro = SimpleNamespace(name=NAME, spine=spine)
+    found = built()
+    found.sampled = [spine]
+    found.drivers = {"tt": {"agate_buf_2"}, "ss": {"agate_buf_2", "agate_inv_4"}}
+    corners = {name: flow.read_corners()[name] for name in ("tt", "ss")}
+    found.macros = {"tt": [macro], "ss": [macro]}
+    timed, untimed = stage.time_paths(found, corners, tmp_path, tmp_path, workers=1, netlists=tmp_path)
+    assert timed == []
+    assert untimed == ["tt: agate_inv_4 is not in the drivers' library", "ss: a sampled macro is left out of the library"]
+    assert not list(tmp_path.iterdir())

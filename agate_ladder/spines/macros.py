@@ -200,18 +200,21 @@ def largest_transition_ns(result, load_pf):
 def axes(driver, receivers, library):
     """A macro's axes: the load axis ends at FANOUTS pins of the largest receiver, and the slew axis at
     the largest transition that any cell of the drivers' library gives into the driver's pin A, both
-    over every corner, with 5 % added and rounded up. library maps a corner to its drivers' results."""
-    pins_pf, slews = [], []
+    over every corner whose library holds the driver and the receivers, with 5 % added and rounded up.
+    library maps a corner to its drivers' results. A corner without them writes no macro of this driver."""
+    pins_pf, slews, missing = [], [], []
     for corner_name, results in library.items():
         by_cell = {result.cell: result for result in results}
-        missing = [cell for cell in (driver, *receivers) if cell not in by_cell]
-        if missing:
-            raise SpineError(f"{', '.join(missing)} is not in the drivers' library at {corner_name}")
+        absent = [cell for cell in (driver, *receivers) if cell not in by_cell]
+        if absent:
+            missing.append(f"{', '.join(absent)} at {corner_name}")
+            continue
         pins_pf += [by_cell[cell].input_capacitance("A") for cell in receivers]
         load = by_cell[driver].input_capacitance("A")
         slews += [(largest_transition_ns(result, load), f"{result.cell} at {corner_name}") for result in results]
     if not pins_pf or not slews:
-        raise SpineError("no drivers' library to take the macro axes from")
+        raise SpineError(f"no corner of the drivers' library holds {driver} and {', '.join(receivers)}"
+                         + (f" ({'; '.join(missing)} is not in it)" if missing else ""))
     slew, driven_by = max(slews)
     return Axes(round_up(MARGIN * FANOUTS * max(pins_pf)), round_up(MARGIN * slew), driven_by)
 

@@ -19,6 +19,7 @@ class Built:
     found: dict             # corner: [CellResult]
     written: dict           # corner: [CellResult] in the library
     left_out: list          # (CellResult, reason)
+    drivers: dict = field(default_factory=dict)     # corner: the cells in the drivers' library
     files: list = field(default_factory=list)
     problems: list = field(default_factory=list)
 
@@ -43,7 +44,8 @@ def build(sample, lines, studies, corners, roles, driven_lengths, driver, librar
     axes = {spine.driver: macros.axes(spine.driver, roles["receivers"], ours) for spine in every}
     found = macros.characterise_all(found_macros, axes, Path(folder) / "charact", workers)
     written, left_out = macros.chosen(found, ours, rows)
-    built = Built(sampled, found_macros, axes, found, written, left_out)
+    built = Built(sampled, found_macros, axes, found, written, left_out,
+                  drivers={name: {result.cell for result in results} for name, results in ours.items()})
     built.files += macros.write_libraries(written, corners, commit, lib_folder)
     built.files += macros.write_references(found_macros, netlists)
     built.problems += charact.pending_problems(found, rows)
@@ -68,8 +70,10 @@ def time_paths(built, corners, lib_folder, folder, workers=None, netlists=macros
     jobs, untimed = [], []
     for corner_name, corner in corners.items():
         chosen = sampled_macros(built, corner_name)
-        if chosen is None:
-            untimed.append(f"{corner_name}: a sampled macro is left out of the library")
+        absent = [cell for cell in (paths.PRE_DRIVER, paths.RECEIVER) if cell not in built.drivers.get(corner_name, ())]
+        if chosen is None or absent:
+            untimed.append(f"{corner_name}: " + (f"{' and '.join(absent)} is not in the drivers' library" if absent
+                                                 else "a sampled macro is left out of the library"))
             continue
         written = paths.write_sdf(chosen, corner, paths.liberty_paths(lib_folder, corner), paths.sdf_path(netlists, corner))
         built.files.append(written)
