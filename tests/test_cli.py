@@ -175,6 +175,7 @@ def test_the_cascade_study_runs_behind_the_strongest_driver_with_the_given_jobs(
 def main_job(tmp_path, monkeypatch):
     from agate_ladder import charact, library, playback
     from agate_ladder.report import departure
+    from agate_ladder.spines import report as spine_report, stage as spine_stage
     from agate_ladder.timing import axes, farend
     from agate_ladder.views import verilog
 
@@ -212,6 +213,11 @@ def main_job(tmp_path, monkeypatch):
     monkeypatch.setattr(departure, "heat_maps", keep("heat maps", []))
     monkeypatch.setattr(departure, "section", lambda *arguments: [])
     monkeypatch.setattr(results, "write", keep("report", "# Line results\n"))
+    monkeypatch.setattr(spine_stage, "build", keep("spines", SimpleNamespace(problems=[])))
+    monkeypatch.setattr(spine_stage, "time_paths", lambda *arguments: ([], []))
+    monkeypatch.setattr(spine_report, "printed", lambda built: [])
+    monkeypatch.setattr(spine_report, "printed_paths", lambda timed, untimed: [])
+    monkeypatch.setattr(spine_report, "section", lambda *arguments: [])
     monkeypatch.setattr(cli, "_command", lambda: "python -m agate_ladder run --sample ci")
     return SimpleNamespace(seen=seen, found=found, arguments=[
         "run", "--sample", "ci", "--jobs", "2", "--out", str(tmp_path / "out"), "--lib", str(tmp_path / "lib")])

@@ -245,7 +245,8 @@ def test_line_only_lines_go_to_the_line_bench_alone():
     assert [line.layer for line in found] == ["met1", "met2", "met3", "met4", "met5", "met5"]
     assert all(line.width == "min" for line in found[:5])
     assert [line.study for line in found] == [True, False, False, False, False, True]
-    assert [line.layer for line in flow.read_sample("default", line_bench=True)] == ["met1", "met5", "met5"]
+    assert [line.layer for line in flow.read_sample("default", line_bench=True)] == [
+        "met1", "met2", "met3", "met4", "met4", "met5", "met5"]
 
 
 @pytest.mark.parametrize("value", ['"yes"', "1", "[true]"])

@@ -232,7 +232,7 @@ def _driven_section(driven):
 
 
 def write(studies, differences, command, root, cascades=(), ends=(), characterised=None, driven=None, played=(),
-          kit_check=None):
+          kit_check=None, spines=()):
     lines = [
         "# Line results",
         "",
@@ -326,6 +326,7 @@ def write(studies, differences, command, root, cascades=(), ends=(), characteris
         lines += driven.departure
     if characterised:
         lines += _characterisation_section(ends, characterised)
+    lines += spines
 
     notes = [f"- {study.label}: {note}" for study in studies for note in study.notes]
     if notes:
