@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). A review of the second landing read the fine line, cascade rule, drivers' Liberty, driven lines, solver, SPEF and departure report and ran held-back cases (rows 18 to 23, of which row 22 belongs to the step that adds met2 to met4 and is not in this table yet), a second mutation draw (rows M-1 to M-5) and a newcomer trial on a fresh clone (rows N1 to N8). A review of the third landing and of the plan change after it gave rows 24 to 31, of which 24, 25 and 27 to 29 (the wideband written ladders and the reduced-order solver) are in this table, with a third mutation draw (rows M-6 and M-7) and newcomer trial (rows N9 to N16). Rows B-1 to B-7 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). A review of the second landing read the fine line, cascade rule, drivers' Liberty, driven lines, solver, SPEF and departure report and ran held-back cases (rows 18 to 23), a second mutation draw (rows M-1 to M-5) and a newcomer trial on a fresh clone (rows N1 to N8). A review of the third landing and of the plan change after it gave rows 24 to 31, of which 24, 25 and 27 to 29 (the wideband written ladders and the reduced-order solver) are in this table, with a third mutation draw (rows M-6 and M-7) and newcomer trial (rows N9 to N16). Rows B-1 to B-11 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - The receiver's input transition axis ends at 1.5 ns, while met1 at 0.14 µm and 8000 µm has a far-end slew of 9.3 to 22 ns, so every such lookup is extrapolated.
      - moderate
      - The transition axis of every receiver and spine macro reaches the largest far-end slew of the sample at any corner. A line whose slew passes the end of the axis is left out of the views and listed with its slew.
-     - The axis ends of each corner in doc/results.md, from the far-end slews of the written ladders at 8000 and 6000 µm. The timed paths are not built yet and are listed in signoff/pending; the plan names a test that every table lookup made in timing spine_top lies inside the axes.
+     - The axis ends of each corner in doc/results.md, from the far-end slews of the written ladders at 8000 and 6000 µm. Every table lookup made in timing sta/spine_top.v is checked to lie inside its axes on every run, and one past them is an error of the run (tests/test_spine_paths.py, test_a_lookup_past_the_axes_is_an_error_of_the_run and test_a_lookup_just_past_either_end_of_either_axis_is_outside).
    * - 7
      - A full silicon mesh in every fine-line segment costs 19 s at 32 segments and 69 s at 64, and the cost grows faster than M.
      - serious
@@ -56,7 +56,7 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - CI cannot fit in 120 core-minutes on two cores. One sampled 8000 µm spine alone needs at least 21 fine-line transients (three corners, nine fault re-runs, six or more signoff arc runs, a timed path and a convergence pair), about 58 core-minutes at M = 128, and characterisation adds about 18.
      - serious
      - Symmetric segments bring M to about 64. Fine-line results are cached under the hash of their deck, so a fault that does not touch the line reuses them. The CI sample is a fixed list with a cost table held under 90 core-minutes, and signoff judges two spine macros only.
-     - The CI sample is fixed in signoff/sample.toml. Driven-line results are cached under the hash of their deck in build/cache/driven, so the signoff bench reuses the main job's runs and the capacitance fault reruns only its ladders (tests/test_spice_cache.py). The README's cost table lists each CI stage with its runs and measured cost, and the time of .ci/run on two cores. Not built yet: spine macros, listed in signoff/pending.
+     - The CI sample is fixed in signoff/sample.toml. Driven-line results are cached under the hash of their deck in build/cache/driven, so the signoff bench reuses the main job's runs and the capacitance fault reruns only its ladders (tests/test_spice_cache.py). The README's cost table lists each CI stage with its runs and measured cost, and the time of .ci/run on two cores. signoff/spines.toml judges the two sampled spine macros alone.
    * - 10
      - The RC corner was to reach the benches through SIGNOFF_RES and SIGNOFF_CAP, which signoff's help does not document. Without them ss and ff would run at nominal RC and nothing would fail.
      - moderate
@@ -142,6 +142,11 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - serious
      - First the step was also held to the source's fastest moving segment over 48 steps (B-6). The solver now solves the ladder exactly by its modes, so a piecewise-linear source of any speed needs no step (B-5), and a 1 ps ramp on met5 at 4 µm and 8000 µm lies within 0.0092 % of the swing of ngspice.
      - tests/test_solver.py: test_met5_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp and test_met1_at_8000_um_behind_100_ohm_follows_a_1_ps_ramp, and the garbled source tests.
+   * - 22
+     - met3 at minimum width could not be modelled at ss. Folding the far poles of its series Foster form cost 1.145e-4 on its own, past the 1e-4 truncation limit, and that cost was not counted within the 1e-5 reduction budget.
+     - serious
+     - The far-pole fold counts within the reduction budget, cheapest branch first, and a far branch that the budget cannot pay for is kept. met3 at ss folds 24 of its 27 far poles, keeps 3 of 38 sections and is 9.6e-6 off. The forms of met1 and met5 keep one to three more sections than before (met5 at 4 µm at tt 17 in place of 15), all within 1e-5.
+     - tests/test_foster.py: test_met3_at_ss_folds_within_the_budget, test_far_fold_budget_just_inside_and_past (both orders), test_far_section_past_the_budget_is_kept and test_summed_cost_bounds_the_error. The line bench holds met2, met3 and met4 at minimum width at every corner in CI.
    * - 23
      - A random ladder fault (seed 20261221: R1 and C2 swapped in one cell of the Type-I ladder of met1 at 500 µm) met every accuracy row. ladder_playback moved from 0.034 to 0.191 against its 0.3, no driven point uses that ladder, and only the solver stopped on a 1.5e-13 Ω resistor.
      - moderate
@@ -332,3 +337,13 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - serious
      - Every run writes the kit's start-up commands as the .spiceinit of its own folder and points SPICE_USERINIT_DIR there, so that no start-up file of the caller, of HOME or of signoff applies. The commands are part of every deck's cache key, and a kit without a readable start-up file fails. The driven, cascade and characterisation figures of doc/results.md are from runs with the kit's commands. Found by the build's own runs, not by a review.
      - tests/test_spice.py: test_every_run_starts_up_as_the_kit_asks, test_a_start_up_file_of_the_caller_changes_nothing, test_the_kit_mode_moves_the_transistor_current (a pfet at ff), test_the_start_up_commands_enter_the_deck_key and the missing and garbled start-up files.
+   * - B-10
+     - met3 and met4 are 0.845 µm thick. They lie below two skin depths at 40 GHz at tt and ss but pass them at ff (2δ is 0.784 µm at −40 °C), where the code's test made loop_inductance hold them, and the coplanar form with surface inductance read 23.6 % off against the row's 20 %. That form holds only for metal well past two skin depths.
+     - moderate
+     - loop_inductance holds met5 alone, as its locked row names, and every layer's L is held at 50 MHz by the row low_inductance (1.4 %), a closed form of bars with uniform current with the silicon's share of the return current bounded. Found by the build's own runs, not by a review.
+     - tests/test_closed_forms.py, test_inductance_form_holds_met5_only_as_the_locked_row_names; the row low_inductance on every layer at three corners and the [[fault]] half_partial_inductance_thin, caught by it at 50.0 to 50.6 %.
+   * - B-11
+     - With the ladders of N_f cells, the driven decks that held every line of a length took twice as long. At 6000 µm at tt, met1 at 0.14 µm and met5 at 4 µm behind agate_inv_2 and agate_buf_4 took 81 s together in one deck of written ladders, and 29 s and 27 s in decks of their own with the same window. The driven-line stage of CI went from 285 s to 559 s on a loaded machine.
+     - moderate
+     - Each line runs in decks of its own (the fine line and the written ladders), in the driven lines, the axis ends and the cascade study's convergence runs, so that a slow line sets neither the window nor the steps of a fast one. Found by the build's own runs, not by a review.
+     - The stage times of the README's cost table. tests/test_farend.py, in which the decks of a line are read back from the cache by line.
