@@ -100,6 +100,9 @@ def test_cascade_section_gives_the_rule_at_the_unseen_lengths():
     assert any("with agate_inv_8 driving" in text for text in lines)
     # 700, 1500, 3000 and 6000 um lie between the studied 500 and 8000 um, in cells of 125 um
     assert "| met5_w4 | 6 | 12 | 24 | 48 |" in lines
+    # the paper's counts of section III beside the studied 500 and 8000 um
+    assert any(text.startswith("| met5_w4 | 500 | I | 4 | 4 |") for text in lines)
+    assert any(text.startswith("| met5_w4 | 8000 | II | 32 | 64 |") for text in lines)
     assert not any("more than" in text for text in lines)
 
     line.lengths[(8000.0, "II")].frequency_count = None

@@ -12,6 +12,7 @@ from ..timing import farend
 from ..timing.farend import UNSEEN_LENGTHS_UM
 
 TOPOLOGY_LABELS = {"I": "type1", "II": "type2"}
+PAPER_COUNTS = {500.0: 4, 8000.0: 32}      # section III, Fig. 3
 
 
 def source_commit(root):
@@ -64,13 +65,14 @@ def _cascade_section(cascades):
         "almost nothing at the top of the band, S21 hardly moves with N and a cell that starts with its series",
         "branch keeps S11 near 1, so a small N_f of the paper's cell there says little.",
         "",
-        "| Line | Length (µm) | Type | N_f π | N_f paper | N_t π | N_t paper | N | M | M to 2M (%) | S on the band | S21 from 10 GHz | Delay (%) | Slew (%) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Line | Length (µm) | Type | Paper's N | N_f π | N_f paper | N_t π | N_t paper | N | M | M to 2M (%) | S on the band | S21 from 10 GHz | Delay (%) | Slew (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for line in cascades:
         for (length, topology), found in sorted(line.lengths.items()):
             lines.append(
-                f"| {line.name} | {length:g} | {topology} | {_count(found.frequency_count)} | {_count(found.paper_frequency_count)} | "
+                f"| {line.name} | {length:g} | {topology} | {PAPER_COUNTS.get(length, '')} | {_count(found.frequency_count)} | "
+                f"{_count(found.paper_frequency_count)} | "
                 f"{_count(found.time_count)} | {_count(found.paper_time_count)} | {found.written} | {found.segments} | "
                 f"{100 * found.fine_change:.2g} | {found.s_error:.3g} | {found.playback_error:.3g} | "
                 f"{100 * found.delay_error:.3g} | {100 * found.slew_error:.3g} |")
