@@ -281,19 +281,25 @@ def _bench(arguments):
     return 0
 
 
-def _bench_ladder(arguments):
+def _bench_ladder(arguments, figures=ladder_bench.line_figures, kind="ladders", devices=True):
     """Prints the ladder rows for signoff, one set for each line of the sample."""
-    corner, name, folder = _bench_setting("ladders")
+    corner, name, folder = _bench_setting(kind, devices)
     records, _ = read_kit(corner.variant, corner.temperature_c)
     sections = [line.section(records) for line in flow.read_sample(arguments.sample)]
-    for section, figures, notes in ladder_bench.run(arguments.sample, sections, name, corner, folder, arguments.rule,
-                                                    arguments.jobs):
-        print(f"* {section.name} at {name}, RC {corner.variant}, {corner.temperature_c:g} C, {corner.process} {corner.vdd:g} V")
+    for section, found, notes in ladder_bench.run(arguments.sample, sections, name, corner, folder, arguments.rule,
+                                                  arguments.jobs, figures):
+        supply = f", {corner.process} {corner.vdd:g} V" if devices else ""
+        print(f"* {section.name} at {name}, RC {corner.variant}, {corner.temperature_c:g} C{supply}")
         for note in notes:
             print(f"* note: {note}")
-        for figure, value in figures.items():
+        for figure, value in found.items():
             print(f"{figure} = {value:.12g}")
     return 0
+
+
+def _bench_band(arguments):
+    """Prints the band row for signoff, one figure for each line of the sample."""
+    return _bench_ladder(arguments, ladder_bench.band_figures, "band", devices=False)
 
 
 def _bench_setting(kind, devices=True):
@@ -405,6 +411,7 @@ def main(argv=None):
     for name, handler, helped, rule in (
             ("bench", _bench, "the line bench", False),
             ("bench-ladder", _bench_ladder, "the ladder bench", True),
+            ("bench-band", _bench_band, "the band bench", True),
             ("bench-driven", _bench_driven, "the driven-line bench", True),
             ("bench-solver", _bench_solver, "the solver bench", True)):
         bench = commands.add_parser(name, help=f"{helped} that signoff runs at one corner")

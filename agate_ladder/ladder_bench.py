@@ -1,6 +1,6 @@
-"""The ladder bench that signoff runs at each corner: the fine line's two-port, the written
-ladder's convergence in time and on the band, its AC playback against the fine line, and the
-read-back of every ladder that it writes."""
+"""The ladder and band benches that signoff runs at each corner: the fine line's two-port, the
+written ladder's convergence in time and on the band, its AC playback against the fine line, and
+the read-back of every ladder that the ladder bench writes."""
 
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -22,13 +22,18 @@ AC_CACHE = spice.AC_CACHE
 DRIVEN_CACHE = spice.DRIVEN_CACHE
 
 
+def prepared_line(section, corner_name, rule, folder):
+    where = f"{section.name} at {corner_name}"
+    data = parameters.measure(section, Path(folder) / "segment", where, AC_CACHE)
+    cells = {topology: lumped.extract_cell(data, topology, where) for topology in TOPOLOGIES}
+    return study.prepare(section, corner_name, data, cells, rule.driver)
+
+
 def line_figures(section, corner_name, corner, rule, folder):
     """Figures of one line at one corner, with notes on the counts used."""
     folder = Path(folder)
-    where = f"{section.name} at {corner_name}"
-    data = parameters.measure(section, folder / "segment", where, AC_CACHE)
-    cells = {topology: lumped.extract_cell(data, topology, where) for topology in TOPOLOGIES}
-    line = study.prepare(section, corner_name, data, cells, rule.driver)
+    line = prepared_line(section, corner_name, rule, folder)
+    data, cells = line.data, line.cells
     notes = [f"{form.summary()}" for form in line.forms]
 
     # Every ladder is written with no read-back limit, so that a ladder past it still gives
@@ -52,19 +57,6 @@ def line_figures(section, corner_name, corner, rule, folder):
             notes.append(f"written ladder at {length:g} um, type {topology}: N = {count}, S21 from 10 GHz {difference:.4g}")
     twoport = fineline.twoport_error_percent(references[fineline.TWOPORT_CHECK_UM], fineline.TWOPORT_CHECK_UM, data)
 
-    # written ladder against 2N cells on the band, S11 and S21
-    band = []
-    for length in BAND_LENGTHS_UM:
-        count = rule.cells(length)
-        for topology in cells:
-            found = [ladder.abcd_to_s(ladder.two_port(write(topology, length, cells_used).text,
-                                                      folder / f"band_l{length:g}_{topology}_n{cells_used}",
-                                                      cache=AC_CACHE)[1])
-                     for cells_used in (count, 2 * count)]
-            difference = cascade.s_difference(*found)
-            band.append(difference)
-            notes.append(f"band at {length:g} um, type {topology}: N = {count} against {2 * count}, S11 and S21 {difference:.4g}")
-
     # written ladder against max(128, 2N) cells at 8000 um, behind the study's driver
     count = rule.cells(CONVERGED_LENGTH_UM)
     reference = cascade.reference_count(count)
@@ -79,7 +71,7 @@ def line_figures(section, corner_name, corner, rule, folder):
     notes += readback_notes
     figures = {"fine_line_twoport_error_pct": twoport, "ladder_playback_s21": worst_of(playback, "playback"),
                "cascade_converged_error_pct": 100 * worst_of(converged, "cascade_converged"),
-               "cascade_band_converged_s": worst_of(band, "band"), "ladder_readback_error": worst_readback}
+               "ladder_readback_error": worst_readback}
     return figures, notes
 
 
@@ -101,11 +93,32 @@ def readback_rows(written):
     return max(found.error for found in written), [found.readback.summary() for found in written]
 
 
-def run(sample, sections, corner_name, corner, folder, rule_file=cascade.RULE_FILE, workers=None):
+def band_figures(section, corner_name, corner, rule, folder):
+    """The band row of one line at one corner: the written ladder against 2N cells of the same cell,
+    S11 and S21 on the band, both from ngspice AC. It is a bench of its own, because it needs AC
+    runs alone, so that a planted fault of the count reruns no transient. Every ladder reads back
+    within the limit, or the bench stops."""
+    folder = Path(folder)
+    line = prepared_line(section, corner_name, rule, folder)
+    band, notes = [], []
+    for length in BAND_LENGTHS_UM:
+        count = rule.cells(length)
+        for topology in line.cells:
+            found = [ladder.abcd_to_s(ladder.two_port(study.written_ladder(line, topology, length, cells_used).text,
+                                                      folder / f"band_l{length:g}_{topology}_n{cells_used}",
+                                                      cache=AC_CACHE)[1])
+                     for cells_used in (count, 2 * count)]
+            difference = cascade.s_difference(*found)
+            band.append(difference)
+            notes.append(f"band at {length:g} um, type {topology}: N = {count} against {2 * count}, S11 and S21 {difference:.4g}")
+    return {"cascade_band_converged_s": worst_of(band, "band")}, notes
+
+
+def run(sample, sections, corner_name, corner, folder, rule_file=cascade.RULE_FILE, workers=None, figures=line_figures):
     """Every line of the sample at one corner; the lines run side by side."""
     rules = driven_bench.sample_rules(sample, sections, rule_file)
     jobs = [(section, rules[(section.layer, section.width_um)]) for section in sections]
     with ThreadPoolExecutor(max_workers=workers or len(jobs)) as pool:
-        found = [pool.submit(line_figures, section, corner_name, corner, rule, Path(folder) / section.name)
+        found = [pool.submit(figures, section, corner_name, corner, rule, Path(folder) / section.name)
                  for section, rule in jobs]
         return [(section, *job.result()) for (section, _), job in zip(jobs, found)]

@@ -18,6 +18,11 @@ SWEEP = ((10.0, 10e-12), (20.0, 15e-12), (50.0, 25e-12), (100.0, 35e-12),
 # the solver's purpose: ten times ngspice or more a point of a sweep
 SPEED_GOAL = 10.0
 
+# Each side of a sweep runs once, and a point's time is the mean over the eight sources; the
+# check's single run keeps the least of solver.TIMING_RUNS. Three runs of every point cost CI
+# about a minute on the ngspice side of met1 at 8000 um alone.
+SWEEP_RUNS = 1
+
 
 @dataclass(frozen=True)
 class SweepPoint:
@@ -36,7 +41,7 @@ class LadderBench:
     check: solver.Comparison    # the check's source, one run
     sweep: tuple                # SweepPoint of each source of the sweep
     sweep_solver_s: float       # the reduction and every solve of the sweep, over the points
-    sweep_ngspice_s: float      # the mean over the points of each point's least time
+    sweep_ngspice_s: float      # the mean over the points of each point's time
 
     @property
     def name(self):
@@ -73,11 +78,13 @@ def compare(found, folder, workers=None):
     prepared = []
     for label, text in found:
         check, sweep = solver.check_drive(text), sweep_drives(text)
-        prepared.append((label, text, check, sweep, solver.run_solver(text, check), solver.run_sweep(text, sweep)))
+        prepared.append((label, text, check, sweep, solver.run_solver(text, check),
+                         solver.run_sweep(text, sweep, SWEEP_RUNS)))
 
-    jobs = [(text, drive, Path(folder) / f"ladder{index}" / name)
+    jobs = [(text, drive, Path(folder) / f"ladder{index}" / name, runs)
             for index, (_, text, check, sweep, _, _) in enumerate(prepared)
-            for name, drive in [("check", check), *((f"point{k}", drive) for k, drive in enumerate(sweep))]]
+            for name, drive, runs in [("check", check, solver.TIMING_RUNS),
+                                      *((f"point{k}", drive, SWEEP_RUNS) for k, drive in enumerate(sweep))]]
     with ThreadPoolExecutor(max_workers=workers or 1) as pool:
         references = list(pool.map(lambda job: solver.run_ngspice(*job), jobs))
 
@@ -133,7 +140,7 @@ def notes(results):
                      f"to {point_label(last.ohm, last.ramp_s)}: {path_note(first.solved)} at the first, "
                      f"{path_note(last.solved)} at the last; worst waveform {waveform:.4f} % of the swing; "
                      f"solver {result.sweep_solver_s * 1e3:.2f} ms a point, the whole sweep over its points, "
-                     f"ngspice {result.sweep_ngspice_s * 1e3:.1f} ms a point (mean of each point's least), "
+                     f"ngspice {result.sweep_ngspice_s * 1e3:.1f} ms a point (mean of the points, one run each), "
                      f"{result.sweep_speedup:.3g} times faster")
     return lines
 

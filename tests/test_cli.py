@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from agate_ladder import cli, driven_bench, flow, solver_bench, spice
+from agate_ladder import cli, driven_bench, flow, ladder_bench, solver_bench, spice
 from agate_ladder import study as study_module
 from agate_ladder.report import results
 from agate_ladder.timing.farend import FarEndError
@@ -270,7 +270,8 @@ def test_benches_with_transistors_stop_without_supply_or_process(command, missin
     assert " = " not in captured.out
 
 
-@pytest.mark.parametrize("command, module, stage", [("bench", flow, "run"), ("bench-solver", solver_bench, "ladders")])
+@pytest.mark.parametrize("command, module, stage", [("bench", flow, "run"), ("bench-solver", solver_bench, "ladders"),
+                                                    ("bench-band", ladder_bench, "run")])
 def test_benches_without_transistors_pass_the_corner_without_supply_or_process(command, module, stage, monkeypatch,
                                                                              capsys):
     for name in DEVICE_CORNER:
@@ -287,6 +288,7 @@ def test_benches_without_transistors_pass_the_corner_without_supply_or_process(c
 
 @pytest.mark.parametrize("command, names", [
     ("bench", "SIGNOFF_RC and SIGNOFF_TEMP are"), ("bench-solver", "SIGNOFF_RC and SIGNOFF_TEMP are"),
+    ("bench-band", "SIGNOFF_RC and SIGNOFF_TEMP are"),
     ("bench-ladder", "SIGNOFF_RC, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_PROCESS are"),
     ("bench-driven", "SIGNOFF_RC, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_PROCESS are")])
 def test_a_bench_without_its_corner_names_every_variable_at_once(command, names, monkeypatch, capsys):

@@ -56,7 +56,7 @@ def test_notes_give_path_points_edges_and_times_of_each_ladder():
         "fall delay 13.50 ps -0.0020, slew 31.25 ps +0.0005; solver 4.00 ms, ngspice 100.0 ms, 25 times faster",
         "met1_w0.14 500 um type I, N = 2, sweep of 2 sources from 10 ohm 10 ps to 2000 ohm 200 ps: 8 modes, solved "
         "whole at the first, 8 modes, solved whole at the last; worst waveform 0.0130 % of the swing; solver 2.00 ms "
-        "a point, the whole sweep over its points, ngspice 90.0 ms a point (mean of each point's least), "
+        "a point, the whole sweep over its points, ngspice 90.0 ms a point (mean of the points, one run each), "
         "45 times faster"]
 
 

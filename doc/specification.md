@@ -11,9 +11,9 @@ The rows below are the figures that `signoff run signoff/lines.toml` judges at t
 | recovery_{r,l,g,c}_type{1,2} | worst recovery error of eq. 2 and 4 over the band | 2.9, 1.2, 4.7, 2.0 % (the paper's) | no | line |
 | fine_line_twoport | R, L, G and C of the fine line at 500 µm from its open and shorted input impedances against the one-segment values, complex, worst over the band | 0.5 % | yes | ladder |
 | cascade_converged | written ladder against a ladder of max(128, 2N) cells of the same cell at 8000 µm, far-end delay and slew, the study's driver that the committed rule names (the strongest of the library) driving and agate_inv_4 loading | 1 % | yes | ladder |
-| cascade_band_converged | written ladder against a ladder of 2N cells of the same cell, largest complex difference of S11 and S21 (50 Ω ports) at every band point, both from ngspice AC, at 500 and 8000 µm | 0.01 | yes | ladder |
+| cascade_band_converged | written ladder against a ladder of 2N cells of the same cell, largest complex difference of S11 and S21 (50 Ω ports) at every band point, both from ngspice AC, at 500 and 8000 µm | 0.01 | yes | band |
 | ladder_playback | written ladder against the fine line, largest complex difference of S21 (50 Ω ports) at the band points from 10 GHz to 40 GHz, at 500 and 8000 µm; the main job holds every studied length at every corner to the same bound and writes no ladder that misses | 0.3 | yes | ladder |
-| ladder_readback | every ladder that the ladder bench writes (both types at 500 and 8000 µm, their 2N-cell ladders, and the max(128, 2N)-cell ladders at 8000 µm), read back from its text: each element against the extracted cell scaled to ℓ/N, the series DC resistance against R_l ℓ and the C1 total against C_l ℓ, worst relative difference | 1e-9 | yes | ladder |
+| ladder_readback | every ladder that the ladder bench writes (both types at 500 and 8000 µm, and the max(128, 2N)-cell ladders at 8000 µm; the band bench stops on any of its ladders past the limit), read back from its text: each element against the extracted cell scaled to ℓ/N, the series DC resistance against R_l ℓ and the C1 total against C_l ℓ, worst relative difference | 1e-9 | yes | ladder |
 | solver_waveform | our transient solver against ngspice on the written ladders of the CI sample (both types at 500 and 8000 µm), each driven by a rising and a falling ramp behind a resistance into a load capacitor, worst far-end difference in percent of the swing | 0.5 % | yes, at tt | solver |
 | solver_edges | the same runs, far-end delay and slew of each edge, worst difference over the larger of 0.5 % and 0.1 ps | 100 % | yes, at tt | solver |
 | far_end_error_pct_of_bound | written Type-I and Type-II ladders against the fine line behind agate_inv_2 and agate_buf_4, agate_inv_4 loading, at 700, 1500, 3000 and 6000 µm on met1 at minimum width and met5 at 4 µm, worst far-end delay or slew error over the larger of 5 % of the fine line's value and 2 ps | 100 % | yes, accuracy gate | driven |
