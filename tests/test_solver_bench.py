@@ -170,7 +170,7 @@ def test_rule_without_a_studied_line_fails(tt, tmp_path):
     text = RULE.read_text()
     blocks = text.split("[[line]]")
     kept = [blocks[0]] + [block for block in blocks[1:] if 'layer = "met5"' not in block]
-    assert len(kept) == 2
+    assert len(kept) == len(blocks) - 2
     path = tmp_path / "cascade_rule.toml"
     path.write_text("[[line]]".join(kept))
     with pytest.raises(CascadeError, match="met5_w4"):
