@@ -49,12 +49,13 @@ Every output folder (`--out`, `--lib`, the folders of `--report` and `--rule`, a
 
 ## Sign-off
 
-The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line bench (`python -m agate_ladder bench`) and the ladder bench (`python -m agate_ladder bench-ladder`) at the corners tt, ss and ff and judges their figures by the rows of that file. The ladder bench takes N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. Each bench takes its corner from the variables that signoff sets, and stops with one error that names every one that it needs and does not find, and gives the tt values to set by hand:
+The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line, ladder, band and driven-line benches at the corners tt, ss and ff and the solver bench at tt, and judges their figures by the rows of that file. The benches take N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. Each bench takes its corner from the variables that signoff sets, and stops with one error that names every one that it needs and does not find, and gives the tt values to set by hand:
 
 | Bench | SIGNOFF_RC (Magic variant) | SIGNOFF_TEMP | SIGNOFF_VDD | SIGNOFF_PROCESS |
 |---|---|---|---|---|
 | line (`bench`) | needed | needed | not read | not read |
 | ladder (`bench-ladder`) | needed | needed | needed | needed |
+| band (`bench-band`) | needed | needed | not read | not read |
 | driven-line (`bench-driven`) | needed | needed | needed | needed |
 | solver (`bench-solver`) | needed | needed | not read | not read |
 | timed paths (`bench-spines`) | not read; the variant of the corner of the same name in `signoff/lines.toml` | needed, and equal to that corner's | needed, and equal | needed, and equal |
@@ -63,11 +64,11 @@ The line bench runs only the one-segment AC decks of the wires, so the CI sample
 
 `signoff/spines.toml` gives its corners no rc, because signoff writes a corner's params into every deck of its arcs check, where ngspice cannot read the name of an RC variant. So the timed-path bench takes its corner by SIGNOFF_CORNER from `signoff/lines.toml` and stops when SIGNOFF_PROCESS, SIGNOFF_VDD or SIGNOFF_TEMP differs from that corner's.
 
-The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
+The band bench (`python -m agate_ladder bench-band`) holds the written ladders at 500 and 8000 µm against 2N cells of the same cell in ngspice AC for cascade_band_converged. It is a bench of its own because it needs AC runs alone, so that the planted too-few-cells fault reruns no transient, and it stops on a ladder that does not read back within 1e-9. The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
 
 `signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library, which holds every cell of ours (agate_inv_1, 2, 4 and 8, agate_buf_1, 2, 4 and 8, agate_nand2_1 and agate_nor2_1), at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. The main job does not run the kit check, so the report it writes carries that section over from the earlier report at `--report` (or else at `--out`), naming the run that made it, or says that no kit check was run. `signoff run signoff/spines.toml` judges the logic, Liberty and arcs of the two sampled spine macros at the three corners against their reference netlists (the driver and the fine line), and runs the timed-path bench (`python -m agate_ladder bench-spines`), whose rows timed_path_error_pct and timed_path_sdf_error_pct are accuracy gates at 10 %. The RC-only figure is a stretch row beside them. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`). It reads every SDF of `sta/spine_top.v` with its corner's Liberty files (`sta/read_sdf.tcl`), which must annotate every cell arc, and Yosys maps `sta/spine_top.v` with the macros kept as cells and the rest on the drivers' library (`synth/map_spines.tcl`). CI fails on any warning or error.
 
-The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests, builds the CI sample afresh, runs that sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row. `python -m agate_ladder pending [FILE]` is the check that CI runs on the list. It holds the `unbuilt:` and `sample:drivers:` rows to the project's own `signoff/` folder wherever FILE lies, so a copy is refused what the list is refused, and its last line names the folder (`--signoff FOLDER` names another).
+The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests beside the main job on the CI sample, which builds that sample afresh, runs the sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row. `python -m agate_ladder pending [FILE]` is the check that CI runs on the list. It holds the `unbuilt:` and `sample:drivers:` rows to the project's own `signoff/` folder wherever FILE lies, so a copy is refused what the list is refused, and its last line names the folder (`--signoff FOLDER` names another).
 
 | Corner | Process | VDD | Temperature | RC variant of the Magic tech file |
 |---|---|---|---|---|
