@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells as cell_names, spice
+from . import cells as cell_names, spice, textfile
 from . import study as study_module
 from .progress import Progress
 from .extract import closed_forms, lumped, parameters, recovery
@@ -55,13 +55,7 @@ def _is_number(value):
 
 
 def read_text(path, kind):
-    """A file as UTF-8 text; a byte that is not UTF-8 is an error at its line."""
-    data = Path(path).read_bytes()
-    try:
-        return data.decode()
-    except UnicodeDecodeError as error:
-        line = data.count(b"\n", 0, error.start) + 1
-        raise FlowError(f"{path}:{line}: byte {data[error.start]:#04x} is not UTF-8, so the {kind} cannot be read") from None
+    return textfile.read_text(path, kind, FlowError)
 
 
 # a TOML table header, [name] or [[name]], and the key that opens an entry

@@ -4,6 +4,8 @@ import tomllib
 from fnmatch import fnmatchcase
 from pathlib import Path
 
+from .textfile import read_text as _read_utf8
+
 # the specification's accuracy gates: arcs, kit median, unseen points, timed paths
 ACCURACY_CHECKS = ("arcs", "reference")
 ACCURACY_PREFIXES = ("far_end", "timed_path")
@@ -37,13 +39,7 @@ def quoted(text, limit=QUOTE_LIMIT):
 
 
 def read_text(path, kind="pending list"):
-    """A file as UTF-8 text; a byte that is not UTF-8 is an error at its line."""
-    data = Path(path).read_bytes()
-    try:
-        return data.decode()
-    except UnicodeDecodeError as error:
-        line = data.count(b"\n", 0, error.start) + 1
-        raise PendingError(f"{path}:{line}: byte {data[error.start]:#04x} is not UTF-8, so the {kind} cannot be read") from None
+    return _read_utf8(path, kind, PendingError)
 
 
 def read(path):

@@ -1,19 +1,9 @@
 # Paths in_k to out_k of a spine_top netlist: with the spine macros, with an SDF, or with the drivers and a SPEF
-foreach name {AGATE_LIBERTY AGATE_VERILOG AGATE_TOP AGATE_PATHS AGATE_INPUT_SLEW AGATE_OUTPUT_LOAD} {
-  if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-    error "$name is not set"
-  }
-}
+source [file join [file dirname [info script]] design.tcl]
+agate_require {AGATE_LIBERTY AGATE_VERILOG AGATE_TOP AGATE_PATHS AGATE_INPUT_SLEW AGATE_OUTPUT_LOAD}
 
 # design
-foreach path [split $::env(AGATE_LIBERTY) ":"] {
-  if {![file isfile $path]} {
-    error "$path is not a file"
-  }
-  read_liberty $path
-}
-read_verilog $::env(AGATE_VERILOG)
-link_design $::env(AGATE_TOP)
+agate_read_design
 
 # at most one of SPEF and SDF
 if {[info exists ::env(AGATE_SPEF)] && [info exists ::env(AGATE_SDF)]} {

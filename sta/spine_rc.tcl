@@ -1,19 +1,9 @@
 # RC-only timing of nets spine_k: drv_k drives the SPEF net and load_k/A receives it
-foreach name {AGATE_LIBERTY AGATE_VERILOG AGATE_TOP AGATE_SPEF AGATE_NETS} {
-  if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-    error "$name is not set"
-  }
-}
+source [file join [file dirname [info script]] design.tcl]
+agate_require {AGATE_LIBERTY AGATE_VERILOG AGATE_TOP AGATE_SPEF AGATE_NETS}
 
 # design and parasitics
-foreach path [split $::env(AGATE_LIBERTY) ":"] {
-  if {![file isfile $path]} {
-    error "$path is not a file"
-  }
-  read_liberty $path
-}
-read_verilog $::env(AGATE_VERILOG)
-link_design $::env(AGATE_TOP)
+agate_read_design
 read_spef $::env(AGATE_SPEF)
 
 # A DMP failure is silent otherwise, and the net then quietly gets its Elmore delay.

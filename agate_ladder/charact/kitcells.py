@@ -1,7 +1,6 @@
 """The kit's hd inverters and buffers as the characteriser runs them, for the reference check against the kit's tables."""
 
 import re
-import tomllib
 from pathlib import Path
 
 from .. import cells, flow
