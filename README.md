@@ -20,7 +20,7 @@ The RC part of each written ladder is what an RC-only flow sees: the kit's signa
 
 Our own transient solver (`agate_ladder/timing/solver.py`) solves a written ladder exactly, driven by a piecewise-linear source behind a resistance and loaded by a capacitor. It builds the modified nodal equations C dx/dt + G x = b u(t), folds the nodes without capacitance into the rest, and diagonalises the state matrix once, with SciPy's dense eigendecomposition for a ladder of up to 32 cells and on a reduced model for a longer one. On each linear piece of the source every mode responds in closed form, an exponential plus a ramp, so the waveform at any time is exact to rounding and there is no time step to choose. Complex poles come in conjugate pairs and are taken as pairs. A pencil that is defective or nearly so would give large modal terms that cancel, so the modes must reproduce the DC gain of both ends and the far end's first moment within 1e-6 of the matrices' own (the written ladders give 1e-11 or less, and a critically damped RLC section 1.2e-8). What is left to choose is where the far end is written, because the delay, the slew and the comparison with ngspice draw straight lines between written points. Within a piece the far end's curvature is at most the sum over the modes of |a_k| |λ_k|² e^(Re λ_k t), where a_k is the mode's share of the far end, so we space the points for a straight line to stay within 1e-4 of the swing and double the spacing each time that sum falls to a quarter. A mode that the far end hardly sees, such as L1/R1 of a met1 cell (0.27 ps), then costs only a few points after each corner of the source. The fraction was set on a sweep against ngspice of the CI sample's ladders (both types at 500 and 8000 µm) with ramps of 1 to 200 ps behind 100 Ω and 1 kΩ into 10 and 100 fF. All 320 runs met both bounds at 1e-3, with the worst edge at 55 % of its bound, and 66 missed at 4e-3. At 1e-4 the worst waveform difference is 0.018 % of the swing, nearly all of it ngspice's own error at the check's 8000 points (0.017 % with the solver written at 1e-8), and the worst edge is 9.4 % of its bound, nearly all of it from the straight lines (under 0.01 % at 1e-8). With ngspice at 64,000 points and the solver written at 1e-8, five of the sweep's runs, the worst of each kind among them, agree within 0.0022 % of the swing and 0.73 % of the edge bound. A run that needs more than 1,000,000 points is refused.
 
-A dense eigendecomposition grows with the cube of the states, and at 128 cells it left the solver only 4 to 5 times faster than an ngspice process. A ladder of more than 32 cells, counted as the nodes with capacitance on its series path from near to far, is therefore first reduced to a two-port model by a rational Krylov projection. The reduction is made of the ladder without its source or load. The near and far nodes are directions of their own in its basis, so the source's conductance and the load capacitor stamp into the reduced matrices exactly, and one reduction serves every source resistance, ramp and load of a sweep. The basis is real and orthonormal and the reduced matrices are V^T G V and V^T C V, so the reduced model stays passive. Beside the two end nodes the basis holds the DC response with the near end held and the far end's first-moment directions, so the reduced model has the whole ladder's DC gains at both ends and its far end's first moment, and the solver holds them to 1e-9 of the whole ladder's own sparse matrices. The other directions are the ladder's responses, with the near end held, at points on the imaginary axis, each found with SciPy's sparse LU. The points lie evenly in log frequency over five decades below 32/t, where t is the source's fastest segment, because behind a fast source the near end sees the ladder's fastest modes (0.13 ps on met1 at 8000 µm). The two ends of that band come first, then midpoints, and the two halves around a midpoint are split again only where the midpoint added a direction. A reduction refuses a source whose fastest segment is shorter than the one that it was built for. For each source and load the order starts at 8 and is doubled, or raised as far as the band gives directions, until neither end moves by 1e-5 of the swing at the written points. Once the order would pass half the states, the whole ladder is solved instead. The points are spread over the band because a fast source excites line resonances far from DC. A projection matched at DC alone (PRIMA) needed an order of 216 on met5 at 4 µm and 8000 µm (64 cells, 258 states) behind 10 Ω and a 10 ps ramp, according to "Design review of the line models", section "Review of the plan change after the third landing".
+A dense eigendecomposition grows with the cube of the states, and at 128 cells it left the solver only 4 to 5 times faster than an ngspice process. A ladder of more than 32 cells, counted as the nodes with capacitance on its series path from near to far, is therefore first reduced to a two-port model by a rational Krylov projection. The reduction is made of the ladder without its source or load. The near and far nodes are directions of their own in its basis, so the source's conductance and the load capacitor stamp into the reduced matrices exactly, and one reduction serves every source resistance, ramp and load of a sweep. The basis is real and orthonormal and the reduced matrices are V^T G V and V^T C V, so the reduced model stays passive. Beside the two end nodes the basis holds the DC response with the near end held and the far end's first-moment directions, so the reduced model has the whole ladder's DC gains at both ends and its far end's first moment, and the solver holds them to 1e-9 of the whole ladder's own sparse matrices. The other directions are the ladder's responses, with the near end held, at points on the imaginary axis, each found with SciPy's sparse LU. The points lie evenly in log frequency over five decades below 32/t, where t is the source's fastest segment, because behind a fast source the near end sees the ladder's fastest modes (0.13 ps on met1 at 8000 µm). The two ends of that band come first, then midpoints, and the two halves around a midpoint are split again only where the midpoint added a direction. A reduction refuses a source whose fastest segment is shorter than the one that it was built for. For each source and load the order starts at 8 and is doubled, or raised as far as the band gives directions, until neither end moves by 1e-5 of the swing at the written points. Once the order would pass half the states, the whole ladder is solved instead, and so it is as soon as the fall of the move at the last doubling, carried on at the same rate, would reach 1e-5 only past half the states (met5 at 4 µm and 8000 µm moves about a quarter as much at each doubling, so it goes to the whole ladder after order 32 or 64 in place of 128). The points are spread over the band because a fast source excites line resonances far from DC. A projection matched at DC alone (PRIMA) needed an order of 216 on met5 at 4 µm and 8000 µm (64 cells, 258 states) behind 10 Ω and a 10 ps ramp, according to "Design review of the line models", section "Review of the plan change after the third landing".
 
 The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists, once with the check's source (1 kΩ and 50 ps into 10 fF) and once for each point of a sweep of eight sources from 10 Ω and 10 ps to 2 kΩ and 200 ps into the same load. It prints the worst far-end waveform difference over all these runs and the worst delay and slew difference of the check's two edges. The sweep's edges are not compared, because behind a few ohms the far end of a short line rings through the thresholds. Its notes give each ladder's path and its times in both for a single run and for a point of the sweep, each time the least of three runs, with the whole ngspice process counted. A point of the sweep costs the solver the whole sweep, its one reduction included, over eight, and costs ngspice the mean of each point's least. A note names every ladder whose point of a sweep runs less than ten times faster than ngspice. We measured the CI sample's ladders at the counts that N_f gives (met1 at 0.14 µm with 16 cells at 500 µm and 256 at 8000 µm, met5 at 4 µm with 4 and 64, both types) in one bench run at commit 1608733, with a cascade rule of those counts in place of the committed one and one ngspice worker, on six cores shared with other runs (load average 11 to 15). met1 at 8000 µm was reduced to order 128 of its 770 states with the check's source and behind 10 Ω and 10 ps, and to 64 behind 2 kΩ and 200 ps. It ran 12 to 14 times faster than ngspice in a single run and 29 to 30 times a point of the sweep. met5 at 8000 µm was not reduced. At order 128 its ends still moved by 3.3e-4 to 3.6e-4 of the swing with the check's source, 1.1e-2 to 1.2e-2 behind 10 Ω and 10 ps and 4.7e-5 to 4.9e-5 behind 2 kΩ and 200 ps, so the whole ladder was solved after the orders had been tried. That made it only 2.8 times faster than ngspice in a single run and 3.5 to 3.8 times a point of the sweep, and the bench's note names both types. In a separate run on the same machine, solving Type-I whole from the start took 97 ms for a single run against 339 ms with the orders tried first, and 94 ms against 187 ms a point of the sweep. The ladders at 500 µm keep the dense path and ran 14 to 28 times faster than ngspice. With three ngspice workers side by side, in two otherwise equal runs, ngspice took up to twice as long and the ratios read higher. Over all these runs the waveforms agreed within 0.071 % of the swing and the edges within 0.58 % of their bound.
 
