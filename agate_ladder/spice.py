@@ -34,6 +34,10 @@ class SpiceError(Exception):
     """An ngspice run that failed, printed an error, or wrote no usable result."""
 
 
+class TimestepError(SpiceError):
+    """A transient that ngspice gave up on with its time step too small."""
+
+
 START_UP = Path("libs.tech") / "ngspice" / "spinit"
 
 
@@ -106,6 +110,8 @@ def run(deck, folder, name="deck", points=None):
         with _lock:
             _running.discard(process)
     log_path.write_text(stdout + stderr)
+    if "Timestep too small" in stdout + stderr:
+        raise TimestepError(f"ngspice printed 'Timestep too small' on {deck_path}; see {log_path}")
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with {process.returncode} on {deck_path}; see {log_path}")
     if found := _ERRORS.search(stdout + stderr):

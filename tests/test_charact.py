@@ -352,6 +352,11 @@ def test_a_run_that_ngspice_aborts_names_the_point(tmp_path):
     assert "again at a finer step" in (tmp_path / "again" / "deck.sp").read_text()
 
 
+def test_a_time_step_too_small_is_an_error_of_its_own(tmp_path):
+    with pytest.raises(spice.TimestepError, match="Timestep too small"):
+        spice.run(bench.deck(INV, (Point(ARC, 0.1, -0.01),), "abort"), tmp_path, "deck")
+
+
 def test_a_point_that_ngspice_aborts_once_is_run_again_at_a_finer_step(tmp_path, monkeypatch):
     # the first deck gives the second point a negative load, which ngspice cannot run
     clean, _, none = simulate(INV, STAND_IN_POINTS, tmp_path / "clean", "clean")

@@ -159,3 +159,48 @@ def test_run_deck_holds_the_input_slews_and_reads_the_cache_again(tt, tmp_path):
         assert 5e-12 < rising < 500e-12 and 5e-12 < falling < 500e-12
     # each line keeps its own: agate_inv_4's input loads agate_buf_2 more than agate_buf_8's (55 against 18 ps rising)
     assert first.inputs[1][0] > first.inputs[0][0] and first.inputs[1][1] > first.inputs[0][1]
+
+
+def _fails_with_three_lines(monkeypatch, error=None):
+    real = driven.spice.run
+    decks = []
+
+    def run(text, folder, name="deck", points=None):
+        decks.append(text)
+        if "Xline2 " in text:
+            raise error or driven.spice.TimestepError(f"ngspice printed 'Timestep too small' on {folder}")
+        return real(text, folder, name, points)
+
+    monkeypatch.setattr(driven.spice, "run", run)
+    return decks
+
+
+def test_a_deck_that_stops_on_its_time_step_runs_again_in_halves(tt, tmp_path, monkeypatch):
+    lines = [line("agate_buf_8", "rc_a"), line("agate_inv_4", "rc_b"), line("agate_inv_8", "rc_c")]
+    alone = [driven.run_deck([item], tt, tmp_path / item.name).edges[0] for item in lines]
+    decks = _fails_with_three_lines(monkeypatch)
+    found = driven.run_deck(lines, tt, tmp_path / "whole", "three lines")
+    assert len(decks) == 3 and "three lines, part 2 of 2" in decks[2]
+    assert (tmp_path / "whole" / "part1" / "driven.sp").is_file() and (tmp_path / "whole" / "part2" / "driven.sp").is_file()
+    assert len(found.edges) == len(found.inputs) == 3 and not found.cached
+    # each line keeps its place; the halves have windows of their own, so the edges agree closely, not exactly
+    for own, single in zip(found.edges, alone):
+        for edge, reference in zip(own, single):
+            assert edge.sense == reference.sense
+            assert edge.delay_s == pytest.approx(reference.delay_s, rel=1e-3)
+
+
+def test_a_single_line_that_stops_on_its_time_step_fails(tt, tmp_path, monkeypatch):
+    _fails_with_three_lines(monkeypatch)
+    monkeypatch.setattr(driven.spice, "run", lambda *args, **kwargs: (_ for _ in ()).throw(
+        driven.spice.TimestepError("ngspice printed 'Timestep too small'")))
+    with pytest.raises(driven.spice.TimestepError):
+        driven.run_deck([line("agate_buf_8")], tt, tmp_path)
+
+
+def test_a_deck_that_fails_otherwise_is_not_split(tt, tmp_path, monkeypatch):
+    lines = [line("agate_buf_8", "rc_a"), line("agate_inv_4", "rc_b"), line("agate_inv_8", "rc_c")]
+    decks = _fails_with_three_lines(monkeypatch, driven.spice.SpiceError("ngspice exited with 1"))
+    with pytest.raises(driven.spice.SpiceError, match="exited with 1"):
+        driven.run_deck(lines, tt, tmp_path)
+    assert len(decks) == 1

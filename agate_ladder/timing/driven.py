@@ -1,6 +1,7 @@
 """Transistor-level runs of lines behind our driver cells, one rising and one falling edge each."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from .. import cells, spice
 from .waveform import SLEW_HIGH, SLEW_LOW, WaveformError, check_waveform, crossing_in, measure_edge, settled
@@ -138,8 +139,19 @@ def run(lines, corner, folder, title="driven lines", cache=None):
 def run_deck(lines, corner, folder, title="driven lines", cache=None):
     """As run(), with the slews at the drivers' inputs and whether the waveforms came from the cache."""
     text, times = deck(lines, corner, title)
-    if cache is None:
-        vectors, cached = spice.run(text, folder, "driven"), False
-    else:
-        vectors, cached = spice.cached_run(text, folder, "driven", cache)
+    try:
+        if cache is None:
+            vectors, cached = spice.run(text, folder, "driven"), False
+        else:
+            vectors, cached = spice.cached_run(text, folder, "driven", cache)
+    except spice.TimestepError:
+        # ngspice's shared step control can give up on a deck of many lines that each run alone
+        # (met1 at 8000 um, ten paper ladders behind agate_inv_8), so such a deck runs again in halves
+        if len(lines) < 2:
+            raise
+        middle = len(lines) // 2
+        parts = [run_deck(part, corner, Path(folder) / f"part{k}", f"{title}, part {k} of 2", cache)
+                 for k, part in ((1, lines[:middle]), (2, lines[middle:]))]
+        return DeckRun(parts[0].edges + parts[1].edges, parts[0].inputs + parts[1].inputs,
+                       parts[0].cached and parts[1].cached)
     return DeckRun(edges(vectors, lines, corner, times), input_slews(vectors, lines, corner, times), cached)
