@@ -101,8 +101,11 @@ def test_netlist_without_a_series_path_counts_no_cell():
 
 # against the whole ladder
 
-@pytest.mark.parametrize("resistance_ohm, ramp_s, orders", [(*EXTREMES[0], [8, 16, 32]), (*EXTREMES[1], [8, 16, 32, 64])])
+@pytest.mark.parametrize("resistance_ohm, ramp_s, orders", [(*EXTREMES[0], [[8, 16, 32]]),
+                                                           (*EXTREMES[1], [[8, 16, 32], [8, 16, 32, 64]])])
 def test_met5_at_8000_um_agrees_with_the_whole_ladder(met5, resistance_ohm, ramp_s, orders):
+    # Behind 2 kohm the stop sits at a margin: the moves at 16 and 32 (4.4e-3 and 6.2e-4 on one
+    # machine) predict an order of 256, and on another machine 128, which tries 64 first.
     # No reduced order up to half of the 258 states settles to 1e-5 of the swing (orders 64 and
     # 128 moved by 4.6e-2 and 1.1e-2 behind 10 ohm, 1.1e-4 and 5.0e-5 behind 2 kohm), and the
     # move falls by a factor of 4 to 9 a doubling, so the whole ladder is solved once the orders
@@ -111,7 +114,7 @@ def test_met5_at_8000_um_agrees_with_the_whole_ladder(met5, resistance_ohm, ramp
     drive = solver.check_drive(text, resistance_ohm=resistance_ohm, ramp_s=ramp_s)
     found = solver.simulate(text, drive)
     assert found.states == 258 and not found.reduced
-    assert [order for order, _ in found.orders] == orders
+    assert [order for order, _ in found.orders] in orders
     assert worst_difference(text, drive, found) < 1e-5
 
 
@@ -152,6 +155,24 @@ def test_one_reduction_serves_both_extremes_in_either_order(met1):
         assert worst_difference(text, drive, first) < 1e-5
     # each source sets its own order
     assert found[0][EXTREMES[0]].orders != found[0][EXTREMES[1]].orders
+
+
+def test_ramps_behind_one_resistance_share_the_reduced_modes(met1, monkeypatch):
+    text = met1(8000.0, 48)
+    drives = [solver.check_drive(text, resistance_ohm=100.0, ramp_s=ramp) for ramp in (10e-12, 30e-12, 200e-12)]
+    other = solver.check_drive(text, resistance_ohm=200.0, ramp_s=30e-12)
+    fastest = min(drive.fastest_segment_s for drive in drives)
+    fresh = [solver.Reduction(solver.parse_subcircuit(text), fastest).solve(drive) for drive in [*drives, other]]
+    calls = []
+    real = solver.modes
+    monkeypatch.setattr(solver, "modes", lambda system: calls.append(system.conductance.shape[0]) or real(system))
+    shared = solver.Reduction(solver.parse_subcircuit(text), fastest)
+    found = [shared.solve(drive) for drive in [*drives, other]]
+    for own, single in zip(found, fresh):
+        assert own.orders == single.orders and np.array_equal(own.far_v, single.far_v)
+    # each order is decomposed once for the three ramps, and again for the other resistance
+    first = [order for order, _ in found[0].orders]
+    assert calls[:len(first)] == first and len(calls) == len(set(order for item in found[:3] for order, _ in item.orders)) + len(found[3].orders)
 
 
 def test_source_just_past_the_band_is_refused(met1):

@@ -640,6 +640,7 @@ class Reduction:
         self._basis = np.zeros((size, capacity))
         self._basis[self._near, 0] = self._basis[self._far, 1] = 1
         self._count, self._pending = 2, None
+        self._modes = {}
 
     @property
     def band_hz(self):
@@ -759,6 +760,14 @@ class Reduction:
                                   f"the whole ladder, more than {REDUCED_TOLERANCE:g}")
         return max(errors.values())
 
+    def _modes_of(self, system, size, drive):
+        # the reduced modes depend on the order, the source resistance and the load alone, so the
+        # ramps of a sweep share them
+        key = (size, drive.resistance_ohm, drive.load_f)
+        if key not in self._modes:
+            self._modes[key] = modes(system)
+        return self._modes[key]
+
     def solve(self, drive):
         """The order is doubled, or raised as far as the band gives directions, until neither end
         moves by ORDER_TOLERANCE of the swing at the written points. An order past half the states,
@@ -773,7 +782,7 @@ class Reduction:
             size = system.conductance.shape[0]
             if steps and size <= steps[-1][0]:
                 break
-            found = modes(system)
+            found = self._modes_of(system, size, drive)
             plan = _plan(found, drive)
             times = _times(found, drive, plan)
             time_s, far, near = _values(found, drive, plan, times)
