@@ -10,8 +10,9 @@ from .spice import SpiceError
 
 CELL_FOLDER = Path(__file__).resolve().parent.parent / "cells"
 DRIVES = (1, 2, 4, 8)
+BUFFER_DRIVES = DRIVES + (16, 32)      # the clock-grade buffers
 INVERTERS = tuple(f"agate_inv_{drive}" for drive in DRIVES)
-BUFFERS = tuple(f"agate_buf_{drive}" for drive in DRIVES)
+BUFFERS = tuple(f"agate_buf_{drive}" for drive in BUFFER_DRIVES)
 DRIVERS = INVERTERS + BUFFERS
 GATES = ("agate_nand2_1", "agate_nor2_1")
 CELLS = DRIVERS + GATES

@@ -182,10 +182,31 @@ def test_netlist_holds_kit_widths(name):
     else:
         expected = {(nfet, 0.52, "mid", "A", "VGND", "VNB"), (pfet, 0.79, "mid", "A", "VPWR", "VPB"),
                     (nfet, 0.52, "X", "mid", "VGND", "VNB"), (pfet, 0.79, "X", "mid", "VPWR", "VPB")}
-        count = 2 + 2 * drive
+        count = 2 * FIRST_STAGE_FINGERS.get(drive, 1) + 2 * drive
     assert stage == expected
     assert len(cell.devices) == count
     assert sum(device.drain == output for device in cell.devices) == 2 * drive
+
+
+# fingers of the buffers' first stage: one up to drive 8, and an internal fanout of four above it
+FIRST_STAGE_FINGERS = {16: 4, 32: 8}
+
+
+@pytest.mark.parametrize("name, fingers", [("agate_buf_8", 1), ("agate_buf_16", 4), ("agate_buf_32", 8)])
+def test_buffer_first_stage_fingers(name, fingers):
+    first = [device for device in cells.read_cell(name).devices if device.drain == "mid"]
+    assert len(first) == 2 * fingers
+    assert {device.name for device in first} == ({"Xfirst_n", "Xfirst_p"} if fingers == 1 else
+                                                 {f"Xfirst_{kind}{k}" for kind in "np" for k in range(1, fingers + 1)})
+
+
+def test_clock_buffers_are_buffers_and_inverters_stop_at_eight():
+    assert cells.BUFFERS[-2:] == ("agate_buf_16", "agate_buf_32")
+    assert cells.INVERTERS[-1] == "agate_inv_8" and "agate_inv_16" not in cells.CELLS
+    assert cells.pins("agate_buf_32") == cells.BUFFER_PINS and not cells.is_inverting("agate_buf_16")
+    for name in ("agate_inv_16", "agate_buf_64"):
+        with pytest.raises(CellError, match=f"unknown cell '{name}'"):
+            cells.pins(name)
 
 
 # sky130_fd_sc_hd.spice: nand2_1 pfets w=1e+06u and a B-then-A nfet stack w=650000u from VGND,
@@ -229,19 +250,24 @@ def _evaluate(function, inputs, state):
 # drive strength and the study's driver
 
 def test_output_width_counts_the_output_stage_only():
-    # eight fingers of the hd inv_1 devices, and of the hd buf_1 output stage without its first stage
+    # fingers of the hd inv_1 devices, and of the hd buf_1 output stage without its first stage
     assert cells.output_width_um("agate_inv_8") == pytest.approx(8 * (0.65 + 1.0))
     assert cells.output_width_um("agate_buf_8") == pytest.approx(8 * (0.52 + 0.79))
+    assert cells.output_width_um("agate_buf_16") == pytest.approx(16 * (0.52 + 0.79))
+    assert cells.output_width_um("agate_buf_32") == pytest.approx(32 * (0.52 + 0.79))
 
 
-@pytest.mark.parametrize("names", [["agate_buf_8", "agate_inv_8"], ["agate_inv_8", "agate_buf_8"]])
-def test_strongest_driver_in_either_order(names):
-    assert cells.strongest_driver(names) == "agate_inv_8"
+@pytest.mark.parametrize("names, strongest", [
+    (["agate_buf_8", "agate_inv_8"], "agate_inv_8"), (["agate_inv_8", "agate_buf_8"], "agate_inv_8"),
+    (["agate_inv_8", "agate_buf_16"], "agate_buf_16"), (["agate_buf_16", "agate_inv_8"], "agate_buf_16"),
+    (["agate_buf_16", "agate_buf_32"], "agate_buf_32"), (["agate_buf_32", "agate_buf_16"], "agate_buf_32")])
+def test_strongest_driver_in_either_order(names, strongest):
+    assert cells.strongest_driver(names) == strongest
 
 
 def test_strongest_driver_of_the_samples():
-    assert cells.strongest_driver(flow.read_cells("ci")["drivers"]) == "agate_inv_8"
-    assert cells.strongest_driver(flow.read_cells("default")["drivers"]) == "agate_inv_8"
+    assert cells.strongest_driver(flow.read_cells("ci")["drivers"]) == "agate_buf_32"
+    assert cells.strongest_driver(flow.read_cells("default")["drivers"]) == "agate_buf_32"
 
 
 @pytest.mark.parametrize("widths", [{"agate_buf_4": 5.0, "agate_inv_4": 5.0, "agate_inv_1": 1.0},

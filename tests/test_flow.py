@@ -201,7 +201,7 @@ def test_a_byte_that_is_not_utf8_names_the_file_and_line(tmp_path):
 
 
 def test_the_study_driver_names_the_file_and_table(tmp_path):
-    assert flow.study_driver("ci") == flow.study_driver("default") == "agate_inv_8"
+    assert flow.study_driver("ci") == flow.study_driver("default") == "agate_buf_32"
     path = tmp_path / "sample.toml"
     path.write_text('[cells.ci]\ndrivers = []\nlogic = ["agate_nand2_1"]\n')
     with pytest.raises(FlowError, match=f"^{path}: \\[cells.ci\\] drivers: no driver cell to choose the strongest from$"):

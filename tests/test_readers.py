@@ -77,7 +77,8 @@ def test_sta_reads_example():
 def test_sta_reads_corner_files_in_one_run(tmp_path):
     slow = garbled(tmp_path, "library (agate_drivers_example)", "library (agate_drivers_example_ss)", "ss.lib")
     read = readers.read_with_sta([EXAMPLE, slow])
-    assert read.libraries == {str(EXAMPLE): ("agate_drivers_example", 10), str(slow): ("agate_drivers_example_ss", 10)}
+    count = len(cells.CELLS)
+    assert read.libraries == {str(EXAMPLE): ("agate_drivers_example", count), str(slow): ("agate_drivers_example_ss", count)}
 
 
 def test_sta_fails_on_two_libraries_of_one_name(tmp_path):

@@ -606,6 +606,146 @@ library (agate_drivers_example) {
     }
   }
 
+  cell (agate_buf_16) {
+    area : 26.2752 ;
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0074 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (X) {
+      direction : output ;
+      function : "A" ;
+      max_capacitance : 0.2000 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (agate_delay_3x3) {
+          index_1 ("0.0100, 0.1000, 0.5000") ;
+          index_2 ("0.0010, 0.0100, 0.1000") ;
+          values ( \
+            "0.0775, 0.0815, 0.1212", \
+            "0.1009, 0.1049, 0.1446", \
+            "0.2051, 0.2091, 0.2488" ) ;
+        }
+        rise_transition (agate_delay_3x3) {
+          index_1 ("0.0100, 0.1000, 0.5000") ;
+          index_2 ("0.0010, 0.0100, 0.1000") ;
+          values ( \
+            "0.0086, 0.0173, 0.1048", \
+            "0.0270, 0.0358, 0.1232", \
+            "0.1088, 0.1176, 0.2051" ) ;
+        }
+        cell_fall (agate_delay_3x3) {
+          index_1 ("0.0100, 0.1000, 0.5000") ;
+          index_2 ("0.0010, 0.0100, 0.1000") ;
+          values ( \
+            "0.0806, 0.0833, 0.1106", \
+            "0.1007, 0.1034, 0.1307", \
+            "0.1900, 0.1927, 0.2199" ) ;
+        }
+        fall_transition (agate_delay_3x3) {
+          index_1 ("0.0100, 0.1000, 0.5000") ;
+          index_2 ("0.0010, 0.0100, 0.1000") ;
+          values ( \
+            "0.0072, 0.0132, 0.0730", \
+            "0.0239, 0.0299, 0.0897", \
+            "0.0983, 0.1043, 0.1641" ) ;
+        }
+      }
+    }
+  }
+
+  cell (agate_buf_32) {
+    area : 51.2992 ;
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0148 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (X) {
+      direction : output ;
+      function : "A" ;
+      max_capacitance : 0.4000 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (agate_delay_3x3) {
+          index_1 ("0.0100, 0.1000, 0.5000") ;
+          index_2 ("0.0010, 0.0100, 0.1000") ;
+          values ( \
+            "0.0741, 0.0780, 0.1160", \
+            "0.0966, 0.1004, 0.1384", \
+            "0.1962, 0.2001, 0.2381" ) ;
+        }
+        rise_transition (agate_delay_3x3) {
+          index_1 ("0.0100, 0.1000, 0.5000") ;
+          index_2 ("0.0010, 0.0100, 0.1000") ;
+          values ( \
+            "0.0082, 0.0166, 0.1003", \
+            "0.0258, 0.0343, 0.1179", \
+            "0.1041, 0.1126, 0.1962" ) ;
+        }
+        cell_fall (agate_delay_3x3) {
+          index_1 ("0.0100, 0.1000, 0.5000") ;
+          index_2 ("0.0010, 0.0100, 0.1000") ;
+          values ( \
+            "0.0772, 0.0797, 0.1058", \
+            "0.0964, 0.0990, 0.1250", \
+            "0.1818, 0.1844, 0.2105" ) ;
+        }
+        fall_transition (agate_delay_3x3) {
+          index_1 ("0.0100, 0.1000, 0.5000") ;
+          index_2 ("0.0010, 0.0100, 0.1000") ;
+          values ( \
+            "0.0069, 0.0126, 0.0699", \
+            "0.0229, 0.0287, 0.0859", \
+            "0.0941, 0.0999, 0.1571" ) ;
+        }
+      }
+    }
+  }
+
   cell (agate_nand2_1) {
     area : 6.9500 ;
     pg_pin (VGND) {
