@@ -52,14 +52,25 @@ def written_ladder(line, topology, length_um, cells, form="pi", limit=readback.L
                           totals(line.data, length_um), form, limit)
 
 
-def driven_ladder(written, driver):
+def driven_ladder(written, driver, far_share=0.5):
     return driven.DrivenLine(f"{written.name} behind {driver}", written.text, written.name, driver,
-                             written.resistance_ohm, written.capacitance_f, written.error)
+                             written.resistance_ohm, written.capacitance_f, written.error, far_share)
+
+
+def far_share(form, cells):
+    """The share of a ladder's C that its whole R charges in the far end's Elmore delay: a half for
+    π cells, and (N + 1) / 2N for N cells of the paper's form, whose shunt follows the series branch."""
+    if cells < 1:
+        raise CascadeError(f"a ladder of {cells} cells")
+    return 0.5 if form == "pi" else (cells + 1) / (2 * cells)
 
 
 def ladder_line(line, topology, length_um, cells, form="pi", driver=None):
-    """A written ladder behind the given driver, by default the study's."""
-    return driven_ladder(written_ladder(line, topology, length_um, cells, form), study_driver(line, driver))
+    """A written ladder behind the given driver, by default the study's. The window of a ladder of
+    the paper's form counts its own Elmore share, because one such cell behind agate_buf_32 holds
+    the whole C at the far end and does not settle within twelve distributed time constants."""
+    written = written_ladder(line, topology, length_um, cells, form)
+    return driven_ladder(written, study_driver(line, driver), far_share(form, cells))
 
 
 def playback(line, length_um, cells, segments, folder, cache=None, limit=readback.LIMIT):

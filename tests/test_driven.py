@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from agate_ladder import flow
+from agate_ladder import flow, study
+from agate_ladder.extract.cascade import CascadeError
 from agate_ladder.timing import driven
 from agate_ladder.timing.waveform import WaveformError
 
@@ -44,6 +45,26 @@ def test_window_holds_twelve_time_constants():
     assert driven.half_window([found]) == pytest.approx(12 * 722.5e-12)
     short = driven.DrivenLine("short", RC_LINE, "rc_line", "agate_buf_8", 1.0, 1e-15)
     assert driven.half_window([short]) == driven.SHORTEST_HALF_S
+
+
+def test_window_of_a_ladder_with_its_shunt_after_the_series_branch():
+    # agate_buf_32 behind one paper-form cell: 10 kohm / 32 x 410 fF + 1 kohm x (400 + 10) fF = 538.125 ps
+    pi, paper = (driven.DrivenLine("ladder", RC_LINE, "rc_line", "agate_buf_32", 1000.0, 400e-15, None,
+                                   study.far_share(form, 1)) for form in ("pi", "paper"))
+    assert driven.time_constant(paper) == pytest.approx(538.125e-12)
+    assert driven.time_constant(pi) == pytest.approx(538.125e-12 - 200e-12)
+    assert driven.time_constant(line("agate_buf_32")) == driven.time_constant(pi)
+
+
+@pytest.mark.parametrize("form, cells, share", [("pi", 1, 0.5), ("pi", 64, 0.5), ("paper", 1, 1.0), ("paper", 2, 0.75),
+                                               ("paper", 1024, 1025 / 2048)])
+def test_far_share_of_each_form(form, cells, share):
+    assert study.far_share(form, cells) == share
+
+
+def test_far_share_of_no_cells_fails():
+    with pytest.raises(CascadeError, match="a ladder of 0 cells"):
+        study.far_share("paper", 0)
 
 
 def test_deck_refuses_repeated_names_and_no_lines(tt):

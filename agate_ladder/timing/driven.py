@@ -24,7 +24,8 @@ RELTOL = 1e-5
 @dataclass(frozen=True)
 class DrivenLine:
     """A line subcircuit with pins (near far gnd), its driver, and its total R and C for the window.
-    A written ladder also carries its worst read-back difference."""
+    A written ladder also carries its worst read-back difference. far_share is the share of C that
+    the whole R charges in the far end's Elmore delay, a half for a distributed line or π cells."""
 
     label: str
     subckt: str
@@ -33,6 +34,7 @@ class DrivenLine:
     resistance_ohm: float
     capacitance_f: float
     readback_error: float | None = None
+    far_share: float = 0.5
 
 
 def drive_strength(driver):
@@ -42,7 +44,7 @@ def drive_strength(driver):
 def time_constant(line):
     driver = DRIVE_ONE_RESISTANCE_OHM / drive_strength(line.driver)
     total = line.capacitance_f + LOAD_CAPACITANCE_F
-    return driver * total + line.resistance_ohm * (line.capacitance_f / 2 + LOAD_CAPACITANCE_F)
+    return driver * total + line.resistance_ohm * (line.far_share * line.capacitance_f + LOAD_CAPACITANCE_F)
 
 
 def half_window(lines):
