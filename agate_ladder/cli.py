@@ -15,7 +15,7 @@ from . import study as study_module
 from . import charact, library
 from .charact import kitcells
 from .charact.logic import CharacterisationError
-from .timing import axes, farend
+from .timing import axes, clock_lines, farend
 from .views import verilog
 from .extract import cascade
 from .extract.cascade import CascadeError
@@ -67,6 +67,7 @@ def _run(arguments):
     out = Path(arguments.out)
     lengths = flow.read_lengths(arguments.sample)
     driven_lengths = flow.read_driven(arguments.sample)
+    clock_spines = flow.read_clock(arguments.sample)
     roles = flow.read_cells(arguments.sample) | {"kit": list(kitcells.kit_sample(arguments.sample))}
     driver = flow.study_driver(arguments.sample)
     _check_outputs(arguments)
@@ -103,8 +104,16 @@ def _run(arguments):
     print(f"driven lines: {len(comparisons)} comparisons, {cached} decks from the cache; worst unseen point "
           f"{unseen.worst_pct:.3g} % of the bound ({unseen.line} {unseen.length_um:g} um behind {unseen.driver} at {unseen.corner})")
     hand = driven_bench.hand_point(setups, comparisons, driver)
-    driven = results.Driven(comparisons, [], command, commit)
     clock.done("driven lines")
+
+    # the sample's clock lines at tt behind the clock buffers, beside the sweep
+    clocked, cached, already = clock_lines.run(setups, clock_spines, comparisons, out / "clock", driven_bench.CACHE,
+                                               arguments.jobs or spice.default_workers())
+    print(f"clock lines: {len(clocked)} comparisons, {cached} decks from the cache, {len(already)} points left to "
+          "the driven lines")
+    comparisons += clocked
+    driven = results.Driven(comparisons, [], command, commit, clock=clock_lines.describe(clock_spines, already))
+    clock.done("clock lines")
 
     # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
     rules = {line.name: study_module.line_rule(line) for line in cascades}

@@ -178,8 +178,10 @@ def read_sample(name, path=None, line_bench=False):
 
 def _lengths(path, keys, empty=False):
     path = path or SAMPLE_FILE
-    lengths = sample_entry(path, keys)
-    what = f"[{keys[0]}] entry {keys[1]}"
+    return _length_list(sample_entry(path, keys), path, f"[{keys[0]}] entry {keys[1]}", empty)
+
+
+def _length_list(lengths, path, what, empty=False):
     if not isinstance(lengths, list) or not (lengths or empty) or not all(
             isinstance(length, (int, float)) and not isinstance(length, bool) and 0 < length < float("inf")
             for length in lengths):
@@ -197,6 +199,51 @@ def read_lengths(name, path=None):
 def read_driven(name, path=None):
     """The studied lengths that the main job drives beside the unseen ones, in um; may be none."""
     return _lengths(path, ["driven", name], empty=True)
+
+
+@dataclass(frozen=True)
+class ClockLine:
+    """A line of the sample that the main job also drives at tt behind clock buffers."""
+
+    layer: str
+    width: object
+    lengths: tuple
+    drivers: tuple
+    where: str = field(default="", compare=False)
+
+
+CLOCK_KEYS = ("layer", "width", "lengths", "drivers")
+
+
+def read_clock(name, path=None):
+    """The clock lines of a sample, which may be none. Each must be a studied line of the sample,
+    given once, with lengths in um and drivers among the sample's own."""
+    path = path or SAMPLE_FILE
+    entries = sample_entry(path, ["clock", name])
+    if not isinstance(entries, list):
+        raise FlowError(f"{path}: [clock] entry {name} must be a list of lines, not {entries!r}")
+    studied = [(line.layer, line.width) for line in read_sample(name, path) if line.study]
+    drivers = read_cells(name, path)["drivers"]
+    found = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: [clock] entry {name} number {number}"
+        if not isinstance(entry, dict) or sorted(entry) != sorted(CLOCK_KEYS):
+            raise FlowError(f"{where} must hold exactly the keys {', '.join(CLOCK_KEYS)}")
+        layer, width, listed = entry["layer"], entry["width"], entry["drivers"]
+        if isinstance(width, bool) or (layer, width) not in studied:
+            raise FlowError(f"{where} names {layer} at width {width!r}, which is not a studied line of sample {name!r}")
+        lengths = _length_list(entry["lengths"], path, f"[clock] entry {name} number {number}: lengths")
+        if not isinstance(listed, list) or not listed or not all(isinstance(cell, str) for cell in listed):
+            raise FlowError(f"{where}: drivers must be a list of cell names, not {listed!r}")
+        if len(set(listed)) != len(listed):
+            raise FlowError(f"{where}: drivers repeat")
+        others = [cell for cell in listed if cell not in drivers]
+        if others:
+            raise FlowError(f"{where}: {', '.join(others)} is not among the drivers of [cells.{name}]")
+        if any((line.layer, line.width) == (layer, width) for line in found):
+            raise FlowError(f"{where} names {layer} at width {width!r} again")
+        found.append(ClockLine(layer, width, tuple(lengths), tuple(listed), where))
+    return found
 
 
 def read_cells(name, path=None):

@@ -165,7 +165,7 @@ def test_the_cascade_study_runs_behind_the_strongest_driver_with_the_given_jobs(
     assert cli.main([command, "--sample", "ci", "--jobs", "3", "--out", str(tmp_path / "out")]) == 1
     assert one_error_line(capsys.readouterr()).endswith("the cascade study stops here")
     [call] = calls
-    assert call["driver"] == "agate_inv_8" and call["workers"] == 3
+    assert call["driver"] == "agate_buf_32" and call["workers"] == 3
     assert call["corner_name"] == flow.STUDY_CORNER and call["lengths"] == [500.0, 8000.0]
 
 
@@ -241,6 +241,30 @@ def test_without_a_receiver_of_its_own_the_hand_check_is_left_out(main_job, caps
     assert driven.hand_checks == []
     assert driven.hand_left_out == "agate_inv_4 at tt is not in this run's library, so there is no pin capacitance of its own"
     assert f"hand check left out: {driven.hand_left_out}" in capsys.readouterr().out
+
+
+def test_the_clock_lines_join_the_driven_points_of_the_report_and_the_departure(main_job, monkeypatch, capsys):
+    from agate_ladder.timing import clock_lines, farend
+
+    driven_point = SimpleNamespace(line="met5_w4", length_um=500.0, driver="agate_buf_32", corner="tt")
+    clock_point = SimpleNamespace(line="met5_w4", length_um=2000.0, driver="agate_buf_16", corner="tt")
+    lines = [flow.ClockLine("met5", 4.0, (2000.0, 8000.0), ("agate_buf_16", "agate_buf_32"))]
+    given = {}
+
+    def clock_run(setups, clock_spines, driven, folder, cache, workers):
+        given.update(spines=clock_spines, driven=list(driven), workers=workers)
+        return [clock_point], 1, [("met5_w4", 8000.0, "agate_buf_32")]
+    monkeypatch.setattr(flow, "read_clock", lambda sample: lines)
+    monkeypatch.setattr(farend, "run", lambda *arguments, **options: ([driven_point], 0))
+    monkeypatch.setattr(clock_lines, "run", clock_run)
+    assert cli.main(main_job.arguments) == 0
+    assert given == {"spines": lines, "driven": [driven_point], "workers": 2}
+    assert main_job.seen["departure"][0][1] == [driven_point, clock_point]
+    driven = main_job.seen["report"][0][7]
+    assert driven.comparisons == [driven_point, clock_point]
+    assert driven.clock.startswith("The sample's clock lines are driven at tt alone")
+    assert "met5 at 4 µm, 2000, 8000 µm behind agate_buf_16 and agate_buf_32" in driven.clock
+    assert "clock lines: 1 comparisons, 1 decks from the cache, 1 points left to the driven lines" in capsys.readouterr().out
 
 
 # bench corners

@@ -188,13 +188,14 @@ MET1 = SimpleNamespace(layer="met1", width_um=0.14, name="met1_w0.14")
 
 
 @pytest.mark.parametrize("sample", ["ci", "default"])
-def test_rule_studied_behind_a_weaker_driver_than_the_sample_holds_fails(tmp_path, sample):
-    # both samples hold agate_inv_8, whose output devices are wider than agate_buf_8's
-    with pytest.raises(CascadeError, match="agate_buf_8.*stronger agate_inv_8"):
-        driven_bench.sample_rules(sample, [MET1], rule_file(tmp_path, "agate_buf_8"))
+@pytest.mark.parametrize("weaker", ["agate_inv_8", "agate_buf_16"])
+def test_rule_studied_behind_a_weaker_driver_than_the_sample_holds_fails(tmp_path, sample, weaker):
+    # both samples hold agate_buf_32, whose output devices are wider than those of any other cell
+    with pytest.raises(CascadeError, match=f"{weaker}.*stronger agate_buf_32"):
+        driven_bench.sample_rules(sample, [MET1], rule_file(tmp_path, weaker))
 
 
-@pytest.mark.parametrize("sample, driver", [("ci", "agate_inv_8"), ("default", "agate_inv_8")])
+@pytest.mark.parametrize("sample, driver", [("ci", "agate_buf_32"), ("default", "agate_buf_32")])
 def test_rule_studied_behind_the_strongest_or_a_stronger_driver_reads(tmp_path, sample, driver):
     rules = driven_bench.sample_rules(sample, [MET1], rule_file(tmp_path, driver))
     assert rules[("met1", 0.14)].driver == driver

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -174,13 +175,14 @@ def test_lengths_and_cells_of_a_sample(tmp_path):
     ("width = 4.0\n\n# Lines of the main job", "width = 4.0.0\n\n# Lines of the main job", "the entry width of [[ci]] number 6"),
     ('"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"', '"sky130_fd_sc_hd__buf_1" "sky130_fd_sc_hd__buf_2"',
      "the entry default of [kitcheck]"),
+    ('width = "min", lengths = [2000.0', 'width = "min" lengths = [2000.0', "the entry default of [clock]"),
 ])
 def test_a_sample_file_that_does_not_parse_names_the_table_and_entry(tmp_path, old, new, place):
     text = flow.SAMPLE_FILE.read_text()
     assert text.count(old) == 1
     path = tmp_path / "sample.toml"
     path.write_text(text.replace(old, new))
-    for reader in (flow.read_sample, flow.read_lengths, flow.read_driven, flow.read_cells):
+    for reader in (flow.read_sample, flow.read_lengths, flow.read_driven, flow.read_cells, flow.read_clock):
         with pytest.raises(FlowError) as raised:
             reader("ci", path)
         assert str(raised.value).startswith(f"{path}: {place} does not parse (")
@@ -191,13 +193,81 @@ def test_a_byte_that_is_not_utf8_names_the_file_and_line(tmp_path):
     path = tmp_path / "sample.toml"
     path.write_bytes(flow.SAMPLE_FILE.read_bytes().replace(b"[driven]", b"[driven]\n# caf\xe9"))
     line = path.read_bytes().split(b"\n").index(b"# caf\xe9") + 1
-    for reader in (flow.read_sample, flow.read_lengths, flow.read_driven, flow.read_cells):
+    for reader in (flow.read_sample, flow.read_lengths, flow.read_driven, flow.read_cells, flow.read_clock):
         with pytest.raises(FlowError, match=f"^{path}:{line}: byte 0xe9 is not UTF-8, so the sample file cannot be read$"):
             reader("ci", path)
     corners = tmp_path / "lines.toml"
     corners.write_bytes(b'name = "lines"\n\xff\n')
     with pytest.raises(FlowError, match=f"^{corners}:2: byte 0xff is not UTF-8, so the configuration cannot be read$"):
         flow.read_corners(corners)
+
+
+# clock lines
+
+def test_clock_lines_of_the_samples():
+    assert flow.read_clock("ci") == []
+    lengths, drivers = (2000.0, 4000.0, 8000.0), ("agate_buf_16", "agate_buf_32")
+    assert flow.read_clock("default") == [flow.ClockLine("met5", "min", lengths, drivers),
+                                          flow.ClockLine("met5", 4.0, lengths, drivers)]
+
+
+def clock_sample(tmp_path, entries):
+    """A copy of the sample file whose CI sample holds the given clock entries."""
+    text = flow.SAMPLE_FILE.read_text()
+    assert text.count("\nci = []\n") == 1
+    path = tmp_path / "sample.toml"
+    path.write_text(text.replace("\nci = []\n", f"\nci = [{entries}]\n"))
+    return path
+
+
+GOOD_CLOCK = '{layer = "met5", width = 4.0, lengths = [8000.0, 2000.0], drivers = ["agate_buf_32"]}'
+
+
+def test_a_clock_line_reads_with_its_lengths_in_order(tmp_path):
+    [line] = flow.read_clock("ci", clock_sample(tmp_path, GOOD_CLOCK))
+    assert (line.layer, line.width, line.lengths, line.drivers) == ("met5", 4.0, (2000.0, 8000.0), ("agate_buf_32",))
+    assert line.where.endswith("[clock] entry ci number 1")
+
+
+@pytest.mark.parametrize("entries, message", [
+    ('"met5"', "number 1 must hold exactly the keys layer, width, lengths, drivers"),
+    (GOOD_CLOCK.replace(', drivers = ["agate_buf_32"]', ""), "must hold exactly the keys"),
+    (GOOD_CLOCK.replace("}", ", corner = \"ss\"}"), "must hold exactly the keys"),
+    (GOOD_CLOCK.replace('"met5"', '"met3"').replace("4.0", '"min"'), "met3 at width 'min', which is not a studied line of sample 'ci'"),
+    (GOOD_CLOCK.replace("4.0", '"min"'), "met5 at width 'min', which is not a studied line"),
+    (GOOD_CLOCK.replace("4.0", "2.0"), "met5 at width 2.0, which is not a studied line"),
+    (GOOD_CLOCK.replace("4.0", "true"), "met5 at width True, which is not a studied line"),
+    (GOOD_CLOCK.replace("[8000.0, 2000.0]", "[]"), "lengths must be a list of finite positive numbers"),
+    (GOOD_CLOCK.replace("[8000.0, 2000.0]", "[8000.0, -2000.0]"), "lengths must be a list of finite positive numbers"),
+    (GOOD_CLOCK.replace("[8000.0, 2000.0]", '"8000"'), "lengths must be a list of finite positive numbers"),
+    (GOOD_CLOCK.replace("[8000.0, 2000.0]", "[8000.0, 8000]"), "lengths holds lengths that repeat"),
+    (GOOD_CLOCK.replace('["agate_buf_32"]', "[]"), "drivers must be a list of cell names, not []"),
+    (GOOD_CLOCK.replace('["agate_buf_32"]', '"agate_buf_32"'), "drivers must be a list of cell names"),
+    (GOOD_CLOCK.replace('["agate_buf_32"]', '["agate_buf_32", "agate_buf_32"]'), "drivers repeat"),
+    (GOOD_CLOCK.replace('["agate_buf_32"]', '["agate_buf_32", "agate_inv_4"]'),
+     "agate_inv_4 is not among the drivers of [cells.ci]"),
+    (GOOD_CLOCK.replace('["agate_buf_32"]', '["nokit_buf_32"]'), "nokit_buf_32 is not among the drivers"),
+    (f"{GOOD_CLOCK}, {GOOD_CLOCK.replace('[8000.0, 2000.0]', '[4000.0]')}", "number 2 names met5 at width 4.0 again"),
+])
+def test_a_garbled_clock_line_fails(tmp_path, entries, message):
+    path = clock_sample(tmp_path, entries)
+    with pytest.raises(FlowError, match=re.escape(message)) as raised:
+        flow.read_clock("ci", path)
+    assert str(raised.value).startswith(f"{path}: [clock] entry ci ")
+
+
+def test_a_missing_clock_table_or_entry_fails(tmp_path):
+    text = flow.SAMPLE_FILE.read_text()
+    path = tmp_path / "sample.toml"
+    path.write_text(text.replace("\nci = []\n", "\n"))
+    with pytest.raises(FlowError, match=re.escape("[clock] has no entry ci")):
+        flow.read_clock("ci", path)
+    path.write_text(text.replace("\nci = []\n", "\nci = 2000.0\n"))
+    with pytest.raises(FlowError, match=re.escape("[clock] entry ci must be a list of lines, not 2000.0")):
+        flow.read_clock("ci", path)
+    path.write_text(text.replace("[clock]", "[clocks]"))
+    with pytest.raises(FlowError, match=re.escape("there is no [clock] table")):
+        flow.read_clock("ci", path)
 
 
 def test_the_study_driver_names_the_file_and_table(tmp_path):

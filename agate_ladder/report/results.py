@@ -163,6 +163,7 @@ class Driven:
     commit: str = ""
     departure: list = field(default_factory=list)   # lines of the departure section
     hand_left_out: str = ""     # why the run has no hand check, where it has none
+    clock: str = ""             # the sample's clock lines, where it has any
 
 
 def _ps(value_s):
@@ -188,6 +189,8 @@ def _driven_section(driven):
         "and 6000 µm, agate_inv_2 and agate_buf_4), which the cascade rule never saw.",
         "",
     ]
+    if driven.clock:
+        lines += [driven.clock, ""]
     if unseen:
         worst = farend.worst(unseen)
         lines += [f"Worst unseen point: {worst.worst_pct:.3g} % of the bound ({worst.line}, {worst.length_um:g} µm, "

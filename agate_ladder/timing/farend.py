@@ -202,9 +202,16 @@ def run(setups_by_corner, length_plans, folder, cache=None, workers=None, readba
     one deck and 29 s and 27 s apart, with met5's window still the slow line's. Each deck is one
     ngspice process, and the decks run side by side. Returns the comparisons and the number of
     decks that came from the cache."""
-    jobs = [([setup], plan) for setups in setups_by_corner.values() for setup in check_setups(setups)
+    jobs = [(setup, plan) for setups in setups_by_corner.values() for setup in check_setups(setups)
             for plan in length_plans]
-    with ThreadPoolExecutor(max_workers=workers or 1) as pool, Progress("driven lines", 2 * len(jobs)) as shown:
+    return run_jobs(jobs, folder, cache, workers, readback_limit)
+
+
+def run_jobs(jobs, folder, cache=None, workers=None, readback_limit=readback.LIMIT, stage="driven lines"):
+    """Each (setup, plan) of jobs as two decks of its own, all side by side; returns the comparisons
+    and the number of decks that came from the cache."""
+    jobs = [([setup], plan) for setup, plan in jobs]
+    with ThreadPoolExecutor(max_workers=workers or 1) as pool, Progress(stage, 2 * len(jobs)) as shown:
         submitted = [submit(setups, plan, folder, cache, pool, readback_limit) for setups, plan in jobs]
         for setups, plan, *_, fine_job, model_job in submitted:
             where = f"of {setups[0].name} at {plan.length_um:g} um, {setups[0].corner_name}"

@@ -10,11 +10,11 @@ The coplanar form with surface inductance that holds L at 40 GHz needs metal thi
 
 For whole lines, both branches of a segment are reduced exactly to Foster forms from the eigenvalues of the filament matrices and of the silicon mesh (series R0 and L∞ with parallel R-L sections, and C∞ with series R-C branches). The truncation has a budget of 1e-5 of the response over the band, and each change costs its largest effect over the band. Branches whose poles lie above 100 times the top of the band are folded into L∞ or C∞ first, cheapest first, and then branches whose effect is small are dropped, folded into R0, L∞ or C∞, or merged, cheapest first. A change is taken only while the summed cost stays within the budget, so a far branch whose fold the budget cannot pay for is kept. The sum bounds the truncation error, which is printed with the branch counts and must stay below 1e-4. Folding every far pole of met3 at minimum width at ss would cost 1.145e-4 alone. Within the budget 24 of its 27 far poles are folded, and 3 of 38 sections are kept, 9.6e-6 off the full form. At tt met1 at minimum width keeps 2 of 47 series sections, met5 at 4 µm 17 of 104 and 2 of 22 shunt branches. The fine line is M symmetric segments of these forms (half a shunt, the series branch, half a shunt).
 
-The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence in both domains. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_inv_8 in both samples), with agate_inv_4 loading at transistor level. At each studied length N_f is the smallest of 1, 2, 4, ..., 1024 cells whose S11 and S21 (50 Ω ports) lie within 0.01 of twice as many cells at every band point, and N_t the smallest whose far-end delay and slew lie within 1 % of twice as many. The written N is max(2, N_t, N_f), the largest of Type-I's and Type-II's. A ladder written from N_t alone would serve the far end behind our drivers and little else: met5 at 4 µm and 8000 µm got 2 cells of 4000 µm, whose S21 from 10 GHz lay 0.33 from the fine line. N_f is at least four times N_t on every studied line, so in practice N grows in proportion to the length, with cells of 31.25 µm on met1 at 0.14 µm and 125 µm on met5. Between two studied lengths the rule divides the length by the shorter cell of its two neighbours, rounds up and takes at least their larger N_t. Past the longest studied length it keeps that length's cell, and below the shortest it takes the shortest's count. The committed rule `agate_ladder/data/cascade_rule.toml` holds N, N_t and the fine line's M at each studied length of every line of the default sample and names the study's driver. It was renewed, with `doc/results.md`, by one run of the main job on the default sample (`python -m agate_ladder run --jobs 6 --out build/lines_default --lib build/lib_default`) at commit 4fdb282, with no uncommitted changes, and both name that run. The ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M at a studied length is the larger of 2N and its own count, which starts at 8 segments and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. At any other length the fine line takes segments no longer than the shortest of the committed rule, also in a main job whose sample gives it a rule of its own, so that the main job and signoff's benches build the same fine lines. The main job holds the written ladders of every studied length at every corner to the bound of ladder_playback (S21 from 10 GHz against the fine line, both from ngspice AC), writes those that meet it into `--lib`/ladders/CORNER/, and leaves out any that misses, which must then stand on the pending list as `ladder:LINE:LENGTH:CORNER`. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
+The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence in both domains. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_buf_32 in both samples), with agate_inv_4 loading at transistor level. At each studied length N_f is the smallest of 1, 2, 4, ..., 1024 cells whose S11 and S21 (50 Ω ports) lie within 0.01 of twice as many cells at every band point, and N_t the smallest whose far-end delay and slew lie within 1 % of twice as many. The written N is max(2, N_t, N_f), the largest of Type-I's and Type-II's. A ladder written from N_t alone would serve the far end behind our drivers and little else: met5 at 4 µm and 8000 µm got 2 cells of 4000 µm, whose S21 from 10 GHz lay 0.33 from the fine line. N_f is at least four times N_t on every studied line, so in practice N grows in proportion to the length, with cells of 31.25 µm on met1 at 0.14 µm and 125 µm on met5. Between two studied lengths the rule divides the length by the shorter cell of its two neighbours, rounds up and takes at least their larger N_t. Past the longest studied length it keeps that length's cell, and below the shortest it takes the shortest's count. The committed rule `agate_ladder/data/cascade_rule.toml` holds N, N_t and the fine line's M at each studied length of every line of the default sample and names the study's driver. It was renewed, with `doc/results.md`, by one run of the main job on the default sample (`python -m agate_ladder run --jobs 6 --out build/lines_default --lib build/lib_default`) at commit 4fdb282, with no uncommitted changes, and both name that run. The ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M at a studied length is the larger of 2N and its own count, which starts at 8 segments and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. At any other length the fine line takes segments no longer than the shortest of the committed rule, also in a main job whose sample gives it a rule of its own, so that the main job and signoff's benches build the same fine lines. The main job holds the written ladders of every studied length at every corner to the bound of ladder_playback (S21 from 10 GHz against the fine line, both from ngspice AC), writes those that meet it into `--lib`/ladders/CORNER/, and leaves out any that misses, which must then stand on the pending list as `ladder:LINE:LENGTH:CORNER`. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The inverters have drives 1 to 8 and the buffers 1 to 32. One first-stage finger is far too weak for 16 or 32 output fingers, so the clock buffers agate_buf_16 and agate_buf_32 have four and eight fingers of the first stage, which keeps their internal fanout at four. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
 
 The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew). Each grid point is one transient with a rising and a falling input ramp, and the points of each round of a (cell, corner) run in one ngspice process. ngspice chooses every step from its truncation error, with trtol at 0.02 in place of its default of 7 and no step longer than a twentieth of the half window, so the edges get short steps and the settled parts of the window long ones. On the 7 × 7 grids of agate_buf_8 and agate_inv_4 at tt every delay and transition then lies within 0.32 % or 0.32 ps of runs at a fixed step of 1/10000 of the half window, with a median of 290 to 350 steps a point. The fixed step of 1/1000 of the half window that we used before took 2050 steps a point and lay within 0.35 % or 0.35 ps, and `tests/test_charact_grid.py` holds both grids within 0.5 % or 0.5 ps of a fixture made with it. Every deck of the project loads the kit's device models as the cards of the corner's section of the kit's model library, written out with whole paths as signoff writes them. A `.lib` line makes ngspice read every section of the library, about 10 s a process, while the cards of one section load in 0.4 s and give the same waveforms to the last bit, which a test checks. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than the larger of 5 % and 2 ps, round after round, until every midpoint meets that bound, or until the next round would give an axis more than 48 points or split an interval finer than the six digits that the Liberty file writes. The receiver takes the most rounds: the fall delay of agate_inv_4 crosses zero at input slews of 8 to 23 ns and bends with the load there, so on the CI sample it ends on 24 to 30 points an axis after four or five rounds. A (cell, corner) that still misses goes into no library. The run names it with its worst midpoint and its row on the pending list (`charact:CELL:CORNER`), and the main job and `python -m agate_ladder.charact` both exit with status 2 when such a result has no row, or when a row stands on a result that meets the bound. The rest of the main job goes on without it, so the departure report leaves out the points that need it and names them. Each finished (cell, corner) is kept in `build/cache/charact` under a hash of the deck of its starting grid (netlist, device models, corner, step limit, tolerances and ngspice's version), its axes and limits, and the characteriser's source, so a cut run reads its finished cells back. An entry that does not read fails the job and has to be deleted. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
 
-Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. The one-segment AC decks and the ladder bench's two-port runs are kept the same way in `build/cache/ac`, so signoff's benches read the main job's runs back. CI starts from an empty `build/`. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line. The hand check runs after characterisation and takes agate_inv_4's pin capacitance from the run's own tt Liberty, so a run whose library lacks agate_inv_4 at tt leaves it out and says so.
+Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). The default sample also drives its clock lines (`[clock]` in `signoff/sample.toml`) at tt alone: met5 at minimum width and at 4 µm, at 2000, 4000 and 8000 µm, behind agate_buf_16 and agate_buf_32. These points are run and compared exactly as the others, and they join the driven-line table and the departure table. A point that the studied lengths already drive behind the study's driver (met5 at 8000 µm behind agate_buf_32) is run once. The CI sample has no clock lines. Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. The one-segment AC decks and the ladder bench's two-port runs are kept the same way in `build/cache/ac`, so signoff's benches read the main job's runs back. CI starts from an empty `build/`. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line. The hand check runs after characterisation and takes agate_inv_4's pin capacitance from the run's own tt Liberty, so a run whose library lacks agate_inv_4 at tt leaves it out and says so.
 
 The RC part of each written ladder is what an RC-only flow sees: the kit's signal resistance (sheet resistance over w at the corner's temperature, so without the returns and the silicon) and C at 50 MHz, in the ladder's N cells. It is written as SPEF with the driver's and receiver's pins (`agate_ladder/views/spef.py`) and timed by OpenSTA (`sta/spine_rc.tcl`) with the drivers' Liberty of the same run, at the input slew that the driver sees in the transistor runs. OpenSTA reduces the tree to a π model at the driver, finds an effective capacitance for the Liberty lookup and takes the wire delay from the Elmore delay of the whole tree. The main job sets four delays of every driven point side by side, all from 50 % at the driver's input: the lumped model (the written ladder behind the transistor driver), RC-only in OpenSTA, RC-only in ngspice (the RC part behind the same transistor driver), and Elmore. The Elmore figure is what an RC-only flow with Elmore wire delay gives: the driver's Liberty delay at the total load (line and receiver pin) and the input slew of the transistor run, plus the first moment of the RC part, Σ R_k C_k with C_k the capacitance downstream of cell k, receiver pin included. With no wire resistance it is exactly the Liberty lookup. `doc/results.md` gives the departures from the lumped model and marks the points where the fine line agrees with the lumped model and an RC-only result does not. The run's plots folder holds them as heat maps (`departure_CORNER.png`), with a row of panels for each far-end edge, one colour scale for all panels of a corner, and the RC-only results of the marked points boxed. A point whose driver the run did not characterise is left out and named.
 
@@ -45,7 +45,7 @@ build/venv/bin/python -m pytest
 
 The first command runs the main job on the default sample of `signoff/sample.toml` (every metal layer at minimum width, met4 at 2 µm and met5 at 4 µm) at the corners of `signoff/lines.toml`, and the cascade study at tt on the sample's lengths. It runs ngspice and OpenSTA, and the tests also run Yosys and Icarus Verilog. It writes run folders, plots, `results.md` and `cascade_rule.toml` under `build/lines/`. `--report doc/results.md` renews the committed report, and `--rule agate_ladder/data/cascade_rule.toml` renews the committed cascade rule that the benches read. `python -m agate_ladder study` runs the line parameters and the cascade study at tt alone and writes the rule and the cascade plots, with the same `--rule` option. The second command runs the tests. Every plot names the command, the commit and the sample that made it below its panels and in the PNG's Description, and so do the headers of the Liberty files and the SPEF, so a library of the default sample can be told from one of the CI sample.
 
-Every output folder (`--out`, `--lib`, the folders of `--report` and `--rule`, and `build/cache`) is checked for writing before the first stage, and `--jobs` must be a whole number of at least 1. The sample is checked before the first stage too: every line's layer and width, and every cell name of each role and of the kit check. A fault in the sample file or the pending list is reported in one line with the file and the entry or line. In the stages of line parameters, cascade study, driven lines and characterisation, a line is printed on standard error as each job finishes (a progress bar on a terminal). Each output is written as soon as its stage has finished: the cascade rule after the cascade study, the Liberty files and Verilog models after characterisation, and `results.md` at the end, so a cut run keeps what its finished stages wrote. Ctrl-C or SIGTERM kills the ngspice runs under way, prints one line and exits with 130 or 143.
+Every output folder (`--out`, `--lib`, the folders of `--report` and `--rule`, and `build/cache`) is checked for writing before the first stage, and `--jobs` must be a whole number of at least 1. The sample is checked before the first stage too: every line's layer and width, every cell name of each role and of the kit check, and every clock line, which must be a studied line of the sample with drivers among the sample's own. A fault in the sample file or the pending list is reported in one line with the file and the entry or line. In the stages of line parameters, cascade study, driven lines and characterisation, a line is printed on standard error as each job finishes (a progress bar on a terminal). Each output is written as soon as its stage has finished: the cascade rule after the cascade study, the Liberty files and Verilog models after characterisation, and `results.md` at the end, so a cut run keeps what its finished stages wrote. Ctrl-C or SIGTERM kills the ngspice runs under way, prints one line and exits with 130 or 143.
 
 ## Sign-off
 
@@ -66,7 +66,7 @@ The line bench runs only the one-segment AC decks of the wires, so the CI sample
 
 The band bench (`python -m agate_ladder bench-band`) holds the written ladders at 500 and 8000 µm against 2N cells of the same cell in ngspice AC for cascade_band_converged. It is a bench of its own because it needs AC runs alone, so that the planted too-few-cells fault reruns no transient, and it stops on a ladder that does not read back within 1e-9. The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
 
-`signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library, which holds every cell of ours (agate_inv_1, 2, 4 and 8, agate_buf_1, 2, 4 and 8, agate_nand2_1 and agate_nor2_1), at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. The main job does not run the kit check, so the report it writes carries that section over from the earlier report at `--report` (or else at `--out`), naming the run that made it, or says that no kit check was run. `signoff run signoff/spines.toml` judges the logic, Liberty and arcs of the two sampled spine macros at the three corners against their reference netlists (the driver and the fine line), and runs the timed-path bench (`python -m agate_ladder bench-spines`), whose rows timed_path_error_pct and timed_path_sdf_error_pct are accuracy gates at 10 %. The RC-only figure is a stretch row beside them. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`). It reads every SDF of `sta/spine_top.v` with its corner's Liberty files (`sta/read_sdf.tcl`), which must annotate every cell arc, and Yosys maps `sta/spine_top.v` with the macros kept as cells and the rest on the drivers' library (`synth/map_spines.tcl`). CI fails on any warning or error.
+`signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library, which holds every cell of ours (agate_inv_1, 2, 4 and 8, agate_buf_1, 2, 4, 8, 16 and 32, agate_nand2_1 and agate_nor2_1), at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. The main job does not run the kit check, so the report it writes carries that section over from the earlier report at `--report` (or else at `--out`), naming the run that made it, or says that no kit check was run. `signoff run signoff/spines.toml` judges the logic, Liberty and arcs of the two sampled spine macros at the three corners against their reference netlists (the driver and the fine line), and runs the timed-path bench (`python -m agate_ladder bench-spines`), whose rows timed_path_error_pct and timed_path_sdf_error_pct are accuracy gates at 10 %. The RC-only figure is a stretch row beside them. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`). It reads every SDF of `sta/spine_top.v` with its corner's Liberty files (`sta/read_sdf.tcl`), which must annotate every cell arc, and Yosys maps `sta/spine_top.v` with the macros kept as cells and the rest on the drivers' library (`synth/map_spines.tcl`). CI fails on any warning or error.
 
 The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests beside the main job on the CI sample, which builds that sample afresh, runs the sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row. `python -m agate_ladder pending [FILE]` is the check that CI runs on the list. It holds the `unbuilt:` and `sample:drivers:` rows to the project's own `signoff/` folder wherever FILE lies, so a copy is refused what the list is refused, and its last line names the folder (`--signoff FOLDER` names another).
 
