@@ -23,6 +23,9 @@ INVERTER = "agate_spine_met1_w0p14_l500_inv_2"
 def test_a_macro_is_named_after_its_line_length_and_driver():
     assert macros.macro_name("met5", 4.0, 8000.0, "agate_buf_8") == BUFFER
     assert macros.macro_name("met1", 0.14, 500.0, "agate_inv_2") == INVERTER
+    assert macros.macro_name("met5", 1.6, 2000.0, "agate_buf_32") == "agate_spine_met5_w1p6_l2000_buf_32"
+    with pytest.raises(SpineError):
+        macros.macro_name("met5", 1.6, 2000.0, "agate_inv_32")
     with pytest.raises(SpineError):
         macros.macro_name("met1", 0.14, 500.0, "agate_nand2_1")
 
@@ -30,7 +33,9 @@ def test_a_macro_is_named_after_its_line_length_and_driver():
 def test_the_driver_comes_from_the_end_of_the_name():
     assert logic.spine_driver(BUFFER) == "agate_buf_8"
     assert logic.spine_driver(INVERTER) == "agate_inv_2"
-    for name in ("agate_spine_met5_w4_l8000_buf_3", "agate_spine_met5_w4_buf_8", "agate_spine_met5_w4_l8000_nand2_1"):
+    assert logic.spine_driver("agate_spine_met5_w1p6_l2000_buf_32") == "agate_buf_32"
+    assert logic.drive("agate_spine_met5_w1p6_l2000_buf_16") == 16
+    for name in ("agate_spine_met5_w4_l8000_buf_3", "agate_spine_met5_w4_l8000_inv_16", "agate_spine_met5_w4_buf_8", "agate_spine_met5_w4_l8000_nand2_1"):
         with pytest.raises(CharacterisationError, match="spine macro name"):
             logic.spine_driver(name)
 
