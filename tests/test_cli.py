@@ -263,7 +263,7 @@ def test_the_clock_lines_join_the_driven_points_of_the_report_and_the_departure(
     driven = main_job.seen["report"][0][7]
     assert driven.comparisons == [driven_point, clock_point]
     assert driven.clock.startswith("The sample's clock lines are driven at tt alone")
-    assert "met5 at 4 µm, 2000, 8000 µm behind agate_buf_16 and agate_buf_32" in driven.clock
+    assert "met5 of 4 µm width at 2000 and 8000 µm behind agate_buf_16 and agate_buf_32" in driven.clock
     assert "clock lines: 1 comparisons, 1 decks from the cache, 1 points left to the driven lines" in capsys.readouterr().out
 
 

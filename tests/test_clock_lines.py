@@ -77,8 +77,9 @@ def test_run_hands_its_plans_to_the_far_end_runs(monkeypatch):
 def test_the_report_names_the_clock_lines():
     assert clock_lines.describe([], []) == ""
     lines = [ClockLine("met5", "min", (2000.0, 4000.0), BOTH), ClockLine("met5", 4.0, (8000.0,), ("agate_buf_32",))]
+    assert "at 1000, 2000 and 4000 µm" in clock_lines.describe([ClockLine("met5", 4.0, (1000.0, 2000.0, 4000.0), BOTH)], [])
     text = clock_lines.describe(lines, [])
     assert text == ("The sample's clock lines are driven at tt alone beside the other points, fine line against "
-                    "written ladder in the same way: met5 at minimum width, 2000, 4000 µm behind agate_buf_16 and "
-                    "agate_buf_32; met5 at 4 µm, 8000 µm behind agate_buf_32.")
+                    "written ladder in the same way: met5 of minimum width at 2000 and 4000 µm behind agate_buf_16 "
+                    "and agate_buf_32; met5 of 4 µm width at 8000 µm behind agate_buf_32.")
     assert clock_lines.describe(lines, [("met5_w4", 8000.0, "agate_buf_32")]).endswith("by that stage (1 here).")

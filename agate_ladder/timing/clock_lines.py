@@ -51,8 +51,8 @@ def describe(lines, already):
     """A sentence or two for the driven-lines report on the clock lines that the sample holds."""
     if not lines:
         return ""
-    names = "; ".join(f"{line.layer} at {'minimum width' if line.width == 'min' else f'{line.width:g} µm'}, "
-                      f"{', '.join(f'{length:g}' for length in line.lengths)} µm behind {' and '.join(line.drivers)}"
+    names = "; ".join(f"{line.layer} of {'minimum width' if line.width == 'min' else f'{line.width:g} µm width'} at "
+                      f"{_listed([f'{length:g}' for length in line.lengths])} µm behind {_listed(line.drivers)}"
                       for line in lines)
     text = (f"The sample's clock lines are driven at {CORNER} alone beside the other points, fine line against "
             f"written ladder in the same way: {names}.")
@@ -60,3 +60,8 @@ def describe(lines, already):
         text += (" Points that the studied lengths already drive behind the study's driver are run once, "
                  f"by that stage ({len(already)} here).")
     return text
+
+
+def _listed(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]

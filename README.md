@@ -162,6 +162,8 @@ The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 4
 | Cascade counts, one stage at one length | 4 sets of ladders of 1 to 16 cells behind their drivers | 15 to 20 s, mostly the model load |
 | Fine line against 2M, met5 at 4 µm, 8000 µm | 256 and 512 segments and two written ladders | 173 s, with other runs on the machine |
 | Characterisation of one (cell, corner), driver or kit cell | 7 × 7 grid, its midpoints and up to two rounds, 2 to 5 processes | 60 to 130 s |
+| Characterisation of agate_buf_16 at one corner, CI sample | 7 × 7 grid, and one round at ff, 2 or 3 processes | 31 to 43 s |
+| Characterisation of agate_buf_32 at one corner, CI sample | 7 × 7 grid, and one round at ff, 2 or 3 processes | 65 to 77 s |
 | Characterisation of agate_inv_4 as the receiver | 16 to 19 points on each axis after two rounds, 4 processes | 245 to 270 s |
 | Fine lines behind agate_inv_2 and agate_buf_4, met1 at 0.14 µm, 6000 µm | 384 segments, both drivers in one deck, 2 × 50 ns | 32 s |
 | Fine lines behind agate_inv_2 and agate_buf_4, met5 at 4 µm, 6000 µm | 192 segments of 15 series sections | 64 s |
