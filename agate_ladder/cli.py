@@ -10,12 +10,12 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import driven_bench, flow, ladder_bench, pending, playback, solver_bench, spice
+from . import boundary, driven_bench, flow, ladder_bench, pending, playback, solver_bench, spice
 from . import study as study_module
 from . import charact, library
 from .charact import kitcells
 from .charact.logic import CharacterisationError
-from .timing import axes, clock_lines, farend
+from .timing import axes, clock_lines, farend, handcheck
 from .views import verilog
 from .extract import cascade
 from .extract.cascade import CascadeError
@@ -32,7 +32,7 @@ from .views.ladder import LadderError
 from .views.readback import ReadbackError
 from .kit import KitError, format_lef_differences, read_kit
 from .provenance import Provenance
-from .report import departure, histograms, results
+from .report import boundary as boundary_report, departure, histograms, results
 from .spice import SpiceError
 from .spines import bench as spine_bench, report as spine_report, stage as spine_stage
 from .spines.liberty import LibertyError
@@ -92,8 +92,6 @@ def _run(arguments):
     played = playback.check(setups, lengths, out / "playback", spice.AC_CACHE, arguments.jobs or spice.default_workers())
     for item in played:
         print(f"{'written' if item.within else 'left out'}: {item.describe()}")
-    for path in playback.write(played, Path(arguments.lib) / "ladders"):
-        print(f"wrote {path}")
     clock.done("ladder playback")
 
     # driven lines: the written ladders against the fine line behind our drivers, at every corner
@@ -114,6 +112,15 @@ def _run(arguments):
     comparisons += clocked
     driven = results.Driven(comparisons, [], command, commit, clock=clock_lines.describe(clock_spines, already))
     clock.done("clock lines")
+
+    # the departure boundary: Thevenin sources in our solver, and ngspice where RC-only departs
+    strong, strengths = _boundary(arguments, setups, out, source)
+    clock.done("departure boundary")
+
+    # the written ladders that meet ladder_playback's bound, of the lines whose model holds at strong drives
+    missed = {item.line for item in strengths if not item.within}
+    for path in playback.write([item for item in played if item.line not in missed], Path(arguments.lib) / "ladders"):
+        print(f"wrote {path}")
 
     # drivers' Liberty, on axes that reach the sample's largest spine load and far-end slew
     rules = {line.name: study_module.line_rule(line) for line in cascades}
@@ -179,9 +186,11 @@ def _run(arguments):
     _write(out / "results.md", arguments.report,
            results.write(studies, differences, command, flow.ROOT, cascades, ends, found, driven, played,
                          spines=spine_report.section(built, timed, untimed, command, commit),
-                         kit_check=_kit_check_section(arguments)))
+                         kit_check=_kit_check_section(arguments),
+                         boundary=_boundary_section(strong, strengths, setups, command, commit)))
 
-    problems = charact.pending_problems(found, rows) + playback.pending_problems(played, rows) + built.problems
+    problems = (charact.pending_problems(found, rows) + playback.pending_problems(played, rows) + built.problems
+                + boundary.pending_problems(strengths, rows))
     for problem in problems:
         print(f"agate-ladder: error: {problem}", file=sys.stderr)
     return 2 if problems else 0
@@ -242,6 +251,33 @@ def _kit_check_section(arguments):
             except ValueError as error:
                 raise flow.FlowError(str(error)) from None
     return results.no_kit_check_section()
+
+
+def _boundary(arguments, setups, out, source):
+    """The sample's Thevenin sweep at the study's corner into the receiver's pin of the committed tt
+    Liberty sample, which the strong-drive bench uses too."""
+    sweep = boundary.sample_sweep(arguments.sample)
+    if sweep is None:
+        print(f"departure boundary: sample {arguments.sample!r} holds no Thevenin sweep")
+        return None, []
+    library = flow.ROOT / "lib" / charact.file_name(flow.read_corners()[flow.STUDY_CORNER])
+    load = handcheck.pin_capacitance_f(boundary.RECEIVER, library)
+    found = boundary.run_stage(setups[flow.STUDY_CORNER], sweep, load, out / "boundary", driven_bench.CACHE,
+                               arguments.jobs or spice.default_workers())
+    strengths = boundary.by_line(found.checks)
+    for text in boundary_report.printed(found, strengths):
+        print(text)
+    for path in boundary_report.heat_maps(found, out / "plots", source=source):
+        print(f"wrote {path}")
+    return found, strengths
+
+
+def _boundary_section(strong, strengths, setups, command, commit):
+    if strong is None:
+        return ["", "## Where inductance matters: the departure boundary", "",
+                f"`{command}` runs no Thevenin sweep, so this run gives no departure boundary."]
+    lines = {setup.name: setup.line for setup in setups[flow.STUDY_CORNER]}
+    return boundary_report.section(strong, strengths, lines, command, commit)
 
 
 def _cascade_study(studies, corners, lengths, driver, out, jobs, source):
@@ -351,6 +387,23 @@ def _bench_solver(arguments):
     return 0
 
 
+def _bench_strong(arguments):
+    """Prints the strong-drive row for signoff: the written ladders against the fine line behind the
+    fixed subset of Thevenin sources, where RC-only departs from the lumped model."""
+    corner, name, folder = _bench_setting("strong", devices=False)
+    workers = arguments.jobs or spice.default_workers()
+    setups = driven_bench.bench_setups(arguments.sample, name, corner, arguments.rule, folder, workers)
+    library = flow.ROOT / "lib" / charact.file_name(flow.read_corners()[flow.STUDY_CORNER])
+    load = handcheck.pin_capacitance_f(boundary.RECEIVER, library)
+    found = boundary.run_bench(setups, boundary.sample_check_points(), load, folder, workers=workers)
+    print(f"* strong drive at {name}, RC {corner.variant}, {corner.temperature_c:g} C, into {boundary.RECEIVER}'s "
+          f"pin of {load * 1e15:.4g} fF from {library.relative_to(flow.ROOT)}")
+    for note in boundary.bench_notes(found):
+        print(f"* note: {note}")
+    print(f"strong_drive_error_pct_of_bound = {boundary.bench_figure(found):.12g}")
+    return 0
+
+
 def _bench_spines(arguments):
     """Prints the timed-path rows for signoff: the paths of sta/spine_top.v at the bench's corner."""
     name, corner = spine_bench.bench_corner()
@@ -422,7 +475,8 @@ def main(argv=None):
             ("bench-ladder", _bench_ladder, "the ladder bench", True),
             ("bench-band", _bench_band, "the band bench", True),
             ("bench-driven", _bench_driven, "the driven-line bench", True),
-            ("bench-solver", _bench_solver, "the solver bench", True)):
+            ("bench-solver", _bench_solver, "the solver bench", True),
+            ("bench-strong", _bench_strong, "the strong-drive bench", True)):
         bench = commands.add_parser(name, help=f"{helped} that signoff runs at one corner")
         bench.add_argument("--sample", default="ci")
         if rule:
@@ -465,7 +519,7 @@ def main(argv=None):
     except (flow.FlowError, KitError, SpiceError, ExtractionError, pending.PendingError, CascadeError, FosterError,
             FineLineError, LadderError, WaveformError, CharacterisationError, FarEndError,
             SolverError, DepartureError, RcError, SpefError, ReadbackError, playback.PlaybackError, SpineError,
-            PathError, SdfError, LibertyError) as error:
+            PathError, SdfError, LibertyError, boundary.BoundaryError) as error:
         print(f"agate-ladder: error: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -6,9 +6,9 @@ from pathlib import Path
 
 from .textfile import read_text as _read_utf8
 
-# the specification's accuracy gates: arcs, kit median, unseen points, timed paths
+# the accuracy gates: arcs, kit median, unseen points, timed paths, the lumped model at strong drives
 ACCURACY_CHECKS = ("arcs", "reference")
-ACCURACY_PREFIXES = ("far_end", "timed_path")
+ACCURACY_PREFIXES = ("far_end", "timed_path", "strong_drive_error")
 OWN_PREFIX = "unbuilt:"
 SIGNOFF_FOLDER = Path(__file__).resolve().parent.parent / "signoff"
 PENDING_FILE = SIGNOFF_FOLDER / "pending"

@@ -225,3 +225,16 @@ def test_a_deck_that_fails_otherwise_is_not_split(tt, tmp_path, monkeypatch):
     with pytest.raises(driven.spice.SpiceError, match="exited with 1"):
         driven.run_deck(lines, tt, tmp_path)
     assert len(decks) == 1
+
+
+def test_the_largest_step_moves_no_edge_by_more_than_a_quarter_of_a_percent(tt, tmp_path, monkeypatch):
+    # Against a 16000th of the half window, this RC line read at most 0.19 % off at a 500th and
+    # 0.23 % at the 1000th used before, both in a slew.
+    lines = [line("agate_buf_8", "rc_buf"), line("agate_inv_1", "rc_inv")]
+    found = driven.run(lines, tt, tmp_path / "used")
+    monkeypatch.setattr(driven, "POINTS_PER_HALF", 32 * driven.POINTS_PER_HALF)
+    finer = driven.run(lines, tt, tmp_path / "finer")
+    for own, reference in zip(found, finer):
+        for edge, fine in zip(own, reference):
+            assert edge.delay_s == pytest.approx(fine.delay_s, rel=2.5e-3)
+            assert edge.slew_s == pytest.approx(fine.slew_s, rel=2.5e-3)

@@ -48,7 +48,8 @@ def project(tmp_path, key, **files):
 @pytest.mark.parametrize("key", ["lines:spec:far_end_error_pct_of_bound", "kitcheck:reference:tt", "kitcheck:reference",
                                  "drivers:reference", "spines:spec:timed_path_error_pct", "drivers:arcs:agate_inv_1/tt",
                                  "drivers:arcs", "*:arcs:agate_inv_1/tt", "drivers:*", "lines:spec:*", "lines:spec:far*",
-                                 "lines:goals:far_end_delay_ps", "spines:timed_path", "lines:spec:far_end_error_pct_of_bound/schematic"])
+                                 "lines:goals:far_end_delay_ps", "spines:timed_path", "lines:spec:far_end_error_pct_of_bound/schematic",
+                                 "lines:spec:strong_drive_error_pct_of_bound", "lines:spec:strong*"])
 def test_accuracy_gate_fails(tmp_path, key):
     with pytest.raises(PendingError, match="accuracy gate"):
         pending.check(write(tmp_path, f"{key}  the figure is not met yet\n"))
@@ -56,7 +57,7 @@ def test_accuracy_gate_fails(tmp_path, key):
 
 @pytest.mark.parametrize("key", ["drivers:liberty:agate_inv_1/tt/present", "drivers:liberty:ss/present",
                                  "drivers:arcs_plot", "lines:spec:recovery_*", "lines:spec:near_end_error_pct",
-                                 "lines:spec:loop_inductance"])
+                                 "lines:spec:loop_inductance", "strong_drive:met5_w4"])
 def test_other_signoff_rows_pass(tmp_path, key):
     assert key in pending.check(write(tmp_path, f"{key}  the figure is not met yet\n"))
 

@@ -237,7 +237,7 @@ def _driven_section(driven):
 
 
 def write(studies, differences, command, root, cascades=(), ends=(), characterised=None, driven=None, played=(),
-          kit_check=None, spines=()):
+          kit_check=None, spines=(), boundary=()):
     lines = [
         "# Line results",
         "",
@@ -332,6 +332,7 @@ def write(studies, differences, command, root, cascades=(), ends=(), characteris
     if characterised:
         lines += _characterisation_section(ends, characterised)
     lines += spines
+    lines += boundary
 
     notes = [f"- {study.label}: {note}" for study in studies for note in study.notes]
     if notes:

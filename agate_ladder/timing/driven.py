@@ -18,7 +18,13 @@ DRIVE_ONE_RESISTANCE_OHM = 10e3
 LOAD_CAPACITANCE_F = 10e-15
 TIME_CONSTANTS = 12
 SHORTEST_HALF_S = 1e-9
-POINTS_PER_HALF = 1000
+
+# The largest step is a 500th of the half window; ngspice's own error control takes shorter ones at
+# the edges. Against a 4000th, on the CI sample's ladders and fine lines at 500 and 8000 um behind
+# agate_inv_1, agate_buf_2 and agate_buf_32, every far-end delay and slew lay within 0.061 %, and
+# the met1 decks at 8000 um ran about twice as fast as at the 1000th used before. A plain RC line
+# of the tests reads up to 0.19 % off in slew, against 0.23 % at a 1000th.
+POINTS_PER_HALF = 500
 RELTOL = 1e-5
 
 
