@@ -1,7 +1,13 @@
-import pytest
+import os
 
-from agate_ladder.kit import read_layers
-from agate_ladder.line.crosssection import CrossSection
+# one thread for NumPy's linear algebra, as the command line sets it, before NumPy is imported
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import pytest  # noqa: E402
+
+from agate_ladder.kit import read_layers  # noqa: E402
+from agate_ladder.line.crosssection import CrossSection  # noqa: E402
 
 
 @pytest.fixture(scope="session")
