@@ -24,6 +24,8 @@ A dense eigendecomposition grows with the cube of the states, and at 128 cells i
 
 The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists, once with the check's source (1 kΩ and 50 ps into 10 fF) and once for each point of a sweep of eight sources from 10 Ω and 10 ps to 2 kΩ and 200 ps into the same load. It prints the worst far-end waveform difference over all these runs and the worst delay and slew difference of the check's two edges. The sweep's edges are not compared, because behind a few ohms the far end of a short line rings through the thresholds. Its notes give each ladder's path and its times in both for a single run and for a point of the sweep, each time the least of three runs, with the whole ngspice process counted. A point of the sweep costs the solver the whole sweep, its one reduction included, over eight, and costs ngspice the mean of each point's least. A note names every ladder whose point of a sweep runs less than ten times faster than ngspice. We measured the CI sample's ladders at the counts that N_f gives (met1 at 0.14 µm with 16 cells at 500 µm and 256 at 8000 µm, met5 at 4 µm with 4 and 64, both types) in one bench run at commit 1608733, with a cascade rule of those counts in place of the committed one and one ngspice worker, on six cores shared with other runs (load average 11 to 15). met1 at 8000 µm was reduced to order 128 of its 770 states with the check's source and behind 10 Ω and 10 ps, and to 64 behind 2 kΩ and 200 ps. It ran 12 to 14 times faster than ngspice in a single run and 29 to 30 times a point of the sweep. met5 at 8000 µm was not reduced. At order 128 its ends still moved by 3.3e-4 to 3.6e-4 of the swing with the check's source, 1.1e-2 to 1.2e-2 behind 10 Ω and 10 ps and 4.7e-5 to 4.9e-5 behind 2 kΩ and 200 ps, so the whole ladder was solved after the orders had been tried. That made it only 2.8 times faster than ngspice in a single run and 3.5 to 3.8 times a point of the sweep, and the bench's note names both types. In a separate run on the same machine, solving Type-I whole from the start took 97 ms for a single run against 339 ms with the orders tried first, and 94 ms against 187 ms a point of the sweep. The ladders at 500 µm keep the dense path and ran 14 to 28 times faster than ngspice. With three ngspice workers side by side, in two otherwise equal runs, ngspice took up to twice as long and the ratios read higher. Over all these runs the waveforms agreed within 0.071 % of the swing and the edges within 0.58 % of their bound.
 
+Where inductance starts to matter is found with Thevenin sources in our own solver (`agate_ladder/boundary.py`). The default sample's `[thevenin.default]` table drives every line at 500 to 8000 µm from an ideal ramp of 10, 30, 100 and 200 ps (10 % to 90 %) behind 10 Ω to 2 kΩ into agate_inv_4's pin, at tt. A source behind a few ohms drives harder than any cell of the library, so each point finds its own N by N against 2N from the written count, as the cascade study finds N_t. For each point the solver gives the far-end delay and slew of the written ladder, of its RC part with the kit's signal resistance (RC-only) and of the RC part with the loop resistance at 50 MHz, which tells the returns' share of RC-only's departure from the rest (the inductance, and R rising and L falling with frequency). Elmore is formed as the departure table forms it, with the source's delay into the whole capacitance as one lump in place of the driver's Liberty delay. Delay and slew are read at the far end's first crossings of 50 %, 20 % and 80 %, so that a far end that rings counts from its first arrival. Wherever RC-only departs from the lumped model by more than the larger of 5 % and 2 ps, ngspice runs the fine line (M at least 2N) and the written ladder behind the same source, and a line whose ladder then misses the same bound against the fine line is left out of the written ladders and must stand on the pending list as `strong_drive:LINE`. A whole ladder's modes depend on the source resistance and the load alone, and so do a reduced model's at each order, so the four ramps behind one resistance share them, and a ladder whose reduction once gave up is solved whole for the rest of its sweep. The report (`doc/results.md`) sets the measured boundary of every line beside the window of Ismail, Friedman and Neves, compares one point with the delay formula of Ismail and Friedman, and gives a rule that a designer can apply from R, L and C, the source resistance and the ramp, with every point where it is wrong. The rule and its limits are in `agate_ladder/boundary.py`.
+
 Every ladder that we write is read back from its text by a reader of its own (`agate_ladder/views/readback.py`). It sorts the elements into cells by their node names and holds each element to the extracted cell scaled to ℓ/N, with half shunts at the ends of a π ladder. It also holds the series DC resistance to R_l ℓ and the sum of C1 to C_l ℓ, each to a relative 1e-9. A missing, extra, misplaced or misnamed element, or a line that does not parse, is an error. The ladder bench prints the worst difference of its ladders as `ladder_readback_error` for the row ladder_readback, and the main job and the solver bench stop on a ladder past 1e-9. The driven-line bench only notes the figure, so that a planted fault in the writer still reaches its far-end row.
 
 A driven spine is also written as a Liberty macro, because RC-only SPEF cannot carry its inductance or loss. Library agate_spines holds one cell for each spine, named after its parts: agate_spine_met5_w4_l8000_buf_8 is agate_buf_8 driving met5 at 4 µm over 8000 µm. Pin A is the driver's input, with the driver's capacitances from the drivers' library of the same corner, and Y is the far end. The drivers' characteriser runs the driver with the written Type-I ladder of the line and length, with N and M of the committed cascade rule as signoff's benches take them, and the window adds the line's Elmore time constant (the driver's estimate into the line's capacitance, and the line's resistance into half of it and the load) to the driver's own. A macro's tables are nearly straight in slew and flat in load, while a point of met5 at 8000 µm costs about 1 s, so its grid starts from 5 × 5 points, and the midpoint rounds add points where the bound needs them, as for any cell. The slew axis runs from 10 ps to the largest transition that any cell of the drivers' library gives into pin A over its own slew axis, and the load axis from 0.5 fF to four pins of the receiver, each with 5 % added and rounded up to two digits (1.9 ns, set by agate_inv_4 at ff, and 0.036 pF on the CI sample). The CI sample builds the two macros that signoff judges (`[spines]` in `signoff/sample.toml`), and the default sample also one for every (line, length, driver) that its main job drives. Each finished macro and corner is kept in `build/cache/charact` like any cell. A macro that misses the midpoint bound stands on the pending list as `charact:CELL:CORNER`, and one whose row `spines:liberty:CELL/CORNER/present` stands there is left out of the library by the main job.
@@ -49,7 +51,7 @@ Every output folder (`--out`, `--lib`, the folders of `--report` and `--rule`, a
 
 ## Sign-off
 
-The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line, ladder, band and driven-line benches at the corners tt, ss and ff and the solver bench at tt, and judges their figures by the rows of that file. The benches take N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. Each bench takes its corner from the variables that signoff sets, and stops with one error that names every one that it needs and does not find, and gives the tt values to set by hand:
+The project needs the `signoff` command that is installed on the machine. `signoff run signoff/lines.toml` runs the line, ladder, band, driven-line and strong-drive benches at the corners tt, ss and ff and the solver bench at tt, and judges their figures by the rows of that file. The benches take N and M from the committed cascade rule and extracts the cell afresh at each corner. The kit, the corners and the binding rows are locked limits in `signoff/lines.limits.toml`, which `signoff/lines.toml` includes and which signoff compares with the locked original on every run. A locked file is never edited in the project. Each bench takes its corner from the variables that signoff sets, and stops with one error that names every one that it needs and does not find, and gives the tt values to set by hand:
 
 | Bench | SIGNOFF_RC (Magic variant) | SIGNOFF_TEMP | SIGNOFF_VDD | SIGNOFF_PROCESS |
 |---|---|---|---|---|
@@ -58,17 +60,20 @@ The project needs the `signoff` command that is installed on the machine. `signo
 | band (`bench-band`) | needed | needed | not read | not read |
 | driven-line (`bench-driven`) | needed | needed | needed | needed |
 | solver (`bench-solver`) | needed | needed | not read | not read |
+| strong-drive (`bench-strong`) | needed | needed | not read | not read |
 | timed paths (`bench-spines`) | not read; the variant of the corner of the same name in `signoff/lines.toml` | needed, and equal to that corner's | needed, and equal | needed, and equal |
 
-The line bench runs only the one-segment AC decks of the wires, so the CI sample gives it every layer at minimum width. met2, met3 and met4 stand in the sample with `line_only = true`, which keeps them out of the other benches and the main job. The solver bench drives the written ladders from an ideal source behind a resistance. The ladder bench (for cascade_converged, behind the committed rule's driver, agate_inv_8) and the driven-line bench run our transistor drivers, which need the corner's supply and device models.
+The line bench runs only the one-segment AC decks of the wires, so the CI sample gives it every layer at minimum width. met2, met3 and met4 stand in the sample with `line_only = true`, which keeps them out of the other benches and the main job. The solver bench drives the written ladders from an ideal source behind a resistance. The ladder bench (for cascade_converged, behind the committed rule's driver, agate_buf_32) and the driven-line bench run our transistor drivers, which need the corner's supply and device models.
 
 `signoff/spines.toml` gives its corners no rc, because signoff writes a corner's params into every deck of its arcs check, where ngspice cannot read the name of an RC variant. So the timed-path bench takes its corner by SIGNOFF_CORNER from `signoff/lines.toml` and stops when SIGNOFF_PROCESS, SIGNOFF_VDD or SIGNOFF_TEMP differs from that corner's.
+
+The strong-drive bench (`python -m agate_ladder bench-strong`) runs the fixed subset of `[[thevenin.check]]` in `signoff/sample.toml` (the sweep's strongest source, 10 Ω behind 10 ps, on met1 at 0.14 µm and met5 at 4 µm at 500 and 8000 µm, and met5 at 8000 µm behind 50 Ω and 30 ps) at each corner, into agate_inv_4's pin capacitance from the committed tt sample of the drivers' library. At each point where RC-only departs it runs the fine line and the written ladder in ngspice and prints strong_drive_error_pct_of_bound, the worst ladder error over the larger of 5 % and 2 ps, an accuracy gate at 100. A subset with no such point stops the bench.
 
 The band bench (`python -m agate_ladder bench-band`) holds the written ladders at 500 and 8000 µm against 2N cells of the same cell in ngspice AC for cascade_band_converged. It is a bench of its own because it needs AC runs alone, so that the planted too-few-cells fault reruns no transient, and it stops on a ladder that does not read back within 1e-9. The solver bench holds our solver to ngspice at tt on the CI sample's written ladders (both types at 500 and 8000 µm). The driven-line bench (`python -m agate_ladder bench-driven`) runs the accuracy gate's points at each corner on the CI sample's lines with the committed cascade rule and prints `far_end_error_pct_of_bound`.
 
 `signoff run signoff/drivers.toml` judges the logic, Liberty and arcs of the CI sample's driver library, which holds every cell of ours (agate_inv_1, 2, 4 and 8, agate_buf_1, 2, 4, 8, 16 and 32, agate_nand2_1 and agate_nor2_1), at the three corners, and `signoff run signoff/kitcheck.toml` the median error of our tables of the kit's cells against the kit's own tables, at most 25 % for plain netlists, which is an accuracy gate. `python -m agate_ladder kit-check` writes that run's medians into `doc/results.md`. The main job does not run the kit check, so the report it writes carries that section over from the earlier report at `--report` (or else at `--out`), naming the run that made it, or says that no kit check was run. `signoff run signoff/spines.toml` judges the logic, Liberty and arcs of the two sampled spine macros at the three corners against their reference netlists (the driver and the fine line), and runs the timed-path bench (`python -m agate_ladder bench-spines`), whose rows timed_path_error_pct and timed_path_sdf_error_pct are accuracy gates at 10 %. The RC-only figure is a stretch row beside them. CI also reads every written Liberty file with OpenSTA (`sta/read_liberty.tcl`) and maps `tests/cases/spine_logic.v` with Yosys and ABC onto the drivers' library (`synth/map_liberty.tcl`). It reads every SDF of `sta/spine_top.v` with its corner's Liberty files (`sta/read_sdf.tcl`), which must annotate every cell arc, and Yosys maps `sta/spine_top.v` with the macros kept as cells and the rest on the drivers' library (`synth/map_spines.tcl`). CI fails on any warning or error.
 
-The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests beside the main job on the CI sample, which builds that sample afresh, runs the sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end or timed-path rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row. `python -m agate_ladder pending [FILE]` is the check that CI runs on the list. It holds the `unbuilt:` and `sample:drivers:` rows to the project's own `signoff/` folder wherever FILE lies, so a copy is refused what the list is refused, and its last line names the folder (`--signoff FOLDER` names another).
+The last line of signoff is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) installs what it uses, runs the tests beside the main job on the CI sample, which builds that sample afresh, runs the sign-off whole, prints `signoff/pending`, and fails when an accuracy gate stands on the list. CI also passes on SIGNOFF OPEN, which signoff prints when every item that failed is listed in `signoff/pending`, provided that no listed row is an accuracy gate (kit median, unseen points, far-end, timed-path or strong-drive rows, arcs or reference) and no `unbuilt:` row names a configuration, row or fault that already exists in `signoff/`. A passing CI on SIGNOFF OPEN is not a sign-off, and no release is cut while the list holds a row. `python -m agate_ladder pending [FILE]` is the check that CI runs on the list. It holds the `unbuilt:` and `sample:drivers:` rows to the project's own `signoff/` folder wherever FILE lies, so a copy is refused what the list is refused, and its last line names the folder (`--signoff FOLDER` names another).
 
 | Corner | Process | VDD | Temperature | RC variant of the Magic tech file |
 |---|---|---|---|---|
@@ -131,8 +136,9 @@ The patch of half_partial_inductance halves every partial inductance of the fila
 | `agate_ladder/views/` | ladder subcircuits and their two-ports, the RC part and its SPEF, timed Verilog |
 | `agate_ladder/timing/` | driven-line runs, edge measurements, the far-end comparison and its hand check, our transient solver |
 | `agate_ladder/study.py`, `agate_ladder/ladder_bench.py`, `agate_ladder/driven_bench.py`, `agate_ladder/solver_bench.py` | the cascade study and the ladder, driven-line and solver benches |
+| `agate_ladder/boundary.py` | the Thevenin sweep of the departure boundary, the strong-drive check and bench, the figures of merit and the designer's rule |
 | `agate_ladder/data/` | the committed cascade rule, generated by the main job |
-| `agate_ladder/report/` | histograms, cascade plots, the results report and the departure report |
+| `agate_ladder/report/` | histograms, cascade plots, the results report, the departure report and the departure boundary's section and heat maps |
 | `agate_ladder/charact/`, `agate_ladder/library.py` | NLDM characterisation and the Liberty writer |
 | `agate_ladder/readers.py` | OpenSTA and Yosys on the written Liberty |
 | `agate_ladder/spines/` | spine macros, their reference netlists, the SDF and the timed paths of `sta/spine_top.v`, their bench, and OpenSTA and Yosys on them |
