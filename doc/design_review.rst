@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). A review of the second landing read the fine line, cascade rule, drivers' Liberty, driven lines, solver, SPEF and departure report and ran held-back cases (rows 18 to 23), a second mutation draw (rows M-1 to M-5) and a newcomer trial on a fresh clone (rows N1 to N8). A review of the third landing and of the plan change after it gave rows 24 to 31, of which 24, 25 and 27 to 29 (the wideband written ladders and the reduced-order solver) are in this table, with a third mutation draw (rows M-6 and M-7) and newcomer trial (rows N9 to N16). Rows B-1 to B-11 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
+The plan of the line models (agate-ladder architecture) was put through a design review before any design work. A second review of the same plan later worked further cases by reading alone (rows R2-1 to R2-4). A review of the first landing read the landed reference line against the specification and ran a random draw of code mutations through the tests and signoff (rows 13 to 17). A review of the second landing read the fine line, cascade rule, drivers' Liberty, driven lines, solver, SPEF and departure report and ran held-back cases (rows 18 to 23), a second mutation draw (rows M-1 to M-5) and a newcomer trial on a fresh clone (rows N1 to N8). A review of the third landing and of the plan change after it gave rows 24 to 31, of which 24, 25 and 27 to 29 (the wideband written ladders and the reduced-order solver) are in this table, with a third mutation draw (rows M-6 and M-7) and newcomer trial (rows N9 to N16). Rows B-1 to B-15 were found by the project's own runs while the parts were built, not by a review, and are kept here because they changed the plan. The table below keeps all of them. Each row gives the failing case with the numbers that make it, its severity, the fix taken into the plan or the reason for none, and the test or signoff row that covers it. Where the part is not built yet, the row names the stage that will add the check, and that stage stands in signoff/pending under its ``unbuilt:`` key.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +347,23 @@ The plan of the line models (agate-ladder architecture) was put through a design
      - moderate
      - Each line runs in decks of its own (the fine line and the written ladders), in the driven lines, the axis ends and the cascade study's convergence runs, so that a slow line sets neither the window nor the steps of a fast one. Found by the build's own runs, not by a review.
      - The stage times of the README's cost table. tests/test_farend.py, in which the decks of a line are read back from the cache by line.
+   * - B-12
+     - On a second machine the cascade study's deck of ten paper ladders of met1 at 0.14 µm and 8000 µm (1 to 16 cells of both types) behind agate_inv_8 stopped with ngspice's "Timestep too small" at the first edge, every time and in CI, while each half of the deck ran. The same deck had run on the machine of the earlier CI runs.
+     - serious
+     - A driven deck that ngspice stops on a time step too small runs again in two halves, each with its own window, and a single line that stops still fails. spice.run tells that error apart from the others. Found by the build's own runs, not by a review.
+     - tests/test_driven.py, test_a_deck_that_stops_on_its_time_step_runs_again_in_halves, test_a_single_line_that_stops_on_its_time_step_fails and test_a_deck_that_fails_otherwise_is_not_split; tests/test_charact.py, test_a_time_step_too_small_is_an_error_of_its_own.
+   * - B-13
+     - The reduced-order solver's predictive stop sits at a margin behind 2 kΩ and 200 ps on met5 at 4 µm and 8000 µm: the moves at orders 16 and 32 (4.4e-3 and 6.2e-4 of the swing on the second machine) predict an order of 256 there and of 128 on the first, so the test that named the orders tried failed on one machine. The result is the whole ladder on both.
+     - minor
+     - The test accepts either stop and still holds the result to the whole ladder within 1e-5 of the swing. Found by the build's own runs, not by a review.
+     - tests/test_reduction.py, test_met5_at_8000_um_agrees_with_the_whole_ladder.
+   * - B-14
+     - The Thevenin sweep cost 291 s for the 32 sources of met1 at 0.14 µm and 8000 µm and 12 s a point on met5 at 4 µm and 8000 µm. Each window's first moment was a dense solve of 1,538 states, every source tried every reduced order again, and met5 tried the orders for every source before the whole ladder was solved.
+     - moderate
+     - The first moment comes from the sparse matrices, the modes of a reduced order (and of a whole ladder) are kept by source resistance and load so that the four ramps share them, and a ladder whose reduction gave up once is solved whole for the rest of its sweep. met1 at 8000 µm then took 38 s. Found by the build's own runs, not by a review.
+     - tests/test_reduction.py, test_ramps_behind_one_resistance_share_the_reduced_modes; tests/test_boundary_runs.py, which holds a sweep point to ngspice.
+   * - B-15
+     - With agate_buf_16 and agate_buf_32 in the library and a largest driver step of a 1000th of the half window, CI on two cores would pass its budget. Against a 4000th, every far-end delay and slew of the CI sample's ladders and fine lines behind agate_inv_1, agate_buf_2 and agate_buf_32 lay within 0.061 % at a 500th, and the met1 decks at 8000 µm ran about twice as fast as at a 1000th.
+     - moderate
+     - The largest step of a driven deck is a 500th of the half window. Found by the build's own runs, not by a review.
+     - tests/test_driven.py, test_the_largest_step_moves_no_edge_by_more_than_a_quarter_of_a_percent (a plain RC line reads 0.19 % at a 500th against 0.23 % at a 1000th).
