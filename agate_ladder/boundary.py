@@ -14,6 +14,7 @@ import scipy.sparse.linalg
 from scipy.optimize import brentq
 
 from . import spice, study
+from .progress import Progress
 from .extract import cascade
 from .timing import farend, solver
 from .timing.waveform import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, check_waveform, crossings, settled
@@ -416,11 +417,13 @@ def run_sweep(setups, sweep, load_f, workers=None):
     """The sweep on each line (a farend.Setup at the study's corner), one process a line and length.
     Returns LengthSweep by (line, length)."""
     jobs = {}
-    with ProcessPoolExecutor(max_workers=workers or 1) as pool:
+    total = len(setups) * len(sweep.lengths_um)
+    with ProcessPoolExecutor(max_workers=workers or 1) as pool, Progress("Thevenin sweep", total) as shown:
         for setup in setups:
             for length in sweep.lengths_um:
-                jobs[(setup.name, length)] = pool.submit(sweep_length, setup.line, length, sweep.sources, load_f,
-                                                         setup.rule.cells(length))
+                jobs[(setup.name, length)] = shown.watch(
+                    pool.submit(sweep_length, setup.line, length, sweep.sources, load_f, setup.rule.cells(length)),
+                    f"{setup.name} at {length:g} um")
         return {key: job.result() for key, job in jobs.items()}
 
 
@@ -494,9 +497,10 @@ def run_checks(setups, points, folder, cache=None, workers=None):
     missing = sorted({point.line for point in points} - set(by_line))
     if missing:
         raise BoundaryError(f"no line set up for {', '.join(missing)}")
-    with ThreadPoolExecutor(max_workers=workers or 1) as pool:
-        jobs = [pool.submit(strong_check, by_line[point.line].line, by_line[point.line].segments_rule, point,
-                            point_folder(folder, point), cache) for point in points]
+    with ThreadPoolExecutor(max_workers=workers or 1) as pool, Progress("strong drive in ngspice", len(points)) as shown:
+        jobs = [shown.watch(pool.submit(strong_check, by_line[point.line].line, by_line[point.line].segments_rule,
+                                        point, point_folder(folder, point), cache),
+                            f"{point.line} at {point.length_um:g} um behind {point.source.label}") for point in points]
         return [job.result() for job in jobs]
 
 
