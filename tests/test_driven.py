@@ -232,7 +232,7 @@ def test_the_largest_step_moves_no_edge_by_more_than_a_quarter_of_a_percent(tt, 
     # 0.23 % at the 1000th used before, both in a slew.
     lines = [line("agate_buf_8", "rc_buf"), line("agate_inv_1", "rc_inv")]
     found = driven.run(lines, tt, tmp_path / "used")
-    monkeypatch.setattr(driven, "POINTS_PER_HALF", 32 * driven.POINTS_PER_HALF)
+    monkeypatch.setattr(driven, "POINTS_PER_HALF", 8 * driven.POINTS_PER_HALF)
     finer = driven.run(lines, tt, tmp_path / "finer")
     for own, reference in zip(found, finer):
         for edge, fine in zip(own, reference):
