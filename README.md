@@ -10,9 +10,9 @@ The coplanar form with surface inductance that holds L at 40 GHz needs metal thi
 
 For whole lines, both branches of a segment are reduced exactly to Foster forms from the eigenvalues of the filament matrices and of the silicon mesh (series R0 and L∞ with parallel R-L sections, and C∞ with series R-C branches). The truncation has a budget of 1e-5 of the response over the band, and each change costs its largest effect over the band. Branches whose poles lie above 100 times the top of the band are folded into L∞ or C∞ first, cheapest first, and then branches whose effect is small are dropped, folded into R0, L∞ or C∞, or merged, cheapest first. A change is taken only while the summed cost stays within the budget, so a far branch whose fold the budget cannot pay for is kept. The sum bounds the truncation error, which is printed with the branch counts and must stay below 1e-4. Folding every far pole of met3 at minimum width at ss would cost 1.145e-4 alone. Within the budget 24 of its 27 far poles are folded, and 3 of 38 sections are kept, 9.6e-6 off the full form. At tt met1 at minimum width keeps 2 of 47 series sections, met5 at 4 µm 17 of 104 and 2 of 22 shunt branches. The fine line is M symmetric segments of these forms (half a shunt, the series branch, half a shunt).
 
-The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence in both domains. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_buf_32 in both samples), with agate_inv_4 loading at transistor level. At each studied length N_f is the smallest of 1, 2, 4, ..., 1024 cells whose S11 and S21 (50 Ω ports) lie within 0.01 of twice as many cells at every band point, and N_t the smallest whose far-end delay and slew lie within 1 % of twice as many. The written N is max(2, N_t, N_f), the largest of Type-I's and Type-II's. A ladder written from N_t alone would serve the far end behind our drivers and little else: met5 at 4 µm and 8000 µm got 2 cells of 4000 µm, whose S21 from 10 GHz lay 0.33 from the fine line. N_f is at least four times N_t on every studied line, so in practice N grows in proportion to the length, with cells of 31.25 µm on met1 at 0.14 µm and 125 µm on met5. Between two studied lengths the rule divides the length by the shorter cell of its two neighbours, rounds up and takes at least their larger N_t. Past the longest studied length it keeps that length's cell, and below the shortest it takes the shortest's count. The committed rule `agate_ladder/data/cascade_rule.toml` holds N, N_t and the fine line's M at each studied length of every line of the default sample and names the study's driver. It was renewed, with `doc/results.md`, by one run of the main job on the default sample (`python -m agate_ladder run --jobs 6 --out build/lines_default --lib build/lib_default`) at commit 4fdb282, with no uncommitted changes, and both name that run. The ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M at a studied length is the larger of 2N and its own count, which starts at 8 segments and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. At any other length the fine line takes segments no longer than the shortest of the committed rule, also in a main job whose sample gives it a rule of its own, so that the main job and signoff's benches build the same fine lines. The main job holds the written ladders of every studied length at every corner to the bound of ladder_playback (S21 from 10 GHz against the fine line, both from ngspice AC), writes those that meet it into `--lib`/ladders/CORNER/, and leaves out any that misses, which must then stand on the pending list as `ladder:LINE:LENGTH:CORNER`. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The inverters have drives 1 to 8 and the buffers 1 to 32. One first-stage finger is far too weak for 16 or 32 output fingers, so the clock buffers agate_buf_16 and agate_buf_32 have four and eight fingers of the first stage, which keeps their internal fanout at four. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
+The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence in both domains. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_buf_32 in both samples), with agate_inv_4 loading at transistor level. At each studied length N_f is the smallest of 1, 2, 4, ..., 1024 cells whose S11 and S21 (50 Ω ports) lie within 0.01 of twice as many cells at every band point, and N_t the smallest whose far-end delay and slew lie within 1 % of twice as many. The written N is max(2, N_t, N_f), the largest of Type-I's and Type-II's. A ladder written from N_t alone would serve the far end behind our drivers and little else: met5 at 4 µm and 8000 µm got 2 cells of 4000 µm, whose S21 from 10 GHz lay 0.33 from the fine line. N_f is at least four times N_t on every studied line, so in practice N grows in proportion to the length, with cells of 31.25 µm on met1 at 0.14 µm and 125 µm on met5. Between two studied lengths the rule divides the length by the shorter cell of its two neighbours, rounds up and takes at least their larger N_t. Past the longest studied length it keeps that length's cell, and below the shortest it takes the shortest's count. The committed rule `agate_ladder/data/cascade_rule.toml` holds N, N_t and the fine line's M at each studied length of every line of the default sample and names the study's driver. It was renewed, with `doc/results.md`, by one run of the main job on the default sample (`python -m agate_ladder run --jobs 6 --out build/lines_default --lib build/lib_default --report doc/results.md --rule agate_ladder/data/cascade_rule.toml`) at commit 7683d86, with no uncommitted changes, and both name that run. Its kit check section was then renewed from the signoff report of the `.ci/run` at e5f5d55. The ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M at a studied length is the larger of 2N and its own count, which starts at 8 segments and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. At any other length the fine line takes segments no longer than the shortest of the committed rule, also in a main job whose sample gives it a rule of its own, so that the main job and signoff's benches build the same fine lines. The main job holds the written ladders of every studied length at every corner to the bound of ladder_playback (S21 from 10 GHz against the fine line, both from ngspice AC), writes those that meet it into `--lib`/ladders/CORNER/, and leaves out any that misses, which must then stand on the pending list as `ladder:LINE:LENGTH:CORNER`. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The inverters have drives 1 to 8 and the buffers 1 to 32. One first-stage finger is far too weak for 16 or 32 output fingers, so the clock buffers agate_buf_16 and agate_buf_32 have four and eight fingers of the first stage, which keeps their internal fanout at four. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
 
-The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew). Each grid point is one transient with a rising and a falling input ramp, and the points of each round of a (cell, corner) run in one ngspice process. ngspice chooses every step from its truncation error, with trtol at 0.02 in place of its default of 7 and no step longer than a twentieth of the half window, so the edges get short steps and the settled parts of the window long ones. On the 7 × 7 grids of agate_buf_8 and agate_inv_4 at tt every delay and transition then lies within 0.32 % or 0.32 ps of runs at a fixed step of 1/10000 of the half window, with a median of 290 to 350 steps a point. The fixed step of 1/1000 of the half window that we used before took 2050 steps a point and lay within 0.35 % or 0.35 ps, and `tests/test_charact_grid.py` holds both grids within 0.5 % or 0.5 ps of a fixture made with it. Every deck of the project loads the kit's device models as the cards of the corner's section of the kit's model library, written out with whole paths as signoff writes them. A `.lib` line makes ngspice read every section of the library, about 10 s a process, while the cards of one section load in 0.4 s and give the same waveforms to the last bit, which a test checks. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than the larger of 5 % and 2 ps, round after round, until every midpoint meets that bound, or until the next round would give an axis more than 48 points or split an interval finer than the six digits that the Liberty file writes. The receiver takes the most rounds: the fall delay of agate_inv_4 crosses zero at input slews of 8 to 23 ns and bends with the load there, so on the CI sample it ends on 24 to 30 points an axis after four or five rounds. A (cell, corner) that still misses goes into no library. The run names it with its worst midpoint and its row on the pending list (`charact:CELL:CORNER`), and the main job and `python -m agate_ladder.charact` both exit with status 2 when such a result has no row, or when a row stands on a result that meets the bound. The rest of the main job goes on without it, so the departure report leaves out the points that need it and names them. Each finished (cell, corner) is kept in `build/cache/charact` under a hash of the deck of its starting grid (netlist, device models, corner, step limit, tolerances and ngspice's version), its axes and limits, and the characteriser's source, so a cut run reads its finished cells back. An entry that does not read fails the job and has to be deleted. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
+The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew). Each grid point is one transient with a rising and a falling input ramp, and the points of each round of a (cell, corner) run in one ngspice process. ngspice chooses every step from its truncation error, with trtol at 0.02 in place of its default of 7 and no step longer than a twentieth of the half window, so the edges get short steps and the settled parts of the window long ones. On the 7 × 7 grids of agate_buf_8 and agate_inv_4 at tt every delay and transition then lies within 0.32 % or 0.32 ps of runs at a fixed step of 1/10000 of the half window, with a median of 290 to 350 steps a point. The fixed step of 1/1000 of the half window that we used before took 2050 steps a point and lay within 0.35 % or 0.35 ps, and `tests/test_charact_grid.py` holds both grids within 0.5 % or 0.5 ps of a fixture made with it. Every deck of the project loads the kit's device models as the cards of the corner's section of the kit's model library, written out with whole paths as signoff writes them. A `.lib` line makes ngspice read every section of the library, about 10 s a process, while the cards of one section load in 0.4 s and give the same waveforms to the last bit, which a test checks. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than the larger of 5 % and 2 ps, round after round, until every midpoint meets that bound, or until the next round would give an axis more than 48 points or split an interval finer than the six digits that the Liberty file writes. The receiver takes the most rounds: the fall delay of agate_inv_4 crosses zero at input slews of 8 to 23 ns and bends with the load there, so on the CI sample it ends on 23 to 29 points an axis after four or five rounds. A (cell, corner) that still misses goes into no library. The run names it with its worst midpoint and its row on the pending list (`charact:CELL:CORNER`), and the main job and `python -m agate_ladder.charact` both exit with status 2 when such a result has no row, or when a row stands on a result that meets the bound. The rest of the main job goes on without it, so the departure report leaves out the points that need it and names them. Each finished (cell, corner) is kept in `build/cache/charact` under a hash of the deck of its starting grid (netlist, device models, corner, step limit, tolerances and ngspice's version), its axes and limits, and the characteriser's source, so a cut run reads its finished cells back. An entry that does not read fails the job and has to be deleted. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
 
 Each line is then driven at transistor level at tt, ss and ff. An ideal ramp feeds agate_buf_2, which drives the driver cell, and the input of agate_inv_4 loads the far end. One run holds a rising and a falling edge, and its window is sized for each line and corner from an Elmore estimate whose driver resistance errs high, so the far end must lie within 0.1 % of the rail before the second edge and at the end, or the run fails. The fine line and the written ladder run in two decks that differ only in the line. Far-end delay runs from 50 % at the driver's input to 50 % at the far end, and slew from 20 % to 80 %, with the far end's sense taken from the driver's function. The points that the cascade rule never saw (700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4) form the accuracy gate, and the worst of their errors over the larger of 5 % and 2 ps must stay within 100 %. At those lengths the fine line takes segments no longer than the shortest that converged at a studied length (met1 at 0.14 µm: 384 at 6000 µm). The default sample also drives its clock lines (`[clock]` in `signoff/sample.toml`) at tt alone: met5 at minimum width and at 4 µm, at 2000, 4000 and 8000 µm, behind agate_buf_16 and agate_buf_32. These points are run and compared exactly as the others, and they join the driven-line table and the departure table. A point that the studied lengths already drive behind the study's driver (met5 at 8000 µm behind agate_buf_32) is run once. The CI sample has no clock lines. Every driven deck's waveforms are kept in `build/cache/driven` under a hash of the deck, in which each included file enters by its content and ngspice's version is part of the key, so a rerun or a planted fault that leaves a deck unchanged reads the waveforms back instead of running ngspice. The one-segment AC decks and the ladder bench's two-port runs are kept the same way in `build/cache/ac`, so signoff's benches read the main job's runs back. CI starts from an empty `build/`. `doc/results.md` gives every driven point and a hand check of the far-end delay against the closed form of a driven distributed RC line. The hand check runs after characterisation and takes agate_inv_4's pin capacitance from the run's own tt Liberty, so a run whose library lacks agate_inv_4 at tt leaves it out and says so.
 
@@ -22,7 +22,7 @@ Our own transient solver (`agate_ladder/timing/solver.py`) solves a written ladd
 
 A dense eigendecomposition grows with the cube of the states, and at 128 cells it left the solver only 4 to 5 times faster than an ngspice process. A ladder of more than 32 cells, counted as the nodes with capacitance on its series path from near to far, is therefore first reduced to a two-port model by a rational Krylov projection. The reduction is made of the ladder without its source or load. The near and far nodes are directions of their own in its basis, so the source's conductance and the load capacitor stamp into the reduced matrices exactly, and one reduction serves every source resistance, ramp and load of a sweep. The basis is real and orthonormal and the reduced matrices are V^T G V and V^T C V, so the reduced model stays passive. Beside the two end nodes the basis holds the DC response with the near end held and the far end's first-moment directions, so the reduced model has the whole ladder's DC gains at both ends and its far end's first moment, and the solver holds them to 1e-9 of the whole ladder's own sparse matrices. The other directions are the ladder's responses, with the near end held, at points on the imaginary axis, each found with SciPy's sparse LU. The points lie evenly in log frequency over five decades below 32/t, where t is the source's fastest segment, because behind a fast source the near end sees the ladder's fastest modes (0.13 ps on met1 at 8000 µm). The two ends of that band come first, then midpoints, and the two halves around a midpoint are split again only where the midpoint added a direction. A reduction refuses a source whose fastest segment is shorter than the one that it was built for. For each source and load the order starts at 8 and is doubled, or raised as far as the band gives directions, until neither end moves by 1e-5 of the swing at the written points. Once the order would pass half the states, the whole ladder is solved instead, and so it is as soon as the fall of the move at the last doubling, carried on at the same rate, would reach 1e-5 only past half the states (met5 at 4 µm and 8000 µm moves about a quarter as much at each doubling, so it goes to the whole ladder after order 32 or 64 in place of 128). The points are spread over the band because a fast source excites line resonances far from DC. A projection matched at DC alone (PRIMA) needed an order of 216 on met5 at 4 µm and 8000 µm (64 cells, 258 states) behind 10 Ω and a 10 ps ramp, according to "Design review of the line models", section "Review of the plan change after the third landing".
 
-The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists, once with the check's source (1 kΩ and 50 ps into 10 fF) and once for each point of a sweep of eight sources from 10 Ω and 10 ps to 2 kΩ and 200 ps into the same load. It prints the worst far-end waveform difference over all these runs and the worst delay and slew difference of the check's two edges. The sweep's edges are not compared, because behind a few ohms the far end of a short line rings through the thresholds. Its notes give each ladder's path and its times in both for a single run and for a point of the sweep, each time the least of three runs, with the whole ngspice process counted. A point of the sweep costs the solver the whole sweep, its one reduction included, over eight, and costs ngspice the mean of each point's least. A note names every ladder whose point of a sweep runs less than ten times faster than ngspice. We measured the CI sample's ladders at the counts that N_f gives (met1 at 0.14 µm with 16 cells at 500 µm and 256 at 8000 µm, met5 at 4 µm with 4 and 64, both types) in one bench run at commit 1608733, with a cascade rule of those counts in place of the committed one and one ngspice worker, on six cores shared with other runs (load average 11 to 15). met1 at 8000 µm was reduced to order 128 of its 770 states with the check's source and behind 10 Ω and 10 ps, and to 64 behind 2 kΩ and 200 ps. It ran 12 to 14 times faster than ngspice in a single run and 29 to 30 times a point of the sweep. met5 at 8000 µm was not reduced. At order 128 its ends still moved by 3.3e-4 to 3.6e-4 of the swing with the check's source, 1.1e-2 to 1.2e-2 behind 10 Ω and 10 ps and 4.7e-5 to 4.9e-5 behind 2 kΩ and 200 ps, so the whole ladder was solved after the orders had been tried. That made it only 2.8 times faster than ngspice in a single run and 3.5 to 3.8 times a point of the sweep, and the bench's note names both types. In a separate run on the same machine, solving Type-I whole from the start took 97 ms for a single run against 339 ms with the orders tried first, and 94 ms against 187 ms a point of the sweep. The ladders at 500 µm keep the dense path and ran 14 to 28 times faster than ngspice. With three ngspice workers side by side, in two otherwise equal runs, ngspice took up to twice as long and the ratios read higher. Over all these runs the waveforms agreed within 0.071 % of the swing and the edges within 0.58 % of their bound.
+The solver bench (`python -m agate_ladder bench-solver`) runs the solver and ngspice on the same netlists, once with the check's source (1 kΩ and 50 ps into 10 fF) and once for each point of a sweep of eight sources from 10 Ω and 10 ps to 2 kΩ and 200 ps into the same load. It prints the worst far-end waveform difference over all these runs and the worst delay and slew difference of the check's two edges. The sweep's edges are not compared, because behind a few ohms the far end of a short line rings through the thresholds. Its notes give each ladder's path and its times for a single run, the least of three runs, and for a point of the sweep, from one run of each side, with the whole ngspice process counted. A point of the sweep costs the solver the whole sweep, its one reduction included, over eight, and costs ngspice the mean of its points. A note names every ladder whose point of a sweep runs less than ten times faster than ngspice. In the `.ci/run` of the cost table below (commit e5f5d55, two cores, the written ladders of the committed rule) met1 at 0.14 µm and 8000 µm (256 cells, 770 states) was reduced to order 128 with the check's source and behind 10 Ω and 10 ps and to 64 behind 2 kΩ and 200 ps, and ran 11.5 and 22 times faster than ngspice in a single run (Type-I and Type-II) and 39 and 54 times a point of the sweep. met5 at 4 µm and 8000 µm (64 cells, 258 states) was not reduced: its ends still moved by 3.2e-3 of the swing at order 32 with the check's source and by 0.17 behind 10 Ω and 10 ps, and the orders that it would need lie past half its states, so the whole ladder was solved after orders 8 to 32 (and 64 behind 2 kΩ) had been tried. It ran 11.2 and 9.24 times faster than ngspice in a single run and 16.4 and 18.1 times a point of the sweep. The ladders at 500 µm keep the dense path and ran 23 to 76 times faster in a single run and 33 to 59 times a point of the sweep. These ratios move with the machine's load: on a machine shared with other runs the same bench gave met5 at 8000 µm 2.8 in a single run and 3.5 to 3.8 a point of the sweep at commit 1608733, when every order up to 128 was tried. Over the run's ladders the waveforms agreed within 0.071 % of the swing and the edges within 0.58 % of their bound.
 
 Where inductance starts to matter is found with Thevenin sources in our own solver (`agate_ladder/boundary.py`). The default sample's `[thevenin.default]` table drives every line at 500 to 8000 µm from an ideal ramp of 10, 30, 100 and 200 ps (10 % to 90 %) behind 10 Ω to 2 kΩ into agate_inv_4's pin, at tt. A source behind a few ohms drives harder than any cell of the library, so each point finds its own N by N against 2N from the written count, as the cascade study finds N_t. For each point the solver gives the far-end delay and slew of the written ladder, of its RC part with the kit's signal resistance (RC-only) and of the RC part with the loop resistance at 50 MHz, which tells the returns' share of RC-only's departure from the rest (the inductance, and R rising and L falling with frequency). Elmore is formed as the departure table forms it, with the source's delay into the whole capacitance as one lump in place of the driver's Liberty delay. Delay and slew are read at the far end's first crossings of 50 %, 20 % and 80 %, so that a far end that rings counts from its first arrival. Wherever RC-only departs from the lumped model by more than the larger of 5 % and 2 ps, ngspice runs the fine line (M at least 2N) and the written ladder behind the same source, and a line whose ladder then misses the same bound against the fine line is left out of the written ladders and must stand on the pending list as `strong_drive:LINE`. A whole ladder's modes depend on the source resistance and the load alone, and so do a reduced model's at each order, so the four ramps behind one resistance share them, and a ladder whose reduction once gave up is solved whole for the rest of its sweep. The report (`doc/results.md`) sets the measured boundary of every line beside the window of Ismail, Friedman and Neves, compares one point with the delay formula of Ismail and Friedman, and gives a rule that a designer can apply from R, L and C, the source resistance and the ramp, with every point where it is wrong. The rule and its limits are in `agate_ladder/boundary.py`.
 
@@ -153,7 +153,7 @@ The patch of half_partial_inductance halves every partial inductance of the fila
 
 ## Costs
 
-The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The others were timed inside the runs of the cascade study, the characterisation, the driven-line bench and the tests, with other jobs on the machine. The CI sample holds three lines for the main job and every bench (met1 at minimum width and met5 at minimum width and 4 µm), and each is run at three corners twice, once by the main job and once by signoff's bench. met2, met3 and met4 at minimum width are run by the line bench alone.
+The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 45, deck writing included. The rows marked CI come from the `.ci/run` of the stage table below, and the Thevenin rows from runs of this step on an otherwise quiet machine, named in each row. The CI sample holds three lines for the main job and every bench (met1 at minimum width and met5 at minimum width and 4 µm), and each is run at three corners twice, once by the main job and once by signoff's bench. met2, met3 and met4 at minimum width are run by the line bench alone.
 
 | Run | Size | Cost |
 |---|---|---|
@@ -164,58 +164,38 @@ The first six decks were timed alone on one core (`taskset -c 0`) with ngspice 4
 | Shunt deck, met5 at 1.6 µm | 1,122 mesh nodes | 0.3 s |
 | Shunt deck, met5 at 4 µm | 774 mesh nodes | 0.2 s |
 | Foster decks of one segment, truncated | 1 to 15 series sections, 2 shunt branches | 0.01 to 0.03 s |
-| Loading the sky130 device models | one ngspice process | about 10 s |
-| Cascade counts, one stage at one length | 4 sets of ladders of 1 to 16 cells behind their drivers | 15 to 20 s, mostly the model load |
-| Fine line against 2M, met5 at 4 µm, 8000 µm | 256 and 512 segments and two written ladders | 173 s, with other runs on the machine |
-| Characterisation of one (cell, corner), driver or kit cell | 7 × 7 grid, its midpoints and up to two rounds, 2 to 5 processes | 60 to 130 s |
-| Characterisation of agate_buf_16 at one corner, CI sample | 7 × 7 grid, and one round at ff, 2 or 3 processes | 31 to 43 s |
-| Characterisation of agate_buf_32 at one corner, CI sample | 7 × 7 grid, and one round at ff, 2 or 3 processes | 65 to 77 s |
-| Characterisation of agate_inv_4 as the receiver | 16 to 19 points on each axis after two rounds, 4 processes | 245 to 270 s |
-| Fine lines behind agate_inv_2 and agate_buf_4, met1 at 0.14 µm, 6000 µm | 384 segments, both drivers in one deck, 2 × 50 ns | 32 s |
-| Fine lines behind agate_inv_2 and agate_buf_4, met5 at 4 µm, 6000 µm | 192 segments of 15 series sections | 64 s |
-| Written ladders of the same points, Type-I and Type-II | 4 ladders of 12 to 24 cells in one deck | 13 to 15 s, mostly the model load |
-| Driven-line bench at one corner, CI sample | 8 decks (4 fine, 4 ladder), 8 workers | 89 s wall and 243 s of CPU afresh, 9.5 s with every deck in the cache |
-| Line bench at one corner, CI sample | 6 lines, 12 one-segment AC decks, 3 workers | 9 to 15 s afresh |
-| Driver fit of the hand check | agate_buf_8 into 0.2 and 2 pF, one process | about 11 s |
-| OpenSTA on the SPEF of one corner | a few nets, one `sta` process | under 0.1 s |
-| Characterisation of a spine macro, met5 at 4 µm and 8000 µm behind agate_buf_8 | 64 cells, 5 × 5 grid and its midpoints, 2 processes | 75 to 78 s |
-| Characterisation of a spine macro, met1 at 0.14 µm and 500 µm behind agate_buf_2 | 16 cells, the same | 8 s |
-| Timed paths at one corner in ngspice | both paths in one deck, fine lines of 256 and 32 segments, 2 × 23 ns | 16 to 20 s |
-| OpenSTA on `sta/spine_top.v`, one of the three ways | 6 cells, 24 table lookups | 0.1 to 0.3 s |
-| signoff's arcs of agate_spine_met5_w4_l8000_buf_8 at tt | the fine line of 256 segments: leakage operating points, timing runs, logic | 116 s, 52 s and 43 s |
+| Loading the sky130 device models | the cards of one section of the kit's library, one ngspice process | 0.4 s |
+| Characterisation of one (cell, corner), CI | agate_buf_1 to agate_buf_8, agate_inv_1, 2 and 8, the gates and the kit cells, 7 × 7 grid and up to three rounds, 2 to 5 processes | 3 to 35 s |
+| Characterisation of agate_buf_16 and agate_buf_32 at one corner, CI | 7 × 7 grid, and one round at ff, 2 or 3 processes | 21 to 38 s and 41 to 71 s |
+| Characterisation of agate_inv_4 as the receiver, CI | 23 to 29 points on each axis after four or five rounds, 6 or 7 processes | 58 to 90 s |
+| Driven deck of met1 at 0.14 µm and 8000 µm behind agate_buf_32 | written ladder and fine line, a 500th of the half window as the largest step | 7.8 s, against 16.2 s at a 1000th |
+| Thevenin sweep of one line and length, default sample | 32 sources, N against 2N, both RC parts, one process | 0.4 s (met1 at 500 µm) to 44 s (met1 at 8000 µm) |
+| Fine line behind a Thevenin source in ngspice, 8000 µm | 512 segments (met1 at 0.14 µm) and 256 (met5 at 4 µm) | 10 s and 18 to 28 s |
+| Written ladder behind a Thevenin source in ngspice, default sample | 4 to 256 cells, one process with its start-up | 0.46 to 0.96 s a run on average for a line |
+| Strong-drive bench at one corner, CI sample | 5 points in the solver, 5 fine lines and ladders in ngspice, two cores | about 50 s |
+| signoff's arcs of the two spine macros, CI | three corners, the fine line of 256 segments and that of 32 | 146 s |
 
-The stage times below are wall times of one `.ci/run` on a clean clone at commit 77ac606, limited to two cores with `taskset -c 0,1` while the main job on the default sample ran on the other six cores for its first half hour, as the script prints them. Two cores give at most twice that in core-minutes. The main job prints the time of each of its stages too. The driven-line, one-segment and cascade-study decks are cached under their hash in `build/cache`, so signoff's driven-line bench read all eight of its decks a corner back from the main job's runs, and the capacitance fault reran only its four ladder decks a corner.
+The stage times below are the wall times of one `.ci/run` on a clean clone at commit e5f5d55, limited to two cores with `taskset -c 0,1` and nothing else running on the machine, as the script prints them. It passed, in 1650 s (27.5 minutes, at most 55 core-minutes against the budget of 90). The tests run beside the main job, so their time is not added to the whole. The main job prints the time of each of its stages too. The driven-line, one-segment and cascade-study decks are cached under their hash in `build/cache`, so signoff's driven-line bench reads its decks back from the main job's runs.
 
 | CI stage | Runs | Wall time on two cores |
 |---|---|---|
-| Python set-up and the rest | venv and pip, the total less the timed stages | 59 s |
-| Tests | 997 tests | 192 s |
-| Main job, line parameters | 3 lines × 3 corners × 2 AC decks | 10 s |
-| Main job, cascade study | at tt on 500 and 8000 µm, met1 at 0.14 µm and met5 at 4 µm | 314 s |
-| Main job, driven lines | the same two lines at 700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4 and at 500 µm behind agate_buf_8, fine line and ladders, three corners, 30 decks | 362 s |
-| Main job, axis ends | written ladders at 8000 and 6000 µm, three corners | 31 s |
-| Main job, characterisation | agate_buf_8, agate_inv_4, agate_nand2_1 and four kit cells at three corners | 949 s |
-| Main job, departure | RC parts behind the drivers in ngspice and in OpenSTA at 500 µm, three corners | 16 s |
-| OpenSTA and Yosys | six Liberty files read, three mapped | 1 s |
-| signoff run signoff/lines.toml | the line, ladder and driven-line benches at three corners, the solver bench at tt, and nine faults (five rerun one row's bench at three corners) | 426 s |
-| signoff run signoff/drivers.toml | logic, Liberty, arcs and the committed tt sample | 13 s |
-| signoff run signoff/kitcheck.toml | logic, Liberty, arcs and the reference medians | 17 s |
-| Whole `.ci/run` | | 2391 s, at most 80 core-minutes against a budget of 90 |
+| Python set-up and the rest | venv and pip, the total less the timed stages | 34 s |
+| Tests, beside the main job | 1851 tests and 2 listed misses | 200 s |
+| Main job, line parameters | 3 lines × 3 corners × 2 AC decks | 12 s |
+| Main job, cascade study | at tt behind agate_buf_32 on 500 and 8000 µm, met1 at 0.14 µm and met5 at 4 µm | 250 s |
+| Main job, ladder playback | the written ladders of both lines at both lengths and three corners in ngspice AC | 6 s |
+| Main job, driven lines | both lines at 700, 1500, 3000 and 6000 µm behind agate_inv_2 and agate_buf_4 and at 500 µm behind agate_buf_32, fine lines and ladders, three corners | 101 s |
+| Main job, axis ends | written ladders at 8000 and 6000 µm, three corners | 17 s |
+| Main job, characterisation | our 12 cells and four kit cells at three corners | 432 s |
+| Main job, departure | RC parts behind the drivers in ngspice and in OpenSTA at 500 µm, three corners | 21 s |
+| Main job, spine macros | 2 macros × 3 corners | 93 s |
+| Main job, timed paths | the SDF, one ngspice deck of both paths and OpenSTA three ways a corner | 13 s |
+| Main job, whole | the stages above and the clock lines and Thevenin sweep, which the CI sample leaves out | 947 s |
+| OpenSTA and Yosys | every Liberty and SDF read, the drivers' library and `sta/spine_top.v` mapped | 3 s |
+| signoff run signoff/lines.toml | the line, ladder, band, driven-line and strong-drive benches at three corners, the solver bench at tt (294 s), and eleven faults (116 s) | 410 s |
+| signoff run signoff/drivers.toml | logic, Liberty, arcs of 12 cells and the committed tt sample | 37 s |
+| signoff run signoff/kitcheck.toml | logic, Liberty, arcs and the reference medians | 16 s |
+| signoff run signoff/spines.toml | logic, Liberty, arcs, the timed-path bench and its fault | 202 s |
+| Whole `.ci/run` | | 1650 s |
 
-The spine stages were timed on their own and not in that `.ci/run`: the main job on the CI sample and `signoff run signoff/spines.toml -j 3`, both under `taskset -c 2-7` with three workers and with other runs on the machine. Their work falls into six (macro, corner) jobs, of which the three of met5 at 8000 µm take nearly all, so on two cores each stage takes about one and a half times as long. From these figures the spine stages would add some 9 to 10 minutes to `.ci/run` on two cores, which the budget above does not hold; that is an estimate, not a run.
-
-| CI stage | Runs | Wall time, three workers |
-|---|---|---|
-| Main job, spine macros | 2 macros × 3 corners, afresh | 96 s |
-| Main job, timed paths | the SDF, one ngspice deck of both paths and OpenSTA three ways a corner, afresh | 16 s |
-| OpenSTA and Yosys on the spines | three Liberty files read, three SDF files read and `sta/spine_top.v` mapped at each corner | 3 s |
-| signoff run signoff/spines.toml | logic 46 s, Liberty 3 s, arcs 207 s, the bench 9 s, and the fault 64 s, whose build reruns the main job with every run in the cache | 273 s |
-
-The solver bench times our solver and ngspice side by side on the same written ladders, each alone around its own run. In that CI run, on two cores with two ladders at a time:
-
-| Ladder (both types) | Solver steps | Solver | ngspice | Solver / ngspice |
-|---|---|---|---|---|
-| met1 at 0.14 µm, 500 µm, N = 2 | 16,710 | 0.66 to 0.68 s | 0.11 to 0.15 s | 4.6 to 6.2 |
-| met1 at 0.14 µm, 8000 µm, N = 32 | 1,121,323 | 89 to 91 s | 0.25 to 0.75 s | 118 to 360 |
-| met5 at 4 µm, 500 µm, N = 2 | 2,682 | 0.11 to 0.16 s | 0.06 to 0.17 s | 0.9 to 1.7 |
-| met5 at 4 µm, 8000 µm, N = 16 | 19,523 | 0.72 to 1.15 s | 0.21 to 0.41 s | 2.8 to 3.5 |
+The main job on the default sample (`python -m agate_ladder run --jobs 6 --out build/lines_default --lib build/lib_default`, with `--report` and `--rule`) took about 61 minutes on six cores at commit 7683d86: line parameters 9 s, cascade study 676 s, ladder playback 15 s, driven lines 173 s, clock lines 25 s, departure boundary 904 s (the Thevenin sweep on 1,120 points, and a fine line and a ladder in ngspice at each of the 767 points where RC-only departs), axis ends 39 s, characterisation 184 s, departure 49 s, spine macros 1576 s (216 macro jobs) and timed paths 8 s.

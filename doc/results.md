@@ -2041,9 +2041,7 @@ met5   thickness_um                   1.26        1.2    +5.00
 
 ## Kit check
 
-The main job does not run the kit check, so this section is carried over from the earlier report at doc/results.md.
-
-From `signoff run signoff/kitcheck.toml`, read from build/signoff/kitcheck/report.json at commit 943325debc8d by
+From `signoff run signoff/kitcheck.toml`, read from build/signoff/kitcheck/report.json at commit e5f5d55fefe6 by
 `python -m agate_ladder kit-check`. Our characteriser ran on the kit's own hd inverters and buffers that
 signoff/kitcheck.toml names, from the kit's plain SPICE, and signoff compared the tables with the kit's at
 each corner. The bound on the
