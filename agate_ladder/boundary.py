@@ -48,6 +48,16 @@ class BoundaryError(Exception):
     """A source, sample or point of the departure boundary that cannot be run as given."""
 
 
+def receiver_load_f():
+    """agate_inv_4's pin capacitance from the committed tt sample of the drivers' library, the load of
+    the sweep and of the strong-drive bench, and the file it came from."""
+    from . import flow
+    from .charact import file_name
+    from .timing.handcheck import pin_capacitance_f
+    library = flow.ROOT / "lib" / file_name(flow.read_corners()[flow.STUDY_CORNER])
+    return pin_capacitance_f(RECEIVER, library), library
+
+
 def _positive(label, value):
     if isinstance(value, bool) or not (isinstance(value, numbers.Real) and math.isfinite(value) and value > 0):
         raise BoundaryError(f"{label} {value!r} is not a positive finite number")

@@ -15,7 +15,7 @@ from . import study as study_module
 from . import charact, library
 from .charact import kitcells
 from .charact.logic import CharacterisationError
-from .timing import axes, clock_lines, farend, handcheck
+from .timing import axes, clock_lines, farend
 from .views import verilog
 from .extract import cascade
 from .extract.cascade import CascadeError
@@ -260,8 +260,7 @@ def _boundary(arguments, setups, out, source):
     if sweep is None:
         print(f"departure boundary: sample {arguments.sample!r} holds no Thevenin sweep")
         return None, []
-    library = flow.ROOT / "lib" / charact.file_name(flow.read_corners()[flow.STUDY_CORNER])
-    load = handcheck.pin_capacitance_f(boundary.RECEIVER, library)
+    load, _ = boundary.receiver_load_f()
     found = boundary.run_stage(setups[flow.STUDY_CORNER], sweep, load, out / "boundary", driven_bench.CACHE,
                                arguments.jobs or spice.default_workers())
     strengths = boundary.by_line(found.checks)
@@ -393,8 +392,7 @@ def _bench_strong(arguments):
     corner, name, folder = _bench_setting("strong", devices=False)
     workers = arguments.jobs or spice.default_workers()
     setups = driven_bench.bench_setups(arguments.sample, name, corner, arguments.rule, folder, workers)
-    library = flow.ROOT / "lib" / charact.file_name(flow.read_corners()[flow.STUDY_CORNER])
-    load = handcheck.pin_capacitance_f(boundary.RECEIVER, library)
+    load, library = boundary.receiver_load_f()
     found = boundary.run_bench(setups, boundary.sample_check_points(), load, folder, workers=workers)
     print(f"* strong drive at {name}, RC {corner.variant}, {corner.temperature_c:g} C, into {boundary.RECEIVER}'s "
           f"pin of {load * 1e15:.4g} fF from {library.relative_to(flow.ROOT)}")

@@ -313,3 +313,18 @@ def test_the_setup_of_a_sample_line():
     assert boundary.setup_of(setups, "met5", 4.0) is setups[1]
     with pytest.raises(BoundaryError, match="no studied line met5 at width 1.6"):
         boundary.setup_of(setups, "met5", 1.6)
+
+
+def test_the_receiver_load_is_agate_inv_4_of_the_committed_tt_sample():
+    load, library = boundary.receiver_load_f()
+    assert library.name == "agate_drivers__tt_025C_1v80.lib" and library.parent.name == "lib"
+    assert 1e-15 < load < 50e-15
+
+
+def test_a_committed_sample_without_the_receiver_fails(tmp_path, monkeypatch):
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "agate_drivers__tt_025C_1v80.lib").write_text("library (x) { capacitive_load_unit (1, pf); }\n")
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(flow, "CORNER_FILE", flow.CORNER_FILE)
+    with pytest.raises(Exception, match="no capacitance of pin A of agate_inv_4"):
+        boundary.receiver_load_f()

@@ -295,7 +295,8 @@ def test_benches_with_transistors_stop_without_supply_or_process(command, missin
 
 
 @pytest.mark.parametrize("command, module, stage", [("bench", flow, "run"), ("bench-solver", solver_bench, "ladders"),
-                                                    ("bench-band", ladder_bench, "run")])
+                                                    ("bench-band", ladder_bench, "run"),
+                                                    ("bench-strong", driven_bench, "bench_setups")])
 def test_benches_without_transistors_pass_the_corner_without_supply_or_process(command, module, stage, monkeypatch,
                                                                              capsys):
     for name in DEVICE_CORNER:
@@ -312,7 +313,7 @@ def test_benches_without_transistors_pass_the_corner_without_supply_or_process(c
 
 @pytest.mark.parametrize("command, names", [
     ("bench", "SIGNOFF_RC and SIGNOFF_TEMP are"), ("bench-solver", "SIGNOFF_RC and SIGNOFF_TEMP are"),
-    ("bench-band", "SIGNOFF_RC and SIGNOFF_TEMP are"),
+    ("bench-band", "SIGNOFF_RC and SIGNOFF_TEMP are"), ("bench-strong", "SIGNOFF_RC and SIGNOFF_TEMP are"),
     ("bench-ladder", "SIGNOFF_RC, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_PROCESS are"),
     ("bench-driven", "SIGNOFF_RC, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_PROCESS are")])
 def test_a_bench_without_its_corner_names_every_variable_at_once(command, names, monkeypatch, capsys):
