@@ -198,6 +198,6 @@ The stage times below are the wall times of one `.ci/run` on a clean clone at co
 | signoff run signoff/spines.toml | logic, Liberty, arcs, the timed-path bench and its fault | 202 s |
 | Whole `.ci/run` | | 1650 s |
 
-A later `.ci/run` laid out the same way, at 71f2c1c, whose changes since e5f5d55 are tests, a refactor and this README, passed in 1936 s on the same two cores (main job 1144 s, tests 260 s, signoff/lines.toml 492 s, signoff/spines.toml 204 s), so between two runs of nearly the same code the machine's speed moved the whole by about a sixth.
+A later `.ci/run` laid out the same way, at 71f2c1c, whose changes since e5f5d55 are tests, one refactor, the kit check section of `doc/results.md`, the text of one pending row and this README, passed in 1936 s on the same two cores (main job 1144 s, tests 260 s, signoff/lines.toml 492 s, signoff/spines.toml 204 s), so between two runs of nearly the same code the machine's speed moved the whole by about a sixth.
 
 The main job on the default sample (`python -m agate_ladder run --jobs 6 --out build/lines_default --lib build/lib_default`, with `--report` and `--rule`) took about 61 minutes on six cores at commit 7683d86: line parameters 9 s, cascade study 676 s, ladder playback 15 s, driven lines 173 s, clock lines 25 s, departure boundary 904 s (the Thevenin sweep on 1,120 points, and a fine line and a ladder in ngspice at each of the 767 points where RC-only departs), axis ends 39 s, characterisation 184 s, departure 49 s, spine macros 1576 s (216 macro jobs) and timed paths 8 s.
