@@ -9,18 +9,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-import scipy.sparse
-import scipy.sparse.linalg
 from scipy.optimize import brentq
 
-from . import spice, study
+from . import flow, spice, study
 from .progress import Progress
 from .extract import cascade
-from .timing import farend, solver
+from .line import fineline
+from .charact import file_name
+from .timing import driven, farend, solver
+from .timing.handcheck import pin_capacitance_f
 from .timing.waveform import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, check_waveform, crossings, settled
 from .views import rc
 
-RECEIVER = "agate_inv_4"
+RECEIVER = driven.LOAD
 SWING_V = 1.8
 FIRST_EDGE_S = 20e-12
 RAMP_SHARE = 0.8            # a linear ramp spends 0.8 of its length between 10 % and 90 %
@@ -51,9 +52,6 @@ class BoundaryError(Exception):
 def receiver_load_f():
     """agate_inv_4's pin capacitance from the committed tt sample of the drivers' library, the load of
     the sweep and of the strong-drive bench, and the file it came from."""
-    from . import flow
-    from .charact import file_name
-    from .timing.handcheck import pin_capacitance_f
     library = flow.ROOT / "lib" / file_name(flow.read_corners()[flow.STUDY_CORNER])
     return pin_capacitance_f(RECEIVER, library), library
 
@@ -120,7 +118,6 @@ def read_sweep(table, where="[thevenin]"):
 
 
 def _thevenin(path):
-    from . import flow
     table = flow.read_sample_file(path).get("thevenin")
     if not isinstance(table, dict):
         raise BoundaryError(f"{path or flow.SAMPLE_FILE}: no [thevenin] table")
@@ -210,23 +207,9 @@ def far_response(time_s, source_v, far_v, swing_v=SWING_V, label="far end"):
     return Response(arrival - source_cross[0], high - low, len(passes) > 1)
 
 
-def first_moment_s(ladder, source, load_f):
-    """The far end's first moment behind the source, from the whole ladder's sparse matrices."""
-    stamps = solver._stamps(ladder.netlist)
-    conductance, capacitance = stamps.sparse()
-    near, far = stamps.index[solver.NEAR], stamps.index[solver.FAR]
-    shape = conductance.shape
-    conductance = conductance + scipy.sparse.csc_matrix(([1 / source.ohm], ([near], [near])), shape)
-    capacitance = capacitance + scipy.sparse.csc_matrix(([load_f], ([far], [far])), shape)
-    factors = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(conductance))
-    drive = np.zeros(shape[0])
-    drive[near] = 1 / source.ohm
-    steady = factors.solve(drive)
-    return float(factors.solve(capacitance @ steady)[far] / steady[far])
-
-
 def window_s(ladder, source, load_f):
-    return FIRST_EDGE_S + source.full_ramp_s + TIME_CONSTANTS * first_moment_s(ladder, source, load_f)
+    return (FIRST_EDGE_S + source.full_ramp_s
+            + TIME_CONSTANTS * solver.far_elmore_delay(ladder.netlist, source.ohm, load_f))
 
 
 def respond(ladder, source, load_f, stop_s, label):
@@ -485,10 +468,10 @@ def strong_check(line, rule, point, folder, cache=None):
     """The fine line, with M at least 2N, and the ladder of N cells behind the point's source."""
     segments = max(rule.segments_at(point.length_um), 2 * point.cells)
     label = f"{point.line} at {point.length_um:g} um behind {point.source.label}"
-    fine = study.fine_line(line, point.length_um, segments, driver="thevenin")
+    fine = fineline.build(line.section, point.length_um, segments, line.forms).subcircuit()
     written = study.written_ladder(line, "I", point.length_um, point.cells)
     folder = Path(folder)
-    fine_found, fine_s = _ngspice(fine.subckt, point.source, point.load_f, point.stop_s, folder / "fine",
+    fine_found, fine_s = _ngspice(fine, point.source, point.load_f, point.stop_s, folder / "fine",
                                   f"{label}, fine line of {segments} segments in ngspice", cache)
     # the ladder runs every time, since its wall time is set against the solver's
     ladder_found, ladder_s = _ngspice(written.text, point.source, point.load_f, point.stop_s, folder / "ladder",
@@ -664,9 +647,7 @@ def run_stage(setups, sweep, load_f, folder, cache=None, workers=None):
 def setup_of(setups, layer, width):
     """The setup of a line given as in the sample file, by layer and 'min' or a width in um."""
     for setup in setups:
-        section = setup.line.section
-        wanted = section.record.min_width_um if width == "min" else width
-        if section.layer == layer and abs(section.width_um - wanted) <= 1e-9:
+        if flow.is_line(setup.line.section, layer, width):
             return setup
     raise BoundaryError(f"no studied line {layer} at width {width} in the bench's sample")
 

@@ -9,7 +9,7 @@ from . import flow, spice, study
 from .cells import output_width_um
 from .extract import cascade, lumped, parameters
 from .kit import read_kit
-from .timing import farend, handcheck
+from .timing import driven, farend, handcheck
 
 CACHE = spice.DRIVEN_CACHE
 AC_CACHE = spice.AC_CACHE
@@ -18,7 +18,7 @@ AC_CACHE = spice.AC_CACHE
 HAND_LINE = ("met1", "min")
 HAND_LENGTH_UM = 8000.0
 HAND_CORNER = "tt"
-RECEIVER = "agate_inv_4"
+RECEIVER = driven.LOAD
 
 
 def prepare(section, corner_name, folder):

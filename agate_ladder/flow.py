@@ -50,6 +50,12 @@ class LineSpec:
         return CrossSection(record, float(self.width))
 
 
+def is_line(section, layer, width):
+    """Whether a cross-section is the sample's line of this layer and width, "min" or a width in um."""
+    wanted = section.record.min_width_um if width == "min" else float(width)
+    return section.layer == layer and abs(section.width_um - wanted) <= 1e-9
+
+
 def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 

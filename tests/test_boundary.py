@@ -328,3 +328,9 @@ def test_a_committed_sample_without_the_receiver_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "CORNER_FILE", flow.CORNER_FILE)
     with pytest.raises(Exception, match="no capacitance of pin A of agate_inv_4"):
         boundary.receiver_load_f()
+
+
+def test_a_line_is_named_by_layer_and_min_or_its_width():
+    section = SimpleNamespace(layer="met5", width_um=1.6, record=SimpleNamespace(min_width_um=1.6))
+    assert flow.is_line(section, "met5", "min") and flow.is_line(section, "met5", 1.6)
+    assert not flow.is_line(section, "met5", 4.0) and not flow.is_line(section, "met4", "min")

@@ -121,6 +121,15 @@ def test_elmore_delay_and_check_window():
     assert drive.stop_s - drive.times_s[3] == pytest.approx(half, rel=1e-9)
 
 
+def test_the_sparse_elmore_delay_is_the_dense_one():
+    # the RC case by hand is 200 ps behind 900 ohm; the RLC case has a DC gain below one
+    for text, ohm in ((RC, 900.0), (RC, 10.0), (RLC, 50.0)):
+        netlist = solver.parse_subcircuit(text)
+        dense = solver.elmore_delay(solver.build(netlist, ohm, LOAD_F))
+        assert solver.far_elmore_delay(netlist, ohm, LOAD_F) == pytest.approx(dense, rel=1e-12)
+    assert solver.far_elmore_delay(solver.parse_subcircuit(RC), 900.0, LOAD_F) == pytest.approx(200e-12, rel=1e-9)
+
+
 @pytest.mark.parametrize("case, fastest", [("solver_rlc_fast_side.sp", 1e-12), ("solver_rlc_slow_side.sp", RLC_TAU)])
 @pytest.mark.parametrize("reverse", [False, True])
 def test_fastest_time_constant_is_the_least_in_either_order(case, fastest, reverse):

@@ -14,7 +14,7 @@ from ..provenance import save_figure
 from ..timing import driven, farend
 from ..views import rc, spef
 
-RECEIVER = "agate_inv_4"
+RECEIVER = driven.LOAD
 
 
 class DepartureError(Exception):

@@ -1,6 +1,7 @@
 """Clock spines driven beside the sweep: the sample's clock lines at tt behind the clock buffers,
 fine line against written ladder, as the driven-lines stage drives its own points."""
 
+from .. import flow
 from . import farend
 
 CORNER = "tt"
@@ -11,9 +12,7 @@ class ClockError(farend.FarEndError):
 
 
 def _matches(setup, line):
-    section = setup.line.section
-    width = section.record.min_width_um if line.width == "min" else float(line.width)
-    return section.layer == line.layer and abs(section.width_um - width) < 1e-9
+    return flow.is_line(setup.line.section, line.layer, line.width)
 
 
 def jobs(setups_by_corner, lines, driven):

@@ -733,17 +733,7 @@ class Reduction:
     def whole_figures(self, resistance_ohm, load_f):
         """DC gains of the far and near ends and the far end's first moment, from the whole
         ladder's own matrices."""
-        whole_g, whole_c = self._whole
-        near, far = self._index[NEAR], self._index[FAR]
-        shape = whole_g.shape
-        conductance = whole_g + scipy.sparse.csc_matrix(([1 / resistance_ohm], ([near], [near])), shape)
-        capacitance = whole_c + scipy.sparse.csc_matrix(([load_f], ([far], [far])), shape)
-        factors = _factor(conductance, "DC")
-        drive = np.zeros(shape[0])
-        drive[near] = 1 / resistance_ohm
-        steady = factors.solve(drive)
-        moment = factors.solve(capacitance @ steady)
-        return float(steady[far]), float(steady[near]), float(moment[far])
+        return _whole_figures(self._whole, self._index, resistance_ohm, load_f)
 
     def check(self, found, resistance_ohm, load_f):
         """The worst difference of the reduced modes from the whole ladder, which must lie within
@@ -803,6 +793,28 @@ class Reduction:
             order = 2 * size
         whole = response(modes(build(self.netlist, drive.resistance_ohm, drive.load_f)), drive)
         return replace(whole, orders=tuple(steps))
+
+
+def _whole_figures(whole, index, resistance_ohm, load_f):
+    whole_g, whole_c = whole
+    near, far = index[NEAR], index[FAR]
+    shape = whole_g.shape
+    conductance = whole_g + scipy.sparse.csc_matrix(([1 / resistance_ohm], ([near], [near])), shape)
+    capacitance = whole_c + scipy.sparse.csc_matrix(([load_f], ([far], [far])), shape)
+    factors = _factor(conductance, "DC")
+    drive = np.zeros(shape[0])
+    drive[near] = 1 / resistance_ohm
+    steady = factors.solve(drive)
+    moment = factors.solve(capacitance @ steady)
+    return float(steady[far]), float(steady[near]), float(moment[far])
+
+
+def far_elmore_delay(netlist, resistance_ohm, load_f):
+    """The far end's first moment over its DC gain, source resistance and load included, from the
+    sparse matrices, so that a ladder of thousands of states costs a sparse factorisation."""
+    stamps = _stamps(netlist)
+    far_gain, _, moment = _whole_figures(stamps.sparse(), stamps.index, resistance_ohm, load_f)
+    return moment / far_gain
 
 
 def settling_order(order, earlier, latest, tolerance=ORDER_TOLERANCE):
