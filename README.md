@@ -2,7 +2,7 @@
 
 agate-ladder models the long wires of a sky130 design (clock, reset and bus spines of 500 to 8000 µm) so that their inductance, the skin-effect change of R and L, and the loss in the silicon under the oxide are kept. RC-only SPEF drops all three, and Elmore delay is then optimistic or pessimistic depending on the driver.
 
-We describe each metal layer as a shielded spine: the signal runs between two VSS returns on the same layer, over the oxide and a lossy silicon slab (εr 11.9, 10 Ω·cm). The layer data are the kit's own, read at run time from the Magic tech file under `$PDK_ROOT`, with the technology LEF printed beside them. The Magic variants hold the spread of R and C at room temperature, so at each corner the wire sheet resistance is multiplied by 1 + tc1 ΔT + tc2 ΔT², with tc1, tc2 and tnom read from the kit's SPICE models of the metal resistors (sky130_fd_pr__res_generic_m1 to _m5) and ΔT the corner's temperature less tnom. For met5 that is 1.2413 at 100 °C and 0.7513 at −40 °C. The silicon keeps the paper's 10 Ω·cm and the oxide its εr of 4.1 at every corner. The series branch is a filament model of signal, returns and silicon with its partial inductances, and the shunt branch is the kit's oxide and sidewall capacitance over a finite-difference mesh of the silicon. ngspice AC runs of one segment give R, L, G and C per unit length from 50 MHz to 40 GHz.
+We describe each metal layer as a shielded spine: the signal runs between two VSS returns of its own width, at twice the layer's minimum spacing, on the same layer, over the oxide and a lossy silicon slab (εr 11.9, 10 Ω·cm). The layer data are the kit's own, read at run time from the Magic tech file under `$PDK_ROOT`, with the technology LEF printed beside them. The Magic variants hold the spread of R and C at room temperature, so at each corner the wire sheet resistance is multiplied by 1 + tc1 ΔT + tc2 ΔT², with tc1, tc2 and tnom read from the kit's SPICE models of the metal resistors (sky130_fd_pr__res_generic_m1 to _m5) and ΔT the corner's temperature less tnom. For met5 that is 1.2413 at 100 °C and 0.7513 at −40 °C. The silicon keeps the paper's 10 Ω·cm and the oxide its εr of 4.1 at every corner. The series branch is a filament model of signal, returns and silicon with its partial inductances, and the shunt branch is the kit's oxide and sidewall capacitance over a finite-difference mesh of the silicon. ngspice AC runs of one segment give R, L, G and C per unit length from 50 MHz to 40 GHz.
 
 From those we take the lumped cells of "Wideband Lumped Element Model for On-Chip Interconnects on Lossy Silicon Substrate" (Sun et al.), section II, in both the Type-I and Type-II forms, with no optimisation. The limits of eq. 1 and 3 are taken at the band edges. The merged forms of eq. 2 and 4 give the recovery error over the band, which we report next to the paper's figures. Each kind of figure is also held to a hand calculation: R at 50 MHz (with the temperature factor applied by the hand check's own code), C at 50 MHz (from the layer record's own fields), L at 50 MHz on every layer, L at 40 GHz where the metal is thicker than two skin depths, and G at 40 GHz.
 
@@ -10,7 +10,7 @@ The coplanar form with surface inductance that holds L at 40 GHz needs metal thi
 
 For whole lines, both branches of a segment are reduced exactly to Foster forms from the eigenvalues of the filament matrices and of the silicon mesh (series R0 and L∞ with parallel R-L sections, and C∞ with series R-C branches). The truncation has a budget of 1e-5 of the response over the band, and each change costs its largest effect over the band. Branches whose poles lie above 100 times the top of the band are folded into L∞ or C∞ first, cheapest first, and then branches whose effect is small are dropped, folded into R0, L∞ or C∞, or merged, cheapest first. A change is taken only while the summed cost stays within the budget, so a far branch whose fold the budget cannot pay for is kept. The sum bounds the truncation error, which is printed with the branch counts and must stay below 1e-4. Folding every far pole of met3 at minimum width at ss would cost 1.145e-4 alone. Within the budget 24 of its 27 far poles are folded, and 3 of 38 sections are kept, 9.6e-6 off the full form. At tt met1 at minimum width keeps 2 of 47 series sections, met5 at 4 µm 17 of 104 and 2 of 22 shunt branches. The fine line is M symmetric segments of these forms (half a shunt, the series branch, half a shunt).
 
-The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence in both domains. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_buf_32 in both samples), with agate_inv_4 loading at transistor level. At each studied length N_f is the smallest of 1, 2, 4, ..., 1024 cells whose S11 and S21 (50 Ω ports) lie within 0.01 of twice as many cells at every band point, and N_t the smallest whose far-end delay and slew lie within 1 % of twice as many. The written N is max(2, N_t, N_f), the largest of Type-I's and Type-II's. A ladder written from N_t alone would serve the far end behind our drivers and little else: met5 at 4 µm and 8000 µm got 2 cells of 4000 µm, whose S21 from 10 GHz lay 0.33 from the fine line. N_f is at least four times N_t on every studied line, so in practice N grows in proportion to the length, with cells of 31.25 µm on met1 at 0.14 µm and 125 µm on met5. Between two studied lengths the rule divides the length by the shorter cell of its two neighbours, rounds up and takes at least their larger N_t. Past the longest studied length it keeps that length's cell, and below the shortest it takes the shortest's count. The committed rule `agate_ladder/data/cascade_rule.toml` holds N, N_t and the fine line's M at each studied length of every line of the default sample and names the study's driver. It was renewed, with `doc/results.md`, by one run of the main job on the default sample (`python -m agate_ladder run --jobs 6 --out build/lines_default --lib build/lib_default --report doc/results.md --rule agate_ladder/data/cascade_rule.toml`) at commit 7683d86, with no uncommitted changes, and both name that run. Its kit check section was then renewed from the signoff report of the `.ci/run` at e5f5d55. The ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M at a studied length is the larger of 2N and its own count, which starts at 8 segments and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. At any other length the fine line takes segments no longer than the shortest of the committed rule, also in a main job whose sample gives it a rule of its own, so that the main job and signoff's benches build the same fine lines. The main job holds the written ladders of every studied length at every corner to the bound of ladder_playback (S21 from 10 GHz against the fine line, both from ngspice AC), writes those that meet it into `--lib`/ladders/CORNER/, and leaves out any that misses, which must then stand on the pending list as `ladder:LINE:LENGTH:CORNER`. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The inverters have drives 1 to 8 and the buffers 1 to 32. One first-stage finger is far too weak for 16 or 32 output fingers, so the clock buffers agate_buf_16 and agate_buf_32 have four and eight fingers of the first stage, which keeps their internal fanout at four. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
+The written ladder is N symmetric π cells of the lumped cell, and the paper's series-then-shunt cell is studied beside it. N comes from the ladder's own convergence in both domains. The cascade study runs at tt behind the strongest driver of the sample, the one whose output devices are widest (agate_buf_32 in both samples), with agate_inv_4 loading at transistor level. At each studied length N_f is the smallest of 1, 2, 4, ..., 1024 cells whose S11 and S21 (50 Ω ports) lie within 0.01 of twice as many cells at every band point, and N_t the smallest whose far-end delay and slew lie within 1 % of twice as many. The written N is max(2, N_t, N_f), the largest of Type-I's and Type-II's. A ladder written from N_t alone would serve the far end behind our drivers and little else: met5 at 4 µm and 8000 µm got 2 cells of 4000 µm, whose S21 from 10 GHz lay 0.33 from the fine line at ff (0.24 at tt). N_f is at least four times N_t on every studied line, so in practice N grows in proportion to the length, with cells of 31.25 µm on met1 at 0.14 µm and 125 µm on met5. Between two studied lengths the rule divides the length by the shorter cell of its two neighbours, rounds up and takes at least their larger N_t. Past the longest studied length it keeps that length's cell, and below the shortest it takes the shortest's count. The committed rule `agate_ladder/data/cascade_rule.toml` holds N, N_t and the fine line's M at each studied length of every line of the default sample and names the study's driver. It was renewed, with `doc/results.md`, by one run of the main job on the default sample (`python -m agate_ladder run --jobs 6 --out build/lines_default --lib build/lib_default --report doc/results.md --rule agate_ladder/data/cascade_rule.toml`) at commit 7683d86, with no uncommitted changes, and both name that run. Its kit check section was then renewed from the signoff report of the `.ci/run` at e5f5d55. The ladder, driven-line and solver benches stop when their sample holds a stronger driver than that. `python -m agate_ladder study --rule agate_ladder/data/cascade_rule.toml` renews it without the rest of the main job. The fine line's M at a studied length is the larger of 2N and its own count, which starts at 8 segments and is doubled until M and 2M agree within 1e-3 in S11 and S21 and within 0.1 % in far-end delay and slew. At any other length the fine line takes segments no longer than the shortest of the committed rule, also in a main job whose sample gives it a rule of its own, so that the main job and signoff's benches build the same fine lines. The main job holds the written ladders of every studied length at every corner to the bound of ladder_playback (S21 from 10 GHz against the fine line, both from ngspice AC), writes those that meet it into `--lib`/ladders/CORNER/, and leaves out any that misses, which must then stand on the pending list as `ladder:LINE:LENGTH:CORNER`. The driver cells are our own, in `cells/`, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with the device widths of the kit's hd inverter and buffer of drive 1 and N fingers of the output stage at drive N. The inverters have drives 1 to 8 and the buffers 1 to 32. One first-stage finger is far too weak for 16 or 32 output fingers, so the clock buffers agate_buf_16 and agate_buf_32 have four and eight fingers of the first stage, which keeps their internal fanout at four. The study, its counts beside the paper's 4 cells at 500 µm and 32 at 8000 µm, and the model's own error against the fine line are in `doc/results.md`.
 
 The drivers are characterised as NLDM Liberty at tt, ss and ff with the kit's thresholds (50 % delay, 20 % to 80 % slew). Each grid point is one transient with a rising and a falling input ramp, and the points of each round of a (cell, corner) run in one ngspice process. ngspice chooses every step from its truncation error, with trtol at 0.02 in place of its default of 7 and no step longer than a twentieth of the half window, so the edges get short steps and the settled parts of the window long ones. On the 7 × 7 grids of agate_buf_8 and agate_inv_4 at tt every delay and transition then lies within 0.32 % or 0.32 ps of runs at a fixed step of 1/10000 of the half window, with a median of 290 to 350 steps a point. The fixed step of 1/1000 of the half window that we used before took 2050 steps a point and lay within 0.35 % or 0.35 ps, and `tests/test_charact_grid.py` holds both grids within 0.5 % or 0.5 ps of a fixture made with it. Every deck of the project loads the kit's device models as the cards of the corner's section of the kit's model library, written out with whole paths as signoff writes them. A `.lib` line makes ngspice read every section of the library, about 10 s a process, while the cards of one section load in 0.4 s and give the same waveforms to the last bit, which a test checks. Each cell has a role in `signoff/sample.toml`: a driver's load axis reaches the longest spine's capacitance, a receiver's (agate_inv_4) slew axis the largest far-end slew of the sampled lines, and logic cells (agate_nand2_1, agate_nor2_1, which ABC needs) keep ordinary axes. A 7 × 7 grid gains the midpoints of its intervals where bilinear interpolation misses the simulated midpoint by more than the larger of 5 % and 2 ps, round after round, until every midpoint meets that bound, or until the next round would give an axis more than 48 points or split an interval finer than the six digits that the Liberty file writes. The receiver takes the most rounds: the fall delay of agate_inv_4 crosses zero at input slews of 8 to 23 ns and bends with the load there, so on the CI sample it ends on 23 to 29 points an axis after four or five rounds. A (cell, corner) that still misses goes into no library. The run names it with its worst midpoint and its row on the pending list (`charact:CELL:CORNER`), and the main job and `python -m agate_ladder.charact` both exit with status 2 when such a result has no row, or when a row stands on a result that meets the bound. The rest of the main job goes on without it, so the departure report leaves out the points that need it and names them. Each finished (cell, corner) is kept in `build/cache/charact` under a hash of the deck of its starting grid (netlist, device models, corner, step limit, tolerances and ngspice's version), its axes and limits, and the characteriser's source, so a cut run reads its finished cells back. An entry that does not read fails the job and has to be deleted. The same characteriser runs on the kit's own hd inverters and buffers, from the kit's plain SPICE, so that signoff can hold our tables to the kit's. The Verilog models in `verilog/` are functional, and the main job adds a specify block from the tt tables to each. `doc/results.md` gives the axes, the grids and the kit check's medians.
 
